@@ -1,0 +1,23 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+B 4 -60 0 60 80 {}
+L 4 -80 20 -60 20 {}
+T {VDD} -56 14 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+T {VSS} -56 34 0 0 0.15 0.15 {}
+L 4 -80 60 -60 60 {}
+T {CK} -56 54 0 0 0.15 0.15 {}
+L 4 80 20 60 20 {}
+T {Q} 56 14 0 1 0.15 0.15 {}
+T {@symname} 0 -16 0 0 0.2 0.2 {hcenter=true}
+T {drawn by tools/symbol.py} -60 84 0 0 0.1 0.1 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=VSS dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=CK dir=in}
+B 5 77.5 17.5 82.5 22.5 {name=Q dir=out}
