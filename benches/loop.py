@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+# ============================================================================
+# loop.py    Closed-loop lock bench on the transistor core
+# ============================================================================
+"""Lock of the whole core at 6.0 GHz from the preset state.
+
+The open loop is measured first at the corner, on the same core with the
+pump disabled and VCTRL forced: a search over BAND at 0.35 V, then the lock
+voltage of the chosen band. The closed loop then starts with C1's node at
+that voltage, VCTRL 1% above it, mid trim and FB 20 degrees late, and runs 48
+reference cycles.
+
+BLENDT_BEHAVIOURAL may name cells (comma separated) whose behavioural views
+in benches/behavioural replace their transistors. Sign-off never sets it.
+"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from blendt import measure, ngspice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+REFERENCE_PERIOD = 4e-9
+TARGET_FREQUENCY = 6.0e9
+CYCLES = 48
+PHASE_STEP_DEG = 20.0
+VCTRL_OFFSET = 0.01
+LOCK_WINDOW = 40e-12
+LOCK_RUN = 8
+HOLD_VOLTAGE = 0.35
+BANDS = 32
+MID_TRIM = 32
+DIVIDE_SELECT = (0, 1)          # S0, S1 for N = 24
+MAX_STEP = 1.5e-12
+DWELL = 2.5e-9
+SETTLE = 0.8e-9
+REFINE_STEP = 0.002
+EARLIEST_FEEDBACK = 0.4e-9
+
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+CORE = ROOT / "spice" / "blendt_core.sp"
+SAVED = "v(refclk) v(fbclk) v(clkout) v(vctrl) i(vdd)"
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Netlist of the cells
+# ----------------------------------------------------------------------------
+def subcircuits(text):
+    """{name: text} of every .subckt block in a netlist."""
+    found, current, lines = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            current, lines = words[1].lower(), [line]
+        elif current is not None:
+            lines.append(line)
+            if keyword == ".ends":
+                found[current] = "\n".join(lines)
+                current = None
+    if current is not None:
+        raise BenchError(f".subckt {current} has no .ends")
+    return found
+
+
+def cells_file(folder, netlist, behavioural):
+    """The cells' netlist with the named cells replaced by their behavioural views."""
+    text = Path(netlist).read_text()
+    if not behavioural:
+        return Path(netlist)
+    blocks = subcircuits(text)
+    parts = ["* cells, some behavioural", f'.include "{BEHAVIOURAL / "digital.sp"}"']
+    for name in behavioural:
+        view = BEHAVIOURAL / f"{name}.sp"
+        if not view.is_file():
+            raise BenchError(f"no behavioural view of {name}")
+        parts.append(f'.include "{view}"')
+    parts += [block for name, block in blocks.items() if name not in behavioural]
+    path = Path(folder) / "cells_mixed.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def pin_drivers(band, trim, pump_enable):
+    """Static control pins, each from its own level through 1 kOhm."""
+    levels = {}
+    for index, bit in enumerate(bits(band, 5)):
+        levels[f"b{index}"] = bit
+    for index, bit in enumerate(bits(trim, 6)):
+        levels[f"t{index}"] = bit
+    levels["s0"], levels["s1"] = DIVIDE_SELECT
+    levels.update(hold=0, holdb=1, pumpen=pump_enable, pdn=0)
+    lines = []
+    for pin, level in levels.items():
+        voltage = "{vdd}" if level else "0"
+        lines.append(f"vpin_{pin} drive_{pin} 0 {voltage}")
+        lines.append(f"rpin_{pin} drive_{pin} {pin} 1k")
+    return "\n".join(lines)
+
+
+def deck(title, cells, band, trim, pump_enable, stimulus, stop, data, initial=""):
+    header = ngspice.environment_header()
+    return f"""{title}
+{header}
+.include "{cells}"
+.include "{CORE}"
+
+vdd vdd 0 {{vdd}}
+xcore vdd 0 refin clkout refclk fbclk late b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5
++ s0 s1 hold holdb pumpen pdn vctrl blendt_core
+cload clkout 0 20f
+{pin_drivers(band, trim, pump_enable)}
+{stimulus}
+{initial}
+.options method=trap
+.save {SAVED}
+.tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data} {SAVED}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def reference_source(first_edge):
+    """REFIN from a pulse source through 200 Ohm, 20 ps edges."""
+    if first_edge is None:
+        return "vref refsource 0 0\nrref refsource refin 200"
+    half = REFERENCE_PERIOD / 2
+    return (f"vref refsource 0 pulse(0 {{vdd}} {first_edge:.6e} 20p 20p "
+            f"{half - 20e-12:.6e} {REFERENCE_PERIOD:.6e})\nrref refsource refin 200")
+
+
+# ----------------------------------------------------------------------------
+# Open loop
+# ----------------------------------------------------------------------------
+class OpenLoop:
+    def __init__(self, folder, cells):
+        self.folder, self.cells, self.runs = Path(folder), cells, 0
+
+    def frequencies(self, band, voltages):
+        """Ring frequency at each forced VCTRL, from CLKOUT after each step settles."""
+        self.runs += 1
+        name = f"open{self.runs:02d}"
+        points, edges = [], []
+        for index, voltage in enumerate(voltages):
+            start = index * DWELL
+            points += [f"{start:.6e} {voltage:.6f}", f"{start + DWELL - 1e-12:.6e} {voltage:.6f}"]
+            edges.append((start + SETTLE, start + DWELL))
+        stimulus = (reference_source(None) + "\n"
+                    + f"vforce vctrl 0 pwl({' '.join(points)})")
+        data = self.folder / f"{name}.dat"
+        text = deck(f"loop bench open loop {name}", self.cells, band, MID_TRIM, 0, stimulus,
+                    len(voltages) * DWELL, data, ".ic v(xcore.p1)=0")
+        ngspice.run(text, self.folder, name)
+        table = measure.read_table(data, ["v(clkout)"])
+        result = [measure.frequency(table["time"], table["v(clkout)"], vdd() / 2, start, stop)
+                  for start, stop in edges]
+        log(f"open loop band {band}: " + ", ".join(
+            f"{voltage:.4f} V {frequency / 1e9:.4f} GHz" for voltage, frequency in zip(voltages, result)))
+        return result
+
+    def band_search(self):
+        """Binary search over BAND at the hold voltage; the band nearer 6.0 GHz is kept."""
+        measured = {}
+
+        def at(band):
+            if band not in measured:
+                measured[band] = self.frequencies(band, [HOLD_VOLTAGE])[0]
+            return measured[band]
+
+        fast, slow = 0, BANDS - 1
+        if at(fast) < TARGET_FREQUENCY:
+            return fast, measured
+        if at(slow) > TARGET_FREQUENCY:
+            return slow, measured
+        for _ in range(6):
+            if slow - fast <= 1:
+                break
+            middle = (fast + slow) // 2
+            if at(middle) >= TARGET_FREQUENCY:
+                fast = middle
+            else:
+                slow = middle
+        chosen = min((fast, slow), key=lambda band: abs(at(band) - TARGET_FREQUENCY))
+        return chosen, measured
+
+    def lock_voltage(self, band):
+        """VCTRL for 6.0 GHz on the band: a coarse fit, then a narrow interpolation."""
+        coarse = [HOLD_VOLTAGE - 0.04, HOLD_VOLTAGE, HOLD_VOLTAGE + 0.04]
+        estimate = interpolate(coarse, self.frequencies(band, coarse))
+        for _ in range(2):
+            narrow = [estimate - REFINE_STEP, estimate + REFINE_STEP]
+            estimate = interpolate(narrow, self.frequencies(band, narrow))
+            if abs(estimate - sum(narrow) / 2) < REFINE_STEP:
+                return estimate
+        raise BenchError(f"the lock voltage of band {band} did not settle near {estimate:.4f} V")
+
+
+def interpolate(voltages, frequencies):
+    """VCTRL at the target from log frequency, linear between the nearest two points."""
+    import math
+    pairs = sorted(zip(voltages, frequencies))
+    logs = [(voltage, math.log(frequency)) for voltage, frequency in pairs]
+    goal = math.log(TARGET_FREQUENCY)
+    for (v1, l1), (v2, l2) in zip(logs, logs[1:]):
+        if l2 == l1:
+            continue
+        if min(l1, l2) <= goal <= max(l1, l2) or (v1, l1) == logs[0] and goal < min(l1, l2) \
+                or (v2, l2) == logs[-1] and goal > max(l1, l2):
+            return v1 + (goal - l1) * (v2 - v1) / (l2 - l1)
+    raise BenchError("the frequency does not rise with VCTRL")
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+def closed_loop(folder, cells, band, lock):
+    # FB starts high, so its first rising edge is at least its low phase away
+    preset = (f".ic v(xcore.xlpf.zero)={lock:.6f} v(vctrl)={lock * (1 + VCTRL_OFFSET):.6f}"
+              f" v(xcore.p1)=0 v(fbclk)={vdd():.4f}")
+
+    # first feedback edge with the pump off
+    probe = folder / "timing.dat"
+    early_edge = 0.1e-9
+    text = deck("loop bench timing", cells, band, MID_TRIM, 0, reference_source(early_edge),
+                6e-9, probe, preset)
+    ngspice.run(text, folder, "timing")
+    table = measure.read_table(probe, ["v(refclk)", "v(fbclk)"])
+    level = vdd() / 2
+    buffer_delay = measure.crossings(table["time"], table["v(refclk)"], level)[0] - (early_edge + 10e-12)
+    # the detector must see REF first, so no FB edge may precede it
+    feedback = measure.crossings(table["time"], table["v(fbclk)"], level)
+    if len(feedback) == 0:
+        raise BenchError("no feedback edge in the first 6 ns")
+    if feedback[0] < EARLIEST_FEEDBACK:
+        raise BenchError(f"the first feedback edge comes at {feedback[0] * 1e9:.3f} ns, "
+                         "too early to place the reference before it")
+    late = PHASE_STEP_DEG / 360 * REFERENCE_PERIOD
+    first_edge = feedback[0] - late - buffer_delay - 10e-12
+    log(f"refbuf delay {buffer_delay * 1e12:.2f} ps, first FB edge {feedback[0] * 1e9:.4f} ns, "
+        f"REFIN edge at {first_edge * 1e9:.4f} ns")
+
+    # 48 reference cycles
+    data = folder / "closed.dat"
+    stop = first_edge + (CYCLES + 1) * REFERENCE_PERIOD + 0.2e-9
+    text = deck("loop bench closed loop", cells, band, MID_TRIM, 1, reference_source(first_edge),
+                stop, data, preset)
+    ngspice.run(text, folder, "closed")
+    table = measure.read_table(data, ["v(refclk)", "v(fbclk)", "i(vdd)"])
+    reference = measure.crossings(table["time"], table["v(refclk)"], level)
+    feedback = measure.crossings(table["time"], table["v(fbclk)"], level)
+    if len(reference) < CYCLES + 1:
+        raise BenchError(f"only {len(reference)} reference edges in the closed-loop run")
+    errors = measure.phase_errors(reference[:CYCLES], feedback)
+    for cycle, error in enumerate(errors, start=1):
+        log(f"cycle {cycle:2d}  t(FB) - t(REF) = {error * 1e12:8.2f} ps")
+    lock_cycle = measure.lock_cycle(errors, LOCK_WINDOW, LOCK_RUN, CYCLES)
+    static = measure.static_phase_error(errors, 41, CYCLES)
+    power = measure.mean_power(table["time"], table["i(vdd)"], vdd(), reference[40], reference[48])
+    return lock_cycle, static, power
+
+
+def vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop"))
+    folder.mkdir(parents=True, exist_ok=True)
+    behavioural = [name.strip().lower() for name in os.environ.get("BLENDT_BEHAVIOURAL", "").split(",")
+                   if name.strip()]
+    cells = cells_file(folder, ngspice.netlist_path(), behavioural)
+    log(f"corner {os.environ.get('SIGNOFF_CORNER')}, behavioural views: {', '.join(behavioural) or 'none'}")
+
+    opened = OpenLoop(folder, cells)
+    band, measured = opened.band_search()
+    log("band search at 0.35 V: " + ", ".join(
+        f"{code}: {frequency / 1e9:.3f} GHz" for code, frequency in sorted(measured.items())))
+    lock = opened.lock_voltage(band)
+    log(f"band {band}, lock VCTRL {lock:.5f} V")
+
+    lock_cycle, static, power = closed_loop(folder, cells, band, lock)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"band = {band}")
+    print(f"lock_vctrl_v = {lock:.5f}")
+    print(f"lock_cycle = {lock_cycle}")
+    print(f"static_phase_error_ps = {static * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
+        log(f"loop bench failed: {error}")
+        sys.exit(1)
