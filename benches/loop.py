@@ -134,7 +134,9 @@ cload clkout 0 20f
 {pin_drivers(band, trim, pump_enable)}
 {stimulus}
 {initial}
-.options method=trap
+* dynamic nodes of the detector and prescaler float in the operating point
+* with a clock high, and 1 GOhm on every node gives them a DC path
+.options method=trap rshunt=1e9
 .save {SAVED}
 .tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
 .control

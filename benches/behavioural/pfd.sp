@@ -8,7 +8,11 @@ ahigh   one pfd_high
 aupff   one ref_d null reset up_d upb_d pfd_flop
 adnff   one fb_d  null reset dn_d dnb_d pfd_flop
 areset  [up_d dn_d] reset pfd_reset
-aout    [up_d upb_d dn_d dnb_d] [UP UPB DN DNB] blendt_dac
+aout    [up_d upb_d dn_d dnb_d] [up_a upb_a dn_a dnb_a] blendt_dac
+rup  up_a  UP 1k
+rupb upb_a UPB 1k
+rdn  dn_a  DN 1k
+rdnb dnb_a DNB 1k
 .model pfd_high d_pullup
 .model pfd_flop d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12
 + rise_delay=1e-12 fall_delay=1e-12)
