@@ -42,7 +42,12 @@ MAX_STEP = 1.5e-12
 DWELL = 2.5e-9
 SETTLE = 0.8e-9
 REFINE_STEP = 0.002
-EARLIEST_FEEDBACK = 0.4e-9
+EDGE = 20e-12
+PROBE_EDGE = 0.5e-9
+START_UP = 6e-9
+CLEARING_DELAY = 2e-9
+CLEARING_WIDTH = 0.6e-9
+ENABLE_DELAY = 1.0e-9
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 CORE = ROOT / "spice" / "blendt_core.sp"
@@ -111,12 +116,20 @@ def pin_drivers(band, trim, pump_enable):
     for index, bit in enumerate(bits(trim, 6)):
         levels[f"t{index}"] = bit
     levels["s0"], levels["s1"] = DIVIDE_SELECT
-    levels.update(hold=0, holdb=1, pumpen=pump_enable, pdn=0)
+    levels.update(hold=0, holdb=1, pdn=0)
     lines = []
     for pin, level in levels.items():
         voltage = "{vdd}" if level else "0"
         lines.append(f"vpin_{pin} drive_{pin} 0 {voltage}")
         lines.append(f"rpin_{pin} drive_{pin} {pin} 1k")
+
+    # PUMPEN is 0, 1, or the time at which it rises
+    if pump_enable in (0, 1):
+        lines.append(f"vpin_pumpen drive_pumpen 0 {'{vdd}' if pump_enable else '0'}")
+    else:
+        lines.append(f"vpin_pumpen drive_pumpen 0 pwl(0 0 {pump_enable:.6e} 0 "
+                     f"{pump_enable + EDGE:.6e} {{vdd}})")
+    lines.append("rpin_pumpen drive_pumpen pumpen 1k")
     return "\n".join(lines)
 
 
@@ -134,11 +147,12 @@ cload clkout 0 20f
 {pin_drivers(band, trim, pump_enable)}
 {stimulus}
 {initial}
-* dynamic nodes of the detector and prescaler float in the operating point
-* with a clock high, and 1 GOhm on every node gives them a DC path
-.options method=trap rshunt=1e9
+* The run starts from the presets with every other node at 0 V (uic),
+* because the operating point of the dynamic nodes and of the bank's
+* floating capacitor plates is singular.
+.options method=trap
 .save {SAVED}
-.tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+.tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -150,13 +164,21 @@ echo {ngspice.END_MARKER}
 """
 
 
-def reference_source(first_edge):
-    """REFIN from a pulse source through 200 Ohm, 20 ps edges."""
-    if first_edge is None:
+def reference_source(edges=(), short=None):
+    """REFIN through 200 Ohm with 20 ps edges: a pulse at each rising edge.
+
+    Pulses are half a reference period wide, except the one starting at
+    `short`, which is CLEARING_WIDTH wide.
+    """
+    if not edges:
         return "vref refsource 0 0\nrref refsource refin 200"
-    half = REFERENCE_PERIOD / 2
-    return (f"vref refsource 0 pulse(0 {{vdd}} {first_edge:.6e} 20p 20p "
-            f"{half - 20e-12:.6e} {REFERENCE_PERIOD:.6e})\nrref refsource refin 200")
+    points = ["0 0"]
+    for edge in edges:
+        width = CLEARING_WIDTH if edge == short else REFERENCE_PERIOD / 2
+        for time, level in ((edge, "0"), (edge + EDGE, "{vdd}"), (edge + width, "{vdd}"),
+                            (edge + width + EDGE, "0")):
+            points.append(f"{time:.6e} {level}")
+    return f"vref refsource 0 pwl({' '.join(points)})\nrref refsource refin 200"
 
 
 # ----------------------------------------------------------------------------
@@ -175,11 +197,11 @@ class OpenLoop:
             start = index * DWELL
             points += [f"{start:.6e} {voltage:.6f}", f"{start + DWELL - 1e-12:.6e} {voltage:.6f}"]
             edges.append((start + SETTLE, start + DWELL))
-        stimulus = (reference_source(None) + "\n"
+        stimulus = (reference_source() + "\n"
                     + f"vforce vctrl 0 pwl({' '.join(points)})")
         data = self.folder / f"{name}.dat"
         text = deck(f"loop bench open loop {name}", self.cells, band, MID_TRIM, 0, stimulus,
-                    len(voltages) * DWELL, data, ".ic v(xcore.p1)=0")
+                    len(voltages) * DWELL, data)
         ngspice.run(text, self.folder, name)
         table = measure.read_table(data, ["v(clkout)"])
         result = [measure.frequency(table["time"], table["v(clkout)"], vdd() / 2, start, stop)
@@ -244,39 +266,54 @@ def interpolate(voltages, frequencies):
 # Closed loop
 # ----------------------------------------------------------------------------
 def closed_loop(folder, cells, band, lock):
-    # FB starts high, so its first rising edge is at least its low phase away
-    preset = (f".ic v(xcore.xlpf.zero)={lock:.6f} v(vctrl)={lock * (1 + VCTRL_OFFSET):.6f}"
-              f" v(xcore.p1)=0 v(fbclk)={vdd():.4f}")
+    """Start-up with the pump off, then 48 reference cycles from the preset state.
 
-    # first feedback edge with the pump off
+    Every node but the presets starts at 0 V, so the bias and the dividers
+    need a few nanoseconds, and the detector may come up in any state. The
+    pump stays disabled while two FB edges without REF leave the detector
+    with DN set and a clearing REF edge resets it. REF then resumes 20
+    degrees ahead of the next FB edge, just after the pump is enabled.
+    """
+    preset = f".ic v(xcore.xlpf.zero)={lock:.6f} v(vctrl)={lock * (1 + VCTRL_OFFSET):.6f}"
+    level = vdd() / 2
+
+    # feedback timing with the pump off
     probe = folder / "timing.dat"
-    early_edge = 0.1e-9
-    text = deck("loop bench timing", cells, band, MID_TRIM, 0, reference_source(early_edge),
-                6e-9, probe, preset)
+    text = deck("loop bench timing", cells, band, MID_TRIM, 0, reference_source([PROBE_EDGE]),
+                START_UP + 3 * REFERENCE_PERIOD, probe, preset)
     ngspice.run(text, folder, "timing")
     table = measure.read_table(probe, ["v(refclk)", "v(fbclk)"])
-    level = vdd() / 2
-    buffer_delay = measure.crossings(table["time"], table["v(refclk)"], level)[0] - (early_edge + 10e-12)
-    # the detector must see REF first, so no FB edge may precede it
-    feedback = measure.crossings(table["time"], table["v(fbclk)"], level)
-    if len(feedback) == 0:
-        raise BenchError("no feedback edge in the first 6 ns")
-    if feedback[0] < EARLIEST_FEEDBACK:
-        raise BenchError(f"the first feedback edge comes at {feedback[0] * 1e9:.3f} ns, "
-                         "too early to place the reference before it")
+    buffer_delay = measure.crossings(table["time"], table["v(refclk)"], level)[0] - (PROBE_EDGE + EDGE / 2)
+    feedback = list(measure.crossings(table["time"], table["v(fbclk)"], level))
+    after_probe = [index for index, edge in enumerate(feedback) if edge > PROBE_EDGE + 0.2e-9]
+    candidates = [index for index in range(len(feedback))
+                  if feedback[index] >= START_UP and index - 2 >= (after_probe[0] if after_probe else len(feedback))]
+    if not candidates:
+        raise BenchError(f"no feedback edge after {START_UP * 1e9:.0f} ns with two before it: "
+                         + ", ".join(f"{edge * 1e9:.3f}" for edge in feedback) + " ns")
+    first = candidates[0]
     late = PHASE_STEP_DEG / 360 * REFERENCE_PERIOD
-    first_edge = feedback[0] - late - buffer_delay - 10e-12
-    log(f"refbuf delay {buffer_delay * 1e12:.2f} ps, first FB edge {feedback[0] * 1e9:.4f} ns, "
-        f"REFIN edge at {first_edge * 1e9:.4f} ns")
+    clearing = feedback[first - 1] + CLEARING_DELAY
+    first_edge = feedback[first] - late - buffer_delay - EDGE / 2
+    enable = clearing + ENABLE_DELAY
+    if not clearing + CLEARING_WIDTH < enable < first_edge - 0.2e-9:
+        raise BenchError(f"the FB period {1e9 * (feedback[first] - feedback[first - 1]):.3f} ns leaves no room "
+                         "for the clearing edge and the pump enable")
+    log(f"refbuf delay {buffer_delay * 1e12:.2f} ps, FB edges "
+        + ", ".join(f"{edge * 1e9:.4f}" for edge in feedback) + " ns")
+    log(f"clearing REF edge {clearing * 1e9:.4f} ns, pump enabled {enable * 1e9:.4f} ns, "
+        f"first REFIN edge {first_edge * 1e9:.4f} ns for FB at {feedback[first] * 1e9:.4f} ns")
 
     # 48 reference cycles
     data = folder / "closed.dat"
-    stop = first_edge + (CYCLES + 1) * REFERENCE_PERIOD + 0.2e-9
-    text = deck("loop bench closed loop", cells, band, MID_TRIM, 1, reference_source(first_edge),
+    edges = [PROBE_EDGE, clearing] + [first_edge + cycle * REFERENCE_PERIOD for cycle in range(CYCLES + 1)]
+    stop = edges[-1] + 0.3e-9
+    text = deck("loop bench closed loop", cells, band, MID_TRIM, enable, reference_source(edges, clearing),
                 stop, data, preset)
     ngspice.run(text, folder, "closed")
     table = measure.read_table(data, ["v(refclk)", "v(fbclk)", "i(vdd)"])
-    reference = measure.crossings(table["time"], table["v(refclk)"], level)
+    reference = [edge for edge in measure.crossings(table["time"], table["v(refclk)"], level)
+                 if edge > first_edge]
     feedback = measure.crossings(table["time"], table["v(fbclk)"], level)
     if len(reference) < CYCLES + 1:
         raise BenchError(f"only {len(reference)} reference edges in the closed-loop run")
