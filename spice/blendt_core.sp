@@ -29,6 +29,9 @@ xoutbuf   VDD VSS P1 CLKOUT                                    outbuf
 xtapmain  VDD VSS P2 PRESCALE                                  tapbuf
 xtapdummy VDD VSS P3 DUMMY                                     tapbuf
 
+* dummy tap loaded like the prescaler clock; left bare it aborted at ff, -40 C
+cdummy    DUMMY VSS {0.5f*cap_scale}
+
 * ----------------------------------------------------------------------------
 * Dividers and arbiter
 * ----------------------------------------------------------------------------
