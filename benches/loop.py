@@ -72,6 +72,8 @@ def subcircuits(text):
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt":
+            if current is not None:
+                raise BenchError(f".subckt {current} has no .ends before .subckt {words[1]}")
             current, lines = words[1].lower(), [line]
         elif current is not None:
             lines.append(line)
@@ -110,6 +112,8 @@ def bits(value, count):
 
 def pin_drivers(band, trim, pump_enable):
     """Static control pins, each from its own level through 1 kOhm."""
+    if not (0 <= band < BANDS and 0 <= trim < 64):
+        raise BenchError(f"band {band} or trim {trim} is out of range")
     levels = {}
     for index, bit in enumerate(bits(band, 5)):
         levels[f"b{index}"] = bit
@@ -172,6 +176,10 @@ def reference_source(edges=(), short=None):
     """
     if not edges:
         return "vref refsource 0 0\nrref refsource refin 200"
+    if any(later < earlier + REFERENCE_PERIOD / 2 + EDGE for earlier, later in zip(edges, edges[1:])
+           if earlier != short) or any(later < earlier + CLEARING_WIDTH + EDGE
+                                       for earlier, later in zip(edges, edges[1:]) if earlier == short):
+        raise BenchError("reference edges out of order or overlapping")
     points = ["0 0"]
     for edge in edges:
         width = CLEARING_WIDTH if edge == short else REFERENCE_PERIOD / 2
@@ -250,7 +258,11 @@ class OpenLoop:
 def interpolate(voltages, frequencies):
     """VCTRL at the target from log frequency, linear between the nearest two points."""
     import math
+    if len(voltages) != len(frequencies) or len(voltages) < 2:
+        raise BenchError("interpolation needs one frequency per voltage, two or more")
     pairs = sorted(zip(voltages, frequencies))
+    if any(f2 <= f1 for (_, f1), (_, f2) in zip(pairs, pairs[1:])):
+        raise BenchError("the frequency does not rise with VCTRL")
     logs = [(voltage, math.log(frequency)) for voltage, frequency in pairs]
     goal = math.log(TARGET_FREQUENCY)
     for (v1, l1), (v2, l2) in zip(logs, logs[1:]):

@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+# ============================================================================
+# ring.py    Ring oscillator band bench
+# ============================================================================
+"""Frequency of every band of the ring at Vctrl 0.27, 0.35 and 0.43 V.
+
+Each band is one transient of bias, v2i and ring with its real loads: outbuf
+into the 20 fF clock root on P1, a tapbuf into the prescaler's clock load on
+P2, and the dummy tapbuf on P3. Vctrl steps through the three voltages, and
+the frequency of P1 is taken at VDD/2 after each step has settled.
+"""
+
+import csv
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from blendt import measure, ngspice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+BANDS = 32
+VCTRL_STEPS = (0.27, 0.35, 0.43)
+CYCLES = 10                     # least cycles measured at each step
+SPARE_CYCLES = 1
+PERIOD_MARGIN = 1.03            # on the period extrapolated from faster bands
+FIRST_STEP = 1.1                # period ratio of band 1 to band 0
+FIRST_PERIOD = 200e-12          # band 0 has no faster band to go by
+START = 0.3e-9
+SETTLE = 0.12e-9
+EDGE = 20e-12
+MAX_STEP = 2e-12
+RETRIES = 1
+
+TARGET_FREQUENCY = 6.0e9
+LOCK_RANGE = (0.30, 0.40)
+
+SOURCE_RESISTANCE = "1k"
+PRESCALER_LOAD = "0.5f"
+CLOCK_ROOT_LOAD = "20f"
+
+SAVED = "v(p1) i(vosc)"
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Run plan of one band
+# ----------------------------------------------------------------------------
+def expected_periods(history):
+    """Periods expected at each step of the next band, from the faster bands.
+
+    The bank adds one unit capacitance a code, so the period grows nearly
+    linearly with the code and two bands are enough to extrapolate.
+    """
+    if not history:
+        return [FIRST_PERIOD] * len(VCTRL_STEPS)
+    if len(history) == 1:
+        return [FIRST_STEP * p for p in history[-1]]
+    return [max(2 * last - before, last) for last, before in zip(history[-1], history[-2])]
+
+
+def dwell_times(periods):
+    """Time spent at each Vctrl step, from the periods expected there."""
+    if len(periods) != len(VCTRL_STEPS):
+        raise BenchError(f"{len(periods)} periods for {len(VCTRL_STEPS)} steps")
+    times = []
+    for k, period in enumerate(periods):
+        if not period > 0:
+            raise BenchError(f"expected period {period!r} at step {k} is not positive")
+        settle = START if k == 0 else SETTLE
+        times.append(settle + (CYCLES + SPARE_CYCLES) * PERIOD_MARGIN * period)
+    return times
+
+
+def windows(dwells):
+    """(start, stop) of the measured part of each step."""
+    found, start = [], 0.0
+    for k, dwell in enumerate(dwells):
+        settle = START if k == 0 else SETTLE
+        found.append((start + settle, start + dwell))
+        start += dwell
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def deck(code, dwells, header, netlist):
+    bits = []
+    for j in range(5):
+        level = "VDD" if (code >> j) & 1 else "0"
+        bits.append(f"RB{j}   {level} B{j} {SOURCE_RESISTANCE}")
+
+    points, start = [f"0 {VCTRL_STEPS[0]}"], 0.0
+    for k in range(1, len(VCTRL_STEPS)):
+        start += dwells[k - 1]
+        points.append(f"{start:.6e} {VCTRL_STEPS[k - 1]}")
+        points.append(f"{start + EDGE:.6e} {VCTRL_STEPS[k]}")
+    stop = sum(dwells)
+    name = f"band{code:02d}"
+
+    return f"""ring band {code}
+* ============================================================================
+* {name}.sp    Ring band {code} with Vctrl stepped
+* ============================================================================
+.include {header}
+.include {netlist}
+* A loose trtol only saves rejected steps: the max step bounds every step.
+.options method=trap trtol=20
+
+* ----------------------------------------------------------------------------
+* Supplies, bias and band code
+* ----------------------------------------------------------------------------
+VDD   VDD  0 {{vdd}}
+VOSC  VOSC 0 {{vdd}}
+RPDN  PDN  0 {SOURCE_RESISTANCE}
+XBIAS VDD 0 PDN NBIAS NCAS PBIAS PCAS RBIAS VHALF bias
+{chr(10).join(bits)}
+
+* ----------------------------------------------------------------------------
+* Vctrl steps
+* ----------------------------------------------------------------------------
+VCS   VCS  0 PWL({" ".join(points)})
+RCS   VCS  VCTRL {SOURCE_RESISTANCE}
+
+* ----------------------------------------------------------------------------
+* Oscillator and its loads
+* ----------------------------------------------------------------------------
+XV2I  VOSC 0 VCTRL RBIAS SN SP v2i
+XRING VOSC 0 SN SP B0 B1 B2 B3 B4 P1 P2 P3 ring
+XOUT  VDD 0 P1 CLKOUT outbuf
+XTAP  VDD 0 P2 PCLK tapbuf
+XDUM  VDD 0 P3 PDUM tapbuf
+CROOT CLKOUT 0 {CLOCK_ROOT_LOAD}
+CPRE  PCLK   0 {PRESCALER_LOAD}
+CDUM  PDUM   0 {PRESCALER_LOAD}
+
+* inter-cell wires
+CW1   P1    0 {{wire_cap}}
+CW2   P2    0 {{wire_cap}}
+CW3   P3    0 {{wire_cap}}
+CW4   SN    0 {{wire_cap}}
+CW5   SP    0 {{wire_cap}}
+CW6   RBIAS 0 {{wire_cap}}
+CW7   VCTRL 0 {{wire_cap}}
+
+* The operating point of a ring is its metastable state, and the ASAP7
+* models can converge to a nonsense one there, so the run starts from these
+* values without an operating point.
+.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
+
+.save {SAVED}
+.control
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {SAVED}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Measurement of one band
+# ----------------------------------------------------------------------------
+def measure_band(table, dwells, vdd):
+    """Frequency and mean oscillator supply current at each Vctrl step."""
+    time, p1, current = table["time"], table["v(p1)"], table["i(vosc)"]
+    frequencies, currents = [], []
+    for start, stop in windows(dwells):
+        stop = min(stop, time[-1])
+        edges = measure.crossings(time, p1, vdd / 2, "rise", start, stop)
+        if edges.size < CYCLES + 1:
+            return None, None
+        frequencies.append(measure.frequency(time, p1, vdd / 2, start, stop))
+        currents.append(-measure.charge(time, current, start, stop) / (stop - start))
+    return frequencies, currents
+
+
+def run_band(code, periods, folder, header, netlist, vdd):
+    name = f"band{code:02d}"
+    for attempt in range(RETRIES + 1):
+        dwells = dwell_times(periods)
+        ngspice.run(deck(code, dwells, header, netlist), folder, name)
+        table = measure.read_table(folder / f"{name}.txt", SAVED.split())
+        frequencies, currents = measure_band(table, dwells, vdd)
+        (folder / f"{name}.txt").unlink()
+        if frequencies is not None:
+            return frequencies, currents
+        log(f"band {code}: fewer than {CYCLES} cycles at a step, rerun with twice the dwell")
+        periods = [2 * p for p in periods]
+    raise BenchError(f"band {code}: fewer than {CYCLES} cycles at a step after {RETRIES} rerun")
+
+
+# ----------------------------------------------------------------------------
+# Lock point
+# ----------------------------------------------------------------------------
+def lock_point(frequencies, target=TARGET_FREQUENCY, steps=VCTRL_STEPS):
+    """Vctrl and local kappa where a band reaches the target, or None.
+
+    ln f is taken as linear between adjacent steps.
+    """
+    if len(frequencies) != len(steps):
+        raise BenchError(f"{len(frequencies)} frequencies for {len(steps)} steps")
+    for k in range(len(steps) - 1):
+        low, high = frequencies[k], frequencies[k + 1]
+        if not (low > 0 and high > 0):
+            raise BenchError(f"frequencies {low!r}, {high!r} are not positive")
+        if min(low, high) <= target <= max(low, high) and low != high:
+            gain = measure.kappa(low, high, steps[k], steps[k + 1])
+            return steps[k] + math.log(target / low) / gain, gain
+    return None
+
+
+def choose_lock_band(table, target=TARGET_FREQUENCY):
+    """Band whose lock Vctrl for the target lies nearest the middle step."""
+    middle = VCTRL_STEPS[len(VCTRL_STEPS) // 2]
+    best = None
+    for code, frequencies in enumerate(table):
+        point = lock_point(frequencies, target)
+        if point is None:
+            continue
+        if best is None or abs(point[0] - middle) < abs(best[1] - middle):
+            best = (code, point[0], point[1])
+    return best
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise BenchError("SIGNOFF_DIR is not set or not a folder (run under signoff)")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise BenchError("SIGNOFF_HEADER is not set or missing (run under signoff)")
+    netlist = ngspice.netlist_path()
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+
+    frequency_table, current_table, history = [], [], []
+    for code in range(BANDS):
+        periods = expected_periods(history)
+        frequencies, currents = run_band(code, periods, folder, header, netlist, vdd)
+        frequency_table.append(frequencies)
+        current_table.append(currents)
+        history.append([1 / f for f in frequencies])
+        log(f"band {code:2d}: " + "  ".join(f"{f / 1e9:6.3f}" for f in frequencies) + " GHz")
+
+    # band rows
+    bands = [(f[0], f[-1]) for f in frequency_table]
+    floor = min(low for low, _ in bands)
+    ceiling = max(high for _, high in bands)
+    overlap, worst = measure.band_overlap(bands)
+
+    # band table for the log and the loop bench
+    rows = []
+    log("band  f(0.27)  f(0.35)  f(0.43) GHz   span   kappa /V   I(0.35) uA")
+    for code, (frequencies, currents) in enumerate(zip(frequency_table, current_table)):
+        span = measure.span(frequencies[0], frequencies[-1])
+        gain = measure.kappa(frequencies[0], frequencies[-1], VCTRL_STEPS[0], VCTRL_STEPS[-1])
+        rows.append([code] + [f"{f:.6e}" for f in frequencies]
+                    + [f"{span:.4f}", f"{gain:.4f}", f"{currents[1]:.6e}"])
+        log(f"{code:4d}  " + "  ".join(f"{f / 1e9:7.3f}" for f in frequencies)
+            + f"      {span:6.3f}   {gain:6.3f}     {currents[1] * 1e6:7.1f}")
+    with open(folder / "ring_bands.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "f_0v27_hz", "f_0v35_hz", "f_0v43_hz", "span", "kappa_per_v",
+                         "oscillator_current_0v35_a"])
+        writer.writerows(rows)
+    log(f"least overlap between bands {worst} and {worst + 1}")
+
+    # lock point at 6 GHz
+    lock = choose_lock_band(frequency_table)
+    if lock is None:
+        raise BenchError(f"no band reaches {TARGET_FREQUENCY / 1e9:.1f} GHz")
+    code, vctrl, gain = lock
+    current = current_table[code][1]
+    log(f"lock at {TARGET_FREQUENCY / 1e9:.1f} GHz: band {code}, Vctrl {vctrl:.4f} V, "
+        f"kappa {gain:.3f} /V, ring and v2i {current * 1e6:.1f} uA, {current * vdd * 1e3:.4f} mW")
+    if not LOCK_RANGE[0] <= vctrl <= LOCK_RANGE[1]:
+        log(f"lock Vctrl {vctrl:.4f} V lies outside {LOCK_RANGE[0]} to {LOCK_RANGE[1]} V")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
+
+    print(f"band_floor_ghz = {floor / 1e9:.4f}")
+    print(f"band_ceiling_ghz = {ceiling / 1e9:.4f}")
+    print(f"band_overlap_pct = {overlap:.3f}")
+    print(f"lock_band = {code}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"lock_kappa_per_v = {gain:.4f}")
+    print(f"ring_power_mw = {current * vdd * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, measure.MeasureError) as exc:
+        print(f"ring.py: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,357 @@
+# ============================================================================
+# test_loop_bench.py    Band search and deck pieces of the loop bench
+# ============================================================================
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import loop  # noqa: E402
+from blendt import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+
+
+# ----------------------------------------------------------------------------
+# Made-up ring law
+# ----------------------------------------------------------------------------
+def ring_law(scale=9e9, gain=1.3, curve=0.0):
+    """f(band, V) = scale * exp(gain (V - 0.35) + curve (V - 0.35)^2) / (1 + 0.08 band)."""
+    def frequency(band, voltage):
+        x = voltage - 0.35
+        return scale * math.exp(gain * x + curve * x * x) / (1 + 0.08 * band)
+    return frequency
+
+
+def root(law, band, low=0.0, high=0.7):
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if law(band, middle) < loop.TARGET_FREQUENCY:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+class FakeOpenLoop(loop.OpenLoop):
+    """Open loop whose frequencies come from a law instead of ngspice."""
+
+    def __init__(self, law):
+        super().__init__("unused", "unused")
+        self.law, self.calls = law, []
+
+    def frequencies(self, band, voltages):
+        self.calls.append((band, list(voltages)))
+        return [self.law(band, voltage) for voltage in voltages]
+
+
+# ----------------------------------------------------------------------------
+# Netlist of the cells
+# ----------------------------------------------------------------------------
+def test_subcircuits_splits_blocks():
+    text = (CASES / "loop_cells.spice").read_text()
+    blocks = loop.subcircuits(text)
+    assert list(blocks) == ["refbuf", "pfd", "cp"]
+    assert blocks["pfd"].splitlines() == [".SUBCKT PFD VDD VSS REF FB UP UPB", "+ DN DNB",
+                                          "m1 UP REF VSS VSS nmos", ".ENDS PFD"]
+    assert blocks["refbuf"].splitlines()[-1] == ".ends refbuf"
+    assert "detector" not in "".join(blocks.values())
+    assert loop.subcircuits("") == {}
+
+
+def test_subcircuits_last_block_unterminated():
+    with pytest.raises(loop.BenchError, match="cp"):
+        loop.subcircuits(".subckt cp a b\nr1 a b 1k\n")
+
+
+def test_subcircuits_inner_block_unterminated():
+    with pytest.raises(loop.BenchError):
+        loop.subcircuits((CASES / "loop_unterminated.spice").read_text())
+
+
+def test_cells_file_without_behavioural_views(tmp_path):
+    netlist = CASES / "loop_cells.spice"
+    assert loop.cells_file(tmp_path, netlist, []) == netlist
+    assert not list(tmp_path.iterdir())
+
+
+def test_cells_file_swaps_named_cells(tmp_path):
+    path = loop.cells_file(tmp_path, CASES / "loop_cells.spice", ["pfd", "cp"])
+    text = path.read_text()
+    includes = re.findall(r'^\.include "(.+)"$', text, re.M)
+    assert [Path(name).name for name in includes] == ["digital.sp", "pfd.sp", "cp.sp"]
+    assert all(Path(name).is_file() for name in includes)
+    assert ".subckt refbuf" in text
+    assert "PFD" not in text and ".subckt cp" not in text
+
+
+def test_cells_file_bad_inputs(tmp_path):
+    with pytest.raises(loop.BenchError, match="nosuchcell"):
+        loop.cells_file(tmp_path, CASES / "loop_cells.spice", ["nosuchcell"])
+    with pytest.raises(OSError):
+        loop.cells_file(tmp_path, CASES / "loop_missing.spice", ["pfd"])
+    cut = tmp_path / "cut.spice"
+    cut.write_text((CASES / "loop_cells.spice").read_text().replace(".ends cp", ""))
+    with pytest.raises(loop.BenchError, match="cp"):
+        loop.cells_file(tmp_path, cut, ["pfd"])
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+def pin_levels(text):
+    """{pin: level} from the vpin and rpin lines; level is 0, 1 or the pwl text."""
+    levels, wiring = {}, {}
+    for line in text.splitlines():
+        words = line.split(maxsplit=3)
+        if words[0].startswith("vpin_"):
+            pin = words[0][5:]
+            assert words[1:3] == [f"drive_{pin}", "0"]
+            levels[pin] = {"0": 0, "{vdd}": 1}.get(words[3], words[3])
+        elif words[0].startswith("rpin_"):
+            wiring[words[0][5:]] = words[1:]
+    assert all(wiring[pin] == [f"drive_{pin}", pin, "1k"] for pin in levels)
+    assert set(wiring) == set(levels)
+    return levels
+
+
+def test_bits_lsb_first():
+    assert loop.bits(6, 5) == [0, 1, 1, 0, 0]
+    assert loop.bits(32, 6) == [0, 0, 0, 0, 0, 1]
+    assert loop.bits(31, 5) == [1] * 5
+
+
+def test_pin_drivers_levels():
+    levels = pin_levels(loop.pin_drivers(6, 33, 0))
+    assert [levels[f"b{index}"] for index in range(5)] == [0, 1, 1, 0, 0]
+    assert [levels[f"t{index}"] for index in range(6)] == [1, 0, 0, 0, 0, 1]
+    assert (levels["s0"], levels["s1"]) == (0, 1)
+    assert (levels["hold"], levels["holdb"], levels["pdn"], levels["pumpen"]) == (0, 1, 0, 0)
+    assert pin_levels(loop.pin_drivers(6, 33, 1))["pumpen"] == 1
+
+
+def test_pin_drivers_timed_pump_enable():
+    level = pin_levels(loop.pin_drivers(0, 32, 3e-9))["pumpen"]
+    numbers = re.fullmatch(r"pwl\((.*)\)", level).group(1).split()
+    assert numbers[-1] == "{vdd}"
+    points = [float(word) for word in numbers[:-1]]
+    assert points == pytest.approx([0, 0, 3e-9, 0, 3e-9 + loop.EDGE])
+
+
+def test_pin_drivers_rejects_codes_out_of_range():
+    with pytest.raises(loop.BenchError):
+        loop.pin_drivers(loop.BANDS, loop.MID_TRIM, 0)
+
+
+def pwl_points(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    words = re.search(r"pwl\((.*)\)", line).group(1).replace("{vdd}", str(VDD)).split()
+    values = [float(word) for word in words]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_reference_source_idle():
+    text = loop.reference_source()
+    assert text.splitlines() == ["vref refsource 0 0", "rref refsource refin 200"]
+
+
+def test_reference_source_edges_and_widths():
+    edges = [0.5e-9, 4.3e-9, 8.0e-9]
+    text = loop.reference_source(edges, short=4.3e-9)
+    assert text.splitlines()[1] == "rref refsource refin 200"
+    time, level = pwl_points(text, "vref")
+    assert np.all(np.diff(time) >= 0)
+    rises = measure.crossings(time, level, VDD / 2, "rise")
+    falls = measure.crossings(time, level, VDD / 2, "fall")
+    half = loop.EDGE / 2
+    assert rises == pytest.approx([edge + half for edge in edges], abs=1e-15)
+    widths = [loop.REFERENCE_PERIOD / 2, loop.CLEARING_WIDTH, loop.REFERENCE_PERIOD / 2]
+    assert falls == pytest.approx([edge + width + half for edge, width in zip(edges, widths)], abs=1e-15)
+
+
+def test_reference_source_rejects_overlapping_edges():
+    with pytest.raises(loop.BenchError):
+        loop.reference_source([2e-9, 1e-9])
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+def test_interpolate_known_answer():
+    law = ring_law()
+    voltages = [0.31, 0.35, 0.39]
+    expected = 0.35 + math.log(6.0 / 9.0) / 1.3
+    assert expected < 0.31
+    for band, answer in ((0, expected), (6, root(law, 6))):
+        frequencies = [law(band, voltage) for voltage in voltages]
+        assert loop.interpolate(voltages, frequencies) == pytest.approx(answer, abs=1e-9)
+        assert loop.interpolate(voltages[::-1], frequencies[::-1]) == pytest.approx(answer, abs=1e-9)
+
+
+def test_interpolate_extrapolates_above():
+    law = ring_law(scale=3e9)
+    frequencies = [law(0, voltage) for voltage in (0.31, 0.35, 0.39)]
+    answer = 0.35 + math.log(2.0) / 1.3
+    assert loop.interpolate([0.31, 0.35, 0.39], frequencies) == pytest.approx(answer, abs=1e-9)
+
+
+def test_interpolate_uses_the_nearest_segment():
+    # gain 1.0 /V below 0.35 V and 2.0 /V above, 6 GHz reached in the upper segment
+    frequencies = [6e9 * math.exp(-0.06), 6e9 * math.exp(-0.02), 6e9 * math.exp(0.06)]
+    assert loop.interpolate([0.31, 0.35, 0.39], frequencies) == pytest.approx(0.36, abs=1e-9)
+
+
+def test_interpolate_bad_inputs():
+    with pytest.raises(loop.BenchError):
+        loop.interpolate([0.31, 0.35, 0.39], [5e9, 5e9, 5e9])
+    with pytest.raises(loop.BenchError):
+        loop.interpolate([], [])
+    with pytest.raises(ValueError):
+        loop.interpolate([0.31, 0.35], [0.0, 6e9])
+
+
+def test_interpolate_rejects_falling_frequency():
+    with pytest.raises(loop.BenchError):
+        loop.interpolate([0.31, 0.35, 0.39], [6.5e9, 6.0e9, 5.5e9])
+
+
+def test_interpolate_rejects_unequal_lengths():
+    with pytest.raises(loop.BenchError):
+        loop.interpolate([0.31, 0.35, 0.39], [5.5e9, 6.5e9])
+
+
+# ----------------------------------------------------------------------------
+# Band search and lock voltage
+# ----------------------------------------------------------------------------
+def test_band_search_nearer_band_above():
+    # 6 GHz at band 6.25: band 6 is 81 MHz above, band 7 231 MHz below
+    opened = FakeOpenLoop(ring_law())
+    band, measured = opened.band_search()
+    assert band == 6
+    assert {6, 7} <= set(measured)
+    assert len(measured) <= 8
+    assert all(voltages == [loop.HOLD_VOLTAGE] for _, voltages in opened.calls)
+    assert measured[6] == pytest.approx(9e9 / 1.48)
+
+
+def test_band_search_nearer_band_below():
+    # 6 GHz at band 6.8: band 6 is 259 MHz above, band 7 62 MHz below
+    opened = FakeOpenLoop(ring_law(scale=6e9 * 1.544))
+    band, measured = opened.band_search()
+    assert band == 7
+    assert {6, 7} <= set(measured)
+
+
+def test_band_search_ends_of_the_range():
+    band, measured = FakeOpenLoop(ring_law(scale=5.5e9)).band_search()
+    assert band == 0 and list(measured) == [0]
+    band, measured = FakeOpenLoop(ring_law(scale=30e9)).band_search()
+    assert band == loop.BANDS - 1 and sorted(measured) == [0, loop.BANDS - 1]
+
+
+def test_lock_voltage_known_answer():
+    opened = FakeOpenLoop(ring_law())
+    assert opened.lock_voltage(6) == pytest.approx(root(ring_law(), 6), abs=1e-9)
+    assert opened.calls[0][0] == 6
+    assert opened.calls[0][1] == pytest.approx([0.31, 0.35, 0.39])
+
+
+def test_lock_voltage_refines_a_curved_law():
+    law = ring_law(curve=6.0)
+    opened = FakeOpenLoop(law)
+    coarse = loop.interpolate([0.31, 0.35, 0.39], [law(6, voltage) for voltage in (0.31, 0.35, 0.39)])
+    answer = root(law, 6)
+    assert abs(coarse - answer) > 1e-3
+    assert opened.lock_voltage(6) == pytest.approx(answer, abs=2e-5)
+    assert len(opened.calls) >= 2
+
+
+def test_lock_voltage_that_does_not_settle():
+    class Wandering(FakeOpenLoop):
+        def frequencies(self, band, voltages):
+            self.calls.append((band, list(voltages)))
+            if len(voltages) == 3:
+                return [5.5e9, 6.0e9, 6.5e9]
+            # a flat slope pushes every estimate far from the last one
+            return [5.9e9, 5.901e9]
+
+    with pytest.raises(loop.BenchError, match="did not settle"):
+        Wandering(ring_law()).lock_voltage(3)
+
+
+def test_lock_voltage_flat_band():
+    with pytest.raises(loop.BenchError):
+        FakeOpenLoop(lambda band, voltage: 5e9).lock_voltage(3)
+
+
+# ----------------------------------------------------------------------------
+# Open loop through a fake simulator
+# ----------------------------------------------------------------------------
+def fake_run(law, step=1e-12, broken=None):
+    """ngspice.run stand-in: a ring at law(band, VCTRL) that runs at half speed while it settles."""
+    def run(text, folder, name):
+        band = sum(1 << index for index in range(5)
+                   if re.search(rf"^vpin_b{index} \S+ 0 \{{vdd\}}$", text, re.M))
+        times, voltages = pwl_points(text, "vforce")
+        stop = float(re.search(r"^\.tran 1p (\S+)", text, re.M).group(1))
+        data = re.search(r"^wrdata (\S+) ", text, re.M).group(1)
+
+        time = np.arange(0.0, stop + step / 2, step)
+        vctrl = np.interp(time, times, voltages)
+        frequency = np.array([law(band, voltage) for voltage in vctrl])
+        since_step = np.mod(time, loop.DWELL)
+        frequency[since_step < 0.6 * loop.SETTLE] *= 0.5
+        phase = 2 * math.pi * np.cumsum(frequency) * step
+        clock = VDD / 2 + VDD / 2 * np.sin(phase)
+        if broken == "flat":
+            clock[:] = VDD
+        columns = ["time", "v(clkout)", "v(vctrl)"]
+        if broken == "column":
+            columns[1] = "v(refclk)"
+        rows = np.column_stack([time, clock, vctrl])
+        np.savetxt(data, rows, fmt="%.9e", header=" ".join(columns), comments="")
+        return f"{loop.ngspice.END_MARKER}\n"
+    return run
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    header.write_text(f".param vdd={VDD}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def test_open_loop_frequencies_per_step(bench, monkeypatch):
+    law = ring_law()
+    monkeypatch.setattr(loop.ngspice, "run", fake_run(law))
+    opened = loop.OpenLoop(bench, "cells.spice")
+    voltages = [0.31, 0.35, 0.39]
+    measured = opened.frequencies(5, voltages)
+    assert measured == pytest.approx([law(5, voltage) for voltage in voltages], rel=1e-4)
+    assert (bench / "open01.dat").is_file()
+
+
+def test_open_loop_search_and_lock(bench, monkeypatch):
+    law = ring_law()
+    monkeypatch.setattr(loop.ngspice, "run", fake_run(law))
+    opened = loop.OpenLoop(bench, "cells.spice")
+    band, _ = opened.band_search()
+    assert band == 6
+    assert opened.lock_voltage(band) == pytest.approx(root(law, 6), abs=1e-4)
+
+
+@pytest.mark.parametrize("broken", ["flat", "column"])
+def test_open_loop_bad_output(bench, monkeypatch, broken):
+    monkeypatch.setattr(loop.ngspice, "run", fake_run(ring_law(), broken=broken))
+    with pytest.raises(measure.MeasureError):
+        loop.OpenLoop(bench, "cells.spice").frequencies(5, [0.35])
