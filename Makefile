@@ -22,11 +22,8 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop ring pump: netlist
+loop ring pump divider: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-divider: netlist
-	signoff sim $(CONFIG) divider --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -34,7 +31,7 @@ divider: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: netlist unit
+test: netlist unit divider
 	signoff run $(CONFIG)
 
 clean:

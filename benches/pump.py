@@ -7,6 +7,7 @@
 import math
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -344,6 +345,9 @@ def main():
     figures["trim_step_min_ua"] = min(steps)
     figures["trim_range_low_pct"] = 100.0 * (curve[0] / figures["iup_ua_0v35"] - 1)
     figures["trim_range_high_pct"] = 100.0 * (curve[-1] / figures["iup_ua_0v35"] - 1)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["ngspice_cpu_s"] = cpu.ru_utime + cpu.ru_stime
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -308,6 +308,7 @@ def main():
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"lock_kappa_per_v = {gain:.4f}")
     print(f"ring_power_mw = {current * vdd * 1e3:.4f}")
+    print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -33,8 +33,207 @@ named in each entry.
    uic from the presets, every other node at 0 V, and measures the first
    feedback edge in its own short run before it places the reference.
 
-1.3 Bridge outputs on transistor gates
+1.3 Start-up state under uic
+   Started with uic, the transistor divider drove FBCLK high 1.4 ps into the
+   run, and the detector could come up with UP or DN set, so the first REF
+   edge could not be placed 20 degrees ahead of a known FB edge. The bench
+   now keeps the pump disabled while the bias settles and two FB edges pass
+   without REF, which leaves the detector with DN set. A clearing REF edge
+   2 ns after the second resets it, the pump is enabled 1 ns later, and REF
+   resumes 20 degrees ahead of the next FB edge. C1's node and VCTRL hold
+   their presets through this start-up, since the pump is off.
+
+1.4 Bridge outputs on transistor gates
    A behavioural divider feeding the transistor detector failed its operating
    point although each ran alone. The XSPICE dac_bridge output drove the
    gates directly. Every behavioural digital output now goes through 1 kOhm,
    which adds about 1 ps into a 1 fF gate.
+
+2. Charge pump and bias
+-----------------------
+
+2.1 Trim units switched at NodeN
+   With the trim units in series with their own switches at the DN source
+   node, the DN plateau reached only 66 uA within the 200 ps pulse, because
+   the 500 nm channels of the units take about 100 ps to form. The units now
+   stay biased, and their current is steered into the node between the NMOS
+   mirror device and its cascode while DN is high, or to a dump node held at
+   the same level by a dummy cascode while it is low.
+
+2.2 Slow UP turn-on from PBIAS kick
+   UP turned on 45 to 50 ps after its edge. The NodeP swing kicked PBIAS by
+   120 mV through the gate capacitance of the PMOS source device. MOS
+   decoupling capacitors on PBIAS, PCAS, NBIAS and NCAS inside the pump (the
+   paper's CP and CN) brought the turn-on to 20 ps.
+
+2.3 Trim replica in triode
+   The PMOS of the trim replica went into triode with the trim gate near
+   0.6 V. Longer units (500 nm, gate now 0.44 V) and a replica switch fixed
+   it.
+
+2.4 Unlike mirrors in the first bias
+   The first bias fed its PBIAS and NBIAS legs from unlike mirrors, which
+   left about 20% between Iup and Idn. Both legs are now fed from matched UP
+   replicas.
+
+2.5 UP leakage at 125 C
+   With an lvt switch the UP path leaked 130 nA into OUT at ss and 125 C,
+   against a 50 nA budget. An rvt switch brought it to 16 nA.
+
+2.6 Last time step rejected
+   ngspice rejected a 2.5e-24 s last step whenever the stop time fell on the
+   2 ps grid, so the pump bench sets its stop time off the grid.
+
+2.7 Large MOS capacitors under uic
+   Started with uic, the bias and its MOS decoupling capacitors came up in a
+   false state (PBIAS at 0.93 V). The pump bench starts from an operating
+   point found with .ic on the bias nodes instead. The loop bench keeps uic
+   but gives the bias 6 ns or more to settle, with the pump off, before the
+   first reference edge that counts.
+
+3. Oscillator
+-------------
+
+3.1 Operating point of a ring forced by .ic
+   The ring with .ic on its taps converged to a false operating point (a
+   supply current of -6e18 A) and stuck at -0.21 V. The ring bench starts its
+   transients with uic.
+
+3.2 Unloaded dummy tap buffer
+   At ff and -40 C the run aborted with "Timestep too small", blamed on
+   unrelated nodes. The dummy tap buffer's output was unloaded. It now
+   carries 0.5 fF, as the prescaler clock input does, in the ring bench and
+   in the core.
+
+3.3 Supply pushing of a lightly starved ring
+   The first ring, with lvt l=40n inverters, pushed about 1.8 /V of its own
+   frequency (about 10 GHz/V at 6 GHz), and the RBIAS-based fixed current
+   added to it. slvt inverters at l=20n make the ring's own pushing negative,
+   so that the fixed current cancels it: -0.22 GHz/V at tt, +1.74 at ss and
+   -1.88 at ff from static +-10 mV steps at the lock point.
+
+3.4 Bank ratio with one-fin units
+   One-fin l=40n bank units gave a band ratio of only 2.5 to 3, because each
+   fin carries about 22.5 aF of fringe capacitance whatever its length.
+   Longer units with fewer fins (l=90n) fixed it. Units of l=110n made the
+   first bank step 9.0% at ff, over the 8% budget, so 90 nm was kept (7.5%).
+
+3.5 Gain compressed at high VCTRL
+   The V-to-I input device went into triode as its degeneration voltage rose
+   with the cascode bias at 0.45 V. The cascode bias is now 0.54 V.
+
+3.6 V-to-I resting at zero current
+   The cascode bias was derived from the SP diode's own current, so the cell
+   had a second operating point at zero current. A start-up device gated by
+   SN removes it.
+
+3.7 Ring bench CPU time
+   The ring bench first took 287 s at tt, 40% of it in the bias cell. Each
+   band's run length is now extrapolated from the two faster bands, the
+   settling time is one period, and trtol is 20, which moved the results by
+   less than 1e-5. It now takes 195 to 211 s.
+
+4. Detector and dividers
+------------------------
+
+4.1 Detector node at ff and -40 C
+   The detector's Y node sat at 0.42 V in the operating point at ff and
+   -40 C. Gate leakage of the output inverter outweighed the PMOS leakage
+   meant to hold it high. A weak keeper on Y (one fin, rvt, 100 nm, gated by
+   UP) holds it.
+
+4.2 Short reset pulse
+   With two-fin NOR pull-ups the reset pulse was 35 ps at tt and 27 ps at ff,
+   under the 30 to 50 ps target. One-fin pull-ups give 42 ps at tt and 31 ps
+   at ff.
+
+4.3 No operating point for the prescaler and divider
+   From an all-zero start the operating point of tspc4 feeding div456 gave
+   NaN at tt. The TSPC nodes float under a static clock, and a div456 latch
+   sat metastable. The divider bench starts with uic and the ring taps
+   preset, as the ring and loop benches do.
+
+4.4 False N+1 counts during the ramp
+   The first divider bench flagged one period per ratio at ss. The divider's
+   latency slid across one ring period during the VCTRL ramp, so a plain
+   count of ring edges between FB edges gained one with no fault. The bench
+   now interpolates the ring phase at each FB edge, and a missed or extra
+   edge still moves it by a whole period.
+
+4.5 Operating point of the detector at ss, -40 C, 0.665 V (open)
+   Every node of the detector alone, and of tspc4, goes to NaN in the
+   operating point at this crossing. The right state is a solution, since a
+   .nodeset of UP = DN = 0 converges to it, but no design change was found
+   that removes the need. The loop bench starts with uic and the pump bench
+   with .ic, so neither depends on it. It stands with the crossings in
+   signoff/pending.
+
+5. Swap sequence
+----------------
+
+The loop was first closed on behavioural views (benches/behavioural) and the
+cells were then swapped to transistors, one group at a time, each step
+adding to the one before. Every step ran the whole loop bench at tt (open
+loop search, then 48 cycles) on the first-cut cells as they stood during
+integration. The table below gives each step's figures. The arbiter stayed
+behavioural up to step 8, since its cell came last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cells added on transistors
+     - Lock cycle
+     - Static phase error (ps)
+     - Failure met
+   * - 0
+     - lpf (all other cells behavioural)
+     - 13
+     - 5.04
+     - 1.1
+   * - 1
+     - refbuf
+     - 13
+     - 5.91
+     -
+   * - 2
+     - pfd
+     - 13
+     - 8.25
+     - 1.2, 1.4
+   * - 3
+     - bias
+     - 13
+     - 7.82
+     -
+   * - 4
+     - cp
+     - 13
+     - 2.61
+     -
+   * - 5
+     - tspc4
+     - 13
+     - 2.81
+     - 1.2
+   * - 6
+     - div456
+     - 13
+     - 1.47
+     -
+   * - 7
+     - tapbuf, outbuf
+     - 13
+     - 1.46
+     -
+   * - 8
+     - v2i, ring (the behavioural ring reads VCTRL through the behavioural
+       v2i, so the two were swapped together)
+     - 13
+     - 2.01
+     - 1.2, 1.3
+
+The detector, the prescaler and the ring first failed the operating point
+of the bench (1.2), and the figures above are from runs made after its fix
+(uic, and the start-up of 1.3). The release figures in the README come from later cells (the ring was
+resized for supply pushing, 3.3) with every cell on transistors.

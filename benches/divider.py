@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+# ============================================================================
+# divider.py    Prescaler and divider edge-count bench
+# ============================================================================
+"""Every FB period must hold exactly N ring periods while the fastest band sweeps up."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from blendt import measure, ngspice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+RATIOS = ((16, 0, 0), (20, 1, 0), (24, 0, 1))     # N, S0, S1
+BAND = 0
+VCTRL_START = 0.27
+SETTLE = 3e-9
+RAMP = 32e-9
+HOLD = 3e-9
+MAX_STEP = 1.5e-12
+AVERAGE_CYCLES = 8
+LEAST_PERIODS = 10
+
+SOURCE_RESISTANCE = "1k"
+CLOCK_ROOT_LOAD = "20f"
+DUMMY_LOAD = "0.5f"
+
+SAVED = "v(p2) v(prescale) v(fbclk)"
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Edge counting
+# ----------------------------------------------------------------------------
+def period_cycles(clock_edges, divided_edges):
+    """Clock periods in each divided period, from the clock phase at each divided edge.
+
+    The divider's latency slides across a whole clock period during a ramp,
+    so a plain count of edges between divided edges can gain one without a
+    fault. The phase is interpolated between clock edges instead, and a
+    missed or extra edge still moves it by a whole period.
+    """
+    clock = np.asarray(clock_edges, dtype=float)
+    divided = np.asarray(divided_edges, dtype=float)
+    if clock.ndim != 1 or divided.ndim != 1:
+        raise measure.MeasureError("edge lists must be one-dimensional")
+    if divided.size < 2:
+        raise measure.MeasureError(f"{divided.size} divided edges, need at least 2 for a period")
+    for name, edges in (("clock", clock), ("divided", divided)):
+        if not np.all(np.isfinite(edges)):
+            raise measure.MeasureError(f"{name} edges hold NaN or infinity")
+        if np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"{name} edges do not increase")
+    if clock.size < 2 or clock[0] > divided[0] or clock[-1] < divided[-1]:
+        raise measure.MeasureError("the clock edges do not span the divided periods")
+    phase = np.interp(divided, clock, np.arange(clock.size))
+    return np.diff(phase)
+
+
+def miscounts(cycles, ratio):
+    """Indices of the periods whose nearest whole number of clock periods is not the ratio."""
+    if int(ratio) != ratio or ratio < 1:
+        raise measure.MeasureError(f"ratio {ratio!r} is not a positive whole number")
+    cycles = np.asarray(cycles, dtype=float)
+    if cycles.size == 0:
+        raise measure.MeasureError("no periods to check")
+    if not np.all(np.isfinite(cycles)):
+        raise measure.MeasureError("period lengths hold NaN or infinity")
+    return [int(k) for k in np.nonzero(np.rint(cycles) != ratio)[0]]
+
+
+def fastest_frequency(clock_edges, cycles=AVERAGE_CYCLES):
+    """Highest mean frequency over any run of the given number of clock periods."""
+    edges = np.asarray(clock_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < cycles + 1:
+        raise measure.MeasureError(f"{edges.size} clock edges, need {cycles + 1}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("clock edges are not finite and increasing")
+    return cycles / (edges[cycles:] - edges[:-cycles]).min()
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def deck(ratio, select0, select1, header, netlist, data):
+    pins = {f"b{bit}": (BAND >> bit) & 1 for bit in range(5)}
+    pins.update(s0=select0, s1=select1, pdn=0, ref=0)
+    drivers = []
+    for pin, level in pins.items():
+        drivers.append(f"vpin_{pin} drive_{pin} 0 {'{vdd}' if level else '0'}")
+        drivers.append(f"rpin_{pin} drive_{pin} {pin} {SOURCE_RESISTANCE}")
+
+    stop = SETTLE + RAMP + HOLD
+    ramp = f"0 {VCTRL_START} {SETTLE:.6e} {VCTRL_START} {SETTLE + RAMP:.6e} {{vdd}} {stop:.6e} {{vdd}}"
+
+    return f"""divider bench N = {ratio}
+* ============================================================================
+* divide{ratio}.sp    Ring, prescaler and divider by {ratio} on a Vctrl ramp
+* ============================================================================
+.include {header}
+.include {netlist}
+.options method=trap
+
+* ----------------------------------------------------------------------------
+* Supply, bias and static pins
+* ----------------------------------------------------------------------------
+vdd vdd 0 {{vdd}}
+{chr(10).join(drivers)}
+xbias vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+
+* ----------------------------------------------------------------------------
+* Vctrl ramp
+* ----------------------------------------------------------------------------
+vcs vcs 0 pwl({ramp})
+rcs vcs vctrl {SOURCE_RESISTANCE}
+
+* ----------------------------------------------------------------------------
+* Oscillator and taps
+* ----------------------------------------------------------------------------
+xv2i   vdd 0 vctrl rbias sn sp v2i
+xring  vdd 0 sn sp b0 b1 b2 b3 b4 p1 p2 p3 ring
+xout   vdd 0 p1 clkout outbuf
+xtap   vdd 0 p2 prescale tapbuf
+xdummy vdd 0 p3 dummy tapbuf
+croot  clkout 0 {CLOCK_ROOT_LOAD}
+cdummy dummy  0 {DUMMY_LOAD}
+
+* ----------------------------------------------------------------------------
+* Dividers and the FB loads
+* ----------------------------------------------------------------------------
+xtspc4   vdd 0 prescale quarter tspc4
+xdiv456  vdd 0 quarter s0 s1 fbclk div456
+xpfd     vdd 0 ref fbclk up upb dn dnb pfd
+xarbiter vdd 0 ref fbclk late arbiter
+cup  up  0 1f
+cupb upb 0 1f
+cdn  dn  0 1f
+cdnb dnb 0 1f
+
+* ----------------------------------------------------------------------------
+* Wire loads between blocks
+* ----------------------------------------------------------------------------
+cw1 p1       0 {{wire_cap}}
+cw2 p2       0 {{wire_cap}}
+cw3 p3       0 {{wire_cap}}
+cw4 sn       0 {{wire_cap}}
+cw5 sp       0 {{wire_cap}}
+cw6 rbias    0 {{wire_cap}}
+cw7 vctrl    0 {{wire_cap}}
+cw8 prescale 0 {{wire_cap}}
+cw9 quarter  0 {{wire_cap}}
+cw10 fbclk   0 {{wire_cap}}
+cw11 late    0 {{wire_cap}}
+
+* The ring's operating point is its metastable state, so the run starts
+* from these tap levels with every other node at 0 V.
+.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
+
+.save {SAVED}
+.control
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {SAVED}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# One ratio
+# ----------------------------------------------------------------------------
+def run_ratio(ratio, select0, select1, folder, header, netlist, vdd):
+    """Miscounted FB periods and the fastest ring frequency of the run."""
+    name = f"divide{ratio}"
+    data = folder / f"{name}.txt"
+    ngspice.run(deck(ratio, select0, select1, header, netlist, data.name), folder, name)
+    table = measure.read_table(data, SAVED.split())
+    time = table["time"]
+
+    divided = measure.crossings(time, table["v(fbclk)"], vdd / 2, "rise", SETTLE, None)
+    if divided.size < LEAST_PERIODS + 1:
+        raise BenchError(f"N = {ratio}: {divided.size} FB edges after the start-up, "
+                         f"need {LEAST_PERIODS + 1}")
+    bad = set()
+    for tap in ("v(p2)", "v(prescale)"):
+        edges = measure.crossings(time, table[tap], vdd / 2, "rise")
+        cycles = period_cycles(edges, divided)
+        for k in miscounts(cycles, ratio):
+            bad.add(k)
+            log(f"N = {ratio}: {cycles[k]:.3f} {tap} periods in the FB period starting at "
+                f"{divided[k] * 1e9:.4f} ns")
+
+    ring = measure.crossings(time, table["v(p2)"], vdd / 2, "rise", divided[0], divided[-1])
+    slowest = ratio / np.diff(divided).max()
+    fastest = fastest_frequency(ring)
+    data.unlink()
+    log(f"N = {ratio}: {divided.size - 1} FB periods, ring {slowest / 1e9:.3f} to "
+        f"{fastest / 1e9:.3f} GHz, {len(bad)} miscounted")
+    return len(bad), fastest
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise BenchError("SIGNOFF_DIR is not set or not a folder (run under signoff)")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise BenchError("SIGNOFF_HEADER is not set or missing (run under signoff)")
+    netlist = ngspice.netlist_path()
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+
+    errors, fastest = 0, 0.0
+    for ratio, select0, select1 in RATIOS:
+        bad, high = run_ratio(ratio, select0, select1, folder, header, netlist, vdd)
+        errors += bad
+        fastest = max(fastest, high)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
+    print(f"divider_errors = {errors}")
+    print(f"fastest_ghz = {fastest / 1e9:.4f}")
+    if errors:
+        raise BenchError(f"{errors} FB periods were not exactly N ring periods")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, measure.MeasureError) as exc:
+        print(f"divider.py: {exc}", file=sys.stderr)
+        sys.exit(1)
