@@ -196,7 +196,7 @@ def run_ratio(ratio, select0, select1, folder, header, netlist, vdd):
 
     divided = measure.crossings(time, table["v(fbclk)"], vdd / 2, "rise", SETTLE, None)
     if divided.size < LEAST_PERIODS + 1:
-        raise BenchError(f"N = {ratio}: {divided.size} FB edges after the start-up, "
+        raise BenchError(f"divide by {ratio}: {divided.size} FB edges after the start-up, "
                          f"need {LEAST_PERIODS + 1}")
     bad = set()
     for tap in ("v(p2)", "v(prescale)"):
@@ -204,14 +204,14 @@ def run_ratio(ratio, select0, select1, folder, header, netlist, vdd):
         cycles = period_cycles(edges, divided)
         for k in miscounts(cycles, ratio):
             bad.add(k)
-            log(f"N = {ratio}: {cycles[k]:.3f} {tap} periods in the FB period starting at "
+            log(f"divide by {ratio}: {cycles[k]:.3f} {tap} periods in the FB period starting at "
                 f"{divided[k] * 1e9:.4f} ns")
 
     ring = measure.crossings(time, table["v(p2)"], vdd / 2, "rise", divided[0], divided[-1])
     slowest = ratio / np.diff(divided).max()
     fastest = fastest_frequency(ring)
     data.unlink()
-    log(f"N = {ratio}: {divided.size - 1} FB periods, ring {slowest / 1e9:.3f} to "
+    log(f"divide by {ratio}: {divided.size - 1} FB periods, ring {slowest / 1e9:.3f} to "
         f"{fastest / 1e9:.3f} GHz, {len(bad)} miscounted")
     return len(bad), fastest
 
@@ -242,6 +242,7 @@ def main():
     log(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
     print(f"divider_errors = {errors}")
     print(f"fastest_ghz = {fastest / 1e9:.4f}")
+    print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     if errors:
         raise BenchError(f"{errors} FB periods were not exactly N ring periods")
 

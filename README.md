@@ -38,7 +38,42 @@ measures, from the schematic (no layout is drawn on ASAP7), at the typical
 corner (tt, 0.70 V, 25 °C). Each figure names the run that made it. Rows not
 listed here are not built yet and stand in signoff/pending with their reasons.
 
-RESULTS_TABLE
+| row | figure | limit | tt | run |
+|---|---|---|---|---|
+| lock_tt | loop.lock_cycle | at most 40 | 26 | loop bench, schematic |
+| static_phase_error | loop.static_phase_error_ps | at most 20 ps | 12.36 ps | loop bench, schematic |
+| power | loop.power_mw | at most 12 mW | 0.48 mW | loop bench, schematic |
+| band_floor | ring.band_floor_ghz | at most 4.0 GHz | 2.878 GHz | ring bench, schematic |
+| band_ceiling | ring.band_ceiling_ghz | at least 6.0 GHz | 10.754 GHz | ring bench, schematic |
+| band_overlap | ring.band_overlap_pct | at least 8% | 15.66% | ring bench, schematic |
+
+The loop and ring figures are from `signoff sim signoff/blendt.toml loop
+--corner tt` and `... ring --corner tt` on the cells of this release. In the
+loop run the open-loop search kept band 10 with a lock voltage of 0.3618 V,
+FB started 221.8 ps late, lock came at cycle 26, and the residue over cycles
+41 to 48 was still falling (from -13.8 to -11.1 ps), so most of the static
+phase error is the filter's settling tail rather than an offset. The ring
+bench found 6.0 GHz on band 10 at 0.3626 V with a gain of 1.30 /V, and the
+band rows also held at ss (overlap 14.3%), ff (15.9%) and ss_wire2x (14.1%)
+in the same bench run at those corners.
+
+The pump bench at tt (same release, schematic) gives the figures below. They
+are nominal, with no mismatch, so they are not the figures of the
+pump_mismatch row, which needs the ten-seed run.
+
+| quantity | 0.27 V | 0.35 V | 0.43 V |
+|---|---|---|---|
+| Iup at mid code (uA) | 97.8 | 96.8 | 95.2 |
+| Idn at mid code (uA) | 96.4 | 97.9 | 98.7 |
+| charge mismatch of one 200 ps pulse (%) | 8.8 | 4.4 | 0.8 |
+| turn-on skew, UP later (ps) | 3.2 | 3.3 | 2.6 |
+
+The trim step at mid code is 1.36 uA (1.40% of Iup), the curve is monotonic
+over all 64 codes with a least step of 0.89 uA, and it spans -47% to +36%.
+At 0.43 V the PMOS source and cascode are 3 mV and 50 mV short of saturation,
+so the upper window already misses the headroom target of the architecture
+at tt. The divider bench at tt counted every FB period as exactly N ring
+periods for N = 16, 20 and 24 with the fastest band ramped up to 12.2 GHz.
 
 ## 3. Pins
 
@@ -85,4 +120,28 @@ that voltage and VCTRL 1% above it, sets mid trim and N = 24, starts FB
 The ngspice CPU time of each bench at tt is given below, one thread each, as
 printed by the bench (`ngspice_cpu_s`).
 
-RUN_TABLE
+| bench | ngspice CPU at tt | what it runs |
+|---|---|---|
+| loop | 771 s | open-loop band search and lock voltage (7 short runs), a 25 ns timing run, and 48 reference cycles plus a 9 ns start-up |
+| ring | 220 s | 32 bands, one transient each |
+| pump | 274 s | 64 codes, one transient each, plus operating points |
+| divider | 289 s | N = 16, 20 and 24, fastest band ramped to VDD |
+
+The loop bench fits its 15-minute budget at tt. One earlier run of the same
+bench took 1095 s of CPU while seven other simulations shared the machine,
+so the figure moves with load by up to about 40%. The wall time of the whole
+CI run is given below.
+
+CI_TIME
+
+## 6. Open items
+
+Every row of the specification that this release does not meet, and every
+bench, part and fault not built yet, stands in signoff/pending with its
+reason, and `signoff run` still runs and prints it. The main ones are the
+logic and its flow, the Python model (bandwidth, phase margin and the
+model's agreement with the transistors), the spur and budget benches, the
+ten-seed mismatch run of the pump, the loop at ss, ff and ss_wire2x, and the
+four faults. The design failures met so far, with their causes and fixes,
+are in doc/failures.rst, and the coverage of the design review's findings in
+doc/design_review.rst.
