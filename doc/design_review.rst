@@ -32,8 +32,8 @@ work that will cover it is named.
        step at most 8%, every band spanning at least 18%.
      - Ring bench (benches/ring.py) at every corner sign-off runs: each
        band's span and gain in its log, the least overlap as
-       ``band_overlap_pct``. Closed at tt in this release; the other corners
-       stand in signoff/pending.
+       ``band_overlap_pct``. Met at tt, ss, ff and ss_wire2x in this release
+       (least overlap 14.1%, at ss_wire2x).
    * - 2
      - ss at 0.80 of typical speed keeps band 1, which locks outside the
        window; at 0.65 of typical band 0 raises a false calibration failure.
@@ -52,8 +52,10 @@ work that will cover it is named.
        above it. The static phase error budget is split into 12 ps of
        residue and 6 ps of offsets. C1 is chosen within 22 to 36 pF.
      - Loop bench (benches/loop.py) presets exactly that state at every
-       corner. The model's 48-cycle runs at both gain limits are not built
-       yet (key ``review_settling_model``).
+       corner. It locks at every corner (cycle 25 to 30), but the residue is
+       19.8 ps at ss and 21.9 ps at ss_wire2x, so C1 is still to be chosen
+       (row ``static_phase_error`` pending). The model's 48-cycle runs at
+       both gain limits are not built yet (key ``review_settling_model``).
    * - 4
      - A counter clocked by REFCLK reads 64 or less in a 128-cycle window,
        so every search trial reads slow.
@@ -80,8 +82,10 @@ work that will cover it is named.
        under 25 mV. A replica leg sets PBIAS if the droop at ss exceeds 1.5%.
      - Pump bench (benches/pump.py) prints Vds - Vdsat of every stack
        device at both window ends, with Iup and Idn over the window, at every
-       corner sign-off runs. The ten-seed mismatch run is not built yet
-       (row ``pump_mismatch`` pending).
+       corner sign-off runs. At tt the PMOS source and cascode are already 3
+       and 50 mV short of saturation at 0.43 V, and the replica leg is not
+       built (key ``review_pump_headroom``). The ten-seed mismatch run is not
+       built yet (row ``pump_mismatch`` pending).
    * - 7
      - One-fin trim units in weak inversion make the 31 to 32 step negative
        in about 40% of parts, and a trim loop that sums LATE only counts

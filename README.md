@@ -57,6 +57,18 @@ bench found 6.0 GHz on band 10 at 0.3626 V with a gain of 1.30 /V, and the
 band rows also held at ss (overlap 14.3%), ff (15.9%) and ss_wire2x (14.1%)
 in the same bench run at those corners.
 
+The same loop bench run at the other corners with `signoff sim` gives the
+table below, also from the schematic. Lock holds at every corner. The static
+phase error misses its row at ss_wire2x, where the filter's settling tail is
+still falling at cycle 48, and that row stands in signoff/pending.
+
+| corner | band | lock VCTRL | lock cycle | static phase error | power |
+|---|---|---|---|---|---|
+| tt | 10 | 0.3618 V | 26 | 12.36 ps | 0.48 mW |
+| ss | 8 | 0.3580 V | 28 | 19.79 ps | 0.38 mW |
+| ff | 11 | 0.3541 V | 25 | 6.05 ps | 0.64 mW |
+| ss_wire2x | 7 | 0.3385 V | 30 | 21.87 ps | 0.38 mW |
+
 The pump bench at tt (same release, schematic) gives the figures below. They
 are nominal, with no mismatch, so they are not the figures of the
 pump_mismatch row, which needs the ten-seed run.
