@@ -128,7 +128,7 @@ def events():
     return plan
 
 
-def transient_deck(title, code, initial, data):
+def transient_deck(title, code, initial, data, max_step=MAX_STEP):
     header = ngspice.environment_header()
     plan = events()
     reference = [t if kind == "up" else t + LEAD for _, kind, t in plan]
@@ -140,7 +140,7 @@ def transient_deck(title, code, initial, data):
             levels += [(step, previous), (step + VCTRL_RAMP, voltage)]
     # Stop a fraction of a step off the 2 ps grid: a stop time on the grid leaves a last
     # step of a few 1e-24 s that ngspice rejects as too small.
-    stop = plan[-1][2] + SPACING + MAX_STEP / 4
+    stop = plan[-1][2] + SPACING + max_step / 4
     inputs = f"""vref refsource 0 pwl({input_pulses(reference)})
 rref refsource refin 1k
 xrefbuf vdd 0 refin ref refbuf
@@ -159,7 +159,7 @@ vout out 0 pwl({pwl(levels)})
 * own operating point (pump off) as a start.
 .ic {initial}
 .options method=trap
-.tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+.tran 1p {stop:.6e} 0 {max_step:.3e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -287,7 +287,18 @@ def delay_td(table, vdd):
 def run_code(folder, code, initial, vdd):
     name = f"code{code:02d}"
     data = Path(folder) / f"{name}.txt"
-    ngspice.run(transient_deck(f"pump bench trim code {code}", code, initial, data), folder, name)
+    title = f"pump bench trim code {code}"
+    try:
+        ngspice.run(transient_deck(title, code, initial, data), folder, name)
+    except ngspice.SimulationError as error:
+        # At ff and -40 C one run stopped on a 2.5e-24 s step near the first
+        # DN pulse; the same deck runs through with half the step, so a run
+        # that stops on a time step is retried once that way.
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"code {code}: the run stopped on its time step, so it is run again with a "
+              f"{MAX_STEP / 2:.1e} s step", file=sys.stderr)
+        ngspice.run(transient_deck(title, code, initial, data, MAX_STEP / 2), folder, name + "_fine")
     table = measure.read_table(data, TRACES)
     return pulse_figures(table, vdd), table
 

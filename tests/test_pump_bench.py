@@ -398,3 +398,36 @@ def test_main_wrong_sign_charge(bench, monkeypatch, capsys):
     dn = {0.27: -4.0e-15, 0.35: 4.0e-15, 0.43: -4.0e-15}
     with pytest.raises(pump.BenchError):
         run_main(bench, monkeypatch, capsys, up, dn)
+
+
+# ----------------------------------------------------------------------------
+# Retry on a stopped time step
+# ----------------------------------------------------------------------------
+def test_run_code_retries_a_stopped_step_once(bench, monkeypatch):
+    steps = []
+
+    def run(text, folder, name):
+        step = float(re.search(r"^\.tran 1p \S+ 0 (\S+)", text, re.M).group(1))
+        steps.append((name, step))
+        if len(steps) == 1:
+            raise pump.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.036e-09")
+        raise pump.ngspice.SimulationError("second failure")
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    with pytest.raises(pump.ngspice.SimulationError, match="second failure"):
+        pump.run_code(bench, 0, "v(up)=0", VDD)
+    assert [name for name, _ in steps] == ["code00", "code00_fine"]
+    assert steps[1][1] == pytest.approx(steps[0][1] / 2)
+
+
+def test_run_code_does_not_retry_other_failures(bench, monkeypatch):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(name)
+        raise pump.ngspice.SimulationError("Error: measure failed")
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    with pytest.raises(pump.ngspice.SimulationError, match="measure failed"):
+        pump.run_code(bench, 0, "v(up)=0", VDD)
+    assert calls == ["code00"]
