@@ -134,19 +134,19 @@ printed by the bench (`ngspice_cpu_s`).
 
 | bench | ngspice CPU at tt | what it runs |
 |---|---|---|
-| loop | 704 s | open-loop band search and lock voltage (7 short runs), a 25 ns timing run, and 48 reference cycles plus a 9 ns start-up |
-| ring | 144 s | 32 bands, one transient each |
-| pump | 261 s | 64 codes, one transient each, plus operating points |
-| divider | 343 s | N = 16, 20 and 24, fastest band ramped to VDD |
+| loop | 662 s | open-loop band search and lock voltage (7 short runs), a 25 ns timing run, and 48 reference cycles plus a 9 ns start-up |
+| ring | 120 s | 32 bands, one transient each |
+| pump | 214 s | 64 codes, one transient each, plus operating points |
+| divider | 224 s | N = 16, 20 and 24, fastest band ramped to VDD |
 
-These are the figures that each bench printed (`ngspice_cpu_s`) in one run
-of `.ci/run` in a fresh clone on an 8-core machine. The loop bench fits its
-15-minute budget at every corner (609 to 722 s). The same runs took up to
-about 40% more CPU when more simulations shared the machine. The whole CI
-run took 21 min 13 s of wall time (73 min of user time), most of it the four
-loop runs side by side. In that run the pump bench stopped at ff on a time
-step. It now runs such a code again with half the step (doc/failures.rst,
-2.8).
+These are the figures that each bench printed (`ngspice_cpu_s`) in the last
+run of `.ci/run` on this release, in a fresh clone on an 8-core machine. The
+loop bench fits its 15-minute budget at every corner (632 to 686 s). The
+same benches took up to about 60% more CPU when more simulations shared the
+machine. That CI run took 18 min 17 s of wall time (70 min of user time),
+most of it the four loop runs side by side. An earlier CI run stopped the
+pump bench at ff on a time step, and the bench now runs such a code again
+with half the step (doc/failures.rst, 2.8).
 
 ## 6. Open items
 
