@@ -142,7 +142,7 @@ printed by the bench (`ngspice_cpu_s`).
 These are the figures that each bench printed (`ngspice_cpu_s`) in the last
 run of `.ci/run` on this release, in a fresh clone on an 8-core machine. The
 loop bench fits its 15-minute budget at every corner (632 to 686 s). The
-same benches took up to about 60% more CPU when more simulations shared the
+same benches took up to about 80% more CPU when more simulations shared the
 machine. That CI run took 18 min 17 s of wall time (70 min of user time),
 most of it the four loop runs side by side. An earlier CI run stopped the
 pump bench at ff on a time step, and the bench now runs such a code again
