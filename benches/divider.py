@@ -145,7 +145,8 @@ cdummy dummy  0 {DUMMY_LOAD}
 * ----------------------------------------------------------------------------
 xtspc4   vdd 0 prescale quarter tspc4
 xdiv456  vdd 0 quarter s0 s1 fbclk div456
-xpfd     vdd 0 ref fbclk up upb dn dnb pfd
+rlong    long 0 1k
+xpfd     vdd 0 ref fbclk long up upb dn dnb pfd
 xarbiter vdd 0 ref fbclk late arbiter
 cup  up  0 1f
 cupb upb 0 1f

@@ -120,7 +120,7 @@ def pin_drivers(band, trim, pump_enable):
     for index, bit in enumerate(bits(trim, 6)):
         levels[f"t{index}"] = bit
     levels["s0"], levels["s1"] = DIVIDE_SELECT
-    levels.update(hold=0, holdb=1, pdn=0)
+    levels.update(hold=0, holdb=1, long=0, pdn=0)
     lines = []
     for pin, level in levels.items():
         voltage = "{vdd}" if level else "0"
@@ -146,7 +146,7 @@ def deck(title, cells, band, trim, pump_enable, stimulus, stop, data, initial=""
 
 vdd vdd 0 {{vdd}}
 xcore vdd 0 refin clkout refclk fbclk late b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5
-+ s0 s1 hold holdb pumpen pdn vctrl blendt_core
++ s0 s1 hold holdb pumpen long pdn vctrl blendt_core
 cload clkout 0 20f
 {pin_drivers(band, trim, pump_enable)}
 {stimulus}

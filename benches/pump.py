@@ -147,7 +147,9 @@ xrefbuf vdd 0 refin ref refbuf
 vfb fbsource 0 pwl({input_pulses(feedback)})
 rfb fbsource fbin 1k
 xfbbuf vdd 0 fbin fb refbuf
-xpfd vdd 0 ref fb up upb dn dnb pfd"""
+vlong longsource 0 0
+rlong longsource long 1k
+xpfd vdd 0 ref fb long up upb dn dnb pfd"""
     return f"""{title}
 {header}
 .include "{ngspice.netlist_path()}"

@@ -12,6 +12,7 @@ C {iopin.sym} -560 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -240 0 0 {name=p3 lab=REF}
 C {ipin.sym} -560 -210 0 0 {name=p4 lab=FB}
+C {ipin.sym} -560 -195 0 0 {name=p9 lab=LONG}
 C {opin.sym} -560 -180 0 0 {name=p5 lab=UP}
 C {opin.sym} -560 -150 0 0 {name=p6 lab=UPB}
 C {opin.sym} -560 -120 0 0 {name=p7 lab=DN}

@@ -8,13 +8,13 @@
 * and is left unconnected in the closed loop.
 
 .subckt blendt_core VDD VSS REFIN CLKOUT REFCLK FBCLK LATE
-+ B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 S0 S1 HOLD HOLDB PUMPEN PDN VCTRL
++ B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 T5 S0 S1 HOLD HOLDB PUMPEN LONG PDN VCTRL
 
 * ----------------------------------------------------------------------------
 * Reference, detector and pump
 * ----------------------------------------------------------------------------
 xrefbuf   VDD VSS REFIN REFCLK                                  refbuf
-xpfd      VDD VSS REFCLK FBCLK UP UPB DN DNB                   pfd
+xpfd      VDD VSS REFCLK FBCLK LONG UP UPB DN DNB              pfd
 xcp       VDD VSS UP UPB DN DNB PUMPEN T0 T1 T2 T3 T4 T5
 +         NBIAS NCAS PBIAS PCAS VCTRL                          cp
 xlpf      VSS VCTRL HOLD HOLDB VHALF                           lpf
