@@ -7,7 +7,7 @@ CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test unit loop ring pump divider signoff clean
+.PHONY: all netlist test unit loop ring pump divider crossings signoff clean
 
 all: netlist
 
@@ -24,6 +24,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 loop ring pump divider: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# each block's shortest bench at the four range crossings, outside CI
+crossings: netlist
+	tools/crossings.sh
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
