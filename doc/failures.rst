@@ -17,9 +17,10 @@ named in each entry.
    locked within 48 cycles. The divider came out of the operating point just
    before a rising edge, so FB reached the detector 0.3 ns after the start,
    ahead of the first REF edge, and the detector paired every later FB edge
-   with the wrong REF edge. The bench now presets FBCLK high, so the first FB
-   rising edge is at least the divider's low phase away, and it fails with a
-   message if that edge still comes within 0.4 ns.
+   with the wrong REF edge. A preset of FBCLK high cured it on the
+   behavioural loop. It was replaced when the dividers went to transistors
+   (1.3): the bench now finds the feedback edges in a short timing run with
+   the pump off and places every REF edge from them.
 
 1.2 Singular operating point of dynamic nodes
    With the transistor detector or prescaler swapped in, the loop bench's

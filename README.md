@@ -99,9 +99,10 @@ The analog core exposes these pins to the logic and the system-on-chip.
 | LATE          | out       | arbiter decision, 1 when FB's rising edge came after REF's |
 | B0 to B4      | in        | band code, 0 is the fastest band |
 | T0 to T5      | in        | pump trim code, 32 is mid |
-| S0, S1        | in        | divide select: 00 for N = 16, 01 for N = 20, 10 for N = 24 |
+| S1, S0        | in        | divide select, S1 S0 = 00 for N = 16, 01 for N = 20, 10 for N = 24 |
 | HOLD, HOLDB   | in        | hold VCTRL at VHALF, and its complement from the logic |
 | PUMPEN        | in        | pump enable |
+| LONG          | in        | long detector reset (about 600 ps) for the pump trim |
 | PDN           | in        | bias power down |
 | VCTRL         | analog    | control voltage, brought out for the open-loop measurement |
 
