@@ -185,26 +185,26 @@ C {lab_pin.sym} 1920 800 0 0 {name=l110 lab=RBIAS}
 C {lab_pin.sym} 1960 830 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1960 800 0 1 {name=l112 lab=VSS}
 T {the oscillator's mirror reference} 2030 785 0 0 0.15 0.15 {}
-C {pfet.sym} 2400 800 0 0 {name=N27 model=pmos_lvt l=20n nfin=48}
+C {pfet.sym} 2400 800 0 0 {name=N27 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 2420 770 0 1 {name=l113 lab=NH1}
 C {lab_pin.sym} 2380 800 0 0 {name=l114 lab=PDN}
 C {lab_pin.sym} 2420 830 0 1 {name=l115 lab=VDD}
 C {lab_pin.sym} 2420 800 0 1 {name=l116 lab=VDD}
-T {48 fins: about 100 Ohm, matches the NMOS cut} 2490 785 0 0 0.15 0.15 {}
-C {res.sym} 100 1000 0 0 {name=R3 value=\{6k*res_scale\}}
+T {64 fins: about 110 Ohm, as N28 from ss to ff} 2490 785 0 0 0.15 0.15 {}
+C {res.sym} 100 1000 0 0 {name=R3 value=\{3k*res_scale\}}
 C {lab_pin.sym} 100 970 0 0 {name=l117 lab=NH1}
 C {lab_pin.sym} 100 1030 0 0 {name=l118 lab=VHALF}
-T {equal halves, Rout 3 kOhm} 190 985 0 0 0.15 0.15 {}
-C {res.sym} 560 1000 0 0 {name=R4 value=\{6k*res_scale\}}
+T {1.5 kOhm source for the hold switches, 0.11 mA} 190 985 0 0 0.15 0.15 {}
+C {res.sym} 560 1000 0 0 {name=R4 value=\{3k*res_scale\}}
 C {lab_pin.sym} 560 970 0 0 {name=l119 lab=VHALF}
 C {lab_pin.sym} 560 1030 0 0 {name=l120 lab=NH2}
-T {equal halves} 650 985 0 0 0.15 0.15 {}
+T {equal to R3} 650 985 0 0 0.15 0.15 {}
 C {nfet.sym} 1020 1000 0 0 {name=N28 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 1040 970 0 1 {name=l121 lab=NH2}
 C {lab_pin.sym} 1000 1000 0 0 {name=l122 lab=PDNB}
 C {lab_pin.sym} 1040 1030 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1040 1000 0 1 {name=l124 lab=VSS}
-T {48 fins: about 100 Ohm} 1110 985 0 0 0.15 0.15 {}
+T {48 fins: about 110 Ohm, the PMOS cut needs 4/3 as many} 1110 985 0 0 0.15 0.15 {}
 C {cap.sym} 1480 1000 0 0 {name=CW1 value=\{wire_cap\}}
 C {lab_pin.sym} 1480 970 0 0 {name=l125 lab=NA}
 C {lab_pin.sym} 1480 1030 0 0 {name=l126 lab=VSS}
