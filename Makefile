@@ -7,7 +7,7 @@ CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test unit loop ring pump divider signoff clean
+.PHONY: all netlist test unit loop ring pump divider arbiter signoff clean
 
 all: netlist
 
@@ -22,7 +22,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop ring pump divider: netlist
+loop ring pump divider arbiter: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -31,7 +31,7 @@ loop ring pump divider: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: netlist unit divider
+test: netlist unit divider arbiter
 	signoff run $(CONFIG)
 
 clean:

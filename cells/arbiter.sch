@@ -7,7 +7,8 @@ E {}
 T {arbiter.sch    Mutual-exclusion arbiter with capture latch} -400 -520 0 0 0.3 0.3 {}
 T {The NAND latch grants the earlier rising edge. G1 low means REF came first.} -400 -480 0 0 0.2 0.2 {}
 T {Each filter output rises only once its NAND pair has split by more than a PMOS threshold.} -400 -455 0 0 0.2 0.2 {}
-T {The capture latch keeps LATE while REF and FB are low between decisions.} -400 -430 0 0 0.2 0.2 {}
+T {The capture stacks pass a decision only while the other input is still high, so once REF or FB falls} -400 -430 0 0 0.2 0.2 {}
+T {the grant it leaves to the other side cannot reach the latch. LATE holds until the next pair is captured.} -400 -405 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -240 0 0 {name=p3 lab=REF}
@@ -86,17 +87,29 @@ C {lab_pin.sym} 480 530 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 480 500 0 1 {name=l48 lab=VSS}
 T {1 fin: holds W2 low while G2 is high} 440 542 0 0 0.15 0.15 {}
 C {nfet.sym} 920 -300 0 0 {name=NNS model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 940 -330 0 1 {name=l49 lab=LATEB}
+C {lab_pin.sym} 940 -330 0 1 {name=l49 lab=XS}
 C {lab_pin.sym} 900 -300 0 0 {name=l50 lab=W1}
 C {lab_pin.sym} 940 -270 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 940 -300 0 1 {name=l52 lab=VSS}
-T {2 fins: sets LATE, twice the latch PMOS} 900 -258 0 0 0.15 0.15 {}
+T {2 fins: sets LATE, the stack twice the latch PMOS} 900 -258 0 0 0.15 0.15 {}
 C {nfet.sym} 920 -140 0 0 {name=NNR model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 940 -170 0 1 {name=l53 lab=LATE}
+C {lab_pin.sym} 940 -170 0 1 {name=l53 lab=XR}
 C {lab_pin.sym} 900 -140 0 0 {name=l54 lab=W2}
 C {lab_pin.sym} 940 -110 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 940 -140 0 1 {name=l56 lab=VSS}
-T {2 fins: clears LATE, twice the latch PMOS} 900 -98 0 0 0.15 0.15 {}
+T {2 fins: clears LATE, the stack twice the latch PMOS} 900 -98 0 0 0.15 0.15 {}
+C {nfet.sym} 1150 -300 0 0 {name=NNSG model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1170 -330 0 1 {name=l87 lab=LATEB}
+C {lab_pin.sym} 1130 -300 0 0 {name=l88 lab=FB}
+C {lab_pin.sym} 1170 -270 0 1 {name=l89 lab=XS}
+C {lab_pin.sym} 1170 -300 0 1 {name=l90 lab=VSS}
+T {2 fins: FB gate, shuts before the grant can flip on FB's fall; matches NNRG on REF} 1130 -258 0 0 0.15 0.15 {}
+C {nfet.sym} 1150 -140 0 0 {name=NNRG model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1170 -170 0 1 {name=l91 lab=LATE}
+C {lab_pin.sym} 1130 -140 0 0 {name=l92 lab=REF}
+C {lab_pin.sym} 1170 -110 0 1 {name=l93 lab=XR}
+C {lab_pin.sym} 1170 -140 0 1 {name=l94 lab=VSS}
+T {2 fins: REF gate, shuts before the grant can flip on REF's fall; matches NNSG on FB} 1130 -98 0 0 0.15 0.15 {}
 C {pfet.sym} 920 20 0 0 {name=NPL model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 940 -10 0 1 {name=l57 lab=LATE}
 C {lab_pin.sym} 900 20 0 0 {name=l58 lab=LATEB}
@@ -149,3 +162,11 @@ C {cap.sym} 1600 -300 0 0 {name=C7 value=\{wire_cap\}}
 C {lab_pin.sym} 1600 -330 0 0 {name=l85 lab=LATEB}
 C {lab_pin.sym} 1600 -270 0 0 {name=l86 lab=VSS}
 T {wire load} 1615 -320 0 0 0.15 0.15 {}
+C {cap.sym} 1600 -140 0 0 {name=C8 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 -170 0 0 {name=l95 lab=XS}
+C {lab_pin.sym} 1600 -110 0 0 {name=l96 lab=VSS}
+T {wire load} 1615 -160 0 0 0.15 0.15 {}
+C {cap.sym} 1600 20 0 0 {name=C9 value=\{wire_cap\}}
+C {lab_pin.sym} 1600 -10 0 0 {name=l97 lab=XR}
+C {lab_pin.sym} 1600 50 0 0 {name=l98 lab=VSS}
+T {wire load} 1615 0 0 0 0.15 0.15 {}

@@ -7,7 +7,9 @@ E {}
 T {pfd.sch    Tri-state phase-frequency detector with reset delay} -400 -520 0 0 0.3 0.3 {}
 T {Each side is a dynamic flop. X precharges while its clock is low, and Y falls on the clock's rising edge.} -400 -480 0 0 0.2 0.2 {}
 T {Y is held low by charge alone while its clock is low. Leakage pulls it up, so the DC point has UP and DN low.} -400 -455 0 0 0.2 0.2 {}
-T {RST is NOR(UPB, DNB). The loop through UPB, RST, X, Y and UP sets the 30 to 50 ps reset pulse.} -400 -430 0 0 0.2 0.2 {}
+T {RST is NOR(UPB, DNB). The loop through UPB, RST, X, Y and UP sets the reset pulse, 44 ps at tt.} -400 -430 0 0 0.2 0.2 {}
+T {With LONG high, NNH1 and NNH2 hold RST low until S, discharged by NNC into NCAP once UP and DN are both high,} -400 -405 0 0 0.2 0.2 {}
+T {has crossed the SN inverter, which lengthens the pulse to about 600 ps. With LONG low the delay line is idle.} -400 -380 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -240 0 0 {name=p3 lab=REF}
@@ -213,3 +215,99 @@ C {cap.sym} 2520 180 0 0 {name=C10 value=\{wire_cap\}}
 C {lab_pin.sym} 2520 150 0 0 {name=l123 lab=R}
 C {lab_pin.sym} 2520 210 0 0 {name=l124 lab=VSS}
 T {wire load} 2535 160 0 0 0.15 0.15 {}
+C {nfet.sym} 2760 -300 0 0 {name=NNH1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2780 -330 0 1 {name=l125 lab=RST}
+C {lab_pin.sym} 2740 -300 0 0 {name=l126 lab=LONG}
+C {lab_pin.sym} 2780 -270 0 1 {name=l127 lab=H}
+C {lab_pin.sym} 2780 -300 0 1 {name=l128 lab=VSS}
+T {2 fins: holds RST near 0.1 V against the one-fin NOR pull-up} 2740 -258 0 0 0.15 0.15 {}
+C {nfet.sym} 2760 -140 0 0 {name=NNH2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2780 -170 0 1 {name=l129 lab=H}
+C {lab_pin.sym} 2740 -140 0 0 {name=l130 lab=DLY}
+C {lab_pin.sym} 2780 -110 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 2780 -140 0 1 {name=l132 lab=VSS}
+T {2 fins: series with NNH1, released by DLY} 2740 -98 0 0 0.15 0.15 {}
+C {pfet.sym} 2760 20 0 0 {name=NPA model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2780 -10 0 1 {name=l133 lab=S}
+C {lab_pin.sym} 2740 20 0 0 {name=l134 lab=UP}
+C {lab_pin.sym} 2780 50 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 2780 20 0 1 {name=l136 lab=VDD}
+T {1 fin: recharges S as soon as UP falls} 2740 62 0 0 0.15 0.15 {}
+C {pfet.sym} 2760 180 0 0 {name=NPB model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2780 150 0 1 {name=l137 lab=S}
+C {lab_pin.sym} 2740 180 0 0 {name=l138 lab=DN}
+C {lab_pin.sym} 2780 210 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 2780 180 0 1 {name=l140 lab=VDD}
+T {1 fin: recharges S as soon as DN falls} 2740 222 0 0 0.15 0.15 {}
+C {nfet.sym} 2760 340 0 0 {name=NNA model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2780 310 0 1 {name=l141 lab=S}
+C {lab_pin.sym} 2740 340 0 0 {name=l142 lab=UP}
+C {lab_pin.sym} 2780 370 0 1 {name=l143 lab=SA}
+C {lab_pin.sym} 2780 340 0 1 {name=l144 lab=VSS}
+T {1 fin: least load on UP, matches NNB} 2740 382 0 0 0.15 0.15 {}
+C {nfet.sym} 2760 500 0 0 {name=NNB model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2780 470 0 1 {name=l145 lab=SA}
+C {lab_pin.sym} 2740 500 0 0 {name=l146 lab=DN}
+C {lab_pin.sym} 2780 530 0 1 {name=l147 lab=SB}
+C {lab_pin.sym} 2780 500 0 1 {name=l148 lab=VSS}
+T {1 fin: least load on DN, matches NNA} 2740 542 0 0 0.15 0.15 {}
+C {nfet.sym} 3220 -300 0 0 {name=NNC model=nmos_rvt l=200n nfin=1}
+C {lab_pin.sym} 3240 -330 0 1 {name=l149 lab=SB}
+C {lab_pin.sym} 3200 -300 0 0 {name=l150 lab=LONG}
+C {lab_pin.sym} 3240 -270 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 3240 -300 0 1 {name=l152 lab=VSS}
+T {1 fin rvt 200 nm: sets the discharge current (500 nm gave the same delay at tt)} 3200 -258 0 0 0.15 0.15 {}
+C {nfet.sym} 3220 -140 0 0 {name=NCAP model=nmos_rvt l=200n nfin=30}
+C {lab_pin.sym} 3240 -170 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 3200 -140 0 0 {name=l154 lab=S}
+C {lab_pin.sym} 3240 -110 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 3240 -140 0 1 {name=l156 lab=VSS}
+T {30 fins 200 nm: MOS capacitor of S, sets 600 ps with NNC} 3200 -98 0 0 0.15 0.15 {}
+C {pfet.sym} 3220 20 0 0 {name=NPI model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3240 -10 0 1 {name=l157 lab=SN}
+C {lab_pin.sym} 3200 20 0 0 {name=l158 lab=S}
+C {lab_pin.sym} 3240 50 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 3240 20 0 1 {name=l160 lab=VDD}
+T {1 fin: squares the slow ramp of S} 3200 62 0 0 0.15 0.15 {}
+C {nfet.sym} 3220 180 0 0 {name=NNI model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3240 150 0 1 {name=l161 lab=SN}
+C {lab_pin.sym} 3200 180 0 0 {name=l162 lab=S}
+C {lab_pin.sym} 3240 210 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 3240 180 0 1 {name=l164 lab=VSS}
+T {1 fin: squares the slow ramp of S} 3200 222 0 0 0.15 0.15 {}
+C {pfet.sym} 3220 340 0 0 {name=NPJ model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3240 310 0 1 {name=l165 lab=DLY}
+C {lab_pin.sym} 3200 340 0 0 {name=l166 lab=SN}
+C {lab_pin.sym} 3240 370 0 1 {name=l167 lab=VDD}
+C {lab_pin.sym} 3240 340 0 1 {name=l168 lab=VDD}
+T {1 fin: drives the NNH2 gate} 3200 382 0 0 0.15 0.15 {}
+C {nfet.sym} 3220 500 0 0 {name=NNJ model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3240 470 0 1 {name=l169 lab=DLY}
+C {lab_pin.sym} 3200 500 0 0 {name=l170 lab=SN}
+C {lab_pin.sym} 3240 530 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 3240 500 0 1 {name=l172 lab=VSS}
+T {1 fin: drives the NNH2 gate} 3200 542 0 0 0.15 0.15 {}
+C {cap.sym} 3760 -300 0 0 {name=C11 value=\{wire_cap\}}
+C {lab_pin.sym} 3760 -330 0 0 {name=l173 lab=H}
+C {lab_pin.sym} 3760 -270 0 0 {name=l174 lab=VSS}
+T {wire load} 3775 -320 0 0 0.15 0.15 {}
+C {cap.sym} 3760 -140 0 0 {name=C12 value=\{wire_cap\}}
+C {lab_pin.sym} 3760 -170 0 0 {name=l175 lab=S}
+C {lab_pin.sym} 3760 -110 0 0 {name=l176 lab=VSS}
+T {wire load} 3775 -160 0 0 0.15 0.15 {}
+C {cap.sym} 3760 20 0 0 {name=C13 value=\{wire_cap\}}
+C {lab_pin.sym} 3760 -10 0 0 {name=l177 lab=SA}
+C {lab_pin.sym} 3760 50 0 0 {name=l178 lab=VSS}
+T {wire load} 3775 0 0 0 0.15 0.15 {}
+C {cap.sym} 3980 -300 0 0 {name=C14 value=\{wire_cap\}}
+C {lab_pin.sym} 3980 -330 0 0 {name=l179 lab=SB}
+C {lab_pin.sym} 3980 -270 0 0 {name=l180 lab=VSS}
+T {wire load} 3995 -320 0 0 0.15 0.15 {}
+C {cap.sym} 3980 -140 0 0 {name=C15 value=\{wire_cap\}}
+C {lab_pin.sym} 3980 -170 0 0 {name=l181 lab=SN}
+C {lab_pin.sym} 3980 -110 0 0 {name=l182 lab=VSS}
+T {wire load} 3995 -160 0 0 0.15 0.15 {}
+C {cap.sym} 3980 20 0 0 {name=C16 value=\{wire_cap\}}
+C {lab_pin.sym} 3980 -10 0 0 {name=l183 lab=DLY}
+C {lab_pin.sym} 3980 50 0 0 {name=l184 lab=VSS}
+T {wire load} 3995 0 0 0 0.15 0.15 {}
