@@ -7,7 +7,7 @@ CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test unit loop ring pump divider hold crossings signoff clean
+.PHONY: all netlist test unit loop ring pump divider hold arbiter crossings signoff clean
 
 all: netlist
 
@@ -22,7 +22,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop ring pump divider hold: netlist
+loop ring pump divider hold arbiter: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # each block's shortest bench at the four range crossings, outside CI
@@ -35,7 +35,7 @@ crossings: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: netlist unit divider
+test: netlist unit divider arbiter
 	signoff run $(CONFIG)
 
 clean:
