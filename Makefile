@@ -6,8 +6,9 @@ CORNER  ?= tt
 CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
+CHECKS  := divider arbiter hold
 
-.PHONY: all netlist test unit loop ring pump divider hold arbiter crossings signoff clean
+.PHONY: all netlist test unit checks loop ring pump divider hold arbiter crossings signoff clean
 
 all: netlist
 
@@ -35,7 +36,11 @@ crossings: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: netlist unit divider arbiter
+# project checks that no row reads, at the typical and both extreme corners
+checks: netlist
+	signoff sim $(CONFIG) $(CHECKS) --corner tt,ss,ff -j 8
+
+test: netlist unit checks
 	signoff run $(CONFIG)
 
 clean:
