@@ -1,0 +1,771 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py    Block measurements and the loop model at one corner
+# ============================================================================
+"""Loop bandwidth, phase margin, Icp*R1 and area from the model.
+
+Every model parameter comes from block simulations in the same run at the
+corner: the ring's band and lock point for 4.0, 5.0 and 6.0 GHz, the pump
+currents at each lock voltage, the detector's reset width and the
+divider's delay. R1, C1 and C2 are read from the netlisted lpf cell.
+"""
+
+import dataclasses
+import json
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from blendt import measure, ngspice  # noqa: E402
+from blendt import model  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+REFERENCE_FREQUENCY = 250e6
+RATIOS = ((16, 0, 0), (20, 1, 0), (24, 0, 1))     # N, S0, S1
+TRANSIENT_RATIO = 24
+BANDS = 32
+MID_CODE = 32
+SEARCH_STEPS = 6
+
+CYCLES = 12                     # ring periods measured at each step
+START = 0.3e-9
+SETTLE = 0.12e-9
+PERIOD_MARGIN = 1.3
+FASTEST_PERIOD = 1 / 10.7e9     # band 0 and band 31 at tt, to plan the first runs
+SLOWEST_PERIOD = 1 / 2.9e9
+LOCK_STEP = 0.015
+GAIN_GUESS = 1.3
+RETRIES = 1
+
+PUMP_POINTS = (0.27, 0.35, 0.43)
+TRIM_CODES = (0, 31, 32, 33, 63)
+
+DETECTOR_SETTLE = 3e-9
+DETECTOR_SPACING = 1.0e-9
+DETECTOR_LEADS = (0.0, 100e-12, -100e-12, 0.0)   # FB after REF is positive
+INPUT_HIGH = 400e-12
+
+DIVIDER_PERIODS = 2
+DIVIDER_SETTLE = 1       # FB period left for the uic start-up
+
+MAX_STEP = 1.5e-12
+EDGE = 20e-12
+PHASE_STEP = 20 / 360 / REFERENCE_FREQUENCY
+START_OFFSET = 0.01
+KAPPA_LIMITS = (1.04, 1.56)
+LOCK_WINDOW = 40e-12
+LOCK_RUN = 8
+TRANSIENT_CYCLES = 48
+
+STATIC_SOURCE = "1k"
+CLOCK_SOURCE = "200"
+PRESCALER_LOAD = "0.5f"
+CLOCK_ROOT_LOAD = "20f"
+
+# Area rule: every device takes nfin fin pitches by its length plus one gate
+# spacing; capacitors other than wire loads are counted at CAP_DENSITY.
+FIN_PITCH = 27e-9
+GATE_SPACING = 34e-9
+CAP_DENSITY = 10e-15 / 1e-12     # F per m^2, 10 fF/um^2
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Netlist values
+# ----------------------------------------------------------------------------
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 2k, 36p, 1.5meg or 20n."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\s*", str(text))
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    value, unit = float(match.group(1)), match.group(2).lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+        if unit.startswith(suffix):
+            return value * SUFFIXES[suffix]
+    if unit:
+        raise BenchError(f"unknown unit {unit!r} in {text!r}")
+    return value
+
+
+def subcircuit(text, name):
+    """Lines of one .subckt block, continuation lines joined."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and inside and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            if inside or lines:
+                raise BenchError(f"subcircuit {name} is defined twice")
+            inside = True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            return lines
+        if inside:
+            lines.append(line)
+    raise BenchError(f"no complete subcircuit {name} in the netlist")
+
+
+def scaled_value(field, scales):
+    """Value of {2k*res_scale} or a plain number, times the named scale."""
+    text = field.strip().strip("{}'\"").replace(" ", "")
+    parts = text.split("*")
+    value = 1.0
+    for part in parts:
+        if part.lower() in scales:
+            value *= scales[part.lower()]
+        else:
+            value *= spice_number(part)
+    return value
+
+
+def filter_values(netlist_text, res_scale, cap_scale):
+    """R1, C1 and C2 of the lpf cell at the corner's passive scales."""
+    scales = {"res_scale": res_scale, "cap_scale": cap_scale}
+    found = {}
+    for line in subcircuit(netlist_text, "lpf"):
+        words = line.split()
+        if words and words[0].upper() in ("R1", "C1", "C2"):
+            if len(words) < 4:
+                raise BenchError(f"lpf line has no value: {line}")
+            found[words[0].upper()] = scaled_value(words[3], scales)
+    missing = [name for name in ("R1", "C1", "C2") if name not in found]
+    if missing:
+        raise BenchError(f"the lpf cell lacks {', '.join(missing)}")
+    if any(value <= 0 for value in found.values()):
+        raise BenchError(f"the lpf values are not all positive: {found}")
+    return found["R1"], found["C1"], found["C2"]
+
+
+def corner_scale(name):
+    variable = f"SIGNOFF_{name.upper()}"
+    try:
+        value = float(os.environ[variable])
+    except (KeyError, ValueError):
+        raise BenchError(f"{variable} is not set to a number") from None
+    if not value > 0:
+        raise BenchError(f"{variable} is not positive")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+def device_area(line):
+    """Area of one device line by the rule above, 0 for other lines."""
+    words = line.split()
+    if not words:
+        return 0.0
+    kind = words[0][0].upper()
+    if kind == "N":
+        fields = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if "nfin" not in fields or "l" not in fields:
+            raise BenchError(f"device without nfin or l: {line}")
+        fins = spice_number(fields["nfin"])
+        length = spice_number(fields["l"])
+        if fins < 1 or length <= 0:
+            raise BenchError(f"device with bad nfin or l: {line}")
+        return fins * FIN_PITCH * (length + GATE_SPACING)
+    if kind == "C":
+        if len(words) < 4:
+            raise BenchError(f"capacitor without a value: {line}")
+        if "wire_cap" in words[3].lower():
+            return 0.0
+        return scaled_value(words[3], {"cap_scale": 1.0}) / CAP_DENSITY
+    return 0.0
+
+
+def cell_areas(netlist_text, cells):
+    """{cell: area in m^2} over the devices and capacitors of each cell."""
+    areas = {}
+    for cell in cells:
+        areas[cell] = sum(device_area(line) for line in subcircuit(netlist_text, cell)[1:])
+        if areas[cell] <= 0:
+            raise BenchError(f"cell {cell} has no devices")
+    return areas
+
+
+# ----------------------------------------------------------------------------
+# Common deck parts
+# ----------------------------------------------------------------------------
+def environment():
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise BenchError("SIGNOFF_HEADER is not set or missing (run under signoff)")
+    return header, ngspice.netlist_path()
+
+
+def static_pins(levels):
+    lines = []
+    for pin, level in levels.items():
+        lines.append(f"vpin_{pin} drive_{pin} 0 {'{vdd}' if level else '0'}")
+        lines.append(f"rpin_{pin} drive_{pin} {pin} {STATIC_SOURCE}")
+    return "\n".join(lines)
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def control(traces, data, stop, initial=True):
+    return f""".save {traces}
+.control
+tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}{' uic' if initial else ''}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {traces}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+def ring_deck(band, steps, dwells, data):
+    """Bias, v2i and ring with their loads; VCTRL from VHALF (None) or a stepped source."""
+    header, netlist = environment()
+    pins = {f"b{index}": bit for index, bit in enumerate(bits(band, 5))}
+    pins["pdn"] = 0
+    if steps is None:
+        drive = f"rcs vhalf vctrl {STATIC_SOURCE}"
+        stop = dwells[0]
+    else:
+        points, start = [f"0 {steps[0]:.6f}"], 0.0
+        for index in range(1, len(steps)):
+            start += dwells[index - 1]
+            points += [f"{start:.6e} {steps[index - 1]:.6f}", f"{start + EDGE:.6e} {steps[index]:.6f}"]
+        drive = f"vcs vcs 0 pwl({' '.join(points)})\nrcs vcs vctrl {STATIC_SOURCE}"
+        stop = sum(dwells)
+    return f"""model bench ring band {band}
+.include {header}
+.include {netlist}
+.options method=trap trtol=20
+
+vdd  vdd  0 {{vdd}}
+{static_pins(pins)}
+xbias vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+{drive}
+
+xv2i  vdd 0 vctrl rbias sn sp v2i
+xring vdd 0 sn sp b0 b1 b2 b3 b4 p1 p2 p3 ring
+xout  vdd 0 p1 clkout outbuf
+xtap  vdd 0 p2 pclk tapbuf
+xdum  vdd 0 p3 pdum tapbuf
+croot clkout 0 {CLOCK_ROOT_LOAD}
+cpre  pclk   0 {PRESCALER_LOAD}
+cdum  pdum   0 {PRESCALER_LOAD}
+
+cw1 p1    0 {{wire_cap}}
+cw2 p2    0 {{wire_cap}}
+cw3 p3    0 {{wire_cap}}
+cw4 sn    0 {{wire_cap}}
+cw5 sp    0 {{wire_cap}}
+cw6 rbias 0 {{wire_cap}}
+cw7 vctrl 0 {{wire_cap}}
+cw8 vhalf 0 {{wire_cap}}
+
+* The ring's operating point is its metastable state, so the run starts
+* from these tap levels with every other node at 0 V.
+.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
+{control("v(p1) v(vctrl)", data, stop)}"""
+
+
+def step_windows(dwells):
+    found, start = [], 0.0
+    for index, dwell in enumerate(dwells):
+        found.append((start + (START if index == 0 else SETTLE), start + dwell))
+        start += dwell
+    return found
+
+
+def step_dwells(period, count):
+    measured = (CYCLES + 1) * PERIOD_MARGIN * period
+    return [(START if index == 0 else SETTLE) + measured for index in range(count)]
+
+
+class Ring:
+    """Ring frequencies of one corner, run by run."""
+
+    def __init__(self, folder, vdd):
+        self.folder, self.vdd, self.runs = Path(folder), vdd, 0
+        self.at_half = {}
+        self.half_voltage = None
+
+    def expected_period(self, band):
+        known = sorted((code, 1 / frequency) for code, frequency in self.at_half.items())
+        if len(known) >= 2:
+            (code_a, period_a), (code_b, period_b) = min(
+                ((a, b) for a in known for b in known if a[0] < b[0]),
+                key=lambda pair: abs(pair[0][0] - band) + abs(pair[1][0] - band))
+            slope = (period_b - period_a) / (code_b - code_a)
+            return max(period_a + slope * (band - code_a), FASTEST_PERIOD)
+        return FASTEST_PERIOD + (SLOWEST_PERIOD - FASTEST_PERIOD) * band / (BANDS - 1)
+
+    def run(self, band, steps):
+        """Frequency of P1 at each step (VHALF when steps is None) and the mean VCTRL."""
+        count = 1 if steps is None else len(steps)
+        period = self.expected_period(band)
+        for attempt in range(RETRIES + 1):
+            self.runs += 1
+            name = f"ring{self.runs:02d}"
+            data = self.folder / f"{name}.txt"
+            dwells = step_dwells(period, count)
+            ngspice.run(ring_deck(band, steps, dwells, data.name), self.folder, name)
+            table = measure.read_table(data, ["v(p1)", "v(vctrl)"])
+            data.unlink()
+            frequencies, voltages = [], []
+            for start, stop in step_windows(dwells):
+                edges = measure.crossings(table["time"], table["v(p1)"], self.vdd / 2, "rise", start, stop)
+                if edges.size < CYCLES + 1:
+                    break
+                frequencies.append(measure.frequency(table["time"], table["v(p1)"], self.vdd / 2, start, stop))
+                inside = (table["time"] >= start) & (table["time"] <= stop)
+                voltages.append(float(np.mean(table["v(vctrl)"][inside])))
+            if len(frequencies) == count:
+                return frequencies, voltages
+            log(f"band {band}: fewer than {CYCLES} periods at a step, run again with twice the dwell")
+            period *= 2
+        raise BenchError(f"band {band}: fewer than {CYCLES} periods at a step after {RETRIES} rerun")
+
+    def at_vhalf(self, band):
+        if band not in self.at_half:
+            (frequency,), (voltage,) = self.run(band, None)
+            self.at_half[band] = frequency
+            self.half_voltage = voltage
+            log(f"band {band:2d} at VHALF {voltage:.4f} V: {frequency / 1e9:.4f} GHz")
+        return self.at_half[band]
+
+    def lock_point(self, band, target):
+        """VCTRL and kappa of the band at the target, from steps around the estimate."""
+        estimate = self.half_voltage + math.log(target / self.at_vhalf(band)) / GAIN_GUESS
+        for _ in range(3):
+            steps = [estimate - LOCK_STEP, estimate + LOCK_STEP]
+            frequencies, voltages = self.run(band, steps)
+            gain = measure.kappa(frequencies[0], frequencies[1], voltages[0], voltages[1])
+            if gain <= 0:
+                raise BenchError(f"band {band}: the frequency does not rise with VCTRL")
+            lock = voltages[0] + math.log(target / frequencies[0]) / gain
+            log(f"band {band:2d}: {voltages[0]:.4f} V {frequencies[0] / 1e9:.4f} GHz, "
+                f"{voltages[1]:.4f} V {frequencies[1] / 1e9:.4f} GHz, lock {lock:.4f} V, kappa {gain:.3f} /V")
+            if abs(lock - estimate) <= LOCK_STEP:
+                return lock, gain
+            estimate = lock
+        raise BenchError(f"band {band}: the lock voltage for {target / 1e9:.2f} GHz did not settle")
+
+
+def band_search(frequency_at, target, bands=BANDS, steps=SEARCH_STEPS):
+    """Binary search over the band code (0 the fastest); the band nearer the target is kept."""
+    fast, slow = 0, bands - 1
+    if frequency_at(fast) < target:
+        return fast
+    if frequency_at(slow) > target:
+        return slow
+    for _ in range(steps):
+        if slow - fast <= 1:
+            break
+        middle = (fast + slow) // 2
+        if frequency_at(middle) >= target:
+            fast = middle
+        else:
+            slow = middle
+    return min((fast, slow), key=lambda band: abs(frequency_at(band) - target))
+
+
+# ----------------------------------------------------------------------------
+# Pump
+# ----------------------------------------------------------------------------
+def pump_deck(points):
+    """Operating points of bias and cp with the pump held on, one per entry."""
+    header, netlist = environment()
+    lines = []
+    for name, (voltage, code, up_on, down_on) in points.items():
+        lines += [f"alterparam vout={voltage}", f"alterparam upon={up_on}", f"alterparam dnon={down_on}"]
+        lines += [f"alterparam tb{bit}={level}" for bit, level in enumerate(bits(code, 6))]
+        lines += ["reset", "op", f"let {name} = i(vout)", f"print {name}"]
+    trims = "\n".join(f"vt{bit} dt{bit} 0 {{vdd*tb{bit}}}\nrt{bit} dt{bit} t{bit} {STATIC_SOURCE}"
+                      for bit in range(6))
+    levels = " ".join(f"tb{bit}=0" for bit in range(6))
+    newline = "\n"
+    return f"""model bench pump currents
+.include {header}
+.include {netlist}
+.param vout=0.35 upon=0 dnon=0 {levels}
+
+vdd vdd 0 {{vdd}}
+vpdn pdn 0 0
+xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+ven en 0 {{vdd}}
+{trims}
+vup  up  0 {{vdd*upon}}
+vupb upb 0 {{vdd*(1-upon)}}
+vdn  dn  0 {{vdd*dnon}}
+vdnb dnb 0 {{vdd*(1-dnon)}}
+xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
+vout out 0 {{vout}}
+
+.control
+{newline.join(lines)}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def pump_currents(folder, requests):
+    """{(VCTRL, code): (Iup, Idn)} with Idn a magnitude, from operating points."""
+    points, names = {}, {}
+    for index, (voltage, code) in enumerate(requests):
+        names[(voltage, code)] = (f"iup{index:02d}", f"idn{index:02d}")
+        points[f"iup{index:02d}"] = (voltage, code, 1, 0)
+        points[f"idn{index:02d}"] = (voltage, code, 0, 1)
+    text = ngspice.run(pump_deck(points), folder, "pump")
+    values = ngspice.values(text, list(points))
+    result = {}
+    for key, (up, down) in names.items():
+        current_up, current_down = values[up], -values[down]
+        if current_up <= 0 or current_down <= 0:
+            raise BenchError(f"pump current of the wrong sign at {key}: UP {current_up:.4g} A, "
+                             f"DN {-current_down:.4g} A")
+        result[key] = (current_up, current_down)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Detector reset
+# ----------------------------------------------------------------------------
+def detector_deck(vctrl, data, stop, reference, feedback):
+    header, netlist = environment()
+
+    def pulses(edges):
+        points = ["0 0"]
+        for edge in edges:
+            points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {{vdd}}",
+                       f"{edge + INPUT_HIGH:.6e} {{vdd}}", f"{edge + INPUT_HIGH + EDGE:.6e} 0"]
+        return " ".join(points)
+
+    return f"""model bench detector reset
+.include {header}
+.include {netlist}
+.options method=trap
+
+vdd vdd 0 {{vdd}}
+{static_pins({"pdn": 0, "long": 0, "en": 1, "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1})}
+xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+
+* FB comes through a refbuf, standing in for div456's output stage
+vref refsource 0 pwl({pulses(reference)})
+rref refsource refin {CLOCK_SOURCE}
+vfb  fbsource  0 pwl({pulses(feedback)})
+rfb  fbsource  fbin  {CLOCK_SOURCE}
+xrefbuf vdd 0 refin refclk refbuf
+xfbbuf  vdd 0 fbin  fbclk  refbuf
+xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
+xarb vdd 0 refclk fbclk late arbiter
+xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas vctrl cp
+vout vctrl 0 {vctrl:.6f}
+
+cw1 refclk 0 {{wire_cap}}
+cw2 fbclk  0 {{wire_cap}}
+cw3 up     0 {{wire_cap}}
+cw4 upb    0 {{wire_cap}}
+cw5 dn     0 {{wire_cap}}
+cw6 dnb    0 {{wire_cap}}
+cw7 late   0 {{wire_cap}}
+cw8 nbias  0 {{wire_cap}}
+cw9 ncas   0 {{wire_cap}}
+cw10 pbias 0 {{wire_cap}}
+cw11 pcas  0 {{wire_cap}}
+{control("v(refclk) v(fbclk) v(up) v(dn)", data, stop)}"""
+
+
+def pulse_widths(time, signal, level, starts, span):
+    """Width of the first pulse above level after each start, within span."""
+    widths = []
+    for start in starts:
+        rises = measure.crossings(time, signal, level, "rise", start, start + span)
+        if rises.size == 0:
+            raise BenchError(f"no pulse within {span * 1e12:.0f} ps of {start * 1e9:.4f} ns")
+        falls = measure.crossings(time, signal, level, "fall", rises[0], start + span)
+        if falls.size == 0:
+            raise BenchError(f"the pulse at {rises[0] * 1e9:.4f} ns does not end within the window")
+        widths.append(float(falls[0] - rises[0]))
+    return widths
+
+
+def reset_width(folder, vdd, vctrl):
+    """Mean UP and DN width of coincident REF and FB edges, and both widths of every event."""
+    reference, feedback = [], []
+    for index, lead in enumerate(DETECTOR_LEADS):
+        base = DETECTOR_SETTLE + index * DETECTOR_SPACING
+        reference.append(base + max(-lead, 0.0))
+        feedback.append(base + max(lead, 0.0))
+    # a clearing pair first, because the detector may come up in any state under uic
+    clearing = DETECTOR_SETTLE - DETECTOR_SPACING
+    data = Path(folder) / "detector.txt"
+    stop = DETECTOR_SETTLE + len(DETECTOR_LEADS) * DETECTOR_SPACING
+    text = detector_deck(vctrl, data.name, stop, [clearing] + reference, [clearing] + feedback)
+    ngspice.run(text, folder, "detector")
+    table = measure.read_table(data, ["v(refclk)", "v(fbclk)", "v(up)", "v(dn)"])
+    time, level = table["time"], vdd / 2
+    starts = [DETECTOR_SETTLE + index * DETECTOR_SPACING - 50e-12 for index in range(len(DETECTOR_LEADS))]
+    span = DETECTOR_SPACING - 100e-12
+    up = pulse_widths(time, table["v(up)"], level, starts, span)
+    down = pulse_widths(time, table["v(dn)"], level, starts, span)
+    events = []
+    for lead, width_up, width_down in zip(DETECTOR_LEADS, up, down):
+        events.append((lead, width_up, width_down))
+        log(f"detector lead {lead * 1e12:6.1f} ps: UP {width_up * 1e12:6.2f} ps, DN {width_down * 1e12:6.2f} ps")
+    coincident = [(u + d) / 2 for lead, u, d in events if lead == 0.0]
+    return sum(coincident) / len(coincident), events
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+def divider_deck(frequency, select0, select1, data, stop):
+    header, netlist = environment()
+    period = 1 / frequency
+    high = period / 2 - EDGE
+    return f"""model bench divider delay
+.include {header}
+.include {netlist}
+.options method=trap
+
+vdd vdd 0 {{vdd}}
+{static_pins({"s0": select0, "s1": select1, "ref": 0, "long": 0})}
+vclk clksource 0 pulse(0 {{vdd}} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {period:.6e})
+rclk clksource prescale {CLOCK_SOURCE}
+
+xtspc4  vdd 0 prescale quarter tspc4
+xdiv456 vdd 0 quarter s0 s1 fbclk div456
+xpfd    vdd 0 ref fbclk long up upb dn dnb pfd
+xarb    vdd 0 ref fbclk late arbiter
+cup  up  0 1f
+cupb upb 0 1f
+cdn  dn  0 1f
+cdnb dnb 0 1f
+
+cw1 prescale 0 {{wire_cap}}
+cw2 quarter  0 {{wire_cap}}
+cw3 fbclk    0 {{wire_cap}}
+cw4 late     0 {{wire_cap}}
+{control("v(prescale) v(quarter) v(fbclk)", data, stop)}"""
+
+
+def chain_delay(clock, quarter, divided):
+    """Mean delay from the clock edge that ends each count to the FB edge.
+
+    Each stage is taken from the last rising edge of its input before its
+    own edge, which holds while each stage's delay is under its input period.
+    """
+    clock, quarter, divided = (np.asarray(edges, dtype=float) for edges in (clock, quarter, divided))
+    if divided.size < 1:
+        raise BenchError("no FB edge to time")
+    delays = []
+    for edge in divided:
+        before = quarter[quarter < edge]
+        if before.size == 0:
+            raise BenchError(f"no prescaler edge before the FB edge at {edge * 1e9:.4f} ns")
+        source = clock[clock < before[-1]]
+        if source.size == 0:
+            raise BenchError(f"no clock edge before the prescaler edge at {before[-1] * 1e9:.4f} ns")
+        delays.append(edge - source[-1])
+    return float(np.mean(delays))
+
+
+def divider_delay(folder, vdd, ratio, select0, select1):
+    frequency = ratio * REFERENCE_FREQUENCY
+    stop = (DIVIDER_SETTLE + DIVIDER_PERIODS) / REFERENCE_FREQUENCY
+    name = f"divider{ratio}"
+    data = Path(folder) / f"{name}.txt"
+    ngspice.run(divider_deck(frequency, select0, select1, data.name, stop), folder, name)
+    table = measure.read_table(data, ["v(prescale)", "v(quarter)", "v(fbclk)"])
+    data.unlink()
+    time, level = table["time"], vdd / 2
+    settled = DIVIDER_SETTLE / REFERENCE_FREQUENCY
+    clock = measure.crossings(time, table["v(prescale)"], level, "rise")
+    quarter = measure.crossings(time, table["v(quarter)"], level, "rise")
+    divided = measure.crossings(time, table["v(fbclk)"], level, "rise", settled)
+    if divided.size < 2:
+        raise BenchError(f"divide by {ratio}: {divided.size} FB edges after the start-up")
+    counted = np.diff(np.interp(divided, clock, np.arange(clock.size)))
+    if np.any(np.rint(counted) != ratio):
+        raise BenchError(f"divide by {ratio}: FB periods of {counted} clock periods")
+    delay = chain_delay(clock, quarter, divided)
+    log(f"divide by {ratio}: {divided.size} FB edges, PRESCALE to FBCLK delay {delay * 1e12:.2f} ps")
+    return delay
+
+
+# ----------------------------------------------------------------------------
+# Loop parameters for the loop bench
+# ----------------------------------------------------------------------------
+def filter_at_corner():
+    netlist = Path(ngspice.netlist_path()).read_text()
+    return filter_values(netlist, corner_scale("res_scale"), corner_scale("cap_scale"))
+
+
+def block_parameters(folder, vdd, n, vctrl_lock, kvco):
+    """model.Loop for ratio n, from small block runs at the bench's corner in folder."""
+    selects = {ratio: (select0, select1) for ratio, select0, select1 in RATIOS}
+    if n not in selects:
+        raise BenchError(f"no divide select for N = {n}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (iup, idn), = pump_currents(folder, [(vctrl_lock, MID_CODE)]).values()
+    reset, _ = reset_width(folder, vdd, vctrl_lock)
+    delay = divider_delay(folder, vdd, n, *selects[n])
+    r1, c1, c2 = filter_at_corner()
+    return model.Loop(n, REFERENCE_FREQUENCY, iup, idn, r1, c1, c2, kvco, vctrl_lock, reset, delay)
+
+
+# ----------------------------------------------------------------------------
+# Model figures
+# ----------------------------------------------------------------------------
+def worst(values, pick):
+    """(value, key) of the least (pick=min) or greatest (pick=max) entry of a dict."""
+    if not values:
+        raise BenchError("no values to pick from")
+    key = pick(values, key=lambda name: values[name])
+    return values[key], key
+
+
+def start_runs(loop, kappas):
+    """Lock cycle and residue of the 48-cycle run for each kappa and start sign."""
+    rows = []
+    for label, kappa in kappas:
+        case = model.Loop(loop.n, loop.f_ref, loop.icp_up, loop.icp_down, loop.r1, loop.c1, loop.c2,
+                          kappa * loop.f_lock, loop.vctrl_lock, loop.reset, loop.delay)
+        for sign in (1, -1):
+            errors = model.transient(case, sign * PHASE_STEP, sign * START_OFFSET * loop.vctrl_lock,
+                                     TRANSIENT_CYCLES)
+            lock = measure.lock_cycle(errors, LOCK_WINDOW, LOCK_RUN, TRANSIENT_CYCLES)
+            rows.append((label, kappa, sign, lock, model.residue(errors), errors))
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise BenchError("SIGNOFF_DIR is not set or not a folder (run under signoff)")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+    environment()
+    log(f"corner {os.environ.get('SIGNOFF_CORNER')}, VDD {vdd} V, res_scale {corner_scale('res_scale')}, "
+        f"cap_scale {corner_scale('cap_scale')}")
+
+    # filter and area from the netlist
+    netlist = Path(ngspice.netlist_path()).read_text()
+    r1, c1, c2 = filter_at_corner()
+    log(f"lpf at the corner: R1 {r1:.1f} Ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+    cells = ["refbuf", "pfd", "cp", "lpf", "v2i", "ring", "tapbuf", "outbuf", "tspc4", "div456",
+             "arbiter", "bias"]
+    areas = cell_areas(netlist, cells)
+    log("area: " + ", ".join(f"{cell} {area * 1e12:.3f}" for cell, area in areas.items()) + " um2")
+
+    # ring lock points
+    ring = Ring(folder, vdd)
+    points = {}
+    for ratio, _, _ in RATIOS:
+        target = ratio * REFERENCE_FREQUENCY
+        band = band_search(ring.at_vhalf, target)
+        lock, gain = ring.lock_point(band, target)
+        points[ratio] = (band, lock, gain)
+        log(f"N = {ratio}: band {band}, lock VCTRL {lock:.4f} V, kappa {gain:.3f} /V")
+
+    # pump, detector and divider
+    requests = [(points[ratio][1], MID_CODE) for ratio, _, _ in RATIOS]
+    requests += [(voltage, MID_CODE) for voltage in PUMP_POINTS]
+    requests += [(0.35, code) for code in TRIM_CODES if code != MID_CODE]
+    currents = pump_currents(folder, requests)
+    for (voltage, code), (up, down) in sorted(currents.items()):
+        log(f"pump code {code:2d} at {voltage:.4f} V: Iup {up * 1e6:7.2f} uA, Idn {down * 1e6:7.2f} uA")
+    reset, _ = reset_width(folder, vdd, points[TRANSIENT_RATIO][1])
+    log(f"reset width {reset * 1e12:.2f} ps")
+    delays = {ratio: divider_delay(folder, vdd, ratio, select0, select1)
+              for ratio, select0, select1 in RATIOS}
+
+    # linear loop at each ratio
+    loops, bandwidths, margins = {}, {}, {}
+    for ratio, _, _ in RATIOS:
+        band, lock, gain = points[ratio]
+        up, down = currents[(lock, MID_CODE)]
+        loops[ratio] = model.Loop(ratio, REFERENCE_FREQUENCY, up, down, r1, c1, c2,
+                                  gain * ratio * REFERENCE_FREQUENCY, lock, reset, delays[ratio])
+        bandwidths[ratio] = model.bandwidth(loops[ratio])
+        margins[ratio] = model.phase_margin(loops[ratio])
+        log(f"N = {ratio}: Icp {loops[ratio].icp * 1e6:.2f} uA, Kvco {loops[ratio].kvco / 1e9:.3f} GHz/V, "
+            f"bandwidth {bandwidths[ratio] / 1e6:.3f} MHz, phase margin {margins[ratio]:.2f} deg")
+    low, low_ratio = worst(bandwidths, min)
+    high, high_ratio = worst(bandwidths, max)
+    margin, margin_ratio = worst(margins, min)
+
+    # 48-cycle runs at N = 24
+    main_loop = loops[TRANSIENT_RATIO]
+    kappas = [("measured", main_loop.kappa)] + [("limit", kappa) for kappa in KAPPA_LIMITS]
+    rows = start_runs(main_loop, kappas)
+    log("48-cycle model runs at N = 24, both filter nodes 1% off and FB 20 degrees off, same sign")
+    log("kappa (/V)  start  lock cycle  residue 41-48 (ps)")
+    for label, kappa, sign, lock, residue, errors in rows:
+        log(f"{kappa:6.3f} {label:8s} {'late' if sign > 0 else 'early':5s}  {lock:4d}  {residue * 1e12:8.2f}")
+    measured_rows = [row for row in rows if row[0] == "measured"]
+    for label, kappa, sign, lock, residue, errors in measured_rows:
+        log(f"cycle errors ({'late' if sign > 0 else 'early'} start, kappa {kappa:.3f}): "
+            + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
+    worst_lock = max(row[3] for row in rows)
+    worst_residue = max((row[4] for row in rows), key=abs)
+
+    record = {"corner": os.environ.get("SIGNOFF_CORNER"),
+              "loops": {str(ratio): dataclasses.asdict(loop) for ratio, loop in loops.items()},
+              "bands": {str(ratio): points[ratio][0] for ratio in points}}
+    (folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bandwidth_mhz = {low / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {high / 1e6:.4f}")
+    print(f"phase_margin_deg = {margin:.3f}")
+    print(f"icp_r1_v = {main_loop.icp * r1:.4f}")
+    print(f"area_estimate_um2 = {sum(areas.values()) * 1e12:.3f}")
+    print(f"reset_ps = {reset * 1e12:.3f}")
+    print(f"divider_delay_ps = {delays[TRANSIENT_RATIO] * 1e12:.3f}")
+    print(f"kappa_per_v = {main_loop.kappa:.4f}")
+    print(f"lock_cycle_worst = {worst_lock}")
+    print(f"residue_worst_ps = {worst_residue * 1e12:.3f}")
+    print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    log(f"least bandwidth at N = {low_ratio}, greatest at N = {high_ratio}, least margin at N = {margin_ratio}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, measure.MeasureError, model.ModelError) as error:
+        log(f"model bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,145 @@
+# ============================================================================
+# test_model_bench.py    Netlist values, search and timing of the model bench
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import model as bench  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Netlist values
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("text, value", [
+    ("2k", 2e3), ("36p", 36e-12), ("1.5meg", 1.5e6), ("20n", 20e-9), ("3m", 3e-3),
+    ("1e-12", 1e-12), ("0.15f", 0.15e-15), ("7", 7.0),
+])
+def test_spice_numbers(text, value):
+    assert bench.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "k2", "2x", "1..2"])
+def test_bad_spice_numbers_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.spice_number(text)
+
+
+def test_filter_values_take_the_corner_scales():
+    text = (CASES / "model_cells.spice").read_text()
+    r1, c1, c2 = bench.filter_values(text, 1.2, 0.8)
+    assert r1 == pytest.approx(2.4e3)
+    assert c1 == pytest.approx(20.8e-12)
+    assert c2 == pytest.approx(1.04e-12)
+
+
+def test_filter_without_c2_fails():
+    with pytest.raises(bench.BenchError, match="C2"):
+        bench.filter_values((CASES / "model_lpf_unscaled.spice").read_text(), 1.0, 1.0)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(bench.BenchError, match="cp"):
+        bench.subcircuit((CASES / "model_cells.spice").read_text(), "cp")
+
+
+def test_unknown_scale_fails():
+    with pytest.raises(bench.BenchError):
+        bench.scaled_value("{2k*temp_scale}", {"res_scale": 1.0})
+
+
+def test_corner_scale_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RES_SCALE", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.corner_scale("res_scale")
+    monkeypatch.setenv("SIGNOFF_RES_SCALE", "1.2")
+    assert bench.corner_scale("res_scale") == 1.2
+
+
+# ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+def test_area_rule():
+    areas = bench.cell_areas((CASES / "model_cells.spice").read_text(), ["lpf", "inv"])
+    device = 6 * 27e-9 * 54e-9
+    capacitors = (26e-12 + 1.3e-12) / (10e-15 / 1e-12)
+    assert areas["lpf"] == pytest.approx(device + capacitors, rel=1e-9)
+    assert areas["inv"] == pytest.approx(2 * 27e-9 * 54e-9 + 1 * 27e-9 * 134e-9, rel=1e-9)
+
+
+def test_device_without_fins_fails():
+    with pytest.raises(bench.BenchError):
+        bench.device_area("N1 d g s b nmos_lvt l=20n")
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+def bands(fastest=10e9, step=0.25e9):
+    return lambda band: fastest - step * band
+
+
+@pytest.mark.parametrize("target, expected", [(6.0e9, 16), (6.1e9, 16), (6.2e9, 15), (4.0e9, 24)])
+def test_band_search_keeps_the_nearer_band(target, expected):
+    assert bench.band_search(bands(), target) == expected
+
+
+def test_band_search_at_the_ends():
+    assert bench.band_search(bands(), 11e9) == 0
+    assert bench.band_search(bands(), 1e9) == 31
+
+
+# ----------------------------------------------------------------------------
+# Detector and divider timing
+# ----------------------------------------------------------------------------
+def pulse(time, start, width):
+    return np.interp(time, [0, start, start + 10 * PS, start + width, start + width + 10 * PS, 1],
+                     [0, 0, 1, 1, 0, 0])
+
+
+def test_pulse_widths():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    signal = pulse(time, 0.3e-9, 40 * PS) + pulse(time, 1.3e-9, 140 * PS)
+    widths = bench.pulse_widths(time, signal, 0.5, [0.2e-9, 1.2e-9], 0.6e-9)
+    assert widths == pytest.approx([40 * PS, 140 * PS], abs=1e-15)
+
+
+def test_missing_pulse_fails():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.pulse_widths(time, pulse(time, 0.3e-9, 40 * PS), 0.5, [1.2e-9], 0.6e-9)
+
+
+def test_chain_delay_adds_both_stages():
+    clock = np.arange(0, 4e-9, 1 / 6e9)
+    quarter = clock[3::4] + 30 * PS
+    divided = quarter[5::6] + 50 * PS
+    assert bench.chain_delay(clock, quarter, divided) == pytest.approx(80 * PS, abs=1e-16)
+
+
+def test_chain_delay_without_edges_fails():
+    with pytest.raises(bench.BenchError):
+        bench.chain_delay([1e-9], [0.5e-9], [0.6e-9])
+    with pytest.raises(bench.BenchError):
+        bench.chain_delay([1e-9], [1.1e-9], [])
+
+
+# ----------------------------------------------------------------------------
+# Worst case
+# ----------------------------------------------------------------------------
+def test_worst_in_both_orders():
+    assert bench.worst({16: 9.0, 24: 8.0}, min) == (8.0, 24)
+    assert bench.worst({24: 8.0, 16: 9.0}, min) == (8.0, 24)
+    assert bench.worst({16: 9.0, 24: 8.0}, max) == (9.0, 16)
+    assert bench.worst({24: 8.0, 16: 9.0}, max) == (9.0, 16)
+    with pytest.raises(bench.BenchError):
+        bench.worst({}, min)
