@@ -63,6 +63,7 @@ EDGE = 20e-12
 PHASE_STEP = 20 / 360 / REFERENCE_FREQUENCY
 START_OFFSET = 0.01
 KAPPA_LIMITS = (1.04, 1.56)
+BANDWIDTH_LIMITS = (7e6, 14e6)
 LOCK_WINDOW = 40e-12
 LOCK_RUN = 8
 TRANSIENT_CYCLES = 48
@@ -653,17 +654,30 @@ def worst(values, pick):
     return values[key], key
 
 
+def bandwidth_figure(low, high, limits=BANDWIDTH_LIMITS):
+    """The one of the least and greatest bandwidth that lies nearer its limit, as a ratio."""
+    if not 0 < low <= high:
+        raise BenchError(f"bandwidths {low!r} and {high!r} are not ordered and positive")
+    floor, ceiling = limits
+    return low if low / floor <= ceiling / high else high
+
+
 def start_runs(loop, kappas):
-    """Lock cycle and residue of the 48-cycle run for each kappa and start sign."""
+    """Lock cycle and residue of the 48-cycle run for each kappa and start sign.
+
+    Each row also carries the residue with both pump currents at their mean,
+    which leaves the settling tail without the mismatch offset.
+    """
     rows = []
     for label, kappa in kappas:
-        case = model.Loop(loop.n, loop.f_ref, loop.icp_up, loop.icp_down, loop.r1, loop.c1, loop.c2,
-                          kappa * loop.f_lock, loop.vctrl_lock, loop.reset, loop.delay)
+        case = dataclasses.replace(loop, kvco=kappa * loop.f_lock)
+        balanced = dataclasses.replace(case, icp_up=case.icp, icp_down=case.icp)
         for sign in (1, -1):
-            errors = model.transient(case, sign * PHASE_STEP, sign * START_OFFSET * loop.vctrl_lock,
-                                     TRANSIENT_CYCLES)
+            start = (sign * PHASE_STEP, sign * START_OFFSET * loop.vctrl_lock, TRANSIENT_CYCLES)
+            errors = model.transient(case, *start)
             lock = measure.lock_cycle(errors, LOCK_WINDOW, LOCK_RUN, TRANSIENT_CYCLES)
-            rows.append((label, kappa, sign, lock, model.residue(errors), errors))
+            tail = model.residue(model.transient(balanced, *start))
+            rows.append((label, kappa, sign, lock, model.residue(errors), tail, errors))
     return rows
 
 
@@ -733,11 +747,12 @@ def main():
     kappas = [("measured", main_loop.kappa)] + [("limit", kappa) for kappa in KAPPA_LIMITS]
     rows = start_runs(main_loop, kappas)
     log("48-cycle model runs at N = 24, both filter nodes 1% off and FB 20 degrees off, same sign")
-    log("kappa (/V)  start  lock cycle  residue 41-48 (ps)")
-    for label, kappa, sign, lock, residue, errors in rows:
-        log(f"{kappa:6.3f} {label:8s} {'late' if sign > 0 else 'early':5s}  {lock:4d}  {residue * 1e12:8.2f}")
+    log("kappa (/V)       start  lock cycle  residue 41-48 (ps)  with Iup = Idn (ps)")
+    for label, kappa, sign, lock, residue, tail, errors in rows:
+        log(f"{kappa:6.3f} {label:8s}  {'late' if sign > 0 else 'early':5s}  {lock:10d}  {residue * 1e12:18.2f}"
+            f"  {tail * 1e12:19.2f}")
     measured_rows = [row for row in rows if row[0] == "measured"]
-    for label, kappa, sign, lock, residue, errors in measured_rows:
+    for label, kappa, sign, lock, residue, tail, errors in measured_rows:
         log(f"cycle errors ({'late' if sign > 0 else 'early'} start, kappa {kappa:.3f}): "
             + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
     worst_lock = max(row[3] for row in rows)
@@ -749,7 +764,8 @@ def main():
     (folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bandwidth_mhz = {low / 1e6:.4f}")
+    print(f"bandwidth_mhz = {bandwidth_figure(low, high) / 1e6:.4f}")
+    print(f"bandwidth_min_mhz = {low / 1e6:.4f}")
     print(f"bandwidth_max_mhz = {high / 1e6:.4f}")
     print(f"phase_margin_deg = {margin:.3f}")
     print(f"icp_r1_v = {main_loop.icp * r1:.4f}")

@@ -143,3 +143,27 @@ def test_worst_in_both_orders():
     assert bench.worst({24: 8.0, 16: 9.0}, max) == (9.0, 16)
     with pytest.raises(bench.BenchError):
         bench.worst({}, min)
+
+
+def test_bandwidth_figure_is_the_one_nearer_its_limit():
+    assert bench.bandwidth_figure(7.5e6, 10e6) == 7.5e6
+    assert bench.bandwidth_figure(10e6, 13.5e6) == 13.5e6
+    assert bench.bandwidth_figure(6e6, 15e6) == 6e6
+    assert bench.bandwidth_figure(10e6, 15e6) == 15e6
+    with pytest.raises(bench.BenchError):
+        bench.bandwidth_figure(12e6, 10e6)
+
+
+# ----------------------------------------------------------------------------
+# Start runs
+# ----------------------------------------------------------------------------
+def test_start_runs_cover_both_signs_and_split_the_offset():
+    from blendt.model import Loop
+    loop = Loop(24, 250e6, 100e-6, 105e-6, 2e3, 26e-12, 1.3e-12, 7.8e9, 0.36, 40 * PS, 60 * PS)
+    rows = bench.start_runs(loop, [("limit", 1.04)])
+    assert [(row[1], row[2]) for row in rows] == [(1.04, 1), (1.04, -1)]
+    for label, kappa, sign, lock, residue, tail, errors in rows:
+        assert errors[0] == pytest.approx(sign * 20 / 360 * 4e-9, rel=1e-12)
+        assert sign * tail < 0
+        # DN 5% strong sets FB about 2 ps late on top of the tail
+        assert residue - tail == pytest.approx(2 * PS, abs=0.3 * PS)
