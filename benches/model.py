@@ -51,9 +51,15 @@ PUMP_POINTS = (0.27, 0.35, 0.43)
 TRIM_CODES = (0, 31, 32, 33, 63)
 
 DETECTOR_SETTLE = 3e-9
-DETECTOR_SPACING = 1.0e-9
-DETECTOR_LEADS = (0.0, 100e-12, -100e-12, 0.0)   # FB after REF is positive
+DETECTOR_SPACING = 4e-9                          # the reference period
+DETECTOR_LEADS = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, -100e-12, 0.0)   # FB after REF is positive
+SETTLED_EVENTS = 4
+CLEARING_LEAD = 1e-9
+CHARGE_AGREEMENT = 0.1e-15
 INPUT_HIGH = 400e-12
+CHARGE_WINDOW = 700e-12
+QUIET_WINDOW = 200e-12
+GAIN_TOLERANCE = 0.2
 
 DIVIDER_PERIODS = 2
 DIVIDER_SETTLE = 1       # FB period left for the uic start-up
@@ -500,7 +506,7 @@ cw8 nbias  0 {{wire_cap}}
 cw9 ncas   0 {{wire_cap}}
 cw10 pbias 0 {{wire_cap}}
 cw11 pcas  0 {{wire_cap}}
-{control("v(refclk) v(fbclk) v(up) v(dn)", data, stop)}"""
+{control("v(refclk) v(fbclk) v(up) v(dn) i(vout)", data, stop)}"""
 
 
 def pulse_widths(time, signal, level, starts, span):
@@ -517,31 +523,79 @@ def pulse_widths(time, signal, level, starts, span):
     return widths
 
 
+def event_charges(time, current, starts, window=CHARGE_WINDOW, quiet=QUIET_WINDOW):
+    """Net charge into VCTRL over each window, less the idle current just before it."""
+    charges = []
+    for start in starts:
+        idle = measure.charge(time, current, start - quiet, start) / quiet
+        charges.append(measure.charge(time, current, start, start + window) - idle * window)
+    return charges
+
+
 def reset_width(folder, vdd, vctrl):
-    """Mean UP and DN width of coincident REF and FB edges, and both widths of every event."""
+    """Reset width and the pump's net charge, both from coincident REF and FB edges.
+
+    The width is the mean of the UP and DN pulses. The charge of each event
+    comes from the pump's current into VCTRL. The coincident charge falls
+    over the first events (about 1.7 to 0.6 fC at tt) while the pump's inner
+    nodes settle, so the first SETTLED_EVENTS events are left out, and the
+    coincident events after them must agree within CHARGE_AGREEMENT.
+    Returns (width, charge, {lead: charge}).
+    """
     reference, feedback = [], []
     for index, lead in enumerate(DETECTOR_LEADS):
         base = DETECTOR_SETTLE + index * DETECTOR_SPACING
         reference.append(base + max(-lead, 0.0))
         feedback.append(base + max(lead, 0.0))
     # a clearing pair first, because the detector may come up in any state under uic
-    clearing = DETECTOR_SETTLE - DETECTOR_SPACING
+    clearing = DETECTOR_SETTLE - CLEARING_LEAD
     data = Path(folder) / "detector.txt"
     stop = DETECTOR_SETTLE + len(DETECTOR_LEADS) * DETECTOR_SPACING
     text = detector_deck(vctrl, data.name, stop, [clearing] + reference, [clearing] + feedback)
     ngspice.run(text, folder, "detector")
-    table = measure.read_table(data, ["v(refclk)", "v(fbclk)", "v(up)", "v(dn)"])
+    table = measure.read_table(data, ["v(refclk)", "v(fbclk)", "v(up)", "v(dn)", "i(vout)"])
     time, level = table["time"], vdd / 2
     starts = [DETECTOR_SETTLE + index * DETECTOR_SPACING - 50e-12 for index in range(len(DETECTOR_LEADS))]
     span = DETECTOR_SPACING - 100e-12
     up = pulse_widths(time, table["v(up)"], level, starts, span)
     down = pulse_widths(time, table["v(dn)"], level, starts, span)
-    events = []
-    for lead, width_up, width_down in zip(DETECTOR_LEADS, up, down):
-        events.append((lead, width_up, width_down))
-        log(f"detector lead {lead * 1e12:6.1f} ps: UP {width_up * 1e12:6.2f} ps, DN {width_down * 1e12:6.2f} ps")
-    coincident = [(u + d) / 2 for lead, u, d in events if lead == 0.0]
-    return sum(coincident) / len(coincident), events
+    charges = event_charges(time, table["i(vout)"], starts)
+    for lead, width_up, width_down, charge in zip(DETECTOR_LEADS, up, down, charges):
+        log(f"detector lead {lead * 1e12:6.1f} ps: UP {width_up * 1e12:6.2f} ps, DN {width_down * 1e12:6.2f} ps, "
+            f"net charge {charge * 1e15:7.3f} fC")
+    coincident = [index for index, lead in enumerate(DETECTOR_LEADS)
+                  if lead == 0.0 and index >= SETTLED_EVENTS]
+    if not coincident:
+        raise BenchError("no coincident event after the settling events")
+    kept = [charges[index] for index in coincident]
+    if max(kept) - min(kept) > CHARGE_AGREEMENT:
+        raise BenchError("the coincident-event charge has not settled: "
+                         + ", ".join(f"{value * 1e15:.3f}" for value in kept) + " fC")
+    width = sum(up[index] + down[index] for index in coincident) / (2 * len(coincident))
+    charge = sum(kept) / len(kept)
+    by_lead = {}
+    for index, (lead, value) in enumerate(zip(DETECTOR_LEADS, charges)):
+        if index >= SETTLED_EVENTS:
+            by_lead.setdefault(lead, []).append(value)
+    return width, charge, {lead: sum(values) / len(values) for lead, values in by_lead.items()}
+
+
+def coincident_charge(charge, by_lead, current_up, current_down, reset):
+    """Charge of a coincident event beyond reset*(Iup - Idn), after a check of the pump gain.
+
+    The slope of charge against lead on each side must match the static
+    current of that side within GAIN_TOLERANCE.
+    """
+    leads = sorted(lead for lead in by_lead if lead != 0.0)
+    if 0.0 not in by_lead or not leads or leads[0] >= 0 or leads[-1] <= 0:
+        raise BenchError("the detector run needs events with FB early, coincident and late")
+    slope_up = (by_lead[leads[-1]] - by_lead[0.0]) / leads[-1]
+    slope_down = (by_lead[leads[0]] - by_lead[0.0]) / leads[0]
+    for name, slope, static in (("UP", slope_up, current_up), ("DN", slope_down, current_down)):
+        if not abs(slope / static - 1) <= GAIN_TOLERANCE:
+            raise BenchError(f"the {name} charge grows by {slope * 1e6:.1f} uA with the lead, but the "
+                             f"static current is {static * 1e6:.1f} uA: the pump had not settled")
+    return charge - reset * (current_up - current_down)
 
 
 # ----------------------------------------------------------------------------
@@ -637,10 +691,11 @@ def block_parameters(folder, vdd, n, vctrl_lock, kvco):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (iup, idn), = pump_currents(folder, [(vctrl_lock, MID_CODE)]).values()
-    reset, _ = reset_width(folder, vdd, vctrl_lock)
+    reset, total, by_lead = reset_width(folder, vdd, vctrl_lock)
+    charge = coincident_charge(total, by_lead, iup, idn, reset)
     delay = divider_delay(folder, vdd, n, *selects[n])
     r1, c1, c2 = filter_at_corner()
-    return model.Loop(n, REFERENCE_FREQUENCY, iup, idn, r1, c1, c2, kvco, vctrl_lock, reset, delay)
+    return model.Loop(n, REFERENCE_FREQUENCY, iup, idn, r1, c1, c2, kvco, vctrl_lock, reset, delay, charge)
 
 
 # ----------------------------------------------------------------------------
@@ -665,19 +720,22 @@ def bandwidth_figure(low, high, limits=BANDWIDTH_LIMITS):
 def start_runs(loop, kappas):
     """Lock cycle and residue of the 48-cycle run for each kappa and start sign.
 
-    Each row also carries the residue with both pump currents at their mean,
-    which leaves the settling tail without the mismatch offset.
+    Each row also carries the residue without the coincident-event charge
+    (static currents only) and with both currents at their mean as well,
+    which leaves the settling tail alone.
     """
     rows = []
     for label, kappa in kappas:
         case = dataclasses.replace(loop, kvco=kappa * loop.f_lock)
-        balanced = dataclasses.replace(case, icp_up=case.icp, icp_down=case.icp)
+        static = dataclasses.replace(case, charge=0.0)
+        balanced = dataclasses.replace(static, icp_up=case.icp, icp_down=case.icp)
         for sign in (1, -1):
             start = (sign * PHASE_STEP, sign * START_OFFSET * loop.vctrl_lock, TRANSIENT_CYCLES)
             errors = model.transient(case, *start)
             lock = measure.lock_cycle(errors, LOCK_WINDOW, LOCK_RUN, TRANSIENT_CYCLES)
+            without = model.residue(model.transient(static, *start))
             tail = model.residue(model.transient(balanced, *start))
-            rows.append((label, kappa, sign, lock, model.residue(errors), tail, errors))
+            rows.append((label, kappa, sign, lock, model.residue(errors), without, tail, errors))
     return rows
 
 
@@ -722,10 +780,16 @@ def main():
     currents = pump_currents(folder, requests)
     for (voltage, code), (up, down) in sorted(currents.items()):
         log(f"pump code {code:2d} at {voltage:.4f} V: Iup {up * 1e6:7.2f} uA, Idn {down * 1e6:7.2f} uA")
-    reset, _ = reset_width(folder, vdd, points[TRANSIENT_RATIO][1])
-    log(f"reset width {reset * 1e12:.2f} ps")
-    delays = {ratio: divider_delay(folder, vdd, ratio, select0, select1)
-              for ratio, select0, select1 in RATIOS}
+    lock_up, lock_down = currents[(points[TRANSIENT_RATIO][1], MID_CODE)]
+    reset, total, by_lead = reset_width(folder, vdd, points[TRANSIENT_RATIO][1])
+    charge = coincident_charge(total, by_lead, lock_up, lock_down, reset)
+    log(f"reset width {reset * 1e12:.2f} ps, coincident-event charge {total * 1e15:.3f} fC, "
+        f"{charge * 1e15:.3f} fC beyond reset*(Iup - Idn)")
+    # The delay is measured at N = 24 alone and used for every ratio, because
+    # N = 16 and 20 came within 0.4 ps of it at tt, ss, ff and ss_wire2x.
+    selects = {ratio: (select0, select1) for ratio, select0, select1 in RATIOS}
+    delay = divider_delay(folder, vdd, TRANSIENT_RATIO, *selects[TRANSIENT_RATIO])
+    delays = {ratio: delay for ratio in selects}
 
     # linear loop at each ratio
     loops, bandwidths, margins = {}, {}, {}
@@ -733,7 +797,7 @@ def main():
         band, lock, gain = points[ratio]
         up, down = currents[(lock, MID_CODE)]
         loops[ratio] = model.Loop(ratio, REFERENCE_FREQUENCY, up, down, r1, c1, c2,
-                                  gain * ratio * REFERENCE_FREQUENCY, lock, reset, delays[ratio])
+                                  gain * ratio * REFERENCE_FREQUENCY, lock, reset, delays[ratio], charge)
         bandwidths[ratio] = model.bandwidth(loops[ratio])
         margins[ratio] = model.phase_margin(loops[ratio])
         log(f"N = {ratio}: Icp {loops[ratio].icp * 1e6:.2f} uA, Kvco {loops[ratio].kvco / 1e9:.3f} GHz/V, "
@@ -747,12 +811,13 @@ def main():
     kappas = [("measured", main_loop.kappa)] + [("limit", kappa) for kappa in KAPPA_LIMITS]
     rows = start_runs(main_loop, kappas)
     log("48-cycle model runs at N = 24, both filter nodes 1% off and FB 20 degrees off, same sign")
-    log("kappa (/V)       start  lock cycle  residue 41-48 (ps)  with Iup = Idn (ps)")
-    for label, kappa, sign, lock, residue, tail, errors in rows:
-        log(f"{kappa:6.3f} {label:8s}  {'late' if sign > 0 else 'early':5s}  {lock:10d}  {residue * 1e12:18.2f}"
-            f"  {tail * 1e12:19.2f}")
+    log("residue 41-48 (ps) of the whole model, of static currents alone, and of the tail alone (Iup = Idn)")
+    log("kappa (/V)       start  lock cycle     whole    static      tail")
+    for label, kappa, sign, lock, residue, without, tail, errors in rows:
+        log(f"{kappa:6.3f} {label:8s}  {'late' if sign > 0 else 'early':5s}  {lock:10d}  {residue * 1e12:8.2f}"
+            f"  {without * 1e12:8.2f}  {tail * 1e12:8.2f}")
     measured_rows = [row for row in rows if row[0] == "measured"]
-    for label, kappa, sign, lock, residue, tail, errors in measured_rows:
+    for label, kappa, sign, lock, residue, without, tail, errors in measured_rows:
         log(f"cycle errors ({'late' if sign > 0 else 'early'} start, kappa {kappa:.3f}): "
             + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
     worst_lock = max(row[3] for row in rows)
@@ -771,6 +836,7 @@ def main():
     print(f"icp_r1_v = {main_loop.icp * r1:.4f}")
     print(f"area_estimate_um2 = {sum(areas.values()) * 1e12:.3f}")
     print(f"reset_ps = {reset * 1e12:.3f}")
+    print(f"coincident_charge_fc = {charge * 1e15:.4f}")
     print(f"divider_delay_ps = {delays[TRANSIENT_RATIO] * 1e12:.3f}")
     print(f"kappa_per_v = {main_loop.kappa:.4f}")
     print(f"lock_cycle_worst = {worst_lock}")

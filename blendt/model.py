@@ -9,7 +9,9 @@ the mean of the UP and DN currents.
 
 The transient runs the detector, the pump and the filter edge by edge. The
 filter is integrated in closed form over every interval of constant pump
-current. The ring follows f(V) = f_lock*exp(kappa*(V - vctrl_lock)) with
+current. While UP and DN are both on, the pump adds the net charge `charge`
+spread evenly over the reset width, which stands for the switching charge
+that the transistor pump delivers on every coincident event. The ring follows f(V) = f_lock*exp(kappa*(V - vctrl_lock)) with
 kappa = Kvco/f_lock, and its phase is integrated by Gauss-Legendre
 quadrature. The divider counts N ring periods, and FB follows each count by
 the divider's delay.
@@ -65,6 +67,7 @@ class Loop:
     vctrl_lock: float
     reset: float
     delay: float = 0.0
+    charge: float = 0.0
 
     def __post_init__(self):
         if isinstance(self.n, bool) or int(self.n) != self.n or self.n < 1:
@@ -77,6 +80,8 @@ class Loop:
             value = _finite(getattr(self, name), name)
             if not 0 <= value < 0.5 / self.f_ref:
                 raise ModelError(f"{name} must lie in [0, Tref/2), not {value!r}")
+        if _finite(self.charge, "charge") != 0 and self.reset == 0:
+            raise ModelError("a coincident-event charge needs a reset width to flow in")
 
     @property
     def t_ref(self):
@@ -242,6 +247,8 @@ def transient(loop, fb_late, offset, cycles=48):
 
     while len(feedback) < cycles:
         current = (loop.icp_up if up else 0.0) - (loop.icp_down if down else 0.0)
+        if up and down:
+            current += loop.charge / loop.reset
         events = [next_reference * loop.t_ref]
         events += feedback_pending[:1]
         if reset_at is not None:

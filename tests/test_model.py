@@ -117,6 +117,13 @@ def test_mismatch_sets_the_static_offset(up, down):
     assert abs(expected) == pytest.approx(2 * PS, rel=0.03)
 
 
+@pytest.mark.parametrize("charge", [0.5e-15, -0.5e-15])
+def test_coincident_charge_sets_the_static_offset(charge):
+    # extra UP charge on every event must be paid back by FB arriving early
+    errors = m.transient(loop(charge=charge, delay=60 * PS), 0.0, 0.0, 600)
+    assert errors[-1] == pytest.approx(-charge / 100e-6, rel=1e-3)
+
+
 def test_residue_is_signed_mean():
     errors = [0.0] * 40 + [1.0, 3.0] * 4
     assert m.residue(errors) == pytest.approx(2.0)
@@ -133,6 +140,7 @@ def test_residue_is_signed_mean():
 @pytest.mark.parametrize("changes", [
     dict(icp_down=-100e-6), dict(n=0), dict(n=2.5), dict(c1=0.0), dict(kvco=float("nan")),
     dict(reset=2.5e-9), dict(delay=-1e-12), dict(r1="2k"), dict(n=True),
+    dict(reset=0.0, charge=1e-15), dict(charge=float("inf")),
 ])
 def test_bad_parameters_fail(changes):
     with pytest.raises(ModelError):

@@ -159,11 +159,39 @@ def test_bandwidth_figure_is_the_one_nearer_its_limit():
 # ----------------------------------------------------------------------------
 def test_start_runs_cover_both_signs_and_split_the_offset():
     from blendt.model import Loop
-    loop = Loop(24, 250e6, 100e-6, 105e-6, 2e3, 26e-12, 1.3e-12, 7.8e9, 0.36, 40 * PS, 60 * PS)
+    loop = Loop(24, 250e6, 100e-6, 105e-6, 2e3, 26e-12, 1.3e-12, 7.8e9, 0.36, 40 * PS, 60 * PS, 0.3e-15)
     rows = bench.start_runs(loop, [("limit", 1.04)])
     assert [(row[1], row[2]) for row in rows] == [(1.04, 1), (1.04, -1)]
-    for label, kappa, sign, lock, residue, tail, errors in rows:
+    for label, kappa, sign, lock, residue, without, tail, errors in rows:
         assert errors[0] == pytest.approx(sign * 20 / 360 * 4e-9, rel=1e-12)
         assert sign * tail < 0
         # DN 5% strong sets FB about 2 ps late on top of the tail
-        assert residue - tail == pytest.approx(2 * PS, abs=0.3 * PS)
+        assert without - tail == pytest.approx(2 * PS, abs=0.3 * PS)
+        # 0.3 fC of extra UP charge sets FB about 3 ps early
+        assert residue - without == pytest.approx(-3 * PS, abs=0.4 * PS)
+
+
+# ----------------------------------------------------------------------------
+# Pump charge
+# ----------------------------------------------------------------------------
+def test_event_charges_remove_the_idle_current():
+    time = np.arange(0, 3e-9, 1 * PS)
+    current = 1e-6 + 100e-6 * ((time >= 1.0e-9) & (time < 1.1e-9))
+    charges = bench.event_charges(time, current, [0.95e-9], window=0.7e-9, quiet=0.2e-9)
+    assert charges[0] == pytest.approx(10e-15, rel=0.02)
+
+
+def test_coincident_charge_beyond_the_static_mismatch():
+    by_lead = {0.0: 0.5e-15, 100 * PS: 10.5e-15, -100 * PS: -9.5e-15}
+    charge = bench.coincident_charge(0.5e-15, by_lead, 100e-6, 100e-6, 40 * PS)
+    assert charge == pytest.approx(0.5e-15, rel=1e-9)
+    charge = bench.coincident_charge(0.5e-15, by_lead, 101e-6, 99e-6, 40 * PS)
+    assert charge == pytest.approx(0.5e-15 - 40 * PS * 2e-6, rel=1e-9)
+
+
+def test_unsettled_pump_fails():
+    by_lead = {0.0: 0.0, 100 * PS: 5e-15, -100 * PS: -10e-15}
+    with pytest.raises(bench.BenchError, match="UP"):
+        bench.coincident_charge(0.0, by_lead, 100e-6, 100e-6, 40 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.coincident_charge(0.0, {0.0: 0.0}, 100e-6, 100e-6, 40 * PS)
