@@ -6,8 +6,9 @@
 
 Every model parameter comes from block simulations in the same run at the
 corner: the ring's band and lock point for 4.0, 5.0 and 6.0 GHz, the pump
-currents at each lock voltage, the detector's reset width and the
-divider's delay. R1, C1 and C2 are read from the netlisted lpf cell.
+currents at each lock voltage, the detector's reset width with the pump's
+net charge on coincident edges, and the divider's delay. R1, C1 and C2 are
+read from the netlisted lpf cell.
 """
 
 import dataclasses
