@@ -8,7 +8,7 @@ CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 CHECKS  := divider arbiter hold
 
-.PHONY: all netlist test unit checks loop ring pump divider hold arbiter crossings signoff clean
+.PHONY: all netlist test unit checks loop ring pump divider hold arbiter model crossings signoff clean
 
 all: netlist
 
@@ -23,7 +23,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop ring pump divider hold arbiter: netlist
+loop ring pump divider hold arbiter model: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # each block's shortest bench at the four range crossings, outside CI
