@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias.sch    Pump biases, oscillator reference and hold voltage} -400 -520 0 0 0.3 0.3 {}
-T {Vgs/R reference, replica legs for the pump mirrors, RBIAS and VHALF} -400 -480 0 0 0.2 0.2 {}
+T {VDD/2 across a resistor of the filter's kind sets NBIAS, the pump sets its own PBIAS} -400 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -360 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -240 0 0 {name=p3 lab=PDN}
@@ -27,82 +27,64 @@ C {lab_pin.sym} 540 0 0 0 {name=l6 lab=PDN}
 C {lab_pin.sym} 580 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=VSS}
 T {2 fins: static control} 650 -15 0 0 0.15 0.15 {}
-C {nfet.sym} 1020 0 0 0 {name=N3 model=nmos_lvt l=40n nfin=4}
+C {pfet.sym} 1020 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l9 lab=NC}
-C {lab_pin.sym} 1000 0 0 0 {name=l10 lab=NA}
-C {lab_pin.sym} 1040 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 1040 0 0 1 {name=l12 lab=VSS}
-T {4 fins, 40n: Vgs near 0.34 V sets I = Vgs/R} 1110 -15 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 0 0 0 {name=N4 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1000 0 0 0 {name=l10 lab=NC}
+C {lab_pin.sym} 1040 30 0 1 {name=l11 lab=NPS}
+C {lab_pin.sym} 1040 0 0 1 {name=l12 lab=VDD}
+T {amplifier load diode near the copies' density} 1110 -15 0 0 0.15 0.15 {}
+C {pfet.sym} 1480 0 0 0 {name=N4 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l13 lab=NPG}
 C {lab_pin.sym} 1460 0 0 0 {name=l14 lab=NC}
-C {lab_pin.sym} 1500 30 0 1 {name=l15 lab=NA}
-C {lab_pin.sym} 1500 0 0 1 {name=l16 lab=VSS}
-T {8 fins slvt: follower, low Vgs for headroom} 1570 -15 0 0 0.15 0.15 {}
-C {res.sym} 1940 0 0 0 {name=R1 value=\{24k*res_scale\}}
+C {lab_pin.sym} 1500 30 0 1 {name=l15 lab=NPS}
+C {lab_pin.sym} 1500 0 0 1 {name=l16 lab=VDD}
+T {load mirror drives the copies' gate directly} 1570 -15 0 0 0.15 0.15 {}
+C {res.sym} 1940 0 0 0 {name=R1 value=\{25k*res_scale\}}
 C {lab_pin.sym} 1940 -30 0 0 {name=l17 lab=NA}
 C {lab_pin.sym} 1940 30 0 0 {name=l18 lab=VSS}
-T {14 uA at tt, same kind as R1 of the filter} 2030 -15 0 0 0.15 0.15 {}
-C {pfet.sym} 2400 0 0 0 {name=N5 model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 2420 -30 0 1 {name=l19 lab=NPG}
-C {lab_pin.sym} 2380 0 0 0 {name=l20 lab=NPG}
-C {lab_pin.sym} 2420 30 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 2420 0 0 1 {name=l22 lab=VDD}
-T {16 fins slvt: diode under 0.27 V for headroom} 2490 -15 0 0 0.15 0.15 {}
-C {pfet.sym} 100 200 0 0 {name=N6 model=pmos_slvt l=40n nfin=16}
-C {lab_pin.sym} 120 170 0 1 {name=l23 lab=NC}
-C {lab_pin.sym} 80 200 0 0 {name=l24 lab=NPG}
-C {lab_pin.sym} 120 230 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 120 200 0 1 {name=l26 lab=VDD}
-T {copy of the diode closes the loop} 190 185 0 0 0.15 0.15 {}
-C {nfet.sym} 560 200 0 0 {name=N7 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 580 170 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 540 200 0 0 {name=l28 lab=PDNB}
-C {lab_pin.sym} 580 230 0 1 {name=l29 lab=NC}
-C {lab_pin.sym} 580 200 0 1 {name=l30 lab=VSS}
-T {start-up: lifts NC to 0.35 V, off once NC passes 0.45 V} 650 185 0 0 0.15 0.15 {}
-C {nfet.sym} 1020 200 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1040 170 0 1 {name=l31 lab=NC}
-C {lab_pin.sym} 1000 200 0 0 {name=l32 lab=PDN}
-C {lab_pin.sym} 1040 230 0 1 {name=l33 lab=VSS}
-C {lab_pin.sym} 1040 200 0 1 {name=l34 lab=VSS}
-T {power-down: stops the reference} 1110 185 0 0 0.15 0.15 {}
+T {VDD/2 over R sets Icp, so Icp*R1 moves only with VDD} 2030 -15 0 0 0.15 0.15 {}
+C {nfet.sym} 2400 0 0 0 {name=N5 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 2420 -30 0 1 {name=l19 lab=NC}
+C {lab_pin.sym} 2380 0 0 0 {name=l20 lab=NA}
+C {lab_pin.sym} 2420 30 0 1 {name=l21 lab=NTL}
+C {lab_pin.sym} 2420 0 0 1 {name=l22 lab=VSS}
+T {slvt input pair at low density for inputs near 0.35 V} 2490 -15 0 0 0.15 0.15 {}
+C {nfet.sym} 100 200 0 0 {name=N6 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 170 0 1 {name=l23 lab=NPG}
+C {lab_pin.sym} 80 200 0 0 {name=l24 lab=NDIV}
+C {lab_pin.sym} 120 230 0 1 {name=l25 lab=NTL}
+C {lab_pin.sym} 120 200 0 1 {name=l26 lab=VSS}
+T {second input, on the divider} 190 185 0 0 0.15 0.15 {}
 C {pfet.sym} 1480 200 0 0 {name=N9 model=pmos_rvt l=20n nfin=10}
 C {lab_pin.sym} 1500 170 0 1 {name=l35 lab=NPS}
 C {lab_pin.sym} 1460 200 0 0 {name=l36 lab=PDN}
 C {lab_pin.sym} 1500 230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1500 200 0 1 {name=l38 lab=VDD}
 T {10 fins rvt: replica of the UP switch at its density for both legs, also the power-down cut} 1570 185 0 0 0.15 0.15 {}
-C {pfet.sym} 1940 200 0 0 {name=N10 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1960 170 0 1 {name=l39 lab=NPM}
-C {lab_pin.sym} 1920 200 0 0 {name=l40 lab=PBIAS}
-C {lab_pin.sym} 1960 230 0 1 {name=l41 lab=NPS}
-C {lab_pin.sym} 1960 200 0 1 {name=l42 lab=VDD}
-T {4 fins: 1/8 of the UP source, 12 uA} 2030 185 0 0 0.15 0.15 {}
-C {pfet.sym} 2400 200 0 0 {name=N11 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 2420 170 0 1 {name=l43 lab=PBIAS}
-C {lab_pin.sym} 2380 200 0 0 {name=l44 lab=PCAS}
-C {lab_pin.sym} 2420 230 0 1 {name=l45 lab=NPM}
+C {pfet.sym} 2400 200 0 0 {name=N11 model=pmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 2420 170 0 1 {name=l43 lab=NPM}
+C {lab_pin.sym} 2380 200 0 0 {name=l44 lab=NPG}
+C {lab_pin.sym} 2420 230 0 1 {name=l45 lab=NPS}
 C {lab_pin.sym} 2420 200 0 1 {name=l46 lab=VDD}
-T {4 fins: 1/8 of the UP cascode} 2490 185 0 0 0.15 0.15 {}
-C {nfet.sym} 100 400 0 0 {name=N12 model=nmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 120 370 0 1 {name=l47 lab=PBIAS}
-C {lab_pin.sym} 80 400 0 0 {name=l48 lab=NA}
-C {lab_pin.sym} 120 430 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 120 400 0 1 {name=l50 lab=VSS}
-T {copy of the reference device, 12 uA} 190 385 0 0 0.15 0.15 {}
-C {pfet.sym} 560 400 0 0 {name=N13 model=pmos_lvt l=20n nfin=4}
+T {copy into the reference resistor} 2490 185 0 0 0.15 0.15 {}
+C {pfet.sym} 100 400 0 0 {name=N12 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 120 370 0 1 {name=l47 lab=NA}
+C {lab_pin.sym} 80 400 0 0 {name=l48 lab=PCAS}
+C {lab_pin.sym} 120 430 0 1 {name=l49 lab=NPM}
+C {lab_pin.sym} 120 400 0 1 {name=l50 lab=VDD}
+T {its cascode; NA sits near NBIAS, so both copies see alike drains} 190 385 0 0 0.15 0.15 {}
+C {pfet.sym} 560 400 0 0 {name=N13 model=pmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 580 370 0 1 {name=l51 lab=NPN}
-C {lab_pin.sym} 540 400 0 0 {name=l52 lab=PBIAS}
+C {lab_pin.sym} 540 400 0 0 {name=l52 lab=NPG}
 C {lab_pin.sym} 580 430 0 1 {name=l53 lab=NPS}
 C {lab_pin.sym} 580 400 0 1 {name=l54 lab=VDD}
-T {second UP replica feeds the NBIAS leg, so Idn tracks Iup} 650 385 0 0 0.15 0.15 {}
-C {pfet.sym} 1020 400 0 0 {name=N29 model=pmos_lvt l=20n nfin=4}
+T {copy of the reference current feeds the NBIAS leg} 650 385 0 0 0.15 0.15 {}
+C {pfet.sym} 1020 400 0 0 {name=N29 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1040 370 0 1 {name=l55 lab=NBIAS}
 C {lab_pin.sym} 1000 400 0 0 {name=l56 lab=PCAS}
 C {lab_pin.sym} 1040 430 0 1 {name=l57 lab=NPN}
 C {lab_pin.sym} 1040 400 0 1 {name=l58 lab=VDD}
-T {its cascode, drain near PBIAS} 1110 385 0 0 0.15 0.15 {}
+T {its cascode, drain near NA} 1110 385 0 0 0.15 0.15 {}
 C {nfet.sym} 1480 400 0 0 {name=N14 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1500 370 0 1 {name=l59 lab=NBIAS}
 C {lab_pin.sym} 1460 400 0 0 {name=l60 lab=NCAS}
@@ -127,24 +109,24 @@ C {lab_pin.sym} 80 600 0 0 {name=l72 lab=PCAS}
 C {lab_pin.sym} 120 630 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 120 600 0 1 {name=l74 lab=VDD}
 T {1 fin, 40n: weak diode, PCAS about 0.52 V below VDD} 190 585 0 0 0.15 0.15 {}
-C {nfet.sym} 560 600 0 0 {name=N18 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 560 600 0 0 {name=N18 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 580 570 0 1 {name=l75 lab=PCAS}
-C {lab_pin.sym} 540 600 0 0 {name=l76 lab=NA}
+C {lab_pin.sym} 540 600 0 0 {name=l76 lab=NBIAS}
 C {lab_pin.sym} 580 630 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 580 600 0 1 {name=l78 lab=VSS}
-T {copy of the reference device} 650 585 0 0 0.15 0.15 {}
+T {at NBIAS: about 10 uA into the PCAS diode} 650 585 0 0 0.15 0.15 {}
 C {nfet.sym} 1020 600 0 0 {name=N19 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l79 lab=NCAS}
 C {lab_pin.sym} 1000 600 0 0 {name=l80 lab=NCAS}
 C {lab_pin.sym} 1040 630 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1040 600 0 1 {name=l82 lab=VSS}
 T {1 fin, 40n: weak diode, NCAS about 0.48 V} 1110 585 0 0 0.15 0.15 {}
-C {pfet.sym} 1480 600 0 0 {name=N20 model=pmos_slvt l=40n nfin=16}
+C {pfet.sym} 1480 600 0 0 {name=N20 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1500 570 0 1 {name=l83 lab=NCAS}
 C {lab_pin.sym} 1460 600 0 0 {name=l84 lab=NPG}
 C {lab_pin.sym} 1500 630 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 1500 600 0 1 {name=l86 lab=VDD}
-T {copy of the diode} 1570 585 0 0 0.15 0.15 {}
+T {at the reference gate: about 13 uA into the NCAS diode} 1570 585 0 0 0.15 0.15 {}
 C {pfet.sym} 1940 600 0 0 {name=N21 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1960 570 0 1 {name=l87 lab=PBIAS}
 C {lab_pin.sym} 1920 600 0 0 {name=l88 lab=PDNB}
@@ -253,3 +235,45 @@ C {cap.sym} 1020 1400 0 0 {name=CW12 value=\{wire_cap\}}
 C {lab_pin.sym} 1020 1370 0 0 {name=l147 lab=PDNB}
 C {lab_pin.sym} 1020 1430 0 0 {name=l148 lab=VSS}
 T {wire load} 1035 1385 0 0 0.15 0.15 {}
+C {pfet.sym} 1480 1400 0 0 {name=N30 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1500 1370 0 1 {name=l149 lab=NDV}
+C {lab_pin.sym} 1460 1400 0 0 {name=l150 lab=PDN}
+C {lab_pin.sym} 1500 1430 0 1 {name=l151 lab=VDD}
+C {lab_pin.sym} 1500 1400 0 1 {name=l152 lab=VDD}
+T {divider power-down cut, 1 mV drop} 1570 1385 0 0 0.15 0.15 {}
+C {res.sym} 1940 1400 0 0 {name=R5 value=\{80k*res_scale\}}
+C {lab_pin.sym} 1940 1370 0 0 {name=l153 lab=NDV}
+C {lab_pin.sym} 1940 1430 0 0 {name=l154 lab=NDIV}
+T {upper half of the divider} 2030 1385 0 0 0.15 0.15 {}
+C {res.sym} 2400 1400 0 0 {name=R6 value=\{80k*res_scale\}}
+C {lab_pin.sym} 2400 1370 0 0 {name=l155 lab=NDIV}
+C {lab_pin.sym} 2400 1430 0 0 {name=l156 lab=VSS}
+T {lower half} 2490 1385 0 0 0.15 0.15 {}
+C {res.sym} 100 1600 0 0 {name=R7 value=\{20k*res_scale\}}
+C {lab_pin.sym} 100 1570 0 0 {name=l157 lab=NTL}
+C {lab_pin.sym} 100 1630 0 0 {name=l158 lab=VSS}
+T {amplifier tail, about 4 uA} 190 1585 0 0 0.15 0.15 {}
+C {pfet.sym} 560 1600 0 0 {name=N31 model=pmos_lvt l=500n nfin=16}
+C {lab_pin.sym} 580 1570 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 540 1600 0 0 {name=l160 lab=NPG}
+C {lab_pin.sym} 580 1630 0 1 {name=l161 lab=VDD}
+C {lab_pin.sym} 580 1600 0 1 {name=l162 lab=VDD}
+T {MOS capacitor: dominant pole of the reference loop} 650 1585 0 0 0.15 0.15 {}
+C {pfet.sym} 1020 1600 0 0 {name=N32 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1040 1570 0 1 {name=l163 lab=NPG}
+C {lab_pin.sym} 1000 1600 0 0 {name=l164 lab=PDNB}
+C {lab_pin.sym} 1040 1630 0 1 {name=l165 lab=VDD}
+C {lab_pin.sym} 1040 1600 0 1 {name=l166 lab=VDD}
+T {power-down clamp} 1110 1585 0 0 0.15 0.15 {}
+C {cap.sym} 1480 1600 0 0 {name=CW13 value=\{wire_cap\}}
+C {lab_pin.sym} 1480 1570 0 0 {name=l167 lab=NDV}
+C {lab_pin.sym} 1480 1630 0 0 {name=l168 lab=VSS}
+T {wire load} 1495 1585 0 0 0.15 0.15 {}
+C {cap.sym} 1940 1600 0 0 {name=CW14 value=\{wire_cap\}}
+C {lab_pin.sym} 1940 1570 0 0 {name=l169 lab=NDIV}
+C {lab_pin.sym} 1940 1630 0 0 {name=l170 lab=VSS}
+T {wire load} 1955 1585 0 0 0.15 0.15 {}
+C {cap.sym} 2400 1600 0 0 {name=CW15 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 1570 0 0 {name=l171 lab=NTL}
+C {lab_pin.sym} 2400 1630 0 0 {name=l172 lab=VSS}
+T {wire load} 2415 1585 0 0 0.15 0.15 {}

@@ -139,18 +139,18 @@ C {lab_pin.sym} 80 600 0 0 {name=l74 lab=UPBG}
 C {lab_pin.sym} 120 630 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 120 600 0 1 {name=l76 lab=VDD}
 T {40 fins rvt: 20 mV drop at 100 uA, 10 nA leakage at 125 C} 190 585 0 0 0.15 0.15 {}
-C {pfet.sym} 560 600 0 0 {name=N16 model=pmos_lvt l=20n nfin=32}
+C {pfet.sym} 560 600 0 0 {name=N16 model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 580 570 0 1 {name=l77 lab=NPC}
 C {lab_pin.sym} 540 600 0 0 {name=l78 lab=PBIAS}
 C {lab_pin.sym} 580 630 0 1 {name=l79 lab=NODEP}
 C {lab_pin.sym} 580 600 0 1 {name=l80 lab=VDD}
-T {32 fins: 100 uA at 3 uA a fin, small NodeP-side load for a fast turn-on} 650 585 0 0 0.15 0.15 {}
-C {pfet.sym} 1020 600 0 0 {name=N17 model=pmos_lvt l=20n nfin=32}
+T {32 fins slvt: 100 uA at 3 uA a fin, PBIAS high enough for the amplifier's output} 650 585 0 0 0.15 0.15 {}
+C {pfet.sym} 1020 600 0 0 {name=N17 model=pmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 1040 570 0 1 {name=l81 lab=OUT}
 C {lab_pin.sym} 1000 600 0 0 {name=l82 lab=PCAS}
 C {lab_pin.sym} 1040 630 0 1 {name=l83 lab=NPC}
 C {lab_pin.sym} 1040 600 0 1 {name=l84 lab=VDD}
-T {32 fins: cascode at the source's density} 1110 585 0 0 0.15 0.15 {}
+T {cascode at the source's density} 1110 585 0 0 0.15 0.15 {}
 C {nfet.sym} 1480 600 0 0 {name=N18 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1500 570 0 1 {name=l85 lab=OUT}
 C {lab_pin.sym} 1460 600 0 0 {name=l86 lab=NCAS}
@@ -163,12 +163,12 @@ C {lab_pin.sym} 1920 600 0 0 {name=l90 lab=NBIAS}
 C {lab_pin.sym} 1960 630 0 1 {name=l91 lab=NODEN}
 C {lab_pin.sym} 1960 600 0 1 {name=l92 lab=VSS}
 T {12 fins: 50 uA, the trim leg adds 51 uA at code 32} 2030 585 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 600 0 0 {name=N20 model=nmos_lvt l=20n nfin=15}
+C {nfet.sym} 2400 600 0 0 {name=N20 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2420 570 0 1 {name=l93 lab=NODEN}
 C {lab_pin.sym} 2380 600 0 0 {name=l94 lab=DNG}
 C {lab_pin.sym} 2420 630 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 2420 600 0 1 {name=l96 lab=VSS}
-T {15 fins: 17 mV drop at 50 uA, the density of the bias replica switch} 2490 585 0 0 0.15 0.15 {}
+T {16 fins: 17 mV drop at 50 uA, four times the replica switch} 2490 585 0 0 0.15 0.15 {}
 C {pfet.sym} 100 800 0 0 {name=N21 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 120 770 0 1 {name=l97 lab=NIN}
 C {lab_pin.sym} 80 800 0 0 {name=l98 lab=DNG}
@@ -223,18 +223,18 @@ C {lab_pin.sym} 1000 1000 0 0 {name=l130 lab=NCAS}
 C {lab_pin.sym} 1040 1030 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1040 1000 0 1 {name=l132 lab=VSS}
 T {40 fins, 500n: holds NCAS} 1110 985 0 0 0.15 0.15 {}
-C {pfet.sym} 1480 1000 0 0 {name=N26 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 1480 1000 0 0 {name=N26 model=pmos_slvt l=100n nfin=4}
 C {lab_pin.sym} 1500 970 0 1 {name=l133 lab=NTRIM}
-C {lab_pin.sym} 1460 1000 0 0 {name=l134 lab=PBIAS}
+C {lab_pin.sym} 1460 1000 0 0 {name=l134 lab=NTG}
 C {lab_pin.sym} 1500 1030 0 1 {name=l135 lab=NTP}
 C {lab_pin.sym} 1500 1000 0 1 {name=l136 lab=VDD}
-T {3 fins: 10 uA copy of the UP source sets the unit current} 1570 985 0 0 0.15 0.15 {}
-C {pfet.sym} 1940 1000 0 0 {name=N50 model=pmos_lvt l=20n nfin=3}
+T {copy of the NBIAS-side current sets the unit current, so the trim share is fixed} 1570 985 0 0 0.15 0.15 {}
+C {pfet.sym} 1940 1000 0 0 {name=N50 model=pmos_rvt l=20n nfin=9}
 C {lab_pin.sym} 1960 970 0 1 {name=l137 lab=NTP}
 C {lab_pin.sym} 1920 1000 0 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 1960 1030 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 1960 1000 0 1 {name=l140 lab=VDD}
-T {always on, matches the drop of the UP switch} 2030 985 0 0 0.15 0.15 {}
+T {always on, at the UP switch's density for both copies} 2030 985 0 0 0.15 0.15 {}
 C {nfet.sym} 2400 1000 0 0 {name=N27 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2420 970 0 1 {name=l141 lab=NTRIM}
 C {lab_pin.sym} 2380 1000 0 0 {name=l142 lab=NCAS}
@@ -537,3 +537,169 @@ C {cap.sym} 100 3200 0 0 {name=CW35 value=\{wire_cap\}}
 C {lab_pin.sym} 100 3170 0 0 {name=l317 lab=UPX}
 C {lab_pin.sym} 100 3230 0 0 {name=l318 lab=VSS}
 T {wire load} 115 3185 0 0 0.15 0.15 {}
+C {pfet.sym} 560 3200 0 0 {name=N63 model=pmos_rvt l=20n nfin=10}
+C {lab_pin.sym} 580 3170 0 1 {name=l319 lab=NRP}
+C {lab_pin.sym} 540 3200 0 0 {name=l320 lab=VSS}
+C {lab_pin.sym} 580 3230 0 1 {name=l321 lab=VDD}
+C {lab_pin.sym} 580 3200 0 1 {name=l322 lab=VDD}
+T {replica UP switch, held on: a quarter of N15} 650 3185 0 0 0.15 0.15 {}
+C {pfet.sym} 1020 3200 0 0 {name=N64 model=pmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 1040 3170 0 1 {name=l323 lab=NRPC}
+C {lab_pin.sym} 1000 3200 0 0 {name=l324 lab=PBIAS}
+C {lab_pin.sym} 1040 3230 0 1 {name=l325 lab=NRP}
+C {lab_pin.sym} 1040 3200 0 1 {name=l326 lab=VDD}
+T {replica UP source, a quarter of N16} 1110 3185 0 0 0.15 0.15 {}
+C {pfet.sym} 1480 3200 0 0 {name=N65 model=pmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 1500 3170 0 1 {name=l327 lab=VREP}
+C {lab_pin.sym} 1460 3200 0 0 {name=l328 lab=PCAS}
+C {lab_pin.sym} 1500 3230 0 1 {name=l329 lab=NRPC}
+C {lab_pin.sym} 1500 3200 0 1 {name=l330 lab=VDD}
+T {replica UP cascode, a quarter of N17} 1570 3185 0 0 0.15 0.15 {}
+C {nfet.sym} 1940 3200 0 0 {name=N66 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1960 3170 0 1 {name=l331 lab=VREP}
+C {lab_pin.sym} 1920 3200 0 0 {name=l332 lab=NCAS}
+C {lab_pin.sym} 1960 3230 0 1 {name=l333 lab=NRX}
+C {lab_pin.sym} 1960 3200 0 1 {name=l334 lab=VSS}
+T {replica DN cascode, a quarter of N18} 2030 3185 0 0 0.15 0.15 {}
+C {nfet.sym} 2400 3200 0 0 {name=N67 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 2420 3170 0 1 {name=l335 lab=NRX}
+C {lab_pin.sym} 2380 3200 0 0 {name=l336 lab=NBIAS}
+C {lab_pin.sym} 2420 3230 0 1 {name=l337 lab=NRN}
+C {lab_pin.sym} 2420 3200 0 1 {name=l338 lab=VSS}
+T {replica DN source, a quarter of N19} 2490 3185 0 0 0.15 0.15 {}
+C {nfet.sym} 100 3400 0 0 {name=N68 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 120 3370 0 1 {name=l339 lab=NRN}
+C {lab_pin.sym} 80 3400 0 0 {name=l340 lab=VDD}
+C {lab_pin.sym} 120 3430 0 1 {name=l341 lab=VSS}
+C {lab_pin.sym} 120 3400 0 1 {name=l342 lab=VSS}
+T {replica DN switch, held on} 190 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 560 3400 0 0 {name=N69 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 580 3370 0 1 {name=l343 lab=NRX}
+C {lab_pin.sym} 540 3400 0 0 {name=l344 lab=VDD}
+C {lab_pin.sym} 580 3430 0 1 {name=l345 lab=NRTD}
+C {lab_pin.sym} 580 3400 0 1 {name=l346 lab=VSS}
+T {fixed leg: steering switch held on, a quarter of N55} 650 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 1020 3400 0 0 {name=N70 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 1040 3370 0 1 {name=l347 lab=NRTD}
+C {lab_pin.sym} 1000 3400 0 0 {name=l348 lab=VDD}
+C {lab_pin.sym} 1040 3430 0 1 {name=l349 lab=NRUC}
+C {lab_pin.sym} 1040 3400 0 1 {name=l350 lab=VSS}
+T {fixed leg: bit switch held on, a quarter of N49} 1110 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 1480 3400 0 0 {name=N71 model=nmos_slvt l=500n nfin=16}
+C {lab_pin.sym} 1500 3370 0 1 {name=l351 lab=NRUC}
+C {lab_pin.sym} 1460 3400 0 0 {name=l352 lab=NTRIM}
+C {lab_pin.sym} 1500 3430 0 1 {name=l353 lab=NRUA}
+C {lab_pin.sym} 1500 3400 0 1 {name=l354 lab=VSS}
+T {fixed leg equal to code 32: a quarter of N47, never switched} 1570 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 1940 3400 0 0 {name=N72 model=nmos_slvt l=500n nfin=16}
+C {lab_pin.sym} 1960 3370 0 1 {name=l355 lab=NRUA}
+C {lab_pin.sym} 1920 3400 0 0 {name=l356 lab=NTRIM}
+C {lab_pin.sym} 1960 3430 0 1 {name=l357 lab=VSS}
+C {lab_pin.sym} 1960 3400 0 1 {name=l358 lab=VSS}
+T {a quarter of N48} 2030 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 2400 3400 0 0 {name=N73 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2420 3370 0 1 {name=l359 lab=NAT}
+C {lab_pin.sym} 2380 3400 0 0 {name=l360 lab=NBIAS}
+C {lab_pin.sym} 2420 3430 0 1 {name=l361 lab=VSS}
+C {lab_pin.sym} 2420 3400 0 1 {name=l362 lab=VSS}
+T {amplifier tail from NBIAS} 2490 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 100 3600 0 0 {name=N74 model=nmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 120 3570 0 1 {name=l363 lab=NAD}
+C {lab_pin.sym} 80 3600 0 0 {name=l364 lab=VREP}
+C {lab_pin.sym} 120 3630 0 1 {name=l365 lab=NAT}
+C {lab_pin.sym} 120 3600 0 1 {name=l366 lab=VSS}
+T {input pair, slvt at low density: input range down to 0.27 V} 190 3585 0 0 0.15 0.15 {}
+C {nfet.sym} 560 3600 0 0 {name=N75 model=nmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 580 3570 0 1 {name=l367 lab=PBIAS}
+C {lab_pin.sym} 540 3600 0 0 {name=l368 lab=OUT}
+C {lab_pin.sym} 580 3630 0 1 {name=l369 lab=NAT}
+C {lab_pin.sym} 580 3600 0 1 {name=l370 lab=VSS}
+T {second input, gate only on OUT} 650 3585 0 0 0.15 0.15 {}
+C {pfet.sym} 1020 3600 0 0 {name=N76 model=pmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 1040 3570 0 1 {name=l371 lab=NAD}
+C {lab_pin.sym} 1000 3600 0 0 {name=l372 lab=NAD}
+C {lab_pin.sym} 1040 3630 0 1 {name=l373 lab=VDD}
+C {lab_pin.sym} 1040 3600 0 1 {name=l374 lab=VDD}
+T {load diode near the UP source's density, so the output rests near PBIAS} 1110 3585 0 0 0.15 0.15 {}
+C {pfet.sym} 1480 3600 0 0 {name=N77 model=pmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 1500 3570 0 1 {name=l375 lab=PBIAS}
+C {lab_pin.sym} 1460 3600 0 0 {name=l376 lab=NAD}
+C {lab_pin.sym} 1500 3630 0 1 {name=l377 lab=VDD}
+C {lab_pin.sym} 1500 3600 0 1 {name=l378 lab=VDD}
+T {load mirror drives PBIAS} 1570 3585 0 0 0.15 0.15 {}
+C {cap.sym} 1940 3600 0 0 {name=CW36 value=\{wire_cap\}}
+C {lab_pin.sym} 1940 3570 0 0 {name=l379 lab=NRP}
+C {lab_pin.sym} 1940 3630 0 0 {name=l380 lab=VSS}
+T {wire load} 1955 3585 0 0 0.15 0.15 {}
+C {cap.sym} 2400 3600 0 0 {name=CW37 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 3570 0 0 {name=l381 lab=NRPC}
+C {lab_pin.sym} 2400 3630 0 0 {name=l382 lab=VSS}
+T {wire load} 2415 3585 0 0 0.15 0.15 {}
+C {cap.sym} 100 3800 0 0 {name=CW38 value=\{wire_cap\}}
+C {lab_pin.sym} 100 3770 0 0 {name=l383 lab=VREP}
+C {lab_pin.sym} 100 3830 0 0 {name=l384 lab=VSS}
+T {wire load} 115 3785 0 0 0.15 0.15 {}
+C {cap.sym} 560 3800 0 0 {name=CW39 value=\{wire_cap\}}
+C {lab_pin.sym} 560 3770 0 0 {name=l385 lab=NRX}
+C {lab_pin.sym} 560 3830 0 0 {name=l386 lab=VSS}
+T {wire load} 575 3785 0 0 0.15 0.15 {}
+C {cap.sym} 1020 3800 0 0 {name=CW40 value=\{wire_cap\}}
+C {lab_pin.sym} 1020 3770 0 0 {name=l387 lab=NRN}
+C {lab_pin.sym} 1020 3830 0 0 {name=l388 lab=VSS}
+T {wire load} 1035 3785 0 0 0.15 0.15 {}
+C {cap.sym} 1480 3800 0 0 {name=CW41 value=\{wire_cap\}}
+C {lab_pin.sym} 1480 3770 0 0 {name=l389 lab=NRTD}
+C {lab_pin.sym} 1480 3830 0 0 {name=l390 lab=VSS}
+T {wire load} 1495 3785 0 0 0.15 0.15 {}
+C {cap.sym} 1940 3800 0 0 {name=CW42 value=\{wire_cap\}}
+C {lab_pin.sym} 1940 3770 0 0 {name=l391 lab=NRUC}
+C {lab_pin.sym} 1940 3830 0 0 {name=l392 lab=VSS}
+T {wire load} 1955 3785 0 0 0.15 0.15 {}
+C {cap.sym} 2400 3800 0 0 {name=CW43 value=\{wire_cap\}}
+C {lab_pin.sym} 2400 3770 0 0 {name=l393 lab=NRUA}
+C {lab_pin.sym} 2400 3830 0 0 {name=l394 lab=VSS}
+T {wire load} 2415 3785 0 0 0.15 0.15 {}
+C {cap.sym} 100 4000 0 0 {name=CW44 value=\{wire_cap\}}
+C {lab_pin.sym} 100 3970 0 0 {name=l395 lab=NAT}
+C {lab_pin.sym} 100 4030 0 0 {name=l396 lab=VSS}
+T {wire load} 115 3985 0 0 0.15 0.15 {}
+C {cap.sym} 560 4000 0 0 {name=CW45 value=\{wire_cap\}}
+C {lab_pin.sym} 560 3970 0 0 {name=l397 lab=NAD}
+C {lab_pin.sym} 560 4030 0 0 {name=l398 lab=VSS}
+T {wire load} 575 3985 0 0 0.15 0.15 {}
+C {nfet.sym} 1020 4000 0 0 {name=N78 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1040 3970 0 1 {name=l399 lab=NTGX}
+C {lab_pin.sym} 1000 4000 0 0 {name=l400 lab=NBIAS}
+C {lab_pin.sym} 1040 4030 0 1 {name=l401 lab=NTGS}
+C {lab_pin.sym} 1040 4000 0 1 {name=l402 lab=VSS}
+T {a quarter of the DN source N19} 1110 3985 0 0 0.15 0.15 {}
+C {nfet.sym} 1480 4000 0 0 {name=N79 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1500 3970 0 1 {name=l403 lab=NTGS}
+C {lab_pin.sym} 1460 4000 0 0 {name=l404 lab=VDD}
+C {lab_pin.sym} 1500 4030 0 1 {name=l405 lab=VSS}
+C {lab_pin.sym} 1500 4000 0 1 {name=l406 lab=VSS}
+T {a quarter of the DN switch, held on} 1570 3985 0 0 0.15 0.15 {}
+C {nfet.sym} 1940 4000 0 0 {name=N80 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1960 3970 0 1 {name=l407 lab=NTG}
+C {lab_pin.sym} 1920 4000 0 0 {name=l408 lab=NCAS}
+C {lab_pin.sym} 1960 4030 0 1 {name=l409 lab=NTGX}
+C {lab_pin.sym} 1960 4000 0 1 {name=l410 lab=VSS}
+T {a quarter of the DN cascode} 2030 3985 0 0 0.15 0.15 {}
+C {pfet.sym} 2400 4000 0 0 {name=N81 model=pmos_slvt l=100n nfin=6}
+C {lab_pin.sym} 2420 3970 0 1 {name=l411 lab=NTG}
+C {lab_pin.sym} 2380 4000 0 0 {name=l412 lab=NTG}
+C {lab_pin.sym} 2420 4030 0 1 {name=l413 lab=NTP}
+C {lab_pin.sym} 2420 4000 0 1 {name=l414 lab=VDD}
+T {diode shares the source of N26} 2490 3985 0 0 0.15 0.15 {}
+C {cap.sym} 100 4200 0 0 {name=CW46 value=\{wire_cap\}}
+C {lab_pin.sym} 100 4170 0 0 {name=l415 lab=NTG}
+C {lab_pin.sym} 100 4230 0 0 {name=l416 lab=VSS}
+T {wire load} 115 4185 0 0 0.15 0.15 {}
+C {cap.sym} 560 4200 0 0 {name=CW47 value=\{wire_cap\}}
+C {lab_pin.sym} 560 4170 0 0 {name=l417 lab=NTGX}
+C {lab_pin.sym} 560 4230 0 0 {name=l418 lab=VSS}
+T {wire load} 575 4185 0 0 0.15 0.15 {}
+C {cap.sym} 1020 4200 0 0 {name=CW48 value=\{wire_cap\}}
+C {lab_pin.sym} 1020 4170 0 0 {name=l419 lab=NTGS}
+C {lab_pin.sym} 1020 4230 0 0 {name=l420 lab=VSS}
+T {wire load} 1035 4185 0 0 0.15 0.15 {}
