@@ -12,6 +12,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -21,29 +23,54 @@ from blendt import measure, ngspice  # noqa: E402
 # Run plan
 # ----------------------------------------------------------------------------
 VCTRL_POINTS = (0.27, 0.35, 0.43)
+CENTRE = 0.35
 CODES = range(64)
 MID_CODE = 32
+MID_KINDS = ("up", "dn", "both")
+TRIM_KINDS = ("dn",)
 LEAD = 200e-12
 FIRST_EVENT = 0.4e-9
 SPACING = 0.6e-9
 INPUT_HIGH = 300e-12
 EDGE = 15e-12
-VCTRL_RAMP = 50e-12
 MAX_STEP = 2e-12
 WORKERS = 2
+R1_NOMINAL = 2e3
+LEAK_TEMP = 125
 
 # windows relative to the leading detector input edge
 CHARGE_WINDOW = (-50e-12, 450e-12)
 PLATEAU_WINDOW = (110e-12, 210e-12)
-VCTRL_STEP_AT = 470e-12
 
-# stack devices of the cp cell: (figure name, instance, high node, low node)
-UP_STACK = [("up_source", "n16", "xc.nodep", "xc.npc"),
-            ("up_cascode", "n17", "xc.npc", "out")]
-DN_STACK = [("dn_cascode", "n18", "out", "xc.nx"),
-            ("dn_source", "n19", "xc.nx", "xc.noden")]
+# amplifier step: VCTRL steps by STEP_SIZE at STEP_AT, pump idle
+STEP_AT = 1e-9
+STEP_SIZE = 0.04
+STEP_STOP = 30e-9
+STEP_MAX_STEP = 20e-12
+STEP_BAND = 1e-3
 
-TRACES = ["i(vout)", "v(up)", "v(dn)", "v(xc.upbg)", "v(xc.upx)", "v(xc.dng)", "v(xc.dnx)"]
+# stack devices: (figure name, instance, high node, low node)
+UP_STACK = [("up_source", "xc.n16", "xc.nodep", "xc.npc"),
+            ("up_cascode", "xc.n17", "xc.npc", "out")]
+DN_STACK = [("dn_cascode", "xc.n18", "out", "xc.nx"),
+            ("dn_source", "xc.n19", "xc.nx", "xc.noden")]
+# replica and amplifier, always on
+REPLICA = [("rep_up_source", "xc.n64", "xc.nrp", "xc.nrpc"),
+           ("rep_up_cascode", "xc.n65", "xc.nrpc", "xc.vrep"),
+           ("rep_dn_cascode", "xc.n66", "xc.vrep", "xc.nrx"),
+           ("rep_dn_source", "xc.n67", "xc.nrx", "xc.nrn"),
+           ("amp_tail", "xc.n73", "xc.nat", "0"),
+           ("amp_in_replica", "xc.n74", "xc.nad", "xc.nat"),
+           ("amp_in_out", "xc.n75", "pbias", "xc.nat"),
+           ("amp_load_diode", "xc.n76", "vdd", "xc.nad"),
+           ("amp_load_mirror", "xc.n77", "vdd", "pbias")]
+# bit-5 trim units, on at the mid code
+TRIM_UNITS = ["xc.n47", "xc.n48"]
+
+# output branch currents: UP through its cascode N17, DN through N18
+BRANCHES = {"up": "@n.xc.n17[ids]", "dn": "@n.xc.n18[ids]"}
+TRACES = ["i(vout)", "v(up)", "v(dn)", "v(xc.upbg)", "v(xc.upx)", "v(xc.dng)", "v(xc.dnx)",
+          BRANCHES["up"], BRANCHES["dn"]]
 
 
 class BenchError(RuntimeError):
@@ -61,30 +88,45 @@ def supply():
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+def resistor_scale():
+    """res_scale of the corner, from the corner header."""
+    match = re.search(r"^\.param\s+res_scale\s*=\s*(\S+)", ngspice.environment_header(), re.M)
+    if not match:
+        raise BenchError("the corner header sets no res_scale")
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def static_pin(name, level):
+    """A static pin driven through 1 kOhm."""
+    return f"v{name} {name}source 0 {level}\nr{name} {name}source {name} 1k"
+
+
 def trim_sources(code):
-    return "\n".join(f"vt{bit} t{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}"
+    return "\n".join(static_pin(f"t{bit}", "{vdd}" if (code >> bit) & 1 else "0")
                      for bit in range(6))
 
 
 def bias_and_pump(code, inputs):
     return f"""vdd vdd 0 {{vdd}}
-vpdn pdn 0 0
+{static_pin("pdn", "0")}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
-ven en 0 {{vdd}}
+{static_pin("en", "{vdd}")}
 {trim_sources(code)}
 {inputs}
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp"""
 
 
-def operating_deck(title, points):
+STATIC_INPUTS = "\n".join([static_pin("up", "{vdd*upon}"), static_pin("upb", "{vdd*(1-upon)}"),
+                           static_pin("dn", "{vdd*dnon}"), static_pin("dnb", "{vdd*(1-dnon)}")])
+
+
+def operating_deck(title, points, temperature=None):
     """Operating points with the pump held on by static inputs, one per entry of points."""
     header = ngspice.environment_header()
-    inputs = """.param vctrl=0.35 upon=0 dnon=0
-vup up 0 {vdd*upon}
-vupb upb 0 {vdd*(1-upon)}
-vdn dn 0 {vdd*dnon}
-vdnb dnb 0 {vdd*(1-dnon)}"""
-    lines = []
+    lines = [f"option temp={temperature}"] if temperature is not None else []
     for name, (voltage, up_on, down_on, probes) in points.items():
         lines += [f"alterparam vctrl={voltage}", f"alterparam upon={up_on}",
                   f"alterparam dnon={down_on}", "reset", "op"]
@@ -95,8 +137,9 @@ vdnb dnb 0 {vdd*(1-dnon)}"""
     return f"""{title}
 {header}
 .include "{ngspice.netlist_path()}"
+.param vctrl=0.35 upon=0 dnon=0
 
-{bias_and_pump(MID_CODE, inputs)}
+{bias_and_pump(MID_CODE, STATIC_INPUTS)}
 vout out 0 {{vctrl}}
 
 .control
@@ -120,42 +163,33 @@ def input_pulses(edges):
     return pwl(points)
 
 
-def events():
-    """(VCTRL, kind, time of the leading input edge) for every pulse of a run."""
-    plan = []
-    for index, (voltage, kind) in enumerate((v, k) for v in VCTRL_POINTS for k in ("up", "dn")):
-        plan.append((voltage, kind, FIRST_EVENT + index * SPACING))
-    return plan
+def events(kinds):
+    """(kind, time of the leading input edge) for every event of a run."""
+    return [(kind, FIRST_EVENT + index * SPACING) for index, kind in enumerate(kinds)]
 
 
-def transient_deck(title, code, initial, data, max_step=MAX_STEP):
+def transient_deck(title, code, voltage, kinds, initial, data, max_step=MAX_STEP):
     header = ngspice.environment_header()
-    plan = events()
-    reference = [t if kind == "up" else t + LEAD for _, kind, t in plan]
-    feedback = [t + LEAD if kind == "up" else t for _, kind, t in plan]
-    levels = [(0.0, plan[0][0])]
-    for (previous, _, _), (voltage, _, time) in zip(plan, plan[1:]):
-        if voltage != previous:
-            step = time - SPACING + VCTRL_STEP_AT
-            levels += [(step, previous), (step + VCTRL_RAMP, voltage)]
+    plan = events(kinds)
+    reference = [t + (LEAD if kind == "dn" else 0.0) for kind, t in plan]
+    feedback = [t + (LEAD if kind == "up" else 0.0) for kind, t in plan]
     # Stop a fraction of a step off the 2 ps grid: a stop time on the grid leaves a last
     # step of a few 1e-24 s that ngspice rejects as too small.
-    stop = plan[-1][2] + SPACING + max_step / 4
+    stop = plan[-1][1] + SPACING + max_step / 4
     inputs = f"""vref refsource 0 pwl({input_pulses(reference)})
 rref refsource refin 1k
 xrefbuf vdd 0 refin ref refbuf
 vfb fbsource 0 pwl({input_pulses(feedback)})
 rfb fbsource fbin 1k
 xfbbuf vdd 0 fbin fb refbuf
-vlong longsource 0 0
-rlong longsource long 1k
+{static_pin("long", "0")}
 xpfd vdd 0 ref fb long up upb dn dnb pfd"""
     return f"""{title}
 {header}
 .include "{ngspice.netlist_path()}"
 
 {bias_and_pump(code, inputs)}
-vout out 0 pwl({pwl(levels)})
+vout out 0 {voltage}
 
 * The operating point with the detector converges only when given the pump's
 * own operating point (pump off) as a start.
@@ -165,8 +199,36 @@ vout out 0 pwl({pwl(levels)})
 .control
 set wr_singlescale
 set wr_vecnames
+save {' '.join(TRACES)}
 run
 wrdata {data} {' '.join(TRACES)}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def step_deck(initial, data):
+    """Pump idle, VCTRL stepped up by STEP_SIZE: the replica amplifier's step response."""
+    header = ngspice.environment_header()
+    levels = [(0.0, CENTRE), (STEP_AT, CENTRE), (STEP_AT + EDGE, CENTRE + STEP_SIZE)]
+    stop = STEP_STOP + STEP_MAX_STEP / 4
+    return f"""pump bench amplifier step
+{header}
+.include "{ngspice.netlist_path()}"
+.param upon=0 dnon=0
+
+{bias_and_pump(MID_CODE, STATIC_INPUTS)}
+vout out 0 pwl({pwl(levels)})
+
+.ic {initial}
+.options method=trap
+.tran 10p {stop:.6e} 0 {STEP_MAX_STEP:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data} v(xc.vrep) v(out) v(pbias)
 echo {ngspice.END_MARKER}
 .endc
 .end
@@ -192,16 +254,17 @@ def node_voltages(log):
     return found
 
 
-def initial_state(folder):
-    """.ic text from the operating point of bias and pump with the pump off."""
+def initial_state(folder, voltage):
+    """.ic text from the operating point of bias and pump with the pump off at one VCTRL."""
     header = ngspice.environment_header()
-    inputs = "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}"
+    inputs = "\n".join([static_pin("up", "0"), static_pin("upb", "{vdd}"),
+                        static_pin("dn", "0"), static_pin("dnb", "{vdd}")])
     deck = f"""pump bench idle operating point
 {header}
 .include "{ngspice.netlist_path()}"
 
 {bias_and_pump(MID_CODE, inputs)}
-vout out 0 {VCTRL_POINTS[0]}
+vout out 0 {voltage}
 
 .control
 op
@@ -210,7 +273,7 @@ echo {ngspice.END_MARKER}
 .endc
 .end
 """
-    log = ngspice.run(deck, folder, "idle")
+    log = ngspice.run(deck, folder, f"idle{label(voltage)}")
     voltages = node_voltages(log)
     kept = {node: value for node, value in voltages.items()
             if node.startswith(("xc.", "xb.")) or node in
@@ -220,22 +283,39 @@ echo {ngspice.END_MARKER}
     return " ".join(f"v({node})={value:.6g}" for node, value in sorted(kept.items()))
 
 
+def margin_probes(devices):
+    probes = {}
+    for figure, device, high, low in devices:
+        high_node = "0" if high == "0" else f"v({high})"
+        low_node = "0" if low == "0" else f"v({low})"
+        probes[f"{figure}_vds"] = f"{high_node} - {low_node}"
+        probes[f"{figure}_vdsat"] = f"@n.{device}[vdssat]"
+    return probes
+
+
 def margins(folder):
-    """Vds - Vdsat (mV) of every stack device and the switch drops, at both window ends."""
+    """Vds - Vdsat (mV) of every stack, replica and amplifier device at both window ends,
+    the switch drops, and gm/Id of the trim units at the centre."""
     points = {}
-    for voltage in (VCTRL_POINTS[0], VCTRL_POINTS[-1]):
-        for name, stack, up_on in (("up", UP_STACK, 1), ("dn", DN_STACK, 0)):
-            probes = {"vdd": "v(vdd)", "nodep": "v(xc.nodep)", "noden": "v(xc.noden)"}
-            for figure, device, high, low in stack:
-                probes[f"{figure}_vds"] = f"v({high}) - v({low})"
-                probes[f"{figure}_vdsat"] = f"@n.xc.{device}[vdssat]"
-            points[f"{name}{label(voltage)}"] = (voltage, up_on, 1 - up_on, probes)
+    ends = (VCTRL_POINTS[0], VCTRL_POINTS[-1])
+    for voltage in ends:
+        up = {"vdd": "v(vdd)", "nodep": "v(xc.nodep)"}
+        up.update(margin_probes(UP_STACK + REPLICA))
+        points[f"up{label(voltage)}"] = (voltage, 1, 0, up)
+        down = {"noden": "v(xc.noden)"}
+        down.update(margin_probes(DN_STACK))
+        points[f"dn{label(voltage)}"] = (voltage, 0, 1, down)
+    units = {}
+    for index, device in enumerate(TRIM_UNITS):
+        units[f"unit{index}_gm"] = f"@n.{device}[gm]"
+        units[f"unit{index}_id"] = f"@n.{device}[ids]"
+    points[f"dn{label(CENTRE)}"] = (CENTRE, 0, 1, units)
     log = ngspice.run(operating_deck("pump bench stack margins", points), folder, "margins")
     wanted = [f"{point}_{probe}" for point, (_, _, _, probes) in points.items() for probe in probes]
     value = ngspice.values(log, wanted)
     figures = {}
-    for voltage in (VCTRL_POINTS[0], VCTRL_POINTS[-1]):
-        for name, stack in (("up", UP_STACK), ("dn", DN_STACK)):
+    for voltage in ends:
+        for name, stack in (("up", UP_STACK + REPLICA), ("dn", DN_STACK)):
             point = f"{name}{label(voltage)}"
             for figure, _, _, _ in stack:
                 margin = value[f"{point}_{figure}_vds"] - value[f"{point}_{figure}_vdsat"]
@@ -243,7 +323,24 @@ def margins(folder):
         up, down = f"up{label(voltage)}", f"dn{label(voltage)}"
         figures[f"switch_drop_up_{label(voltage)}_mv"] = 1e3 * (value[f"{up}_vdd"] - value[f"{up}_nodep"])
         figures[f"switch_drop_dn_{label(voltage)}_mv"] = 1e3 * value[f"{down}_noden"]
+    figures["margin_min_mv"] = min(v for k, v in figures.items() if k.startswith("margin_"))
+    centre = f"dn{label(CENTRE)}"
+    ratios = []
+    for index in range(len(TRIM_UNITS)):
+        current = value[f"{centre}_unit{index}_id"]
+        if current <= 0:
+            raise BenchError(f"trim unit {TRIM_UNITS[index]} carries no current")
+        ratios.append(value[f"{centre}_unit{index}_gm"] / current)
+    figures["trim_unit_gm_id"] = max(ratios)
     return figures
+
+
+def leakage(folder):
+    """Largest current into OUT (nA) with the pump idle at LEAK_TEMP, over the window."""
+    points = {f"idle{label(v)}": (v, 0, 0, {"iout": "i(vout)"}) for v in VCTRL_POINTS}
+    log = ngspice.run(operating_deck("pump bench idle leakage", points, LEAK_TEMP), folder, "leakage")
+    value = ngspice.values(log, [f"{point}_iout" for point in points])
+    return 1e9 * max(abs(current) for current in value.values())
 
 
 # ----------------------------------------------------------------------------
@@ -256,29 +353,55 @@ def first_after(time, signal, level, edge, start, stop=None):
     return float(found[0])
 
 
-def pulse_figures(table, vdd):
-    """Charge, plateau current and turn-on delay of every pulse, keyed by (VCTRL, kind)."""
+def branch(table, kind):
+    """Magnitude of one output branch current, UP and DN alike positive."""
+    current = table[BRANCHES[kind]]
+    return -current if kind == "up" else current
+
+
+def pulse_figures(table, vdd, kinds):
+    """Charge of every event; plateau current, turn-on and turn-off delays of the single
+    ones; for a coincident event, the turn-on and turn-off skews of UP against DN."""
     time, current = table["time"], table["i(vout)"]
     result = {}
-    for voltage, kind, start in events():
+    plateaus = {}
+    for kind, start in events(kinds):
         charge = measure.charge(time, current, start + CHARGE_WINDOW[0], start + CHARGE_WINDOW[1])
-        plateau = measure.charge(time, current, start + PLATEAU_WINDOW[0],
-                                 start + PLATEAU_WINDOW[1]) / (PLATEAU_WINDOW[1] - PLATEAU_WINDOW[0])
-        # each search ends with its own event, so a missing pulse never borrows the next one
         end = start + SPACING
+        if kind == "both":
+            edges = {}
+            for side in ("up", "dn"):
+                if side not in plateaus:
+                    raise BenchError("a coincident event needs both single events before it")
+                level = plateaus[side] / 2
+                on = first_after(time, branch(table, side), level, "rise", start, end)
+                off = first_after(time, branch(table, side), level, "fall", on, end)
+                edges[side] = (on, off)
+            result[kind] = {"charge": charge,
+                            "on_skew": edges["up"][0] - edges["dn"][0],
+                            "off_skew": edges["up"][1] - edges["dn"][1]}
+            continue
+        window = (start + PLATEAU_WINDOW[0], start + PLATEAU_WINDOW[1])
+        width = PLATEAU_WINDOW[1] - PLATEAU_WINDOW[0]
+        plateau = measure.charge(time, current, *window) / width
+        own = measure.charge(time, branch(table, kind), *window) / width
+        if own <= 0:
+            raise BenchError(f"the {kind} branch carries no current in its own pulse")
+        plateaus[kind] = own
+        # each search ends with its own event, so a missing pulse never borrows the next one
         command = first_after(time, table[f"v({kind})"], vdd / 2, "rise", start, end)
-        if kind == "up":
-            onset = first_after(time, current, plateau / 2, "rise", command, end)
-        else:
-            onset = first_after(time, current, plateau / 2, "fall", command, end)
-        result[(voltage, kind)] = {"charge": charge, "current": plateau, "delay": onset - command}
+        release = first_after(time, table[f"v({kind})"], vdd / 2, "fall", command, end)
+        onset = first_after(time, branch(table, kind), own / 2, "rise", command, end)
+        offset = first_after(time, branch(table, kind), own / 2, "fall", release, end)
+        result[kind] = {"charge": charge, "current": plateau,
+                        "delay": onset - command, "off_delay": offset - release}
     return result
 
 
 def delay_td(table, vdd):
     """td of both injection pairs: lag of UPX behind UPBG rising and DNX behind DNG falling."""
     time = table["time"]
-    start = events()[0][2]
+    start = FIRST_EVENT
     rise = first_after(time, table["v(xc.upbg)"], vdd / 2, "rise", start)
     td_up = first_after(time, table["v(xc.upx)"], vdd / 2, "fall", rise) - rise
     fall = first_after(time, table["v(xc.dng)"], vdd / 2, "fall", start)
@@ -286,32 +409,65 @@ def delay_td(table, vdd):
     return td_up, td_dn
 
 
-def run_code(folder, code, initial, vdd):
-    name = f"code{code:02d}"
+def run_pulses(folder, name, code, voltage, kinds, initial, vdd):
     data = Path(folder) / f"{name}.txt"
-    title = f"pump bench trim code {code}"
+    title = f"pump bench trim code {code} at {voltage} V"
     try:
-        ngspice.run(transient_deck(title, code, initial, data), folder, name)
+        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data), folder, name)
     except ngspice.SimulationError as error:
         # At ff and -40 C one run stopped on a 2.5e-24 s step near the first
         # DN pulse; the same deck runs through with half the step, so a run
         # that stops on a time step is retried once that way.
         if "Timestep too small" not in str(error):
             raise
-        print(f"code {code}: the run stopped on its time step, so it is run again with a "
+        print(f"{name}: the run stopped on its time step, so it is run again with a "
               f"{MAX_STEP / 2:.1e} s step", file=sys.stderr)
-        ngspice.run(transient_deck(title, code, initial, data, MAX_STEP / 2), folder, name + "_fine")
+        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data, MAX_STEP / 2),
+                    folder, name + "_fine")
     table = measure.read_table(data, TRACES)
-    return pulse_figures(table, vdd), table
+    return pulse_figures(table, vdd, kinds), table
 
 
-def mismatch(pulses, voltage):
-    """|Qup - Qdn| / mean in percent at one VCTRL point, Qdn taken as a magnitude."""
-    up = pulses[(voltage, "up")]["charge"]
-    down = -pulses[(voltage, "dn")]["charge"]
+def step_response(table):
+    """Settling time (s), peak error and overshoot of VREP - OUT after the VCTRL step."""
+    time = table["time"]
+    error = table["v(xc.vrep)"] - table["v(out)"]
+    before = time < STEP_AT
+    after = time > STEP_AT + EDGE
+    if not before.any() or not after.any():
+        raise BenchError("the step run does not cover the step")
+    tail = time > time[-1] - 0.1 * (time[-1] - STEP_AT)
+    final = float(np.mean(error[tail]))
+    deviation = error[after] - final
+    outside = np.nonzero(np.abs(deviation) > STEP_BAND)[0]
+    settle = (time[after][outside[-1]] - STEP_AT) if outside.size else 0.0
+    if outside.size and outside[-1] == deviation.size - 1:
+        raise BenchError("the replica error never settles within the step run")
+    first = int(np.argmax(np.abs(deviation)))
+    peak = float(deviation[first])
+    opposite = -deviation[first:] * np.sign(peak)
+    overshoot = max(0.0, float(np.max(opposite))) / abs(peak) if peak else 0.0
+    return {"amp_step_settle_ns": 1e9 * settle, "amp_step_peak_mv": 1e3 * peak,
+            "amp_step_overshoot_pct": 100.0 * overshoot, "amp_step_final_mv": 1e3 * final}
+
+
+def charges(pulses):
+    up = pulses["up"]["charge"]
+    down = -pulses["dn"]["charge"]
     if up <= 0 or down <= 0:
-        raise BenchError(f"pulse charge of the wrong sign at {voltage} V: up {up:.4g} C, dn {-down:.4g} C")
-    return 100.0 * abs(up - down) / (0.5 * (up + down))
+        raise BenchError(f"pulse charge of the wrong sign: up {up:.4g} C, dn {-down:.4g} C")
+    return up, down
+
+
+def mismatch(pulses):
+    """|Qup - Qdn| / mean in percent, Qdn taken as a magnitude."""
+    return abs(signed_mismatch(pulses))
+
+
+def signed_mismatch(pulses):
+    """(Qup - Qdn) / mean in percent, Qdn taken as a magnitude."""
+    up, down = charges(pulses)
+    return 100.0 * (up - down) / (0.5 * (up + down))
 
 
 # ----------------------------------------------------------------------------
@@ -320,44 +476,81 @@ def mismatch(pulses, voltage):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = supply()
+    scale = resistor_scale()
 
     figures = margins(folder / "op")
-    initial = initial_state(folder / "op")
+    figures["leak_out_125c_na"] = leakage(folder / "op")
+    initial = {voltage: initial_state(folder / "op", voltage) for voltage in VCTRL_POINTS}
 
-    def job(code):
-        return code, run_code(folder / f"code{code:02d}", code, initial, vdd)
+    jobs = [("mid", MID_CODE, voltage, MID_KINDS) for voltage in VCTRL_POINTS]
+    jobs += [("trim", code, CENTRE, TRIM_KINDS) for code in CODES if code != MID_CODE]
 
-    results = {}
+    def job(entry):
+        kind, code, voltage, kinds = entry
+        name = f"code{code:02d}_{label(voltage)}"
+        return entry, run_pulses(folder / name, name, code, voltage, kinds, initial[voltage], vdd)
+
+    def step_job():
+        data = folder / "step" / "step.txt"
+        ngspice.run(step_deck(initial[CENTRE], data), folder / "step", "step")
+        return step_response(measure.read_table(data, ["v(xc.vrep)", "v(out)", "v(pbias)"]))
+
+    middle, trim = {}, {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for code, (pulses, table) in pool.map(job, CODES):
-            results[code] = pulses
-            if code == MID_CODE:
-                td_up, td_dn = delay_td(table, vdd)
+        step = pool.submit(step_job)
+        for (kind, code, voltage, _), (pulses, table) in pool.map(job, jobs):
+            if kind == "mid":
+                middle[voltage] = pulses
+                if voltage == CENTRE:
+                    td_up, td_dn = delay_td(table, vdd)
+            else:
+                trim[code] = pulses
+        figures.update(step.result())
+    trim[MID_CODE] = middle[CENTRE]
 
-    for code in CODES:
-        figures[f"idn_code_{code:02d}_ua"] = -1e6 * results[code][(0.35, "dn")]["current"]
-    middle = results[MID_CODE]
+    # mid code over the window
     for voltage in VCTRL_POINTS:
-        figures[f"iup_ua_{label(voltage)}"] = 1e6 * middle[(voltage, "up")]["current"]
+        figures[f"iup_ua_{label(voltage)}"] = 1e6 * middle[voltage]["up"]["current"]
+        figures[f"idn_ua_{label(voltage)}"] = -1e6 * middle[voltage]["dn"]["current"]
     for voltage in VCTRL_POINTS:
-        figures[f"idn_ua_{label(voltage)}"] = -1e6 * middle[(voltage, "dn")]["current"]
+        figures[f"mismatch_mid_nominal_{label(voltage)}_pct"] = signed_mismatch(middle[voltage])
+    figures["mismatch_mid_nominal_pct"] = max(mismatch(middle[v]) for v in VCTRL_POINTS)
+    centre = middle[CENTRE]
+    figures["icp_r1_v"] = 0.5 * (centre["up"]["current"] - centre["dn"]["current"]) * R1_NOMINAL * scale
+
+    # dynamic balance
     for voltage in VCTRL_POINTS:
-        figures[f"mismatch_mid_nominal_{label(voltage)}_pct"] = mismatch(middle, voltage)
-    figures["mismatch_mid_nominal_pct"] = max(mismatch(middle, v) for v in VCTRL_POINTS)
-    for voltage in VCTRL_POINTS:
-        skew = middle[(voltage, "up")]["delay"] - middle[(voltage, "dn")]["delay"]
-        figures[f"turn_on_skew_{label(voltage)}_ps"] = 1e12 * skew
-    figures["turn_on_up_ps"] = 1e12 * middle[(0.35, "up")]["delay"]
-    figures["turn_on_dn_ps"] = 1e12 * middle[(0.35, "dn")]["delay"]
+        figures[f"coincident_charge_{label(voltage)}_fc"] = 1e15 * middle[voltage]["both"]["charge"]
+        figures[f"turn_on_skew_{label(voltage)}_ps"] = 1e12 * middle[voltage]["both"]["on_skew"]
+        figures[f"turn_off_skew_{label(voltage)}_ps"] = 1e12 * middle[voltage]["both"]["off_skew"]
+    figures["turn_on_up_ps"] = 1e12 * centre["up"]["delay"]
+    figures["turn_on_dn_ps"] = 1e12 * centre["dn"]["delay"]
+    figures["turn_off_up_ps"] = 1e12 * centre["up"]["off_delay"]
+    figures["turn_off_dn_ps"] = 1e12 * centre["dn"]["off_delay"]
     figures["td_up_ps"], figures["td_dn_ps"] = 1e12 * td_up, 1e12 * td_dn
 
+    # trim curve at the centre
+    for code in CODES:
+        figures[f"idn_code_{code:02d}_ua"] = -1e6 * trim[code]["dn"]["current"]
     curve = [figures[f"idn_code_{code:02d}_ua"] for code in CODES]
     steps = [high - low for low, high in zip(curve, curve[1:])]
+    reference = figures[f"iup_ua_{label(CENTRE)}"]
     figures["trim_lsb_mid_ua"] = curve[MID_CODE] - curve[MID_CODE - 1]
-    figures["trim_lsb_mid_pct"] = 100.0 * figures["trim_lsb_mid_ua"] / figures["iup_ua_0v35"]
+    figures["trim_lsb_mid_pct"] = 100.0 * figures["trim_lsb_mid_ua"] / reference
+    figures["trim_lsb_mean_pct"] = 100.0 * (curve[-1] - curve[0]) / (len(curve) - 1) / reference
     figures["trim_step_min_ua"] = min(steps)
-    figures["trim_range_low_pct"] = 100.0 * (curve[0] / figures["iup_ua_0v35"] - 1)
-    figures["trim_range_high_pct"] = 100.0 * (curve[-1] / figures["iup_ua_0v35"] - 1)
+    figures["trim_step_max_ua"] = max(steps)
+    figures["trim_range_low_pct"] = 100.0 * (curve[0] / reference - 1)
+    figures["trim_range_high_pct"] = 100.0 * (curve[-1] / reference - 1)
+
+    # one code either side of the middle moves the charge balance by one LSB each
+    below = {"up": centre["up"], "dn": trim[MID_CODE - 1]["dn"]}
+    above = {"up": centre["up"], "dn": trim[MID_CODE + 1]["dn"]}
+    figures["mismatch_code_31_pct"] = signed_mismatch(below)
+    figures["mismatch_code_33_pct"] = signed_mismatch(above)
+    figures["mismatch_per_code_pct"] = 0.5 * (figures["mismatch_code_31_pct"]
+                                              - figures["mismatch_code_33_pct"])
+    figures["mismatch_per_code_over_lsb"] = figures["mismatch_per_code_pct"] / figures["trim_lsb_mid_pct"]
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["ngspice_cpu_s"] = cpu.ru_utime + cpu.ru_stime

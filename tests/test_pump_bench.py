@@ -1,6 +1,7 @@
 # ============================================================================
 # test_pump_bench.py    Pulse, margin and trim figures of the pump bench
 # ============================================================================
+import math
 import re
 import sys
 from pathlib import Path
@@ -19,18 +20,19 @@ CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7
 PS = 1e-12
 
-# made-up pulses: amplitude (A) by VCTRL, turn-on delay after the command edge
-UP_CURRENT = {0.27: 21e-6, 0.35: 20e-6, 0.43: 18e-6}
-DN_CURRENT = {0.27: -17e-6, 0.35: -19e-6, 0.43: -22e-6}
+# made-up pulses: amplitude (A) by kind, turn-on delay after the command edge
+UP_CURRENT = 20e-6
+DN_CURRENT = -19e-6
 DELAY = {"up": 22 * PS, "dn": 31 * PS}
+OFF_DELAY = {"up": 14 * PS, "dn": 9 * PS}
 COMMAND = 30 * PS          # input at VDD/2 after the leading edge
-FALL_END = 270 * PS        # current back to 0 after the leading edge
+KINDS = ("up", "dn", "both")
 
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    header = tmp_path / "header.sp"
-    header.write_text(f".param vdd={VDD}\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n.param res_scale=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -43,48 +45,59 @@ def bench(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 # Synthetic transient
 # ----------------------------------------------------------------------------
-def expected_charge(voltage, kind):
-    amplitude = (UP_CURRENT if kind == "up" else DN_CURRENT)[voltage]
-    rise = COMMAND + DELAY[kind] - 10 * PS
-    # 20 ps ramps on both sides, flat until 20 ps before FALL_END
-    return amplitude * (FALL_END - 20 * PS - rise)
+def branch_pulse(start, on, off, amplitude):
+    """Trapezoid: 20 ps ramps centred on the on and off times."""
+    return [(start, 0.0), (on - 10 * PS, 0.0), (on + 10 * PS, amplitude),
+            (off - 10 * PS, amplitude), (off + 10 * PS, 0.0)]
 
 
-def transient(skip=(), step=PS):
-    """Table of one run: pulses of the detector outputs and of i(vout) for every event."""
-    stop = pump.events()[-1][2] + pump.SPACING
+def transient(kinds=KINDS, skip=(), step=PS, up_shift=0.0):
+    """One run: detector outputs, output branches and i(vout) for every event."""
+    stop = pump.events(kinds)[-1][1] + pump.SPACING
     time = np.arange(0.0, stop + step / 2, step)
-    traces = {"up": [(0.0, 0.0)], "dn": [(0.0, 0.0)], "current": [(0.0, 0.0)]}
-    for voltage, kind, start in pump.events():
-        if (voltage, kind) in skip:
+    traces = {"up": [(0.0, 0.0)], "dn": [(0.0, 0.0)], "iup": [(0.0, 0.0)], "idn": [(0.0, 0.0)]}
+    for kind, start in pump.events(kinds):
+        if kind in skip:
             continue
-        other = "dn" if kind == "up" else "up"
-        # leading output: 20 ps ramp centred on COMMAND, held until the reset
-        traces[kind] += [(start + 20 * PS, 0), (start + 40 * PS, VDD),
-                         (start + pump.LEAD + 60 * PS, VDD), (start + pump.LEAD + 80 * PS, 0)]
-        # lagging output: the short reset pulse
-        traces[other] += [(start + pump.LEAD + 20 * PS, 0), (start + pump.LEAD + 40 * PS, VDD),
-                          (start + pump.LEAD + 60 * PS, VDD), (start + pump.LEAD + 80 * PS, 0)]
-        amplitude = (UP_CURRENT if kind == "up" else DN_CURRENT)[voltage]
-        rise = start + COMMAND + DELAY[kind] - 10 * PS
-        traces["current"] += [(rise, 0), (rise + 20 * PS, amplitude),
-                              (start + FALL_END - 20 * PS, amplitude), (start + FALL_END, 0)]
+        release = start + pump.LEAD + 70 * PS if kind != "both" else start + 70 * PS
+        for side in ("up", "dn"):
+            leads = kind in (side, "both")
+            rise = start + COMMAND if leads else release - 40 * PS
+            traces[side] += [(rise - 10 * PS, 0.0), (rise + 10 * PS, VDD),
+                             (release - 10 * PS, VDD), (release + 10 * PS, 0.0)]
+            if leads:
+                amplitude = UP_CURRENT if side == "up" else -DN_CURRENT
+                shift = up_shift if (side == "up" and kind == "both") else 0.0
+                traces["i" + side] += branch_pulse(start, rise + DELAY[side] + shift,
+                                                   release + OFF_DELAY[side] + shift, amplitude)
     table = {"time": time}
-    for name, key in (("v(up)", "up"), ("v(dn)", "dn"), ("i(vout)", "current")):
+    for name, key in (("v(up)", "up"), ("v(dn)", "dn")):
         times, values = zip(*traces[key])
         table[name] = np.interp(time, times, values)
+    for key in ("iup", "idn"):
+        times, values = zip(*traces[key])
+        table[key] = np.interp(time, times, values)
+    table[pump.BRANCHES["up"]] = -table.pop("iup")
+    table[pump.BRANCHES["dn"]] = table.pop("idn")
+    table["i(vout)"] = -table[pump.BRANCHES["up"]] - table[pump.BRANCHES["dn"]]
     return table
+
+
+def expected_charge(kind):
+    command = COMMAND
+    release = pump.LEAD + 70 * PS
+    amplitude = UP_CURRENT if kind == "up" else DN_CURRENT
+    return amplitude * (release + OFF_DELAY[kind] - command - DELAY[kind])
 
 
 # ----------------------------------------------------------------------------
 # Run plan
 # ----------------------------------------------------------------------------
-def test_events_alternate_up_and_down():
-    plan = pump.events()
-    assert [(voltage, kind) for voltage, kind, _ in plan] == [
-        (0.27, "up"), (0.27, "dn"), (0.35, "up"), (0.35, "dn"), (0.43, "up"), (0.43, "dn")]
-    assert [start for _, _, start in plan] == pytest.approx(
-        [pump.FIRST_EVENT + index * pump.SPACING for index in range(6)])
+def test_events():
+    plan = pump.events(KINDS)
+    assert [kind for kind, _ in plan] == list(KINDS)
+    assert [start for _, start in plan] == pytest.approx(
+        [pump.FIRST_EVENT + index * pump.SPACING for index in range(3)])
 
 
 def test_label():
@@ -109,63 +122,90 @@ def pwl_of(text, source):
     return np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
 
 
-def test_transient_deck_timing(bench):
-    text = pump.transient_deck("pump bench trim code 5", 5, "v(xc.na)=0.3", bench / "code05.txt")
+def test_transient_deck(bench):
+    text = pump.transient_deck("pump bench trim code 5", 5, 0.43, KINDS, "v(xc.na)=0.3",
+                               bench / "code05.txt")
     assert text.splitlines()[0] == "pump bench trim code 5"
-    assert re.findall(r"^vt(\d) t\d 0 (\S+)$", text, re.M) == [
+    assert re.findall(r"^vt(\d) t\dsource 0 (\S+)$", text, re.M) == [
         ("0", "{vdd}"), ("1", "0"), ("2", "{vdd}"), ("3", "0"), ("4", "0"), ("5", "0")]
     assert ".ic v(xc.na)=0.3" in text
+    assert "vout out 0 0.43" in text
+    assert "save " + " ".join(pump.TRACES) in text
 
-    # every charge window sees its own VCTRL, flat
-    time, vctrl = pwl_of(text, "vout")
-    for voltage, _, start in pump.events():
-        window = np.linspace(start + pump.CHARGE_WINDOW[0], start + pump.CHARGE_WINDOW[1], 101)
-        assert np.interp(window, time, vctrl) == pytest.approx(voltage, abs=1e-12)
+    # every static pin through 1 kOhm
+    for pin in ("pdn", "en", "long", "t0", "t5"):
+        assert f"r{pin} {pin}source {pin} 1k" in text
 
-    # REF leads on an up event, FB on a down event
+    # REF leads on an up event, FB on a down event, both together on a coincident one
     reference = measure.crossings(*pwl_of(text, "vref"), VDD / 2, "rise")
     feedback = measure.crossings(*pwl_of(text, "vfb"), VDD / 2, "rise")
-    lead = np.array([pump.LEAD if kind == "up" else -pump.LEAD for _, kind, _ in pump.events()])
-    assert feedback - reference == pytest.approx(lead, abs=1e-15)
+    assert feedback - reference == pytest.approx([pump.LEAD, -pump.LEAD, 0.0], abs=1e-15)
+
+
+def test_resistor_scale(bench):
+    assert pump.resistor_scale() == pytest.approx(1.2)
+    (bench / "header.spice").write_text(".param vdd=0.7\n")
+    with pytest.raises(pump.BenchError):
+        pump.resistor_scale()
 
 
 # ----------------------------------------------------------------------------
 # Pulse figures
 # ----------------------------------------------------------------------------
 def test_pulse_figures_known_answer():
-    result = pump.pulse_figures(transient(), VDD)
-    assert sorted(result) == sorted((voltage, kind) for voltage, kind, _ in pump.events())
-    for (voltage, kind), figures in result.items():
-        amplitude = (UP_CURRENT if kind == "up" else DN_CURRENT)[voltage]
-        assert figures["charge"] == pytest.approx(expected_charge(voltage, kind), rel=1e-9)
-        assert figures["current"] == pytest.approx(amplitude, rel=1e-9)
+    result = pump.pulse_figures(transient(), VDD, KINDS)
+    assert sorted(result) == sorted(KINDS)
+    for kind in ("up", "dn"):
+        figures = result[kind]
+        assert figures["charge"] == pytest.approx(expected_charge(kind), rel=1e-6)
+        assert figures["current"] == pytest.approx(UP_CURRENT if kind == "up" else DN_CURRENT, rel=1e-9)
         assert figures["delay"] == pytest.approx(DELAY[kind], abs=1e-16)
+        assert figures["off_delay"] == pytest.approx(OFF_DELAY[kind], abs=1e-16)
+    both = result["both"]
+    assert both["on_skew"] == pytest.approx(DELAY["up"] - DELAY["dn"], abs=1e-16)
+    assert both["off_skew"] == pytest.approx(OFF_DELAY["up"] - OFF_DELAY["dn"], abs=1e-16)
+
+
+@pytest.mark.parametrize("shift", [-4 * PS, 6 * PS])
+def test_pulse_figures_skew_sign(shift):
+    both = pump.pulse_figures(transient(up_shift=shift), VDD, KINDS)["both"]
+    assert both["on_skew"] == pytest.approx(DELAY["up"] - DELAY["dn"] + shift, abs=1e-16)
+    assert both["off_skew"] == pytest.approx(OFF_DELAY["up"] - OFF_DELAY["dn"] + shift, abs=1e-16)
+    # the UP pulse moves as a whole, so its extra charge is the shift of its falling edge only
+    assert both["charge"] == pytest.approx(
+        UP_CURRENT * (OFF_DELAY["up"] - DELAY["up"] - COMMAND + 70 * PS)
+        + DN_CURRENT * (OFF_DELAY["dn"] - DELAY["dn"] - COMMAND + 70 * PS), rel=1e-6)
 
 
 def test_pulse_figures_dead_pump():
     table = transient()
-    table["i(vout)"] = np.zeros_like(table["time"])
+    table[pump.BRANCHES["dn"]] = np.zeros_like(table["time"])
     with pytest.raises(pump.BenchError):
-        pump.pulse_figures(table, VDD)
+        pump.pulse_figures(table, VDD, KINDS)
 
 
 def test_pulse_figures_missing_trace():
     table = transient()
     del table["v(dn)"]
     with pytest.raises(KeyError):
-        pump.pulse_figures(table, VDD)
+        pump.pulse_figures(table, VDD, KINDS)
 
 
 def test_pulse_figures_window_outside_data():
     table = transient()
-    keep = table["time"] < 2e-9
+    keep = table["time"] < 1.2e-9
     with pytest.raises(measure.MeasureError):
-        pump.pulse_figures({name: values[keep] for name, values in table.items()}, VDD)
+        pump.pulse_figures({name: values[keep] for name, values in table.items()}, VDD, KINDS)
 
 
 def test_pulse_figures_missing_pulse():
     with pytest.raises(pump.BenchError):
-        pump.pulse_figures(transient(skip=[(0.35, "dn")]), VDD)
+        pump.pulse_figures(transient(skip=["dn"]), VDD, KINDS)
+
+
+def test_pulse_figures_coincident_first():
+    with pytest.raises(pump.BenchError):
+        pump.pulse_figures(transient(kinds=("both", "up", "dn")), VDD, ("both", "up", "dn"))
 
 
 def test_first_after():
@@ -186,7 +226,7 @@ def test_first_after():
 def injection_table():
     """UPBG and DNG each toggle both ways, UPX and DNX follow inverted after 12 and 17 ps."""
     time = np.arange(0.0, 2.0e-9, PS)
-    start = pump.events()[0][2]
+    start = pump.FIRST_EVENT
 
     def pulse(first, second, high_first):
         low, high = (VDD, 0.0) if high_first else (0.0, VDD)
@@ -218,24 +258,58 @@ def test_delay_td_stuck_node():
 # Charge mismatch
 # ----------------------------------------------------------------------------
 def pulses(up, down):
-    return {(0.35, "up"): {"charge": up}, (0.35, "dn"): {"charge": down}}
+    return {"up": {"charge": up}, "dn": {"charge": down}}
 
 
 def test_mismatch_known_answer():
-    assert pump.mismatch(pulses(4.0e-15, -3.6e-15), 0.35) == pytest.approx(100 * 0.4 / 3.8)
-    assert pump.mismatch(pulses(3.6e-15, -4.0e-15), 0.35) == pytest.approx(100 * 0.4 / 3.8)
-    assert pump.mismatch(pulses(4.0e-15, -4.0e-15), 0.35) == 0.0
+    assert pump.mismatch(pulses(4.0e-15, -3.6e-15)) == pytest.approx(100 * 0.4 / 3.8)
+    assert pump.mismatch(pulses(3.6e-15, -4.0e-15)) == pytest.approx(100 * 0.4 / 3.8)
+    assert pump.signed_mismatch(pulses(4.0e-15, -3.6e-15)) == pytest.approx(100 * 0.4 / 3.8)
+    assert pump.signed_mismatch(pulses(3.6e-15, -4.0e-15)) == pytest.approx(-100 * 0.4 / 3.8)
+    assert pump.mismatch(pulses(4.0e-15, -4.0e-15)) == 0.0
 
 
 def test_mismatch_bad_charges():
     with pytest.raises(pump.BenchError):
-        pump.mismatch(pulses(4.0e-15, 3.6e-15), 0.35)
+        pump.mismatch(pulses(4.0e-15, 3.6e-15))
     with pytest.raises(pump.BenchError):
-        pump.mismatch(pulses(-4.0e-15, -3.6e-15), 0.35)
+        pump.mismatch(pulses(-4.0e-15, -3.6e-15))
     with pytest.raises(pump.BenchError):
-        pump.mismatch(pulses(0.0, -3.6e-15), 0.35)
+        pump.mismatch(pulses(0.0, -3.6e-15))
     with pytest.raises(KeyError):
-        pump.mismatch(pulses(4.0e-15, -3.6e-15), 0.27)
+        pump.mismatch({"up": {"charge": 4.0e-15}})
+
+
+# ----------------------------------------------------------------------------
+# Amplifier step
+# ----------------------------------------------------------------------------
+def step_table(decay=2e-9, ring=None, final=1e-3):
+    time = np.arange(0.0, pump.STEP_STOP, 10 * PS)
+    after = np.clip(time - pump.STEP_AT - pump.EDGE, 0.0, None)
+    shape = np.exp(-after / decay) * (np.cos(2 * np.pi * after / ring) if ring else 1.0)
+    error = final + np.where(time > pump.STEP_AT + pump.EDGE, -0.03 * shape, 0.0)
+    out = np.full_like(time, 0.35)
+    return {"time": time, "v(out)": out, "v(xc.vrep)": out + error}
+
+
+def test_step_response_known_answer():
+    figures = pump.step_response(step_table())
+    # 30 mV decaying with 2 ns drops under 1 mV after 2 ns * ln(30)
+    assert figures["amp_step_settle_ns"] == pytest.approx(2 * math.log(30) + 1e9 * pump.EDGE, abs=0.03)
+    assert figures["amp_step_peak_mv"] == pytest.approx(-30.0, abs=0.1)
+    assert figures["amp_step_overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["amp_step_final_mv"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_step_response_ringing():
+    figures = pump.step_response(step_table(decay=4e-9, ring=2e-9))
+    # the first opposite peak comes half a period later, damped by exp(-1 ns / 4 ns)
+    assert figures["amp_step_overshoot_pct"] == pytest.approx(100 * math.exp(-0.25), rel=0.02)
+
+
+def test_step_response_never_settles():
+    with pytest.raises(pump.BenchError):
+        pump.step_response(step_table(decay=1.0, ring=2e-9))
 
 
 # ----------------------------------------------------------------------------
@@ -266,32 +340,36 @@ def test_initial_state(bench, monkeypatch):
         return IDLE_LOG
 
     monkeypatch.setattr(pump.ngspice, "run", run)
-    text = pump.initial_state(bench / "op")
+    text = pump.initial_state(bench / "op", 0.43)
     assert text == ("v(nbias)=0.29 v(pbias)=0.4 v(up)=0 v(xb.na)=0.3125 "
                     "v(xc.nodep)=0.6812 v(xc.ntrim)=0.2218")
     deck, name = decks[0]
-    assert name == "idle"
-    assert f"vout out 0 {pump.VCTRL_POINTS[0]}" in deck
-    assert "vupb upb 0 {vdd}" in deck
+    assert name == "idle0v43"
+    assert "vout out 0 0.43" in deck
+    assert "vupb upbsource 0 {vdd}" in deck and "rupb upbsource upb 1k" in deck
 
 
 def test_initial_state_without_bias_nodes(bench, monkeypatch):
     log = "\n".join(line for line in IDLE_LOG.splitlines() if not line.startswith("xb.na"))
     monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: log)
     with pytest.raises(pump.BenchError, match="bias nodes"):
-        pump.initial_state(bench / "op")
+        pump.initial_state(bench / "op", 0.35)
+
+
+DEVICES = pump.UP_STACK + pump.DN_STACK + pump.REPLICA
 
 
 def margin_values(name):
     """A distinct made-up value for every probe of the margins deck."""
     point, probe = name.split("_", 1)
-    offset = {"up0v27": 0.0, "dn0v27": 0.001, "up0v43": 0.002, "dn0v43": 0.003}[point]
-    base = {"vdd": 0.7, "nodep": 0.655, "noden": 0.038,
-            "up_source_vds": 0.12, "up_source_vdsat": 0.05,
-            "up_cascode_vds": 0.20, "up_cascode_vdsat": 0.07,
-            "dn_cascode_vds": 0.18, "dn_cascode_vdsat": 0.06,
-            "dn_source_vds": 0.11, "dn_source_vdsat": 0.045}[probe]
-    return base + offset
+    offset = {"up0v27": 0.0, "dn0v27": 0.001, "up0v43": 0.002, "dn0v43": 0.003, "dn0v35": 0.0}[point]
+    if probe.endswith("_vds"):
+        index = [figure for figure, _, _, _ in DEVICES].index(probe[:-4])
+        return 0.1 + 0.01 * index + offset
+    if probe.endswith("_vdsat"):
+        return 0.05 + offset
+    return {"vdd": 0.7, "nodep": 0.655, "noden": 0.038 + offset, "unit0_gm": 2e-4, "unit0_id": 4e-5,
+            "unit1_gm": 2.6e-4, "unit1_id": 4e-5}[probe]
 
 
 def fake_margins_run(decks, drop=None):
@@ -307,22 +385,21 @@ def test_margins_known_answer(bench, monkeypatch):
     decks = []
     monkeypatch.setattr(pump.ngspice, "run", fake_margins_run(decks))
     figures = pump.margins(bench / "op")
-    expected = {}
-    for label, offset_up, offset_dn in (("0v27", 0.0, 0.001), ("0v43", 0.002, 0.003)):
-        # each margin is vds - vdsat at its own point, so the point offsets cancel
-        expected[f"margin_up_source_{label}_mv"] = 70.0
-        expected[f"margin_up_cascode_{label}_mv"] = 130.0
-        expected[f"margin_dn_cascode_{label}_mv"] = 120.0
-        expected[f"margin_dn_source_{label}_mv"] = 65.0
-        expected[f"switch_drop_up_{label}_mv"] = 45.0
-        expected[f"switch_drop_dn_{label}_mv"] = 1e3 * (0.038 + offset_dn)
-    assert figures == pytest.approx(expected, abs=1e-6)
+    for label in ("0v27", "0v43"):
+        for index, (figure, _, _, _) in enumerate(DEVICES):
+            # each margin is vds - vdsat at its own point, so the point offsets cancel
+            assert figures[f"margin_{figure}_{label}_mv"] == pytest.approx(50.0 + 10 * index, abs=1e-6)
+        assert figures[f"switch_drop_up_{label}_mv"] == pytest.approx(45.0, abs=1e-6)
+    assert figures["switch_drop_dn_0v43_mv"] == pytest.approx(41.0, abs=1e-6)
+    assert figures["margin_min_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["trim_unit_gm_id"] == pytest.approx(6.5)
 
-    # points: VCTRL and which side is on
     text = decks[0]
     points = re.findall(r"alterparam vctrl=(\S+)\nalterparam upon=(\d)\nalterparam dnon=(\d)", text)
-    assert points == [("0.27", "1", "0"), ("0.27", "0", "1"), ("0.43", "1", "0"), ("0.43", "0", "1")]
+    assert points == [("0.27", "1", "0"), ("0.27", "0", "1"), ("0.43", "1", "0"), ("0.43", "0", "1"),
+                      ("0.35", "0", "1")]
     assert "let up0v27_up_source_vdsat = @n.xc.n16[vdssat]" in text
+    assert "let up0v43_amp_tail_vds = v(xc.nat) - 0" in text
     assert "let dn0v43_dn_source_vds = v(xc.nx) - v(xc.noden)" in text
 
 
@@ -332,27 +409,50 @@ def test_margins_missing_value(bench, monkeypatch):
         pump.margins(bench / "op")
 
 
+def test_leakage(bench, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        return "idle0v27_iout = 1e-9\nidle0v35_iout = -3e-8\nidle0v43_iout = 2e-8\n"
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    assert pump.leakage(bench / "op") == pytest.approx(30.0)
+    assert "option temp=125" in decks[0]
+    monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: "idle0v27_iout = 1e-9\n")
+    with pytest.raises(ngspice.SimulationError):
+        pump.leakage(bench / "op")
+
+
 # ----------------------------------------------------------------------------
 # Figures of the whole bench
 # ----------------------------------------------------------------------------
-def code_pulses(code, up_charge, dn_charge):
-    """Pulses of one trim code: IDN rises 0.25 uA a code, except a 0.1 uA step from 10 to 11."""
+def code_pulses(code, kinds, up_charge, dn_charge, voltage):
+    """Pulses of one run: IDN rises 0.25 uA a code, except a 0.1 uA step from 10 to 11."""
     down = 18e-6 + 0.25e-6 * code - (0.15e-6 if code > 10 else 0.0)
     result = {}
-    for voltage in pump.VCTRL_POINTS:
-        result[(voltage, "up")] = {"charge": up_charge[voltage], "current": UP_CURRENT[voltage],
-                                   "delay": DELAY["up"]}
-        result[(voltage, "dn")] = {"charge": dn_charge[voltage], "current": -down if voltage == 0.35
-                                   else DN_CURRENT[voltage], "delay": DELAY["dn"]}
+    for kind in kinds:
+        if kind == "up":
+            result[kind] = {"charge": up_charge[voltage], "current": UP_CURRENT,
+                            "delay": DELAY["up"], "off_delay": OFF_DELAY["up"]}
+        elif kind == "dn":
+            charge = dn_charge[voltage] * (down / (18e-6 + 0.25e-6 * 32 - 0.15e-6))
+            result[kind] = {"charge": charge, "current": -down,
+                            "delay": DELAY["dn"], "off_delay": OFF_DELAY["dn"]}
+        else:
+            result[kind] = {"charge": 0.05e-15 * voltage, "on_skew": 1.5 * PS, "off_skew": -0.5 * PS}
     return result
 
 
 def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
-    monkeypatch.setattr(pump, "margins", lambda folder: {})
-    monkeypatch.setattr(pump, "initial_state", lambda folder: "")
-    monkeypatch.setattr(pump, "run_code", lambda folder, code, initial, vdd: (
-        code_pulses(code, up_charge, dn_charge), None))
+    monkeypatch.setattr(pump, "margins", lambda folder: {"margin_min_mv": 12.0})
+    monkeypatch.setattr(pump, "leakage", lambda folder: 7.0)
+    monkeypatch.setattr(pump, "initial_state", lambda folder, voltage: "")
+    monkeypatch.setattr(pump, "run_pulses", lambda folder, name, code, voltage, kinds, initial, vdd: (
+        code_pulses(code, kinds, up_charge, dn_charge, voltage), None))
     monkeypatch.setattr(pump, "delay_td", lambda table, vdd: (12 * PS, 17 * PS))
+    monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(pump.measure, "read_table", lambda path, names: step_table())
     pump.main()
     figures = {}
     for line in capsys.readouterr().out.splitlines():
@@ -368,19 +468,30 @@ def test_main_figures(bench, monkeypatch, capsys):
     mid = 18 + 0.25 * 32 - 0.15
     assert figures["idn_code_00_ua"] == pytest.approx(18.0, rel=1e-5)
     assert figures["idn_code_32_ua"] == pytest.approx(mid, rel=1e-5)
-    assert figures["iup_ua_0v27"] == pytest.approx(21.0, rel=1e-5)
-    assert figures["idn_ua_0v43"] == pytest.approx(22.0, rel=1e-5)
+    assert figures["iup_ua_0v27"] == pytest.approx(20.0, rel=1e-5)
+    assert figures["idn_ua_0v43"] == pytest.approx(mid, rel=1e-5)
     assert figures["trim_lsb_mid_ua"] == pytest.approx(0.25, rel=1e-4)
     assert figures["trim_lsb_mid_pct"] == pytest.approx(100 * 0.25 / 20, rel=1e-4)
     assert figures["trim_step_min_ua"] == pytest.approx(0.1, rel=1e-4)
+    assert figures["trim_step_max_ua"] == pytest.approx(0.25, rel=1e-4)
     assert figures["trim_range_low_pct"] == pytest.approx(100 * (18 / 20 - 1), rel=1e-5)
     assert figures["trim_range_high_pct"] == pytest.approx(100 * ((18 + 0.25 * 63 - 0.15) / 20 - 1), rel=1e-5)
-    assert figures["turn_on_skew_0v35_ps"] == pytest.approx(-9.0, rel=1e-5)
+    assert figures["icp_r1_v"] == pytest.approx(0.5 * (20 + mid) * 1e-6 * 2e3 * 1.2, rel=1e-5)
+    assert figures["coincident_charge_0v35_fc"] == pytest.approx(0.05 * 0.35, rel=1e-5)
+    assert figures["turn_on_skew_0v43_ps"] == pytest.approx(1.5, rel=1e-5)
+    assert figures["turn_off_skew_0v27_ps"] == pytest.approx(-0.5, rel=1e-5)
     assert figures["turn_on_up_ps"] == pytest.approx(22.0, rel=1e-5)
-    assert figures["turn_on_dn_ps"] == pytest.approx(31.0, rel=1e-5)
+    assert figures["turn_off_dn_ps"] == pytest.approx(9.0, rel=1e-5)
     assert (figures["td_up_ps"], figures["td_dn_ps"]) == pytest.approx((12.0, 17.0), rel=1e-5)
     assert figures["mismatch_mid_nominal_0v35_pct"] == 0.0
-    assert figures["mismatch_mid_nominal_0v43_pct"] == pytest.approx(100 * 0.1 / 3.95, rel=1e-5)
+    assert figures["mismatch_mid_nominal_0v43_pct"] == pytest.approx(-100 * 0.1 / 3.95, rel=1e-5)
+    assert figures["leak_out_125c_na"] == 7.0
+    assert figures["margin_min_mv"] == 12.0
+    assert figures["amp_step_peak_mv"] == pytest.approx(-30.0, abs=0.1)
+    # one code moves DN by 0.25 uA of 23.85 uA
+    assert figures["mismatch_code_31_pct"] > 0 > figures["mismatch_code_33_pct"]
+    assert figures["mismatch_per_code_pct"] == pytest.approx(100 * 0.25 / mid, rel=0.01)
+    assert figures["mismatch_per_code_over_lsb"] == pytest.approx(20 / mid, rel=0.01)
 
 
 @pytest.mark.parametrize("worst", [0.27, 0.43])
@@ -403,7 +514,7 @@ def test_main_wrong_sign_charge(bench, monkeypatch, capsys):
 # ----------------------------------------------------------------------------
 # Retry on a stopped time step
 # ----------------------------------------------------------------------------
-def test_run_code_retries_a_stopped_step_once(bench, monkeypatch):
+def test_run_pulses_retries_a_stopped_step_once(bench, monkeypatch):
     steps = []
 
     def run(text, folder, name):
@@ -415,12 +526,12 @@ def test_run_code_retries_a_stopped_step_once(bench, monkeypatch):
 
     monkeypatch.setattr(pump.ngspice, "run", run)
     with pytest.raises(pump.ngspice.SimulationError, match="second failure"):
-        pump.run_code(bench, 0, "v(up)=0", VDD)
-    assert [name for name, _ in steps] == ["code00", "code00_fine"]
+        pump.run_pulses(bench, "code00_0v35", 0, 0.35, ("dn",), "v(up)=0", VDD)
+    assert [name for name, _ in steps] == ["code00_0v35", "code00_0v35_fine"]
     assert steps[1][1] == pytest.approx(steps[0][1] / 2)
 
 
-def test_run_code_does_not_retry_other_failures(bench, monkeypatch):
+def test_run_pulses_does_not_retry_other_failures(bench, monkeypatch):
     calls = []
 
     def run(text, folder, name):
@@ -429,5 +540,5 @@ def test_run_code_does_not_retry_other_failures(bench, monkeypatch):
 
     monkeypatch.setattr(pump.ngspice, "run", run)
     with pytest.raises(pump.ngspice.SimulationError, match="measure failed"):
-        pump.run_code(bench, 0, "v(up)=0", VDD)
-    assert calls == ["code00"]
+        pump.run_pulses(bench, "code00_0v35", 0, 0.35, ("dn",), "v(up)=0", VDD)
+    assert calls == ["code00_0v35"]
