@@ -26,8 +26,10 @@ VCTRL_POINTS = (0.27, 0.35, 0.43)
 CENTRE = 0.35
 CODES = range(64)
 MID_CODE = 32
-MID_KINDS = ("up", "dn", "both")
-TRIM_KINDS = ("dn",)
+# A coincident event ahead of the measured ones leaves NodeP and NodeN as every
+# later event of the locked loop finds them, rather than at their idle levels.
+MID_KINDS = ("prime", "up", "dn", "both")
+TRIM_KINDS = ("prime", "dn")
 LEAD = 200e-12
 FIRST_EVENT = 0.4e-9
 SPACING = 0.6e-9
@@ -366,6 +368,8 @@ def pulse_figures(table, vdd, kinds):
     result = {}
     plateaus = {}
     for kind, start in events(kinds):
+        if kind == "prime":
+            continue
         charge = measure.charge(time, current, start + CHARGE_WINDOW[0], start + CHARGE_WINDOW[1])
         end = start + SPACING
         if kind == "both":

@@ -60,7 +60,7 @@ C {lab_pin.sym} 1500 170 0 1 {name=l35 lab=NPS}
 C {lab_pin.sym} 1460 200 0 0 {name=l36 lab=PDN}
 C {lab_pin.sym} 1500 230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1500 200 0 1 {name=l38 lab=VDD}
-T {10 fins rvt: replica of the UP switch at its density for both legs, also the power-down cut} 1570 185 0 0 0.15 0.15 {}
+T {power-down cut of both copies and the amplifier load} 1570 185 0 0 0.15 0.15 {}
 C {pfet.sym} 2400 200 0 0 {name=N11 model=pmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 2420 170 0 1 {name=l43 lab=NPM}
 C {lab_pin.sym} 2380 200 0 0 {name=l44 lab=NPG}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1040 570 0 1 {name=l79 lab=NCAS}
 C {lab_pin.sym} 1000 600 0 0 {name=l80 lab=NCAS}
 C {lab_pin.sym} 1040 630 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1040 600 0 1 {name=l82 lab=VSS}
-T {1 fin, 40n: weak diode, NCAS about 0.48 V} 1110 585 0 0 0.15 0.15 {}
+T {1 fin, 40n: weak diode, NCAS about 0.5 V} 1110 585 0 0 0.15 0.15 {}
 C {pfet.sym} 1480 600 0 0 {name=N20 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1500 570 0 1 {name=l83 lab=NCAS}
 C {lab_pin.sym} 1460 600 0 0 {name=l84 lab=NPG}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {cp.sch    Source-switching charge pump with trim} -400 -520 0 0 0.3 0.3 {}
-T {Source-switching pump, 100 uA, with turn-off injection pairs, CslowN and bias decoupling} -400 -480 0 0 0.2 0.2 {}
-T {Trim leg on the NMOS mirror, steered into NX, LSB near 1.3 uA, code 32 balances UP and DN} -400 -455 0 0 0.2 0.2 {}
+T {Source-switching pump, 100 uA, with turn-off injection pairs, CslowN and bias decoupling; a quarter-size replica and an amplifier set PBIAS} -400 -480 0 0 0.2 0.2 {}
+T {Trim leg on the NMOS mirror, steered into NX, LSB near 1.1 uA; the replica carries a fixed leg equal to code 32} -400 -455 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -360 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -240 0 0 {name=p3 lab=UP}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 1460 0 0 0 {name=l14 lab=UPB}
 C {lab_pin.sym} 1500 30 0 1 {name=l15 lab=NO1}
 C {lab_pin.sym} 1500 0 0 1 {name=l16 lab=VDD}
 T {8 fins: stacked NOR pull-up, turn-on edge of UP} 1570 -15 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 0 0 0 {name=N5 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1940 0 0 0 {name=N5 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1960 -30 0 1 {name=l17 lab=UPA}
 C {lab_pin.sym} 1920 0 0 0 {name=l18 lab=UPB}
 C {lab_pin.sym} 1960 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1960 0 0 1 {name=l20 lab=VSS}
-T {2 fins: NOR pull-down} 2030 -15 0 0 0.15 0.15 {}
+T {3 fins: NOR pull-down, turn-off edge of UP} 2030 -15 0 0 0.15 0.15 {}
 C {nfet.sym} 2400 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2420 -30 0 1 {name=l21 lab=UPA}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=ENB}
@@ -67,12 +67,12 @@ C {lab_pin.sym} 80 200 0 0 {name=l26 lab=UPA}
 C {lab_pin.sym} 120 230 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 120 200 0 1 {name=l28 lab=VDD}
 T {12 fins: drives the UP switch off} 190 185 0 0 0.15 0.15 {}
-C {nfet.sym} 560 200 0 0 {name=N8 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 560 200 0 0 {name=N8 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 580 170 0 1 {name=l29 lab=UPBG}
 C {lab_pin.sym} 540 200 0 0 {name=l30 lab=UPA}
 C {lab_pin.sym} 580 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 580 200 0 1 {name=l32 lab=VSS}
-T {8 fins: drives the UP switch on in about 10 ps} 650 185 0 0 0.15 0.15 {}
+T {12 fins: drives the UP switch on} 650 185 0 0 0.15 0.15 {}
 C {nfet.sym} 1020 200 0 0 {name=N9 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1040 170 0 1 {name=l33 lab=DNA}
 C {lab_pin.sym} 1000 200 0 0 {name=l34 lab=DN}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 580 570 0 1 {name=l77 lab=NPC}
 C {lab_pin.sym} 540 600 0 0 {name=l78 lab=PBIAS}
 C {lab_pin.sym} 580 630 0 1 {name=l79 lab=NODEP}
 C {lab_pin.sym} 580 600 0 1 {name=l80 lab=VDD}
-T {32 fins slvt: 100 uA at 3 uA a fin, PBIAS high enough for the amplifier's output} 650 585 0 0 0.15 0.15 {}
+T {48 fins slvt: about 2 uA a fin, PBIAS high enough for the amplifier's output} 650 585 0 0 0.15 0.15 {}
 C {pfet.sym} 1020 600 0 0 {name=N17 model=pmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 1040 570 0 1 {name=l81 lab=OUT}
 C {lab_pin.sym} 1000 600 0 0 {name=l82 lab=PCAS}
@@ -198,13 +198,13 @@ C {lab_pin.sym} 1960 770 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 1920 800 0 0 {name=l114 lab=NODEN}
 C {lab_pin.sym} 1960 830 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1960 800 0 1 {name=l116 lab=VSS}
-T {CslowN, 4 fins: inverted while NodeN idles high, adds a little DN turn-on delay} 2030 785 0 0 0.15 0.15 {}
-C {pfet.sym} 2400 800 0 0 {name=N59 model=pmos_lvt l=500n nfin=80}
+T {CslowN, 4 fins: inverted while NodeN idles high, delays the DN turn-on} 2030 785 0 0 0.15 0.15 {}
+C {pfet.sym} 2400 800 0 0 {name=N59 model=pmos_lvt l=500n nfin=480}
 C {lab_pin.sym} 2420 770 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 2380 800 0 0 {name=l118 lab=PBIAS}
 C {lab_pin.sym} 2420 830 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 2420 800 0 1 {name=l120 lab=VDD}
-T {CP, 80 fins, 500n: holds PBIAS when NodeP swings} 2490 785 0 0 0.15 0.15 {}
+T {CP, 480 fins, 500n: holds PBIAS when NodeP swings} 2490 785 0 0 0.15 0.15 {}
 C {pfet.sym} 100 1000 0 0 {name=N60 model=pmos_lvt l=500n nfin=40}
 C {lab_pin.sym} 120 970 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 80 1000 0 0 {name=l122 lab=PCAS}
@@ -242,9 +242,9 @@ C {lab_pin.sym} 2420 1030 0 1 {name=l143 lab=NXR}
 C {lab_pin.sym} 2420 1000 0 1 {name=l144 lab=VSS}
 T {2 fins: replica cascode, puts the replica drain near NX} 2490 985 0 0 0.15 0.15 {}
 C {nfet.sym} 100 1200 0 0 {name=N31 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 120 1170 0 1 {name=l145 lab=NXR}
+C {lab_pin.sym} 120 1170 0 1 {name=l145 lab=NTR3}
 C {lab_pin.sym} 80 1200 0 0 {name=l146 lab=VDD}
-C {lab_pin.sym} 120 1230 0 1 {name=l147 lab=NTR3}
+C {lab_pin.sym} 120 1230 0 1 {name=l147 lab=NXR}
 C {lab_pin.sym} 120 1200 0 1 {name=l148 lab=VSS}
 T {matches the drop of the steering switch} 190 1185 0 0 0.15 0.15 {}
 C {nfet.sym} 560 1200 0 0 {name=N30 model=nmos_lvt l=20n nfin=13}
@@ -253,13 +253,13 @@ C {lab_pin.sym} 540 1200 0 0 {name=l150 lab=VDD}
 C {lab_pin.sym} 580 1230 0 1 {name=l151 lab=NTR2}
 C {lab_pin.sym} 580 1200 0 1 {name=l152 lab=VSS}
 T {matches the drop of the bit switches} 650 1185 0 0 0.15 0.15 {}
-C {nfet.sym} 1020 1200 0 0 {name=N28 model=nmos_slvt l=500n nfin=13}
+C {nfet.sym} 1020 1200 0 0 {name=N28 model=nmos_slvt l=600n nfin=13}
 C {lab_pin.sym} 1040 1170 0 1 {name=l153 lab=NTR2}
 C {lab_pin.sym} 1000 1200 0 0 {name=l154 lab=NTRIM}
 C {lab_pin.sym} 1040 1230 0 1 {name=l155 lab=NTR1}
 C {lab_pin.sym} 1040 1200 0 1 {name=l156 lab=VSS}
 T {13 fins: replica of 6.5 LSB, gate on its cascode's drain} 1110 1185 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 1200 0 0 {name=N29 model=nmos_slvt l=500n nfin=13}
+C {nfet.sym} 1480 1200 0 0 {name=N29 model=nmos_slvt l=600n nfin=13}
 C {lab_pin.sym} 1500 1170 0 1 {name=l157 lab=NTR1}
 C {lab_pin.sym} 1460 1200 0 0 {name=l158 lab=NTRIM}
 C {lab_pin.sym} 1500 1230 0 1 {name=l159 lab=VSS}
@@ -277,25 +277,19 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l166 lab=DNA}
 C {lab_pin.sym} 2420 1230 0 1 {name=l167 lab=NTD}
 C {lab_pin.sym} 2420 1200 0 1 {name=l168 lab=VSS}
 T {8 fins: dumps the trim current while DN is off} 2490 1185 0 0 0.15 0.15 {}
-C {nfet.sym} 100 1400 0 0 {name=N57 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 120 1370 0 1 {name=l169 lab=NDUMP}
-C {lab_pin.sym} 80 1400 0 0 {name=l170 lab=DNX}
-C {lab_pin.sym} 120 1430 0 1 {name=l171 lab=NTD}
-C {lab_pin.sym} 120 1400 0 1 {name=l172 lab=VSS}
-T {8 fins: keeps the dump on for td at turn-on, which delays the trim part of DN} 190 1385 0 0 0.15 0.15 {}
 C {nfet.sym} 560 1400 0 0 {name=N58 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 580 1370 0 1 {name=l173 lab=VDD}
 C {lab_pin.sym} 540 1400 0 0 {name=l174 lab=NCAS}
 C {lab_pin.sym} 580 1430 0 1 {name=l175 lab=NDUMP}
 C {lab_pin.sym} 580 1400 0 1 {name=l176 lab=VSS}
 T {16 fins: holds the dump node at NX, so the units never see a step} 650 1385 0 0 0.15 0.15 {}
-C {nfet.sym} 1020 1400 0 0 {name=N32 model=nmos_slvt l=500n nfin=2}
+C {nfet.sym} 1020 1400 0 0 {name=N32 model=nmos_slvt l=600n nfin=2}
 C {lab_pin.sym} 1040 1370 0 1 {name=l177 lab=NU0C}
 C {lab_pin.sym} 1000 1400 0 0 {name=l178 lab=NTRIM}
 C {lab_pin.sym} 1040 1430 0 1 {name=l179 lab=NU0A}
 C {lab_pin.sym} 1040 1400 0 1 {name=l180 lab=VSS}
-T {bit 0, 2 fins, 500n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 1110 1385 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 1400 0 0 {name=N33 model=nmos_slvt l=500n nfin=2}
+T {bit 0, 2 fins, 600n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 1110 1385 0 0 0.15 0.15 {}
+C {nfet.sym} 1480 1400 0 0 {name=N33 model=nmos_slvt l=600n nfin=2}
 C {lab_pin.sym} 1500 1370 0 1 {name=l181 lab=NU0A}
 C {lab_pin.sym} 1460 1400 0 0 {name=l182 lab=NTRIM}
 C {lab_pin.sym} 1500 1430 0 1 {name=l183 lab=VSS}
@@ -307,13 +301,13 @@ C {lab_pin.sym} 1920 1400 0 0 {name=l186 lab=T0}
 C {lab_pin.sym} 1960 1430 0 1 {name=l187 lab=NU0C}
 C {lab_pin.sym} 1960 1400 0 1 {name=l188 lab=VSS}
 T {bit switch, 2 fins} 2030 1385 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 1400 0 0 {name=N35 model=nmos_slvt l=500n nfin=4}
+C {nfet.sym} 2400 1400 0 0 {name=N35 model=nmos_slvt l=600n nfin=4}
 C {lab_pin.sym} 2420 1370 0 1 {name=l189 lab=NU1C}
 C {lab_pin.sym} 2380 1400 0 0 {name=l190 lab=NTRIM}
 C {lab_pin.sym} 2420 1430 0 1 {name=l191 lab=NU1A}
 C {lab_pin.sym} 2420 1400 0 1 {name=l192 lab=VSS}
-T {bit 1, 4 fins, 500n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 2490 1385 0 0 0.15 0.15 {}
-C {nfet.sym} 100 1600 0 0 {name=N36 model=nmos_slvt l=500n nfin=4}
+T {bit 1, 4 fins, 600n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 2490 1385 0 0 0.15 0.15 {}
+C {nfet.sym} 100 1600 0 0 {name=N36 model=nmos_slvt l=600n nfin=4}
 C {lab_pin.sym} 120 1570 0 1 {name=l193 lab=NU1A}
 C {lab_pin.sym} 80 1600 0 0 {name=l194 lab=NTRIM}
 C {lab_pin.sym} 120 1630 0 1 {name=l195 lab=VSS}
@@ -325,13 +319,13 @@ C {lab_pin.sym} 540 1600 0 0 {name=l198 lab=T1}
 C {lab_pin.sym} 580 1630 0 1 {name=l199 lab=NU1C}
 C {lab_pin.sym} 580 1600 0 1 {name=l200 lab=VSS}
 T {bit switch, 4 fins} 650 1585 0 0 0.15 0.15 {}
-C {nfet.sym} 1020 1600 0 0 {name=N38 model=nmos_slvt l=500n nfin=8}
+C {nfet.sym} 1020 1600 0 0 {name=N38 model=nmos_slvt l=600n nfin=8}
 C {lab_pin.sym} 1040 1570 0 1 {name=l201 lab=NU2C}
 C {lab_pin.sym} 1000 1600 0 0 {name=l202 lab=NTRIM}
 C {lab_pin.sym} 1040 1630 0 1 {name=l203 lab=NU2A}
 C {lab_pin.sym} 1040 1600 0 1 {name=l204 lab=VSS}
-T {bit 2, 8 fins, 500n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 1110 1585 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 1600 0 0 {name=N39 model=nmos_slvt l=500n nfin=8}
+T {bit 2, 8 fins, 600n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 1110 1585 0 0 0.15 0.15 {}
+C {nfet.sym} 1480 1600 0 0 {name=N39 model=nmos_slvt l=600n nfin=8}
 C {lab_pin.sym} 1500 1570 0 1 {name=l205 lab=NU2A}
 C {lab_pin.sym} 1460 1600 0 0 {name=l206 lab=NTRIM}
 C {lab_pin.sym} 1500 1630 0 1 {name=l207 lab=VSS}
@@ -343,13 +337,13 @@ C {lab_pin.sym} 1920 1600 0 0 {name=l210 lab=T2}
 C {lab_pin.sym} 1960 1630 0 1 {name=l211 lab=NU2C}
 C {lab_pin.sym} 1960 1600 0 1 {name=l212 lab=VSS}
 T {bit switch, 8 fins} 2030 1585 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 1600 0 0 {name=N41 model=nmos_slvt l=500n nfin=16}
+C {nfet.sym} 2400 1600 0 0 {name=N41 model=nmos_slvt l=600n nfin=16}
 C {lab_pin.sym} 2420 1570 0 1 {name=l213 lab=NU3C}
 C {lab_pin.sym} 2380 1600 0 0 {name=l214 lab=NTRIM}
 C {lab_pin.sym} 2420 1630 0 1 {name=l215 lab=NU3A}
 C {lab_pin.sym} 2420 1600 0 1 {name=l216 lab=VSS}
-T {bit 3, 16 fins, 500n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 2490 1585 0 0 0.15 0.15 {}
-C {nfet.sym} 100 1800 0 0 {name=N42 model=nmos_slvt l=500n nfin=16}
+T {bit 3, 16 fins, 600n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 2490 1585 0 0 0.15 0.15 {}
+C {nfet.sym} 100 1800 0 0 {name=N42 model=nmos_slvt l=600n nfin=16}
 C {lab_pin.sym} 120 1770 0 1 {name=l217 lab=NU3A}
 C {lab_pin.sym} 80 1800 0 0 {name=l218 lab=NTRIM}
 C {lab_pin.sym} 120 1830 0 1 {name=l219 lab=VSS}
@@ -361,13 +355,13 @@ C {lab_pin.sym} 540 1800 0 0 {name=l222 lab=T3}
 C {lab_pin.sym} 580 1830 0 1 {name=l223 lab=NU3C}
 C {lab_pin.sym} 580 1800 0 1 {name=l224 lab=VSS}
 T {bit switch, 16 fins} 650 1785 0 0 0.15 0.15 {}
-C {nfet.sym} 1020 1800 0 0 {name=N44 model=nmos_slvt l=500n nfin=32}
+C {nfet.sym} 1020 1800 0 0 {name=N44 model=nmos_slvt l=600n nfin=32}
 C {lab_pin.sym} 1040 1770 0 1 {name=l225 lab=NU4C}
 C {lab_pin.sym} 1000 1800 0 0 {name=l226 lab=NTRIM}
 C {lab_pin.sym} 1040 1830 0 1 {name=l227 lab=NU4A}
 C {lab_pin.sym} 1040 1800 0 1 {name=l228 lab=VSS}
-T {bit 4, 32 fins, 500n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 1110 1785 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 1800 0 0 {name=N45 model=nmos_slvt l=500n nfin=32}
+T {bit 4, 32 fins, 600n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 1110 1785 0 0 0.15 0.15 {}
+C {nfet.sym} 1480 1800 0 0 {name=N45 model=nmos_slvt l=600n nfin=32}
 C {lab_pin.sym} 1500 1770 0 1 {name=l229 lab=NU4A}
 C {lab_pin.sym} 1460 1800 0 0 {name=l230 lab=NTRIM}
 C {lab_pin.sym} 1500 1830 0 1 {name=l231 lab=VSS}
@@ -379,13 +373,13 @@ C {lab_pin.sym} 1920 1800 0 0 {name=l234 lab=T4}
 C {lab_pin.sym} 1960 1830 0 1 {name=l235 lab=NU4C}
 C {lab_pin.sym} 1960 1800 0 1 {name=l236 lab=VSS}
 T {bit switch, 32 fins} 2030 1785 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 1800 0 0 {name=N47 model=nmos_slvt l=500n nfin=64}
+C {nfet.sym} 2400 1800 0 0 {name=N47 model=nmos_slvt l=600n nfin=64}
 C {lab_pin.sym} 2420 1770 0 1 {name=l237 lab=NU5C}
 C {lab_pin.sym} 2380 1800 0 0 {name=l238 lab=NTRIM}
 C {lab_pin.sym} 2420 1830 0 1 {name=l239 lab=NU5A}
 C {lab_pin.sym} 2420 1800 0 1 {name=l240 lab=VSS}
-T {bit 5, 64 fins, 500n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 2490 1785 0 0 0.15 0.15 {}
-C {nfet.sym} 100 2000 0 0 {name=N48 model=nmos_slvt l=500n nfin=64}
+T {bit 5, 64 fins, 600n: triode unit, gm/Id near 5 /V, 1.2 uA an LSB} 2490 1785 0 0 0.15 0.15 {}
+C {nfet.sym} 100 2000 0 0 {name=N48 model=nmos_slvt l=600n nfin=64}
 C {lab_pin.sym} 120 1970 0 1 {name=l241 lab=NU5A}
 C {lab_pin.sym} 80 2000 0 0 {name=l242 lab=NTRIM}
 C {lab_pin.sym} 120 2030 0 1 {name=l243 lab=VSS}
@@ -585,13 +579,13 @@ C {lab_pin.sym} 1000 3400 0 0 {name=l348 lab=VDD}
 C {lab_pin.sym} 1040 3430 0 1 {name=l349 lab=NRUC}
 C {lab_pin.sym} 1040 3400 0 1 {name=l350 lab=VSS}
 T {fixed leg: bit switch held on, a quarter of N49} 1110 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 3400 0 0 {name=N71 model=nmos_slvt l=500n nfin=16}
+C {nfet.sym} 1480 3400 0 0 {name=N71 model=nmos_slvt l=600n nfin=16}
 C {lab_pin.sym} 1500 3370 0 1 {name=l351 lab=NRUC}
 C {lab_pin.sym} 1460 3400 0 0 {name=l352 lab=NTRIM}
 C {lab_pin.sym} 1500 3430 0 1 {name=l353 lab=NRUA}
 C {lab_pin.sym} 1500 3400 0 1 {name=l354 lab=VSS}
 T {fixed leg equal to code 32: a quarter of N47, never switched} 1570 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 3400 0 0 {name=N72 model=nmos_slvt l=500n nfin=16}
+C {nfet.sym} 1940 3400 0 0 {name=N72 model=nmos_slvt l=600n nfin=16}
 C {lab_pin.sym} 1960 3370 0 1 {name=l355 lab=NRUA}
 C {lab_pin.sym} 1920 3400 0 0 {name=l356 lab=NTRIM}
 C {lab_pin.sym} 1960 3430 0 1 {name=l357 lab=VSS}
@@ -703,3 +697,17 @@ C {cap.sym} 1020 4200 0 0 {name=CW48 value=\{wire_cap\}}
 C {lab_pin.sym} 1020 4170 0 0 {name=l419 lab=NTGS}
 C {lab_pin.sym} 1020 4230 0 0 {name=l420 lab=VSS}
 T {wire load} 1035 4185 0 0 0.15 0.15 {}
+C {cap.sym} 1480 4200 0 0 {name=CC1 value=\{100f*cap_scale\}}
+C {lab_pin.sym} 1480 4170 0 0 {name=l421 lab=PBIAS}
+C {lab_pin.sym} 1480 4230 0 0 {name=l422 lab=VREP}
+T {Miller capacitor: splits the poles of PBIAS and the replica node} 1495 4185 0 0 0.15 0.15 {}
+C {nfet.sym} 1940 4200 0 0 {name=N82 model=nmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 1960 4170 0 1 {name=l423 lab=VSS}
+C {lab_pin.sym} 1920 4200 0 0 {name=l424 lab=DNG}
+C {lab_pin.sym} 1960 4230 0 1 {name=l425 lab=VSS}
+C {lab_pin.sym} 1960 4200 0 1 {name=l426 lab=VSS}
+T {24 fins of gate on DNG: delays both DN edges to meet UP's} 2030 4185 0 0 0.15 0.15 {}
+C {cap.sym} 2400 4200 0 0 {name=CK1 value=\{0.2f*cap_scale\}}
+C {lab_pin.sym} 2400 4170 0 0 {name=l427 lab=UPBG}
+C {lab_pin.sym} 2400 4230 0 0 {name=l428 lab=PBIAS}
+T {cancels the PBIAS kick of NodeP through N16} 2415 4185 0 0 0.15 0.15 {}

@@ -59,9 +59,10 @@ def transient(kinds=KINDS, skip=(), step=PS, up_shift=0.0):
     for kind, start in pump.events(kinds):
         if kind in skip:
             continue
-        release = start + pump.LEAD + 70 * PS if kind != "both" else start + 70 * PS
+        coincident = kind in ("both", "prime")
+        release = start + 70 * PS if coincident else start + pump.LEAD + 70 * PS
         for side in ("up", "dn"):
-            leads = kind in (side, "both")
+            leads = coincident or kind == side
             rise = start + COMMAND if leads else release - 40 * PS
             traces[side] += [(rise - 10 * PS, 0.0), (rise + 10 * PS, VDD),
                              (release - 10 * PS, VDD), (release + 10 * PS, 0.0)]
@@ -142,6 +143,15 @@ def test_transient_deck(bench):
     assert feedback - reference == pytest.approx([pump.LEAD, -pump.LEAD, 0.0], abs=1e-15)
 
 
+def test_transient_deck_prime_event(bench):
+    text = pump.transient_deck("pump bench trim code 32", 32, 0.35, pump.MID_KINDS, "v(xc.na)=0.3",
+                               bench / "code32.txt")
+    reference = measure.crossings(*pwl_of(text, "vref"), VDD / 2, "rise")
+    feedback = measure.crossings(*pwl_of(text, "vfb"), VDD / 2, "rise")
+    assert pump.MID_KINDS[0] == "prime"
+    assert feedback - reference == pytest.approx([0.0, pump.LEAD, -pump.LEAD, 0.0], abs=1e-15)
+
+
 def test_resistor_scale(bench):
     assert pump.resistor_scale() == pytest.approx(1.2)
     (bench / "header.spice").write_text(".param vdd=0.7\n")
@@ -164,6 +174,16 @@ def test_pulse_figures_known_answer():
     both = result["both"]
     assert both["on_skew"] == pytest.approx(DELAY["up"] - DELAY["dn"], abs=1e-16)
     assert both["off_skew"] == pytest.approx(OFF_DELAY["up"] - OFF_DELAY["dn"], abs=1e-16)
+
+
+def test_pulse_figures_skip_the_prime_event():
+    kinds = ("prime",) + KINDS
+    primed = pump.pulse_figures(transient(kinds=kinds), VDD, kinds)
+    plain = pump.pulse_figures(transient(), VDD, KINDS)
+    assert sorted(primed) == sorted(KINDS)
+    for kind in KINDS:
+        for name, value in plain[kind].items():
+            assert primed[kind][name] == pytest.approx(value, rel=1e-6, abs=1e-18)
 
 
 @pytest.mark.parametrize("shift", [-4 * PS, 6 * PS])
