@@ -128,10 +128,12 @@ STATIC_INPUTS = "\n".join([static_pin("up", "{vdd*upon}"), static_pin("upb", "{v
 def operating_deck(title, points, temperature=None):
     """Operating points with the pump held on by static inputs, one per entry of points."""
     header = ngspice.environment_header()
-    lines = [f"option temp={temperature}"] if temperature is not None else []
+    # reset drops an option set before it, so the temperature is set after each reset
+    setting = [f"option temp={temperature}"] if temperature is not None else []
+    lines = []
     for name, (voltage, up_on, down_on, probes) in points.items():
         lines += [f"alterparam vctrl={voltage}", f"alterparam upon={up_on}",
-                  f"alterparam dnon={down_on}", "reset", "op"]
+                  f"alterparam dnon={down_on}", "reset"] + setting + ["op"]
         for probe, expression in probes.items():
             lines.append(f"let {name}_{probe} = {expression}")
             lines.append(f"print {name}_{probe}")

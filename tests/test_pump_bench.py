@@ -438,7 +438,8 @@ def test_leakage(bench, monkeypatch):
 
     monkeypatch.setattr(pump.ngspice, "run", run)
     assert pump.leakage(bench / "op") == pytest.approx(30.0)
-    assert "option temp=125" in decks[0]
+    # the temperature follows every reset, which would drop it
+    assert decks[0].count("reset\noption temp=125\nop") == 3
     monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: "idle0v27_iout = 1e-9\n")
     with pytest.raises(ngspice.SimulationError):
         pump.leakage(bench / "op")
