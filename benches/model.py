@@ -51,7 +51,8 @@ RETRIES = 1
 PUMP_POINTS = (0.27, 0.35, 0.43)
 TRIM_CODES = (0, 31, 32, 33, 63)
 
-DETECTOR_SETTLE = 3e-9
+# PBIAS needs up to 35 ns from power-up, as the pump's replica loop settles
+DETECTOR_SETTLE = 40e-9
 DETECTOR_SPACING = 4e-9                          # the reference period
 DETECTOR_LEADS = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, -100e-12, 0.0)   # FB after REF is positive
 SETTLED_EVENTS = 4
