@@ -6,18 +6,25 @@
 
 The open loop is measured first at the corner, on the same core with the
 pump disabled and VCTRL forced: a search over BAND at 0.35 V, then the lock
-voltage of the chosen band. The closed loop then starts with C1's node at
-that voltage, VCTRL 1% above it, mid trim and FB 20 degrees late, and runs 48
-reference cycles.
+voltage of the chosen band and the ring's gain around it. The closed loop
+then starts with both filter nodes 1% above that voltage, mid trim and FB 20
+degrees late at the first counted REF edge, and runs 48 reference cycles.
+The loop model then runs from the start the transistors saw.
 
 BLENDT_BEHAVIOURAL may name cells (comma separated) whose behavioural views
 in benches/behavioural replace their transistors. Sign-off never sets it.
 """
 
+import importlib.util
+import math
 import os
+import re
 import resource
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -28,8 +35,11 @@ from blendt import measure, ngspice  # noqa: E402
 # Run plan
 # ----------------------------------------------------------------------------
 REFERENCE_PERIOD = 4e-9
-TARGET_FREQUENCY = 6.0e9
+DIVIDE_RATIO = 24
+TARGET_FREQUENCY = DIVIDE_RATIO / REFERENCE_PERIOD
 CYCLES = 48
+SETTLED_CYCLES = (41, 48)
+RATIO_TOLERANCE_PCT = 0.05
 PHASE_STEP_DEG = 20.0
 VCTRL_OFFSET = 0.01
 LOCK_WINDOW = 40e-12
@@ -51,7 +61,10 @@ ENABLE_DELAY = 1.0e-9
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 CORE = ROOT / "spice" / "blendt_core.sp"
-SAVED = "v(refclk) v(fbclk) v(clkout) v(vctrl) i(vdd)"
+MODEL_BENCH = ROOT / "benches" / "model.py"
+CORE_PINS = ("vdd 0 refin clkout refclk fbclk late b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 "
+             "s0 s1 hold holdb pumpen long pdn vctrl").split()
+SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(vctrl)", "i(vdd)"]
 
 
 class BenchError(RuntimeError):
@@ -104,6 +117,82 @@ def cells_file(folder, netlist, behavioural):
 
 
 # ----------------------------------------------------------------------------
+# Filter nodes
+# ----------------------------------------------------------------------------
+SUFFIXES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
+            ("k", 1e3), ("g", 1e9), ("t", 1e12))
+
+
+def statements(text):
+    """Netlist lines in lower case with continuations joined and comments dropped."""
+    joined = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def leading_value(text):
+    """Number at the head of a value such as {36p*cap_scale}; None when there is none."""
+    match = re.match(r"\{?\s*([0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", text)
+    if not match:
+        return None
+    number, suffix = float(match.group(1)), match.group(2)
+    for name, scale in SUFFIXES:
+        if suffix.startswith(name):
+            return number * scale
+    return number
+
+
+def filter_node(cells_text, core_text):
+    """ngspice name of C1's node: the lpf cell's largest capacitor, at its end away from VSS."""
+    blocks = subcircuits(cells_text)
+    if "lpf" not in blocks:
+        raise BenchError("the cells' netlist has no lpf subcircuit")
+    lines = statements(blocks["lpf"])
+    ports = lines[0].split()[2:]
+    capacitors = []
+    for line in lines[1:]:
+        words = line.split()
+        if words[0].startswith("c") and len(words) >= 4:
+            value = leading_value(words[3])
+            if value is not None:
+                capacitors.append((value, words[1], words[2]))
+    if not capacitors:
+        raise BenchError("the lpf cell has no capacitor with a numeric value")
+
+    core = statements(core_text)
+    header = next((line.split() for line in core if line.startswith(".subckt blendt_core")), None)
+    instances = [line.split() for line in core if line.startswith("x") and line.split()[-1] == "lpf"]
+    if header is None or len(instances) != 1:
+        raise BenchError("the core netlist needs one blendt_core subcircuit holding one lpf instance")
+    instance = instances[0]
+    nets = instance[1:-1]
+    if len(nets) != len(ports):
+        raise BenchError(f"{instance[0]} has {len(nets)} nets, the lpf cell {len(ports)} ports")
+    to_core = dict(zip(ports, nets))
+    core_ports = header[2:]
+    if len(core_ports) != len(CORE_PINS):
+        raise BenchError(f"blendt_core has {len(core_ports)} ports, the bench wires {len(CORE_PINS)}")
+    to_bench = dict(zip(core_ports, CORE_PINS))
+
+    _, first, second = max(capacitors)
+    ends = [node for node in (first, second) if to_core.get(node) != "vss"]
+    if len(ends) != 1:
+        raise BenchError(f"the lpf cell's largest capacitor ({first}, {second}) has no single end on VSS")
+    node = ends[0]
+    if node not in to_core:
+        return f"xcore.{instance[0]}.{node}"
+    net = to_core[node]
+    return to_bench[net] if net in to_bench else f"xcore.{net}"
+
+
+# ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 def bits(value, count):
@@ -137,16 +226,17 @@ def pin_drivers(band, trim, pump_enable):
     return "\n".join(lines)
 
 
-def deck(title, cells, band, trim, pump_enable, stimulus, stop, data, initial=""):
+def deck(title, cells, band, trim, pump_enable, stimulus, stop, data, initial="", saved=SAVED):
     header = ngspice.environment_header()
+    saved = " ".join(saved)
     return f"""{title}
 {header}
 .include "{cells}"
 .include "{CORE}"
 
 vdd vdd 0 {{vdd}}
-xcore vdd 0 refin clkout refclk fbclk late b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5
-+ s0 s1 hold holdb pumpen long pdn vctrl blendt_core
+xcore {" ".join(CORE_PINS[:15])}
++ {" ".join(CORE_PINS[15:])} blendt_core
 cload clkout 0 20f
 {pin_drivers(band, trim, pump_enable)}
 {stimulus}
@@ -155,13 +245,13 @@ cload clkout 0 20f
 * because the operating point of the dynamic nodes and of the bank's
 * floating capacitor plates is singular.
 .options method=trap
-.save {SAVED}
+.save {saved}
 .tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {data} {SAVED}
+wrdata {data} {saved}
 echo {ngspice.END_MARKER}
 .endc
 .end
@@ -195,6 +285,7 @@ def reference_source(edges=(), short=None):
 class OpenLoop:
     def __init__(self, folder, cells):
         self.folder, self.cells, self.runs = Path(folder), cells, 0
+        self.kappa = None
 
     def frequencies(self, band, voltages):
         """Ring frequency at each forced VCTRL, from CLKOUT after each step settles."""
@@ -244,12 +335,17 @@ class OpenLoop:
         return chosen, measured
 
     def lock_voltage(self, band):
-        """VCTRL for 6.0 GHz on the band: a coarse fit, then a narrow interpolation."""
+        """VCTRL for 6.0 GHz on the band: a coarse fit, then a narrow interpolation.
+
+    The last narrow pair also gives the ring's gain at the lock point (kappa).
+    """
         coarse = [HOLD_VOLTAGE - 0.04, HOLD_VOLTAGE, HOLD_VOLTAGE + 0.04]
         estimate = interpolate(coarse, self.frequencies(band, coarse))
         for _ in range(2):
             narrow = [estimate - REFINE_STEP, estimate + REFINE_STEP]
-            estimate = interpolate(narrow, self.frequencies(band, narrow))
+            measured = self.frequencies(band, narrow)
+            estimate = interpolate(narrow, measured)
+            self.kappa = measure.kappa(measured[0], measured[1], narrow[0], narrow[1])
             if abs(estimate - sum(narrow) / 2) < REFINE_STEP:
                 return estimate
         raise BenchError(f"the lock voltage of band {band} did not settle near {estimate:.4f} V")
@@ -277,7 +373,22 @@ def interpolate(voltages, frequencies):
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-def closed_loop(folder, cells, band, lock):
+@dataclass
+class ClosedRun:
+    lock_cycle: int
+    static: float | None           # signed mean of t(FB) - t(REF) over cycles 41 to 48
+    power: float | None
+    clkout_error_pct: float | None
+    start: dict                    # volts above the lock value at the first counted REF edge
+    errors: np.ndarray             # t(FB) - t(REF) of the nearest FB edge, cycles 1 to 48
+    problems: list = field(default_factory=list)
+
+
+def preset_line(levels):
+    return ".ic " + " ".join(f"v({name})={level:.6f}" for name, level in levels.items())
+
+
+def closed_loop(folder, cells, band, lock, node):
     """Start-up with the pump off, then 48 reference cycles from the preset state.
 
     Every node but the presets starts at 0 V, so the bias and the dividers
@@ -285,16 +396,22 @@ def closed_loop(folder, cells, band, lock):
     pump stays disabled while two FB edges without REF leave the detector
     with DN set and a clearing REF edge resets it. REF then resumes 20
     degrees ahead of the next FB edge, just after the pump is enabled.
+    `node` is C1's node; it and VCTRL are preset so that both stand 1% above
+    `lock` when the first counted REF edge arrives.
     """
-    preset = f".ic v(xcore.xlpf.zero)={lock:.6f} v(vctrl)={lock * (1 + VCTRL_OFFSET):.6f}"
+    folder = Path(folder)
+    target = lock * (1 + VCTRL_OFFSET)
+    nodes = list(dict.fromkeys(["vctrl", node]))
+    probes = [f"v({name})" for name in nodes]
     level = vdd() / 2
 
-    # feedback timing with the pump off
+    # feedback timing and filter drift with the pump off
     probe = folder / "timing.dat"
     text = deck("loop bench timing", cells, band, MID_TRIM, 0, reference_source([PROBE_EDGE]),
-                START_UP + 3 * REFERENCE_PERIOD, probe, preset)
+                START_UP + 3 * REFERENCE_PERIOD, probe, preset_line({name: target for name in nodes}),
+                ["v(refclk)", "v(fbclk)"] + probes)
     ngspice.run(text, folder, "timing")
-    table = measure.read_table(probe, ["v(refclk)", "v(fbclk)"])
+    table = measure.read_table(probe, ["v(refclk)", "v(fbclk)"] + probes)
     buffer_delay = measure.crossings(table["time"], table["v(refclk)"], level)[0] - (PROBE_EDGE + EDGE / 2)
     feedback = list(measure.crossings(table["time"], table["v(fbclk)"], level))
     after_probe = [index for index, edge in enumerate(feedback) if edge > PROBE_EDGE + 0.2e-9]
@@ -316,26 +433,115 @@ def closed_loop(folder, cells, band, lock):
     log(f"clearing REF edge {clearing * 1e9:.4f} ns, pump enabled {enable * 1e9:.4f} ns, "
         f"first REFIN edge {first_edge * 1e9:.4f} ns for FB at {feedback[first] * 1e9:.4f} ns")
 
+    # Each preset is moved against its own drift up to the first REF edge, so
+    # that the start state holds when the loop closes rather than at time 0.
+    arrival = feedback[first] - late
+    presets = {}
+    for name, column in zip(nodes, probes):
+        drift = float(np.interp(arrival, table["time"], table[column])) - target
+        presets[name] = target - drift
+        log(f"v({name}) drifts {drift * 1e3:+.3f} mV by {arrival * 1e9:.3f} ns with the pump off, "
+            f"preset {presets[name]:.6f} V")
+
     # 48 reference cycles
     data = folder / "closed.dat"
+    saved = SAVED + [column for column in probes if column not in SAVED]
     edges = [PROBE_EDGE, clearing] + [first_edge + cycle * REFERENCE_PERIOD for cycle in range(CYCLES + 1)]
     stop = edges[-1] + 0.3e-9
     text = deck("loop bench closed loop", cells, band, MID_TRIM, enable, reference_source(edges, clearing),
-                stop, data, preset)
+                stop, data, preset_line(presets), saved)
     ngspice.run(text, folder, "closed")
-    table = measure.read_table(data, ["v(refclk)", "v(fbclk)", "i(vdd)"])
-    reference = [edge for edge in measure.crossings(table["time"], table["v(refclk)"], level)
-                 if edge > first_edge]
-    feedback = measure.crossings(table["time"], table["v(fbclk)"], level)
+    table = measure.read_table(data, saved)
+    time = table["time"]
+    reference = [edge for edge in measure.crossings(time, table["v(refclk)"], level) if edge > first_edge]
+    feedback = measure.crossings(time, table["v(fbclk)"], level)
     if len(reference) < CYCLES + 1:
         raise BenchError(f"only {len(reference)} reference edges in the closed-loop run")
-    errors = measure.phase_errors(reference[:CYCLES], feedback)
-    for cycle, error in enumerate(errors, start=1):
-        log(f"cycle {cycle:2d}  t(FB) - t(REF) = {error * 1e12:8.2f} ps")
-    lock_cycle = measure.lock_cycle(errors, LOCK_WINDOW, LOCK_RUN, CYCLES)
-    static = measure.static_phase_error(errors, 41, CYCLES)
-    power = measure.mean_power(table["time"], table["i(vdd)"], vdd(), reference[40], reference[48])
-    return lock_cycle, static, power
+    return closed_figures(table, reference, feedback, lock, nodes)
+
+
+def closed_figures(table, reference, feedback, lock, nodes):
+    """Figures of the closed-loop run; what cannot be measured goes to problems."""
+    time, level = table["time"], vdd() / 2
+    problems = []
+
+    # start state at the first counted REF edge
+    start = {name: float(np.interp(reference[0], time, table[f"v({name})"])) - lock for name in nodes}
+    for name, offset in start.items():
+        log(f"v({name}) at the first REF edge ({reference[0] * 1e9:.4f} ns): {lock + offset:.6f} V, "
+            f"{100 * offset / lock:+.4f}% from lock")
+
+    # per-cycle errors and counted cycles
+    nearest = measure.phase_errors(reference[:CYCLES], feedback)
+    counted = measure.counted_phase_errors(reference[:CYCLES], feedback)
+    for cycle, (error, kept) in enumerate(zip(nearest, counted), start=1):
+        note = "" if math.isfinite(kept) else "  not counted"
+        log(f"cycle {cycle:2d}  t(FB) - t(REF) = {error * 1e12:8.2f} ps{note}")
+    lock_cycle = measure.lock_cycle(counted, LOCK_WINDOW, LOCK_RUN, CYCLES)
+
+    # ratio over the settled cycles
+    first, last = SETTLED_CYCLES
+    window = (reference[first - 1], reference[last])
+    clkout_error_pct = None
+    try:
+        clkout = measure.frequency(time, table["v(clkout)"], level, *window)
+        clkout_error_pct = 100 * (clkout / TARGET_FREQUENCY - 1)
+        log(f"CLKOUT {clkout / 1e9:.6f} GHz over cycles {first} to {last}")
+    except measure.MeasureError as error:
+        problems.append(f"CLKOUT frequency: {error}")
+    if clkout_error_pct is None or abs(clkout_error_pct) > RATIO_TOLERANCE_PCT:
+        if lock_cycle != 99:
+            log(f"lock at cycle {lock_cycle} rejected: CLKOUT is not {DIVIDE_RATIO} x 250 MHz "
+                f"within {RATIO_TOLERANCE_PCT}%")
+        lock_cycle = 99
+
+    static = power = None
+    try:
+        static = measure.mean_phase_error(nearest, first, last)
+    except measure.MeasureError as error:
+        problems.append(f"static phase error: {error}")
+    try:
+        power = measure.mean_power(time, table["i(vdd)"], vdd(), *window)
+    except measure.MeasureError as error:
+        problems.append(f"power: {error}")
+    return ClosedRun(lock_cycle, static, power, clkout_error_pct, start, nearest, problems)
+
+
+# ----------------------------------------------------------------------------
+# Loop model on the same start
+# ----------------------------------------------------------------------------
+def model_run(folder, lock, kvco, run):
+    """Model errors from the transistors' start, and the figures that compare them."""
+    if not MODEL_BENCH.is_file():
+        raise BenchError(f"{MODEL_BENCH.name} is not in benches/, so the loop model cannot run")
+    spec = importlib.util.spec_from_file_location("model_bench", MODEL_BENCH)
+    blocks = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(blocks)
+    from blendt import model
+
+    loop = blocks.block_parameters(Path(folder) / "model", vdd(), DIVIDE_RATIO, lock, kvco)
+    log(f"model parameters: {loop}")
+
+    # charge-weighted offset of the two filter nodes
+    vctrl = run.start["vctrl"]
+    zero = next((offset for name, offset in run.start.items() if name != "vctrl"), vctrl)
+    offset = (loop.c1 * zero + loop.c2 * vctrl) / (loop.c1 + loop.c2)
+    fb_late = float(run.errors[0])
+    if not math.isfinite(fb_late):
+        raise BenchError("the transistor run has no FB edge near its first REF edge")
+    log(f"model start: FB {fb_late * 1e12:.2f} ps late, filter {offset * 1e3:+.3f} mV from lock")
+
+    errors = np.asarray(model.transient(loop, fb_late, offset, cycles=CYCLES), dtype=float)
+    if errors.shape != (CYCLES,):
+        raise BenchError(f"the model gave {errors.size} cycles, not {CYCLES}")
+    for cycle, (simulated, measured) in enumerate(zip(errors, run.errors), start=1):
+        log(f"cycle {cycle:2d}  model {simulated * 1e12:8.2f} ps  transistors {measured * 1e12:8.2f} ps")
+    step = PHASE_STEP_DEG / 360 * REFERENCE_PERIOD
+    return {
+        "model_error_pct": measure.model_error_pct(errors, run.errors, step, 1, CYCLES),
+        "model_lock_cycle": measure.lock_cycle(errors, LOCK_WINDOW, LOCK_RUN, CYCLES),
+        "model_static": measure.mean_phase_error(errors, *SETTLED_CYCLES),
+    }
 
 
 def vdd():
@@ -350,24 +556,48 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     behavioural = [name.strip().lower() for name in os.environ.get("BLENDT_BEHAVIOURAL", "").split(",")
                    if name.strip()]
-    cells = cells_file(folder, ngspice.netlist_path(), behavioural)
-    log(f"corner {os.environ.get('SIGNOFF_CORNER')}, behavioural views: {', '.join(behavioural) or 'none'}")
+    netlist = ngspice.netlist_path()
+    cells = cells_file(folder, netlist, behavioural)
+    node = filter_node(Path(cells).read_text(), CORE.read_text())
+    log(f"corner {os.environ.get('SIGNOFF_CORNER')}, behavioural views: {', '.join(behavioural) or 'none'}, "
+        f"C1's node {node}")
 
     opened = OpenLoop(folder, cells)
     band, measured = opened.band_search()
     log("band search at 0.35 V: " + ", ".join(
         f"{code}: {frequency / 1e9:.3f} GHz" for code, frequency in sorted(measured.items())))
     lock = opened.lock_voltage(band)
-    log(f"band {band}, lock VCTRL {lock:.5f} V")
+    kvco = opened.kappa * TARGET_FREQUENCY
+    log(f"band {band}, lock VCTRL {lock:.5f} V, kappa {opened.kappa:.4f} /V, Kvco {kvco / 1e9:.4f} GHz/V")
 
-    lock_cycle, static, power = closed_loop(folder, cells, band, lock)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = closed_loop(folder, cells, band, lock, node)
     print(f"band = {band}")
     print(f"lock_vctrl_v = {lock:.5f}")
-    print(f"lock_cycle = {lock_cycle}")
-    print(f"static_phase_error_ps = {static * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"kappa_per_v = {opened.kappa:.4f}")
+    print(f"vctrl_start_offset_pct = {100 * run.start['vctrl'] / lock:.4f}")
+    print(f"lock_cycle = {run.lock_cycle}")
+    if run.static is not None:
+        print(f"static_phase_error_ps = {abs(run.static) * 1e12:.3f}")
+        print(f"static_phase_error_signed_ps = {run.static * 1e12:.3f}")
+    if run.clkout_error_pct is not None:
+        print(f"clkout_error_pct = {run.clkout_error_pct:.5f}")
+    if run.power is not None:
+        print(f"power_mw = {run.power * 1e3:.4f}")
+    failed = list(run.problems)
+
+    try:
+        compared = model_run(folder, lock, kvco, run)
+        print(f"model_error_pct = {compared['model_error_pct']:.2f}")
+        print(f"model_lock_cycle = {compared['model_lock_cycle']}")
+        print(f"model_static_phase_error_ps = {abs(compared['model_static']) * 1e12:.3f}")
+        print(f"model_static_phase_error_signed_ps = {compared['model_static'] * 1e12:.3f}")
+    except Exception as error:      # any failure of the model part fails the bench
+        failed.append(f"model: {type(error).__name__}: {error}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    if failed:
+        raise BenchError("; ".join(failed))
 
 
 if __name__ == "__main__":

@@ -20,11 +20,14 @@ __all__ = [
     "MeasureError",
     "band_overlap",
     "charge",
+    "counted_phase_errors",
     "crossings",
     "frequency",
     "kappa",
     "lock_cycle",
+    "mean_phase_error",
     "mean_power",
+    "model_error_pct",
     "phase_errors",
     "read_table",
     "span",
@@ -220,6 +223,32 @@ def phase_errors(reference_edges, feedback_edges) -> np.ndarray:
     return err
 
 
+def counted_phase_errors(reference_edges, feedback_edges) -> np.ndarray:
+    """t_fb - t_ref for each reference edge that has exactly one feedback edge
+    within half the median reference period (inclusive); NaN for every other.
+
+    A cycle with no feedback edge, or with two or more (a divider at twice
+    the rate, a glitch after the good edge), is not counted. Needs at least
+    2 reference edges, strictly increasing.
+    """
+    ref = _times(reference_edges, "reference edges")
+    if ref.size < 2:
+        raise MeasureError(f"{ref.size} reference edge(s), need at least 2 for a period")
+    if np.any(np.diff(ref) <= 0):
+        raise MeasureError("reference edges repeat a time")
+    fb = np.asarray(feedback_edges, dtype=float).ravel()
+    if fb.size == 0:
+        return np.full(ref.size, np.nan)
+    fb = _times(fb, "feedback edges")
+    half = 0.5 * float(np.median(np.diff(ref)))
+    first = np.searchsorted(fb, ref - half, side="left")
+    last = np.searchsorted(fb, ref + half, side="right")
+    single = (last - first) == 1
+    err = np.full(ref.size, np.nan)
+    err[single] = fb[first[single]] - ref[single]
+    return err
+
+
 def lock_cycle(errors, window: float = 40e-12, run: int = 8, cycles: int = 48) -> int:
     """Cycle (1-based; errors[0] is cycle 1) at which the loop counts as locked.
 
@@ -245,8 +274,8 @@ def lock_cycle(errors, window: float = 40e-12, run: int = 8, cycles: int = 48) -
     return lock if lock <= cycles else 99
 
 
-def static_phase_error(errors, first: int = 41, last: int = 48) -> float:
-    """|mean error| over cycles first..last (1-based, inclusive)."""
+def mean_phase_error(errors, first: int = 41, last: int = 48) -> float:
+    """Signed mean error over cycles first..last (1-based, inclusive)."""
     e = np.asarray(errors, dtype=float).ravel()
     if int(first) != first or int(last) != last or first < 1 or last < first:
         raise MeasureError(f"bad cycle range {first!r}..{last!r}")
@@ -257,7 +286,33 @@ def static_phase_error(errors, first: int = 41, last: int = 48) -> float:
     if not np.all(np.isfinite(part)):
         bad = [first + int(i) for i in np.nonzero(~np.isfinite(part))[0]]
         raise MeasureError(f"no phase error at cycle(s) {bad}")
-    return abs(float(np.mean(part)))
+    return float(np.mean(part))
+
+
+def static_phase_error(errors, first: int = 41, last: int = 48) -> float:
+    """|mean error| over cycles first..last (1-based, inclusive)."""
+    return abs(mean_phase_error(errors, first, last))
+
+
+def model_error_pct(model, transistor, step, first: int = 1, last: int = 48) -> float:
+    """100 * max |model - transistor| / step over cycles first..last (1-based, inclusive)."""
+    step = _number(step, "step")
+    if step <= 0:
+        raise MeasureError("step must be positive")
+    if int(first) != first or int(last) != last or first < 1 or last < first:
+        raise MeasureError(f"bad cycle range {first!r}..{last!r}")
+    first, last = int(first), int(last)
+    parts = []
+    for name, errors in (("model", model), ("transistor", transistor)):
+        e = np.asarray(errors, dtype=float).ravel()
+        if e.size < last:
+            raise MeasureError(f"{e.size} {name} errors given, need cycles up to {last}")
+        part = e[first - 1:last]
+        if not np.all(np.isfinite(part)):
+            bad = [first + int(i) for i in np.nonzero(~np.isfinite(part))[0]]
+            raise MeasureError(f"no {name} phase error at cycle(s) {bad}")
+        parts.append(part)
+    return 100.0 * float(np.max(np.abs(parts[0] - parts[1]))) / step
 
 
 # ---------------------------------------------------------------------------

@@ -1,8 +1,11 @@
 # ============================================================================
 # test_loop_bench.py    Band search and deck pieces of the loop bench
 # ============================================================================
+import json
 import math
+import os
 import re
+import types
 import sys
 from pathlib import Path
 
@@ -355,3 +358,237 @@ def test_open_loop_bad_output(bench, monkeypatch, broken):
     monkeypatch.setattr(loop.ngspice, "run", fake_run(ring_law(), broken=broken))
     with pytest.raises(measure.MeasureError):
         loop.OpenLoop(bench, "cells.spice").frequencies(5, [0.35])
+
+
+# ----------------------------------------------------------------------------
+# Closed loop through a fake ngspice on PATH
+# ----------------------------------------------------------------------------
+LOCK = 0.36
+NODE = "xcore.xlpf.zero"
+
+
+def case_errors():
+    """FB 222 ps late falling to 45 ps at cycle 20, then -5.25 ps to -7 ps over cycles 41 to 48."""
+    errors = [222.2 - (222.2 - 45.0) * (cycle - 1) / 19 for cycle in range(1, 21)]
+    return errors + [-0.25 * (cycle - 20) for cycle in range(21, 49)]
+
+
+@pytest.fixture
+def fake_ngspice(bench, monkeypatch):
+    folder = bench / "bin"
+    folder.mkdir()
+    (folder / "ngspice").symlink_to(CASES / "loop_fake_ngspice.py")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(bench / "nokit"))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+
+    def run(**changes):
+        case = dict(errors_ps=case_errors(), feedback="single", ratio=24, buffer_delay=15e-12,
+                    fb_phase=1.3e-9, current_base=500e-6, current_slope=10e-6, drift=-0.5e-3)
+        case.update(changes)
+        path = bench / "case.json"
+        path.write_text(json.dumps(case))
+        monkeypatch.setenv("FAKE_LOOP_CASE", str(path))
+        runs = bench / "runs"
+        runs.mkdir(exist_ok=True)
+        return loop.closed_loop(runs, "cells.spice", 10, LOCK, NODE)
+    return run
+
+
+def test_closed_loop_known_figures(fake_ngspice):
+    run = fake_ngspice()
+    assert run.lock_cycle == 28
+    assert run.static == pytest.approx(-6.125e-12, abs=1e-15)
+    assert run.power == pytest.approx(VDD * (500e-6 + 44.5 * 10e-6), rel=1e-6)
+    assert run.clkout_error_pct == pytest.approx(0, abs=1e-4)
+    assert run.start["vctrl"] == pytest.approx(0.01 * LOCK, abs=1e-9)
+    assert run.start[NODE] == pytest.approx(0.01 * LOCK, abs=1e-9)
+    assert run.errors[0] == pytest.approx(222.2e-12, abs=1e-15)
+    assert run.errors[47] == pytest.approx(-7e-12, abs=1e-15)
+    assert run.problems == []
+
+
+def test_closed_loop_presets_both_filter_nodes(fake_ngspice):
+    fake_ngspice()
+    folder = Path(os.environ["FAKE_LOOP_CASE"]).parent / "runs"
+    for name in ("timing", "closed"):
+        line = next(line for line in (folder / f"{name}.sp").read_text().splitlines()
+                    if line.startswith(".ic "))
+        levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line))
+        assert set(levels) == {"vctrl", NODE}
+        shift = 0 if name == "timing" else 0.5e-3
+        assert all(float(value) == pytest.approx(LOCK * 1.01 + shift, abs=2e-6) for value in levels.values())
+
+
+@pytest.mark.parametrize("feedback", ["double", "glitch"])
+def test_closed_loop_extra_feedback_edges_do_not_lock(fake_ngspice, feedback):
+    run = fake_ngspice(feedback=feedback)
+    assert run.lock_cycle == 99
+    assert run.static == pytest.approx(-6.125e-12, abs=1e-15)
+    assert run.power is not None and run.clkout_error_pct is not None
+
+
+def test_closed_loop_wrong_ratio_does_not_lock(fake_ngspice):
+    run = fake_ngspice(ratio=23)
+    assert run.lock_cycle == 99
+    assert run.clkout_error_pct == pytest.approx(100 * (23 / 24 - 1), abs=1e-3)
+    assert run.static == pytest.approx(-6.125e-12, abs=1e-15)
+
+
+def test_closed_loop_late_violation_moves_lock(fake_ngspice):
+    errors = case_errors()
+    errors[29] = -41.0
+    assert fake_ngspice(errors_ps=errors).lock_cycle == 38
+    errors[40] = 41.0
+    assert fake_ngspice(errors_ps=errors).lock_cycle == 99
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_closed_loop_bad_data_file(fake_ngspice, damage):
+    with pytest.raises(measure.MeasureError):
+        fake_ngspice(damage=damage)
+
+
+# ----------------------------------------------------------------------------
+# Loop model on the transistors' start
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def fake_model(bench, monkeypatch):
+    import blendt
+    calls = []
+    shift = np.zeros(48)
+    shift[4] = 11.1e-12                 # 5% of the step at cycle 5
+    shift[29] = -44.4e-12               # 20% at cycle 30, out of the window
+    shift[40:48] = 1e-12
+
+    def transient(parameters, fb_late, offset, cycles=48):
+        calls.append((parameters, fb_late, offset, cycles))
+        return list(np.array(case_errors()) * 1e-12 + shift)[:cycles]
+
+    module = types.ModuleType("blendt.model")
+    module.transient = transient
+    monkeypatch.setitem(sys.modules, "blendt.model", module)
+    monkeypatch.setattr(blendt, "model", module, raising=False)
+    monkeypatch.setattr(loop, "MODEL_BENCH", CASES / "loop_model_bench.py")
+    return calls
+
+
+def transistor_run():
+    start = {"vctrl": 3.6e-3, NODE: 3.0e-3}
+    return loop.ClosedRun(28, -6.125e-12, 0.66e-3, 0.0, start, np.array(case_errors()) * 1e-12)
+
+
+def test_model_run_figures_and_start(bench, fake_model):
+    compared = loop.model_run(bench, LOCK, 7.8e9, transistor_run())
+    assert compared["model_error_pct"] == pytest.approx(100 * 44.4 / (loop.REFERENCE_PERIOD * 1e12 / 18), rel=1e-6)
+    assert compared["model_lock_cycle"] == 38
+    assert compared["model_static"] == pytest.approx(-5.125e-12, abs=1e-16)
+
+    parameters, fb_late, offset, cycles = fake_model[0]
+    assert fb_late == pytest.approx(222.2e-12)
+    assert offset == pytest.approx((36 * 3.0e-3 + 1.8 * 3.6e-3) / 37.8, rel=1e-9)
+    assert cycles == 48
+    assert parameters.kvco == 7.8e9 and parameters.vctrl_lock == LOCK and parameters.n == 24
+
+
+def test_model_run_without_model_bench(bench, fake_model, monkeypatch):
+    monkeypatch.setattr(loop, "MODEL_BENCH", bench / "model.py")
+    with pytest.raises(loop.BenchError, match="model.py"):
+        loop.model_run(bench, LOCK, 7.8e9, transistor_run())
+
+
+def test_model_run_short_answer(bench, fake_model, monkeypatch):
+    module = sys.modules["blendt.model"]
+    monkeypatch.setattr(module, "transient", lambda loop, fb_late, offset, cycles=48: [0.0] * 47)
+    with pytest.raises(loop.BenchError, match="47"):
+        loop.model_run(bench, LOCK, 7.8e9, transistor_run())
+
+
+# ----------------------------------------------------------------------------
+# C1's node from the netlists
+# ----------------------------------------------------------------------------
+FILTER = """.subckt lpf VSS VCTRL HOLD
++ HOLDB VHALF
+R1 VCTRL ZERO {2k*res_scale}
+C1 ZERO VSS {26p*cap_scale}
+C2 VCTRL VSS {1.3p*cap_scale}
+C3 ZERO VSS {wire_cap}
+.ends
+"""
+
+
+def test_filter_node_from_the_cells():
+    core = loop.CORE.read_text()
+    assert loop.filter_node(FILTER, core) == "xcore.xlpf.zero"
+    renamed = FILTER.replace("ZERO", "MID").replace("C2 VCTRL VSS {1.3p", "C2 VCTRL VSS {1.3n")
+    assert loop.filter_node(renamed, core) == "vctrl"
+    flipped = FILTER.replace("C1 ZERO VSS", "C1 VSS ZERO")
+    assert loop.filter_node(flipped, core) == "xcore.xlpf.zero"
+
+
+def test_filter_node_bad_netlists():
+    core = loop.CORE.read_text()
+    with pytest.raises(loop.BenchError, match="lpf"):
+        loop.filter_node(FILTER.replace("lpf", "lpf2"), core)
+    with pytest.raises(loop.BenchError, match="capacitor"):
+        loop.filter_node(FILTER.replace("{26p", "{c1").replace("{1.3p", "{c2"), core)
+    with pytest.raises(loop.BenchError, match="ports"):
+        loop.filter_node(FILTER.replace("+ HOLDB VHALF", "+ HOLDB"), core)
+    with pytest.raises(loop.BenchError, match="VSS"):
+        loop.filter_node(FILTER.replace("C1 ZERO VSS", "C1 ZERO HOLD"), core)
+
+
+def test_leading_value_suffixes():
+    assert loop.leading_value("{26p*cap_scale}") == pytest.approx(26e-12)
+    assert loop.leading_value("1.5meg") == pytest.approx(1.5e6)
+    assert loop.leading_value("2e-12") == pytest.approx(2e-12)
+    assert loop.leading_value("{wire_cap}") is None
+
+
+# ----------------------------------------------------------------------------
+# Figures printed by the bench
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def bench_main(bench, monkeypatch):
+    netlist = bench / "cells.spice"
+    netlist.write_text(FILTER)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench / "run"))
+    monkeypatch.delenv("BLENDT_BEHAVIOURAL", raising=False)
+    monkeypatch.setattr(loop, "OpenLoop", lambda folder, cells: FakeOpenLoop(ring_law()))
+    nodes = []
+
+    def closed_loop(folder, cells, band, lock, node):
+        nodes.append(node)
+        return transistor_run()
+    monkeypatch.setattr(loop, "closed_loop", closed_loop)
+    return nodes
+
+
+def printed(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_main_prints_transistor_figures_then_fails_without_model(bench_main, monkeypatch, capsys):
+    monkeypatch.setattr(loop, "MODEL_BENCH", Path("/nonexistent/model.py"))
+    with pytest.raises(loop.BenchError, match="model"):
+        loop.main()
+    figures = printed(capsys.readouterr().out)
+    assert bench_main == ["xcore.xlpf.zero"]
+    assert figures["lock_cycle"] == "28"
+    assert figures["static_phase_error_ps"] == "6.125"
+    assert figures["static_phase_error_signed_ps"] == "-6.125"
+    assert figures["power_mw"] == "0.6600"
+    assert float(figures["vctrl_start_offset_pct"]) == pytest.approx(100 * 3.6e-3 / float(figures["lock_vctrl_v"]),
+                                                                     abs=1e-4)
+    assert "model_error_pct" not in figures
+    assert "ngspice_cpu_s" in figures
+
+
+def test_main_prints_model_figures(bench_main, fake_model, capsys):
+    loop.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["model_error_pct"] == "19.98"
+    assert figures["model_lock_cycle"] == "38"
+    assert figures["model_static_phase_error_ps"] == "5.125"
+    assert float(figures["kappa_per_v"]) == pytest.approx(1.3, abs=1e-3)

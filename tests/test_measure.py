@@ -181,6 +181,70 @@ def test_phase_errors_bad_inputs():
         m.phase_errors(ref_edges(5), [3e-9, 2e-9])
 
 
+def test_counted_phase_errors_single_edges():
+    ref = ref_edges(10)
+    assert np.allclose(m.counted_phase_errors(ref, ref + 100 * PS), 100 * PS, rtol=0, atol=1e-18)
+    assert np.allclose(m.counted_phase_errors(ref, ref - 30 * PS), -30 * PS, rtol=0, atol=1e-18)
+
+
+def test_counted_phase_errors_missing_edge_is_not_counted():
+    ref = ref_edges(10)
+    err = m.counted_phase_errors(ref, np.delete(ref + 20 * PS, 4))
+    assert np.isnan(err[4])
+    assert np.allclose(np.delete(err, 4), 20 * PS, rtol=0, atol=1e-18)
+    assert np.all(np.isnan(m.counted_phase_errors(ref, [])))
+
+
+def test_counted_phase_errors_divide_by_12_does_not_lock():
+    # FB at twice the reference rate, 5 ps late: two edges in every window
+    ref = ref_edges(60)
+    fb = np.sort(np.concatenate([ref + 5 * PS, ref + 5 * PS + REF_PERIOD / 2]))
+    assert m.lock_cycle(m.phase_errors(ref, fb)) == 8
+    err = m.counted_phase_errors(ref, fb)
+    assert err[0] == pytest.approx(5 * PS, abs=1e-18)   # no FB edge before the first
+    assert np.all(np.isnan(err[1:]))
+    assert m.lock_cycle(err) == 99
+
+
+def test_counted_phase_errors_glitch_does_not_lock():
+    # a glitch 300 ps after every good edge, which itself is 5 ps late
+    ref = 2e-9 + 4e-9 * np.arange(60)
+    fb = np.sort(np.concatenate([ref + 5 * PS, ref + 305 * PS]))
+    assert m.lock_cycle(m.phase_errors(ref, fb)) == 8
+    err = m.counted_phase_errors(ref, fb)
+    assert np.all(np.isnan(err))
+    assert m.lock_cycle(err) == 99
+
+
+def test_counted_phase_errors_glitch_in_one_cycle():
+    ref = ref_edges(60)
+    fb = np.sort(np.append(ref + 5 * PS, ref[29] + 300 * PS))
+    err = m.counted_phase_errors(ref, fb)
+    assert np.isnan(err[29])
+    assert m.lock_cycle(err) == 38
+
+
+def test_counted_phase_errors_window_is_half_a_period():
+    ref = ref_edges(3)
+    inside = m.counted_phase_errors(ref, [ref[1] + 0.49 * REF_PERIOD])
+    assert inside[1] == pytest.approx(0.49 * REF_PERIOD, abs=1e-18)
+    assert np.isnan(inside[0]) and np.isnan(inside[2])
+    outside = m.counted_phase_errors(ref, [ref[1] - 0.51 * REF_PERIOD])
+    assert np.isnan(outside[1])
+    assert outside[0] == pytest.approx(0.49 * REF_PERIOD, abs=1e-18)
+
+
+def test_counted_phase_errors_bad_inputs():
+    with pytest.raises(MeasureError):
+        m.counted_phase_errors([1e-9], [1e-9])
+    with pytest.raises(MeasureError):
+        m.counted_phase_errors([2e-9, 1e-9, 3e-9], [1e-9])
+    with pytest.raises(MeasureError):
+        m.counted_phase_errors(ref_edges(5), [3e-9, np.nan])
+    with pytest.raises(MeasureError):
+        m.counted_phase_errors(ref_edges(5), [3e-9, 2e-9])
+
+
 def errors_with(bad_cycles, n=48, good=10 * PS, bad=200 * PS):
     e = np.full(n, good)
     for c in bad_cycles:
@@ -231,6 +295,50 @@ def test_static_phase_error_uses_cycles_41_to_48():
     e[40:48] *= -1
     assert m.static_phase_error(e) == pytest.approx(4 * PS, abs=1e-20)
     assert m.static_phase_error(e, first=1, last=2) == pytest.approx(1e-9)
+
+
+def test_mean_phase_error_keeps_the_sign():
+    e = np.full(48, 1e-9)
+    e[40:48] = np.array([-3, -5, -3, -5, -3, -5, -3, -5]) * PS
+    assert m.mean_phase_error(e) == pytest.approx(-4 * PS, abs=1e-20)
+    assert m.mean_phase_error(-e) == pytest.approx(4 * PS, abs=1e-20)
+    assert m.static_phase_error(e) == pytest.approx(4 * PS, abs=1e-20)
+    e[47] = np.nan
+    with pytest.raises(MeasureError):
+        m.mean_phase_error(e)
+
+
+def test_model_error_pct_worst_cycle_either_order():
+    step = 222e-12
+    transistor = np.full(48, 10 * PS)
+    model = transistor.copy()
+    model[2] += 30 * PS
+    model[40] -= 20 * PS
+    assert m.model_error_pct(model, transistor, step) == pytest.approx(100 * 30 / 222)
+    model[2], model[40] = transistor[2] - 20 * PS, transistor[40] + 30 * PS
+    assert m.model_error_pct(model, transistor, step) == pytest.approx(100 * 30 / 222)
+    assert m.model_error_pct(transistor, model, step) == pytest.approx(100 * 30 / 222)
+    model[47] += 50 * PS
+    assert m.model_error_pct(model, transistor, step) == pytest.approx(100 * 50 / 222)
+    assert m.model_error_pct(model, transistor, step, 1, 47) == pytest.approx(100 * 30 / 222)
+
+
+def test_model_error_pct_bad_inputs():
+    good = np.zeros(48)
+    with pytest.raises(MeasureError):
+        m.model_error_pct(good[:47], good, 222e-12)
+    with pytest.raises(MeasureError):
+        m.model_error_pct(good, good[:47], 222e-12)
+    bad = good.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError, match="model"):
+        m.model_error_pct(bad, good, 222e-12)
+    with pytest.raises(MeasureError, match="transistor"):
+        m.model_error_pct(good, bad, 222e-12)
+    with pytest.raises(MeasureError):
+        m.model_error_pct(good, good, 0)
+    with pytest.raises(MeasureError):
+        m.model_error_pct(good, good, 222e-12, 48, 1)
 
 
 def test_static_phase_error_rejects_nan_and_short():
