@@ -41,14 +41,39 @@ named in each entry.
    now keeps the pump disabled while the bias settles and two FB edges pass
    without REF, which leaves the detector with DN set. A clearing REF edge
    2 ns after the second resets it, the pump is enabled 1 ns later, and REF
-   resumes 20 degrees ahead of the next FB edge. C1's node and VCTRL hold
-   their presets through this start-up, since the pump is off.
+   resumes 20 degrees ahead of the next FB edge. With the pump off the
+   filter's charge holds through this start-up, but VCTRL and C1's node
+   share it through R1, so both are preset alike (1.5).
 
 1.4 Bridge outputs on transistor gates
    A behavioural divider feeding the transistor detector failed its operating
    point although each ran alone. The XSPICE dac_bridge output drove the
    gates directly. Every behavioural digital output now goes through 1 kOhm,
    which adds about 1 ps into a 1 fF gate.
+
+1.5 Start relaxed before the loop closed
+   With C1's node at the lock value and only VCTRL 1% above it, VCTRL fell
+   onto C1's node through R1 during the 8.6 ns start-up and was only 0.13%
+   high at the first counted REF edge. Both nodes are now preset 1% high,
+   each corrected for the drift that the pump-off timing run shows, and
+   both are logged at that edge.
+
+1.6 Extra feedback edges read as lock
+   Pairing every REF edge with its nearest FB edge hid a divide by 12 or a
+   glitch after every good edge. A cycle now counts only with exactly one
+   FB edge within half a period of its REF edge, and CLKOUT must average
+   N x 250 MHz within 0.05% over cycles 41 to 48.
+
+1.7 Figures lost with a failed bench
+   Sign-off keeps none of a command bench's figures when it exits non-zero,
+   so a failed model comparison left every loop row unmeasured although the
+   transistor figures were in its log. The bench prints what it has before
+   it exits.
+
+1.8 Start-up shorter than the replica loop
+   With the replica leg, PBIAS takes up to 35 ns from power-up to settle,
+   so the 6 ns pump-off start-up would have closed the loop on unsettled
+   pump currents. The start-up is now 40 ns.
 
 2. Charge pump and bias
 -----------------------
@@ -101,6 +126,63 @@ named in each entry.
    other corners keep their 2 ps runs and figures. The log line must not
    repeat ngspice's own words, because sign-off reads them as a failure of
    the bench.
+
+2.9 Replica loop ringing
+   With the replica leg and its amplifier in place, PBIAS and the replica's
+   output node were both high-impedance nodes, so the loop held two
+   integrators. A step overshot by 72% and PBIAS rang at about 2 GHz after
+   every pump edge, which put 7% on the UP plateau. A 100 fF Miller
+   capacitor from PBIAS to the replica node settles it (10 to 35%
+   overshoot, 7 to 10 ns to 1 mV).
+
+2.10 Amplifier input pair out of range at 0.43 V
+   With an lvt UP source, PBIAS sat about 60 mV from the amplifier's input
+   level, the pair lost its gain and the static mismatch reached -2.5% at
+   ss. An slvt source of 48 fins raises PBIAS by about 60 mV.
+
+2.11 VCTRL stepped inside one transient
+   The replica loop needs nanoseconds to follow a VCTRL step, so the pump
+   bench runs each VCTRL point from its own operating point.
+
+2.12 Skew read from the output current
+   UP and DN cancel in the output current while both are on, so neither
+   turn-off edge can be read from it. The bench saves the drain currents
+   of the UP and DN cascodes and times each edge on its own branch.
+
+2.13 PBIAS kicked by NodeP
+   The UP plateau sat 2.5 to 5% under its static value, because NodeP's
+   swing kicks PBIAS through the source device. PBIAS decoupling of 480
+   fins and 0.2 fF from UPBG to PBIAS, which cancels part of the kick, hold
+   it.
+
+2.14 Dump held on through td
+   The device that held the trim dump on for td delayed the trim share of
+   DN and left 0.25 fC more UP charge on every coincident event. It was
+   removed.
+
+2.15 Clamps on the idle source nodes
+   Clamps that held NodeP and NodeN near their working levels between
+   pulses made the window worse (-10% at ss, 125 C, passives 0.8, 0.43 V)
+   and were dropped.
+
+2.16 Trim reference copy in triode
+   At ss, 125 C with passives 0.8 the copy that feeds NTRIM left saturation
+   (NTRIM near 0.45 V) and the trim share fell by 22%. A wider and longer
+   copy recovers about half of it.
+
+2.17 Reference amplifier clipped
+   The bias reference amplifier clipped at ss, 125 C with passives 0.8 while
+   its output device was lvt. Matched slvt devices that drive the copies'
+   gate directly cured it.
+
+2.18 Temperature option lost on reset
+   As in 6.3, ngspice dropped option temp at every reset, so the first
+   leakage figures were taken at the corner's own temperature. The pump
+   bench sets it after each reset.
+
+2.19 Symbol tool and its flags
+   tools/symbol.py takes its first argument as the cell name, so
+   ``--help`` wrote a symbol named --help.sym into cells/.
 
 3. Oscillator
 -------------
@@ -179,6 +261,37 @@ named in each entry.
    with .ic, so neither depends on it. It stands with the crossings in
    signoff/pending.
 
+4.6 Arbiter decision rewritten by falling edges
+   The arbiter's output latch followed its mutual-exclusion element at every
+   moment, so when one input fell first the other took the grant back. Run
+   on the first-cut cell, the arbiter bench reads 6 of its 16 decisions
+   wrong at tt, ss, ff and ss_wire2x (every FB-early case at N = 20, and FB
+   222 ps early at N = 24). Each capture stack now has a series device gated
+   by the other input, so the decision is taken only while both are high and
+   held until the next pair. The bench reads 0 of 16 wrong at the same four
+   corners.
+
+4.7 Reset pulse over 50 ps at the slow corner (open)
+   With LONG low the reset pulse is 44.4 ps at tt, 33.3 ps at ff, 61.0 ps at
+   ss and 73.7 ps at ss_wire2x (arbiter bench). The first cut gave 60.0 and
+   72.7 ps at ss and ss_wire2x, so the long-reset devices add only 0.6 to
+   1.0 ps. The ss to ff ratio of a gate-delay reset is 1.84, more than the
+   1.67 that a 30 to 50 ps window allows. Wider Y pull-ups (3 fins), a wider
+   reset discharge (3 fins) and wider output inverters (4 fins) each moved
+   it by 2 ps or less. The loop and the model use the measured width, so the
+   miss costs a little spur and mismatch sensitivity rather than a row. A
+   reset delay that tracks the corner was not tried.
+
+4.8 Long-reset delay set by its capacitor
+   A 500 nm discharge device gave the same long reset as a 200 nm one at
+   tt, so the 600 ps is set by the MOS capacitor's fin count (about 18 ps a
+   fin at tt) rather than the device's length.
+
+4.9 Arbiter bench stop time
+   The run must outlast REF's last falling edge plus the largest FB lead
+   placed (222 ps). A 2.2 ns tail lost the last edge at N = 24; the tail is
+   now 2.5 ns.
+
 5. Swap sequence
 ----------------
 
@@ -248,3 +361,56 @@ The detector, the prescaler and the ring first failed the operating point
 of the bench (1.2), and the figures above are from runs made after its fix
 (uic, and the start-up of 1.3). The release figures in the README come from later cells (the ring was
 resized for supply pushing, 3.3) with every cell on transistors.
+
+6. Hold path
+------------
+
+6.1 Divider limits the hold settling
+   With both filter nodes switched to VHALF, R1 left the hold path, and the
+   6 kOhm halves of the VHALF divider then set a 130 ns time constant at ss
+   (about 6 mV left after 512 ns). Halves of 3 kOhm give 73 ns at ss. The
+   divider now draws about 113 uA at tt.
+
+6.2 Unequal cut devices shift VHALF
+   With 48 fins on both power-down cuts of the 3 kOhm divider, the PMOS
+   cut's higher resistance put VHALF 3.6 mV low at ss. 64 fins on the PMOS
+   cut against 48 on the NMOS cut keep VHALF within 1.3 mV of VDD/2.
+
+6.3 Temperature lost after reset
+   ngspice's reset reads the corner's temperature again, so an option
+   temp=125 set before it was lost and the leakage ran at -40 C at the cold
+   corners. The hold bench sets the temperature after each reset and checks
+   the temperature line of the log.
+
+6.4 Idle operating point at -40 C
+   The operating point of the idle pump and filter failed at ff and at ss,
+   -40 C, with gmin and source stepping. A .nodeset of VHALF near VDD/2, and
+   of both filter nodes in the held case, fixes it.
+
+6.5 Time step at the HOLD edge
+   At ff, -40 C, the step doubled to about 10 ps and then collapsed while
+   VHALF pulled the filter nodes, with trap and with gear alike. A 0.1 ps
+   first step runs through at every corner. A retry at 0.02 ps is kept and
+   never triggered.
+
+7. Model bench
+--------------
+
+7.1 Divider delay runs
+   A 20 ns uic run of tspc4 and div456 for each ratio took most of the
+   model bench's CPU (about 35 s a ratio). One FB period of start-up and two
+   measured periods, at N = 24 only, serve, since N = 16 and 20 came within
+   0.4 ps of it at every corner.
+
+7.2 Coincident-event charge drifts over the first events
+   At 1 ns spacing two identical coincident events gave 1.50 and 0.99 fC,
+   and at the 4 ns reference period the charge fell from 1.7 to 0.55 fC over
+   about five events (tt, first-cut pump), while the pump's inner nodes
+   settled. The bench leaves out the first four events and requires the
+   later ones to agree within 0.1 fC.
+
+7.3 Detector run shorter than the replica loop's start-up
+   With the replica leg, PBIAS takes up to 35 ns from power-up to settle, so
+   the detector run's 3 ns start gave coincident charges of 0.33 and
+   0.06 fC at ff and the bench stopped. The run now starts its events after
+   40 ns.
