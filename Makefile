@@ -36,9 +36,9 @@ crossings: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# project checks that no row reads, at the typical and both extreme corners
+# project checks that no row reads, at every corner
 checks: netlist
-	signoff sim $(CONFIG) $(CHECKS) --corner tt,ss,ff -j 8
+	signoff sim $(CONFIG) $(CHECKS) --corner tt,ss,ff,ss_wire2x -j 8
 
 test: netlist unit checks
 	signoff run $(CONFIG)
