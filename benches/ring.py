@@ -4,10 +4,12 @@
 # ============================================================================
 """Frequency of every band of the ring at Vctrl 0.27, 0.35 and 0.43 V.
 
-Each band is one transient of bias, v2i and ring with its real loads: outbuf
-into the 20 fF clock root on P1, a tapbuf into the prescaler's clock load on
-P2, and the dummy tapbuf on P3. Vctrl steps through the three voltages, and
-the frequency of P1 is taken at VDD/2 after each step has settled.
+Each band is one transient of bias, v2i and ring with the loads of the core:
+outbuf into the 20 fF clock root on P1, the prescaler's tapbuf, tspc4 and
+div456 on P2, and the dummy tapbuf with its 0.5 fF on P3. Vctrl steps through
+the three voltages, and the frequency of P1 is taken at VDD/2 after each step
+has settled. An operating point of bias and v2i at both ends of the Vctrl
+window gives Vds - Vdsat of every v2i device first.
 """
 
 import csv
@@ -27,7 +29,7 @@ from blendt import measure, ngspice  # noqa: E402
 # ----------------------------------------------------------------------------
 BANDS = 32
 VCTRL_STEPS = (0.27, 0.35, 0.43)
-CYCLES = 10                     # least cycles measured at each step
+CYCLES = 8                      # least cycles measured at each step
 SPARE_CYCLES = 1
 PERIOD_MARGIN = 1.03            # on the period extrapolated from faster bands
 FIRST_STEP = 1.1                # period ratio of band 1 to band 0
@@ -35,15 +37,33 @@ FIRST_PERIOD = 200e-12          # band 0 has no faster band to go by
 START = 0.3e-9
 SETTLE = 0.12e-9
 EDGE = 20e-12
-MAX_STEP = 2e-12
+MAX_STEP = 2e-12              # least of the time step bounds
+LONGEST_STEP = 4e-12
+STEPS_PER_CYCLE = 50
 RETRIES = 1
 
 TARGET_FREQUENCY = 6.0e9
 LOCK_RANGE = (0.30, 0.40)
+OUTPUT_RANGE = (4.0e9, 6.0e9)
+DIVIDE_SELECT = (0, 1)          # S0, S1: divide by 6, the 6 GHz ratio
 
 SOURCE_RESISTANCE = "1k"
-PRESCALER_LOAD = "0.5f"
+DUMMY_LOAD = "{0.5f*cap_scale}"
 CLOCK_ROOT_LOAD = "20f"
+# The detector's and arbiter's FB inputs (eight gate fins) as a capacitor:
+# FBCLK runs at 250 MHz, three stages behind the ring, and cannot reach it.
+FEEDBACK_LOAD = "{0.5f*cap_scale}"
+
+V2I_DEVICES = (                 # name, drain, source, PMOS
+    ("npd", "sp", "vosc", True),
+    ("npm", "sn", "vosc", True),
+    ("nnd", "sn", "0", False),
+    ("ncasf", "sp", "xv2i.fa", False),
+    ("nfix", "xv2i.fa", "0", False),
+    ("ncasc", "sp", "xv2i.fb", False),
+    ("nctl", "xv2i.fb", "xv2i.deg", False),
+    ("nnv", "xv2i.vcas", "sp", False),
+)
 
 SAVED = "v(p1) i(vosc)"
 
@@ -98,11 +118,21 @@ def windows(dwells):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(code, dwells, header, netlist):
+WIRED_NETS = ("P1", "P2", "P3", "SN", "SP", "RBIAS", "VCTRL", "NBIAS", "NCAS", "PBIAS",
+              "PCAS", "VHALF", "PRESCALE", "DUMMY", "QUARTER", "CLKOUT", "FBCLK")
+
+
+def wires(nets):
+    return "\n".join(f"CW_{net:<8s} {net:<8s} 0 {{wire_cap}}" for net in nets)
+
+
+def deck(code, dwells, header, netlist, step=MAX_STEP):
     bits = []
     for j in range(5):
         level = "VDD" if (code >> j) & 1 else "0"
         bits.append(f"RB{j}   {level} B{j} {SOURCE_RESISTANCE}")
+    selects = "\n".join(f"RS{j}   {'VDD' if level else '0'} S{j} {SOURCE_RESISTANCE}"
+                        for j, level in enumerate(DIVIDE_SELECT))
 
     points, start = [f"0 {VCTRL_STEPS[0]}"], 0.0
     for k in range(1, len(VCTRL_STEPS)):
@@ -142,20 +172,23 @@ RCS   VCS  VCTRL {SOURCE_RESISTANCE}
 XV2I  VOSC 0 VCTRL RBIAS SN SP v2i
 XRING VOSC 0 SN SP B0 B1 B2 B3 B4 P1 P2 P3 ring
 XOUT  VDD 0 P1 CLKOUT outbuf
-XTAP  VDD 0 P2 PCLK tapbuf
-XDUM  VDD 0 P3 PDUM tapbuf
+XTAP  VDD 0 P2 PRESCALE tapbuf
+XDUM  VDD 0 P3 DUMMY tapbuf
 CROOT CLKOUT 0 {CLOCK_ROOT_LOAD}
-CPRE  PCLK   0 {PRESCALER_LOAD}
-CDUM  PDUM   0 {PRESCALER_LOAD}
+CDUM  DUMMY  0 {DUMMY_LOAD}
 
-* inter-cell wires
-CW1   P1    0 {{wire_cap}}
-CW2   P2    0 {{wire_cap}}
-CW3   P3    0 {{wire_cap}}
-CW4   SN    0 {{wire_cap}}
-CW5   SP    0 {{wire_cap}}
-CW6   RBIAS 0 {{wire_cap}}
-CW7   VCTRL 0 {{wire_cap}}
+* ----------------------------------------------------------------------------
+* Prescaler and divider on the main tap
+* ----------------------------------------------------------------------------
+{selects}
+XPRE  VDD 0 PRESCALE QUARTER tspc4
+XDIV  VDD 0 QUARTER S0 S1 FBCLK div456
+CFB   FBCLK 0 {FEEDBACK_LOAD}
+
+* ----------------------------------------------------------------------------
+* Wire loads of the nets between blocks
+* ----------------------------------------------------------------------------
+{wires(WIRED_NETS)}
 
 * The operating point of a ring is its metastable state, and the ASAP7
 * models can converge to a nonsense one there, so the run starts from these
@@ -164,7 +197,7 @@ CW7   VCTRL 0 {{wire_cap}}
 
 .save {SAVED}
 .control
-tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
+tran {step:.3e} {stop:.6e} 0 {step:.3e} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {SAVED}
@@ -191,11 +224,34 @@ def measure_band(table, dwells, vdd):
     return frequencies, currents
 
 
+def time_step(code, periods):
+    """Time step bound of a band: 50 steps in its shortest expected period.
+
+    Band 0 has no measured band to go by, so it keeps the least bound. Bounds
+    over 5 ps stopped the slow bands on their time step at tt, hence the cap.
+    """
+    if code == 0:
+        return MAX_STEP
+    return min(LONGEST_STEP, max(MAX_STEP, min(periods) / STEPS_PER_CYCLE))
+
+
 def run_band(code, periods, folder, header, netlist, vdd):
     name = f"band{code:02d}"
+    step = time_step(code, periods)
     for attempt in range(RETRIES + 1):
         dwells = dwell_times(periods)
-        ngspice.run(deck(code, dwells, header, netlist), folder, name)
+        try:
+            ngspice.run(deck(code, dwells, header, netlist, step), folder, name)
+        except ngspice.SimulationError as error:
+            # At tt, bands 25, 29 and 30 stopped on the bias cell's PDN node
+            # with bounds of 5.2 to 6 ps, so a stopped run is repeated at 2 ps.
+            if "Timestep too small" not in str(error) or step <= MAX_STEP:
+                raise
+            log(f"band {code}: the run with a {step:.2e} s bound stopped early, "
+                f"so it is run again with a {MAX_STEP:.1e} s bound")
+            step = MAX_STEP
+            (folder / f"{name}.txt").unlink(missing_ok=True)
+            ngspice.run(deck(code, dwells, header, netlist, step), folder, name + "_fine")
         table = measure.read_table(folder / f"{name}.txt", SAVED.split())
         frequencies, currents = measure_band(table, dwells, vdd)
         (folder / f"{name}.txt").unlink()
@@ -240,6 +296,105 @@ def choose_lock_band(table, target=TARGET_FREQUENCY):
 
 
 # ----------------------------------------------------------------------------
+# Band set
+# ----------------------------------------------------------------------------
+def band_summary(table, steps=VCTRL_STEPS, output=OUTPUT_RANGE):
+    """Floor, ceiling, kappa extremes, first step and least span of a band table.
+
+    table[code] holds the frequencies at each Vctrl step, code 0 the fastest
+    band. Kappa is taken over the whole window, and its extremes only over
+    the bands that reach into the output range. A tie goes to the lower code.
+    """
+    rows = list(table)
+    if len(rows) < 2:
+        raise BenchError(f"{len(rows)} band(s), need at least 2")
+    for code, frequencies in enumerate(rows):
+        if len(frequencies) != len(steps):
+            raise BenchError(f"band {code}: {len(frequencies)} frequencies for {len(steps)} steps")
+        for value in frequencies:
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise BenchError(f"band {code}: frequency {value!r} is not a positive number")
+
+    lows = [min(f) for f in rows]
+    highs = [max(f) for f in rows]
+    floor_band = lows.index(min(lows))
+    ceiling_band = highs.index(max(highs))
+
+    gains = [measure.kappa(f[0], f[-1], steps[0], steps[-1]) for f in rows]
+    reaching = [code for code in range(len(rows)) if highs[code] >= output[0] and lows[code] <= output[1]]
+    if not reaching:
+        raise BenchError(f"no band reaches {output[0] / 1e9:.1f} to {output[1] / 1e9:.1f} GHz")
+    kappa_min_band = min(reaching, key=lambda code: (gains[code], code))
+    kappa_max_band = max(reaching, key=lambda code: (gains[code], -code))
+
+    spans = [100.0 * (measure.span(f[0], f[-1]) - 1.0) for f in rows]
+    least_span_band = spans.index(min(spans))
+    first_step = max(100.0 * (fast / slow - 1.0) for fast, slow in zip(rows[0], rows[1]))
+
+    return {
+        "floor": lows[floor_band], "floor_band": floor_band,
+        "ceiling": highs[ceiling_band], "ceiling_band": ceiling_band,
+        "kappa_min": gains[kappa_min_band], "kappa_min_band": kappa_min_band,
+        "kappa_max": gains[kappa_max_band], "kappa_max_band": kappa_max_band,
+        "bands_reaching": reaching,
+        "least_span_pct": spans[least_span_band], "least_span_band": least_span_band,
+        "first_step_pct": first_step,
+    }
+
+
+# ----------------------------------------------------------------------------
+# V-to-I margins
+# ----------------------------------------------------------------------------
+def label(voltage):
+    return f"{voltage:.2f}".replace(".", "v")
+
+
+def margin_deck(header, netlist, points=(VCTRL_STEPS[0], VCTRL_STEPS[-1])):
+    probes = []
+    for voltage in points:
+        probes.append(f"alter vcs dc = {voltage}")
+        probes.append("op")
+        for name, drain, source, pmos in V2I_DEVICES:
+            node_d = "0" if drain == "0" else f"v({drain})"
+            node_s = "0" if source == "0" else f"v({source})"
+            vds = f"({node_s} - {node_d})" if pmos else f"({node_d} - {node_s})"
+            probes.append(f"let m_{name}_{label(voltage)} = {vds} - @n.xv2i.{name}[vdssat]")
+            probes.append(f"print m_{name}_{label(voltage)}")
+    body = "\n".join(probes)
+    return f"""ring bench v2i margins
+* ============================================================================
+* margins.sp    Operating point of bias and v2i at both ends of the window
+* ============================================================================
+.include {header}
+.include {netlist}
+
+VDD   VDD  0 {{vdd}}
+VOSC  VOSC 0 {{vdd}}
+RPDN  PDN  0 {SOURCE_RESISTANCE}
+XBIAS VDD 0 PDN NBIAS NCAS PBIAS PCAS RBIAS VHALF bias
+VCS   VCS  0 {points[0]}
+RCS   VCS  VCTRL {SOURCE_RESISTANCE}
+XV2I  VOSC 0 VCTRL RBIAS SN SP v2i
+{wires(("SN", "SP", "RBIAS", "VCTRL", "NBIAS", "NCAS", "PBIAS", "PCAS", "VHALF"))}
+
+.control
+{body}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def v2i_margins(folder, header, netlist, points=(VCTRL_STEPS[0], VCTRL_STEPS[-1])):
+    """{(device, Vctrl): Vds - Vdsat in volts} from an operating point at each point."""
+    log_text = ngspice.run(margin_deck(header, netlist, points), folder, "margins")
+    names = [f"m_{name}_{label(voltage)}" for voltage in points for name, _, _, _ in V2I_DEVICES]
+    found = ngspice.values(log_text, names)
+    return {(name, voltage): found[f"m_{name}_{label(voltage)}"]
+            for voltage in points for name, _, _, _ in V2I_DEVICES}
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 def main():
@@ -255,6 +410,14 @@ def main():
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_VDD is not set to a number") from None
 
+    # v2i margins
+    margins = v2i_margins(folder, header, netlist)
+    points = sorted({voltage for _, voltage in margins})
+    log("v2i Vds - Vdsat (mV) at Vctrl " + ", ".join(f"{v:.2f}" for v in points) + " V")
+    for name, _, _, _ in V2I_DEVICES:
+        log(f"  {name:6s} " + "  ".join(f"{1e3 * margins[(name, v)]:7.1f}" for v in points))
+    worst_margin = min(margins, key=lambda key: margins[key])
+
     frequency_table, current_table, history = [], [], []
     for code in range(BANDS):
         periods = expected_periods(history)
@@ -265,9 +428,8 @@ def main():
         log(f"band {code:2d}: " + "  ".join(f"{f / 1e9:6.3f}" for f in frequencies) + " GHz")
 
     # band rows
+    summary = band_summary(frequency_table)
     bands = [(f[0], f[-1]) for f in frequency_table]
-    floor = min(low for low, _ in bands)
-    ceiling = max(high for _, high in bands)
     overlap, worst = measure.band_overlap(bands)
 
     # band table for the log and the loop bench
@@ -286,6 +448,11 @@ def main():
                          "oscillator_current_0v35_a"])
         writer.writerows(rows)
     log(f"least overlap between bands {worst} and {worst + 1}")
+    log(f"floor in band {summary['floor_band']}, ceiling in band {summary['ceiling_band']}, "
+        f"kappa {summary['kappa_min']:.3f} /V in band {summary['kappa_min_band']} to "
+        f"{summary['kappa_max']:.3f} /V in band {summary['kappa_max_band']} over bands "
+        f"{summary['bands_reaching'][0]} to {summary['bands_reaching'][-1]}, "
+        f"least span in band {summary['least_span_band']}")
 
     # lock point at 6 GHz
     lock = choose_lock_band(frequency_table)
@@ -300,14 +467,22 @@ def main():
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
+    log(f"least v2i margin: {worst_margin[0]} at {worst_margin[1]:.2f} V")
 
-    print(f"band_floor_ghz = {floor / 1e9:.4f}")
-    print(f"band_ceiling_ghz = {ceiling / 1e9:.4f}")
+    print(f"band_floor_ghz = {summary['floor'] / 1e9:.4f}")
+    print(f"band_ceiling_ghz = {summary['ceiling'] / 1e9:.4f}")
     print(f"band_overlap_pct = {overlap:.3f}")
+    print(f"kappa_min_per_v = {summary['kappa_min']:.4f}")
+    print(f"kappa_max_per_v = {summary['kappa_max']:.4f}")
+    print(f"first_step_pct = {summary['first_step_pct']:.3f}")
+    print(f"least_span_pct = {summary['least_span_pct']:.3f}")
+    print(f"fastest_0v35_ghz = {frequency_table[0][1] / 1e9:.4f}")
+    print(f"slowest_0v35_ghz = {frequency_table[-1][1] / 1e9:.4f}")
     print(f"lock_band = {code}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"lock_kappa_per_v = {gain:.4f}")
     print(f"ring_power_mw = {current * vdd * 1e3:.4f}")
+    print(f"v2i_margin_min_mv = {1e3 * margins[worst_margin]:.1f}")
     print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 

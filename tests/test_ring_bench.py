@@ -109,3 +109,81 @@ def test_measure_band_too_few_cycles():
     dwells = ring.dwell_times([0.5 / x for x in f])
     measured, currents = ring.measure_band(synthetic(f, dwells), dwells, 0.7)
     assert measured is None and currents is None
+
+
+# band set
+def band(low, kappa=1.3):
+    """Frequencies at the three steps of a band with ln f linear in Vctrl."""
+    return [low * math.exp(kappa * (v - ring.VCTRL_STEPS[0])) for v in ring.VCTRL_STEPS]
+
+
+def test_band_summary_known_answer():
+    table = [band(8e9, 1.2), band(5e9, 1.5), band(4.5e9, 1.1), band(2.5e9, 1.4)]
+    summary = ring.band_summary(table)
+    assert summary["floor"] == pytest.approx(2.5e9)
+    assert summary["floor_band"] == 3
+    assert summary["ceiling"] == pytest.approx(8e9 * math.exp(1.2 * 0.16))
+    assert summary["ceiling_band"] == 0
+    # band 0 starts above 6 GHz and band 3 ends below 4 GHz, so neither kappa counts
+    assert summary["bands_reaching"] == [1, 2]
+    assert summary["kappa_min"] == pytest.approx(1.1)
+    assert summary["kappa_min_band"] == 2
+    assert summary["kappa_max"] == pytest.approx(1.5)
+    assert summary["kappa_max_band"] == 1
+    assert summary["least_span_pct"] == pytest.approx(100 * (math.exp(1.1 * 0.16) - 1))
+    assert summary["first_step_pct"] == pytest.approx(100 * (8 / 5 - 1))
+
+
+def test_band_summary_extremes_in_both_orders():
+    slow, fast = band(3.5e9, 1.1), band(5.8e9, 1.3)
+    middle = [band(4.2e9, 1.2), band(4.8e9, 1.45)]
+    forward = ring.band_summary([fast] + middle + [slow])
+    backward = ring.band_summary([slow] + middle[::-1] + [fast])
+    for summary in (forward, backward):
+        assert summary["floor"] == pytest.approx(3.5e9)
+        assert summary["ceiling"] == pytest.approx(5.8e9 * math.exp(1.3 * 0.16))
+        assert summary["kappa_min"] == pytest.approx(1.1)
+        assert summary["kappa_max"] == pytest.approx(1.45)
+    assert (forward["floor_band"], forward["ceiling_band"]) == (3, 0)
+    assert (backward["floor_band"], backward["ceiling_band"]) == (0, 3)
+    assert (forward["kappa_min_band"], forward["kappa_max_band"]) == (3, 2)
+    assert (backward["kappa_min_band"], backward["kappa_max_band"]) == (0, 1)
+
+
+def test_band_summary_falling_band_sets_floor_and_ceiling():
+    # a band whose frequency falls with Vctrl still bounds the set by its own extremes
+    table = [[7e9, 6.5e9, 6e9], band(3e9)]
+    summary = ring.band_summary(table)
+    assert summary["ceiling"] == pytest.approx(7e9)
+    assert summary["floor"] == pytest.approx(3e9)
+    assert summary["kappa_min"] < 0
+
+
+def test_band_summary_rejects_garbage():
+    good = band(5e9)
+    for table in ([good], [good, [5e9, 6e9]], [good, [5e9, float("nan"), 6e9]],
+                  [good, [5e9, 0.0, 6e9]], [good, [5e9, "6e9", 7e9]], [good, [5e9, -1e9, 6e9]]):
+        with pytest.raises(ring.BenchError):
+            ring.band_summary(table)
+    with pytest.raises(ring.BenchError):
+        ring.band_summary([band(7e9), band(6.5e9)])
+
+
+# v2i margins
+def test_margin_deck_probes_every_device_at_both_ends():
+    text = ring.margin_deck("header.sp", "cells.sp")
+    for name, _, _, pmos in ring.V2I_DEVICES:
+        for voltage in (0.27, 0.43):
+            assert f"print m_{name}_{ring.label(voltage)}" in text
+    assert "alter vcs dc = 0.27" in text and "alter vcs dc = 0.43" in text
+    # Vds of a PMOS is taken source minus drain, so a saturated device reads positive
+    assert "let m_npd_0v27 = (v(vosc) - v(sp)) - @n.xv2i.npd[vdssat]" in text
+    assert "let m_nctl_0v43 = (v(xv2i.fb) - v(xv2i.deg)) - @n.xv2i.nctl[vdssat]" in text
+
+
+def test_time_step_follows_the_fastest_step():
+    assert ring.time_step(5, [180e-12, 160e-12, 150e-12]) == pytest.approx(150e-12 / ring.STEPS_PER_CYCLE)
+    assert ring.time_step(5, [150e-12, 160e-12, 180e-12]) == pytest.approx(150e-12 / ring.STEPS_PER_CYCLE)
+    assert ring.time_step(5, [400e-12] * 3) == ring.LONGEST_STEP
+    assert ring.time_step(1, [80e-12] * 3) == ring.MAX_STEP
+    assert ring.time_step(0, [1e-9] * 3) == ring.MAX_STEP
