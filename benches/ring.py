@@ -38,7 +38,7 @@ START = 0.3e-9
 SETTLE = 0.12e-9
 EDGE = 20e-12
 MAX_STEP = 2e-12              # least of the time step bounds
-LONGEST_STEP = 4e-12
+LONGEST_STEP = 3e-12
 STEPS_PER_CYCLE = 50
 RETRIES = 1
 
@@ -228,7 +228,8 @@ def time_step(code, periods):
     """Time step bound of a band: 50 steps in its shortest expected period.
 
     Band 0 has no measured band to go by, so it keeps the least bound. Bounds
-    over 5 ps stopped the slow bands on their time step at tt, hence the cap.
+    of 3.8 ps and more stopped slow bands at tt and ff on their time step,
+    hence the cap.
     """
     if code == 0:
         return MAX_STEP
@@ -243,8 +244,8 @@ def run_band(code, periods, folder, header, netlist, vdd):
         try:
             ngspice.run(deck(code, dwells, header, netlist, step), folder, name)
         except ngspice.SimulationError as error:
-            # At tt, bands 25, 29 and 30 stopped on the bias cell's PDN node
-            # with bounds of 5.2 to 6 ps, so a stopped run is repeated at 2 ps.
+            # Slow bands at tt and ff stopped on the bias cell's PDN node with
+            # bounds of 3.8 to 6 ps, so a stopped run is repeated at 2 ps.
             if "Timestep too small" not in str(error) or step <= MAX_STEP:
                 raise
             log(f"band {code}: the run with a {step:.2e} s bound stopped early, "

@@ -187,3 +187,18 @@ def test_time_step_follows_the_fastest_step():
     assert ring.time_step(5, [400e-12] * 3) == ring.LONGEST_STEP
     assert ring.time_step(1, [80e-12] * 3) == ring.MAX_STEP
     assert ring.time_step(0, [1e-9] * 3) == ring.MAX_STEP
+
+
+# deck
+def test_deck_loads_the_taps_as_the_core_does():
+    text = ring.deck(10, ring.dwell_times([2e-10] * 3), "header.sp", "cells.sp", 4e-12)
+    assert "XTAP  VDD 0 P2 PRESCALE tapbuf" in text
+    assert "XPRE  VDD 0 PRESCALE QUARTER tspc4" in text
+    assert "XDIV  VDD 0 QUARTER S0 S1 FBCLK div456" in text
+    assert "CDUM  DUMMY  0 {0.5f*cap_scale}" in text
+    for net in ring.WIRED_NETS:
+        assert f"CW_{net:<8s} {net:<8s} 0 {{wire_cap}}" in text
+    # code 10 sets B1 and B3 only
+    assert "RB1   VDD B1 1k" in text and "RB3   VDD B3 1k" in text
+    assert "RB0   0 B0 1k" in text and "RB4   0 B4 1k" in text
+    assert "tran 4.000e-12" in text
