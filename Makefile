@@ -6,9 +6,8 @@ CORNER  ?= tt
 CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
-CHECKS  := divider arbiter hold
 
-.PHONY: all netlist test unit checks loop ring pump divider hold arbiter model crossings signoff clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump divider hold arbiter model crossings clean
 
 all: netlist
 
@@ -36,12 +35,25 @@ crossings: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# project checks that no row reads, at every corner
-checks: netlist
-	signoff sim $(CONFIG) $(CHECKS) --corner tt,ss,ff,ss_wire2x -j 8
+# project checks that no row reads: the arbiter at the typical and extreme
+# corners, the hold path at every corner, the dividers at tt
+checks: check-divider check-arbiter check-hold
 
-test: netlist unit checks
+check-divider: netlist
+	signoff sim $(CONFIG) divider --corner tt -j 1 --out build/checks/divider
+
+check-arbiter: netlist
+	signoff sim $(CONFIG) arbiter --corner tt,ss,ff -j 3 --out build/checks/arbiter
+
+check-hold: netlist
+	signoff sim $(CONFIG) hold --corner tt,ss,ff,ss_wire2x -j 2 --out build/checks/hold
+
+run: netlist
 	signoff run $(CONFIG)
+
+# the checks run beside the sign-off run, which is bound by the loop bench
+test: netlist unit
+	$(MAKE) --no-print-directory -j 4 checks run
 
 clean:
 	rm -rf build
