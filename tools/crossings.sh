@@ -5,7 +5,7 @@
 set -uo pipefail
 config=signoff/blendt.toml
 benches=${BENCHES:-"arbiter pump hold ring divider"}
-cores=${CORES:-4}
+cores=${CORES:-2}
 out=build/crossings
 mkdir -p "$out"
 
@@ -17,14 +17,21 @@ crossings=(
     "fast_cold_slowrc ff 0.735 -40 1.2"
 )
 
-# every crossing runs, and a failed one is recorded rather than ending the run
+# the four crossings run side by side, each on its own cores and folder
+for line in "${crossings[@]}"; do
+    read -r name corner vdd temp scale <<<"$line"
+    signoff sim "$config" $benches --corner "$corner" -j "$cores" \
+        --at vdd="$vdd" --at temp="$temp" --at res_scale="$scale" --at cap_scale="$scale" \
+        --out "$out/$name" >"$out/$name.txt" 2>&1 &
+done
+wait
+
+# a failed crossing is recorded rather than ending the run early
 status=0
 for line in "${crossings[@]}"; do
     read -r name corner vdd temp scale <<<"$line"
     echo "crossing $name: $corner, $vdd V, $temp C, passives $scale"
-    signoff sim "$config" $benches --corner "$corner" -j "$cores" \
-        --at vdd="$vdd" --at temp="$temp" --at res_scale="$scale" --at cap_scale="$scale" \
-        --out "$out/$name" 2>&1 | tee "$out/$name.txt"
-    [ "${PIPESTATUS[0]}" -eq 0 ] || { echo "crossing $name: a bench failed or missed a row"; status=1; }
+    cat "$out/$name.txt"
+    grep -q "runs failed\|exited with\|not measured" "$out/$name.txt" && status=1
 done
 exit $status
