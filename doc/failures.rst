@@ -184,6 +184,43 @@ named in each entry.
    tools/symbol.py takes its first argument as the cell name, so
    ``--help`` wrote a symbol named --help.sym into cells/.
 
+2.20 Icp R1 spread set by the trim reference (open)
+   Icp R1 runs from 0.159 V (ss, 125 C, 0.665 V, passives 0.8) to 0.217 V
+   (ff, -40 C, 0.735 V, passives 1.2) against 0.184 to 0.216 V. Operating
+   points split the ratio of Idn to the reference current (7.24 at tt, 6.11
+   and 7.55 at those two crossings) into the trim reference mirror (0.50 to
+   0.67 of its ideal share), the bias copy into the NBIAS leg (0.94 to
+   1.00) and the trim units. At ss, 125 C the mirror that feeds NTRIM sits
+   in triode with 0.11 to 0.16 V across it while NTRIM reaches 0.52 V, and
+   takes about 25% off the trim leg. Since the supply alone moves Icp R1 by
+   5%, the ratio must hold within 2.4% at every corner and crossing.
+
+2.21 The window follows the trim share
+   Every change that restored the trim share (a wider or longer reference
+   mirror, wider bias copies, a larger reference resistor) moved the
+   mid-code window negative by about 0.08% for each 1% of share, up to
+   -3.9% at 0.43 V at ss_wire2x, because the main DN moves against the
+   replica and the dynamic charge follows. Ten such candidates were run at
+   all eight corners and crossings and none held the window, so none was
+   kept. A trim reference with matched drain voltages and a cause-level fix
+   for the slope of the coincident charge at the hot corners are needed
+   together.
+
+2.22 Smaller steering switch breaks the trim
+   An 8-fin steering switch recentred the window and every turn-off skew,
+   but its larger drop put the trim units in triode at ss, 125 C with
+   passives 0.8 (LSB 0.88%, steps 0.47 to 1.61 uA). A change to the steering
+   path needs the whole trim curve, not the mid-code figures alone.
+
+2.23 NCAS sets NTRIM
+   NTRIM follows NCAS less the gate drop of the trim replica's cascode, so
+   the bias device that sets NCAS moves the trim share. It must be resized
+   with any change to the bias copies.
+
+2.24 Scratch script named after a library module
+   A scratch script named dis.py hid Python's own dis module and broke the
+   numpy import of every script run beside it.
+
 3. Oscillator
 -------------
 
