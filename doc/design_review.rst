@@ -118,3 +118,226 @@ work that will cover it is named.
        voltage. The nearest-code search keeps lock within 0.30 to 0.40 V.
      - Logic cases at both supply limits (not built yet, key
        ``review_hold_voltage``).
+
+2. Review of the first transistor loop
+--------------------------------------
+
+The first loop on transistors was reviewed cell by cell and bench by bench,
+and the suspect cases were simulated again: the loop in both start
+directions, the ring, divider and pump benches at the range crossings, and
+small decks of the arbiter, pump, hold path and V-to-I. Findings 11 to 17
+below came from that review, and 18 to 22 from a review of the plan as
+revised after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 11
+     - The arbiter's output follows its mutual-exclusion element, so the
+       input that stays high longer takes the grant back when the other
+       falls. At N = 20 (FB high 1.6 ns, REF 2.0 ns) LATE read 1 at every
+       phase before the next pair.
+     - high
+     - The decision is captured only while REF and FB are both high and is
+       held until the next pair is captured. The logic samples LATE on
+       REFCLK's falling edge.
+     - Arbiter bench (benches/arbiter.py) in ``make test`` at tt, ss and ff:
+       LATE read at REFCLK's falling edge for FB 10 and 222 ps early and
+       late at FB high times of 1.6 and 2.0 ns, each after the opposite
+       decision. 0 of 16 wrong at tt, ss, ff and ss_wire2x, offset -0.09 to
+       -1.11 ps. The first-cut cell reads 6 of 16 wrong in the same bench.
+       The logic's N = 20 calibration case is not built yet (key
+       ``logic``).
+   * - 12
+     - The pump's PMOS source and cascode left saturation at 0.43 V (by up
+       to 179 mV at ss with fast passives), and the nominal charge mismatch
+       moved from 20% to -4% across the window at ss, more than any single
+       trim code can null.
+     - high
+     - A replica of both stacks with a transistor amplifier sets PBIAS so
+       that the replica's UP and DN currents are equal at the loop's own
+       VCTRL. The replica carries a fixed mid-code leg.
+     - Pump bench (benches/pump.py) at every corner and crossing: nominal
+       mismatch at 0.27, 0.35 and 0.43 V and every stack margin. Within
+       1.5% at 20 of 24 points; still open at ss 0.27 V (1.69%), ss_wire2x
+       0.43 V (-2.02%), ff, 125 C, 0.665 V, passives 0.8, 0.27 V (1.96%) and
+       ss, 125 C, passives 0.8, 0.27 V (1.78%) (key
+       ``pump_window_balance``). The ten-seed run is not built yet (row
+       ``pump_mismatch``).
+   * - 13
+     - With REF and FB coincident UP delivered 0.5 fC more than DN, because
+       it turned off about 6 ps later. That alone set about 5 ps of static
+       offset at tt and 12 ps at ss.
+     - high
+     - Injection pairs, td and CslowN retimed for a coincident-event charge
+       under 0.1 fC and both skews under 2 ps.
+     - Pump bench at every corner and crossing: coincident-event charge
+       -0.110 to 0.097 fC, turn-on skew 0.65 to 1.88 ps, turn-off skew
+       -0.47 to -2.17 ps. Open at ss, 125 C, passives 0.8 (-0.110 fC) and
+       ss_wire2x (turn-off -2.17 ps) (key ``pump_dynamic_balance``). The loop
+       bench's static phase error at every corner.
+   * - 14
+     - The loop bench preset C1's node at the lock value and VCTRL 1% above
+       it, but VCTRL relaxed onto C1's node during the start-up, so the
+       run started only 0.13% off.
+     - high
+     - Both filter nodes are preset 1% high and FB 20 degrees late at the
+       first counted reference edge, and VCTRL is logged there.
+     - Loop bench (benches/loop.py) at every corner: both nodes preset 1%
+       high and corrected for the drift of a pump-off timing run, logged at
+       the first counted edge (``vctrl_start_offset_pct``, 1.00 to 1.01% in
+       the runs named in the README), and rows ``lock``,
+       ``static_phase_error`` and ``model_agreement``.
+   * - 15
+     - The bench paired each REF edge with the nearest FB edge, so a divide
+       by 12 or a glitch after every good edge read as lock, and an unlocked
+       run stopped before printing its figures.
+     - medium
+     - A cycle counts only with exactly one FB edge within half a period,
+       CLKOUT must average 6.0 GHz within 0.05% over cycles 41 to 48, and an
+       unlocked run prints lock cycle 99 with its other figures.
+     - Measurement tests with a divide by 12 and a glitch 300 ps after every
+       good edge, and a fake-ngspice test of the closed loop's lock cycle,
+       static error and power window, which fail when either window moves
+       by one cycle (tests/test_measure.py, tests/test_loop_bench.py).
+   * - 16
+     - The hold path charged C1 through R1 and the switch (227 ns at tt,
+       324 ns at ss), so VCTRL was still 77 to 101 mV short of VHALF when
+       the search would start.
+     - medium
+     - Both filter nodes are tied to VHALF by their own switches, and the
+       sequencer's hold time is sized from the measured path.
+     - Hold bench (benches/hold.py) in ``make test`` at tt, ss and ff: both
+       nodes within 0.31 mV of VHALF after 128 REFCLK cycles from 0 V and
+       from VDD at every corner and crossing (time constant 73 ns at ss).
+   * - 17
+     - The V-to-I cascodes sat 16 to 24 mV in triode at ss, the bank's
+       switch nodes hung on the logic's lines (the band moved 1.4% with the
+       driver and B3 rippled 26 mV), and kappa reached 1.578 /V at ss and
+       -40 C.
+     - medium
+     - The cascode bias follows the converter's output node, and every bank
+       bit has a local driver on the oscillator's supply inside the ring.
+     - Ring bench (benches/ring.py) at every corner and crossing: V-to-I
+       margins at 0.27 and 0.43 V in its log (least 3.6 mV, at ss with
+       passives 0.8), kappa 1.16 to 1.43 /V on every band reaching 4 to
+       6 GHz, band rows met. A scratch run of band 10 at tt gave the same
+       frequencies with 1 kOhm and 10 Ohm bit drivers. The first bank step
+       is 8.15% at ff, 125 C, 0.665 V with passives 0.8, over its 8% budget
+       (key ``ring_first_step``).
+   * - 18
+     - No single C1 of the first split met both the ss residue (12 ps share)
+       and the ff margin: 22 pF gave 47 degrees at ff, 36 pF 25 ps of
+       residue at ss.
+     - high
+     - C1 near 26 pF with b = 20, chosen from the model at ss and ff. The
+       static phase error is split as 15 ps of residue and 4 ps of offsets.
+     - Model bench (benches/model.py) at every corner: 48-cycle runs for
+       both start signs with kappa measured and at 1.04 and 1.56 /V, and the
+       margin at N = 16, 20 and 24. C1 = 25 pF holds the ss residue of the
+       static currents and the tail under 15 ps (14.4 ps at kappa 1.04) and
+       the margin over 50 degrees; row ``static_phase_error`` at every
+       corner in the loop bench.
+   * - 19
+     - Icp fell to 65 uA at ss, -40 C, 0.665 V with passives 1.2, so Icp R1
+       was 22% under its centre and the bandwidth fell to 6.5 MHz.
+     - high
+     - Icp is set by a fraction of VDD across a resistor of R1's kind, so
+       Icp R1 moves only with the supply. It must stay within 8% of its
+       centre.
+     - Pump bench (``icp_r1_v``) at every corner and crossing and the model
+       bench (``model.icp_r1_v``) at every corner: 0.159 to 0.217 V, so
+       0.181 V at ss and ss_wire2x and the crossings ss, 125 C with
+       passives 0.8 (0.159 V) and ff, -40 C, 0.735 V with passives 1.2
+       (0.217 V) stand outside 8% (key ``bias_icp_r1``). The bandwidth row
+       holds at every corner (9.0 to 12.5 MHz).
+   * - 20
+     - Read as 16 sums of 32 cycles, a trim step cost 544 cycles, so the
+       lock timeout fired after two steps and about half of good parts
+       would raise CAL_FAIL.
+     - high
+     - 256 cycles of settling after LONG rises and 64 after each step, the
+       trim ends at its first sign reversal with a limit of 48 steps, and
+       the lock timeout never runs during the trim.
+     - Logic bench with a 3-sigma pump seed (not built yet, key
+       ``review_trim_timeout``).
+   * - 21
+     - A window count gated by a synchronised flag, with the counter reset
+       between windows, reads 127 to 129 at random at lock, so the running
+       lock sum wanders to 2 within a few windows.
+     - medium to high
+     - A free-running Gray-coded counter in the FBCLK domain, sampled into
+       REFCLK at each seam, whose successive differences give the counts.
+     - Logic bench with FBCLK locked at 0, 5 and 20 ps and randomised
+       synchroniser resolution (not built yet, key
+       ``review_window_seams``).
+   * - 22
+     - A replica that follows TRIM moves UP by the same step as DN, so a
+       seed with DN 6% strong walks TRIM to 0 with its mismatch untouched.
+     - medium
+     - The replica carries a fixed leg equal to the trim leg at mid code,
+       and TRIM switches only in the pump's output branch.
+     - Pump bench at every corner and crossing: the mismatch moves by 1.20
+       to 1.31 LSB for one code at mid code (``mismatch_per_code``). The
+       ten-seed run is not built yet.
+
+3. Second review of the plan
+----------------------------
+
+A second review read the plan and the specification without simulating
+anything. Its cases and their coverage are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 1
+     - The on-chip trim nulls the phase offset that the arbiter sees, not
+       the current mismatch. With a 40 ps reset pulse, 2 ps of arbiter
+       offset already stands for 5% of mismatch, while the pump bench chose
+       its code by interpolating charge.
+     - high
+     - LONG lengthens the detector's reset pulse to about 600 ps during the
+       trim, so 1% of mismatch gives 6 ps of offset. The pump's mismatch
+       run will set each seed's code where the sign of the balance offset,
+       as that seed's arbiter decides it, changes.
+     - Arbiter bench prints the long reset (545 to 745 ps over the corners).
+       The mismatch run that sets each seed's code by its own arbiter is not
+       built yet (key ``review_trim_code_by_arbiter``).
+   * - 2
+     - LATE had no defined valid time, and a logic that samples it on
+       REFCLK's rising edge reads an idle arbiter.
+     - high
+     - As finding 11: the arbiter holds its decision until the next pair,
+       and LATE is sampled on REFCLK's falling edge.
+     - Arbiter bench, as finding 11. The logic samples LATE on REFCLK's
+       falling edge (not built yet, key ``logic``).
+   * - 3
+     - A stopped FBCLK hangs the search, because the count handshake needs
+       FBCLK edges, and leaves lock asserted after lock.
+     - high
+     - The window count is read in the REFCLK domain, and a window whose
+       sample did not move is a timeout: a failed search during the search
+       and loss of lock after it.
+     - Logic bench, FBCLK stopped before and after lock (not built yet,
+       key ``review_fbclk_stopped``).
+   * - 4
+     - Each window judged alone accepts a loop that settles 0.5% low and
+       slips a reference cycle every 200 cycles.
+     - medium
+     - The running sum of count minus 128 over back-to-back windows is
+       kept without clearing, and loss of lock is declared when it reaches
+       2.
+     - Logic bench, a loop settling 0.5% below its target after lock (not
+       built yet, key ``review_slow_slip``).
