@@ -196,9 +196,10 @@ xpfd vdd 0 ref fb long up upb dn dnb pfd"""
 vout out 0 {voltage}
 
 * The operating point with the detector converges only when given the pump's
-* own operating point (pump off) as a start.
+* own operating point (pump off) as a start, and with 1 TOhm on every node,
+* because the detector's reset node floats at DC while both inputs are low.
 .ic {initial}
-.options method=trap
+.options method=trap rshunt=1e12
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 .control
 set wr_singlescale
