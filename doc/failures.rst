@@ -221,6 +221,13 @@ named in each entry.
    A scratch script named dis.py hid Python's own dis module and broke the
    numpy import of every script run beside it.
 
+2.25 Singular operating point with the long-reset detector
+   Once the detector carried its long-reset devices, the pump bench's runs
+   at tt (0.43 V) and ff (0.27 V) stopped with "Transient op failed" and a
+   singular matrix at the detector's reset node, which floats at DC while
+   both inputs are low. 1 TOhm from every node to ground (rshunt) makes the
+   operating point regular and moves no current by more than a picoampere.
+
 3. Oscillator
 -------------
 
