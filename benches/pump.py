@@ -195,12 +195,12 @@ xpfd vdd 0 ref fb long up upb dn dnb pfd"""
 {bias_and_pump(code, inputs)}
 vout out 0 {voltage}
 
-* The operating point with the detector converges only when given the pump's
-* own operating point (pump off) as a start, and with 1 TOhm on every node,
-* because the detector's reset node floats at DC while both inputs are low.
+* The run starts from the pump's own operating point (pump off) with every
+* other node at 0 V, because the operating point with the detector is
+* singular at some corners. The first coincident event sets the detector.
 .ic {initial}
-.options method=trap rshunt=1e12
-.tran 1p {stop:.6e} 0 {max_step:.3e}
+.options method=trap
+.tran 1p {stop:.6e} 0 {max_step:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames

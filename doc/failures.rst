@@ -223,10 +223,12 @@ named in each entry.
 
 2.25 Singular operating point with the long-reset detector
    Once the detector carried its long-reset devices, the pump bench's runs
-   at tt (0.43 V) and ff (0.27 V) stopped with "Transient op failed" and a
+   at tt (0.43 V) and ff (0.27 V) stopped with "Transient op failed", on a
    singular matrix at the detector's reset node, which floats at DC while
-   both inputs are low. 1 TOhm from every node to ground (rshunt) makes the
-   operating point regular and moves no current by more than a picoampere.
+   both inputs are low. 1 TOhm from every node to ground cured tt, but ff
+   then failed at 0.43 V on a decoupling device's internal node. Each run
+   now starts with uic from the pump's own idle operating point, with every
+   other node at 0 V, and its first coincident event sets the detector.
 
 3. Oscillator
 -------------
