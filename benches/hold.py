@@ -48,6 +48,9 @@ CORE_LOADED = ("vhalf", "vctrl", "nbias", "ncas", "pbias", "pcas", "rbias",
                "sn", "sp", "up", "upb", "dn", "dnb")
 
 
+BIAS_NETS = ("nbias", "ncas", "pbias", "pcas", "rbias", "vhalf", "sn", "sp")
+
+
 class BenchError(RuntimeError):
     """The bench could not produce its figures."""
 
@@ -182,8 +185,13 @@ xv2i  vdd 0 vctrl rbias sn sp v2i
 """
 
 
-def settle_deck(start, header, netlist, vdd, data, first_step=FIRST_STEPS[0]):
-    """HOLD asserted at t = 0 with both filter nodes preset to start volts."""
+def settle_deck(start, header, netlist, vdd, data, first_step=FIRST_STEPS[0], nodeset=""):
+    """HOLD asserted at t = 0 with both filter nodes preset to start volts.
+
+    nodeset holds the other nodes' voltages from the held operating point,
+    because the pump's decoupling devices leave the operating point singular
+    at ss and -40 C without them.
+    """
     stop = SETTLE_CYCLES * REFCLK_PERIOD + TAIL
     hold_pins = f"""vhold_drive hold_drive 0 pwl(0 0 {EDGE:.3e} {{vdd}})
 rhold hold_drive hold {SOURCE_RESISTANCE}
@@ -192,6 +200,7 @@ rholdb holdb_drive holdb {SOURCE_RESISTANCE}"""
     return f"""hold bench settling from {start}
 {circuit(header, netlist, hold_pins, vdd)}
 .ic v(vctrl)={start} v(xlpf.zero)={start}
+{".nodeset " + nodeset if nodeset else ""}
 .options method=trap
 .tran {first_step:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
 .control
@@ -214,6 +223,7 @@ def settled_deck(header, netlist, vdd):
 .control
 op
 print v(vhalf) v(vctrl) v(xlpf.zero)
+print all
 echo {ngspice.END_MARKER}
 .endc
 .end
@@ -253,16 +263,21 @@ def run_settled(folder, header, netlist, vdd):
                  abs(found["v(xlpf.zero)"] - found["v(vhalf)"]))
     log(f"held operating point: VHALF {found['v(vhalf)']:.5f} V, filter nodes within "
         f"{1e6 * offset:.1f} uV of it")
-    return found["v(vhalf)"]
+    voltages = ngspice.node_voltages(text)
+    kept = {node: value for node, value in voltages.items()
+            if node.startswith(("xbias.", "xcp.")) or node in BIAS_NETS}
+    if "vhalf" not in kept or not any(node.startswith("xcp.") for node in kept):
+        raise BenchError("the held operating point lacks the bias and pump nodes")
+    return found["v(vhalf)"], " ".join(f"v({node})={value:.6g}" for node, value in sorted(kept.items()))
 
 
-def run_settle(label, start, settled, folder, header, netlist, vdd):
+def run_settle(label, start, settled, folder, header, netlist, vdd, nodeset=""):
     """Hold errors of both nodes and the slow node's time constant."""
     name = f"settle_{label}"
     data = folder / f"{name}.txt"
     for attempt, first_step in enumerate(FIRST_STEPS):
         try:
-            ngspice.run(settle_deck(start, header, netlist, vdd, data.name, first_step),
+            ngspice.run(settle_deck(start, header, netlist, vdd, data.name, first_step, nodeset),
                         folder, f"{name}_{attempt}" if attempt else name)
             break
         except ngspice.SimulationError as error:
@@ -330,10 +345,10 @@ def main():
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_VDD is not set to a number") from None
 
-    settled = run_settled(folder, header, netlist, vdd)
+    settled, nodeset = run_settled(folder, header, netlist, vdd)
     worst, taus = 0.0, []
     for label, start in (("low", 0.0), ("high", vdd)):
-        errors, tau = run_settle(label, start, settled, folder, header, netlist, vdd)
+        errors, tau = run_settle(label, start, settled, folder, header, netlist, vdd, nodeset)
         worst = max(worst, *errors.values())
         taus.append(tau)
     leakage = worst_leakage(run_leakage(folder, header, netlist, vdd))

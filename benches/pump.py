@@ -243,22 +243,6 @@ echo {ngspice.END_MARKER}
 # ----------------------------------------------------------------------------
 # Operating points
 # ----------------------------------------------------------------------------
-def node_voltages(log):
-    """{node: volts} from the output of ``print all``."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                continue
-            if not math.isfinite(value):
-                raise BenchError(f"node {match.group(1)} reads {match.group(2)}")
-            found[match.group(1).lower()] = value
-    return found
-
-
 def initial_state(folder, voltage):
     """.ic text from the operating point of bias and pump with the pump off at one VCTRL."""
     header = ngspice.environment_header()
@@ -279,7 +263,7 @@ echo {ngspice.END_MARKER}
 .end
 """
     log = ngspice.run(deck, folder, f"idle{label(voltage)}")
-    voltages = node_voltages(log)
+    voltages = ngspice.node_voltages(log)
     kept = {node: value for node, value in voltages.items()
             if node.startswith(("xc.", "xb.")) or node in
             ("nbias", "ncas", "pbias", "pcas", "rbias", "vhalf", "up", "upb", "dn", "dnb")}

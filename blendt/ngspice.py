@@ -30,6 +30,7 @@ __all__ = [
     "SimulationError",
     "environment_header",
     "netlist_path",
+    "node_voltages",
     "run",
     "values",
 ]
@@ -204,3 +205,19 @@ def netlist_path() -> str:
     if not Path(path).is_file():
         raise SimulationError(f"SIGNOFF_NETLIST {path} does not exist")
     return str(Path(path).resolve())
+
+
+def node_voltages(log: str) -> dict[str, float]:
+    """{node: volts} from the output of ``print all``; a node that is not finite fails."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
+            if not math.isfinite(value):
+                raise SimulationError(f"node {match.group(1)} reads {match.group(2)}")
+            found[match.group(1).lower()] = value
+    return found

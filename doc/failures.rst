@@ -476,6 +476,14 @@ resized for supply pushing, 3.3) with every cell on transistors.
    first step runs through at every corner. A retry at 0.02 ps is kept and
    never triggered.
 
+6.6 Singular operating point of the new pump's decoupling devices
+   With the replica pump in the hold bench, the settling runs stopped at ss,
+   0.665 V, -40 C with passives 1.2 on "Transient op failed", singular at
+   the internal nodes of the pump's MOS decoupling devices. A uic start
+   instead stopped at tt on its time step. The held operating point, which
+   converges, now supplies a .nodeset of every bias and pump node to the
+   settling runs.
+
 7. Model bench
 --------------
 

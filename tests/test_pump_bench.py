@@ -339,7 +339,7 @@ IDLE_LOG = (CASES / "pump_idle.log").read_text()
 
 
 def test_node_voltages():
-    found = pump.node_voltages(IDLE_LOG)
+    found = pump.ngspice.node_voltages(IDLE_LOG)
     assert found["xb.na"] == pytest.approx(0.3125)
     assert found["xc.ntrim"] == pytest.approx(0.2218)
     assert found["nbias"] == pytest.approx(0.29)
@@ -348,8 +348,8 @@ def test_node_voltages():
 
 
 def test_node_voltages_rejects_nan():
-    with pytest.raises(pump.BenchError):
-        pump.node_voltages("xb.na = nan\n")
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.ngspice.node_voltages("xb.na = nan\n")
 
 
 def test_initial_state(bench, monkeypatch):
