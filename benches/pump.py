@@ -195,12 +195,13 @@ xpfd vdd 0 ref fb long up upb dn dnb pfd"""
 {bias_and_pump(code, inputs)}
 vout out 0 {voltage}
 
-* The run starts from the pump's own operating point (pump off) with every
-* other node at 0 V, because the operating point with the detector is
-* singular at some corners. The first coincident event sets the detector.
+* The operating point with the detector converges only when given the pump's
+* own operating point (pump off) as a start, and with 1 GOhm on every node,
+* because the detector's reset node floats at DC and the decoupling devices
+* leave the matrix singular at ff. The shunts move no current by over 1 nA.
 .ic {initial}
-.options method=trap
-.tran 1p {stop:.6e} 0 {max_step:.3e} uic
+.options method=trap rshunt=1e9
+.tran 1p {stop:.6e} 0 {max_step:.3e}
 .control
 set wr_singlescale
 set wr_vecnames

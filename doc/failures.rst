@@ -225,10 +225,12 @@ named in each entry.
    Once the detector carried its long-reset devices, the pump bench's runs
    at tt (0.43 V) and ff (0.27 V) stopped with "Transient op failed", on a
    singular matrix at the detector's reset node, which floats at DC while
-   both inputs are low. 1 TOhm from every node to ground cured tt, but ff
-   then failed at 0.43 V on a decoupling device's internal node. Each run
-   now starts with uic from the pump's own idle operating point, with every
-   other node at 0 V, and its first coincident event sets the detector.
+   both inputs are low, and at the internal nodes of the pump's MOS
+   decoupling devices. 1 TOhm from every node to ground cured tt but not ff
+   at 0.43 V. A uic start from the pump's idle operating point ran, but
+   left the replica loop unsettled (mismatch -42% at tt), and more gmin or
+   source steps did not help. 1 GOhm from every node to ground (rshunt)
+   runs at every corner and moves no current by more than 1 nA.
 
 3. Oscillator
 -------------
