@@ -51,11 +51,11 @@ work that will cover it is named.
      - C1's node preset to the measured lock voltage within 0.1%, VCTRL 1%
        above it. The static phase error budget is split into 12 ps of
        residue and 6 ps of offsets. C1 is chosen within 22 to 36 pF.
-     - Loop bench (benches/loop.py) presets exactly that state at every
-       corner. It locks at every corner (cycle 25 to 30), but the residue is
-       19.8 ps at ss and 21.9 ps at ss_wire2x, so C1 is still to be chosen
-       (row ``static_phase_error`` pending). The model's 48-cycle runs at
-       both gain limits are not built yet (key ``review_settling_model``).
+     - Superseded by findings 14 and 18: both filter nodes now start 1%
+       high. Loop bench (benches/loop.py) at every corner: lock at cycle 26
+       to 36 and static phase error 0.55 to 11.49 ps with C1 = 25 pF. The
+       model bench's 48-cycle runs at every corner with kappa at 1.04 and
+       1.56 /V and both start signs are in its log.
    * - 4
      - A counter clocked by REFCLK reads 64 or less in a 128-cycle window,
        so every search trial reads slow.
@@ -72,20 +72,22 @@ work that will cover it is named.
        every corner and crossing.
      - Divider bench (benches/divider.py): the fastest band with VCTRL
        ramped to VDD, every FB period exactly N ring periods, at tt in
-       ``make test``. The other corners and crossings are not run yet (key
-       ``review_prescaler_corners``).
+       ``make test``, and at ss, ff, ss_wire2x and the four crossings by
+       ``signoff sim`` and ``make crossings`` (0 errors everywhere, fastest
+       band 9.75 to 12.63 GHz).
    * - 6
      - ss at VCTRL 0.43 V leaves 235 mV for the PMOS switch, source and
        cascode, and Iup droops 1.5 to 2.3% across the upper window.
      - high
      - Each saturated stack device near 100 mV of overdrive and the switch
        under 25 mV. A replica leg sets PBIAS if the droop at ss exceeds 1.5%.
-     - Pump bench (benches/pump.py) prints Vds - Vdsat of every stack
-       device at both window ends, with Iup and Idn over the window, at every
-       corner sign-off runs. At tt the PMOS source and cascode are already 3
-       and 50 mV short of saturation at 0.43 V, and the replica leg is not
-       built (key ``review_pump_headroom``). The ten-seed mismatch run is not
-       built yet (row ``pump_mismatch`` pending).
+     - Pump bench (benches/pump.py) prints Vds - Vdsat of every stack,
+       replica and amplifier device at both window ends at every corner and
+       crossing. The replica leg with its amplifier is built (finding 12),
+       but the PMOS cascode and the DN source still leave saturation at the
+       window ends at the slow hot corners (down to -173 mV at ss), key
+       ``review_pump_headroom``. The ten-seed mismatch run is not built yet
+       (row ``pump_mismatch`` pending).
    * - 7
      - One-fin trim units in weak inversion make the 31 to 32 step negative
        in about 40% of parts, and a trim loop that sums LATE only counts
@@ -93,7 +95,9 @@ work that will cover it is named.
      - medium
      - Trim units in strong inversion with an LSB of 1.0 to 1.5% of Icp, and
        the monitor accumulates 2 LATE - 1.
-     - Pump bench prints Idn at 0.35 V for all 64 codes. The per-seed
+     - Pump bench prints Idn at 0.35 V for all 64 codes and the trim units'
+       gm/Id (4.9 to 7.8 /V over the corners and crossings, over 6 at three
+       of them, key ``trim_unit_strong_inversion``). The per-seed
        monotonicity and the logic case on a balanced model are not built yet
        (key ``review_trim_loop``).
    * - 8

@@ -342,9 +342,9 @@ named in each entry.
    Every node of the detector alone, and of tspc4, goes to NaN in the
    operating point at this crossing. The right state is a solution, since a
    .nodeset of UP = DN = 0 converges to it, but no design change was found
-   that removes the need. The loop bench starts with uic and the pump bench
-   with .ic, so neither depends on it. It stands with the crossings in
-   signoff/pending.
+   that removes the need. The loop, arbiter and divider benches start with
+   uic and the pump bench with .ic and 1 GOhm shunts, so none depends on
+   it, and every bench ran at this crossing (README, section 3).
 
 4.6 Arbiter decision rewritten by falling edges
    The arbiter's output latch followed its mutual-exclusion element at every

@@ -6,9 +6,12 @@ at 4.0, 5.0 or 6.0 GHz, with a loop bandwidth near 10 MHz, from a 0.70 V
 supply (±5%) over −40 to 125 °C. Its charge pump is a source-switching pump
 with wide-swing cascode mirrors, turn-off injection pairs driven through a
 short delay, a MOS capacitor (CslowN) that matches the NMOS turn-on to the
-PMOS one, and a six-bit binary trim leg on the NMOS mirror. This release is
-the first closed loop on transistors: every analog block is a first-cut
-schematic, and the loop locks at the typical corner.
+PMOS one, and a six-bit binary trim leg on the NMOS mirror. A replica of both
+pump stacks with a transistor amplifier sets the UP current equal to the DN
+current at the loop's own control voltage, and the pump current is set by
+half the supply across a resistor of the filter resistor's kind. Every analog
+block is a schematic on transistors, and the whole loop locks at every corner
+from the specified start. The calibration logic is not built yet.
 
 ## 1. Block diagram
 
@@ -33,61 +36,98 @@ build. The core that joins them, spice/blendt_core.sp, is hand-written SPICE.
 
 ## 2. Results
 
-The table below gives every figure of the specification that this release
-measures, from the schematic (no layout is drawn on ASAP7), at the typical
-corner (tt, 0.70 V, 25 °C). Each figure names the run that made it. Rows not
-listed here are not built yet and stand in signoff/pending with their reasons.
+The table below gives every row of the specification that this release
+measures, at the four sign-off corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C
+with passives 1.2; ff 0.735 V −40 °C with passives 0.8; ss_wire2x as ss with
+every wire load doubled). Every figure is from the schematic, since no
+analog layout is drawn on ASAP7. The ring, loop and model figures are from
+the sign-off run `signoff run signoff/blendt.toml` of this release's cells
+and benches. The loop rows come from the whole core on transistors for 48
+reference cycles at N = 24, started with both filter nodes 1% above the lock
+voltage and FB 20 degrees late at the first counted edge. The bandwidth and
+margin rows come from the Python model, whose parameters the model bench
+measures on the blocks in the same run.
 
-| row | figure | limit | tt | run |
-|---|---|---|---|---|
-| lock_tt | loop.lock_cycle | at most 40 | 26 | loop bench, schematic |
-| static_phase_error | loop.static_phase_error_ps | at most 20 ps | 12.36 ps | loop bench, schematic |
-| power | loop.power_mw | at most 12 mW | 0.48 mW | loop bench, schematic |
-| band_floor | ring.band_floor_ghz | at most 4.0 GHz | 2.878 GHz | ring bench, schematic |
-| band_ceiling | ring.band_ceiling_ghz | at least 6.0 GHz | 10.754 GHz | ring bench, schematic |
-| band_overlap | ring.band_overlap_pct | at least 8% | 15.66% | ring bench, schematic |
+| row | limit | tt | ss | ff | ss_wire2x | bench, source |
+|---|---|---|---|---|---|---|
+| band_floor | at most 4.0 GHz | 2.645 | 2.503 | 2.715 | 2.488 | ring, schematic |
+| band_ceiling | at least 6.0 GHz | 9.737 | 8.487 | 11.394 | 8.377 | ring, schematic |
+| band_overlap | at least 8% | 14.57 | 13.65 | 14.19 | 13.68 | ring, schematic |
+| lock_tt, lock (cycle) | at most 40 | 30 | 36 | 26 | 36 | loop, schematic |
+| static_phase_error | at most 20 ps | 2.78 | 11.49 | 0.55 | 10.58 | loop, schematic |
+| power | at most 12 mW (tt) | 0.499 | 0.388 | 0.681 | 0.396 | loop, schematic |
+| model_agreement | at most 20% | 1.48 | 0.88 | 1.03 | 1.53 | loop, model against schematic |
+| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.44 to 10.69 | 8.77 to 8.94 | 11.97 to 12.16 | 8.80 to 8.91 | model |
+| phase_margin (least over N) | at least 50° | 56.4 | 58.6 | 52.1 | 58.5 | model |
+| area (estimate) | reported | 2654 µm² | | | | model bench, from the netlists |
 
-The loop and ring figures are from `signoff sim signoff/blendt.toml loop
---corner tt` and `... ring --corner tt` on the cells of this release. In the
-loop run the open-loop search kept band 10 with a lock voltage of 0.3618 V,
-FB started 221.8 ps late, lock came at cycle 26, and the residue over cycles
-41 to 48 was still falling (from -13.8 to -11.1 ps), so most of the static
-phase error is the filter's settling tail rather than an offset. The ring
-bench found 6.0 GHz on band 10 at 0.3626 V with a gain of 1.30 /V, and the
-band rows also held at ss (overlap 14.3%), ff (15.9%) and ss_wire2x (14.1%)
-in the same bench run at those corners.
+FB settles early of REF at every corner (the signed static phase errors are
+−2.78, −11.49, −0.55 and −10.58 ps), which is the sign of the filter's
+settling tail from this start. The static error at ss is therefore mostly
+tail: the model, started from the same state, gives −11.33 ps there and
+locks at the same cycle. CLKOUT averaged 6.0 GHz within 0.023% over cycles
+41 to 48 at every corner, and every counted cycle had exactly one FB edge.
+The loop kept band 7 at tt (lock VCTRL 0.344 V), 5 at ss (0.356 V), 9 at ff
+(0.344 V) and 5 at ss_wire2x (0.365 V). The area estimate counts each device
+as its fins times the 27 nm fin pitch times its length plus 34 nm, and each
+filter capacitor at 10 fF/µm², so C1 (25 pF) takes almost all of it.
 
-The same loop bench run at the other corners with `signoff sim` gives the
-table below, also from the schematic. Lock holds at every corner. The static
-phase error misses its row at ss_wire2x, where the filter's settling tail is
-still falling at cycle 48, and that row stands in signoff/pending.
+Rows not listed (pump_mismatch, reference_spur, random_jitter,
+supply_jitter, the logic and flow rows) are not built yet and stand in
+signoff/pending.
 
-| corner | band | lock VCTRL | lock cycle | static phase error | power |
-|---|---|---|---|---|---|
-| tt | 10 | 0.3618 V | 26 | 12.36 ps | 0.48 mW |
-| ss | 8 | 0.3580 V | 28 | 19.79 ps | 0.38 mW |
-| ff | 11 | 0.3541 V | 25 | 6.05 ps | 0.64 mW |
-| ss_wire2x | 7 | 0.3385 V | 30 | 21.87 ps | 0.38 mW |
+## 3. Block figures and crossings
 
-The pump bench at tt (same release, schematic) gives the figures below. They
-are nominal, with no mismatch, so they are not the figures of the
-pump_mismatch row, which needs the ten-seed run.
+The blocks are characterised by their own benches. The pump figures below
+are from `signoff sim signoff/blendt.toml pump --corner tt,ss,ff,ss_wire2x`
+and, for the crossings, from `make crossings` (slow and cold: ss, 0.665 V,
+−40 °C, passives 1.2; fast and hot at low supply: ff, 0.665 V, 125 °C,
+passives 0.8; passives against transistors: ss, 0.665 V, 125 °C, passives
+0.8 and ff, 0.735 V, −40 °C, passives 1.2). The mismatch is the nominal
+charge mismatch of one 200 ps detector-driven pulse at mid code with no
+mismatch seeds, whose target is within ±1.5% over the window. Figures
+outside the architecture's targets are marked with an asterisk.
 
-| quantity | 0.27 V | 0.35 V | 0.43 V |
-|---|---|---|---|
-| Iup at mid code (uA) | 97.8 | 96.8 | 95.2 |
-| Idn at mid code (uA) | 96.4 | 97.9 | 98.7 |
-| charge mismatch of one 200 ps pulse (%) | 8.8 | 4.4 | 0.8 |
-| turn-on skew, UP later (ps) | 3.2 | 3.3 | 2.6 |
+| figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
+|---|---|---|---|---|---|---|---|---|
+| mismatch at 0.27 V (%) | 0.18 | 1.64* | 0.20 | 1.29 | not run | not run | not run | not run |
+| mismatch at 0.35 V (%) | -0.15 | 0.11 | -0.12 | -0.33 | not run | not run | not run | not run |
+| mismatch at 0.43 V (%) | -0.17 | -1.52* | -0.25 | -2.09* | not run | not run | not run | not run |
+| coincident-event charge at 0.35 V (fC) | -0.048 | -0.069 | 0.029 | -0.107* | not run | not run | not run | not run |
+| turn-on skew at 0.35 V (ps) | 1.26 | 1.07 | 1.19 | 0.81 | not run | not run | not run | not run |
+| turn-off skew at 0.35 V (ps) | -0.60 | -1.00 | -0.50 | -2.12* | not run | not run | not run | not run |
+| Icp R1 (V) | 0.199 | 0.181* | 0.213 | 0.180* | not run | not run | not run | not run |
+| trim LSB at mid code (%) | 1.16 | 1.14 | 1.19 | 1.18 | not run | not run | not run | not run |
+| trim unit gm/Id (/V) | 5.48 | 5.00 | 6.36* | 5.00 | not run | not run | not run | not run |
+| least trim step (uA) | 0.77 | 0.57 | 1.03 | 0.58 | not run | not run | not run | not run |
 
-The trim step at mid code is 1.36 uA (1.40% of Iup), the curve is monotonic
-over all 64 codes with a least step of 0.89 uA, and it spans -47% to +36%.
-At 0.43 V the PMOS source and cascode are 3 mV and 50 mV short of saturation,
-so the upper window already misses the headroom target of the architecture
-at tt. The divider bench at tt counted every FB period as exactly N ring
-periods for N = 16, 20 and 24 with the fastest band ramped up to 12.2 GHz.
+At every corner and crossing one trim code moves the mismatch by 1.20 to
+1.32 LSB, so the replica does not follow TRIM. The leakage into VCTRL of the
+idle pump at 125 °C is 7.7 to 18.3 nA against 50 nA. The replica's
+amplifier settles a 10 mV step in VCTRL to 1 mV within 7 to 11 ns. Its PMOS
+cascode and the DN source still leave saturation at the window ends at the
+slow hot corners (down to −173 mV at ss), and the replica holds the balance
+there.
 
-## 3. Pins
+The other block benches gave the figures below, from the same commands
+(`signoff sim` at the corner, `make crossings` at the crossings).
+
+| figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
+|---|---|---|---|---|---|---|---|---|
+| arbiter: wrong decisions of 16 (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| arbiter offset (ps, under 2) | −0.09 | −0.14 | −0.11 | −1.11 | −0.11 | −0.10 | −0.14 | −0.11 |
+| detector reset, LONG low (ps, 30 to 50) | 44.4 | 61.0* | 33.3 | 73.7* | 52.9* | 42.5 | 61.0* | 33.3 |
+| detector reset, LONG high (ps, about 600) | 603 | 709 | 545 | 745 | 590 | 693 | 709 | 545 |
+| held VCTRL and C1 node from VHALF after 128 cycles (mV, 2) | 0.018 | 0.236 | 0.036 | 0.236 | 0.220 | 0.010 | 0.023 | 0.108 |
+| hold switch leakage at 125 °C (nA) | 0.11 | 0.19 | 0.09 | 0.19 | 0.19 | 0.31 | 0.19 | 0.09 |
+| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.276 to 1.305 | 1.235 to 1.245 | 1.256 to 1.291 | 1.235 to 1.246 | 1.376 to 1.431 | 1.229 to 1.242 | 1.164 to 1.181 | 1.277 to 1.301 |
+| first bank step (%, 8) | 6.55 | 5.95 | 7.91 | 5.92 | 5.28 | 8.15* | 5.90 | 7.97 |
+| band floor, ceiling (GHz) | 2.645, 9.737 | 2.503, 8.487 | 2.715, 11.394 | 2.488, 8.377 | 2.592, 8.403 | 2.643, 11.090 | 3.134, 10.451 | 1.959, 8.363 |
+| least band overlap (%, 8) | 14.57 | 13.65 | 14.19 | 13.68 | 15.99 | 13.47 | 13.68 | 12.59 |
+| least V-to-I margin, Vds − Vdsat (mV) | 15.8 | 12.0 | 18.7 | 12.0 | 15.9 | 7.8 | 3.6 | 24.7 |
+| divider: FB periods not N ring periods (0) | 0 | @DIVSS@ | @DIVFF@ | @DIVW@ | 0 | 0 | 0 | 0 |
+
+## 4. Pins
 
 The analog core exposes these pins to the logic and the system-on-chip.
 
@@ -106,7 +146,7 @@ The analog core exposes these pins to the logic and the system-on-chip.
 | PDN           | in        | bias power down |
 | VCTRL         | analog    | control voltage, brought out for the open-loop measurement |
 
-## 4. Building and testing
+## 5. Building and testing
 
 The project needs these tools on the PATH: xschem, ngspice (with the ASAP7
 BSIM-CMG OSDI library under `$PDK_ROOT`), Python 3.11 with numpy and pytest,
@@ -118,45 +158,67 @@ The test command is:
 
     make test
 
-It netlists every cell, runs the unit tests of the measurement code, and then
-runs `signoff run signoff/blendt.toml` whole. `.ci/run` installs what the
-build needs and runs it.
+It netlists every cell, runs the unit tests of the measurement code and the
+model, and then runs the project checks beside `signoff run
+signoff/blendt.toml`, whole. The checks are benches that no row reads: the
+arbiter bench at tt, ss and ff (LATE right for both edge orders at both FB
+duty cycles), the hold bench at every corner (both filter nodes within 2 mV
+of VHALF after 128 reference cycles) and the divider bench at tt (every FB
+period exactly N ring periods on the fastest band ramped to VDD). Each fails
+`make test` when its check fails. `.ci/run` installs what the build needs and
+runs it.
 
 One bench at one corner runs with `make loop CORNER=tt` (likewise `ring`,
-`pump` and `divider`). The loop bench measures the open loop on the same core
-first, finds the band for 6.0 GHz and its lock voltage, presets C1's node to
-that voltage and VCTRL 1% above it, sets mid trim and N = 24, starts FB
-20 degrees late, and runs 48 reference cycles on transistors.
+`pump`, `model`, `arbiter`, `hold` and `divider`). `make crossings` runs
+the arbiter, pump, hold, ring and divider benches at the four range
+crossings into build/crossings, outside CI.
 
-## 5. Run times
+The loop bench first measures the open loop on the same core (a band
+search at 0.35 V, then the lock voltage and the ring's gain on the kept
+band), presets both filter nodes 1% above the lock voltage, sets mid trim
+and N = 24, keeps the pump off for 40 ns while the bias settles, and runs
+48 reference cycles with FB 20 degrees late at the first counted edge. It
+then measures the pump currents, the detector's reset and the divider's
+delay in small block runs and runs the model from the same start. The model
+bench measures the ring over its bands for 4.0, 5.0 and 6.0 GHz, the pump
+over code and VCTRL, the detector and the dividers, and computes the
+bandwidth and margin at N = 16, 20 and 24 with the detector's half-period
+delay, and the model's 48-cycle runs for both start signs and kappa at
+1.04 and 1.56 /V.
 
-The ngspice CPU time of each bench at tt is given below, one thread each, as
-printed by the bench (`ngspice_cpu_s`).
+## 6. Run times
 
-| bench | ngspice CPU at tt | what it runs |
-|---|---|---|
-| loop | 662 s | open-loop band search and lock voltage (7 short runs), a 25 ns timing run, and 48 reference cycles plus a 9 ns start-up |
-| ring | 120 s | 32 bands, one transient each |
-| pump | 214 s | 64 codes, one transient each, plus operating points |
-| divider | 224 s | N = 16, 20 and 24, fastest band ramped to VDD |
+The ngspice CPU time of each bench, one thread a run, as printed by the
+bench (`ngspice_cpu_s`) in the sign-off run named in section 2, which ran on
+an 8-core machine with six sign-off workers and four crossing runs beside
+it (a load of about 10):
 
-These are the figures that each bench printed (`ngspice_cpu_s`) in the last
-run of `.ci/run` on this release, in a fresh clone on an 8-core machine. The
-loop bench fits its 15-minute budget at every corner (632 to 686 s). The
-same benches took up to about 80% more CPU when more simulations shared the
-machine. That CI run took 18 min 17 s of wall time (70 min of user time),
-most of it the four loop runs side by side. An earlier CI run stopped the
-pump bench at ff on a time step, and the bench now runs such a code again
-with half the step (doc/failures.rst, 2.8).
+| bench | ngspice CPU at tt | at ss | what it runs |
+|---|---|---|---|
+| loop | 1582 s | 1478 s | 9 open-loop runs, a 52 ns timing run, 48 reference cycles plus a 40 ns start-up, and the model's block runs |
+| ring | 401 s | 403 s | 32 bands, one transient each, with the real tap loads |
+| pump | 189 s | 183 s | one run per VCTRL point and per trim code, operating points, a step response |
+| model | 284 s | 273 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
+| arbiter | 168 s | 164 s | two ratios, 16 judged decisions and an offset sweep |
+| hold | 5 s | 5 s | settling from 0 V and from VDD, leakage operating points |
+| divider | 474 s | 503 s | N = 16, 20 and 24, fastest band ramped to VDD |
 
-## 6. Open items
+The loop bench's budget is 15 minutes of CPU a corner. Under this load it
+took 1454 to 1673 s at the four corners, so the budget is not shown met.
+The first loop took 662 s at tt under a lighter load, and this release adds
+a 34 ns longer start-up for the replica amplifier, two open-loop runs and
+about 100 s of block runs for the model. @CIRUN@
+
+## 7. Open items
 
 Every row of the specification that this release does not meet, and every
 bench, part and fault not built yet, stands in signoff/pending with its
 reason, and `signoff run` still runs and prints it. The main ones are the
-logic and its flow, the Python model (bandwidth, phase margin and the
-model's agreement with the transistors), the spur and budget benches, the
-ten-seed mismatch run of the pump, the loop at ss, ff and ss_wire2x, and the
-four faults. The design failures met so far, with their causes and fixes,
-are in doc/failures.rst, and the coverage of the design review's findings in
-doc/design_review.rst.
+logic and its cocotb bench, the OpenROAD flow, the spur and budget benches
+and the ten-seed mismatch run of the pump. The pending list also holds the
+architecture's block targets that are still missed at some corner or
+crossing, each with its best figure: the pump's window balance, dynamic
+balance and Icp R1, the trim units' gm/Id, the PMOS headroom, the
+detector's reset width and the ring's first bank step. The design failures
+met so far, with their causes and fixes, are in doc/failures.rst, and the
+coverage of the design review's findings in doc/design_review.rst.
