@@ -74,7 +74,7 @@ work that will cover it is named.
        ramped to VDD, every FB period exactly N ring periods, at tt in
        ``make test``, and at ss, ff, ss_wire2x and the four crossings by
        ``signoff sim`` and ``make crossings`` (0 errors everywhere, fastest
-       band 9.75 to 12.63 GHz).
+       band 9.62 to 14.22 GHz).
    * - 6
      - ss at VCTRL 0.43 V leaves 235 mV for the PMOS switch, source and
        cascode, and Iup droops 1.5 to 2.3% across the upper window.

@@ -125,7 +125,7 @@ The other block benches gave the figures below, from the same commands
 | band floor, ceiling (GHz) | 2.645, 9.737 | 2.503, 8.487 | 2.715, 11.394 | 2.488, 8.377 | 2.592, 8.403 | 2.643, 11.090 | 3.134, 10.451 | 1.959, 8.363 |
 | least band overlap (%, 8) | 14.57 | 13.65 | 14.19 | 13.68 | 15.99 | 13.47 | 13.68 | 12.59 |
 | least V-to-I margin, Vds − Vdsat (mV) | 15.8 | 12.0 | 18.7 | 12.0 | 15.9 | 7.8 | 3.6 | 24.7 |
-| divider: FB periods not N ring periods (0) | 0 | @DIVSS@ | @DIVFF@ | @DIVW@ | 0 | 0 | 0 | 0 |
+| divider: FB periods not N ring periods (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## 4. Pins
 
