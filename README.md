@@ -61,12 +61,13 @@ measures on the blocks in the same run.
 | phase_margin (least over N) | at least 50° | 56.4 | 58.6 | 52.1 | 58.5 | model |
 | area (estimate) | reported | 2654 µm² | | | | model bench, from the netlists |
 
-FB settles early of REF at every corner (the signed static phase errors are
-−2.78, −11.49, −0.55 and −10.58 ps), which is the sign of the filter's
-settling tail from this start. The static error at ss is therefore mostly
+FB leads REF over cycles 41 to 48 at every corner (the signed static phase
+errors are −2.78, −11.49, −0.55 and −10.58 ps), which is the sign of the
+filter's settling tail from this start. The static error at ss is therefore mostly
 tail: the model, started from the same state, gives −11.33 ps there and
 locks at the same cycle. CLKOUT averaged 6.0 GHz within 0.023% over cycles
-41 to 48 at every corner, and every counted cycle had exactly one FB edge.
+41 to 48 at every corner, and lock is judged on counted cycles only (exactly
+one FB edge within half a period of the REF edge).
 The loop kept band 7 at tt (lock VCTRL 0.344 V), 5 at ss (0.356 V), 9 at ff
 (0.344 V) and 5 at ss_wire2x (0.365 V). The area estimate counts each device
 as its fins times the 27 nm fin pitch times its length plus 34 nm, and each
