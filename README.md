@@ -41,8 +41,9 @@ measures, at the four sign-off corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C
 with passives 1.2; ff 0.735 V −40 °C with passives 0.8; ss_wire2x as ss with
 every wire load doubled). Every figure is from the schematic, since no
 analog layout is drawn on ASAP7. The ring, loop and model figures are from
-the sign-off run `signoff run signoff/blendt.toml` of this release's cells
-and benches. The loop rows come from the whole core on transistors for 48
+the sign-off run `signoff run signoff/blendt.toml` that `.ci/run` made in a
+fresh clone of this release (an earlier sign-off run on the same cells gave
+the same figures). The loop rows come from the whole core on transistors for 48
 reference cycles at N = 24, started with both filter nodes 1% above the lock
 voltage and FB 20 degrees late at the first counted edge. The bandwidth and
 margin rows come from the Python model, whose parameters the model bench
@@ -190,25 +191,27 @@ delay, and the model's 48-cycle runs for both start signs and kappa at
 ## 6. Run times
 
 The ngspice CPU time of each bench, one thread a run, as printed by the
-bench (`ngspice_cpu_s`) in the sign-off run named in section 2, which ran on
-an 8-core machine with six sign-off workers and four crossing runs beside
-it (a load of about 10):
+bench (`ngspice_cpu_s`) in the `.ci/run` of this release, in a fresh clone on
+an 8-core machine. The sign-off run shared the machine with the project
+checks for its first minutes.
 
 | bench | ngspice CPU at tt | at ss | what it runs |
 |---|---|---|---|
-| loop | 1582 s | 1478 s | 9 open-loop runs, a 52 ns timing run, 48 reference cycles plus a 40 ns start-up, and the model's block runs |
-| ring | 401 s | 403 s | 32 bands, one transient each, with the real tap loads |
-| pump | 189 s | 183 s | one run per VCTRL point and per trim code, operating points, a step response |
-| model | 284 s | 273 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
-| arbiter | 168 s | 164 s | two ratios, 16 judged decisions and an offset sweep |
-| hold | 5 s | 5 s | settling from 0 V and from VDD, leakage operating points |
-| divider | 474 s | 503 s | N = 16, 20 and 24, fastest band ramped to VDD |
+| loop | 1526 s | 1409 s | 9 open-loop runs, a 52 ns timing run, 48 reference cycles plus a 40 ns start-up, and the model's block runs |
+| ring | 344 s | 345 s | 32 bands, one transient each, with the real tap loads |
+| pump | 214 s | 207 s | one run per VCTRL point and per trim code, operating points, a step response |
+| model | 262 s | 261 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
+| arbiter | 124 s | 131 s | two ratios, 16 judged decisions and an offset sweep |
+| hold | 6 s | 6 s | settling from 0 V and from VDD, leakage operating points |
+| divider | 437 s | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
 
-The loop bench's budget is 15 minutes of CPU a corner. Under this load it
-took 1454 to 1673 s at the four corners, so the budget is not shown met.
-The first loop took 662 s at tt under a lighter load, and this release adds
-a 34 ns longer start-up for the replica amplifier, two open-loop runs and
-about 100 s of block runs for the model. @CIRUN@
+The loop bench's budget is 15 minutes of CPU a corner, and it took 1374 to
+1654 s at the four corners, so the budget is not met. The first loop took
+662 s at tt; this release adds a 34 ns longer start-up for the replica
+amplifier, two open-loop runs, about 100 s of block runs for the model, and
+about 50 devices in the pump, ring and detector. The whole `.ci/run` took
+41 minutes of wall time, against the 30 minutes it aims at, most of it the
+four loop runs side by side. Both stand in signoff/pending.
 
 ## 7. Open items
 
