@@ -223,6 +223,7 @@ and the ten-seed mismatch run of the pump. The pending list also holds the
 architecture's block targets that are still missed at some corner or
 crossing, each with its best figure: the pump's window balance, dynamic
 balance and Icp R1, the trim units' gm/Id, the PMOS headroom, the
-detector's reset width and the ring's first bank step. The design failures
+detector's reset width, the ring's first bank step, and the loop bench's
+CPU budget with the CI time. The design failures
 met so far, with their causes and fixes, are in doc/failures.rst, and the
 coverage of the design review's findings in doc/design_review.rst.
