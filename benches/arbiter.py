@@ -4,7 +4,6 @@
 # ============================================================================
 """LATE read at REFCLK's falling edge for both edge orders and both FB duty cycles."""
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -353,17 +352,7 @@ def run_ratio(ratio, select0, select1, clock, sweep, folder, header, netlist, vd
 # Bench
 # ----------------------------------------------------------------------------
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-        raise BenchError("SIGNOFF_DIR is not set or not a folder (run under signoff)")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not Path(header).is_file():
-        raise BenchError("SIGNOFF_HEADER is not set or missing (run under signoff)")
-    netlist = ngspice.netlist_path()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+    folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
 
     results = {}
     for ratio, select0, select1, clock in RATIOS:

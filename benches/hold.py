@@ -5,7 +5,6 @@
 """The held filter nodes after the sequencer's hold settling time, and the switches' leakage."""
 
 import math
-import os
 import re
 import resource
 import sys
@@ -333,17 +332,7 @@ def run_leakage(folder, header, netlist, vdd):
 # Bench
 # ----------------------------------------------------------------------------
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-        raise BenchError("SIGNOFF_DIR is not set or not a folder (run under signoff)")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not Path(header).is_file():
-        raise BenchError("SIGNOFF_HEADER is not set or missing (run under signoff)")
-    netlist = ngspice.netlist_path()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+    folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
 
     settled, nodeset = run_settled(folder, header, netlist, vdd)
     worst, taus = 0.0, []

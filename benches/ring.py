@@ -14,7 +14,6 @@ window gives Vds - Vdsat of every v2i device first.
 
 import csv
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -399,17 +398,7 @@ def v2i_margins(folder, header, netlist, points=(VCTRL_STEPS[0], VCTRL_STEPS[-1]
 # Bench
 # ----------------------------------------------------------------------------
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-        raise BenchError("SIGNOFF_DIR is not set or not a folder (run under signoff)")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not Path(header).is_file():
-        raise BenchError("SIGNOFF_HEADER is not set or missing (run under signoff)")
-    netlist = ngspice.netlist_path()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+    folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
 
     # v2i margins
     margins = v2i_margins(folder, header, netlist)

@@ -194,6 +194,19 @@ def frequency(time, signal, level, start, stop) -> float:
 # ---------------------------------------------------------------------------
 # Loop lock
 # ---------------------------------------------------------------------------
+def _edge_pairs(reference_edges, feedback_edges):
+    """Checked reference and feedback edges, and half the median reference period."""
+    ref = _times(reference_edges, "reference edges")
+    if ref.size < 2:
+        raise MeasureError(f"{ref.size} reference edge(s), need at least 2 for a period")
+    if np.any(np.diff(ref) <= 0):
+        raise MeasureError("reference edges repeat a time")
+    fb = np.asarray(feedback_edges, dtype=float).ravel()
+    if fb.size:
+        fb = _times(fb, "feedback edges")
+    return ref, fb, 0.5 * float(np.median(np.diff(ref)))
+
+
 def phase_errors(reference_edges, feedback_edges) -> np.ndarray:
     """Phase error t_fb - t_ref for each reference edge (feedback late is positive).
 
@@ -202,16 +215,9 @@ def phase_errors(reference_edges, feedback_edges) -> np.ndarray:
     empty list of feedback edges (a dead divider) gives all NaN. Needs at
     least 2 reference edges, strictly increasing.
     """
-    ref = _times(reference_edges, "reference edges")
-    if ref.size < 2:
-        raise MeasureError(f"{ref.size} reference edge(s), need at least 2 for a period")
-    if np.any(np.diff(ref) <= 0):
-        raise MeasureError("reference edges repeat a time")
-    fb = np.asarray(feedback_edges, dtype=float).ravel()
+    ref, fb, half = _edge_pairs(reference_edges, feedback_edges)
     if fb.size == 0:
         return np.full(ref.size, np.nan)
-    fb = _times(fb, "feedback edges")
-    half = 0.5 * float(np.median(np.diff(ref)))
     # Nearest feedback edge: candidates just before and just after each reference edge.
     j = np.searchsorted(fb, ref)
     before = fb[np.clip(j - 1, 0, fb.size - 1)]
@@ -231,16 +237,9 @@ def counted_phase_errors(reference_edges, feedback_edges) -> np.ndarray:
     the rate, a glitch after the good edge), is not counted. Needs at least
     2 reference edges, strictly increasing.
     """
-    ref = _times(reference_edges, "reference edges")
-    if ref.size < 2:
-        raise MeasureError(f"{ref.size} reference edge(s), need at least 2 for a period")
-    if np.any(np.diff(ref) <= 0):
-        raise MeasureError("reference edges repeat a time")
-    fb = np.asarray(feedback_edges, dtype=float).ravel()
+    ref, fb, half = _edge_pairs(reference_edges, feedback_edges)
     if fb.size == 0:
         return np.full(ref.size, np.nan)
-    fb = _times(fb, "feedback edges")
-    half = 0.5 * float(np.median(np.diff(ref)))
     first = np.searchsorted(fb, ref - half, side="left")
     last = np.searchsorted(fb, ref + half, side="right")
     single = (last - first) == 1

@@ -28,6 +28,7 @@ __all__ = [
     "END_MARKER",
     "ERROR_PATTERNS",
     "SimulationError",
+    "bench_environment",
     "environment_header",
     "netlist_path",
     "node_voltages",
@@ -221,3 +222,23 @@ def node_voltages(log: str) -> dict[str, float]:
                 raise SimulationError(f"node {match.group(1)} reads {match.group(2)}")
             found[match.group(1).lower()] = value
     return found
+
+
+def bench_environment(error=SimulationError):
+    """(folder, header path, netlist path, vdd) of a command bench under signoff.
+
+    A missing or unusable SIGNOFF_DIR, SIGNOFF_HEADER or SIGNOFF_VDD raises
+    ``error``; a missing netlist raises SimulationError, as netlist_path does.
+    """
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise error("SIGNOFF_DIR is not set or not a folder (run under signoff)")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise error("SIGNOFF_HEADER is not set or missing (run under signoff)")
+    netlist = netlist_path()
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise error("SIGNOFF_VDD is not set to a number") from None
+    return folder, header, netlist, vdd

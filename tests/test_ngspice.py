@@ -214,3 +214,40 @@ def test_error_patterns_match_known_failures():
             END_MARKER]
     for line in fine:
         assert ng._first_bad_line(line) is None, line
+
+
+def test_bench_environment(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    folder, found_header, found_netlist, vdd = ng.bench_environment()
+    assert folder == tmp_path and found_header == str(header)
+    assert found_netlist == str(netlist.resolve()) and vdd == 0.665
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_DIR", None), ("SIGNOFF_HEADER", "missing.spice"),
+                                         ("SIGNOFF_VDD", "seven"), ("SIGNOFF_VDD", None)])
+def test_bench_environment_fails_on_a_bad_entry(tmp_path, monkeypatch, name, value):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    entries = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+               "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "0.7"}
+    entries[name] = None if value is None else str(tmp_path / value) if name == "SIGNOFF_HEADER" else value
+    for key, entry in entries.items():
+        if entry is None:
+            monkeypatch.delenv(key, raising=False)
+        else:
+            monkeypatch.setenv(key, entry)
+
+    class Refused(Exception):
+        pass
+
+    with pytest.raises(Refused):
+        ng.bench_environment(Refused)
