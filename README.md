@@ -211,7 +211,11 @@ The loop bench's budget is 15 minutes of CPU a corner, and it took 1374 to
 amplifier, two open-loop runs, about 100 s of block runs for the model, and
 about 50 devices in the pump, ring and detector. The whole `.ci/run` took
 41 minutes of wall time, against the 30 minutes it aims at, most of it the
-four loop runs side by side. Both stand in signoff/pending.
+four loop runs side by side. A second `.ci/run` of this release, after a
+change that only shares the benches' reading of the sign-off environment,
+gave the same figures in 45 minutes, with the loop at 1596 to 1863 s of CPU,
+so these times vary by about 15% from run to run. Both stand in
+signoff/pending.
 
 ## 7. Open items
 
