@@ -48,13 +48,14 @@ HOLD_VOLTAGE = 0.35
 BANDS = 32
 MID_TRIM = 32
 DIVIDE_SELECT = (0, 1)          # S0, S1 for N = 24
-MAX_STEP = 1.5e-12
+MAX_STEP = 2.0e-12              # 0.1 ps of static error from 1.5 ps, a quarter fewer points
 DWELL = 2.5e-9
 SETTLE = 0.8e-9
 REFINE_STEP = 0.002
 EDGE = 20e-12
 PROBE_EDGE = 0.5e-9
-START_UP = 40e-9                # PBIAS settles in up to 35 ns from power-up
+START_UP = 20e-9                # PBIAS from its operating point: within 1 mV in about 15 ns
+BIAS_SETTLED = 1e-3             # PBIAS from its operating point at the first counted REF edge
 CLEARING_DELAY = 2e-9
 CLEARING_WIDTH = 0.6e-9
 ENABLE_DELAY = 1.0e-9
@@ -155,7 +156,6 @@ def filter_node(cells_text, core_text):
     if "lpf" not in blocks:
         raise BenchError("the cells' netlist has no lpf subcircuit")
     lines = statements(blocks["lpf"])
-    ports = lines[0].split()[2:]
     capacitors = []
     for line in lines[1:]:
         words = line.split()
@@ -166,30 +166,13 @@ def filter_node(cells_text, core_text):
     if not capacitors:
         raise BenchError("the lpf cell has no capacitor with a numeric value")
 
-    core = statements(core_text)
-    header = next((line.split() for line in core if line.startswith(".subckt blendt_core")), None)
-    instances = [line.split() for line in core if line.startswith("x") and line.split()[-1] == "lpf"]
-    if header is None or len(instances) != 1:
-        raise BenchError("the core netlist needs one blendt_core subcircuit holding one lpf instance")
-    instance = instances[0]
-    nets = instance[1:-1]
-    if len(nets) != len(ports):
-        raise BenchError(f"{instance[0]} has {len(nets)} nets, the lpf cell {len(ports)} ports")
-    to_core = dict(zip(ports, nets))
-    core_ports = header[2:]
-    if len(core_ports) != len(CORE_PINS):
-        raise BenchError(f"blendt_core has {len(core_ports)} ports, the bench wires {len(CORE_PINS)}")
-    to_bench = dict(zip(core_ports, CORE_PINS))
-
+    instance, to_node = core_instance(cells_text, core_text, "lpf")
     _, first, second = max(capacitors)
-    ends = [node for node in (first, second) if to_core.get(node) != "vss"]
+    ends = [node for node in (first, second) if to_node.get(node) != "0"]
     if len(ends) != 1:
         raise BenchError(f"the lpf cell's largest capacitor ({first}, {second}) has no single end on VSS")
     node = ends[0]
-    if node not in to_core:
-        return f"xcore.{instance[0]}.{node}"
-    net = to_core[node]
-    return to_bench[net] if net in to_bench else f"xcore.{net}"
+    return to_node.get(node, f"xcore.{instance}.{node}")
 
 
 # ----------------------------------------------------------------------------
@@ -371,6 +354,68 @@ def interpolate(voltages, frequencies):
 
 
 # ----------------------------------------------------------------------------
+# Bias start
+# ----------------------------------------------------------------------------
+def model_bench():
+    """The model bench's module, which holds the block decks."""
+    if not MODEL_BENCH.is_file():
+        raise BenchError(f"{MODEL_BENCH.name} is not in benches/, so the loop model cannot run")
+    spec = importlib.util.spec_from_file_location("model_bench", MODEL_BENCH)
+    blocks = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(blocks)
+    return blocks
+
+
+def core_instance(cells_text, core_text, cell):
+    """(instance name, {port in lower case: bench or core node}) of the core's one instance of cell."""
+    blocks = subcircuits(cells_text)
+    if cell not in blocks:
+        raise BenchError(f"the cells' netlist has no {cell} subcircuit")
+    ports = statements(blocks[cell])[0].split()[2:]
+    core = statements(core_text)
+    header = next((line.split() for line in core if line.startswith(".subckt blendt_core")), None)
+    instances = [line.split() for line in core if line.startswith("x") and line.split()[-1] == cell]
+    if header is None or len(instances) != 1:
+        raise BenchError(f"the core netlist needs one blendt_core subcircuit holding one {cell} instance")
+    nets = instances[0][1:-1]
+    if len(nets) != len(ports):
+        raise BenchError(f"{instances[0][0]} has {len(nets)} nets, the {cell} cell {len(ports)} ports")
+    if len(header) - 2 != len(CORE_PINS):
+        raise BenchError(f"blendt_core has {len(header) - 2} ports, the bench wires {len(CORE_PINS)}")
+    to_bench = dict(zip(header[2:], CORE_PINS))
+    return instances[0][0], {port: to_bench.get(net, f"xcore.{net}") for port, net in zip(ports, nets)}
+
+
+def bias_presets(folder, cells, vctrl):
+    """Bias and pump nodes of the core at their operating point with the pump off.
+
+    Returns ({node: volts} in the core's names, PBIAS's node). The model
+    bench's operating point names bias's instance xb, cp's xc and their
+    shared nets by bias's ports.
+    """
+    text, core = Path(cells).read_text(), CORE.read_text()
+    blocks = model_bench()
+    header, _ = blocks.environment()
+    levels = blocks.bias_point(Path(folder) / "bias", header, str(Path(cells).resolve()), vctrl, enable=0)
+    bias_name, bias_ports = core_instance(text, core, "bias")
+    pump_name, _ = core_instance(text, core, "cp")
+    nets = dict(bias_ports)
+    presets = {}
+    for node, value in levels.items():
+        if node.startswith("xb."):
+            presets[f"xcore.{bias_name}.{node[3:]}"] = value
+        elif node.startswith("xc."):
+            presets[f"xcore.{pump_name}.{node[3:]}"] = value
+        elif node in nets:
+            presets[nets[node]] = value
+        else:
+            raise BenchError(f"the bias operating point has node {node}, which is no port of bias")
+    if "pbias" not in nets or nets["pbias"] not in presets:
+        raise BenchError("the bias cell has no PBIAS port")
+    return presets, nets["pbias"]
+
+
+# ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
 @dataclass
@@ -388,7 +433,8 @@ def preset_line(levels):
     return ".ic " + " ".join(f"v({name})={level:.6f}" for name, level in levels.items())
 
 
-def closed_loop(folder, cells, band, lock, node):
+
+def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
     """Start-up with the pump off, then 48 reference cycles from the preset state.
 
     Every node but the presets starts at 0 V, so the bias and the dividers
@@ -397,7 +443,9 @@ def closed_loop(folder, cells, band, lock, node):
     with DN set and a clearing REF edge resets it. REF then resumes 20
     degrees ahead of the next FB edge, just after the pump is enabled.
     `node` is C1's node; it and VCTRL are preset so that both stand 1% above
-    `lock` when the first counted REF edge arrives.
+    `lock` when the first counted REF edge arrives. `bias` presets the bias
+    and pump nodes at their operating point; `probe`, PBIAS's node, must then
+    stand within BIAS_SETTLED of its preset at that edge.
     """
     folder = Path(folder)
     target = lock * (1 + VCTRL_OFFSET)
@@ -406,12 +454,18 @@ def closed_loop(folder, cells, band, lock, node):
     level = vdd() / 2
 
     # feedback timing and filter drift with the pump off
-    probe = folder / "timing.dat"
+    bias = dict(bias or {})
+    if probe is not None and probe not in bias:
+        raise BenchError(f"PBIAS's node {probe} has no preset")
+    bias_lines = ngspice.initial_conditions(bias)
+    watched = [f"v({probe})"] if probe is not None else []
+    timing = folder / "timing.dat"
     text = deck("loop bench timing", cells, band, MID_TRIM, 0, reference_source([PROBE_EDGE]),
-                START_UP + 3 * REFERENCE_PERIOD, probe, preset_line({name: target for name in nodes}),
-                ["v(refclk)", "v(fbclk)"] + probes)
+                START_UP + 1.5 * REFERENCE_PERIOD, timing,
+                "\n".join([preset_line({name: target for name in nodes}), bias_lines]),
+                ["v(refclk)", "v(fbclk)"] + probes + watched)
     ngspice.run(text, folder, "timing")
-    table = measure.read_table(probe, ["v(refclk)", "v(fbclk)"] + probes)
+    table = measure.read_table(timing, ["v(refclk)", "v(fbclk)"] + probes + watched)
     buffer_delay = measure.crossings(table["time"], table["v(refclk)"], level)[0] - (PROBE_EDGE + EDGE / 2)
     feedback = list(measure.crossings(table["time"], table["v(fbclk)"], level))
     after_probe = [index for index, edge in enumerate(feedback) if edge > PROBE_EDGE + 0.2e-9]
@@ -442,6 +496,12 @@ def closed_loop(folder, cells, band, lock, node):
         presets[name] = target - drift
         log(f"v({name}) drifts {drift * 1e3:+.3f} mV by {arrival * 1e9:.3f} ns with the pump off, "
             f"preset {presets[name]:.6f} V")
+    if probe is not None:
+        error = float(np.interp(arrival, table["time"], table[f"v({probe})"])) - bias[probe]
+        log(f"v({probe}) is {error * 1e3:+.3f} mV from its operating point at {arrival * 1e9:.3f} ns")
+        if abs(error) > BIAS_SETTLED:
+            raise BenchError(f"PBIAS is {error * 1e3:+.3f} mV from its operating point at the first counted "
+                             f"REF edge, beyond {BIAS_SETTLED * 1e3:.1f} mV: the start-up is too short")
 
     # 48 reference cycles
     data = folder / "closed.dat"
@@ -449,7 +509,7 @@ def closed_loop(folder, cells, band, lock, node):
     edges = [PROBE_EDGE, clearing] + [first_edge + cycle * REFERENCE_PERIOD for cycle in range(CYCLES + 1)]
     stop = edges[-1] + 0.3e-9
     text = deck("loop bench closed loop", cells, band, MID_TRIM, enable, reference_source(edges, clearing),
-                stop, data, preset_line(presets), saved)
+                stop, data, "\n".join([preset_line(presets), bias_lines]), saved)
     ngspice.run(text, folder, "closed")
     table = measure.read_table(data, saved)
     time = table["time"]
@@ -512,11 +572,7 @@ def closed_figures(table, reference, feedback, lock, nodes):
 # ----------------------------------------------------------------------------
 def model_run(folder, lock, kvco, run):
     """Model errors from the transistors' start, and the figures that compare them."""
-    if not MODEL_BENCH.is_file():
-        raise BenchError(f"{MODEL_BENCH.name} is not in benches/, so the loop model cannot run")
-    spec = importlib.util.spec_from_file_location("model_bench", MODEL_BENCH)
-    blocks = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(blocks)
+    blocks = model_bench()
     from blendt import model
 
     loop = blocks.block_parameters(Path(folder) / "model", vdd(), DIVIDE_RATIO, lock, kvco)
@@ -570,7 +626,10 @@ def main():
     kvco = opened.kappa * TARGET_FREQUENCY
     log(f"band {band}, lock VCTRL {lock:.5f} V, kappa {opened.kappa:.4f} /V, Kvco {kvco / 1e9:.4f} GHz/V")
 
-    run = closed_loop(folder, cells, band, lock, node)
+    bias, probe = bias_presets(folder, cells, lock * (1 + VCTRL_OFFSET))
+    log(f"bias and pump nodes preset from their operating point: {len(bias)} nodes, "
+        f"v({probe}) = {bias[probe]:.6f} V")
+    run = closed_loop(folder, cells, band, lock, node, bias, probe)
     print(f"band = {band}")
     print(f"lock_vctrl_v = {lock:.5f}")
     print(f"kappa_per_v = {opened.kappa:.4f}")

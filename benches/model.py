@@ -52,7 +52,7 @@ PUMP_POINTS = (0.27, 0.35, 0.43)
 TRIM_CODES = (0, 31, 32, 33, 63)
 
 # PBIAS needs up to 35 ns from power-up, as the pump's replica loop settles
-DETECTOR_SETTLE = 40e-9
+DETECTOR_SETTLE = 16e-9                          # from the bias operating point; 40 ns from 0 V
 DETECTOR_SPACING = 4e-9                          # the reference period
 DETECTOR_LEADS = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, -100e-12, 0.0)   # FB after REF is positive
 SETTLED_EVENTS = 4
@@ -464,9 +464,53 @@ def pump_currents(folder, requests):
 
 
 # ----------------------------------------------------------------------------
+# Bias start
+# ----------------------------------------------------------------------------
+BIAS_DRIVEN = {"vdd", "pdn", "en", "up", "upb", "dn", "dnb", "out"} | {f"t{bit}" for bit in range(6)}
+
+
+def bias_deck(header, netlist, vctrl, enable):
+    """Operating point of bias and cp, UP and DN off, mid trim, OUT at vctrl."""
+    levels = {"pdn": 0, "en": enable, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    levels.update({f"t{bit}": level for bit, level in enumerate(bits(MID_CODE, 6))})
+    return f"""model bench bias operating point
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+{static_pins(levels)}
+xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
+vout out 0 {vctrl:.6f}
+.control
+op
+print all
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def bias_point(folder, header, netlist, vctrl, enable):
+    """{node: volts} of bias (instance xb) and cp (xc) at their operating point.
+
+    Transient decks preset these nodes, so that PBIAS starts near its
+    settled value instead of charging its decoupling from 0 V, which took up
+    to 35 ns. Driven pins, their sources and device-internal nodes are left out.
+    """
+    text = ngspice.run(bias_deck(header, netlist, vctrl, enable), folder, "bias")
+    voltages = ngspice.node_voltages(text)
+    kept = {node: value for node, value in voltages.items()
+            if "#" not in node and node not in BIAS_DRIVEN and not node.startswith("drive_")}
+    if "pbias" not in kept or not any(node.startswith("xc.") for node in kept):
+        raise BenchError("the bias operating point printed no PBIAS or no node inside cp")
+    return kept
+
+
+# ----------------------------------------------------------------------------
 # Detector reset
 # ----------------------------------------------------------------------------
-def detector_deck(vctrl, data, stop, reference, feedback):
+def detector_deck(vctrl, data, stop, reference, feedback, presets=None):
     header, netlist = environment()
 
     def pulses(edges):
@@ -508,6 +552,7 @@ cw8 nbias  0 {{wire_cap}}
 cw9 ncas   0 {{wire_cap}}
 cw10 pbias 0 {{wire_cap}}
 cw11 pcas  0 {{wire_cap}}
+{ngspice.initial_conditions(presets or {})}
 {control("v(refclk) v(fbclk) v(up) v(dn) i(vout)", data, stop)}"""
 
 
@@ -553,7 +598,9 @@ def reset_width(folder, vdd, vctrl):
     clearing = DETECTOR_SETTLE - CLEARING_LEAD
     data = Path(folder) / "detector.txt"
     stop = DETECTOR_SETTLE + len(DETECTOR_LEADS) * DETECTOR_SPACING
-    text = detector_deck(vctrl, data.name, stop, [clearing] + reference, [clearing] + feedback)
+    header, netlist = environment()
+    presets = bias_point(folder, header, netlist, vctrl, enable=1)
+    text = detector_deck(vctrl, data.name, stop, [clearing] + reference, [clearing] + feedback, presets)
     ngspice.run(text, folder, "detector")
     table = measure.read_table(data, ["v(refclk)", "v(fbclk)", "v(up)", "v(dn)", "i(vout)"])
     time, level = table["time"], vdd / 2

@@ -224,6 +224,13 @@ def node_voltages(log: str) -> dict[str, float]:
     return found
 
 
+def initial_conditions(levels: dict[str, float], per_line: int = 8) -> str:
+    """.ic statements setting {node: volts}, a few nodes to a line ('' for none)."""
+    items = [f"v({node})={value:.6f}" for node, value in levels.items()]
+    return "\n".join(".ic " + " ".join(items[start:start + per_line])
+                     for start in range(0, len(items), per_line))
+
+
 def bench_environment(error=SimulationError):
     """(folder, header path, netlist path, vdd) of a command bench under signoff.
 

@@ -75,6 +75,36 @@ named in each entry.
    so the 6 ns pump-off start-up would have closed the loop on unsettled
    pump currents. The start-up is now 40 ns.
 
+1.9 Start-up from the bias operating point
+   The 40 ns start-up of 1.8 was a sixth of the closed-loop run and most of
+   the 52 ns timing run. The bench now runs an operating point of bias and
+   cp with the pump off at the preset VCTRL and presets their 69 nodes in
+   both transient runs, so PBIAS starts at its settled value. Under uic the
+   other nodes still start at 0 V and pull PBIAS by up to 17 mV in the
+   first 4 ns, and it is back within 1.5 mV at 12 ns and 0.4 mV at 15 ns
+   (tt). The start-up is 20 ns, the timing run stops 1.5 reference periods
+   later, and the bench fails if PBIAS stands more than 1 mV from its
+   operating point at the first counted REF edge (-0.32 mV at tt, -0.34 mV
+   at ss). The detector run of the model uses the same operating point and
+   starts its events at 16 ns instead of 40 ns with the same settled
+   coincident charges (-0.027 and -0.065 fC at tt). Against the 40 ns
+   start, the lock cycles held (30 at tt, 36 at ss), the static error moved
+   0.004 ps at tt and 0.05 ps at ss, and the model error 0.01% and 0.09%.
+
+1.10 Time-step bound of the loop
+   The closed-loop run spends 91% of its time loading the BSIM-CMG devices,
+   at about 3.3 Newton iterations a time point, and its points are set by
+   the 1.5 ps step bound rather than by the truncation error. Over the
+   first 20 ns at tt, against a 1 ps bound, FB moved 1.7 ps with 1.5 ps,
+   4.2 ps with 2 ps, 7.5 ps with 2.5 ps and 34.6 ps with 5 ps, and the
+   3.5 and 5 ps runs of the whole loop stopped on "timestep too small" at
+   the reference buffer's input node. The whole tt loop with a 2 ps bound
+   gave the same lock cycle and a static error 0.11 ps from the 1.5 ps run
+   (0.28 ps at 2.5 ps) with a quarter fewer time points, so the loop's runs
+   use 2 ps. The solver (KLU or Sparse 1.3) and looser tolerances (reltol
+   2e-3, vntol 1e-5, abstol 1e-11) changed the iterations by under 5% and
+   the CPU time by under 9%, and were not kept.
+
 2. Charge pump and bias
 -----------------------
 

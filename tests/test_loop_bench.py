@@ -382,7 +382,7 @@ def fake_ngspice(bench, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(bench / "nokit"))
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
 
-    def run(**changes):
+    def run(bias=None, probe=None, **changes):
         case = dict(errors_ps=case_errors(), feedback="single", ratio=24, buffer_delay=15e-12,
                     fb_phase=1.3e-9, current_base=500e-6, current_slope=10e-6, drift=-0.5e-3)
         case.update(changes)
@@ -391,7 +391,7 @@ def fake_ngspice(bench, monkeypatch):
         monkeypatch.setenv("FAKE_LOOP_CASE", str(path))
         runs = bench / "runs"
         runs.mkdir(exist_ok=True)
-        return loop.closed_loop(runs, "cells.spice", 10, LOCK, NODE)
+        return loop.closed_loop(runs, "cells.spice", 10, LOCK, NODE, bias, probe)
     return run
 
 
@@ -558,10 +558,11 @@ def bench_main(bench, monkeypatch):
     monkeypatch.setattr(loop, "OpenLoop", lambda folder, cells: FakeOpenLoop(ring_law()))
     nodes = []
 
-    def closed_loop(folder, cells, band, lock, node):
+    def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
         nodes.append(node)
         return transistor_run()
     monkeypatch.setattr(loop, "closed_loop", closed_loop)
+    monkeypatch.setattr(loop, "bias_presets", lambda folder, cells, vctrl: ({"xcore.pbias": 0.43}, "xcore.pbias"))
     return nodes
 
 
@@ -592,3 +593,73 @@ def test_main_prints_model_figures(bench_main, fake_model, capsys):
     assert figures["model_lock_cycle"] == "38"
     assert figures["model_static_phase_error_ps"] == "5.125"
     assert float(figures["kappa_per_v"]) == pytest.approx(1.3, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Bias start
+# ----------------------------------------------------------------------------
+BIAS_CELLS = """.subckt bias VDD VSS PDN NBIAS NCAS PBIAS PCAS RBIAS VHALF
+.ends
+.subckt cp VDD VSS UP UPB DN DNB PUMPEN T0 T1 T2 T3 T4 T5 NBIAS NCAS PBIAS PCAS OUT
+.ends
+"""
+
+
+def test_core_instance_maps_ports_to_bench_and_core_nodes():
+    name, ports = loop.core_instance(BIAS_CELLS, loop.CORE.read_text(), "bias")
+    assert name == "xbias"
+    assert ports["pbias"] == "xcore.pbias"
+    assert ports["pdn"] == "pdn"
+    name, ports = loop.core_instance(BIAS_CELLS, loop.CORE.read_text(), "cp")
+    assert name == "xcp" and ports["out"] == "vctrl" and ports["t5"] == "t5"
+
+
+def test_core_instance_bad_netlists():
+    with pytest.raises(loop.BenchError, match="no bias"):
+        loop.core_instance(BIAS_CELLS.replace("bias VDD", "bias2 VDD"), loop.CORE.read_text(), "bias")
+    with pytest.raises(loop.BenchError, match="ports"):
+        loop.core_instance(BIAS_CELLS.replace(" VHALF", ""), loop.CORE.read_text(), "bias")
+
+
+class FakeBlocks:
+    def __init__(self, levels):
+        self.levels = levels
+
+    def environment(self):
+        return "header.sp", "cells.spice"
+
+    def bias_point(self, folder, header, netlist, vctrl, enable):
+        assert enable == 0 and vctrl == pytest.approx(0.3636)
+        return dict(self.levels)
+
+
+def test_bias_presets_in_the_core_names(bench, monkeypatch):
+    cells = bench / "cells.spice"
+    cells.write_text(BIAS_CELLS)
+    levels = {"pbias": 0.43, "vhalf": 0.35, "xb.na": 0.34, "xc.nip": 0.31}
+    monkeypatch.setattr(loop, "model_bench", lambda: FakeBlocks(levels))
+    presets, probe = loop.bias_presets(bench, cells, 0.3636)
+    assert probe == "xcore.pbias"
+    assert presets == {"xcore.pbias": 0.43, "xcore.vhalf": 0.35, "xcore.xbias.na": 0.34, "xcore.xcp.nip": 0.31}
+    monkeypatch.setattr(loop, "model_bench", lambda: FakeBlocks(dict(levels, stray=0.1)))
+    with pytest.raises(loop.BenchError, match="stray"):
+        loop.bias_presets(bench, cells, 0.3636)
+
+
+def test_closed_loop_presets_the_bias(fake_ngspice):
+    bias = {"xcore.pbias": 0.43, "xcore.xcp.nip": 0.31}
+    run = fake_ngspice(bias=bias, probe="xcore.pbias")
+    assert run.lock_cycle == 28
+    folder = Path(os.environ["FAKE_LOOP_CASE"]).parent / "runs"
+    for name in ("timing", "closed"):
+        text = (folder / f"{name}.sp").read_text()
+        levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", text))
+        assert float(levels["xcore.pbias"]) == pytest.approx(0.43)
+        assert float(levels["xcore.xcp.nip"]) == pytest.approx(0.31)
+
+
+def test_closed_loop_unsettled_bias_fails(fake_ngspice):
+    with pytest.raises(loop.BenchError, match="PBIAS"):
+        fake_ngspice(bias={"xcore.pbias": 0.43}, probe="xcore.pbias", drift=-2e-3)
+    with pytest.raises(loop.BenchError, match="no preset"):
+        fake_ngspice(bias={"xcore.vhalf": 0.35}, probe="xcore.pbias")

@@ -195,3 +195,34 @@ def test_unsettled_pump_fails():
         bench.coincident_charge(0.0, by_lead, 100e-6, 100e-6, 40 * PS)
     with pytest.raises(bench.BenchError):
         bench.coincident_charge(0.0, {0.0: 0.0}, 100e-6, 100e-6, 40 * PS)
+
+
+# ----------------------------------------------------------------------------
+# Bias start
+# ----------------------------------------------------------------------------
+PRINT_ALL = """pbias = 4.336379e-01
+xb.na = 3.476374e-01
+xc.nip = 3.482231e-01
+n.xb.n3#di = 6.726185e-01
+vdd#branch = -1.2e-04
+drive_pdn = 0.000000e+00
+pdn = 0.000000e+00
+t5 = 7.000000e-01
+out = 3.500000e-01
+"""
+
+
+def test_bias_point_keeps_the_circuit_nodes(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(bench.ngspice, "run", lambda deck, folder, name: decks.append(deck) or PRINT_ALL)
+    levels = bench.bias_point(tmp_path, "header.sp", "cells.spice", 0.35, enable=0)
+    assert levels == {"pbias": pytest.approx(0.4336379), "xb.na": pytest.approx(0.3476374),
+                      "xc.nip": pytest.approx(0.3482231)}
+    assert "vout out 0 0.350000" in decks[0]
+    assert "vpin_en drive_en 0 0" in decks[0] and "vpin_t5 drive_t5 0 {vdd}" in decks[0]
+
+
+def test_bias_point_without_pbias_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.ngspice, "run", lambda deck, folder, name: PRINT_ALL.replace("pbias", "pb"))
+    with pytest.raises(bench.BenchError, match="PBIAS"):
+        bench.bias_point(tmp_path, "header.sp", "cells.spice", 0.35, enable=1)

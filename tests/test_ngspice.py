@@ -251,3 +251,12 @@ def test_bench_environment_fails_on_a_bad_entry(tmp_path, monkeypatch, name, val
 
     with pytest.raises(Refused):
         ng.bench_environment(Refused)
+
+
+def test_initial_conditions_a_few_nodes_to_a_line():
+    levels = {f"n{index}": index / 10 for index in range(9)}
+    lines = ng.initial_conditions(levels, per_line=4).splitlines()
+    assert len(lines) == 3
+    assert lines[0] == ".ic v(n0)=0.000000 v(n1)=0.100000 v(n2)=0.200000 v(n3)=0.300000"
+    assert lines[2] == ".ic v(n8)=0.800000"
+    assert ng.initial_conditions({}) == ""
