@@ -59,7 +59,7 @@ SETTLED_EVENTS = 4
 CLEARING_LEAD = 1e-9
 CHARGE_AGREEMENT = 0.1e-15
 INPUT_HIGH = 400e-12
-CHARGE_WINDOW = 700e-12
+CHARGE_WINDOW = 3e-9                             # the pump's tail runs past 590 ps at the hot corners
 QUIET_WINDOW = 200e-12
 GAIN_TOLERANCE = 0.2
 

@@ -32,7 +32,8 @@ MID_KINDS = ("prime", "up", "dn", "both")
 TRIM_KINDS = ("prime", "dn")
 LEAD = 200e-12
 FIRST_EVENT = 0.4e-9
-SPACING = 0.6e-9
+SPACING = 1.5e-9                # the pump's tail ends near 1.2 ns at the hot corners
+CURVE_SPACING = 0.6e-9          # trim curve runs, read for their plateau current alone
 INPUT_HIGH = 300e-12
 EDGE = 15e-12
 MAX_STEP = 2e-12
@@ -41,7 +42,7 @@ R1_NOMINAL = 2e3
 LEAK_TEMP = 125
 
 # windows relative to the leading detector input edge
-CHARGE_WINDOW = (-50e-12, 450e-12)
+CHARGE_WINDOW = (-50e-12, 1.4e-9)
 PLATEAU_WINDOW = (110e-12, 210e-12)
 
 # amplifier step: VCTRL steps by STEP_SIZE at STEP_AT, pump idle
@@ -167,19 +168,19 @@ def input_pulses(edges):
     return pwl(points)
 
 
-def events(kinds):
+def events(kinds, spacing=SPACING):
     """(kind, time of the leading input edge) for every event of a run."""
-    return [(kind, FIRST_EVENT + index * SPACING) for index, kind in enumerate(kinds)]
+    return [(kind, FIRST_EVENT + index * spacing) for index, kind in enumerate(kinds)]
 
 
-def transient_deck(title, code, voltage, kinds, initial, data, max_step=MAX_STEP):
+def transient_deck(title, code, voltage, kinds, initial, data, max_step=MAX_STEP, spacing=SPACING):
     header = ngspice.environment_header()
-    plan = events(kinds)
+    plan = events(kinds, spacing)
     reference = [t + (LEAD if kind == "dn" else 0.0) for kind, t in plan]
     feedback = [t + (LEAD if kind == "up" else 0.0) for kind, t in plan]
     # Stop a fraction of a step off the 2 ps grid: a stop time on the grid leaves a last
     # step of a few 1e-24 s that ngspice rejects as too small.
-    stop = plan[-1][1] + SPACING + max_step / 4
+    stop = plan[-1][1] + spacing + max_step / 4
     inputs = f"""vref refsource 0 pwl({input_pulses(reference)})
 rref refsource refin 1k
 xrefbuf vdd 0 refin ref refbuf
@@ -349,17 +350,18 @@ def branch(table, kind):
     return -current if kind == "up" else current
 
 
-def pulse_figures(table, vdd, kinds):
+def pulse_figures(table, vdd, kinds, spacing=SPACING):
     """Charge of every event; plateau current, turn-on and turn-off delays of the single
     ones; for a coincident event, the turn-on and turn-off skews of UP against DN."""
     time, current = table["time"], table["i(vout)"]
     result = {}
     plateaus = {}
-    for kind, start in events(kinds):
+    integrated = (CHARGE_WINDOW[0], min(CHARGE_WINDOW[1], spacing + CHARGE_WINDOW[0]))
+    for kind, start in events(kinds, spacing):
         if kind == "prime":
             continue
-        charge = measure.charge(time, current, start + CHARGE_WINDOW[0], start + CHARGE_WINDOW[1])
-        end = start + SPACING
+        charge = measure.charge(time, current, start + integrated[0], start + integrated[1])
+        end = start + spacing
         if kind == "both":
             edges = {}
             for side in ("up", "dn"):
@@ -401,11 +403,11 @@ def delay_td(table, vdd):
     return td_up, td_dn
 
 
-def run_pulses(folder, name, code, voltage, kinds, initial, vdd):
+def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing=SPACING):
     data = Path(folder) / f"{name}.txt"
     title = f"pump bench trim code {code} at {voltage} V"
     try:
-        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data), folder, name)
+        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data, spacing=spacing), folder, name)
     except ngspice.SimulationError as error:
         # At ff and -40 C one run stopped on a 2.5e-24 s step near the first
         # DN pulse; the same deck runs through with half the step, so a run
@@ -414,10 +416,10 @@ def run_pulses(folder, name, code, voltage, kinds, initial, vdd):
             raise
         print(f"{name}: the run stopped on its time step, so it is run again with a "
               f"{MAX_STEP / 2:.1e} s step", file=sys.stderr)
-        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data, MAX_STEP / 2),
+        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data, MAX_STEP / 2, spacing),
                     folder, name + "_fine")
     table = measure.read_table(data, TRACES)
-    return pulse_figures(table, vdd, kinds), table
+    return pulse_figures(table, vdd, kinds, spacing), table
 
 
 def step_response(table):
@@ -443,21 +445,35 @@ def step_response(table):
             "amp_step_overshoot_pct": 100.0 * overshoot, "amp_step_final_mv": 1e3 * final}
 
 
-def charges(pulses):
-    up = pulses["up"]["charge"]
-    down = -pulses["dn"]["charge"]
+def charges(pulses, common=0.0):
+    """UP and DN event charges less `common`, both as magnitudes."""
+    up = pulses["up"]["charge"] - common
+    down = -(pulses["dn"]["charge"] - common)
     if up <= 0 or down <= 0:
         raise BenchError(f"pulse charge of the wrong sign: up {up:.4g} C, dn {-down:.4g} C")
     return up, down
 
 
 def mismatch(pulses):
-    """|Qup - Qdn| / mean in percent, Qdn taken as a magnitude."""
+    """|signed_mismatch| in percent."""
     return abs(signed_mismatch(pulses))
 
 
 def signed_mismatch(pulses):
-    """(Qup - Qdn) / mean in percent, Qdn taken as a magnitude."""
+    """(Qup - Qdn) / mean in percent over the lead alone.
+
+    The coincident event's charge, which every event carries with it (its
+    reset overlap and the pump's tail), is taken off both events, so this is
+    the balance of the UP and DN currents that the trim can null.
+    """
+    if "both" not in pulses:
+        raise BenchError("the current balance needs the coincident event's charge")
+    up, down = charges(pulses, pulses["both"]["charge"])
+    return 100.0 * (up - down) / (0.5 * (up + down))
+
+
+def event_mismatch(pulses):
+    """(Qup - Qdn) / mean in percent of the whole events, coincident charge included."""
     up, down = charges(pulses)
     return 100.0 * (up - down) / (0.5 * (up + down))
 
@@ -474,13 +490,15 @@ def main():
     figures["leak_out_125c_na"] = leakage(folder / "op")
     initial = {voltage: initial_state(folder / "op", voltage) for voltage in VCTRL_POINTS}
 
+    # codes 31 and 33 give whole-event charges beside the mid code's, the rest currents
     jobs = [("mid", MID_CODE, voltage, MID_KINDS) for voltage in VCTRL_POINTS]
     jobs += [("trim", code, CENTRE, TRIM_KINDS) for code in CODES if code != MID_CODE]
 
     def job(entry):
         kind, code, voltage, kinds = entry
         name = f"code{code:02d}_{label(voltage)}"
-        return entry, run_pulses(folder / name, name, code, voltage, kinds, initial[voltage], vdd)
+        spacing = SPACING if kind == "mid" or abs(code - MID_CODE) == 1 else CURVE_SPACING
+        return entry, run_pulses(folder / name, name, code, voltage, kinds, initial[voltage], vdd, spacing)
 
     def step_job():
         data = folder / "step" / "step.txt"
@@ -506,6 +524,7 @@ def main():
         figures[f"idn_ua_{label(voltage)}"] = -1e6 * middle[voltage]["dn"]["current"]
     for voltage in VCTRL_POINTS:
         figures[f"mismatch_mid_nominal_{label(voltage)}_pct"] = signed_mismatch(middle[voltage])
+        figures[f"event_mismatch_mid_{label(voltage)}_pct"] = event_mismatch(middle[voltage])
     figures["mismatch_mid_nominal_pct"] = max(mismatch(middle[v]) for v in VCTRL_POINTS)
     centre = middle[CENTRE]
     figures["icp_r1_v"] = 0.5 * (centre["up"]["current"] - centre["dn"]["current"]) * R1_NOMINAL * scale
@@ -536,8 +555,8 @@ def main():
     figures["trim_range_high_pct"] = 100.0 * (curve[-1] / reference - 1)
 
     # one code either side of the middle moves the charge balance by one LSB each
-    below = {"up": centre["up"], "dn": trim[MID_CODE - 1]["dn"]}
-    above = {"up": centre["up"], "dn": trim[MID_CODE + 1]["dn"]}
+    below = {"up": centre["up"], "dn": trim[MID_CODE - 1]["dn"], "both": centre["both"]}
+    above = {"up": centre["up"], "dn": trim[MID_CODE + 1]["dn"], "both": centre["both"]}
     figures["mismatch_code_31_pct"] = signed_mismatch(below)
     figures["mismatch_code_33_pct"] = signed_mismatch(above)
     figures["mismatch_per_code_pct"] = 0.5 * (figures["mismatch_code_31_pct"]

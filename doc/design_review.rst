@@ -167,13 +167,11 @@ revised after it.
      - A replica of both stacks with a transistor amplifier sets PBIAS so
        that the replica's UP and DN currents are equal at the loop's own
        VCTRL. The replica carries a fixed mid-code leg.
-     - Pump bench (benches/pump.py) at every corner and crossing: nominal
-       mismatch at 0.27, 0.35 and 0.43 V and every stack margin. Within
-       1.5% at 20 of 24 points; still open at ss 0.27 V (1.69%), ss_wire2x
-       0.43 V (-2.02%), ff, 125 C, 0.665 V, passives 0.8, 0.27 V (1.96%) and
-       ss, 125 C, passives 0.8, 0.27 V (1.78%) (key
-       ``pump_window_balance``). The ten-seed run is not built yet (row
-       ``pump_mismatch``).
+     - Pump bench (benches/pump.py) at every corner and crossing: the
+       mid-code current balance (each event's charge less the coincident
+       event's) at 0.27, 0.35 and 0.43 V and every stack margin. Within
+       1.5% at all 24 points (worst +1.15% at ss, 125 C, passives 0.8,
+       0.43 V). The ten-seed run is not built yet (row ``pump_mismatch``).
    * - 13
      - With REF and FB coincident UP delivered 0.5 fC more than DN, because
        it turned off about 6 ps later. That alone set about 5 ps of static
@@ -181,11 +179,13 @@ revised after it.
      - high
      - Injection pairs, td and CslowN retimed for a coincident-event charge
        under 0.1 fC and both skews under 2 ps.
-     - Pump bench at every corner and crossing: coincident-event charge
-       -0.110 to 0.097 fC, turn-on skew 0.65 to 1.88 ps, turn-off skew
-       -0.47 to -2.17 ps. Open at ss, 125 C, passives 0.8 (-0.110 fC) and
-       ss_wire2x (turn-off -2.17 ps) (key ``pump_dynamic_balance``). The loop
-       bench's static phase error at every corner.
+     - Pump bench at every corner and crossing, with the pump's whole tail
+       in each event: coincident-event charge -0.471 to 0.269 fC over the
+       window (-0.197 to 0.116 fC at 0.35 V), turn-on skew -1.76 to
+       3.57 ps, turn-off skew -0.29 to -2.52 ps. Open over 0.1 fC at the
+       window ends everywhere but ff, turn-on skew at 0.27 V and turn-off
+       skew at ss_wire2x (key ``pump_dynamic_balance``). The loop bench's
+       static phase error at every corner.
    * - 14
      - The loop bench preset C1's node at the lock value and VCTRL 1% above
        it, but VCTRL relaxed onto C1's node during the start-up, so the

@@ -262,6 +262,82 @@ named in each entry.
    source steps did not help. 1 GOhm from every node to ground (rshunt)
    runs at every corner and moves no current by more than 1 nA.
 
+2.26 Trim units in triode at the hot corners (open)
+   The trim units' drains sit at the DN cascode's source. At ss, 125 C,
+   0.665 V with passives 0.8 that node is 0.14 to 0.16 V, so every unit
+   runs in triode and follows its drain as well as its gate. The chain
+   carries its share there only with NTRIM near 0.63 V against a 0.665 V
+   supply, which leaves a PMOS reference mirror no headroom, and this
+   rather than the mirror's size is why the chain got 0.50 of its share.
+   Units long enough for gm/Id of 6 /V at ff, -40 C, 0.735 V with passives
+   1.2 lose still more share at the hot corner, since the cold fast unit
+   runs at about 0.75 of the hot slow current. While the units' drains sit
+   at that node the two targets conflict at the device level. The units
+   need a drain node that does not follow the corner.
+
+2.27 Amplifier on NTRIM
+   An amplifier that drove NTRIM to match the reference mirror's drains
+   restored the share, but NTRIM became a high-impedance node carrying
+   every unit's gate and rang for nanoseconds after each run's start. Runs
+   starting from the mid-code operating point read an LSB of 2.27% and
+   0.89 LSB a code at ff, -40 C, 0.735 V with passives 1.2.
+
+2.28 Helper current into the trim chain
+   With the chain left diode-connected and a PMOS helper closing the share
+   deficit (its gate set by an amplifier from a copy of the reference
+   mirror), Icp R1 held 0.190 to 0.211 V at all eight corners and
+   crossings (pump bench). The window then moved as 2.21 predicts, to
+   -1.03, -2.58 and -3.80% at ss, 125 C with passives 0.8 (15 of 24 points
+   within 1.5%). The coincident charge reached -0.36 fC there, gm/Id rose
+   to 8.60 at the fast cold crossing, and the slow cold amplifier step
+   took 21.9 ns against 8.8. The helper's gate needed 160 fins of
+   capacitance to keep the ss_wire2x step run settling.
+
+2.29 Dump level sets the window
+   Between DN pulses the trim current flows into the dump node, held a
+   gate drop under NCAS, which stands 19 mV above the on level at ss,
+   125 C with passives 0.8 and 8 mV at the fast cold crossing. The units'
+   drains step by that difference at every DN edge. A dump follower of half
+   the fins lowered it by 19 to 30 mV and moved the window by -3.9 to
+   -5.3%, about 0.13 to 0.28% a millivolt, most at the cold fast crossing.
+   The present window at the hot corners is held partly by this offset and
+   partly by the collapsed share, so a resized follower shifts every point
+   at once.
+
+2.30 NBIAS copy out of step
+   The NBIAS leg carried 0.94 of the reference current at ss, 125 C with
+   passives 0.8, because its copy ran 56 to 84 mV nearer triode than the
+   reference. Copies of four times the fins raised it to 0.977 and moved
+   Icp R1 from 0.159 to 0.167 V there, but to 0.218 V at the fast cold
+   crossing. Longer copies changed nothing and moved NCAS.
+
+2.31 Longer trim units
+   Units of 800 nm met gm/Id of 6 /V at every corner and crossing (worst
+   5.78) but took Icp R1 to 0.152 V and the window to +4.13% at ss, 125 C
+   with passives 0.8 (16 of 24 points within 1.5%).
+
+2.32 Charge window shorter than the pump's tail
+   The pump bench spaced its events 0.6 ns apart and integrated each over
+   500 ps. At the hot corners charge kept flowing out of the output for
+   about 1.2 ns after each event (ss_wire2x, 0.43 V: -0.5 fC after every
+   event, the coincident one included), so the bench cut a different part
+   of the tail from each event and read -2.09% at 0.43 V where the whole
+   events give -6.35%. Events of the mid-code runs are now 1.5 ns apart and
+   each is integrated over 1.45 ns, as in the locked loop, where the whole
+   tail reaches C1 before the next edge. The tail belongs to every event
+   alike, so the window balance is taken on the leads alone: each event's
+   charge less the coincident event's, which is the balance of the UP and
+   DN currents that the replica and the trim act on. The whole-event
+   figures are printed beside it, and the common charge is judged as the
+   coincident-event charge (dynamic balance), where the tail now shows in
+   full. Trim-curve runs other than codes 31 and 33 are read for their
+   plateau current alone and keep the 0.6 ns spacing.
+
+2.33 Two simulators a pump bench
+   The pump bench runs its VCTRL points in two threads, so one bench at
+   one corner with -j 1 runs two ngspice processes. Core counts must
+   allow for it.
+
 3. Oscillator
 -------------
 

@@ -51,12 +51,12 @@ def branch_pulse(start, on, off, amplitude):
             (off - 10 * PS, amplitude), (off + 10 * PS, 0.0)]
 
 
-def transient(kinds=KINDS, skip=(), step=PS, up_shift=0.0):
+def transient(kinds=KINDS, skip=(), step=PS, up_shift=0.0, spacing=pump.SPACING):
     """One run: detector outputs, output branches and i(vout) for every event."""
-    stop = pump.events(kinds)[-1][1] + pump.SPACING
+    stop = pump.events(kinds, spacing)[-1][1] + spacing
     time = np.arange(0.0, stop + step / 2, step)
     traces = {"up": [(0.0, 0.0)], "dn": [(0.0, 0.0)], "iup": [(0.0, 0.0)], "idn": [(0.0, 0.0)]}
-    for kind, start in pump.events(kinds):
+    for kind, start in pump.events(kinds, spacing):
         if kind in skip:
             continue
         coincident = kind in ("both", "prime")
@@ -176,6 +176,15 @@ def test_pulse_figures_known_answer():
     assert both["off_skew"] == pytest.approx(OFF_DELAY["up"] - OFF_DELAY["dn"], abs=1e-16)
 
 
+def test_pulse_figures_at_the_trim_curve_spacing():
+    result = pump.pulse_figures(transient(spacing=pump.CURVE_SPACING), VDD, KINDS, pump.CURVE_SPACING)
+    for kind in ("up", "dn"):
+        assert result[kind]["charge"] == pytest.approx(expected_charge(kind), rel=1e-6)
+        assert result[kind]["current"] == pytest.approx(UP_CURRENT if kind == "up" else DN_CURRENT, rel=1e-9)
+    with pytest.raises(pump.measure.MeasureError):
+        pump.pulse_figures(transient(spacing=pump.CURVE_SPACING), VDD, KINDS)
+
+
 def test_pulse_figures_skip_the_prime_event():
     kinds = ("prime",) + KINDS
     primed = pump.pulse_figures(transient(kinds=kinds), VDD, kinds)
@@ -277,8 +286,8 @@ def test_delay_td_stuck_node():
 # ----------------------------------------------------------------------------
 # Charge mismatch
 # ----------------------------------------------------------------------------
-def pulses(up, down):
-    return {"up": {"charge": up}, "dn": {"charge": down}}
+def pulses(up, down, common=0.0):
+    return {"up": {"charge": up}, "dn": {"charge": down}, "both": {"charge": common}}
 
 
 def test_mismatch_known_answer():
@@ -289,6 +298,14 @@ def test_mismatch_known_answer():
     assert pump.mismatch(pulses(4.0e-15, -4.0e-15)) == 0.0
 
 
+def test_mismatch_takes_off_the_coincident_charge():
+    # leads of 4.0 and 3.6 fC under a coincident charge of +0.2 and of -0.2 fC
+    assert pump.signed_mismatch(pulses(4.2e-15, -3.4e-15, 0.2e-15)) == pytest.approx(100 * 0.4 / 3.8)
+    assert pump.signed_mismatch(pulses(3.4e-15, -4.2e-15, -0.2e-15)) == pytest.approx(-100 * 0.4 / 3.8)
+    assert pump.event_mismatch(pulses(4.2e-15, -3.4e-15, 0.2e-15)) == pytest.approx(100 * 0.8 / 3.8)
+    assert pump.event_mismatch(pulses(3.4e-15, -4.2e-15, -0.2e-15)) == pytest.approx(-100 * 0.8 / 3.8)
+
+
 def test_mismatch_bad_charges():
     with pytest.raises(pump.BenchError):
         pump.mismatch(pulses(4.0e-15, 3.6e-15))
@@ -296,8 +313,12 @@ def test_mismatch_bad_charges():
         pump.mismatch(pulses(-4.0e-15, -3.6e-15))
     with pytest.raises(pump.BenchError):
         pump.mismatch(pulses(0.0, -3.6e-15))
+    with pytest.raises(pump.BenchError):
+        pump.mismatch(pulses(4.0e-15, -3.6e-15, 4.0e-15))
+    with pytest.raises(pump.BenchError, match="coincident"):
+        pump.mismatch({"up": {"charge": 4.0e-15}, "dn": {"charge": -3.6e-15}})
     with pytest.raises(KeyError):
-        pump.mismatch({"up": {"charge": 4.0e-15}})
+        pump.mismatch({"up": {"charge": 4.0e-15}, "both": {"charge": 0.0}})
 
 
 # ----------------------------------------------------------------------------
@@ -465,16 +486,31 @@ def code_pulses(code, kinds, up_charge, dn_charge, voltage):
     return result
 
 
+def lead_mismatch(up_fc, down_fc, voltage):
+    """Mismatch in percent of code_pulses' leads, its coincident charge taken off."""
+    common = 0.05 * voltage
+    up, down = up_fc - common, down_fc + common
+    return 100 * (up - down) / (0.5 * (up + down))
+
+
 def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     monkeypatch.setattr(pump, "margins", lambda folder: {"margin_min_mv": 12.0})
     monkeypatch.setattr(pump, "leakage", lambda folder: 7.0)
     monkeypatch.setattr(pump, "initial_state", lambda folder, voltage: "")
-    monkeypatch.setattr(pump, "run_pulses", lambda folder, name, code, voltage, kinds, initial, vdd: (
-        code_pulses(code, kinds, up_charge, dn_charge, voltage), None))
+    spacings = {}
+
+    def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing):
+        spacings[name] = spacing
+        return code_pulses(code, kinds, up_charge, dn_charge, voltage), None
+    monkeypatch.setattr(pump, "run_pulses", run_pulses)
     monkeypatch.setattr(pump, "delay_td", lambda table, vdd: (12 * PS, 17 * PS))
     monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: "")
     monkeypatch.setattr(pump.measure, "read_table", lambda path, names: step_table())
     pump.main()
+    # whole-event charges need the long spacing, the trim curve's currents do not
+    assert {name for name, spacing in spacings.items() if spacing == pump.SPACING} == {
+        "code32_0v27", "code32_0v35", "code32_0v43", "code31_0v35", "code33_0v35"}
+    assert sum(spacing == pump.CURVE_SPACING for spacing in spacings.values()) == 61
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
@@ -504,8 +540,11 @@ def test_main_figures(bench, monkeypatch, capsys):
     assert figures["turn_on_up_ps"] == pytest.approx(22.0, rel=1e-5)
     assert figures["turn_off_dn_ps"] == pytest.approx(9.0, rel=1e-5)
     assert (figures["td_up_ps"], figures["td_dn_ps"]) == pytest.approx((12.0, 17.0), rel=1e-5)
-    assert figures["mismatch_mid_nominal_0v35_pct"] == 0.0
-    assert figures["mismatch_mid_nominal_0v43_pct"] == pytest.approx(-100 * 0.1 / 3.95, rel=1e-5)
+    # the coincident charge (0.05 fC/V x VCTRL) comes off both leads
+    assert figures["event_mismatch_mid_0v35_pct"] == 0.0
+    assert figures["event_mismatch_mid_0v43_pct"] == pytest.approx(-100 * 0.1 / 3.95, rel=1e-5)
+    assert figures["mismatch_mid_nominal_0v35_pct"] == pytest.approx(lead_mismatch(4.0, 4.0, 0.35), rel=1e-5)
+    assert figures["mismatch_mid_nominal_0v43_pct"] == pytest.approx(lead_mismatch(3.9, 4.0, 0.43), rel=1e-5)
     assert figures["leak_out_125c_na"] == 7.0
     assert figures["margin_min_mv"] == 12.0
     assert figures["amp_step_peak_mv"] == pytest.approx(-30.0, abs=0.1)
@@ -521,7 +560,7 @@ def test_main_worst_mismatch_first_and_last(bench, monkeypatch, capsys, worst):
     dn = {0.27: -4.0e-15, 0.35: -4.0e-15, 0.43: -4.0e-15}
     up[worst] = 4.6e-15 if worst == 0.27 else 3.4e-15
     figures = run_main(bench, monkeypatch, capsys, up, dn)
-    worst_value = 100 * abs(up[worst] - 4.0e-15) / (0.5 * (up[worst] + 4.0e-15))
+    worst_value = abs(lead_mismatch(up[worst] * 1e15, 4.0, worst))
     assert figures["mismatch_mid_nominal_pct"] == pytest.approx(worst_value, rel=1e-5)
 
 

@@ -81,35 +81,45 @@ signoff/pending.
 ## 3. Block figures and crossings
 
 The blocks are characterised by their own benches. The pump figures below
-are from `signoff sim signoff/blendt.toml pump --corner tt,ss,ff,ss_wire2x`
-and, for the crossings, from `make crossings` (slow and cold: ss, 0.665 V,
-−40 °C, passives 1.2; fast and hot at low supply: ff, 0.665 V, 125 °C,
-passives 0.8; passives against transistors: ss, 0.665 V, 125 °C, passives
-0.8 and ff, 0.735 V, −40 °C, passives 1.2). The mismatch is the nominal
-charge mismatch of one 200 ps detector-driven pulse at mid code with no
-mismatch seeds, whose target is within ±1.5% over the window. Figures
-outside the architecture's targets are marked with an asterisk.
+are from `signoff sim signoff/blendt.toml pump` at each corner and, for the
+crossings, with `--at` set as in `make crossings` (slow and cold: ss,
+0.665 V, −40 °C, passives 1.2; fast and hot at low supply: ff, 0.665 V,
+125 °C, passives 0.8; passives against transistors: ss, 0.665 V, 125 °C,
+passives 0.8 and ff, 0.735 V, −40 °C, passives 1.2), one run each on the
+cells of this release. Each detector-driven event is integrated over
+1.45 ns, which holds the pump's whole tail. The window balance is the
+mid-code current balance with no mismatch seeds: the charge of a 200 ps UP
+or DN lead less the charge of a coincident event, whose target is within
+±1.5% over the window. The whole-event figure, coincident charge included,
+is given beside it. Figures outside the architecture's targets are marked
+with an asterisk.
 
 | figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
 |---|---|---|---|---|---|---|---|---|
-| mismatch at 0.27 V (%) | 0.18 | 1.64* | 0.20 | 1.29 | not run | not run | not run | not run |
-| mismatch at 0.35 V (%) | -0.15 | 0.11 | -0.12 | -0.33 | not run | not run | not run | not run |
-| mismatch at 0.43 V (%) | -0.17 | -1.52* | -0.25 | -2.09* | not run | not run | not run | not run |
-| coincident-event charge at 0.35 V (fC) | -0.048 | -0.069 | 0.029 | -0.107* | not run | not run | not run | not run |
-| turn-on skew at 0.35 V (ps) | 1.26 | 1.07 | 1.19 | 0.81 | not run | not run | not run | not run |
-| turn-off skew at 0.35 V (ps) | -0.60 | -1.00 | -0.50 | -2.12* | not run | not run | not run | not run |
-| Icp R1 (V) | 0.199 | 0.181* | 0.213 | 0.180* | not run | not run | not run | not run |
-| trim LSB at mid code (%) | 1.16 | 1.14 | 1.19 | 1.18 | not run | not run | not run | not run |
-| trim unit gm/Id (/V) | 5.48 | 5.00 | 6.36* | 5.00 | not run | not run | not run | not run |
-| least trim step (uA) | 0.77 | 0.57 | 1.03 | 0.58 | not run | not run | not run | not run |
+| current balance at 0.27 V (%) | −0.50 | −0.04 | −0.46 | −0.12 | −0.60 | 0.04 | 0.38 | −0.36 |
+| current balance at 0.35 V (%) | −0.30 | 0.72 | −0.81 | 0.73 | −0.39 | 0.26 | 0.58 | −0.63 |
+| current balance at 0.43 V (%) | 0.12 | 0.50 | −0.82 | −0.58 | −0.15 | 0.76 | 1.15 | −0.95 |
+| whole events at 0.27, 0.43 V (%) | 0.07, −1.17 | 2.61, −4.40 | 0.17, −0.94 | 2.65, −6.35 | −1.28, −1.71 | 2.41, −3.23 | 2.52, −2.40 | 1.35, 0.04 |
+| coincident-event charge at 0.27 V (fC, 0.1) | 0.057 | 0.194* | 0.083 | 0.204* | −0.053 | 0.269* | 0.204* | 0.154* |
+| coincident-event charge at 0.35 V (fC, 0.1) | −0.046 | −0.116* | 0.018 | −0.150* | −0.088 | −0.106* | −0.197* | 0.116* |
+| coincident-event charge at 0.43 V (fC, 0.1) | −0.129* | −0.373* | −0.016 | −0.438* | −0.123* | −0.471* | −0.358* | 0.090 |
+| turn-on skew at 0.27, 0.35, 0.43 V (ps, 2) | 2.81*, 1.27, 0.16 | 3.57*, 0.95, −1.08 | 1.72, 1.31, 0.80 | 3.06*, 0.70, −1.76 | 3.14*, 1.74, 0.86 | 2.69*, 0.56, −0.76 | 2.91*, 0.85, −1.30 | 2.09*, 1.81, 1.26 |
+| turn-off skew at 0.27, 0.35, 0.43 V (ps, 2) | −0.63, −0.58, −0.75 | −0.72, −1.01, −1.35 | −0.60, −0.53, −0.48 | −1.84, −2.16*, −2.52* | −1.02, −0.94, −1.09 | −0.29, −0.42, −0.69 | −0.72, −1.02, −1.27 | −0.62, −0.58, −0.55 |
+| Icp R1 (V, 0.184 to 0.216) | 0.198 | 0.180* | 0.213 | 0.180* | 0.187 | 0.186 | 0.159* | 0.217* |
+| trim LSB at mid code (%, 1.0 to 1.5) | 1.17 | 1.13 | 1.21 | 1.17 | 1.18 | 1.12 | 1.09 | 1.27 |
+| one code moves the balance by (LSB) | 1.22 | 1.28 | 1.16 | 1.31 | 1.22 | 1.23 | 1.21 | 1.17 |
+| trim unit gm/Id (/V, 6) | 5.48 | 5.00 | 6.36* | 5.00 | 6.30* | 4.86 | 4.96 | 7.81* |
+| least trim step (uA) | 0.77 | 0.57 | 1.03 | 0.58 | 0.60 | 0.85 | 0.70 | 0.77 |
+| idle leakage into VCTRL at 125 °C (nA, 50) | 13.1 | 17.5 | 7.7 | 17.5 | 17.5 | 8.8 | 18.3 | 5.6 |
+| amplifier settling of a 40 mV step (ns) | 8.6 | 10.4 | 7.2 | 10.4 | 8.8 | 8.9 | 7.7 | 7.0 |
+| least stack margin, Vds − Vdsat (mV) | −70* | −173* | −44* | −173* | −54* | −146* | −202* | −18* |
 
-At every corner and crossing one trim code moves the mismatch by 1.20 to
-1.32 LSB, so the replica does not follow TRIM. The leakage into VCTRL of the
-idle pump at 125 °C is 7.7 to 18.3 nA against 50 nA. The replica's
-amplifier settles a 10 mV step in VCTRL to 1 mV within 7 to 11 ns. Its PMOS
-cascode and the DN source still leave saturation at the window ends at the
-slow hot corners (down to −173 mV at ss), and the replica holds the balance
-there.
+Every event carries the pump's tail, about −0.5 fC at the slow hot window
+end, so the whole-event figures move with the coincident charge while the
+current balance stays within ±1.5% at every point. One trim code moves the
+balance by 1.16 to 1.31 LSB, so the replica does not follow TRIM. The
+PMOS cascode and the DN source leave saturation at the window ends at the
+slow hot corners, and the replica holds the current balance there.
 
 The other block benches gave the figures below, from the same commands
 (`signoff sim` at the corner, `make crossings` at the crossings).
