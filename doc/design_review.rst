@@ -232,9 +232,10 @@ revised after it.
        margins at 0.27 and 0.43 V in its log (least 3.6 mV, at ss with
        passives 0.8), kappa 1.16 to 1.43 /V on every band reaching 4 to
        6 GHz, band rows met. A scratch run of band 10 at tt gave the same
-       frequencies with 1 kOhm and 10 Ohm bit drivers. The first bank step
-       is 8.15% at ff, 125 C, 0.665 V with passives 0.8, over its 8% budget
-       (key ``ring_first_step``).
+       frequencies with 1 kOhm and 10 Ohm bit drivers. With the local
+       drivers the first bank step reached 8.15% at ff, 125 C, 0.665 V with
+       passives 0.8; bank units of 80 nm bring it to 7.24% there and at
+       most 7.10% elsewhere.
    * - 18
      - No single C1 of the first split met both the ss residue (12 ps share)
        and the ff margin: 22 pF gave 47 degrees at ff, 36 pF 25 ps of

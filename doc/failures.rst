@@ -363,7 +363,8 @@ named in each entry.
    One-fin l=40n bank units gave a band ratio of only 2.5 to 3, because each
    fin carries about 22.5 aF of fringe capacitance whatever its length.
    Longer units with fewer fins (l=90n) fixed it. Units of l=110n made the
-   first bank step 9.0% at ff, over the 8% budget, so 90 nm was kept (7.5%).
+   first bank step 9.0% at ff, over the 8% budget, so 90 nm was kept (7.5%)
+   until the local drivers moved it (3.13).
 
 3.5 Gain compressed at high VCTRL
    The V-to-I input device went into triode as its degeneration voltage rose
@@ -416,6 +417,18 @@ named in each entry.
    at 6 GHz. Each bit now has a two-inverter driver on the ring's supply.
    With 1 kOhm and 10 Ohm drivers band 10 gives the same frequencies to
    five digits, and the logic's B3 line ripples 0.03 mV.
+
+3.13 First bank step at the fast hot crossing
+   With the local bank drivers, 90 nm units made the first step 8.15% at
+   ff, 125 C, 0.665 V with passives 0.8 and 7.91% at ff. A unit's switched
+   capacitance scales with its length while its fringe does not, so the
+   first step falls by about 0.09% a nanometre there. 85 nm units gave
+   7.69% at that crossing, with 0.31% to spare. The units are now 80 nm
+   with the same fins, which gives 7.24% there and at most 7.10% at every
+   other corner and crossing (ring bench), with every overlap larger, kappa
+   within 0.003 /V of before and the ceilings unchanged. The band floors
+   rise by 0.17 to 0.23 GHz (highest 3.36 GHz at ss, 125 C with passives
+   0.8), so the band set spans 3.4:1 at tt (2.85 to 9.74 GHz).
 
 4. Detector and dividers
 ------------------------

@@ -132,10 +132,10 @@ The other block benches gave the figures below, from the same commands
 | detector reset, LONG high (ps, about 600) | 603 | 709 | 545 | 745 | 590 | 693 | 709 | 545 |
 | held VCTRL and C1 node from VHALF after 128 cycles (mV, 2) | 0.018 | 0.236 | 0.036 | 0.236 | 0.220 | 0.010 | 0.023 | 0.108 |
 | hold switch leakage at 125 °C (nA) | 0.11 | 0.19 | 0.09 | 0.19 | 0.19 | 0.31 | 0.19 | 0.09 |
-| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.276 to 1.305 | 1.235 to 1.245 | 1.256 to 1.291 | 1.235 to 1.246 | 1.376 to 1.431 | 1.229 to 1.242 | 1.164 to 1.181 | 1.277 to 1.301 |
-| first bank step (%, 8) | 6.55 | 5.95 | 7.91 | 5.92 | 5.28 | 8.15* | 5.90 | 7.97 |
-| band floor, ceiling (GHz) | 2.645, 9.737 | 2.503, 8.487 | 2.715, 11.394 | 2.488, 8.377 | 2.592, 8.403 | 2.643, 11.090 | 3.134, 10.451 | 1.959, 8.363 |
-| least band overlap (%, 8) | 14.57 | 13.65 | 14.19 | 13.68 | 15.99 | 13.47 | 13.68 | 12.59 |
+| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.275 to 1.305 | 1.235 to 1.246 | 1.257 to 1.291 | 1.235 to 1.246 | 1.375 to 1.432 | 1.229 to 1.243 | 1.164 to 1.181 | 1.277 to 1.302 |
+| first bank step (%, 8) | 5.84 | 5.32 | 7.04 | 5.29 | 4.73 | 7.24 | 5.27 | 7.10 |
+| band floor, ceiling (GHz) | 2.854, 9.737 | 2.688, 8.487 | 2.948, 11.394 | 2.671, 8.377 | 2.776, 8.403 | 2.870, 11.090 | 3.364, 10.451 | 2.128, 8.363 |
+| least band overlap (%, 8) | 14.89 | 14.30 | 14.52 | 14.09 | 16.34 | 14.07 | 13.97 | 13.21 |
 | least V-to-I margin, Vds − Vdsat (mV) | 15.8 | 12.0 | 18.7 | 12.0 | 15.9 | 7.8 | 3.6 | 24.7 |
 | divider: FB periods not N ring periods (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
