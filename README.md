@@ -51,26 +51,26 @@ measures on the blocks in the same run.
 
 | row | limit | tt | ss | ff | ss_wire2x | bench, source |
 |---|---|---|---|---|---|---|
-| band_floor | at most 4.0 GHz | 2.645 | 2.503 | 2.715 | 2.488 | ring, schematic |
+| band_floor | at most 4.0 GHz | 2.854 | 2.688 | 2.948 | 2.671 | ring, schematic |
 | band_ceiling | at least 6.0 GHz | 9.737 | 8.487 | 11.394 | 8.377 | ring, schematic |
-| band_overlap | at least 8% | 14.57 | 13.65 | 14.19 | 13.68 | ring, schematic |
-| lock_tt, lock (cycle) | at most 40 | 30 | 36 | 26 | 36 | loop, schematic |
-| static_phase_error | at most 20 ps | 2.78 | 11.49 | 0.55 | 10.58 | loop, schematic |
-| power | at most 12 mW (tt) | 0.499 | 0.388 | 0.681 | 0.396 | loop, schematic |
-| model_agreement | at most 20% | 1.48 | 0.88 | 1.03 | 1.53 | loop, model against schematic |
-| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.44 to 10.69 | 8.77 to 8.94 | 11.97 to 12.16 | 8.80 to 8.91 | model |
+| band_overlap | at least 8% | 14.89 | 14.30 | 14.52 | 14.09 | ring, schematic |
+| lock_tt, lock (cycle) | at most 40 | 30 | 37 | 26 | 36 | loop, schematic |
+| static_phase_error | at most 20 ps | 2.86 | 12.61 | 0.51 | 11.89 | loop, schematic |
+| power | at most 12 mW (tt) | 0.500 | 0.384 | 0.679 | 0.392 | loop, schematic |
+| model_agreement | at most 20% | 1.53 | 1.22 | 1.02 | 0.91 | loop, model against schematic |
+| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.48 to 10.70 | 8.89 to 8.93 | 11.94 to 12.04 | 8.82 to 8.95 | model |
 | phase_margin (least over N) | at least 50° | 56.4 | 58.6 | 52.1 | 58.5 | model |
 | area (estimate) | reported | 2654 µm² | | | | model bench, from the netlists |
 
-FB leads REF over cycles 41 to 48 at every corner (the signed static phase
-errors are −2.78, −11.49, −0.55 and −10.58 ps), which is the sign of the
-filter's settling tail from this start. The static error at ss is therefore mostly
-tail: the model, started from the same state, gives −11.33 ps there and
-locks at the same cycle. CLKOUT averaged 6.0 GHz within 0.023% over cycles
-41 to 48 at every corner, and lock is judged on counted cycles only (exactly
-one FB edge within half a period of the REF edge).
-The loop kept band 7 at tt (lock VCTRL 0.344 V), 5 at ss (0.356 V), 9 at ff
-(0.344 V) and 5 at ss_wire2x (0.365 V). The area estimate counts each device
+FB leads REF over cycles 41 to 48 at every corner (the signed static
+phase errors are −2.86, −12.61, −0.51 and −11.89 ps), which is the sign of
+the filter's settling tail from this start. The static error at ss is therefore mostly tail: the model, started
+from the same state, gives −11.07 ps there and locks at cycle 36 against
+the transistors' 37. CLKOUT averaged 6.0 GHz within 0.023% over cycles 41
+to 48 at every corner, and lock is judged on counted cycles only (exactly
+one FB edge within half a period of the REF edge). The loop kept band 8 at
+tt (lock VCTRL 0.347 V), 5 at ss (0.337 V), 10 at ff (0.340 V) and 5 at
+ss_wire2x (0.346 V). The area estimate counts each device
 as its fins times the 27 nm fin pitch times its length plus 34 nm, and each
 filter capacitor at 10 fF/µm², so C1 (25 pF) takes almost all of it.
 
@@ -201,31 +201,36 @@ delay, and the model's 48-cycle runs for both start signs and kappa at
 ## 6. Run times
 
 The ngspice CPU time of each bench, one thread a run, as printed by the
-bench (`ngspice_cpu_s`) in the `.ci/run` of this release, in a fresh clone on
-an 8-core machine. The sign-off run shared the machine with the project
-checks for its first minutes.
+bench (`ngspice_cpu_s`) in the `.ci/run` of this release's sources, in a
+fresh clone on an 8-core machine. The sign-off run shared the machine with
+the project checks for its first minutes.
 
 | bench | ngspice CPU at tt | at ss | what it runs |
 |---|---|---|---|
-| loop | 1526 s | 1409 s | 9 open-loop runs, a 52 ns timing run, 48 reference cycles plus a 40 ns start-up, and the model's block runs |
-| ring | 344 s | 345 s | 32 bands, one transient each, with the real tap loads |
-| pump | 214 s | 207 s | one run per VCTRL point and per trim code, operating points, a step response |
-| model | 262 s | 261 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
-| arbiter | 124 s | 131 s | two ratios, 16 judged decisions and an offset sweep |
-| hold | 6 s | 6 s | settling from 0 V and from VDD, leakage operating points |
-| divider | 437 s | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
+| loop | 1285 s | 1201 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
+| ring | 446 s | 457 s | 32 bands, one transient each, with the real tap loads |
+| pump | 333 s | 328 s | one run per VCTRL point and per trim code (mid-code events 1.5 ns apart), operating points, a step response |
+| model | 290 s | 304 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
+| arbiter | 194 s | 187 s | two ratios, 16 judged decisions and an offset sweep |
+| hold | 8 s | 7 s | settling from 0 V and from VDD, leakage operating points |
+| divider | 606 s | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
 
-The loop bench's budget is 15 minutes of CPU a corner, and it took 1374 to
-1654 s at the four corners, so the budget is not met. The first loop took
-662 s at tt; this release adds a 34 ns longer start-up for the replica
-amplifier, two open-loop runs, about 100 s of block runs for the model, and
-about 50 devices in the pump, ring and detector. The whole `.ci/run` took
-41 minutes of wall time, against the 30 minutes it aims at, most of it the
-four loop runs side by side. A second `.ci/run` of this release, after a
-change that only shares the benches' reading of the sign-off environment,
-gave the same figures in 45 minutes, with the loop at 1596 to 1863 s of CPU,
-so these times vary by about 15% from run to run. Both stand in
-signoff/pending.
+The loop bench's budget is 15 minutes of CPU a corner, and it took 1174 to
+1419 s at the four corners, so the budget is not met. The two runs of the
+previous release took 1374 to 1863 s. Three changes cut it: the bias and
+pump nodes now start from their operating point, so the start-up is 20 ns
+instead of 40 and the timing run half as long, the detector run of the
+model starts its events at 16 ns instead of 40, and the loop's time-step
+bound is 2 ps instead of 1.5 (failures 1.9 and 1.10). The closed-loop
+run itself (the 20 ns start-up and 48 reference cycles) took 839 to 1026 s
+of wall time at the four corners, since loading the BSIM-CMG devices is 91%
+of the time. The whole `.ci/run` took 40 minutes
+of wall time (2401 s), against the 30 minutes it aims at, most of it the
+four loop runs side by side. The ring and pump benches took longer than in
+the previous release, the pump because its mid-code events are now 1.5 ns
+apart (failures 2.32), the ring by about 30% with no change to its runs,
+which is the spread of these times between runs on a shared machine. Both
+budgets stand in signoff/pending.
 
 ## 7. Open items
 
@@ -235,9 +240,8 @@ reason, and `signoff run` still runs and prints it. The main ones are the
 logic and its cocotb bench, the OpenROAD flow, the spur and budget benches
 and the ten-seed mismatch run of the pump. The pending list also holds the
 architecture's block targets that are still missed at some corner or
-crossing, each with its best figure: the pump's window balance, dynamic
-balance and Icp R1, the trim units' gm/Id, the PMOS headroom, the
-detector's reset width, the ring's first bank step, and the loop bench's
-CPU budget with the CI time. The design failures
+crossing, each with its best figure: the pump's dynamic balance and
+Icp R1, the trim units' gm/Id, the PMOS headroom, the detector's reset
+width, and the loop bench's CPU budget with the CI time. The design failures
 met so far, with their causes and fixes, are in doc/failures.rst, and the
 coverage of the design review's findings in doc/design_review.rst.
