@@ -399,7 +399,7 @@ def bias_presets(folder, cells, vctrl):
     levels = blocks.bias_point(Path(folder) / "bias", header, str(Path(cells).resolve()), vctrl, enable=0)
     bias_name, bias_ports = core_instance(text, core, "bias")
     pump_name, _ = core_instance(text, core, "cp")
-    nets = dict(bias_ports)
+    nets = bias_ports
     presets = {}
     for node, value in levels.items():
         if node.startswith("xb."):
@@ -429,11 +429,6 @@ class ClosedRun:
     problems: list = field(default_factory=list)
 
 
-def preset_line(levels):
-    return ".ic " + " ".join(f"v({name})={level:.6f}" for name, level in levels.items())
-
-
-
 def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
     """Start-up with the pump off, then 48 reference cycles from the preset state.
 
@@ -457,12 +452,11 @@ def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
     bias = dict(bias or {})
     if probe is not None and probe not in bias:
         raise BenchError(f"PBIAS's node {probe} has no preset")
-    bias_lines = ngspice.initial_conditions(bias)
     watched = [f"v({probe})"] if probe is not None else []
     timing = folder / "timing.dat"
     text = deck("loop bench timing", cells, band, MID_TRIM, 0, reference_source([PROBE_EDGE]),
                 START_UP + 1.5 * REFERENCE_PERIOD, timing,
-                "\n".join([preset_line({name: target for name in nodes}), bias_lines]),
+                ngspice.initial_conditions({name: target for name in nodes} | bias),
                 ["v(refclk)", "v(fbclk)"] + probes + watched)
     ngspice.run(text, folder, "timing")
     table = measure.read_table(timing, ["v(refclk)", "v(fbclk)"] + probes + watched)
@@ -509,7 +503,7 @@ def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
     edges = [PROBE_EDGE, clearing] + [first_edge + cycle * REFERENCE_PERIOD for cycle in range(CYCLES + 1)]
     stop = edges[-1] + 0.3e-9
     text = deck("loop bench closed loop", cells, band, MID_TRIM, enable, reference_source(edges, clearing),
-                stop, data, "\n".join([preset_line(presets), bias_lines]), saved)
+                stop, data, ngspice.initial_conditions(presets | bias), saved)
     ngspice.run(text, folder, "closed")
     table = measure.read_table(data, saved)
     time = table["time"]

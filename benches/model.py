@@ -51,7 +51,7 @@ RETRIES = 1
 PUMP_POINTS = (0.27, 0.35, 0.43)
 TRIM_CODES = (0, 31, 32, 33, 63)
 
-# PBIAS needs up to 35 ns from power-up, as the pump's replica loop settles
+# bias and pump nodes start at their operating point (bias_point)
 DETECTOR_SETTLE = 16e-9                          # from the bias operating point; 40 ns from 0 V
 DETECTOR_SPACING = 4e-9                          # the reference period
 DETECTOR_LEADS = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, -100e-12, 0.0)   # FB after REF is positive

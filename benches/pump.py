@@ -468,13 +468,15 @@ def signed_mismatch(pulses):
     """
     if "both" not in pulses:
         raise BenchError("the current balance needs the coincident event's charge")
-    up, down = charges(pulses, pulses["both"]["charge"])
-    return 100.0 * (up - down) / (0.5 * (up + down))
+    return balance(*charges(pulses, pulses["both"]["charge"]))
 
 
 def event_mismatch(pulses):
     """(Qup - Qdn) / mean in percent of the whole events, coincident charge included."""
-    up, down = charges(pulses)
+    return balance(*charges(pulses))
+
+
+def balance(up, down):
     return 100.0 * (up - down) / (0.5 * (up + down))
 
 
