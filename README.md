@@ -42,8 +42,8 @@ with passives 1.2; ff 0.735 V −40 °C with passives 0.8; ss_wire2x as ss with
 every wire load doubled). Every figure is from the schematic, since no
 analog layout is drawn on ASAP7. The ring, loop and model figures are from
 the sign-off run `signoff run signoff/blendt.toml` that `.ci/run` made in a
-fresh clone of this release (an earlier sign-off run on the same cells gave
-the same figures). The loop rows come from the whole core on transistors for 48
+fresh clone of this release's sources (commit 5a2e4bb; later commits
+changed only documents). The loop rows come from the whole core on transistors for 48
 reference cycles at N = 24, started with both filter nodes 1% above the lock
 voltage and FB 20 degrees late at the first counted edge. The bandwidth and
 margin rows come from the Python model, whose parameters the model bench
