@@ -229,8 +229,9 @@ of wall time (2401 s), against the 30 minutes it aims at, most of it the
 four loop runs side by side. The ring and pump benches took longer than in
 the previous release, the pump because its mid-code events are now 1.5 ns
 apart (failures 2.32), the ring by about 30% with no change to its runs,
-which is the spread of these times between runs on a shared machine. Both
-budgets stand in signoff/pending.
+which is the spread of these times between runs on a shared machine. The
+ring and pump benches are over their 5-minute budgets as well. These
+budgets and the CI time stand in signoff/pending.
 
 ## 7. Open items
 
