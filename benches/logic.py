@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+# ============================================================================
+# logic.py    Logic bench around the loop model, and reset test
+# ============================================================================
+"""Block runs at the corner, the cocotb cases of blendt_ctrl and the reset test."""
+
+import importlib.util
+import json
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from blendt import measure, ngspice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+REFERENCE_FREQUENCY = 250e6
+WINDOW_POINTS = (0.27, 0.35, 0.43)
+# band 0 beyond the window, for the V-to-I's own limits
+WIDE_POINTS = (0.15, 0.27, 0.35, 0.43, 0.55, 0.70)
+# band 0 and each single-bit band, and band 31 to check the sum
+RING_BANDS = (0, 1, 2, 4, 8, 16, 31)
+PUMP_POINTS = (0.27, 0.35, 0.43)
+TRIM_CODES = (0, 16, 32, 48, 63)
+DIVIDER = (24, 0, 1)                              # N, S0, S1
+ARBITER = (20, 1, 0, 1.25e9)                      # N, S0, S1, prescaler clock
+
+RTL = ROOT / "rtl" / "blendt_ctrl.sv"
+TOP = "blendt_ctrl"
+CASES_MODULE = "logic_cases"
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+def ring_table(blocks, folder, vdd):
+    """{band: [(VCTRL, Hz), ...]} of the measured bands."""
+    ring = blocks.Ring(folder, vdd)
+    table = {}
+    for band in RING_BANDS:
+        points = WIDE_POINTS if band == 0 else WINDOW_POINTS
+        frequencies, voltages = ring.run(band, list(points))
+        table[band] = list(zip(voltages, frequencies))
+        log(f"band {band:2d}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in table[band]))
+    return table
+
+
+def pump_table(blocks, folder):
+    """{(VCTRL, code): (Iup, Idn)} at the window points."""
+    requests = [(voltage, code) for voltage in PUMP_POINTS for code in TRIM_CODES]
+    currents = blocks.pump_currents(folder, requests)
+    for (voltage, code), (up, down) in sorted(currents.items()):
+        log(f"pump code {code:2d} at {voltage:.2f} V: Iup {up * 1e6:7.2f} uA, Idn {down * 1e6:7.2f} uA")
+    return currents
+
+
+def arbiter_figures(arbiter, folder, header, netlist, vdd):
+    """(offset, short reset, long reset) in seconds from the arbiter's N = 20 run."""
+    ratio, select0, select1, clock = ARBITER
+    result = arbiter.run_ratio(ratio, select0, select1, clock, arbiter.SWEEP, folder, header,
+                               netlist, vdd)
+    wrong = arbiter.wrong_decisions(result["offsets"], result["decisions"])
+    if len(wrong):
+        raise BenchError(f"the arbiter decided {len(wrong)} pairs wrong")
+    offset = arbiter.flip_offset(result["sweep_offsets"], result["sweep_decisions"])
+    short, long = float(result["short"].mean()), float(result["long"].mean())
+    log(f"arbiter offset {offset * 1e12:.2f} ps, reset {short * 1e12:.1f} ps, "
+        f"with LONG {long * 1e12:.1f} ps")
+    return offset, short, long
+
+
+def block_parameters(folder, vdd):
+    """plant.Parameters from the block runs at this corner."""
+    blocks = load("model_bench", ROOT / "benches" / "model.py")
+    arbiter = load("arbiter_bench", ROOT / "benches" / "arbiter.py")
+    folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
+
+    ring = ring_table(blocks, folder, vdd)
+    pump = pump_table(blocks, folder)
+    delay = blocks.divider_delay(folder, vdd, *DIVIDER)
+    offset, short, long = arbiter_figures(arbiter, folder, header, netlist, vdd)
+    r1, c1, c2 = blocks.filter_at_corner()
+    log(f"lpf R1 {r1:.1f} Ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF, divider delay "
+        f"{delay * 1e12:.2f} ps")
+    return {"vdd": vdd, "ring": {str(band): points for band, points in ring.items()},
+            "pump": [[voltage, code, up, down] for (voltage, code), (up, down) in pump.items()],
+            "divider_delay": delay, "arbiter_offset": offset, "reset": short, "reset_long": long,
+            "r1": r1, "c1": c1, "c2": c2}
+
+
+# ----------------------------------------------------------------------------
+# cocotb cases
+# ----------------------------------------------------------------------------
+def run_cases(folder, blocks, names=None):
+    """[{name, pass, reason, ...}] of every case, a crashed case as a failure."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    build = Path(folder) / "cocotb"
+    results = build / "cases.jsonl"
+    if results.exists():
+        results.unlink()
+    if not RTL.is_file():
+        raise BenchError(f"{RTL.relative_to(ROOT)} is missing")
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sorted(RTL.parent.glob("*.sv")), hdl_toplevel=TOP, build_dir=build,
+                     timescale=("1ps", "1ps"), always=True)
+        xml = runner.test(hdl_toplevel=TOP, test_module=CASES_MODULE, build_dir=build,
+                          test_dir=ROOT / "benches", testcase=names, seed=1,
+                          extra_env={"LOGIC_PLANT": str(blocks), "LOGIC_RESULTS": str(results),
+                                     "PYTHONPATH": str(ROOT), "LOGIC_TRACE": str(folder)})
+    except (SystemExit, RuntimeError, OSError) as error:
+        raise BenchError(f"the cocotb run failed: {error}") from None
+    total, failed = get_results(xml)
+    if total == 0:
+        raise BenchError("the cocotb run ran no case")
+    cases = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
+    if len(cases) != total:
+        log(f"{total} cases ran, {len(cases)} reported")
+        seen = {case["name"] for case in cases}
+        for index in range(total - len(cases)):
+            cases.append({"name": f"unreported_{index}", "pass": False,
+                          "reason": "the case ended before it reported (crash or bench error)"})
+        if seen and failed < sum(not case["pass"] for case in cases) - (total - len(seen)):
+            raise BenchError("results.xml and the case reports disagree")
+    return cases
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main():
+    folder, _, _, vdd = ngspice.bench_environment(BenchError)
+    record = block_parameters(folder, vdd)
+    blocks = folder / "logic_blocks.json"
+    blocks.write_text(json.dumps(record, indent=1) + "\n")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice_cpu = cpu.ru_utime + cpu.ru_stime
+
+    cases = run_cases(folder, blocks)
+    failures = [case for case in cases if not case["pass"]]
+    for case in cases:
+        figures = ", ".join(f"{key} {value}" for key, value in case.items()
+                            if key not in ("name", "pass", "reason"))
+        log(f"{'pass' if case['pass'] else 'MISS'}  {case['name']}: {case['reason']}"
+            + (f" ({figures})" if figures else ""))
+    for case in failures:
+        print(f"miss: {case['name']}: {case['reason']}")
+    print(f"cases = {len(cases)}")
+    print(f"failures = {len(failures)}")
+    print(f"ngspice_cpu_s = {ngspice_cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
+        log(f"logic bench failed: {error}")
+        sys.exit(1)
