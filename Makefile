@@ -7,7 +7,7 @@ CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump divider hold arbiter model crossings clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump divider hold arbiter model logic cal crossings clean
 
 all: netlist
 
@@ -22,8 +22,13 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop ring pump divider hold arbiter model: netlist
+loop ring pump divider hold arbiter model logic: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# one calibration at N = 24 around the model fitted at the corner, step by step
+cal: netlist
+	-LOGIC_CASES=a_calibration_n24 signoff sim $(CONFIG) logic --corner $(CORNER) -j 1 --out build/cal
+	$(PYTHON) benches/logic.py --sequence build/cal/spec/logic/$(CORNER)/a_calibration_n24.jsonl
 
 # each block's shortest bench at the four range crossings, outside CI
 crossings: netlist

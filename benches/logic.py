@@ -23,10 +23,11 @@ from blendt import measure, ngspice  # noqa: E402
 REFERENCE_FREQUENCY = 250e6
 WINDOW_POINTS = (0.27, 0.35, 0.43)
 # band 0 beyond the window, for the V-to-I's own limits
-WIDE_POINTS = (0.15, 0.27, 0.35, 0.43, 0.55, 0.70)
+WIDE_POINTS = (0.0, 0.15, 0.27, 0.35, 0.43, 0.55, 0.70)
 # band 0 and each single-bit band, and band 31 to check the sum
 RING_BANDS = (0, 1, 2, 4, 8, 16, 31)
-PUMP_POINTS = (0.27, 0.35, 0.43)
+PLANNING_FREQUENCIES = {0: 7.0e9, 31: 2.6e9}
+PUMP_POINTS = (0.10, 0.20, 0.27, 0.35, 0.43, 0.55, 0.65)
 TRIM_CODES = (0, 16, 32, 48, 63)
 DIVIDER = (24, 0, 1)                              # N, S0, S1
 ARBITER = (20, 1, 0, 1.25e9)                      # N, S0, S1, prescaler clock
@@ -57,6 +58,8 @@ def load(name, path):
 def ring_table(blocks, folder, vdd):
     """{band: [(VCTRL, Hz), ...]} of the measured bands."""
     ring = blocks.Ring(folder, vdd)
+    # rough band frequencies that only size the first runs' dwell
+    ring.at_half.update(PLANNING_FREQUENCIES)
     table = {}
     for band in RING_BANDS:
         points = WIDE_POINTS if band == 0 else WINDOW_POINTS
@@ -128,6 +131,7 @@ def run_cases(folder, blocks, names=None):
                      timescale=("1ps", "1ps"), always=True)
         xml = runner.test(hdl_toplevel=TOP, test_module=CASES_MODULE, build_dir=build,
                           test_dir=ROOT / "benches", testcase=names, seed=1,
+                          results_xml=str(build / "results.xml"),
                           extra_env={"LOGIC_PLANT": str(blocks), "LOGIC_RESULTS": str(results),
                                      "PYTHONPATH": str(ROOT), "LOGIC_TRACE": str(folder)})
     except (SystemExit, RuntimeError, OSError) as error:
@@ -148,6 +152,53 @@ def run_cases(folder, blocks, names=None):
 
 
 # ----------------------------------------------------------------------------
+# Calibration sequence
+# ----------------------------------------------------------------------------
+def sequence_lines(rows, period=1 / REFERENCE_FREQUENCY):
+    """Text of one calibration's trace: states, band trials, trim steps and lock."""
+    rows = [row for row in rows if row["state"] != "off"]
+    if not rows:
+        raise BenchError("the trace holds no calibration")
+    first = rows[0]["cycle"]
+
+    def at(cycle):
+        return f"cycle {cycle - first:6d}  {(cycle - first) * period * 1e6:8.3f} us"
+
+    lines = ["states:"]
+    entries = [row for index, row in enumerate(rows) if index == 0 or row["state"] != rows[index - 1]["state"]]
+    for index, row in enumerate(entries):
+        end = entries[index + 1]["cycle"] if index + 1 < len(entries) else None
+        length = "" if end is None else f"  {end - row['cycle']:6d} cycles"
+        lines.append(f"  {row['state']:12s} {at(row['cycle'])}{length}")
+    lines.append("band trials (code: window count):")
+    for row in rows:
+        if row["state"] in ("search", "pick") and row["count"] is not None:
+            lines.append(f"  band {row['band']:2d}: {row['count']:4d}  {at(row['cycle'])}")
+    lines.append("trim steps:")
+    steps = [(row, previous) for previous, row in zip(rows, rows[1:]) if row["trim"] != previous["trim"]]
+    for row, previous in steps:
+        lines.append(f"  {previous['trim']:2d} -> {row['trim']:2d}  {at(row['cycle'])}")
+    lines.append(f"  {len(steps)} steps")
+    locked = [row for row in rows if row["locked"]]
+    failed = [row for row in rows if row["cal_fail"]]
+    if locked:
+        lines.append(f"lock: {at(locked[0]['cycle'])}, band {locked[0]['band']}, trim {locked[0]['trim']}"
+                     + ("" if locked[0]["vctrl"] is None else f", VCTRL {locked[0]['vctrl']:.4f} V"))
+    elif failed:
+        lines.append(f"CAL_FAIL: {at(failed[0]['cycle'])}")
+    else:
+        lines.append("no lock and no CAL_FAIL in the trace")
+    return lines
+
+
+def read_trace(path):
+    try:
+        return [json.loads(line) for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the trace {path}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 def main():
@@ -158,7 +209,8 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice_cpu = cpu.ru_utime + cpu.ru_stime
 
-    cases = run_cases(folder, blocks)
+    only = os.environ.get("LOGIC_CASES")
+    cases = run_cases(folder, blocks, only.split(",") if only else None)
     failures = [case for case in cases if not case["pass"]]
     for case in cases:
         figures = ", ".join(f"{key} {value}" for key, value in case.items()
@@ -166,15 +218,29 @@ def main():
         log(f"{'pass' if case['pass'] else 'MISS'}  {case['name']}: {case['reason']}"
             + (f" ({figures})" if figures else ""))
     for case in failures:
-        print(f"miss: {case['name']}: {case['reason']}")
+        log(f"listed miss {case['name']}: {case['reason']}")
     print(f"cases = {len(cases)}")
     print(f"failures = {len(failures)}")
+
+    # reset test
+    reset = load("logic_reset_bench", ROOT / "benches" / "logic_reset.py")
+    work = folder / "reset"
+    work.mkdir(exist_ok=True)
+    try:
+        unknowns, checks = reset.reset_unknowns(RTL.parent, work)
+    except reset.BenchError as error:
+        raise BenchError(f"the reset test failed to run: {error}") from None
+    log(f"reset test: {checks} checks")
+    print(f"reset_unknowns = {unknowns}")
     print(f"ngspice_cpu_s = {ngspice_cpu:.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["--sequence"] and len(sys.argv) == 3:
+            print("\n".join(sequence_lines(read_trace(sys.argv[2]))))
+        else:
+            main()
     except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
         log(f"logic bench failed: {error}")
         sys.exit(1)

@@ -218,7 +218,7 @@ class Plant:
         self.ring = Ring(parameters.ring, parameters.window)
         self.pump = Pump(parameters.pump)
         self.period = 1 / parameters.f_ref
-        self.down_scale = 1.0 + mismatch
+        self.down_scale = 1.0
         if balanced:
             up, down = self.pump.currents(self.vhalf, MID_CODE)
             self.down_scale = up / down
@@ -243,6 +243,9 @@ class Plant:
     def _frequency(self, voltage):
         return self.speed * self.ring.frequency(self.band, voltage)
 
+    def frequency_at(self, band, voltage):
+        return float(self.speed * self.ring.frequency(band, voltage))
+
     def frequency(self, voltage=None):
         return float(self._frequency(self.vctrl if voltage is None else voltage))
 
@@ -251,8 +254,9 @@ class Plant:
         return self.filter.v2
 
     def currents(self, voltage, code):
+        """UP and DN, with the seed's mismatch added to DN as a share of UP."""
         up, down = self.pump.currents(voltage, code)
-        return up, down * self.down_scale
+        return up, down * self.down_scale + self.mismatch * up
 
     def balance_code(self, voltage):
         """Trim code, as a real number, at which DN equals UP at VCTRL."""
