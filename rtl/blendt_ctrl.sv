@@ -100,6 +100,7 @@ module blendt_ctrl (
     logic              trim_end;
     logic              trim_at_limit;
     logic [5:0]        trim_stepped;
+    logic              trim_step_taken;
 
     logic              ctrl_write;
     logic              enable_next;
@@ -183,9 +184,15 @@ module blendt_ctrl (
     assign pem_positive  = pem_sum > 7'sd0;
     assign trim_end      = pem_sum == 7'sd0
                         || (trim_steps != 6'd0 && pem_positive != trim_lowering);
-    assign trim_at_limit = pem_positive ? trim <= 6'd1 : trim >= 6'd62;
     assign trim_stepped  = pem_positive ? (trim == 6'd0  ? trim : trim - 1'b1)
                                         : (trim == 6'd63 ? trim : trim + 1'b1);
+    assign trim_at_limit = trim_stepped == 6'd0 || trim_stepped == 6'd63;
+
+    // The step that reaches 0 or 63 is taken, and the one past the step limit
+    // is not.
+    assign trim_step_taken = state == TRIM_SUM
+                          && (state_next == TRIM_SETTLE
+                              || (state_next == FAILED && trim_steps != 6'(TRIM_STEP_LIMIT)));
 
     // ------------------------------------------------------------------------
     // Register writes
@@ -341,7 +348,7 @@ module blendt_ctrl (
                 TRIM_SUM: begin
                     if (window)
                         lock_sum <= lock_sum_next;
-                    if (pem_done && !trim_end && trim_steps != 6'(TRIM_STEP_LIMIT)) begin
+                    if (trim_step_taken) begin
                         trim          <= trim_stepped;
                         trim_lowering <= pem_positive;
                         trim_steps    <= trim_steps + 1'b1;

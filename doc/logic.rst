@@ -1,0 +1,362 @@
+.. ============================================================================
+.. logic.rst    Calibration logic datasheet
+.. ============================================================================
+
+Calibration logic
+=================
+
+1. Function
+-----------
+
+blendt_ctrl powers up the analog core, selects the oscillator band, closes
+the loop, trims the pump balance and reports lock. It runs on REFCLK at
+250 MHz. FBCLK clocks only a free-running 10-bit Gray-coded counter in the
+frequency monitor, which REFCLK samples through two flops per bit at each
+window seam. A window's count is the modulo-1024 difference of two
+successive samples, so back-to-back windows add up to the FB edges between
+their outer seams within one count. A window whose sample did not move is a
+timeout. The phase-error monitor samples LATE on REFCLK's falling edge and
+sums 2·LATE − 1 over 32 cycles.
+
+reset_n is asynchronous and active low. Each clock domain releases it
+through its own two-flop synchroniser, so every flop leaves reset on an edge
+of its own clock. Every register has a reset value, and every output is
+driven from a flop or from the register read multiplexer.
+
+The design is split into one block a file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Block
+   * - blendt_ctrl.sv
+     - sequencer, registers, read multiplexer
+   * - frequency_monitor.sv
+     - REFCLK sampling, window timer, counts and timeouts
+   * - gray_counter.sv
+     - FBCLK counter with its reset synchroniser
+   * - phase_error_monitor.sv
+     - LATE sampling and 32-cycle sums
+   * - reset_sync.sv
+     - asynchronous-assert, synchronous-release reset
+
+2. Ports
+--------
+
+All ports are synchronous to REFCLK except those noted in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 16 50
+
+   * - Port
+     - Dir
+     - Width
+     - Reset value
+     - Function
+   * - refclk
+     - in
+     - 1
+     -
+     - 250 MHz reference, logic clock
+   * - fbclk
+     - in
+     - 1
+     -
+     - divided ring clock, clocks the Gray counter only
+   * - reset_n
+     - in
+     - 1
+     -
+     - asynchronous reset, active low
+   * - late
+     - in
+     - 1
+     -
+     - arbiter decision (1 = FB late), sampled on REFCLK's falling edge
+   * - address
+     - in
+     - 3
+     -
+     - register address
+   * - write_enable
+     - in
+     - 1
+     -
+     - register write strobe, one REFCLK cycle
+   * - write_data
+     - in
+     - 16
+     -
+     - register write data
+   * - read_data
+     - out
+     - 16
+     - register
+     - combinational read of the addressed register
+   * - pdn
+     - out
+     - 1
+     - 1
+     - analog core powered down
+   * - hold
+     - out
+     - 1
+     - 1
+     - filter nodes held at VHALF
+   * - pumpen
+     - out
+     - 1
+     - 0
+     - pump enabled
+   * - long_reset
+     - out
+     - 1
+     - 0
+     - detector reset lengthened for the trim (LONG)
+   * - band
+     - out
+     - 5
+     - 16
+     - oscillator band code
+   * - trim
+     - out
+     - 6
+     - 32
+     - pump trim code
+   * - divsel
+     - out
+     - 2
+     - 2
+     - divide ratio: 0 for N = 16, 1 for N = 20, 2 for N = 24
+   * - locked
+     - out
+     - 1
+     - 0
+     - lock
+   * - cal_fail
+     - out
+     - 1
+     - 0
+     - calibration failed
+
+3. Registers
+------------
+
+The registers are 16 bits wide. Writes take effect on the REFCLK edge that
+ends the write strobe, and unlisted bits and addresses 6 and 7 read 0.
+The register map is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 12 68
+
+   * - Addr
+     - Name
+     - Reset
+     - Bits
+   * - 0
+     - CTRL
+     - 0x0008
+     - bit 0 enable; bit 1 start, reads 0; bits 3:2 DIVSEL; bit 4 manual
+   * - 1
+     - BAND
+     - 0x0010
+     - bits 4:0 band code
+   * - 2
+     - TRIM
+     - 0x0020
+     - bits 5:0 trim code
+   * - 3
+     - STATUS
+     - 0x0000
+     - bit 0 lock; bit 1 loss of lock, sticky, write 1 to clear; bit 2
+       CAL_FAIL; bit 3 DIVSEL refused, sticky, write 1 to clear; bit 4
+       frequency lock; bits 11:8 sequencer state (table 4)
+   * - 4
+     - PEM
+     - 0x0000
+     - bits 6:0 last 32-cycle sum of 2·LATE − 1, two's complement, −32 to 32
+   * - 5
+     - FMON
+     - 0x0000
+     - bits 9:0 last window count; bit 15 last window timed out
+
+A write of DIVSEL = 3 is refused. The last valid ratio is kept and STATUS
+bit 3 is set, while the other CTRL bits of the same write are taken. BAND
+and TRIM accept a write only when CTRL's manual bit is set and no automatic
+calibration is running (states 0 and 10, or a sequence started in manual
+mode). Any other write to them is dropped whole.
+
+4. Calibration sequence
+-----------------------
+
+A write of CTRL with enable set and start set, or with enable rising, starts
+the sequence. The mode (automatic or manual) is taken from the same write and
+kept until the next start. Clearing enable returns to the power-down state
+from any state within one cycle. The outputs are registered and change one
+cycle after the state does.
+
+The automatic sequence goes through the states in the table below. The cycle
+counts are REFCLK cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 22 16 42
+
+   * - State
+     - Name
+     - pdn, hold, pumpen, long
+     - Cycles
+     - Action
+   * - 0
+     - off
+     - 1, 1, 0, 0
+     -
+     - power down
+   * - 1
+     - bias
+     - 0, 1, 0, 0
+     - 64
+     - bias settling; TRIM set to 32
+   * - 2
+     - hold
+     - 0, 1, 0, 0
+     - 128
+     - VCTRL settles to VHALF
+   * - 3
+     - search
+     - 0, 1, 0, 0
+     - 138 a trial
+     - binary search, 5 trials
+   * - 4
+     - pick
+     - 0, 1, 0, 0
+     - 138
+     - neighbour of the last code counted
+   * - 5
+     - acquire
+     - 0, 0, 1, 0
+     - 10 + 128 a window
+     - loop closed, waiting for frequency lock
+   * - 6
+     - trim settle
+     - 0, 0, 1, 1
+     - 256, then 64
+     - loop settles after LONG rises or a step
+   * - 7
+     - trim sum
+     - 0, 0, 1, 1
+     - 33
+     - one sum of 2·LATE − 1 over 32 cycles
+   * - 8
+     - confirm
+     - 0, 0, 1, 0
+     - 4 windows
+     - LONG down, lock confirmed
+   * - 9
+     - locked
+     - 0, 0, 1, 0
+     -
+     - lock held
+   * - 10
+     - failed
+     - 0, 1, 0, 0
+     -
+     - CAL_FAIL, loop open at VHALF
+
+Each search trial starts its window 8 cycles after the band changes, so the
+code change and the synchroniser's latency fall outside the 128 counted
+cycles, and the window's result reaches the sequencer 2 cycles after its
+seam. The search starts at band 16 and steps by 8, 4, 2 and 1: a count
+above 128 means the ring is fast, so the code goes up, otherwise it goes
+down. The fifth trial counts the final code, and its neighbour in the
+direction of that count is then counted. The one of the two with the smaller
+\|count − 128\| is kept, the last code on a tie.
+
+With the loop closed the windows run back to back, and the running sum of
+count − 128 is cleared only when the loop is closed again. Frequency lock is
+declared when the sum is within ±1 at the end of 4 consecutive windows. LONG
+then rises for the trim. A positive PEM sum (FB late, DN too strong) lowers
+TRIM by one, a negative sum raises it, and each step is followed by 64 cycles
+of settling and a new sum, 97 cycles a step. The trim ends at the first sum of the opposite
+sign to the steps taken, or at a sum of zero, and keeps the code it has
+then. LONG falls, and lock is declared after 4 more windows within ±1.
+
+In the directed case of section 6 the calibration locked 3,205 cycles after
+the start, with frequency lock in the fewest windows and 9 trim steps. The
+phases took the cycles given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Phase
+     - Cycles
+   * - bias and hold settling
+     - 192
+   * - search and neighbour count
+     - 827
+   * - closed loop to frequency lock
+     - 522
+   * - trim (256 + 33 + 9 × 97)
+     - 1,162
+   * - LONG down to lock
+     - 502
+   * - total
+     - 3,205
+
+In manual mode the sequence goes from the hold state straight to acquire on
+the written BAND and TRIM, declares lock after 4 windows within ±1 and never
+runs the search, the trim or the lock timeout.
+
+5. Loss of lock and failure
+---------------------------
+
+After frequency lock, a running sum of ±2 or a window timeout is a loss of
+lock. It sets STATUS bit 1, clears lock and frequency lock, and restarts the
+search from the hold state at the band of the last lock. In manual mode it
+restarts lock detection on the same codes. A new valid DIVSEL while enabled
+restarts the search in the same way once the search has begun (state 3 or
+later), and clears CAL_FAIL.
+
+CAL_FAIL is raised, and the sequencer stops in state 10, on any of these
+events:
+
+- no frequency lock within 16 windows of closing the loop, after one repeat
+  of the search from band 16 (a window timeout while acquiring ends the
+  attempt at once);
+- a trim step that brings TRIM to 0 or 63;
+- a 49th trim step;
+- a window timeout during the search.
+
+No lock timeout runs during the trim. CAL_FAIL holds until the next start or
+a new DIVSEL.
+
+6. Tests
+--------
+
+The reset test holds reset_n low after a scrambled start with reset_n
+unknown, drives every other input with 0, 1, X and Z patterns, and counts
+the output bits that are not 0 or 1, with read_data counted at every
+address. It then releases reset with the bus idle and LATE, FBCLK and
+write_data still scrambled, and counts again for 300 cycles. Five patterns
+(all X, all Z, random inputs with clean clocks, random clocks, FBCLK
+stopped) run at seeds 1, 2 and 3. A directed bench closes the loop on a
+stand-in ring whose count falls 4.5% a band and reaches 128 near band 19.
+The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Run
+     - Result
+   * - reset test, Icarus, 15 pattern runs, 4,740 checks
+     - 0 unknown output bits
+   * - directed bench, Icarus, 12 cases, 28 checks
+     - 0 failures; band 19 and TRIM at the balance code
+   * - Yosys synth and check, generic cells
+     - 1,269 cells, 181 flops, 0 latches, 0 problems
