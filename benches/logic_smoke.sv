@@ -13,7 +13,6 @@ module logic_smoke;
     // CAPTURE counts of 128, FBCLK follows REFCLK 20 ps late; otherwise it
     // runs free. LATE is 1 (FB late, DN too strong) from trim `balance` up.
     localparam int  REFCLK_HALF  = 2000;
-    localparam int  FB_DELAY     = 20;
     localparam real BAND_SLOPE   = 0.045;
     localparam real CAPTURE      = 6.0;
     localparam int  BEST_BAND    = 19;
@@ -44,6 +43,7 @@ module logic_smoke;
 
     real    count_at_zero = 300.0;
     integer balance = 41;
+    integer fb_delay = 20;
     integer cycle = 0;
     integer checks = 0;
     integer failures = 0;
@@ -73,7 +73,7 @@ module logic_smoke;
     end
 
     always @(refclk)
-        fbclk_locked <= #FB_DELAY refclk;
+        fbclk_locked <= #fb_delay refclk;
 
     assign fbclk = fb_stopped ? 1'b0 : captured ? fbclk_locked : fbclk_free;
 
@@ -169,6 +169,15 @@ module logic_smoke;
         // lock holds
         repeat (40 * 128) @(negedge refclk);
         check("lock holds", locked);
+
+        // FB edges on and near the REFCLK edges for 100 windows each
+        fb_delay = 5;
+        repeat (100 * 128) @(negedge refclk);
+        fb_delay = 0;
+        repeat (100 * 128) @(negedge refclk);
+        read_register(3'd3, status);
+        check("lock holds with FB 5 and 0 ps late", locked && !status[1]);
+        fb_delay = 20;
 
         // codes refused while calibrated
         write_register(3'd1, 16'd3);

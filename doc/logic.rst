@@ -345,7 +345,9 @@ address. It then releases reset with the bus idle and LATE, FBCLK and
 write_data still scrambled, and counts again for 300 cycles. Five patterns
 (all X, all Z, random inputs with clean clocks, random clocks, FBCLK
 stopped) run at seeds 1, 2 and 3. A directed bench closes the loop on a
-stand-in ring whose count falls 4.5% a band and reaches 128 near band 19.
+stand-in ring whose count falls 4.4% a band and comes nearest 128 at band
+19, with FBCLK following REFCLK 20 ps late, then 5 ps late and on the REFCLK
+edge for 100 windows each.
 The results are given in the table below.
 
 .. list-table::
@@ -356,7 +358,7 @@ The results are given in the table below.
      - Result
    * - reset test, Icarus, 15 pattern runs, 4,740 checks
      - 0 unknown output bits
-   * - directed bench, Icarus, 12 cases, 28 checks
+   * - directed bench, Icarus, 13 cases, 29 checks
      - 0 failures; band 19 and TRIM at the balance code
    * - Yosys synth and check, generic cells
-     - 1,269 cells, 181 flops, 0 latches, 0 problems
+     - 1,297 cells, 181 flops, 0 latches, 0 problems

@@ -52,66 +52,66 @@ module blendt_ctrl (
     localparam int ACQUIRE_WINDOWS    = 16;
     localparam int TRIM_STEP_LIMIT    = 48;
 
-    localparam logic [4:0] BAND_MID = 5'd16;
-    localparam logic [5:0] TRIM_MID = 6'd32;
+    localparam logic [4:0] BAND_MID   = 5'd16;
+    localparam logic [5:0] TRIM_MID   = 6'd32;
     localparam logic [3:0] FIRST_STEP = 4'd8;
 
     // ------------------------------------------------------------------------
     // Declarations
     // ------------------------------------------------------------------------
-    logic              refclk_reset_n;
+    logic               refclk_reset_n;
 
-    logic              enable_q;
-    logic              manual_q;
-    logic              sequence_manual;
-    logic              loss_sticky;
-    logic              divsel_refused;
-    logic              frequency_lock;
-    logic [3:0]        state;
-    logic [3:0]        state_next;
-    logic [8:0]        cycles;
-    logic [3:0]        step;
-    logic [4:0]        search_start;
-    logic [4:0]        kept_band;
-    logic [9:0]        kept_distance;
-    logic [4:0]        lock_band;
-    logic [4:0]        acquire_windows;
-    logic [2:0]        in_range;
-    logic [2:0]        in_range_next;
-    logic              repeated;
-    logic [5:0]        trim_steps;
-    logic              trim_lowering;
+    logic               enable_q;
+    logic               manual_q;
+    logic               sequence_manual;
+    logic               loss_sticky;
+    logic               divsel_refused;
+    logic               frequency_lock;
+    logic [3:0]         state;
+    logic [3:0]         state_next;
+    logic [8:0]         cycles;
+    logic [3:0]         step;
+    logic [4:0]         search_start;
+    logic [4:0]         kept_band;
+    logic [9:0]         kept_distance;
+    logic [4:0]         lock_band;
+    logic [4:0]         acquire_windows;
+    logic [2:0]         in_range;
+    logic [2:0]         in_range_next;
+    logic               repeated;
+    logic [5:0]         trim_steps;
+    logic               trim_lowering;
     logic signed [11:0] lock_sum;
     logic signed [11:0] lock_sum_next;
     logic signed [12:0] lock_sum_total;
-    logic              monitor_restart;
+    logic               monitor_restart;
 
-    logic              window_done;
-    logic [9:0]        window_count;
-    logic              window_timeout;
-    logic              window;
-    logic              fast;
-    logic [9:0]        distance;
-    logic              lost;
+    logic               window_done;
+    logic [9:0]         window_count;
+    logic               window_timeout;
+    logic               window;
+    logic               fast;
+    logic [9:0]         distance;
+    logic               lost;
 
-    logic              pem_done;
-    logic signed [6:0] pem_sum;
-    logic              pem_positive;
-    logic              trim_end;
-    logic              trim_at_limit;
-    logic [5:0]        trim_stepped;
-    logic              trim_step_taken;
+    logic               pem_done;
+    logic signed [6:0]  pem_sum;
+    logic               pem_positive;
+    logic               trim_end;
+    logic               trim_at_limit;
+    logic [5:0]         trim_stepped;
+    logic               trim_step_taken;
 
-    logic              ctrl_write;
-    logic              enable_next;
-    logic              begin_sequence;
-    logic              divsel_valid;
-    logic              divsel_restart;
-    logic              codes_writable;
-    logic              closing_failed;
-    logic              counting;
-    logic              next_closed;
-    logic              next_trimming;
+    logic               ctrl_write;
+    logic               enable_next;
+    logic               begin_sequence;
+    logic               divsel_valid;
+    logic               divsel_restart;
+    logic               codes_writable;
+    logic               closing_failed;
+    logic               counting;
+    logic               next_closed;
+    logic               next_trimming;
 
     // ------------------------------------------------------------------------
     // Reset release
