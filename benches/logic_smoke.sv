@@ -8,16 +8,15 @@ module logic_smoke;
     // ------------------------------------------------------------------------
     // Loop stand-in
     // ------------------------------------------------------------------------
-    // The ring counts COUNT_AT_ZERO * exp(-BAND_SLOPE * band) per window at
+    // The ring counts count_at_zero * exp(-BAND_SLOPE * band) per window at
     // VHALF, so band 19 is nearest 128. With the loop closed on a band within
-    // CAPTURE counts of 128, FBCLK follows REFCLK 20 ps late; otherwise it
+    // CAPTURE counts of 128, FBCLK follows REFCLK fb_delay late; otherwise it
     // runs free. LATE is 1 (FB late, DN too strong) from trim `balance` up.
-    localparam int  REFCLK_HALF  = 2000;
-    localparam real BAND_SLOPE   = 0.045;
-    localparam real CAPTURE      = 6.0;
-    localparam int  BEST_BAND    = 19;
+    localparam int  REFCLK_HALF = 2000;
+    localparam real BAND_SLOPE  = 0.045;
+    localparam real CAPTURE     = 6.0;
+    localparam int  BEST_BAND   = 19;
 
-    localparam logic [3:0] OFF     = 4'd0;
     localparam logic [3:0] BIAS    = 4'd1;
     localparam logic [3:0] HOLD    = 4'd2;
     localparam logic [3:0] SEARCH  = 4'd3;
@@ -25,29 +24,32 @@ module logic_smoke;
     localparam logic [3:0] LOCKED  = 4'd9;
     localparam logic [3:0] FAILED  = 4'd10;
 
-    logic        refclk = 1'b0;
-    logic        fbclk_free = 1'b0;
-    logic        fbclk_locked = 1'b0;
+    logic        refclk        = 1'b0;
+    logic        fbclk_free    = 1'b0;
+    logic        fbclk_locked  = 1'b0;
     logic        fbclk;
-    logic        fb_stopped = 1'b0;
-    logic        reset_n = 1'b0;
-    logic        late = 1'b0;
-    logic [2:0]  address = 3'd0;
-    logic        write_enable = 1'b0;
-    logic [15:0] write_data = 16'd0;
+    logic        fb_stopped    = 1'b0;
+    logic        captured;
+    logic        reset_n       = 1'b0;
+    logic        late          = 1'b0;
+    logic [2:0]  address       = 3'd0;
+    logic        write_enable  = 1'b0;
+    logic [15:0] write_data    = 16'd0;
     logic [15:0] read_data;
     logic        pdn, hold, pumpen, long_reset, locked, cal_fail;
     logic [4:0]  band;
     logic [5:0]  trim;
     logic [1:0]  divsel;
 
-    real    count_at_zero = 300.0;
-    integer balance = 41;
-    integer fb_delay = 20;
-    integer cycle = 0;
-    integer checks = 0;
-    integer failures = 0;
-    logic [3:0] state;
+    real         count_at_zero = 300.0;
+    integer      balance       = 41;
+    integer      fb_delay      = 20;
+    integer      cycle         = 0;
+    integer      checks        = 0;
+    integer      failures      = 0;
+    logic [3:0]  state;
+    logic        trace         = 1'b1;
+    logic [3:0]  traced_state  = 4'd0;
 
     blendt_ctrl dut (
         .refclk, .fbclk, .reset_n, .late, .address, .write_enable, .write_data, .read_data,
@@ -60,8 +62,6 @@ module logic_smoke;
     function automatic real window_count(input logic [4:0] code);
         return count_at_zero * $exp(-BAND_SLOPE * code);
     endfunction
-
-    logic captured;
 
     always @(band or pumpen or hold or count_at_zero)
         captured = pumpen && !hold && window_count(band) - 128.0 <= CAPTURE
@@ -81,9 +81,6 @@ module logic_smoke;
         late <= trim >= balance;
 
     // state changes of the first calibration
-    logic trace = 1'b1;
-    logic [3:0] traced_state = 4'd0;
-
     always @(negedge refclk)
         if (trace && dut.state != traced_state) begin
             $display("state %0d at cycle %0d", dut.state, cycle);
@@ -209,6 +206,9 @@ module logic_smoke;
         write_register(3'd0, 16'h0005);
         read_register(3'd3, status);
         check("new ratio restarts", divsel == 2'd1 && status[11:8] == HOLD && hold && !locked);
+        wait_state(SEARCH, 200, waited);
+        @(negedge refclk);
+        check("search starts at the last lock's band", state == SEARCH && band == 5'(BEST_BAND));
         wait_state(LOCKED, 8000, waited);
         check("relock on new ratio", locked && band == 5'(BEST_BAND));
 
@@ -227,7 +227,7 @@ module logic_smoke;
         check("manual lock", locked && band == 5'd18 && trim == 6'd44);
         write_register(3'd0, 16'h0000);
 
-        // a trim of 23 steps down outlasts 16 windows
+        // a trim of 24 steps down outlasts 16 windows
         balance = 9;
         write_register(3'd0, 16'h0003);
         wait_state(LOCKED, 8000, waited);

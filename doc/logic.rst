@@ -23,7 +23,7 @@ through its own two-flop synchroniser, so every flop leaves reset on an edge
 of its own clock. Every register has a reset value, and every output is
 driven from a flop or from the register read multiplexer.
 
-The design is split into one block a file.
+Each block is in its own file, as the table below lists.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,8 @@ The design is split into one block a file.
 2. Ports
 --------
 
-All ports are synchronous to REFCLK except those noted in the table below.
+The ports are given in the table below. All of them are synchronous to REFCLK
+except fbclk, reset_n and late.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +146,9 @@ All ports are synchronous to REFCLK except those noted in the table below.
 3. Registers
 ------------
 
-The registers are 16 bits wide. Writes take effect on the REFCLK edge that
-ends the write strobe, and unlisted bits and addresses 6 and 7 read 0.
-The register map is given in the table below.
+The registers are 16 bits wide. A write takes effect at the REFCLK rising
+edge that samples write_enable high, and unlisted bits and addresses 6 and 7
+read 0. The register map is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -281,9 +282,10 @@ count − 128 is cleared only when the loop is closed again. Frequency lock is
 declared when the sum is within ±1 at the end of 4 consecutive windows. LONG
 then rises for the trim. A positive PEM sum (FB late, DN too strong) lowers
 TRIM by one, a negative sum raises it, and each step is followed by 64 cycles
-of settling and a new sum, 97 cycles a step. The trim ends at the first sum of the opposite
-sign to the steps taken, or at a sum of zero, and keeps the code it has
-then. LONG falls, and lock is declared after 4 more windows within ±1.
+of settling and a new sum, 97 cycles a step. The trim ends at the first sum
+of the opposite sign to the steps taken, or at a sum of zero, and keeps the
+code it has then. LONG falls, and lock is declared after 4 more windows
+within ±1.
 
 In the directed case of section 6 the calibration locked 3,205 cycles after
 the start, with frequency lock in the fewest windows and 9 trim steps. The
@@ -347,8 +349,7 @@ write_data still scrambled, and counts again for 300 cycles. Five patterns
 stopped) run at seeds 1, 2 and 3. A directed bench closes the loop on a
 stand-in ring whose count falls 4.4% a band and comes nearest 128 at band
 19, with FBCLK following REFCLK 20 ps late, then 5 ps late and on the REFCLK
-edge for 100 windows each.
-The results are given in the table below.
+edge for 100 windows each. The results are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +359,7 @@ The results are given in the table below.
      - Result
    * - reset test, Icarus, 15 pattern runs, 4,740 checks
      - 0 unknown output bits
-   * - directed bench, Icarus, 13 cases, 29 checks
+   * - directed bench, Icarus, 13 cases, 30 checks
      - 0 failures; band 19 and TRIM at the balance code
    * - Yosys synth and check, generic cells
      - 1,297 cells, 181 flops, 0 latches, 0 problems
