@@ -159,6 +159,11 @@ module logic_smoke;
         check("long down", !long_reset);
         read_register(3'd3, status);
         check("status lock and frequency lock", status[0] && status[4] && !status[1]);
+        read_register(3'd4, status);
+        check("last sum +32 at the reversal", status == 16'd32);
+        read_register(3'd5, status);
+        check("window count at lock", status[9:0] >= 10'd127 && status[9:0] <= 10'd129
+                                      && !status[15]);
         trace = 1'b0;
         $display("calibration locked after %0d cycles, band %0d, trim %0d", cycle - bias_start,
                  band, trim);
@@ -245,6 +250,15 @@ module logic_smoke;
         wait_state(FAILED, 20000, waited);
         check("cal_fail", cal_fail && state == FAILED && !locked);
         check("failed search ends at band 0", band == 5'd0);
+
+        // FBCLK stopped during the search
+        count_at_zero = 300.0;
+        fb_stopped    = 1'b1;
+        write_register(3'd0, 16'h0003);
+        wait_state(FAILED, 2000, waited);
+        read_register(3'd5, status);
+        check("timeout in the search fails", cal_fail && state == FAILED && status[15]);
+        fb_stopped = 1'b0;
 
         $display("smoke checks %0d failures %0d", checks, failures);
         if (failures != 0)

@@ -322,7 +322,9 @@ lock. It sets STATUS bit 1, clears lock and frequency lock, and restarts the
 search from the hold state at the band of the last lock. In manual mode it
 restarts lock detection on the same codes. A new valid DIVSEL while enabled
 restarts the search in the same way once the search has begun (state 3 or
-later), and clears CAL_FAIL.
+later), and clears CAL_FAIL. A search that starts at the band of the last
+lock reaches 15 codes either side of it. A band further away is found by
+the repeat of the search, which starts at band 16.
 
 CAL_FAIL is raised, and the sequencer stops in state 10, on any of these
 events:
@@ -359,7 +361,7 @@ edge for 100 windows each. The results are given in the table below.
      - Result
    * - reset test, Icarus, 15 pattern runs, 4,740 checks
      - 0 unknown output bits
-   * - directed bench, Icarus, 13 cases, 30 checks
+   * - directed bench, Icarus, 14 cases, 33 checks
      - 0 failures; band 19 and TRIM at the balance code
    * - Yosys synth and check, generic cells
      - 1,297 cells, 181 flops, 0 latches, 0 problems

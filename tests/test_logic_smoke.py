@@ -25,7 +25,7 @@ def run_smoke(rtl_folder, work_folder):
 def test_directed_cases_pass(tmp_path):
     result = run_smoke(ROOT / "rtl", tmp_path)
     assert result.returncode == 0, result.stdout
-    assert "smoke checks 30 failures 0" in result.stdout.splitlines()
+    assert "smoke checks 33 failures 0" in result.stdout.splitlines()
     assert "calibration locked after 3205 cycles, band 19, trim 41" in result.stdout
 
 
