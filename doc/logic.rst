@@ -323,7 +323,7 @@ search from the hold state at the band of the last lock. In manual mode it
 restarts lock detection on the same codes. A new valid DIVSEL while enabled
 restarts the search in the same way once the search has begun (state 3 or
 later), and clears CAL_FAIL. A search that starts at the band of the last
-lock reaches 15 codes either side of it. A band further away is found by
+lock reaches 16 codes either side of it. A band further away is found by
 the repeat of the search, which starts at band 16.
 
 CAL_FAIL is raised, and the sequencer stops in state 10, on any of these
