@@ -52,65 +52,66 @@ module blendt_ctrl (
     localparam int ACQUIRE_WINDOWS    = 16;
     localparam int TRIM_STEP_LIMIT    = 48;
 
-    localparam logic [4:0] BAND_MID = 5'd16;
-    localparam logic [5:0] TRIM_MID = 6'd32;
+    localparam logic [4:0] BAND_MID   = 5'd16;
+    localparam logic [5:0] TRIM_MID   = 6'd32;
     localparam logic [3:0] FIRST_STEP = 4'd8;
 
     // ------------------------------------------------------------------------
     // Declarations
     // ------------------------------------------------------------------------
-    logic              refclk_reset_n;
+    logic               refclk_reset_n;
 
-    logic              enable_q;
-    logic              manual_q;
-    logic              sequence_manual;
-    logic              loss_sticky;
-    logic              divsel_refused;
-    logic              frequency_lock;
-    logic [3:0]        state;
-    logic [3:0]        state_next;
-    logic [8:0]        cycles;
-    logic [3:0]        step;
-    logic [4:0]        search_start;
-    logic [4:0]        kept_band;
-    logic [9:0]        kept_distance;
-    logic [4:0]        lock_band;
-    logic [4:0]        acquire_windows;
-    logic [2:0]        in_range;
-    logic [2:0]        in_range_next;
-    logic              repeated;
-    logic [5:0]        trim_steps;
-    logic              trim_lowering;
+    logic               enable_q;
+    logic               manual_q;
+    logic               sequence_manual;
+    logic               loss_sticky;
+    logic               divsel_refused;
+    logic               frequency_lock;
+    logic [3:0]         state;
+    logic [3:0]         state_next;
+    logic [8:0]         cycles;
+    logic [3:0]         step;
+    logic [4:0]         search_start;
+    logic [4:0]         kept_band;
+    logic [9:0]         kept_distance;
+    logic [4:0]         lock_band;
+    logic [4:0]         acquire_windows;
+    logic [2:0]         in_range;
+    logic [2:0]         in_range_next;
+    logic               repeated;
+    logic [5:0]         trim_steps;
+    logic               trim_lowering;
     logic signed [11:0] lock_sum;
     logic signed [11:0] lock_sum_next;
     logic signed [12:0] lock_sum_total;
-    logic              monitor_restart;
+    logic               monitor_restart;
 
-    logic              window_done;
-    logic [9:0]        window_count;
-    logic              window_timeout;
-    logic              window;
-    logic              fast;
-    logic [9:0]        distance;
-    logic              lost;
+    logic               window_done;
+    logic [9:0]         window_count;
+    logic               window_timeout;
+    logic               window;
+    logic               fast;
+    logic [9:0]         distance;
+    logic               lost;
 
-    logic              pem_done;
-    logic signed [6:0] pem_sum;
-    logic              pem_positive;
-    logic              trim_end;
-    logic              trim_at_limit;
-    logic [5:0]        trim_stepped;
+    logic               pem_done;
+    logic signed [6:0]  pem_sum;
+    logic               pem_positive;
+    logic               trim_end;
+    logic               trim_at_limit;
+    logic [5:0]         trim_stepped;
+    logic               trim_step_taken;
 
-    logic              ctrl_write;
-    logic              enable_next;
-    logic              begin_sequence;
-    logic              divsel_valid;
-    logic              divsel_restart;
-    logic              codes_writable;
-    logic              closing_failed;
-    logic              counting;
-    logic              next_closed;
-    logic              next_trimming;
+    logic               ctrl_write;
+    logic               enable_next;
+    logic               begin_sequence;
+    logic               divsel_valid;
+    logic               divsel_restart;
+    logic               codes_writable;
+    logic               closing_failed;
+    logic               counting;
+    logic               next_closed;
+    logic               next_trimming;
 
     // ------------------------------------------------------------------------
     // Reset release
@@ -183,9 +184,15 @@ module blendt_ctrl (
     assign pem_positive  = pem_sum > 7'sd0;
     assign trim_end      = pem_sum == 7'sd0
                         || (trim_steps != 6'd0 && pem_positive != trim_lowering);
-    assign trim_at_limit = pem_positive ? trim <= 6'd1 : trim >= 6'd62;
     assign trim_stepped  = pem_positive ? (trim == 6'd0  ? trim : trim - 1'b1)
                                         : (trim == 6'd63 ? trim : trim + 1'b1);
+    assign trim_at_limit = trim_stepped == 6'd0 || trim_stepped == 6'd63;
+
+    // The step that reaches 0 or 63 is taken, and the one past the step limit
+    // is not.
+    assign trim_step_taken = state == TRIM_SUM
+                          && (state_next == TRIM_SETTLE
+                              || (state_next == FAILED && trim_steps != 6'(TRIM_STEP_LIMIT)));
 
     // ------------------------------------------------------------------------
     // Register writes
@@ -341,7 +348,7 @@ module blendt_ctrl (
                 TRIM_SUM: begin
                     if (window)
                         lock_sum <= lock_sum_next;
-                    if (pem_done && !trim_end && trim_steps != 6'(TRIM_STEP_LIMIT)) begin
+                    if (trim_step_taken) begin
                         trim          <= trim_stepped;
                         trim_lowering <= pem_positive;
                         trim_steps    <= trim_steps + 1'b1;
