@@ -9,6 +9,7 @@ import json
 import math
 import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -97,6 +98,8 @@ def block_parameters(folder, vdd):
     """plant.Parameters from the block runs at this corner."""
     blocks = load("model_bench", ROOT / "benches" / "model.py")
     arbiter = load("arbiter_bench", ROOT / "benches" / "arbiter.py")
+    # their log lines such as "N = 20: ..." would read as figures of this bench
+    blocks.log = arbiter.log = lambda text: log(f"block run: {text}")
     folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
 
     ring = ring_table(blocks, folder, vdd)
@@ -134,20 +137,20 @@ def run_cases(folder, blocks, names=None):
                           results_xml=str(build / "results.xml"),
                           extra_env={"LOGIC_PLANT": str(blocks), "LOGIC_RESULTS": str(results),
                                      "PYTHONPATH": str(ROOT), "LOGIC_TRACE": str(folder)})
-    except (SystemExit, RuntimeError, OSError) as error:
+        total, failed = get_results(Path(xml))
+    except (SystemExit, RuntimeError, OSError, subprocess.SubprocessError) as error:
         raise BenchError(f"the cocotb run failed: {error}") from None
-    total, failed = get_results(xml)
     if total == 0:
         raise BenchError("the cocotb run ran no case")
+
+    # a case that ended before it reported counts as a failure
     cases = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
-    if len(cases) != total:
-        log(f"{total} cases ran, {len(cases)} reported")
-        seen = {case["name"] for case in cases}
-        for index in range(total - len(cases)):
-            cases.append({"name": f"unreported_{index}", "pass": False,
-                          "reason": "the case ended before it reported (crash or bench error)"})
-        if seen and failed < sum(not case["pass"] for case in cases) - (total - len(seen)):
-            raise BenchError("results.xml and the case reports disagree")
+    for index in range(total - len(cases)):
+        cases.append({"name": f"unreported_{index + 1}", "pass": False,
+                      "reason": "the case ended before it reported"})
+    if len(cases) != total or sum(not case["pass"] for case in cases) != failed:
+        raise BenchError(f"the results file counts {total} cases and {failed} failures, "
+                         f"the case reports {len(cases)} and {sum(not case['pass'] for case in cases)}")
     return cases
 
 
