@@ -127,7 +127,7 @@ def run_cases(folder, blocks, names=None):
     if results.exists():
         results.unlink()
     if not RTL.is_file():
-        raise BenchError(f"{RTL.relative_to(ROOT)} is missing")
+        raise BenchError(f"{RTL} is missing")
     runner = get_runner("icarus")
     try:
         runner.build(sources=sorted(RTL.parent.glob("*.sv")), hdl_toplevel=TOP, build_dir=build,
@@ -218,10 +218,10 @@ def main():
     for case in cases:
         figures = ", ".join(f"{key} {value}" for key, value in case.items()
                             if key not in ("name", "pass", "reason"))
-        log(f"{'pass' if case['pass'] else 'MISS'}  {case['name']}: {case['reason']}"
-            + (f" ({figures})" if figures else ""))
+        print(f"case {case['name']}: {'pass' if case['pass'] else 'MISS'}, {case['reason']}"
+              + (f" ({figures})" if figures else ""))
     for case in failures:
-        log(f"listed miss {case['name']}: {case['reason']}")
+        print(f"listed miss {case['name']}: {case['reason']}")
     print(f"cases = {len(cases)}")
     print(f"failures = {len(failures)}")
 

@@ -391,8 +391,7 @@ async def lock_case(dut, name, ratio, window=None, **options):
     trace(bench, name)
     row = bench.last()
     if not row["locked"]:
-        report(name, False, f"no lock (CAL_FAIL {row['cal_fail']}, VCTRL {bench.plant.vctrl:.3f} V)",
-               cycles=cycles)
+        report(name, False, f"no lock (CAL_FAIL {row['cal_fail']}); {reach(bench.plant, ratio)}", cycles=cycles)
         return bench
     figures = lock_figures(bench)
     reasons = []
@@ -400,8 +399,20 @@ async def lock_case(dut, name, ratio, window=None, **options):
         reasons.append(f"VCTRL {figures['vctrl']:.3f} V outside {window[0]} to {window[1]} V")
     if not await held(bench):
         reasons.append("lock did not hold")
-    report(name, not reasons, "; ".join(reasons) or "locked", cycles=cycles, **figures)
+    if window is None and not VCTRL_WINDOW[0] <= figures["vctrl"] <= VCTRL_WINDOW[1]:
+        reasons_text = f"locked, VCTRL {figures['vctrl']:.3f} V outside {VCTRL_WINDOW[0]} to {VCTRL_WINDOW[1]} V"
+    else:
+        reasons_text = "locked"
+    report(name, not reasons, "; ".join(reasons) or reasons_text, cycles=cycles, **figures)
     return bench
+
+
+def reach(loop, ratio):
+    """The band set's frequency range at this speed beside the target, as text."""
+    low, high = loop.p.window[0], loop.p.window[-1]
+    return (f"target {ratio * loop.p.f_ref / 1e9:.2f} GHz, band 0 {loop.frequency_at(0, high) / 1e9:.2f} GHz at "
+            f"{high} V, band 31 {loop.frequency_at(plant.BANDS - 1, low) / 1e9:.2f} GHz at {low} V and "
+            f"{loop.frequency_at(plant.BANDS - 1, 0.0) / 1e9:.2f} GHz at 0 V")
 
 
 def across_step(low_band, ratio=24):
@@ -440,7 +451,8 @@ async def b_speed_0p55_n24_fails(dut):
     row = bench.last()
     passed = row["cal_fail"] and not row["locked"]
     report(name, passed, "CAL_FAIL raised" if passed else
-           f"no CAL_FAIL: locked {row['locked']} at VCTRL {bench.plant.vctrl:.3f} V, band {row['controls'].band}",
+           f"no CAL_FAIL: lock {row['locked']} in band {row['controls'].band} at VCTRL {bench.plant.vctrl:.3f} V, "
+           f"which the logic cannot see; {reach(bench.plant, 24)}",
            cycles=cycles, vctrl=round(bench.plant.vctrl, 4))
 
 
@@ -452,8 +464,12 @@ async def seed_case(dut, name, mismatch):
     trace(bench, name)
     row = bench.last()
     if not row["locked"]:
-        report(name, False, f"no lock: CAL_FAIL {row['cal_fail']}, TRIM {row['controls'].trim}", cycles=cycles,
-               trim=row["controls"].trim, balance_code=round(bench.plant.balance_code(bench.plant.vctrl), 2))
+        vctrl = bench.plant.vctrl
+        up, middle = bench.plant.pump.currents(vctrl, plant.MID_CODE)
+        span = [(bench.plant.pump.currents(vctrl, code)[1] - middle) / up for code in (0, plant.CODES - 1)]
+        report(name, False, f"no lock: CAL_FAIL {row['cal_fail']}, TRIM {row['controls'].trim}; the trim moves DN "
+               f"by {span[0]:+.1%} to {span[1]:+.1%} of UP at VCTRL {vctrl:.3f} V, the seed needs {-mismatch:+.1%}",
+               cycles=cycles, trim=row["controls"].trim)
         return
     figures = lock_figures(bench)
     steps = abs(figures["trim"] - plant.MID_CODE)
