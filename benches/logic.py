@@ -6,7 +6,6 @@
 
 import importlib.util
 import json
-import math
 import os
 import resource
 import subprocess
@@ -16,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import measure, ngspice, plant  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -95,12 +94,12 @@ def arbiter_figures(arbiter, folder, header, netlist, vdd):
 
 
 def block_parameters(folder, vdd):
-    """plant.Parameters from the block runs at this corner."""
+    """Record of the block runs at this corner, as plant.Parameters.from_record reads it."""
     blocks = load("model_bench", ROOT / "benches" / "model.py")
     arbiter = load("arbiter_bench", ROOT / "benches" / "arbiter.py")
     # their log lines such as "N = 20: ..." would read as figures of this bench
     blocks.log = arbiter.log = lambda text: log(f"block run: {text}")
-    folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
+    _, header, netlist, _ = ngspice.bench_environment(BenchError)
 
     ring = ring_table(blocks, folder, vdd)
     pump = pump_table(blocks, folder)
@@ -212,6 +211,10 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice_cpu = cpu.ru_utime + cpu.ru_stime
 
+    # band 31 against the sum of the single-bit steps
+    fit = plant.Ring(plant.Parameters.from_record(record).ring).fit_error[max(RING_BANDS)]
+    log(f"band {max(RING_BANDS)} from the single-bit steps: {fit:.2%} from its own run at worst")
+
     only = os.environ.get("LOGIC_CASES")
     cases = run_cases(folder, blocks, only.split(",") if only else None)
     failures = [case for case in cases if not case["pass"]]
@@ -235,6 +238,7 @@ def main():
         raise BenchError(f"the reset test failed to run: {error}") from None
     log(f"reset test: {checks} checks")
     print(f"reset_unknowns = {unknowns}")
+    print(f"ring_fit_pct = {fit * 100:.3f}")
     print(f"ngspice_cpu_s = {ngspice_cpu:.1f}")
 
 
@@ -244,6 +248,6 @@ if __name__ == "__main__":
             print("\n".join(sequence_lines(read_trace(sys.argv[2]))))
         else:
             main()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
+    except (BenchError, ngspice.SimulationError, measure.MeasureError, plant.PlantError) as error:
         log(f"logic bench failed: {error}")
         sys.exit(1)

@@ -101,9 +101,10 @@ class Bench:
             now = get_sim_time("ps")
             controls = plant.Controls(value(dut.pdn), value(dut.hold), value(dut.pumpen), value(dut.long_reset),
                                       value(dut.band), value(dut.trim), value(dut.divsel))
-            status = value(dut.read_data) if self.address == ADDRESS_STATUS else None
+            status = value(dut.read_data) if value(dut.address) == ADDRESS_STATUS else None
             row = {"cycle": self.cycle, "controls": controls, "locked": value(dut.locked),
                    "cal_fail": value(dut.cal_fail), "status": status, "read": value(dut.read_data)}
+            row["state"] = self._state(status)
             window = self._window()
             if window is not None:
                 self.windows.append((self.cycle, controls.band, window))
@@ -126,6 +127,13 @@ class Bench:
                 cocotb.start_soon(self._events(sorted(events, key=lambda event: event[0])))
             self.cycle += 1
             await RisingEdge(dut.refclk)
+
+    def _state(self, status):
+        """Sequencer state for the trace, from inside the logic where it can be read."""
+        try:
+            return value(self.dut.state)
+        except AttributeError:
+            return None if status is None else status >> 8 & 15
 
     def _window(self):
         try:
@@ -183,7 +191,7 @@ class Bench:
         return self.history[-1]
 
     def state(self, row):
-        return None if row["status"] is None else row["status"] >> 8 & 15
+        return None if row["status"] is None else (row["status"] or 0) >> 8 & 15
 
 
 async def locked_plant(dut, ratio=24, **options):
@@ -198,7 +206,7 @@ def sequence(bench):
     rows, previous = [], None
     windows = {cycle: count for cycle, _, count in bench.windows}
     for row in bench.history:
-        key = (bench.state(row), row["controls"].band, row["controls"].trim, row["locked"], row["cal_fail"])
+        key = (row["state"], row["controls"].band, row["controls"].trim, row["locked"], row["cal_fail"])
         if key != previous or row["cycle"] in windows:
             rows.append({"cycle": row["cycle"], "state": STATE_NAMES.get(key[0], key[0]), "band": key[1],
                          "trim": key[2], "locked": key[3], "cal_fail": key[4],
@@ -321,7 +329,7 @@ async def locked_windows_case(dut, offset_ps):
     timeouts = sum(row["read"] >> 15 & 1 for row in bench.history[first:])
     await bench.point(ADDRESS_STATUS)
     await bench.cycles(2)
-    sticky = bench.last()["status"] >> 1 & 1
+    sticky = (bench.last()["status"] or 0) >> 1 & 1
     reasons = []
     if dropped is not None:
         reasons.append(f"lock dropped {dropped} cycles after it was declared")
@@ -556,7 +564,7 @@ async def g_fbclk_stopped_after_lock(dut):
         report(name, False, "no first lock")
         return
     bench.plant.feedback_stopped = True
-    lost = await bench.until(lambda row: not row["locked"] and (row["status"] >> 1 & 1), 3 * WINDOW)
+    lost = await bench.until(lambda row: not row["locked"] and ((row["status"] or 0) >> 1 & 1), 3 * WINDOW)
     restarted = await bench.until(lambda row: bench.state(row) in (2, 3), 2 * WINDOW)
     bench.plant.feedback_stopped = False
     again = await bench.until(lambda row: row["locked"] or row["cal_fail"], CALIBRATION_CYCLES)
@@ -569,7 +577,7 @@ async def g_fbclk_stopped_after_lock(dut):
         reasons.append("the search did not restart")
     if again is None or not row["locked"] or row["cal_fail"]:
         reasons.append(f"no second lock (CAL_FAIL {row['cal_fail']})")
-    if not row["status"] >> 1 & 1:
+    if not (row["status"] or 0) >> 1 & 1:
         reasons.append("the loss of lock flag did not stay")
     report(name, not reasons, "; ".join(reasons) or f"loss of lock after {lost} cycles, locked again",
            lost_cycles=lost)
@@ -587,7 +595,7 @@ async def h_slow_slip_after_lock(dut):
     settle = WINDOW * PERIOD_PS
     bench.direct = ramp_clock(first, lambda elapsed: 1 - SLIP * (1 - math.exp(-elapsed / settle)))
     start = bench.cycle
-    lost = await bench.until(lambda row: not row["locked"] and (row["status"] >> 1 & 1), SLIP_WINDOWS * WINDOW)
+    lost = await bench.until(lambda row: not row["locked"] and ((row["status"] or 0) >> 1 & 1), SLIP_WINDOWS * WINDOW)
     trace(bench, name)
     report(name, lost is not None, f"loss of lock {bench.cycle - start} cycles after the slip began"
            if lost is not None else f"no loss of lock within {SLIP_WINDOWS} windows")
@@ -609,7 +617,7 @@ async def i_divsel_3_refused(dut):
     reasons = []
     if row["controls"].divsel != DIVSEL[24]:
         reasons.append(f"DIVSEL became {row['controls'].divsel}")
-    if not row["status"] >> 3 & 1:
+    if not (row["status"] or 0) >> 3 & 1:
         reasons.append("STATUS bit 3 not set")
     if not stays:
         reasons.append("lock dropped")

@@ -19,7 +19,6 @@ comes later than REF by more than the arbiter's offset.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
