@@ -7,7 +7,7 @@ CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump divider hold arbiter model crossings clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump divider hold arbiter model crossings wiresweep clean
 
 all: netlist
 
@@ -28,6 +28,11 @@ loop ring pump divider hold arbiter model: netlist
 # each block's shortest bench at the four range crossings, outside CI
 crossings: netlist
 	tools/crossings.sh
+
+# every block bench with rows at ss and ss_wire2x, margin shifts printed,
+# outside CI
+wiresweep: netlist
+	$(PYTHON) tools/wiresweep.py $(CONFIG) --out build/wiresweep
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
