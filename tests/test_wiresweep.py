@@ -136,6 +136,10 @@ def test_unreadable_config_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Sweep over stored runs
 # ----------------------------------------------------------------------------
+class FailedRun:
+    returncode = 2
+
+
 def stored(out, benches=("ring", "model"), name="wiresweep_values.csv"):
     for bench in benches:
         (out / bench / "spec").mkdir(parents=True)
@@ -176,6 +180,16 @@ def test_sweep_takes_a_missed_row_as_the_exit(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(wiresweep, "simulate", lambda config, bench, out: 1 if bench == "ring" else 0)
     assert wiresweep.sweep(CONFIG, tmp_path) == 0
     assert "-0.2" in capsys.readouterr().out
+
+
+def test_sweep_drops_the_last_values_before_a_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    stored(tmp_path)
+    monkeypatch.setattr(wiresweep.subprocess, "run", lambda *args, **options: FailedRun())
+    assert wiresweep.sweep(CONFIG, tmp_path) == 1
+    errors = capsys.readouterr().err
+    assert "ring/spec/values.csv: No such file" in errors
+    assert "model: signoff sim exited with 2" in errors
 
 
 def test_sweep_of_an_unknown_bench_fails(monkeypatch, tmp_path):

@@ -177,6 +177,9 @@ def table(rows, worst):
 def simulate(config_path, bench, out):
     """Run one bench at both corners; its output goes to OUT/BENCH.log."""
     folder = Path(out, bench)
+
+    # signoff may stop before it empties the folder, so the last run's values go first
+    Path(folder, "spec", "values.csv").unlink(missing_ok=True)
     command = ["signoff", "sim", str(config_path), bench, "--corner", ",".join(CORNERS),
                "--out", str(folder), "-j", str(CORES)]
     print(" ".join(command), flush=True)
