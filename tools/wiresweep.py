@@ -5,7 +5,7 @@
 """Run each block bench that carries rows at ss and ss_wire2x and print every
 row's worst margin at both corners and its shift.
 
-Usage: tools/wiresweep.py CONFIG [--out FOLDER] [--bench NAME ...] [--no-run]
+Usage: tools/wiresweep.py CONFIG [--out FOLDER] [--bench NAME]... [--no-run]
 """
 
 import argparse
@@ -28,7 +28,7 @@ NOT_SWEPT = ("loop", "logic", "flow")
 
 
 class SweepError(Exception):
-    """A configuration or a values file that cannot be read."""
+    """A configuration that cannot be read, or a bench with no swept row."""
 
 
 @dataclass
