@@ -334,7 +334,11 @@ events:
   attempt at once);
 - a trim step that brings TRIM to 0 or 63;
 - a 49th trim step;
-- a window timeout during the search.
+- a window timeout during the search;
+- a search whose kept code counts more than 8 from 128 at VHALF, which can
+  only happen at an end of the band set. Closing the loop there would need
+  over 6% of tuning from VCTRL (about 50 mV at a kappa of 1.3 /V) and would
+  lock outside the pump's window, so the search is not repeated.
 
 No lock timeout runs during the trim. CAL_FAIL holds until the next start or
 a new DIVSEL.

@@ -51,6 +51,7 @@ module blendt_ctrl (
     localparam int LOCK_WINDOWS       = 4;
     localparam int ACQUIRE_WINDOWS    = 16;
     localparam int TRIM_STEP_LIMIT    = 48;
+    localparam int REACH_COUNTS       = 8;
 
     localparam logic [4:0] BAND_MID   = 5'd16;
     localparam logic [5:0] TRIM_MID   = 6'd32;
@@ -92,6 +93,7 @@ module blendt_ctrl (
     logic               window;
     logic               fast;
     logic [9:0]         distance;
+    logic [9:0]         kept_nearer;
     logic               lost;
 
     logic               pem_done;
@@ -166,6 +168,11 @@ module blendt_ctrl (
     assign distance = fast ? window_count - 10'(TARGET_COUNT)
                            : 10'(TARGET_COUNT) - window_count;
 
+    // A kept code more than REACH_COUNTS from the target at VHALF needs over
+    // 6% of tuning from VCTRL, about 50 mV at a kappa of 1.3 /V, so the search
+    // fails rather than close the loop outside the pump's window.
+    assign kept_nearer = distance < kept_distance ? distance : kept_distance;
+
     // running sum of count - 128, saturated
     assign lock_sum_total = 13'(lock_sum) + 13'($signed({1'b0, window_count})) - 13'sd128;
     assign lock_sum_next  = lock_sum_total > 13'sd2047  ? 12'sd2047
@@ -228,11 +235,13 @@ module blendt_ctrl (
                         state_next = FAILED;
                     else if (step == '0)
                         state_next = (fast && band != 5'd31) || (!fast && band != 5'd0)
-                                   ? PICK : ACQUIRE;
+                                   ? PICK
+                                   : distance > 10'(REACH_COUNTS) ? FAILED : ACQUIRE;
                 end
             PICK:
                 if (window)
-                    state_next = window_timeout ? FAILED : ACQUIRE;
+                    state_next = window_timeout || kept_nearer > 10'(REACH_COUNTS)
+                               ? FAILED : ACQUIRE;
             ACQUIRE:
                 if (closing_failed)
                     state_next = repeated ? FAILED : HOLD;
