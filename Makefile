@@ -6,8 +6,9 @@ CORNER  ?= tt
 CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
+CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump divider hold arbiter model logic cal crossings wiresweep clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump divider hold arbiter model logic cal calibrations crossings wiresweep clean
 
 all: netlist
 
@@ -24,6 +25,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 loop ring pump divider hold arbiter model logic: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the calibrations and trims of the logic bench at tt, which must pass and
+# which the trim-sign fault must fail
+calibrations: netlist
+	LOGIC_CASES=$(CALIBRATIONS) signoff sim $(CONFIG) logic --corner tt -j 1 --out build/checks/calibrations
 
 # one calibration at N = 24 around the model fitted at the corner, step by step
 cal: netlist
