@@ -7,7 +7,7 @@ CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump divider hold arbiter model crossings clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model crossings clean
 
 all: netlist
 
@@ -22,7 +22,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop ring pump divider hold arbiter model: netlist
+loop ring pump spur divider hold arbiter model: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # each block's shortest bench at the four range crossings, outside CI

@@ -1,0 +1,406 @@
+#!/usr/bin/env python3
+# ============================================================================
+# spur.py    Reference spur from the locked pump and filter
+# ============================================================================
+"""Reference spur at 250 MHz from 6.0 GHz, mid trim code, at one corner.
+
+The ring's band, lock voltage and gain at 6.0 GHz come first, from the ring
+with its loads. The detector, pump, filter and bias then run with REF and FB
+at the reference period, both filter nodes preset to the lock voltage, and
+FB placed where the pump's net charge per cycle is zero. The spur follows
+from VCTRL's 250 MHz component times the ring's gain, and a second figure
+from the pump current's component times the filter's impedance.
+"""
+
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from blendt import measure, ngspice  # noqa: E402
+import model as blocks  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+REFERENCE_FREQUENCY = 250e6
+PERIOD = 1 / REFERENCE_FREQUENCY
+RATIO = 24
+TARGET = RATIO * REFERENCE_FREQUENCY
+MID_CODE = 32
+
+FIRST_EDGE = 1e-9
+EDGE = 20e-12
+BALANCE_CYCLES = 12
+BALANCE_READ = 3                    # last cycles of a balance run read for its charge
+BALANCE_RUNS = 5
+SPUR_CYCLES = 24
+WINDOW_CYCLES = 12                  # the last whole cycles of the spur run
+
+# The pump's events carry a few fC each way and net under 0.1 fC, which the
+# default chgtol of 10 fC leaves to the step bound: at a fixed 2 ps step the
+# net charge of coincident edges came out 0.014 fC smaller and the ripple
+# 2.2 dB lower. With chgtol at 1e-18 C the error control resolves each event,
+# and a 10 ps bound agreed within 0.1% with a 5 ps bound at chgtol 1e-19,
+# trtol 0.5 and reltol 1e-4.
+TIME_STEP = 1e-12
+MAX_STEP = 10e-12
+OPTIONS = "method=trap chgtol=1e-18 trtol=1"
+
+STEADY_DB = 0.5                     # between the halves of the window
+DRIFT_LIMIT = 20e-6                 # VCTRL across the window
+RESIDUE_LIMIT = 0.004e-15           # net charge per cycle, spur run
+BALANCED = 0.002e-15                # net charge per cycle, balance runs
+AGREEMENT_DB = 3.0                  # voltage and current figures
+
+CLOCK_SOURCE = "200"
+TRACES = ["v(vctrl)", "i(vsense)"]
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+def _samples(time, signal, what):
+    try:
+        time = np.asarray(time, dtype=float)
+        signal = np.asarray(signal, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"{what} is not numeric") from None
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise BenchError(f"{what} needs matching time and value arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise BenchError(f"{what} holds NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise BenchError(f"the time of {what} decreases")
+    return time, signal
+
+
+def _clipped(time, signal, start, stop, what):
+    """Points of the waveform within [start, stop], the ends interpolated."""
+    time, signal = _samples(time, signal, what)
+    if not start < stop:
+        raise BenchError(f"the window of {what} is empty")
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"the window {start * 1e9:.4f} to {stop * 1e9:.4f} ns of {what} is not inside "
+                         f"the data ({time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns)")
+    inside = (time > start) & (time < stop)
+    clipped_time = np.concatenate(([start], time[inside], [stop]))
+    clipped = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return clipped_time, clipped
+
+
+def _whole_periods(start, stop, frequency):
+    count = (stop - start) * frequency
+    if round(count) < 1 or abs(count - round(count)) > 1e-6:
+        raise BenchError(f"the window holds {count:.6f} periods, not a whole number")
+    return int(round(count))
+
+
+def component(time, signal, frequency, start, stop):
+    """Complex amplitude c of signal over whole periods, so that signal ~ Re(c exp(j w t)).
+
+    The samples are joined by straight lines and each segment is integrated
+    exactly, so a constant gives nothing over whole periods however the
+    points are spaced.
+    """
+    _whole_periods(start, stop, frequency)
+    t, v = _clipped(time, signal, start, stop, "the waveform")
+    omega = 2 * math.pi * frequency
+    h = np.diff(t)
+    slope = np.divide(np.diff(v), h, out=np.zeros_like(h), where=h > 0)
+    e0, e1 = np.exp(-1j * omega * t[:-1]), np.exp(-1j * omega * t[1:])
+    level = v[:-1] * (e1 - e0) / (-1j * omega)
+    ramp = slope * (h * e1 / (-1j * omega) + (e1 - e0) / omega ** 2)
+    return complex(2 * np.sum(level + ramp) / (stop - start))
+
+
+def period_means(time, signal, start, period, count):
+    """Mean of the waveform over each of count periods from start."""
+    means = []
+    for index in range(count):
+        low, high = start + index * period, start + (index + 1) * period
+        t, v = _clipped(time, signal, low, high, "the waveform")
+        means.append(float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t))) / period)
+    return np.array(means)
+
+
+def drift(time, signal, start, period, count):
+    """Change of the period means across count periods, from their straight-line fit."""
+    if count < 2:
+        raise BenchError("the drift needs two periods or more")
+    means = period_means(time, signal, start, period, count)
+    centres = start + (np.arange(count) + 0.5) * period
+    slope = np.polyfit(centres, means, 1)[0]
+    return float(slope * count * period)
+
+
+def ripple(time, signal, start, period, count):
+    """(250 MHz component with the drift removed, drift) of count whole periods from start."""
+    change = drift(time, signal, start, period, count)
+    time, signal = _samples(time, signal, "the waveform")
+    slope = change / (count * period)
+    centre = start + count * period / 2
+    level = signal - slope * (time - centre)
+    return component(time, level, 1 / period, start, start + count * period), change
+
+
+def net_charge(time, current, start, period, count):
+    """Mean charge per period of the current over count periods from start."""
+    t, i = _clipped(time, current, start, start + count * period, "the pump current")
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))) / count
+
+
+def spur_dbc(kvco, amplitude, reference=REFERENCE_FREQUENCY):
+    """Sideband of narrowband FM: peak deviation kvco*amplitude at the reference offset."""
+    if not (kvco > 0 and amplitude > 0 and reference > 0):
+        raise BenchError(f"the spur needs a positive gain, amplitude and offset, got {kvco!r}, "
+                         f"{amplitude!r}, {reference!r}")
+    return 20 * math.log10(kvco * amplitude / (2 * reference))
+
+
+def filter_impedance(r1, c1, c2, frequency):
+    """Impedance of R1 in series with C1, C2 across, at frequency."""
+    if not (r1 > 0 and c1 > 0 and c2 > 0 and frequency > 0):
+        raise BenchError("the filter impedance needs positive values")
+    s = 2j * math.pi * frequency
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+
+
+def next_lead(runs, gain):
+    """FB lead for the next balance run from [(lead, net charge)], by the secant of the last two.
+
+    After a single run the step is -charge / gain, with gain the UP current,
+    since each picosecond of FB lag lengthens the UP pulse alone.
+    """
+    if not runs:
+        raise BenchError("the balance needs a run to start from")
+    if len(runs) == 1:
+        if not gain > 0:
+            raise BenchError(f"the UP current {gain!r} is not positive")
+        lead, charge = runs[0]
+        return lead - charge / gain
+    (lead_a, charge_a), (lead_b, charge_b) = runs[-2:]
+    if lead_a == lead_b or not (charge_b - charge_a) / (lead_b - lead_a) > 0:
+        raise BenchError(f"the net charge does not rise with FB's lag: {charge_a * 1e15:.4f} fC at "
+                         f"{lead_a * 1e12:.3f} ps, {charge_b * 1e15:.4f} fC at {lead_b * 1e12:.3f} ps")
+    return lead_b - charge_b * (lead_b - lead_a) / (charge_b - charge_a)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def clock(name, delay):
+    high = PERIOD / 2 - EDGE
+    return (f"v{name} {name}source 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})\n"
+            f"r{name} {name}source {name}in {CLOCK_SOURCE}")
+
+
+def spur_deck(lead, cycles, data, presets):
+    """Detector, pump, filter and bias at the reference period, FB lead seconds after REF."""
+    header, netlist = blocks.environment()
+    pins = {"pdn": 0, "long": 0, "en": 1, "hold": 0, "holdb": 1}
+    pins.update({f"t{bit}": level for bit, level in enumerate(blocks.bits(MID_CODE, 6))})
+    stop = FIRST_EDGE + cycles * PERIOD + MAX_STEP / 4
+    return f"""spur bench lead {lead * 1e12:.3f} ps
+.include {header}
+.include {netlist}
+.options {OPTIONS}
+
+vdd vdd 0 {{vdd}}
+{blocks.static_pins(pins)}
+xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+
+* FB comes through a refbuf, standing in for div456's output stage
+{clock("ref", FIRST_EDGE)}
+{clock("fb", FIRST_EDGE + lead)}
+xrefbuf vdd 0 refin refclk refbuf
+xfbbuf  vdd 0 fbin  fbclk  refbuf
+xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
+xarb vdd 0 refclk fbclk late arbiter
+xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas pumpout cp
+
+* a 0 V source reads the pump current into the filter
+vsense pumpout vctrl 0
+xlpf 0 vctrl hold holdb vhalf lpf
+xv2i vdd 0 vctrl rbias sn sp v2i
+
+cw1 refclk 0 {{wire_cap}}
+cw2 fbclk  0 {{wire_cap}}
+cw3 up     0 {{wire_cap}}
+cw4 upb    0 {{wire_cap}}
+cw5 dn     0 {{wire_cap}}
+cw6 dnb    0 {{wire_cap}}
+cw7 late   0 {{wire_cap}}
+cw8 nbias  0 {{wire_cap}}
+cw9 ncas   0 {{wire_cap}}
+cw10 pbias 0 {{wire_cap}}
+cw11 pcas  0 {{wire_cap}}
+cw12 vctrl 0 {{wire_cap}}
+cw13 sn    0 {{wire_cap}}
+cw14 sp    0 {{wire_cap}}
+cw15 rbias 0 {{wire_cap}}
+{ngspice.initial_conditions(presets)}
+.save {' '.join(TRACES)}
+.control
+tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {' '.join(TRACES)}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def run_detector(folder, name, lead, cycles, presets):
+    data = Path(folder) / f"{name}.txt"
+    ngspice.run(spur_deck(lead, cycles, data.name, presets), folder, name)
+    table = measure.read_table(data, TRACES)
+    data.unlink()
+    return table
+
+
+def cycle_start(cycle):
+    """Start of reference cycle cycle (from 1), half a period before its REF edge."""
+    return FIRST_EDGE + (cycle - 1) * PERIOD - PERIOD / 2
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def balance(folder, presets, gain):
+    """FB lead at which the pump's net charge per cycle is within BALANCED."""
+    runs, lead = [], 0.0
+    for index in range(BALANCE_RUNS):
+        table = run_detector(folder, f"balance{index + 1}", lead, BALANCE_CYCLES, presets)
+        start = cycle_start(BALANCE_CYCLES - BALANCE_READ + 1)
+        charge = net_charge(table["time"], table["i(vsense)"], start, PERIOD, BALANCE_READ)
+        log(f"balance run {index + 1}: FB {lead * 1e12:+.4f} ps after REF, net charge "
+            f"{charge * 1e15:+.5f} fC per cycle over cycles {BALANCE_CYCLES - BALANCE_READ + 1} "
+            f"to {BALANCE_CYCLES}")
+        runs.append((lead, charge))
+        if abs(charge) <= BALANCED:
+            return lead
+        lead = next_lead(runs, gain)
+    raise BenchError(f"no balance within {BALANCED * 1e15:.4f} fC after {BALANCE_RUNS} runs")
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def main():
+    folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
+    r1, c1, c2 = blocks.filter_at_corner()
+    log(f"corner {os.environ.get('SIGNOFF_CORNER')}, VDD {vdd} V, lpf R1 {r1:.1f} Ohm, "
+        f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+
+    # ring at 6.0 GHz
+    ring = blocks.Ring(folder / "ring", vdd)
+    band = blocks.band_search(ring.at_vhalf, TARGET)
+    lock, kappa = ring.lock_point(band, TARGET)
+    kvco = kappa * TARGET
+    log(f"band {band}, lock VCTRL {lock:.5f} V, kappa {kappa:.4f} /V, Kvco {kvco / 1e9:.4f} GHz/V, "
+        f"ring runs {cpu_seconds():.1f} s of ngspice CPU")
+
+    # pump current and presets at the lock voltage
+    (current_up, current_down), = blocks.pump_currents(folder / "pump", [(lock, MID_CODE)]).values()
+    log(f"pump at {lock:.5f} V, code {MID_CODE}: Iup {current_up * 1e6:.2f} uA, Idn {current_down * 1e6:.2f} uA")
+    presets = blocks.bias_point(folder / "bias", header, netlist, lock, enable=1)
+    presets.update(dict.fromkeys(("vctrl", "pumpout", "xlpf.zero"), lock))
+
+    # FB where the net charge per cycle is zero
+    before = cpu_seconds()
+    lead = balance(folder, presets, current_up)
+    log(f"balance runs {cpu_seconds() - before:.1f} s of ngspice CPU")
+
+    # spur run
+    before = cpu_seconds()
+    table = run_detector(folder, "spur", lead, SPUR_CYCLES, presets)
+    log(f"spur run {cpu_seconds() - before:.1f} s of ngspice CPU")
+    time, vctrl, current = table["time"], table["v(vctrl)"], table["i(vsense)"]
+    for cycle in range(2, SPUR_CYCLES + 1):
+        each = component(time, vctrl, REFERENCE_FREQUENCY, cycle_start(cycle), cycle_start(cycle + 1))
+        log(f"cycle {cycle:2d}: 250 MHz component of VCTRL {abs(each) * 1e6:8.4f} uV, mean "
+            f"{period_means(time, vctrl, cycle_start(cycle), PERIOD, 1)[0]:.6f} V")
+    first = SPUR_CYCLES - WINDOW_CYCLES + 1
+    start = cycle_start(first)
+    half = WINDOW_CYCLES // 2
+    log(f"window: cycles {first} to {SPUR_CYCLES}, each from half a period "
+        f"before its REF edge ({start * 1e9:.3f} to {(start + WINDOW_CYCLES * PERIOD) * 1e9:.3f} ns); steady when "
+        f"its halves agree within {STEADY_DB} dB, VCTRL drifts at most {DRIFT_LIMIT * 1e6:.0f} uV across it "
+        f"and the net charge is at most {RESIDUE_LIMIT * 1e15:.3f} fC per cycle")
+    voltage, change = ripple(time, vctrl, start, PERIOD, WINDOW_CYCLES)
+    early, _ = ripple(time, vctrl, start, PERIOD, half)
+    late, _ = ripple(time, vctrl, start + half * PERIOD, PERIOD, WINDOW_CYCLES - half)
+    pumped = component(time, current, REFERENCE_FREQUENCY, start, start + WINDOW_CYCLES * PERIOD)
+    residue = net_charge(time, current, start, PERIOD, WINDOW_CYCLES)
+    impedance = filter_impedance(r1, c1, c2, REFERENCE_FREQUENCY)
+    halves = 20 * math.log10(abs(late) / abs(early))
+    mean = float(np.mean(period_means(time, vctrl, start, PERIOD, WINDOW_CYCLES)))
+
+    # The residue's share is bounded by the ripple of its charge as an impulse
+    # each cycle, which the bound adds to the measured ripple.
+    share = 2 * abs(residue) / PERIOD * abs(impedance)
+    figures = {
+        "ref_spur_dbc": spur_dbc(kvco, abs(voltage)),
+        "ref_spur_current_dbc": spur_dbc(kvco, abs(pumped * impedance)),
+        "ref_spur_bound_dbc": spur_dbc(kvco, abs(voltage) + share),
+        "ripple_uv": 1e6 * abs(voltage),
+        "ripple_from_current_uv": 1e6 * abs(pumped * impedance),
+        "pump_component_na": 1e9 * abs(pumped),
+        "filter_impedance_ohm": abs(impedance),
+        "kvco_ghz_per_v": kvco / 1e9,
+        "kappa_per_v": kappa,
+        "band": band,
+        "lock_vctrl_v": lock,
+        "window_vctrl_v": mean,
+        "fb_lead_ps": 1e12 * lead,
+        "residue_fc": 1e15 * residue,
+        "residue_ripple_uv": 1e6 * share,
+        "drift_uv": 1e6 * change,
+        "halves_db": halves,
+        "iup_ua": 1e6 * current_up,
+        "idn_ua": 1e6 * current_down,
+    }
+    figures["ngspice_cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # steady window and agreement
+    problems = []
+    if abs(halves) > STEADY_DB:
+        problems.append(f"the window's halves differ by {halves:+.3f} dB")
+    if abs(change) > DRIFT_LIMIT:
+        problems.append(f"VCTRL drifts {change * 1e6:+.2f} uV across the window")
+    if abs(residue) > RESIDUE_LIMIT:
+        problems.append(f"the net charge is {residue * 1e15:+.4f} fC per cycle")
+    difference = figures["ref_spur_dbc"] - figures["ref_spur_current_dbc"]
+    if abs(difference) > AGREEMENT_DB:
+        problems.append(f"the voltage and current figures differ by {difference:+.2f} dB")
+    if problems:
+        raise BenchError("; ".join(problems))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, blocks.BenchError, ngspice.SimulationError, measure.MeasureError) as error:
+        log(f"spur bench failed: {error}")
+        sys.exit(1)

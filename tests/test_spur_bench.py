@@ -1,0 +1,185 @@
+# ============================================================================
+# test_spur_bench.py    Ripple, charge and spur measurements of the spur bench
+# ============================================================================
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import spur as bench  # noqa: E402
+from blendt import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = bench.PERIOD
+OMEGA = 2 * math.pi / PERIOD
+
+
+def uneven_time(periods, seed=3):
+    """Time points with steps of 1 to 15 ps, as a transient with error control writes them."""
+    steps = np.random.default_rng(seed).uniform(1e-12, 15e-12, int(periods * PERIOD / 7e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= periods * PERIOD]
+
+
+# ----------------------------------------------------------------------------
+# 250 MHz component
+# ----------------------------------------------------------------------------
+def test_sinusoid_gives_its_peak_amplitude_and_phase():
+    time = uneven_time(14)
+    signal = 0.35 + 12e-6 * np.cos(OMEGA * time + 0.7) + 5e-6 * np.cos(2 * OMEGA * time)
+    value = bench.component(time, signal, 1 / PERIOD, PERIOD, 13 * PERIOD)
+    assert abs(value) == pytest.approx(12e-6, rel=2e-3)
+    assert cmath.phase(value) == pytest.approx(0.7, abs=3e-3)
+
+
+def test_constant_gives_nothing_over_whole_periods():
+    time = uneven_time(6)
+    value = bench.component(time, np.full(time.size, 0.35), 1 / PERIOD, 0.3 * PERIOD, 5.3 * PERIOD)
+    assert abs(value) < 1e-12
+
+
+def test_partial_period_window_fails():
+    time = uneven_time(14)
+    with pytest.raises(bench.BenchError, match="whole number"):
+        bench.component(time, np.cos(OMEGA * time), 1 / PERIOD, PERIOD, 12.5 * PERIOD)
+
+
+def test_window_beyond_the_data_fails():
+    time = uneven_time(10)
+    with pytest.raises(bench.BenchError, match="not inside"):
+        bench.ripple(time, np.cos(OMEGA * time), 2 * PERIOD, PERIOD, 12)
+
+
+# ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("slope", [2e-6 / PERIOD, -2e-6 / PERIOD])
+def test_drift_is_removed_with_its_sign(slope):
+    time = uneven_time(14)
+    signal = 0.35 + slope * time + 8e-6 * np.sin(OMEGA * time)
+    value, change = bench.ripple(time, signal, PERIOD, PERIOD, 12)
+    assert change == pytest.approx(slope * 12 * PERIOD, rel=1e-3)
+    assert abs(value) == pytest.approx(8e-6, rel=2e-3)
+
+
+def test_ramp_alone_leaves_no_ripple():
+    time = uneven_time(14)
+    signal = 0.35 + 3e-6 / PERIOD * time
+    assert abs(bench.component(time, signal, 1 / PERIOD, PERIOD, 13 * PERIOD)) == pytest.approx(
+        3e-6 / math.pi, rel=1e-3)
+    value, _ = bench.ripple(time, signal, PERIOD, PERIOD, 12)
+    assert abs(value) < 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Pump current
+# ----------------------------------------------------------------------------
+def pulse_train(periods, width, current):
+    time = np.sort(np.concatenate([
+        [k * PERIOD, k * PERIOD + 1e-13, k * PERIOD + width, k * PERIOD + width + 1e-13]
+        for k in range(periods)] + [uneven_time(periods)]))
+    phase = np.mod(time, PERIOD)
+    return time, np.where((phase > 0.5e-13) & (phase < width + 0.5e-13), current, 0.0)
+
+
+@pytest.mark.parametrize("current", [50e-6, -50e-6])
+def test_pulse_train_charge_and_component(current):
+    width = 40e-12
+    time, signal = pulse_train(14, width, current)
+    start = PERIOD / 2
+    assert bench.net_charge(time, signal, start, PERIOD, 12) == pytest.approx(current * width, rel=1e-3)
+    expected = 2 * abs(current) / (OMEGA * PERIOD) * 2 * math.sin(OMEGA * width / 2)
+    value = bench.component(time, signal, 1 / PERIOD, start, start + 12 * PERIOD)
+    assert abs(value) == pytest.approx(expected, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Spur and filter
+# ----------------------------------------------------------------------------
+def test_spur_of_a_known_ripple():
+    # 5 GHz/V times 100 uV is 500 kHz of peak deviation, 1e-3 of twice 250 MHz
+    assert bench.spur_dbc(5e9, 100e-6) == pytest.approx(-60.0, abs=1e-9)
+    assert bench.spur_dbc(5e9, 200e-6) == pytest.approx(-60.0 + 20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("kvco, amplitude", [(0.0, 1e-6), (5e9, 0.0), (-5e9, 1e-6), (5e9, float("nan"))])
+def test_spur_needs_positive_values(kvco, amplitude):
+    with pytest.raises(bench.BenchError):
+        bench.spur_dbc(kvco, amplitude)
+
+
+def test_filter_impedance_ends_and_order():
+    r1, c1, c2 = 2e3, 25e-12, 1.25e-12
+    low = bench.filter_impedance(r1, c1, c2, 1e3)
+    assert abs(low) == pytest.approx(1 / (2 * math.pi * 1e3 * (c1 + c2)), rel=1e-3)
+    high = bench.filter_impedance(r1, c1, c2, 1e12)
+    assert abs(high) == pytest.approx(1 / (2 * math.pi * 1e12 * c2), rel=1e-3)
+    at_reference = abs(bench.filter_impedance(r1, c1, c2, 250e6))
+    assert at_reference == pytest.approx(492.4, rel=2e-3)
+    assert abs(bench.filter_impedance(r1, c2, c1, 250e6)) < 0.2 * at_reference
+
+
+# ----------------------------------------------------------------------------
+# Balance
+# ----------------------------------------------------------------------------
+def test_first_step_moves_fb_against_the_charge():
+    assert bench.next_lead([(0.0, 0.05e-15)], 100e-6) == pytest.approx(-0.5e-12)
+    assert bench.next_lead([(0.0, -0.05e-15)], 100e-6) == pytest.approx(0.5e-12)
+
+
+@pytest.mark.parametrize("runs", [
+    [(0.0, -0.06e-15), (0.6e-12, 0.03e-15)],
+    [(0.6e-12, 0.03e-15), (0.0, -0.06e-15)],
+])
+def test_secant_in_both_orders(runs):
+    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.4e-12)
+
+
+def test_charge_falling_with_lag_fails():
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.next_lead([(0.0, 0.06e-15), (0.6e-12, -0.03e-15)], 100e-6)
+
+
+def test_deck_puts_fb_after_ref_for_a_positive_lead(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "model_cells.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_cells.spice"))
+    deck = bench.spur_deck(3e-12, 4, "data.txt", {"vctrl": 0.35})
+    delays = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0] in ("vref", "vfb"):
+            delays[words[0]] = float(words[5])
+    assert delays["vfb"] - delays["vref"] == pytest.approx(3e-12, abs=1e-16)
+    assert ".ic v(vctrl)=0.350000" in deck
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("time, signal", [
+    ([], []),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0]),
+    ([0.0, 2e-9, 1e-9], [0.0, 1.0, 0.0]),
+    ([0.0, 1e-9, 2e-9], [0.0, float("nan"), 0.0]),
+    (["a", "b"], [0.0, 1.0]),
+])
+def test_bad_waveforms_fail(time, signal):
+    with pytest.raises(bench.BenchError):
+        bench.component(time, signal, 1 / PERIOD, 0.0, PERIOD)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "spur_garbled.txt", bench.TRACES)
+
+
+def test_missing_table_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "spur_missing.txt", bench.TRACES)
