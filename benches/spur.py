@@ -55,7 +55,7 @@ MAX_STEP = 10e-12
 OPTIONS = "method=trap chgtol=1e-18 trtol=1"
 
 STEADY_DB = 0.5                     # between the halves of the window
-DRIFT_LIMIT = 20e-6                 # VCTRL across the window
+DRIFT_LIMIT = 5e-6                  # VCTRL across the window
 RESIDUE_LIMIT = 0.004e-15           # net charge per cycle, spur run
 BALANCED = 0.002e-15                # net charge per cycle, balance runs
 AGREEMENT_DB = 3.0                  # voltage and current figures
@@ -275,6 +275,20 @@ def run_detector(folder, name, lead, cycles, presets):
     return table
 
 
+def window_problems(halves, change, residue, difference):
+    """Reasons the window is not steady or the two figures disagree, none when all is well."""
+    found = []
+    if not abs(halves) <= STEADY_DB:
+        found.append(f"the window's halves differ by {halves:+.3f} dB")
+    if not abs(change) <= DRIFT_LIMIT:
+        found.append(f"VCTRL drifts {change * 1e6:+.2f} uV across the window")
+    if not abs(residue) <= RESIDUE_LIMIT:
+        found.append(f"the net charge is {residue * 1e15:+.4f} fC per cycle")
+    if not abs(difference) <= AGREEMENT_DB:
+        found.append(f"the voltage and current figures differ by {difference:+.2f} dB")
+    return found
+
+
 def cycle_start(cycle):
     """Start of reference cycle cycle (from 1), half a period before its REF edge."""
     return FIRST_EDGE + (cycle - 1) * PERIOD - PERIOD / 2
@@ -384,19 +398,10 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # steady window and agreement
-    problems = []
-    if abs(halves) > STEADY_DB:
-        problems.append(f"the window's halves differ by {halves:+.3f} dB")
-    if abs(change) > DRIFT_LIMIT:
-        problems.append(f"VCTRL drifts {change * 1e6:+.2f} uV across the window")
-    if abs(residue) > RESIDUE_LIMIT:
-        problems.append(f"the net charge is {residue * 1e15:+.4f} fC per cycle")
-    difference = figures["ref_spur_dbc"] - figures["ref_spur_current_dbc"]
-    if abs(difference) > AGREEMENT_DB:
-        problems.append(f"the voltage and current figures differ by {difference:+.2f} dB")
-    if problems:
-        raise BenchError("; ".join(problems))
-
+    failed = window_problems(halves, change, residue,
+                             figures["ref_spur_dbc"] - figures["ref_spur_current_dbc"])
+    if failed:
+        raise BenchError("; ".join(failed))
 
 if __name__ == "__main__":
     try:

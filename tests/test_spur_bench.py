@@ -3,6 +3,8 @@
 # ============================================================================
 import cmath
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -161,6 +163,26 @@ def test_deck_puts_fb_after_ref_for_a_positive_lead(monkeypatch):
 
 
 # ----------------------------------------------------------------------------
+# Steady window
+# ----------------------------------------------------------------------------
+def test_steady_window_passes():
+    assert bench.window_problems(0.08, 0.6e-6, 0.001e-15, 0.02) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("index, text", [(0, "halves"), (1, "drifts"), (2, "net charge"), (3, "differ by")])
+def test_unsteady_window_fails(sign, index, text):
+    values = [0.08, 0.6e-6, 0.001e-15, 0.02]
+    values[index] = sign * [0.6, 6e-6, 0.005e-15, 3.5][index]
+    found = bench.window_problems(*values)
+    assert len(found) == 1 and text in found[0]
+
+
+def test_nan_window_figures_fail():
+    assert len(bench.window_problems(float("nan"), float("nan"), float("nan"), float("nan"))) == 4
+
+
+# ----------------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("time, signal", [
@@ -183,3 +205,11 @@ def test_garbled_table_fails():
 def test_missing_table_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_table(CASES / "spur_missing.txt", bench.TRACES)
+
+
+def test_bench_without_its_environment_exits_non_zero(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "spur.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR" in result.stderr
