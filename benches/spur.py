@@ -40,7 +40,7 @@ FIRST_EDGE = 1e-9
 EDGE = 20e-12
 BALANCE_CYCLES = 12
 BALANCE_READ = 3                    # last cycles of a balance run read for its charge
-BALANCE_RUNS = 5
+BALANCE_RUNS = 8
 SPUR_CYCLES = 24
 WINDOW_CYCLES = 12                  # the last whole cycles of the spur run
 
@@ -182,10 +182,14 @@ def filter_impedance(r1, c1, c2, frequency):
 
 
 def next_lead(runs, gain):
-    """FB lead for the next balance run from [(lead, net charge)], by the secant of the last two.
+    """FB lead for the next balance run from [(lead, net charge)] of the runs so far.
 
     After a single run the step is -charge / gain, with gain the UP current,
-    since each picosecond of FB lag lengthens the UP pulse alone.
+    since each picosecond of FB lag lengthens the UP pulse alone. Later steps
+    take the secant of the last two runs. Once runs of both signs bracket the
+    balance, a secant step that leaves the middle 80% of the bracket is
+    replaced by its midpoint, because the charge rises several times faster
+    over a fraction of a picosecond near coincident edges than elsewhere.
     """
     if not runs:
         raise BenchError("the balance needs a run to start from")
@@ -194,11 +198,21 @@ def next_lead(runs, gain):
             raise BenchError(f"the UP current {gain!r} is not positive")
         lead, charge = runs[0]
         return lead - charge / gain
+    ordered = sorted(runs)
+    for (lead_a, charge_a), (lead_b, charge_b) in zip(ordered, ordered[1:]):
+        if lead_a == lead_b or charge_b <= charge_a:
+            raise BenchError(f"the net charge does not rise with FB's lag: {charge_a * 1e15:.4f} fC at "
+                             f"{lead_a * 1e12:.3f} ps, {charge_b * 1e15:.4f} fC at {lead_b * 1e12:.3f} ps")
     (lead_a, charge_a), (lead_b, charge_b) = runs[-2:]
-    if lead_a == lead_b or not (charge_b - charge_a) / (lead_b - lead_a) > 0:
-        raise BenchError(f"the net charge does not rise with FB's lag: {charge_a * 1e15:.4f} fC at "
-                         f"{lead_a * 1e12:.3f} ps, {charge_b * 1e15:.4f} fC at {lead_b * 1e12:.3f} ps")
-    return lead_b - charge_b * (lead_b - lead_a) / (charge_b - charge_a)
+    step = lead_b - charge_b * (lead_b - lead_a) / (charge_b - charge_a)
+    below = [lead for lead, charge in runs if charge < 0]
+    above = [lead for lead, charge in runs if charge > 0]
+    if below and above:
+        low, high = max(below), min(above)
+        margin = 0.1 * (high - low)
+        if not low + margin <= step <= high - margin:
+            return 0.5 * (low + high)
+    return step
 
 
 # ----------------------------------------------------------------------------
