@@ -187,9 +187,10 @@ def next_lead(runs, gain):
     After a single run the step is -charge / gain, with gain the UP current,
     since each picosecond of FB lag lengthens the UP pulse alone. Later steps
     take the secant of the last two runs. Once runs of both signs bracket the
-    balance, a secant step that leaves the middle 80% of the bracket is
-    replaced by its midpoint, because the charge rises several times faster
-    over a fraction of a picosecond near coincident edges than elsewhere.
+    balance, a secant step that does not fall between the best run and the
+    middle of the bracket is replaced by that middle (Dekker's rule), because
+    near coincident edges the charge rises several times faster over a
+    fraction of a picosecond than elsewhere.
     """
     if not runs:
         raise BenchError("the balance needs a run to start from")
@@ -205,13 +206,13 @@ def next_lead(runs, gain):
                              f"{lead_a * 1e12:.3f} ps, {charge_b * 1e15:.4f} fC at {lead_b * 1e12:.3f} ps")
     (lead_a, charge_a), (lead_b, charge_b) = runs[-2:]
     step = lead_b - charge_b * (lead_b - lead_a) / (charge_b - charge_a)
-    below = [lead for lead, charge in runs if charge < 0]
-    above = [lead for lead, charge in runs if charge > 0]
-    if below and above:
-        low, high = max(below), min(above)
-        margin = 0.1 * (high - low)
-        if not low + margin <= step <= high - margin:
-            return 0.5 * (low + high)
+    best, best_charge = min(runs, key=lambda run: abs(run[1]))
+    opposite = [lead for lead, charge in runs if charge * best_charge < 0]
+    if opposite:
+        other = min(opposite, key=lambda lead: abs(lead - best))
+        middle = 0.5 * (best + other)
+        if not min(best, middle) < step < max(best, middle):
+            return middle
     return step
 
 

@@ -151,20 +151,31 @@ def test_charge_falling_with_lag_fails():
         bench.next_lead([(0.0, -0.06e-15), (0.6e-12, 0.03e-15), (0.3e-12, 0.04e-15)], 100e-6)
 
 
-# net charge per cycle (fC) against FB lag (ps) as the ff corner gave it
-FF_RUNS = [(0.0, -0.06437), (0.4758, 0.04203), (0.2878, 0.02061), (0.1070, -0.05166), (0.2363, 0.01475)]
+# net charge per cycle (fC) against FB lag (ps) of the first ff runs
+FF_RUNS = [(0.0, -0.06437), (0.4758, 0.04203), (0.2878, 0.02061)]
 
 
-def test_secant_inside_the_bracket_is_kept():
-    runs = [(lead * 1e-12, charge * 1e-15) for lead, charge in FF_RUNS]
-    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.2076e-12, abs=2e-16)
+def scaled(runs):
+    return [(lead * 1e-12, charge * 1e-15) for lead, charge in runs]
+
+
+def test_secant_towards_the_best_run_is_kept():
+    # the tt runs, whose secant steps each fall between the best run and the middle
+    runs = scaled([(0.0, -0.05907), (0.5872, 0.03266)])
+    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.3781e-12, abs=2e-16)
+    runs = scaled([(0.0, -0.05907), (0.5872, 0.03266), (0.3781, 0.01465)])
+    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.2081e-12, abs=2e-16)
+
+
+def test_secant_past_the_middle_gives_the_middle():
+    # the secant of the last two ff runs lands at 0.107 ps, beyond the middle at 0.1439 ps
+    assert bench.next_lead(scaled(FF_RUNS), 100e-6) == pytest.approx(0.1439e-12, abs=1e-16)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_secant_near_a_bracket_end_gives_the_midpoint(order):
-    runs = [(0.0, -0.06e-15), (0.4e-12, 0.04e-15), (0.2e-12, 0.0001e-15), (0.21e-12, 0.0002e-15)]
-    runs = runs[:2] + runs[2:][::order]
-    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.1e-12)
+def test_bracket_in_both_orders(order):
+    runs = scaled([(0.0, -0.06), (0.4, 0.04)])[::order]
+    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.24e-12)
 
 
 def test_deck_puts_fb_after_ref_for_a_positive_lead(monkeypatch):
