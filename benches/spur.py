@@ -16,6 +16,7 @@ import math
 import os
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +41,7 @@ FIRST_EDGE = 1e-9
 EDGE = 20e-12
 BALANCE_CYCLES = 12
 BALANCE_READ = 3                    # last cycles of a balance run read for its charge
-BALANCE_RUNS = 8
+BALANCE_RUNS = 10
 SPUR_CYCLES = 24
 WINDOW_CYCLES = 12                  # the last whole cycles of the spur run
 
@@ -61,7 +62,7 @@ BALANCED = 0.002e-15                # net charge per cycle, balance runs
 AGREEMENT_DB = 3.0                  # voltage and current figures
 
 CLOCK_SOURCE = "200"
-TRACES = ["v(vctrl)", "i(vsense)"]
+TRACES = ["v(vctrl)", "i(vsense)", "v(late)"]
 
 
 class BenchError(RuntimeError):
@@ -290,6 +291,62 @@ def run_detector(folder, name, lead, cycles, presets):
     return table
 
 
+@dataclass
+class Window:
+    """Figures of the last WINDOW_CYCLES cycles of a run, each linear in the waveforms."""
+    voltage: complex            # 250 MHz component of VCTRL, drift removed
+    early: complex              # the same over the window's first half
+    late: complex               # and over its second half
+    current: complex            # 250 MHz component of the pump current
+    change: float               # drift of VCTRL across the window
+    residue: float              # net charge per cycle
+    mean: float                 # mean VCTRL
+
+
+def window(time, vctrl, current, first, count=WINDOW_CYCLES):
+    """Window of count cycles from cycle first."""
+    start = cycle_start(first)
+    half = count // 2
+    voltage, change = ripple(time, vctrl, start, PERIOD, count)
+    early, _ = ripple(time, vctrl, start, PERIOD, half)
+    late, _ = ripple(time, vctrl, start + half * PERIOD, PERIOD, count - half)
+    return Window(voltage, early, late,
+                  component(time, current, REFERENCE_FREQUENCY, start, start + count * PERIOD),
+                  change, net_charge(time, current, start, PERIOD, count),
+                  float(np.mean(period_means(time, vctrl, start, PERIOD, count))))
+
+
+def mixed(low, high):
+    """Window of a loop that alternates between the states of two runs with zero net charge.
+
+    Each cycle's waveform is that of one run or the other, so the mean
+    waveform, whose 250 MHz component is the spur, is their weighted mean
+    with weights that cancel the net charge.
+    """
+    if not low.residue < 0 < high.residue:
+        raise BenchError(f"the runs' net charges {low.residue * 1e15:+.4f} and {high.residue * 1e15:+.4f} fC "
+                         "do not lie on either side of zero")
+    weight = high.residue / (high.residue - low.residue)
+    return Window(*(weight * getattr(low, name) + (1 - weight) * getattr(high, name)
+                    for name in Window.__dataclass_fields__))
+
+
+def charge_step(runs, gain):
+    """(low lead, high lead) of a bracket narrower than the lead whose UP charge is RESIDUE_LIMIT.
+
+    No lead between them can hold the net charge within BALANCED when
+    neither end does, so the charge steps there. None without such a bracket.
+    """
+    below = [lead for lead, charge in runs if charge < -BALANCED]
+    above = [lead for lead, charge in runs if charge > BALANCED]
+    if not below or not above or any(abs(charge) <= BALANCED for _, charge in runs):
+        return None
+    low, high = max(below), min(above)
+    if low < high and (high - low) * gain <= RESIDUE_LIMIT:
+        return low, high
+    return None
+
+
 def window_problems(halves, change, residue, difference):
     """Reasons the window is not steady or the two figures disagree, none when all is well."""
     found = []
@@ -313,18 +370,27 @@ def cycle_start(cycle):
 # Main
 # ----------------------------------------------------------------------------
 def balance(folder, presets, gain):
-    """FB lead at which the pump's net charge per cycle is within BALANCED."""
+    """FB leads of the spur runs: the one whose net charge per cycle is within BALANCED,
+    or the two ends of a step in the net charge."""
     runs, lead = [], 0.0
     for index in range(BALANCE_RUNS):
         table = run_detector(folder, f"balance{index + 1}", lead, BALANCE_CYCLES, presets)
         start = cycle_start(BALANCE_CYCLES - BALANCE_READ + 1)
         charge = net_charge(table["time"], table["i(vsense)"], start, PERIOD, BALANCE_READ)
+        decision = float(np.interp(start + BALANCE_READ * PERIOD - PERIOD / 4, table["time"], table["v(late)"]))
         log(f"balance run {index + 1}: FB {lead * 1e12:+.4f} ps after REF, net charge "
             f"{charge * 1e15:+.5f} fC per cycle over cycles {BALANCE_CYCLES - BALANCE_READ + 1} "
-            f"to {BALANCE_CYCLES}")
+            f"to {BALANCE_CYCLES}, LATE {decision:.3f} V")
         runs.append((lead, charge))
         if abs(charge) <= BALANCED:
-            return lead
+            return [lead]
+        step = charge_step(runs, gain)
+        if step:
+            (low, low_charge), (high, high_charge) = (run for run in sorted(runs) if run[0] in step)
+            log(f"the net charge steps from {low_charge * 1e15:+.4f} to {high_charge * 1e15:+.4f} fC between "
+                f"{low * 1e12:+.4f} and {high * 1e12:+.4f} ps, under the {RESIDUE_LIMIT * 1e15:.3f} fC of UP "
+                "charge apart, so both ends are run and mixed")
+            return list(step)
         lead = next_lead(runs, gain)
     raise BenchError(f"no balance within {BALANCED * 1e15:.4f} fC after {BALANCE_RUNS} runs")
 
@@ -356,65 +422,80 @@ def main():
 
     # FB where the net charge per cycle is zero
     before = cpu_seconds()
-    lead = balance(folder, presets, current_up)
+    leads = balance(folder, presets, current_up)
     log(f"balance runs {cpu_seconds() - before:.1f} s of ngspice CPU")
 
-    # spur run
-    before = cpu_seconds()
-    table = run_detector(folder, "spur", lead, SPUR_CYCLES, presets)
-    log(f"spur run {cpu_seconds() - before:.1f} s of ngspice CPU")
-    time, vctrl, current = table["time"], table["v(vctrl)"], table["i(vsense)"]
-    for cycle in range(2, SPUR_CYCLES + 1):
-        each = component(time, vctrl, REFERENCE_FREQUENCY, cycle_start(cycle), cycle_start(cycle + 1))
-        log(f"cycle {cycle:2d}: 250 MHz component of VCTRL {abs(each) * 1e6:8.4f} uV, mean "
-            f"{period_means(time, vctrl, cycle_start(cycle), PERIOD, 1)[0]:.6f} V")
+    # spur runs
     first = SPUR_CYCLES - WINDOW_CYCLES + 1
-    start = cycle_start(first)
-    half = WINDOW_CYCLES // 2
-    log(f"window: cycles {first} to {SPUR_CYCLES}, each from half a period "
-        f"before its REF edge ({start * 1e9:.3f} to {(start + WINDOW_CYCLES * PERIOD) * 1e9:.3f} ns); steady when "
-        f"its halves agree within {STEADY_DB} dB, VCTRL drifts at most {DRIFT_LIMIT * 1e6:.0f} uV across it "
+    log(f"window: cycles {first} to {SPUR_CYCLES}, each from half a period before its REF edge "
+        f"({cycle_start(first) * 1e9:.3f} to {cycle_start(SPUR_CYCLES + 1) * 1e9:.3f} ns); steady when its "
+        f"halves agree within {STEADY_DB} dB, VCTRL drifts at most {DRIFT_LIMIT * 1e6:.0f} uV across it "
         f"and the net charge is at most {RESIDUE_LIMIT * 1e15:.3f} fC per cycle")
-    voltage, change = ripple(time, vctrl, start, PERIOD, WINDOW_CYCLES)
-    early, _ = ripple(time, vctrl, start, PERIOD, half)
-    late, _ = ripple(time, vctrl, start + half * PERIOD, PERIOD, WINDOW_CYCLES - half)
-    pumped = component(time, current, REFERENCE_FREQUENCY, start, start + WINDOW_CYCLES * PERIOD)
-    residue = net_charge(time, current, start, PERIOD, WINDOW_CYCLES)
     impedance = filter_impedance(r1, c1, c2, REFERENCE_FREQUENCY)
-    halves = 20 * math.log10(abs(late) / abs(early))
-    mean = float(np.mean(period_means(time, vctrl, start, PERIOD, WINDOW_CYCLES)))
+    windows, failed = [], []
+    for index, lead in enumerate(leads):
+        before = cpu_seconds()
+        name = "spur" if len(leads) == 1 else ("spur_low", "spur_high")[index]
+        table = run_detector(folder, name, lead, SPUR_CYCLES, presets)
+        log(f"{name} run, FB {lead * 1e12:+.4f} ps after REF, {cpu_seconds() - before:.1f} s of ngspice CPU")
+        time, vctrl, current = table["time"], table["v(vctrl)"], table["i(vsense)"]
+        for cycle in range(2, SPUR_CYCLES + 1):
+            each = component(time, vctrl, REFERENCE_FREQUENCY, cycle_start(cycle), cycle_start(cycle + 1))
+            log(f"cycle {cycle:2d}: 250 MHz component of VCTRL {abs(each) * 1e6:8.4f} uV, mean "
+                f"{period_means(time, vctrl, cycle_start(cycle), PERIOD, 1)[0]:.6f} V")
+        windows.append(window(time, vctrl, current, first))
+        end = windows[-1]
+        log(f"{name}: ripple {abs(end.voltage) * 1e6:.4f} uV, from the current "
+            f"{abs(end.current * impedance) * 1e6:.4f} uV, net charge {end.residue * 1e15:+.5f} fC per cycle, "
+            f"drift {end.change * 1e6:+.3f} uV")
+        if len(leads) == 2:
+            halves = 20 * math.log10(abs(end.late) / abs(end.early))
+            if not abs(halves) <= STEADY_DB:
+                failed.append(f"the halves of the {name} window differ by {halves:+.3f} dB")
 
     # The residue's share is bounded by the ripple of its charge as an impulse
-    # each cycle, which the bound adds to the measured ripple.
-    share = 2 * abs(residue) / PERIOD * abs(impedance)
+    # each cycle, which the bound adds to the measured ripple. Mixed ends have
+    # no residue, but each end stands up to RESIDUE_LIMIT of UP charge from
+    # the step.
+    if len(windows) == 1:
+        result, share = windows[0], 2 * abs(windows[0].residue) / PERIOD * abs(impedance)
+    else:
+        result, share = mixed(*windows), 2 * RESIDUE_LIMIT / PERIOD * abs(impedance)
+    halves = 20 * math.log10(abs(result.late) / abs(result.early))
     figures = {
-        "ref_spur_dbc": spur_dbc(kvco, abs(voltage)),
-        "ref_spur_current_dbc": spur_dbc(kvco, abs(pumped * impedance)),
-        "ref_spur_bound_dbc": spur_dbc(kvco, abs(voltage) + share),
-        "ripple_uv": 1e6 * abs(voltage),
-        "ripple_from_current_uv": 1e6 * abs(pumped * impedance),
-        "pump_component_na": 1e9 * abs(pumped),
+        "ref_spur_dbc": spur_dbc(kvco, abs(result.voltage)),
+        "ref_spur_current_dbc": spur_dbc(kvco, abs(result.current * impedance)),
+        "ref_spur_bound_dbc": spur_dbc(kvco, abs(result.voltage) + share),
+        "ripple_uv": 1e6 * abs(result.voltage),
+        "ripple_from_current_uv": 1e6 * abs(result.current * impedance),
+        "pump_component_na": 1e9 * abs(result.current),
         "filter_impedance_ohm": abs(impedance),
         "kvco_ghz_per_v": kvco / 1e9,
         "kappa_per_v": kappa,
         "band": band,
         "lock_vctrl_v": lock,
-        "window_vctrl_v": mean,
-        "fb_lead_ps": 1e12 * lead,
-        "residue_fc": 1e15 * residue,
+        "window_vctrl_v": result.mean,
+        "fb_lead_ps": 1e12 * sum(leads) / len(leads),
+        "fb_lead_span_ps": 1e12 * (leads[-1] - leads[0]),
+        "spur_runs": len(leads),
+        "residue_fc": 1e15 * result.residue,
         "residue_ripple_uv": 1e6 * share,
-        "drift_uv": 1e6 * change,
+        "drift_uv": 1e6 * result.change,
         "halves_db": halves,
         "iup_ua": 1e6 * current_up,
         "idn_ua": 1e6 * current_down,
     }
+    if len(windows) == 2:
+        figures["ref_spur_low_dbc"] = spur_dbc(kvco, abs(windows[0].voltage))
+        figures["ref_spur_high_dbc"] = spur_dbc(kvco, abs(windows[1].voltage))
+        figures["charge_step_fc"] = 1e15 * (windows[1].residue - windows[0].residue)
     figures["ngspice_cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     # steady window and agreement
-    failed = window_problems(halves, change, residue,
-                             figures["ref_spur_dbc"] - figures["ref_spur_current_dbc"])
+    failed += window_problems(halves, result.change, result.residue,
+                              figures["ref_spur_dbc"] - figures["ref_spur_current_dbc"])
     if failed:
         raise BenchError("; ".join(failed))
 

@@ -178,6 +178,40 @@ def test_bracket_in_both_orders(order):
     assert bench.next_lead(runs, 100e-6) == pytest.approx(0.24e-12)
 
 
+# ----------------------------------------------------------------------------
+# Step in the net charge
+# ----------------------------------------------------------------------------
+STEP_RUNS = scaled([(0.0, -0.06437), (0.4758, 0.04203), (0.2878, 0.02061), (0.1439, 0.00461),
+                    (0.1024, -0.05233), (0.1406, 0.00429), (0.1377, 0.00401), (0.1200, -0.04962)])
+
+
+def test_step_found_once_the_bracket_holds_under_the_residue_of_up_charge():
+    assert bench.charge_step(STEP_RUNS[:7], 135e-6) is None
+    assert bench.charge_step(STEP_RUNS, 135e-6) == pytest.approx((0.12e-12, 0.1377e-12), abs=1e-18)
+    assert bench.charge_step(STEP_RUNS, 300e-6) is None
+
+
+def test_no_step_beside_a_balanced_run():
+    assert bench.charge_step(STEP_RUNS + [(0.13e-12, 0.001e-15)], 135e-6) is None
+
+
+def flat_window(ripple, residue, mean=0.35):
+    return bench.Window(ripple, ripple, ripple, ripple / 500.0, residue * 3e11, residue, mean)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mix_cancels_the_net_charge(order):
+    low, high = flat_window(10e-6 + 2e-6j, -0.05e-15), flat_window(1e-6, 0.01e-15, 0.36)
+    result = bench.mixed(low, high)
+    assert result.residue == pytest.approx(0.0, abs=1e-24)
+    assert result.voltage == pytest.approx((1 / 6) * (10e-6 + 2e-6j) + (5 / 6) * 1e-6)
+    assert result.mean == pytest.approx(0.35 / 6 + 0.36 * 5 / 6)
+    with pytest.raises(bench.BenchError, match="either side"):
+        bench.mixed(*(low, low)[::order])
+    with pytest.raises(bench.BenchError, match="either side"):
+        bench.mixed(high, low)
+
+
 def test_deck_puts_fb_after_ref_for_a_positive_lead(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "model_cells.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_cells.spice"))
