@@ -7,9 +7,11 @@
 The ring's band, lock voltage and gain at 6.0 GHz come first, from the ring
 with its loads. The detector, pump, filter and bias then run with REF and FB
 at the reference period, both filter nodes preset to the lock voltage, and
-FB placed where the pump's net charge per cycle is zero. The spur follows
-from VCTRL's 250 MHz component times the ring's gain, and a second figure
-from the pump current's component times the filter's impedance.
+FB placed where the pump's net charge per cycle is zero. Where the net
+charge steps at the arbiter's decision instead, both ends of the step run
+and their waveforms are mixed to zero net charge. The spur follows from
+VCTRL's 250 MHz component times the ring's gain, and a second figure from
+the pump current's component times the filter's impedance.
 """
 
 import math
@@ -253,6 +255,8 @@ xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas pumpout cp
 * a 0 V source reads the pump current into the filter
 vsense pumpout vctrl 0
 xlpf 0 vctrl hold holdb vhalf lpf
+
+* v2i loads VCTRL as in the core; its outputs drive no ring
 xv2i vdd 0 vctrl rbias sn sp v2i
 
 cw1 refclk 0 {{wire_cap}}
@@ -291,6 +295,9 @@ def run_detector(folder, name, lead, cycles, presets):
     return table
 
 
+# ----------------------------------------------------------------------------
+# Window figures
+# ----------------------------------------------------------------------------
 @dataclass
 class Window:
     """Figures of the last WINDOW_CYCLES cycles of a run, each linear in the waveforms."""
