@@ -1,0 +1,514 @@
+#!/usr/bin/env python3
+# ============================================================================
+# spur.py    Reference spur from the locked pump and filter
+# ============================================================================
+"""Reference spur at 250 MHz from 6.0 GHz, mid trim code, at one corner.
+
+The ring's band, lock voltage and gain at 6.0 GHz come first, from the ring
+with its loads. The detector, pump, filter and bias then run with REF and FB
+at the reference period, both filter nodes preset to the lock voltage, and
+FB placed where the pump's net charge per cycle is zero. Where the net
+charge steps at the arbiter's decision instead, both ends of the step run
+and their waveforms are mixed to zero net charge. The spur follows from
+VCTRL's 250 MHz component times the ring's gain, and a second figure from
+the pump current's component times the filter's impedance.
+"""
+
+import math
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from blendt import measure, ngspice  # noqa: E402
+import model as blocks  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+REFERENCE_FREQUENCY = 250e6
+PERIOD = 1 / REFERENCE_FREQUENCY
+RATIO = 24
+TARGET = RATIO * REFERENCE_FREQUENCY
+MID_CODE = 32
+
+FIRST_EDGE = 1e-9
+EDGE = 20e-12
+BALANCE_CYCLES = 12
+BALANCE_READ = 3                    # last cycles of a balance run read for its charge
+BALANCE_RUNS = 10
+SPUR_CYCLES = 24
+WINDOW_CYCLES = 12                  # the last whole cycles of the spur run
+
+# The pump's events carry a few fC each way and net under 0.1 fC, which the
+# default chgtol of 10 fC leaves to the step bound: at a fixed 2 ps step the
+# net charge of coincident edges came out 0.014 fC smaller and the ripple
+# 2.2 dB lower. With chgtol at 1e-18 C the error control resolves each event,
+# and a 10 ps bound agreed within 0.1% with a 5 ps bound at chgtol 1e-19,
+# trtol 0.5 and reltol 1e-4.
+TIME_STEP = 1e-12
+MAX_STEP = 10e-12
+OPTIONS = "method=trap chgtol=1e-18 trtol=1"
+
+STEADY_DB = 0.5                     # between the halves of the window
+DRIFT_LIMIT = 5e-6                  # VCTRL across the window
+RESIDUE_LIMIT = 0.004e-15           # net charge per cycle, spur run
+BALANCED = 0.002e-15                # net charge per cycle, balance runs
+AGREEMENT_DB = 3.0                  # voltage and current figures
+
+CLOCK_SOURCE = "200"
+TRACES = ["v(vctrl)", "i(vsense)", "v(late)"]
+
+
+class BenchError(RuntimeError):
+    """The bench could not produce its figures."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+def _samples(time, signal, what):
+    try:
+        time = np.asarray(time, dtype=float)
+        signal = np.asarray(signal, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"{what} is not numeric") from None
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise BenchError(f"{what} needs matching time and value arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise BenchError(f"{what} holds NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise BenchError(f"the time of {what} decreases")
+    return time, signal
+
+
+def _clipped(time, signal, start, stop, what):
+    """Points of the waveform within [start, stop], the ends interpolated."""
+    time, signal = _samples(time, signal, what)
+    if not start < stop:
+        raise BenchError(f"the window of {what} is empty")
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"the window {start * 1e9:.4f} to {stop * 1e9:.4f} ns of {what} is not inside "
+                         f"the data ({time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns)")
+    inside = (time > start) & (time < stop)
+    clipped_time = np.concatenate(([start], time[inside], [stop]))
+    clipped = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return clipped_time, clipped
+
+
+def _whole_periods(start, stop, frequency):
+    count = (stop - start) * frequency
+    if round(count) < 1 or abs(count - round(count)) > 1e-6:
+        raise BenchError(f"the window holds {count:.6f} periods, not a whole number")
+    return int(round(count))
+
+
+def component(time, signal, frequency, start, stop):
+    """Complex amplitude c of signal over whole periods, so that signal ~ Re(c exp(j w t)).
+
+    The samples are joined by straight lines and each segment is integrated
+    exactly, so a constant gives nothing over whole periods however the
+    points are spaced.
+    """
+    _whole_periods(start, stop, frequency)
+    t, v = _clipped(time, signal, start, stop, "the waveform")
+    omega = 2 * math.pi * frequency
+    h = np.diff(t)
+    slope = np.divide(np.diff(v), h, out=np.zeros_like(h), where=h > 0)
+    e0, e1 = np.exp(-1j * omega * t[:-1]), np.exp(-1j * omega * t[1:])
+    level = v[:-1] * (e1 - e0) / (-1j * omega)
+    ramp = slope * (h * e1 / (-1j * omega) + (e1 - e0) / omega ** 2)
+    return complex(2 * np.sum(level + ramp) / (stop - start))
+
+
+def period_means(time, signal, start, period, count):
+    """Mean of the waveform over each of count periods from start."""
+    means = []
+    for index in range(count):
+        low, high = start + index * period, start + (index + 1) * period
+        t, v = _clipped(time, signal, low, high, "the waveform")
+        means.append(float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t))) / period)
+    return np.array(means)
+
+
+def drift(time, signal, start, period, count):
+    """Change of the period means across count periods, from their straight-line fit."""
+    if count < 2:
+        raise BenchError("the drift needs two periods or more")
+    means = period_means(time, signal, start, period, count)
+    centres = start + (np.arange(count) + 0.5) * period
+    slope = np.polyfit(centres, means, 1)[0]
+    return float(slope * count * period)
+
+
+def ripple(time, signal, start, period, count):
+    """(250 MHz component with the drift removed, drift) of count whole periods from start."""
+    change = drift(time, signal, start, period, count)
+    time, signal = _samples(time, signal, "the waveform")
+    slope = change / (count * period)
+    centre = start + count * period / 2
+    level = signal - slope * (time - centre)
+    return component(time, level, 1 / period, start, start + count * period), change
+
+
+def net_charge(time, current, start, period, count):
+    """Mean charge per period of the current over count periods from start."""
+    t, i = _clipped(time, current, start, start + count * period, "the pump current")
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))) / count
+
+
+def spur_dbc(kvco, amplitude, reference=REFERENCE_FREQUENCY):
+    """Sideband of narrowband FM: peak deviation kvco*amplitude at the reference offset."""
+    if not (kvco > 0 and amplitude > 0 and reference > 0):
+        raise BenchError(f"the spur needs a positive gain, amplitude and offset, got {kvco!r}, "
+                         f"{amplitude!r}, {reference!r}")
+    return 20 * math.log10(kvco * amplitude / (2 * reference))
+
+
+def filter_impedance(r1, c1, c2, frequency):
+    """Impedance of R1 in series with C1, C2 across, at frequency."""
+    if not (r1 > 0 and c1 > 0 and c2 > 0 and frequency > 0):
+        raise BenchError("the filter impedance needs positive values")
+    s = 2j * math.pi * frequency
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+
+
+def next_lead(runs, gain):
+    """FB lead for the next balance run from [(lead, net charge)] of the runs so far.
+
+    After a single run the step is -charge / gain, with gain the UP current,
+    since each picosecond of FB lag lengthens the UP pulse alone. Later steps
+    take the secant of the last two runs. Once runs of both signs bracket the
+    balance, a secant step that does not fall between the best run and the
+    middle of the bracket is replaced by that middle (Dekker's rule), because
+    near coincident edges the charge rises several times faster over a
+    fraction of a picosecond than elsewhere.
+    """
+    if not runs:
+        raise BenchError("the balance needs a run to start from")
+    if len(runs) == 1:
+        if not gain > 0:
+            raise BenchError(f"the UP current {gain!r} is not positive")
+        lead, charge = runs[0]
+        return lead - charge / gain
+    ordered = sorted(runs)
+    for (lead_a, charge_a), (lead_b, charge_b) in zip(ordered, ordered[1:]):
+        if lead_a == lead_b or charge_b <= charge_a:
+            raise BenchError(f"the net charge does not rise with FB's lag: {charge_a * 1e15:.4f} fC at "
+                             f"{lead_a * 1e12:.3f} ps, {charge_b * 1e15:.4f} fC at {lead_b * 1e12:.3f} ps")
+    (lead_a, charge_a), (lead_b, charge_b) = runs[-2:]
+    step = lead_b - charge_b * (lead_b - lead_a) / (charge_b - charge_a)
+    best, best_charge = min(runs, key=lambda run: abs(run[1]))
+    opposite = [lead for lead, charge in runs if charge * best_charge < 0]
+    if opposite:
+        other = min(opposite, key=lambda lead: abs(lead - best))
+        middle = 0.5 * (best + other)
+        if not min(best, middle) < step < max(best, middle):
+            return middle
+    return step
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def clock(name, delay):
+    high = PERIOD / 2 - EDGE
+    return (f"v{name} {name}source 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})\n"
+            f"r{name} {name}source {name}in {CLOCK_SOURCE}")
+
+
+def spur_deck(lead, cycles, data, presets):
+    """Detector, pump, filter and bias at the reference period, FB lead seconds after REF."""
+    header, netlist = blocks.environment()
+    pins = {"pdn": 0, "long": 0, "en": 1, "hold": 0, "holdb": 1}
+    pins.update({f"t{bit}": level for bit, level in enumerate(blocks.bits(MID_CODE, 6))})
+    stop = FIRST_EDGE + cycles * PERIOD + MAX_STEP / 4
+    return f"""spur bench lead {lead * 1e12:.3f} ps
+.include {header}
+.include {netlist}
+.options {OPTIONS}
+
+vdd vdd 0 {{vdd}}
+{blocks.static_pins(pins)}
+xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+
+* FB comes through a refbuf, standing in for div456's output stage
+{clock("ref", FIRST_EDGE)}
+{clock("fb", FIRST_EDGE + lead)}
+xrefbuf vdd 0 refin refclk refbuf
+xfbbuf  vdd 0 fbin  fbclk  refbuf
+xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
+xarb vdd 0 refclk fbclk late arbiter
+xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas pumpout cp
+
+* a 0 V source reads the pump current into the filter
+vsense pumpout vctrl 0
+xlpf 0 vctrl hold holdb vhalf lpf
+
+* v2i loads VCTRL as in the core; its outputs drive no ring
+xv2i vdd 0 vctrl rbias sn sp v2i
+
+cw1 refclk 0 {{wire_cap}}
+cw2 fbclk  0 {{wire_cap}}
+cw3 up     0 {{wire_cap}}
+cw4 upb    0 {{wire_cap}}
+cw5 dn     0 {{wire_cap}}
+cw6 dnb    0 {{wire_cap}}
+cw7 late   0 {{wire_cap}}
+cw8 nbias  0 {{wire_cap}}
+cw9 ncas   0 {{wire_cap}}
+cw10 pbias 0 {{wire_cap}}
+cw11 pcas  0 {{wire_cap}}
+cw12 vctrl 0 {{wire_cap}}
+cw13 sn    0 {{wire_cap}}
+cw14 sp    0 {{wire_cap}}
+cw15 rbias 0 {{wire_cap}}
+{ngspice.initial_conditions(presets)}
+.save {' '.join(TRACES)}
+.control
+tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {' '.join(TRACES)}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def run_detector(folder, name, lead, cycles, presets):
+    data = Path(folder) / f"{name}.txt"
+    ngspice.run(spur_deck(lead, cycles, data.name, presets), folder, name)
+    table = measure.read_table(data, TRACES)
+    data.unlink()
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Window figures
+# ----------------------------------------------------------------------------
+@dataclass
+class Window:
+    """Figures of the last WINDOW_CYCLES cycles of a run, each linear in the waveforms."""
+    voltage: complex            # 250 MHz component of VCTRL, drift removed
+    early: complex              # the same over the window's first half
+    late: complex               # and over its second half
+    current: complex            # 250 MHz component of the pump current
+    change: float               # drift of VCTRL across the window
+    residue: float              # net charge per cycle
+    mean: float                 # mean VCTRL
+
+
+def window(time, vctrl, current, first, count=WINDOW_CYCLES):
+    """Window of count cycles from cycle first."""
+    start = cycle_start(first)
+    half = count // 2
+    voltage, change = ripple(time, vctrl, start, PERIOD, count)
+    early, _ = ripple(time, vctrl, start, PERIOD, half)
+    late, _ = ripple(time, vctrl, start + half * PERIOD, PERIOD, count - half)
+    return Window(voltage, early, late,
+                  component(time, current, REFERENCE_FREQUENCY, start, start + count * PERIOD),
+                  change, net_charge(time, current, start, PERIOD, count),
+                  float(np.mean(period_means(time, vctrl, start, PERIOD, count))))
+
+
+def mixed(low, high):
+    """Window of a loop that alternates between the states of two runs with zero net charge.
+
+    Each cycle's waveform is that of one run or the other, so the mean
+    waveform, whose 250 MHz component is the spur, is their weighted mean
+    with weights that cancel the net charge.
+    """
+    if not low.residue < 0 < high.residue:
+        raise BenchError(f"the runs' net charges {low.residue * 1e15:+.4f} and {high.residue * 1e15:+.4f} fC "
+                         "do not lie on either side of zero")
+    weight = high.residue / (high.residue - low.residue)
+    return Window(*(weight * getattr(low, name) + (1 - weight) * getattr(high, name)
+                    for name in Window.__dataclass_fields__))
+
+
+def charge_step(runs, gain):
+    """(low lead, high lead) of a bracket narrower than the lead whose UP charge is RESIDUE_LIMIT.
+
+    No lead between them can hold the net charge within BALANCED when
+    neither end does, so the charge steps there. None without such a bracket.
+    """
+    below = [lead for lead, charge in runs if charge < -BALANCED]
+    above = [lead for lead, charge in runs if charge > BALANCED]
+    if not below or not above or any(abs(charge) <= BALANCED for _, charge in runs):
+        return None
+    low, high = max(below), min(above)
+    if low < high and (high - low) * gain <= RESIDUE_LIMIT:
+        return low, high
+    return None
+
+
+def window_problems(halves, change, residue, difference):
+    """Reasons the window is not steady or the two figures disagree, none when all is well."""
+    found = []
+    if not abs(halves) <= STEADY_DB:
+        found.append(f"the window's halves differ by {halves:+.3f} dB")
+    if not abs(change) <= DRIFT_LIMIT:
+        found.append(f"VCTRL drifts {change * 1e6:+.2f} uV across the window")
+    if not abs(residue) <= RESIDUE_LIMIT:
+        found.append(f"the net charge is {residue * 1e15:+.4f} fC per cycle")
+    if not abs(difference) <= AGREEMENT_DB:
+        found.append(f"the voltage and current figures differ by {difference:+.2f} dB")
+    return found
+
+
+def cycle_start(cycle):
+    """Start of reference cycle cycle (from 1), half a period before its REF edge."""
+    return FIRST_EDGE + (cycle - 1) * PERIOD - PERIOD / 2
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def balance(folder, presets, gain):
+    """FB leads of the spur runs: the one whose net charge per cycle is within BALANCED,
+    or the two ends of a step in the net charge."""
+    runs, lead = [], 0.0
+    for index in range(BALANCE_RUNS):
+        table = run_detector(folder, f"balance{index + 1}", lead, BALANCE_CYCLES, presets)
+        start = cycle_start(BALANCE_CYCLES - BALANCE_READ + 1)
+        charge = net_charge(table["time"], table["i(vsense)"], start, PERIOD, BALANCE_READ)
+        decision = float(np.interp(start + BALANCE_READ * PERIOD - PERIOD / 4, table["time"], table["v(late)"]))
+        log(f"balance run {index + 1}: FB {lead * 1e12:+.4f} ps after REF, net charge "
+            f"{charge * 1e15:+.5f} fC per cycle over cycles {BALANCE_CYCLES - BALANCE_READ + 1} "
+            f"to {BALANCE_CYCLES}, LATE {decision:.3f} V")
+        runs.append((lead, charge))
+        if abs(charge) <= BALANCED:
+            return [lead]
+        step = charge_step(runs, gain)
+        if step:
+            (low, low_charge), (high, high_charge) = (run for run in sorted(runs) if run[0] in step)
+            log(f"the net charge steps from {low_charge * 1e15:+.4f} to {high_charge * 1e15:+.4f} fC between "
+                f"{low * 1e12:+.4f} and {high * 1e12:+.4f} ps, under the {RESIDUE_LIMIT * 1e15:.3f} fC of UP "
+                "charge apart, so both ends are run and mixed")
+            return list(step)
+        lead = next_lead(runs, gain)
+    raise BenchError(f"no balance within {BALANCED * 1e15:.4f} fC after {BALANCE_RUNS} runs")
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def main():
+    folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
+    r1, c1, c2 = blocks.filter_at_corner()
+    log(f"corner {os.environ.get('SIGNOFF_CORNER')}, VDD {vdd} V, lpf R1 {r1:.1f} Ohm, "
+        f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+
+    # ring at 6.0 GHz
+    ring = blocks.Ring(folder / "ring", vdd)
+    band = blocks.band_search(ring.at_vhalf, TARGET)
+    lock, kappa = ring.lock_point(band, TARGET)
+    kvco = kappa * TARGET
+    log(f"band {band}, lock VCTRL {lock:.5f} V, kappa {kappa:.4f} /V, Kvco {kvco / 1e9:.4f} GHz/V, "
+        f"ring runs {cpu_seconds():.1f} s of ngspice CPU")
+
+    # pump current and presets at the lock voltage
+    (current_up, current_down), = blocks.pump_currents(folder / "pump", [(lock, MID_CODE)]).values()
+    log(f"pump at {lock:.5f} V, code {MID_CODE}: Iup {current_up * 1e6:.2f} uA, Idn {current_down * 1e6:.2f} uA")
+    presets = blocks.bias_point(folder / "bias", header, netlist, lock, enable=1)
+    presets.update(dict.fromkeys(("vctrl", "pumpout", "xlpf.zero"), lock))
+
+    # FB where the net charge per cycle is zero
+    before = cpu_seconds()
+    leads = balance(folder, presets, current_up)
+    log(f"balance runs {cpu_seconds() - before:.1f} s of ngspice CPU")
+
+    # spur runs
+    first = SPUR_CYCLES - WINDOW_CYCLES + 1
+    log(f"window: cycles {first} to {SPUR_CYCLES}, each from half a period before its REF edge "
+        f"({cycle_start(first) * 1e9:.3f} to {cycle_start(SPUR_CYCLES + 1) * 1e9:.3f} ns); steady when its "
+        f"halves agree within {STEADY_DB} dB, VCTRL drifts at most {DRIFT_LIMIT * 1e6:.0f} uV across it "
+        f"and the net charge is at most {RESIDUE_LIMIT * 1e15:.3f} fC per cycle")
+    impedance = filter_impedance(r1, c1, c2, REFERENCE_FREQUENCY)
+    windows, failed = [], []
+    for index, lead in enumerate(leads):
+        before = cpu_seconds()
+        name = "spur" if len(leads) == 1 else ("spur_low", "spur_high")[index]
+        table = run_detector(folder, name, lead, SPUR_CYCLES, presets)
+        log(f"{name} run, FB {lead * 1e12:+.4f} ps after REF, {cpu_seconds() - before:.1f} s of ngspice CPU")
+        time, vctrl, current = table["time"], table["v(vctrl)"], table["i(vsense)"]
+        for cycle in range(2, SPUR_CYCLES + 1):
+            each = component(time, vctrl, REFERENCE_FREQUENCY, cycle_start(cycle), cycle_start(cycle + 1))
+            log(f"cycle {cycle:2d}: 250 MHz component of VCTRL {abs(each) * 1e6:8.4f} uV, mean "
+                f"{period_means(time, vctrl, cycle_start(cycle), PERIOD, 1)[0]:.6f} V")
+        windows.append(window(time, vctrl, current, first))
+        end = windows[-1]
+        log(f"{name}: ripple {abs(end.voltage) * 1e6:.4f} uV, from the current "
+            f"{abs(end.current * impedance) * 1e6:.4f} uV, net charge {end.residue * 1e15:+.5f} fC per cycle, "
+            f"drift {end.change * 1e6:+.3f} uV")
+        if len(leads) == 2:
+            halves = 20 * math.log10(abs(end.late) / abs(end.early))
+            if not abs(halves) <= STEADY_DB:
+                failed.append(f"the halves of the {name} window differ by {halves:+.3f} dB")
+
+    # The residue's share is bounded by the ripple of its charge as an impulse
+    # each cycle, which the bound adds to the measured ripple. Mixed ends have
+    # no residue, but each end stands up to RESIDUE_LIMIT of UP charge from
+    # the step.
+    if len(windows) == 1:
+        result, share = windows[0], 2 * abs(windows[0].residue) / PERIOD * abs(impedance)
+    else:
+        result, share = mixed(*windows), 2 * RESIDUE_LIMIT / PERIOD * abs(impedance)
+    halves = 20 * math.log10(abs(result.late) / abs(result.early))
+    figures = {
+        "ref_spur_dbc": spur_dbc(kvco, abs(result.voltage)),
+        "ref_spur_current_dbc": spur_dbc(kvco, abs(result.current * impedance)),
+        "ref_spur_bound_dbc": spur_dbc(kvco, abs(result.voltage) + share),
+        "ripple_uv": 1e6 * abs(result.voltage),
+        "ripple_from_current_uv": 1e6 * abs(result.current * impedance),
+        "pump_component_na": 1e9 * abs(result.current),
+        "filter_impedance_ohm": abs(impedance),
+        "kvco_ghz_per_v": kvco / 1e9,
+        "kappa_per_v": kappa,
+        "band": band,
+        "lock_vctrl_v": lock,
+        "window_vctrl_v": result.mean,
+        "fb_lead_ps": 1e12 * sum(leads) / len(leads),
+        "fb_lead_span_ps": 1e12 * (leads[-1] - leads[0]),
+        "spur_runs": len(leads),
+        "residue_fc": 1e15 * result.residue,
+        "residue_ripple_uv": 1e6 * share,
+        "drift_uv": 1e6 * result.change,
+        "halves_db": halves,
+        "iup_ua": 1e6 * current_up,
+        "idn_ua": 1e6 * current_down,
+    }
+    if len(windows) == 2:
+        figures["ref_spur_low_dbc"] = spur_dbc(kvco, abs(windows[0].voltage))
+        figures["ref_spur_high_dbc"] = spur_dbc(kvco, abs(windows[1].voltage))
+        figures["charge_step_fc"] = 1e15 * (windows[1].residue - windows[0].residue)
+    figures["ngspice_cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # steady window and agreement
+    failed += window_problems(halves, result.change, result.residue,
+                              figures["ref_spur_dbc"] - figures["ref_spur_current_dbc"])
+    if failed:
+        raise BenchError("; ".join(failed))
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, blocks.BenchError, ngspice.SimulationError, measure.MeasureError) as error:
+        log(f"spur bench failed: {error}")
+        sys.exit(1)
