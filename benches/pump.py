@@ -19,6 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from blendt import measure, ngspice  # noqa: E402
 
+import arbiter as arbiter_bench  # noqa: E402
+
 # ----------------------------------------------------------------------------
 # Run plan
 # ----------------------------------------------------------------------------
@@ -245,14 +247,15 @@ echo {ngspice.END_MARKER}
 # ----------------------------------------------------------------------------
 # Operating points
 # ----------------------------------------------------------------------------
-def initial_state(folder, voltage):
+def initial_state(folder, voltage, netlist=None, name="idle"):
     """.ic text from the operating point of bias and pump with the pump off at one VCTRL."""
     header = ngspice.environment_header()
+    netlist = netlist or ngspice.netlist_path()
     inputs = "\n".join([static_pin("up", "0"), static_pin("upb", "{vdd}"),
                         static_pin("dn", "0"), static_pin("dnb", "{vdd}")])
     deck = f"""pump bench idle operating point
 {header}
-.include "{ngspice.netlist_path()}"
+.include "{netlist}"
 
 {bias_and_pump(MID_CODE, inputs)}
 vout out 0 {voltage}
@@ -264,7 +267,7 @@ echo {ngspice.END_MARKER}
 .endc
 .end
 """
-    log = ngspice.run(deck, folder, f"idle{label(voltage)}")
+    log = ngspice.run(deck, folder, f"{name}{label(voltage)}")
     voltages = ngspice.node_voltages(log)
     kept = {node: value for node, value in voltages.items()
             if node.startswith(("xc.", "xb.")) or node in
@@ -481,6 +484,419 @@ def balance(up, down):
 
 
 # ----------------------------------------------------------------------------
+# Mismatch seeds
+# ----------------------------------------------------------------------------
+SEEDS = range(1, 11)
+MATCHED_CELLS = ("cp", "bias", "pfd", "arbiter")
+SIGMA_ONE_FIN = 15e-3
+# LONG events hold the 600 ps reset and the pump's tail after it
+LONG_SPACING = 2.2e-9
+# LONG changes just after an event's window, and the next event waits this long
+SWITCH_GAP = 0.3e-9
+LEADS = {"prime": 0.0, "up": LEAD, "dn": -LEAD, "both": 0.0}
+ARBITER_SETTLING = (-20e-12, 20e-12)
+ARBITER_SWEEP = tuple((index - 7.5) * 1e-12 for index in range(16))
+ARBITER_SPACING = 0.5e-9
+ARBITER_STEP = 2e-12
+PUMP_GATE = "1f"
+CHECK_LIMIT = 3
+SEED_TRACES = ["i(vout)", BRANCHES["up"], BRANCHES["dn"]]
+
+
+def seeded_netlist(text, seed):
+    """The netlist with a threshold shift (delvtrand) on every transistor of the matched
+    cells, 15 mV for one fin over the root of the fin count, drawn in netlist order."""
+    generator = np.random.default_rng(seed)
+    lines, cell, count = [], None, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"a .subckt line names no cell: {line!r}")
+            cell = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        elif cell in MATCHED_CELLS and words and words[0][0] in "Nn":
+            fins = re.search(r"\bnfin=(\d+)\b", line, re.I)
+            if not fins or int(fins.group(1)) < 1 or "delvtrand" in line.lower():
+                raise BenchError(f"device line of {cell} without a fin count: {line!r}")
+            shift = SIGMA_ONE_FIN / math.sqrt(int(fins.group(1))) * generator.standard_normal()
+            line = f"{line} delvtrand={shift:.6e}"
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise BenchError("the netlist holds no device of the matched cells")
+    return "\n".join(lines) + "\n", count
+
+
+def schedule(groups):
+    """Events of a run, group by group, with the times at which LONG switches.
+
+    groups holds (long, kinds, FB minus REF of the LONG events); every switch falls
+    at the end of the last event's window and delays the next event by SWITCH_GAP.
+    """
+    plan, switches = [], []
+    start = FIRST_EVENT
+    for index, (long, kinds, offset) in enumerate(groups):
+        if index and long != plan[-1]["long"]:
+            switches.append((start + CHARGE_WINDOW[0], long))
+            start += SWITCH_GAP
+        spacing = LONG_SPACING if long else SPACING
+        for kind in kinds:
+            plan.append({"kind": kind, "offset": offset if long else LEADS[kind],
+                         "long": long, "start": start, "spacing": spacing})
+            start += spacing
+    return plan, switches, start
+
+
+def seed_deck(title, netlist, voltage, code, groups, initial, data):
+    """Pump, detector, arbiter and bias from a seeded netlist at one code, with LONG
+    switched between groups of events.
+
+    The code stays put within a run: a switched code moves NTRIM, which the
+    replica's fixed leg shares, and UP then drifts by several percent for tens
+    of nanoseconds.
+    """
+    plan, switches, stop = schedule(groups)
+    header = ngspice.environment_header()
+    points = [(0.0, "{vdd}" if plan[0]["long"] else 0)]
+    for time, long in switches:
+        points += [(time, points[-1][1]), (time + EDGE, "{vdd}" if long else 0)]
+    reference = [event["start"] + max(0.0, -event["offset"]) for event in plan]
+    feedback = [event["start"] + max(0.0, event["offset"]) for event in plan]
+    return f"""{title}
+{header}
+.include "{netlist}"
+
+vdd vdd 0 {{vdd}}
+{static_pin("pdn", "0")}
+xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+{static_pin("en", "{vdd}")}
+{trim_sources(code)}
+vref refsource 0 pwl({input_pulses(reference)})
+rref refsource refin 1k
+xrefbuf vdd 0 refin ref refbuf
+vfb fbsource 0 pwl({input_pulses(feedback)})
+rfb fbsource fbin 1k
+xfbbuf vdd 0 fbin fb refbuf
+vlong longsource 0 pwl({pwl(points)})
+rlong longsource long 1k
+xpfd vdd 0 ref fb long up upb dn dnb pfd
+{arbiter_loads()}
+xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
+vout out 0 {voltage}
+
+.ic {initial}
+.options method=trap rshunt=1e9
+.tran 1p {stop + MAX_STEP / 4:.6e} 0 {MAX_STEP:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(SEED_TRACES)}
+run
+wrdata {data} {' '.join(SEED_TRACES)}
+echo {ngspice.END_MARKER}
+.endc
+.end
+""", plan
+
+
+def arbiter_loads():
+    # The logic samples LATE with the kit's DFFHQNx1 clocked by REFCLK; its clock
+    # and data inputs stand in as their input devices, as in the arbiter bench.
+    return """xarbiter vdd 0 ref fb late arbiter
+nclkn clkb ref 0 0 nmos_rvt l=20n nfin=2
+nclkp clkb ref vdd vdd pmos_rvt l=20n nfin=2
+ndn   db   late 0 0 nmos_rvt l=20n nfin=3
+ndp   db   late vdd vdd pmos_rvt l=20n nfin=3
+cw1 late 0 {wire_cap}
+cw2 clkb 0 {wire_cap}
+cw3 db   0 {wire_cap}"""
+
+
+def arbiter_deck(netlist, offsets, data):
+    """Detector, arbiter and their drivers, one REF and FB pair at each FB minus REF
+    offset; the pump gates stand in as capacitors."""
+    header = ngspice.environment_header()
+    starts = [FIRST_EVENT + index * ARBITER_SPACING for index in range(len(offsets))]
+    reference = [start + max(0.0, -offset) for start, offset in zip(starts, offsets)]
+    feedback = [start + max(0.0, offset) for start, offset in zip(starts, offsets)]
+    stop = starts[-1] + ARBITER_SPACING
+    return f"""pump bench arbiter offset
+{header}
+.include "{netlist}"
+
+vdd vdd 0 {{vdd}}
+vref refsource 0 pwl({input_pulses(reference)})
+rref refsource refin 1k
+xrefbuf vdd 0 refin ref refbuf
+vfb fbsource 0 pwl({input_pulses(feedback)})
+rfb fbsource fbin 1k
+xfbbuf vdd 0 fbin fb refbuf
+{static_pin("long", "0")}
+xpfd vdd 0 ref fb long up upb dn dnb pfd
+cup  up  0 {PUMP_GATE}
+cupb upb 0 {PUMP_GATE}
+cdn  dn  0 {PUMP_GATE}
+cdnb dnb 0 {PUMP_GATE}
+{arbiter_loads()}
+
+* The arbiter's latch has no unique operating point, so the run starts from 0 V
+* and its first pairs only settle the cells.
+.options method=trap
+.tran {ARBITER_STEP:.3e} {stop + ARBITER_STEP / 4:.6e} 0 {ARBITER_STEP:.3e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(late)
+run
+wrdata {data} v(ref) v(late)
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def curve_deck(netlist, voltage):
+    """DC sweep of the trim code with DN held on: Idn of every code."""
+    header = ngspice.environment_header()
+    bits = "\n".join(
+        f"bt{bit} t{bit}source 0 v={{vdd}}*(floor((v(code)+0.5)/{2 ** bit})"
+        f"-2*floor((v(code)+0.5)/{2 ** (bit + 1)}))\nrt{bit} t{bit}source t{bit} 1k"
+        for bit in range(6))
+    inputs = "\n".join([static_pin("up", "0"), static_pin("upb", "{vdd}"),
+                        static_pin("dn", "{vdd}"), static_pin("dnb", "0")])
+    return f"""pump bench trim curve
+{header}
+.include "{netlist}"
+
+vdd vdd 0 {{vdd}}
+* the code as a voltage, decoded into the six trim pins
+vcode code 0 0
+{static_pin("pdn", "0")}
+xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
+{static_pin("en", "{vdd}")}
+{bits}
+{inputs}
+xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
+vout out 0 {voltage}
+
+.control
+save {BRANCHES["dn"]}
+dc vcode 0 {len(CODES) - 1} 1
+let idn = {BRANCHES["dn"]}
+print idn
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
+def curve_values(log, count=len(CODES)):
+    """Idn of every code from the sweep's printed table, in code order."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s*$", line)
+        if match:
+            try:
+                code, current = float(match.group(2)), float(match.group(3))
+            except ValueError:
+                raise BenchError(f"trim curve line does not parse: {line.strip()!r}") from None
+            found[int(match.group(1))] = (code, current)
+    if sorted(found) != list(range(count)):
+        raise BenchError(f"the trim curve has {len(found)} of {count} codes")
+    codes = np.array([found[index][0] for index in range(count)])
+    currents = np.array([found[index][1] for index in range(count)])
+    if not np.allclose(codes, np.arange(count)) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise BenchError("the trim curve is not one positive current for each code")
+    return currents
+
+
+def window_charges(table, plan, trace="i(vout)"):
+    """Charge of every event over its own window, from 50 ps before its leading edge."""
+    return [measure.charge(table["time"], table[trace], event["start"] + CHARGE_WINDOW[0],
+                           event["start"] + event["spacing"] + CHARGE_WINDOW[0]) for event in plan]
+
+
+def group_mismatches(plan, charges):
+    """Signed mismatch of the run's (prime, up, dn, both) group."""
+    kinds = tuple(event["kind"] for event in plan[:len(MID_KINDS)])
+    if kinds != MID_KINDS or any(event["long"] for event in plan[:len(MID_KINDS)]):
+        raise BenchError(f"the run begins with {kinds}, not the pulse group {MID_KINDS}")
+    return signed_mismatch({kind: {"charge": charges[k]} for k, kind in enumerate(MID_KINDS)})
+
+
+def long_charges(plan, charges, down_charges):
+    """Net and DN branch charge of the run's last LONG event."""
+    found = [(charge, down) for event, charge, down in zip(plan, charges, down_charges)
+             if event["long"] and event["kind"] == "long"]
+    if not found:
+        raise BenchError("the run holds no LONG event")
+    return found[-1]
+
+
+def predicted_balance(charge, down_charge, curve, code=MID_CODE):
+    """Net LONG-event charge at every code from the one measured at `code`: the DN
+    branch's share scales with the DN current of the trim curve."""
+    curve = np.asarray(curve, dtype=float)
+    return charge - down_charge * (curve / curve[code] - 1)
+
+
+def walked_code(balance, start=MID_CODE):
+    """Code at which the trim's walk from `start` ends: the first code whose decision
+    differs from the start's, or the last code of the range.
+
+    A negative net charge at the arbiter's offset puts the balance offset later than
+    the arbiter's, so LATE reads 1 and the walk lowers the code.
+    """
+    balance = np.asarray(balance, dtype=float)
+    if balance.ndim != 1 or balance.size < 2 or not np.all(np.isfinite(balance)):
+        raise BenchError("the balance charges are not one finite value a code")
+    late = balance[start] < 0
+    step = -1 if late else 1
+    code = start
+    while 0 <= code + step < balance.size:
+        code += step
+        if (balance[code] < 0) != late:
+            break
+    return code
+
+
+def checked_code(code, late, at_code, at_previous, count=len(CODES)):
+    """The code the check run confirms, or the next one to try.
+
+    The walk that started late (or early) must see the reversed decision at its code
+    and not yet at the code before it; a rail code needs only the first.
+    """
+    step = -1 if late else 1
+    reversed_here = (at_code < 0) != late
+    reversed_before = (at_previous < 0) != late
+    rail = code + step < 0 or code + step >= count
+    if reversed_before and code - step != MID_CODE:
+        return code - step
+    if not reversed_here and not rail:
+        return code + step
+    return code
+
+
+def worst(values):
+    """The value of largest magnitude."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise BenchError("no finite mismatch to judge")
+    return max(values, key=abs)
+
+
+def one_seed(folder, seed, netlist_text, vdd):
+    """Code, mismatch and checks of one seed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist, _ = seeded_netlist(netlist_text, seed)
+    netlist_path = folder / "cells.spice"
+    netlist_path.write_text(netlist)
+    result = {}
+
+    # The replica loop takes tens of nanoseconds to move PBIAS, so every run
+    # starts from the seed's own operating point rather than the nominal one.
+    initial = {voltage: initial_state(folder, voltage, netlist_path) for voltage in VCTRL_POINTS}
+
+    # trim curve and arbiter
+    curve = curve_values(ngspice.run(curve_deck(netlist_path, CENTRE), folder, "curve"))
+    offsets = ARBITER_SETTLING + ARBITER_SWEEP
+    data = folder / "arbiter.txt"
+    ngspice.run(arbiter_deck(netlist_path, offsets, data), folder, "arbiter")
+    table = measure.read_table(data, ["v(ref)", "v(late)"])
+    # the uic start can leave REF with a glitch before the first pair
+    rises = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise", start=FIRST_EVENT / 2)
+    falls = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "fall", start=FIRST_EVENT / 2)
+    if rises.size != len(offsets):
+        raise BenchError(f"seed {seed}: {rises.size} REF edges in the arbiter run, placed {len(offsets)}")
+    decided = arbiter_bench.decisions_at(table["time"], table["v(late)"],
+                                         arbiter_bench.reading_instants(rises, falls), vdd)
+    sweep = slice(len(ARBITER_SETTLING), None)
+    offset = arbiter_bench.flip_offset(np.array(offsets[sweep]), decided[sweep])
+
+    def run(voltage, code, groups):
+        name = f"code{code:02d}_{label(voltage)}"
+        data = folder / f"{name}.txt"
+        text, plan = seed_deck(f"pump bench seed {seed} {name}", netlist_path, voltage, code, groups,
+                               initial[voltage], data)
+        ngspice.run(text, folder, name)
+        table = measure.read_table(data, SEED_TRACES)
+        return plan, window_charges(table, plan), window_charges(table, plan, BRANCHES["dn"])
+
+    # centre runs: the pulses, then one LONG event at the arbiter's offset
+    centre = {}
+
+    def centre_run(code):
+        if code not in centre:
+            plan, charges, downs = run(CENTRE, code, [(False, MID_KINDS, 0.0), (True, ("long",), offset)])
+            centre[code] = (group_mismatches(plan, charges), long_charges(plan, charges, downs))
+        return centre[code]
+
+    # the walk predicted from the mid code's LONG event and the trim curve
+    _, (charge, down) = centre_run(MID_CODE)
+    late = charge < 0
+    step = -1 if late else 1
+    code = walked_code(predicted_balance(charge, down, curve))
+
+    # check: the decision reversed at the code and not yet at the code before it
+    for _ in range(CHECK_LIMIT):
+        previous = code - step
+        confirmed = checked_code(code, late, centre_run(code)[1][0], centre_run(previous)[1][0])
+        if confirmed == code:
+            break
+        code = confirmed
+    else:
+        raise BenchError(f"seed {seed}: no code confirmed after {CHECK_LIMIT} check runs")
+
+    # window ends, each code in its own run
+    trimmed = {CENTRE: centre_run(code)[0]}
+    untrimmed = {CENTRE: centre_run(MID_CODE)[0]}
+    for voltage in (VCTRL_POINTS[0], VCTRL_POINTS[-1]):
+        for chosen, found in ((MID_CODE, untrimmed), (code, trimmed)):
+            plan, charges, _ = run(voltage, chosen, [(False, MID_KINDS, 0.0)])
+            found[voltage] = group_mismatches(plan, charges)
+
+    steps = np.diff(curve)
+    near = steps[max(code - 1, 0):code + 1]
+    result.update({"code": code, "trimmed": trimmed, "untrimmed": untrimmed, "offset": offset,
+                   "balance_fc": 1e15 * centre_run(code)[1][0],
+                   "previous_fc": 1e15 * centre_run(previous)[1][0],
+                   "previous_pct": centre_run(previous)[0],
+                   "monotonic": bool(np.all(near > 0)), "step_min_ua": 1e6 * float(steps.min())})
+    return result
+
+
+def seed_figures(results):
+    """Per-seed lines and the worst trimmed and untrimmed mismatch over seeds and window."""
+    figures = {}
+    for seed, result in sorted(results.items()):
+        name = f"mismatch_seed{seed:02d}"
+        figures[f"{name}_code"] = result["code"]
+        figures[f"{name}_trimmed_pct"] = worst(result["trimmed"].values())
+        figures[f"{name}_untrimmed_pct"] = worst(result["untrimmed"].values())
+        figures[f"{name}_arbiter_offset_ps"] = 1e12 * result["offset"]
+        figures[f"{name}_long_charge_fc"] = result["balance_fc"]
+        figures[f"{name}_long_charge_before_fc"] = result["previous_fc"]
+        figures[f"{name}_mismatch_before_pct"] = result["previous_pct"]
+        figures[f"{name}_monotonic"] = int(result["monotonic"])
+        figures[f"{name}_curve_step_min_ua"] = result["step_min_ua"]
+    figures["mismatch_trimmed_pct"] = abs(worst(v for r in results.values() for v in r["trimmed"].values()))
+    figures["mismatch_untrimmed_pct"] = abs(worst(v for r in results.values() for v in r["untrimmed"].values()))
+    return figures
+
+
+def seed_run(folder, vdd):
+    """Every seed, WORKERS at a time."""
+    text = Path(ngspice.netlist_path()).read_text()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {seed: pool.submit(one_seed, folder / f"seed{seed:02d}", seed, text, vdd)
+                for seed in SEEDS}
+        results = {seed: run.result() for seed, run in runs.items()}
+    return seed_figures(results)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 def main():
@@ -565,7 +981,11 @@ def main():
                                               - figures["mismatch_code_33_pct"])
     figures["mismatch_per_code_over_lsb"] = figures["mismatch_per_code_pct"] / figures["trim_lsb_mid_pct"]
 
+    # mismatch seeds
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.update(seed_run(folder / "seeds", vdd))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["mismatch_seeds_cpu_s"] = (cpu.ru_utime + cpu.ru_stime) - (before.ru_utime + before.ru_stime)
     figures["ngspice_cpu_s"] = cpu.ru_utime + cpu.ru_stime
 
     for name, value in figures.items():

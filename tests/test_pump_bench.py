@@ -497,6 +497,7 @@ def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     monkeypatch.setattr(pump, "margins", lambda folder: {"margin_min_mv": 12.0})
     monkeypatch.setattr(pump, "leakage", lambda folder: 7.0)
     monkeypatch.setattr(pump, "initial_state", lambda folder, voltage: "")
+    monkeypatch.setattr(pump, "seed_run", lambda folder, vdd: {"mismatch_trimmed_pct": 1.25})
     spacings = {}
 
     def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing):
@@ -602,3 +603,226 @@ def test_run_pulses_does_not_retry_other_failures(bench, monkeypatch):
     with pytest.raises(pump.ngspice.SimulationError, match="measure failed"):
         pump.run_pulses(bench, "code00_0v35", 0, 0.35, ("dn",), "v(up)=0", VDD)
     assert calls == ["code00_0v35"]
+
+
+# ----------------------------------------------------------------------------
+# Mismatch seeds
+# ----------------------------------------------------------------------------
+SEED_CELLS = """* cells
+.subckt refbuf VDD VSS IN OUT
+NN1 MID IN VSS VSS nmos_lvt l=20n nfin=2
+.ends
+.subckt cp VDD VSS OUT
+N1 A B VSS VSS nmos_lvt l=20n nfin=1
+CW1 A VSS {wire_cap}
+N2 A B VDD VDD pmos_lvt l=20n nfin=4
+.ends
+.subckt arbiter VDD VSS REF FB LATE
+NPI1 G1 REF VDD VDD pmos_lvt l=20n nfin=16
+.ends
+"""
+
+
+def shifts(text):
+    return {line.split()[0]: float(re.search(r"delvtrand=(\S+)", line).group(1))
+            for line in text.splitlines() if "delvtrand" in line}
+
+
+def test_seeded_netlist_known_answer():
+    text, count = pump.seeded_netlist(SEED_CELLS, 3)
+    draws = np.random.default_rng(3).standard_normal(3)
+    assert count == 3
+    assert shifts(text) == pytest.approx({"N1": 15e-3 * draws[0], "N2": 15e-3 / 2 * draws[1],
+                                          "NPI1": 15e-3 / 4 * draws[2]}, rel=1e-5)
+    # the unmatched cell and the wire loads keep their lines
+    assert "NN1 MID IN VSS VSS nmos_lvt l=20n nfin=2\n" in text
+    assert "CW1 A VSS {wire_cap}\n" in text
+    assert pump.seeded_netlist(SEED_CELLS, 3)[0] == text
+    assert shifts(pump.seeded_netlist(SEED_CELLS, 4)[0]) != shifts(text)
+
+
+def test_seeded_netlist_spread():
+    cells = ".subckt cp A B\n" + "".join(f"N{k} A B 0 0 nmos_lvt l=20n nfin=9\n" for k in range(4000)) + ".ends\n"
+    values = np.array(list(shifts(pump.seeded_netlist(cells, 1)[0]).values()))
+    assert values.std() == pytest.approx(5e-3, rel=0.05)
+    assert abs(values.mean()) < 0.5e-3
+
+
+@pytest.mark.parametrize("line", ["N1 A B VSS VSS nmos_lvt l=20n",
+                                  "N1 A B VSS VSS nmos_lvt l=20n nfin=0",
+                                  "N1 A B VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0.01"])
+def test_seeded_netlist_garbled_device(line):
+    with pytest.raises(pump.BenchError):
+        pump.seeded_netlist(f".subckt pfd A B\n{line}\n.ends\n", 1)
+
+
+def test_seeded_netlist_without_matched_cells():
+    with pytest.raises(pump.BenchError):
+        pump.seeded_netlist(".subckt refbuf A B\nN1 A B 0 0 nmos_lvt nfin=2\n.ends\n", 1)
+
+
+def test_schedule_switches_between_groups():
+    plan, switches, stop = pump.schedule([(False, pump.MID_KINDS, 0.0), (True, ("prime", "long"), 3 * PS)])
+    starts = [event["start"] for event in plan]
+    first = pump.FIRST_EVENT
+    long_start = first + 4 * pump.SPACING + pump.SWITCH_GAP
+    assert starts == pytest.approx([first + k * pump.SPACING for k in range(4)]
+                                   + [long_start, long_start + pump.LONG_SPACING])
+    assert [event["offset"] for event in plan] == pytest.approx(
+        [0.0, pump.LEAD, -pump.LEAD, 0.0, 3 * PS, 3 * PS])
+    # the switch falls at the end of the last window
+    assert switches == [(pytest.approx(first + 4 * pump.SPACING + pump.CHARGE_WINDOW[0]), True)]
+    assert stop == pytest.approx(starts[-1] + pump.LONG_SPACING)
+
+
+def test_seed_deck(bench):
+    groups = [(False, pump.MID_KINDS, 0.0), (True, ("long",), 2 * PS)]
+    text, plan = pump.seed_deck("pump bench seed 1", bench / "seed.spice", 0.35, 37, groups,
+                                "v(xc.na)=0.3", bench / "seed.txt")
+    assert text.splitlines()[0] == "pump bench seed 1"
+    assert f'.include "{bench / "seed.spice"}"' in text
+    assert "xarbiter vdd 0 ref fb late arbiter" in text
+    assert ".ic v(xc.na)=0.3" in text
+    reference = measure.crossings(*pwl_of(text, "vref"), VDD / 2, "rise")
+    feedback = measure.crossings(*pwl_of(text, "vfb"), VDD / 2, "rise")
+    assert feedback - reference == pytest.approx([0.0, pump.LEAD, -pump.LEAD, 0.0, 2 * PS], abs=1e-16)
+    # LONG rises in the switching gap; code 37 sets bits 0, 2 and 5
+    time, level = pwl_of(text, "vlong")
+    assert measure.crossings(time, level, VDD / 2, "rise") == pytest.approx(
+        [plan[3]["start"] + pump.SPACING + pump.CHARGE_WINDOW[0] + pump.EDGE / 2], abs=1e-15)
+    assert re.findall(r"^vt(\d) t\dsource 0 (\S+)$", text, re.M) == [
+        ("0", "{vdd}"), ("1", "0"), ("2", "{vdd}"), ("3", "0"), ("4", "0"), ("5", "{vdd}")]
+
+
+def test_window_charges_known_answer():
+    plan = pump.schedule([(False, pump.MID_KINDS, 0.0)])[0]
+    table = transient(kinds=pump.MID_KINDS)
+    charges = pump.window_charges(table, plan)
+    assert charges[1] == pytest.approx(expected_charge("up"), rel=1e-6)
+    assert charges[2] == pytest.approx(expected_charge("dn"), rel=1e-6)
+
+
+def test_group_mismatches_known_answer():
+    plan = pump.schedule([(False, pump.MID_KINDS, 0.0), (True, ("long",), 0.0)])[0]
+    charges = [1e-15, 21e-15, -19.5e-15, 0.5e-15, -0.4e-15]
+    up, down = 20.5, 20.0
+    assert pump.group_mismatches(plan, charges) == pytest.approx(100 * (up - down) / (0.5 * (up + down)))
+    # UP and DN swapped gives the opposite sign
+    assert pump.group_mismatches(plan, [1e-15, 20.5e-15, -20e-15, 0.5e-15, 0.0]) < 0
+
+
+def test_group_mismatches_wrong_sign():
+    plan = pump.schedule([(False, pump.MID_KINDS, 0.0)])[0]
+    with pytest.raises(pump.BenchError):
+        pump.group_mismatches(plan, [0.0, 20e-15, 20e-15, 0.0])
+
+
+def test_group_mismatches_without_group():
+    plan = pump.schedule([(True, ("prime", "long"), 0.0)])[0]
+    with pytest.raises(pump.BenchError):
+        pump.group_mismatches(plan, [0.0, 1e-15])
+
+
+def test_long_charges():
+    plan = pump.schedule([(False, pump.MID_KINDS, 0.0), (True, ("long",), 0.0)])[0]
+    assert pump.long_charges(plan, [0, 1, 2, 3, -0.3e-15], [0, 0, 0, 0, 60e-15]) == (-0.3e-15, 60e-15)
+    with pytest.raises(pump.BenchError):
+        pump.long_charges(plan[:4], [0, 1, 2, 3], [0, 0, 0, 0])
+
+
+def test_curve_values():
+    log = "\n".join(f"{k}\t{k:.6e}\t{(50 + k) * 1e-6:.6e}" for k in range(64))
+    curve = pump.curve_values("Index   v-sweek   idn\n" + log + "\nblendt run end\n")
+    assert curve[0] == pytest.approx(50e-6) and curve[63] == pytest.approx(113e-6)
+
+
+@pytest.mark.parametrize("damage", ["drop", "garble", "negative"])
+def test_curve_values_bad_log(damage):
+    rows = [f"{k}\t{k:.6e}\t{(50 + k) * 1e-6:.6e}" for k in range(64)]
+    if damage == "drop":
+        rows.pop(40)
+    elif damage == "garble":
+        rows[7] = "7\t7.000000e+00\tnan"
+    else:
+        rows[7] = "7\t7.000000e+00\t-1e-6"
+    with pytest.raises(pump.BenchError):
+        pump.curve_values("\n".join(rows))
+
+
+def test_predicted_balance_known_answer():
+    curve = 100e-6 + 1e-6 * (np.arange(64) - 32)
+    balance = pump.predicted_balance(2e-15, 60e-15, curve)
+    assert balance[32] == pytest.approx(2e-15)
+    assert balance[35] == pytest.approx(2e-15 - 60e-15 * 0.03)
+    assert balance[30] == pytest.approx(2e-15 + 60e-15 * 0.02)
+
+
+def test_walked_code_both_directions():
+    codes = np.arange(64)
+    # DN too weak (positive charge): the walk raises the code up to the first negative one
+    assert pump.walked_code(0.7e-15 * (36.4 - codes)) == 37
+    # DN too strong: the walk lowers it to the first positive one
+    assert pump.walked_code(0.7e-15 * (27.6 - codes)) == 27
+    assert pump.walked_code(0.7e-15 * (31.5 - codes)) == 31
+    # a seed beyond the range ends at the rail
+    assert pump.walked_code(0.7e-15 * (80 - codes)) == 63
+    assert pump.walked_code(0.7e-15 * (-9 - codes)) == 0
+
+
+def test_walked_code_bad_input():
+    with pytest.raises(pump.BenchError):
+        pump.walked_code([1.0, math.nan, 2.0])
+
+
+def test_checked_code():
+    # walk upward (not late): reversed at 37, not at 36
+    assert pump.checked_code(37, False, -0.3e-15, 0.2e-15) == 37
+    assert pump.checked_code(37, False, 0.1e-15, 0.4e-15) == 38
+    assert pump.checked_code(37, False, -0.6e-15, -0.1e-15) == 36
+    # walk downward (late): reversed at 27, not at 28
+    assert pump.checked_code(27, True, 0.3e-15, -0.2e-15) == 27
+    assert pump.checked_code(27, True, -0.1e-15, -0.4e-15) == 26
+    assert pump.checked_code(27, True, 0.6e-15, 0.1e-15) == 28
+    # the rail stands even without a reversal
+    assert pump.checked_code(63, False, 0.5e-15, 0.6e-15) == 63
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_both_orders(order):
+    values = [0.4, -2.5, 1.9][::order]
+    assert pump.worst(values) == -2.5
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf]])
+def test_worst_bad_input(values):
+    with pytest.raises(pump.BenchError):
+        pump.worst(values)
+
+
+def seed_result(code, trimmed, untrimmed):
+    return {"code": code, "trimmed": dict(zip(pump.VCTRL_POINTS, trimmed)),
+            "untrimmed": dict(zip(pump.VCTRL_POINTS, untrimmed)), "offset": 1.5 * PS,
+            "balance_fc": -0.2, "previous_fc": 0.3, "previous_pct": 1.1, "monotonic": True,
+            "step_min_ua": 0.8}
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_seed_figures_worst_seed_first_and_last(first):
+    results = {1: seed_result(37, (0.3, -2.6, 0.5), (5.3, 5.2, 5.7)),
+               2: seed_result(27, (1.1, 0.2, 0.9), (-13.9, -14.2, -13.0))}
+    if not first:
+        results = {1: results[2], 2: results[1]}
+    figures = pump.seed_figures(results)
+    assert figures["mismatch_trimmed_pct"] == pytest.approx(2.6)
+    assert figures["mismatch_untrimmed_pct"] == pytest.approx(14.2)
+    worst_seed = 1 if first else 2
+    assert figures[f"mismatch_seed{worst_seed:02d}_trimmed_pct"] == pytest.approx(-2.6)
+    assert figures[f"mismatch_seed{worst_seed:02d}_code"] == 37
+    assert figures[f"mismatch_seed{worst_seed:02d}_arbiter_offset_ps"] == pytest.approx(1.5)
+
+
+def test_seed_figures_missing_point():
+    result = seed_result(37, (0.3, 0.6, 0.5), (5.3, 5.2, 5.7))
+    result["trimmed"][0.43] = math.nan
+    with pytest.raises(pump.BenchError):
+        pump.seed_figures({1: result})
