@@ -2,7 +2,7 @@
 # ============================================================================
 # pump.py    Charge pump trim and matching bench
 # ============================================================================
-"""Pump currents, trim curve, charge mismatch and stack margins at one corner."""
+"""Pump currents, trim curve, charge mismatch, stack margins and mismatch seeds at one corner."""
 
 import math
 import os
@@ -793,7 +793,6 @@ def one_seed(folder, seed, netlist_text, vdd):
     netlist, _ = seeded_netlist(netlist_text, seed)
     netlist_path = folder / "cells.spice"
     netlist_path.write_text(netlist)
-    result = {}
 
     # The replica loop takes tens of nanoseconds to move PBIAS, so every run
     # starts from the seed's own operating point rather than the nominal one.
@@ -859,12 +858,11 @@ def one_seed(folder, seed, netlist_text, vdd):
 
     steps = np.diff(curve)
     near = steps[max(code - 1, 0):code + 1]
-    result.update({"code": code, "trimmed": trimmed, "untrimmed": untrimmed, "offset": offset,
-                   "balance_fc": 1e15 * centre_run(code)[1][0],
-                   "previous_fc": 1e15 * centre_run(previous)[1][0],
-                   "previous_pct": centre_run(previous)[0],
-                   "monotonic": bool(np.all(near > 0)), "step_min_ua": 1e6 * float(steps.min())})
-    return result
+    return {"code": code, "trimmed": trimmed, "untrimmed": untrimmed, "offset": offset,
+            "balance_fc": 1e15 * centre_run(code)[1][0],
+            "previous_fc": 1e15 * centre_run(previous)[1][0],
+            "previous_pct": centre_run(previous)[0],
+            "monotonic": bool(np.all(near > 0)), "step_min_ua": 1e6 * float(steps.min())}
 
 
 def seed_figures(results):
@@ -877,8 +875,8 @@ def seed_figures(results):
         figures[f"{name}_untrimmed_pct"] = worst(result["untrimmed"].values())
         figures[f"{name}_arbiter_offset_ps"] = 1e12 * result["offset"]
         figures[f"{name}_long_charge_fc"] = result["balance_fc"]
-        figures[f"{name}_long_charge_before_fc"] = result["previous_fc"]
-        figures[f"{name}_mismatch_before_pct"] = result["previous_pct"]
+        figures[f"{name}_previous_long_charge_fc"] = result["previous_fc"]
+        figures[f"{name}_previous_code_pct"] = result["previous_pct"]
         figures[f"{name}_monotonic"] = int(result["monotonic"])
         figures[f"{name}_curve_step_min_ua"] = result["step_min_ua"]
     figures["mismatch_trimmed_pct"] = abs(worst(v for r in results.values() for v in r["trimmed"].values()))
