@@ -41,9 +41,13 @@ work that will cover it is named.
      - The search counts the last code and its neighbour and keeps the one
        nearer 128. Calibration failure is decided by the closed loop or the
        trim limits.
-     - Logic cases on the model (not built yet, key
-       ``review_band_search``). The loop bench already keeps the nearer of
-       the two last codes of its own open-loop search.
+     - Logic bench (benches/logic.py) on the model fitted at tt: targets
+       across band steps 0/1 and 1/2 lock, and speed 0.55 at N = 24 ends in
+       CAL_FAIL, since a kept code more than 8 counts from 128 fails the
+       search. Speeds 0.62 at N = 24 and 1.6 at N = 16 are listed misses:
+       the band set spans 2.8:1 at VHALF against the 4.3:1 planned (key
+       ``review_band_search``). The loop bench keeps the nearer of the two
+       last codes of its own open-loop search.
    * - 3
      - ss, FB 20 degrees late and both filter nodes 1% high: the settling
        tail is still 19 to 25 ps over cycles 41 to 48.
@@ -62,7 +66,9 @@ work that will cover it is named.
      - high
      - A 10-bit counter in an FBCLK domain, enabled through a two-flop
        synchroniser and read back by a toggle handshake.
-     - Logic cases and the flow with both clocks (not built yet, key
+     - Logic bench: FBCLK locked at 0, +-5 and +-20 ps for 100 windows
+       reads 127 to 129 at every window with no loss of lock, and 600 MHz
+       reads 307 and 308. The flow with both clocks is not built yet (key
        ``review_frequency_monitor``).
    * - 5
      - The prescaler rated at 5.55 GHz at ss drops an edge near the 6.2 GHz
@@ -86,8 +92,8 @@ work that will cover it is named.
        crossing. The replica leg with its amplifier is built (finding 12),
        but the PMOS cascode and the DN source still leave saturation at the
        window ends at the slow hot corners (down to -173 mV at ss), key
-       ``review_pump_headroom``. The ten-seed mismatch run is not built yet
-       (row ``pump_mismatch`` pending).
+       ``review_pump_headroom``. The ten-seed mismatch run misses 3% at ss
+       only (3.90% for seed 3 at 0.43 V, row ``pump_mismatch`` pending).
    * - 7
      - One-fin trim units in weak inversion make the 31 to 32 step negative
        in about 40% of parts, and a trim loop that sums LATE only counts
@@ -97,9 +103,10 @@ work that will cover it is named.
        the monitor accumulates 2 LATE - 1.
      - Pump bench prints Idn at 0.35 V for all 64 codes and the trim units'
        gm/Id (4.9 to 7.8 /V over the corners and crossings, over 6 at three
-       of them, key ``trim_unit_strong_inversion``). The per-seed
-       monotonicity and the logic case on a balanced model are not built yet
-       (key ``review_trim_loop``).
+       of them, key ``trim_unit_strong_inversion``). The ten-seed run prints
+       each seed's trim curve at the codes on both sides of its chosen
+       code, rising for every seed at every corner, and the logic bench's
+       balanced pump keeps TRIM within 1 code of mid for 64 windows.
    * - 8
      - At 3.0 GHz/V the ring alone gives 18.4 to 20.0 ps of supply jitter
        against an 18 ps share.
@@ -123,8 +130,9 @@ work that will cover it is named.
      - Kept: no bandgap is in the block set, and a VDD/2 divider is closer
        to 0.35 V over the supply range than any transistor-referenced
        voltage. The nearest-code search keeps lock within 0.30 to 0.40 V.
-     - Logic cases at both supply limits (not built yet, key
-       ``review_hold_voltage``).
+     - Logic bench with VHALF at both supply limits (0.3325 and
+       0.3675 V): N = 24 locks at VCTRL 0.317 and 0.377 V. The ring data
+       of these cases is from tt at 0.70 V.
 
 2. Review of the first transistor loop
 --------------------------------------
@@ -159,8 +167,8 @@ revised after it.
        late at FB high times of 1.6 and 2.0 ns, each after the opposite
        decision. 0 of 16 wrong at tt, ss, ff and ss_wire2x, offset -0.09 to
        -1.11 ps. The first-cut cell reads 6 of 16 wrong in the same bench.
-       The logic's N = 20 calibration case is not built yet (key
-       ``logic``).
+       The logic samples LATE on REFCLK's falling edge, and the logic
+       bench's N = 20 calibration locks at trim 33 (balance code 32.0).
    * - 12
      - The pump's PMOS source and cascode left saturation at 0.43 V (by up
        to 179 mV at ss with fast passives), and the nominal charge mismatch
@@ -174,7 +182,8 @@ revised after it.
        mid-code current balance (each event's charge less the coincident
        event's) at 0.27, 0.35 and 0.43 V and every stack margin. Within
        1.5% at all 24 points (worst +1.15% at ss, 125 C, passives 0.8,
-       0.43 V). The ten-seed run is not built yet (row ``pump_mismatch``).
+       0.43 V). The ten-seed run meets 3% at tt, ff and ss_wire2x and misses
+       it at ss (row ``pump_mismatch``).
    * - 13
      - With REF and FB coincident UP delivered 0.5 fC more than DN, because
        it turned off about 6 ps later. That alone set about 5 ps of static
@@ -273,8 +282,9 @@ revised after it.
      - 256 cycles of settling after LONG rises and 64 after each step, the
        trim ends at its first sign reversal with a limit of 48 steps, and
        the lock timeout never runs during the trim.
-     - Logic bench with a 3-sigma pump seed (not built yet, key
-       ``review_trim_timeout``).
+     - Logic bench: a seed with DN 27% strong locks after 22 trim steps
+       without CAL_FAIL. The seed with DN 27% weak is a listed miss, since
+       the trim reaches only +26.4% of UP at code 63 (row ``logic_bench``).
    * - 21
      - A window count gated by a synchronised flag, with the counter reset
        between windows, reads 127 to 129 at random at lock, so the running
@@ -282,9 +292,10 @@ revised after it.
      - medium to high
      - A free-running Gray-coded counter in the FBCLK domain, sampled into
        REFCLK at each seam, whose successive differences give the counts.
-     - Logic bench with FBCLK locked at 0, 5 and 20 ps and randomised
-       synchroniser resolution (not built yet, key
-       ``review_window_seams``).
+     - Logic bench with FBCLK locked at 0, +-5 and +-20 ps and each FB edge
+       moved by a seeded +-6 ps, so that every seam near 0 and 5 ps resolves
+       either way: every count 127 to 129 over 100 windows, no loss of
+       lock.
    * - 22
      - A replica that follows TRIM moves UP by the same step as DN, so a
        seed with DN 6% strong walks TRIM to 0 with its mismatch untouched.
@@ -292,8 +303,8 @@ revised after it.
      - The replica carries a fixed leg equal to the trim leg at mid code,
        and TRIM switches only in the pump's output branch.
      - Pump bench at every corner and crossing: the mismatch moves by 1.20
-       to 1.31 LSB for one code at mid code (``mismatch_per_code``). The
-       ten-seed run is not built yet.
+       to 1.31 LSB for one code at mid code (``mismatch_per_code``). In the
+       ten-seed run the chosen codes span 28 to 47 over the corners.
 
 3. Second review of the plan
 ----------------------------
@@ -321,8 +332,9 @@ anything. Its cases and their coverage are given below.
        run will set each seed's code where the sign of the balance offset,
        as that seed's arbiter decides it, changes.
      - Arbiter bench prints the long reset (545 to 745 ps over the corners).
-       The mismatch run that sets each seed's code by its own arbiter is not
-       built yet (key ``review_trim_code_by_arbiter``).
+       The pump bench's ten-seed run sets each seed's code at the first
+       code where the sign of its LONG event's net charge, with FB at that
+       seed's own arbiter offset, reverses (offsets of 1 to 2 ps).
    * - 2
      - LATE had no defined valid time, and a logic that samples it on
        REFCLK's rising edge reads an idle arbiter.
@@ -330,7 +342,7 @@ anything. Its cases and their coverage are given below.
      - As finding 11: the arbiter holds its decision until the next pair,
        and LATE is sampled on REFCLK's falling edge.
      - Arbiter bench, as finding 11. The logic samples LATE on REFCLK's
-       falling edge (not built yet, key ``logic``).
+       falling edge (the phase-error monitor of the calibration logic).
    * - 3
      - A stopped FBCLK hangs the search, because the count handshake needs
        FBCLK edges, and leaves lock asserted after lock.
@@ -338,8 +350,9 @@ anything. Its cases and their coverage are given below.
      - The window count is read in the REFCLK domain, and a window whose
        sample did not move is a timeout: a failed search during the search
        and loss of lock after it.
-     - Logic bench, FBCLK stopped before and after lock (not built yet,
-       key ``review_fbclk_stopped``).
+     - Logic bench: FBCLK stopped during the search raises CAL_FAIL
+       221 cycles later; stopped after lock, loss of lock is flagged after
+       127 cycles and the loop locks again.
    * - 4
      - Each window judged alone accepts a loop that settles 0.5% low and
        slips a reference cycle every 200 cycles.
@@ -347,5 +360,5 @@ anything. Its cases and their coverage are given below.
      - The running sum of count minus 128 over back-to-back windows is
        kept without clearing, and loss of lock is declared when it reaches
        2.
-     - Logic bench, a loop settling 0.5% below its target after lock (not
-       built yet, key ``review_slow_slip``).
+     - Logic bench: a loop settling 0.5% below its target after lock
+       raises loss of lock 384 cycles after the slip begins.

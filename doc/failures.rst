@@ -338,6 +338,31 @@ named in each entry.
    one corner with -j 1 runs two ngspice processes. Core counts must
    allow for it.
 
+2.34 Seeds started from the nominal operating point
+   The ten-seed run first started every seed from the design's own
+   operating point. PBIAS then drifted for tens of nanoseconds toward the
+   seed's value, so seed 1 read 11.8% untrimmed instead of 5.3%, and its UP
+   current moved from 105 to 120 uA within two events (tt). Every seed now
+   starts from its own idle operating point.
+
+2.35 Trim code switched within a run
+   The replica's fixed leg shares NTRIM with the trim units, so a code
+   switched inside one transient disturbs the replica loop. After a
+   five-code switch the UP lead fell from 23.12 to 21.84 fC (-5.5%) at
+   0.27 V. Each code now has its own run. LONG may switch within a run.
+
+2.36 Charge of the LONG event drifts
+   Started from the operating point, the LONG event's charge moved about
+   0.1 fC from event to event (seed 1, codes 36 and 37, tt), about 0.15 of
+   an LSB. The bench reads the LONG event after the pulse group at every
+   code alike. A steady state at the 4 ns reference period was not
+   simulated.
+
+2.37 Step bound of the seed runs
+   A 3 ps step bound saved 14% of the seeds' CPU but moved charges by
+   0.03 fC, and 4 ps stopped on its time step at tt. The step stays at
+   2 ps, so the ten seeds cost 625 to 854 s of ngspice CPU a corner.
+
 3. Oscillator
 -------------
 
@@ -626,3 +651,73 @@ resized for supply pushing, 3.3) with every cell on transistors.
    the detector run's 3 ns start gave coincident charges of 0.33 and
    0.06 fC at ff and the bench stopped. The run now starts its events after
    40 ns.
+
+8. Calibration logic
+--------------------
+
+8.1 Icarus and SystemVerilog
+   Icarus 13 stops on ``inside`` expressions ("sorry: inside expressions not
+   supported yet") and warns on constant bit-selects inside ``always_comb``.
+   The logic therefore uses plain comparisons and Gray-to-binary functions,
+   and the reset test fails on any compiler message, so that a construct
+   Icarus only half supports cannot pass unseen.
+
+8.2 Search closing the loop outside the window
+   In the logic bench at tt, a ring at 0.62 of typical speed at N = 24 kept
+   band 0 with a count of about 116 at VHALF, closed the loop and locked at
+   VCTRL 0.425 V, outside 0.30 to 0.40 V, where the logic cannot see it. A
+   search whose kept code counts more than 8 from 128 now raises CAL_FAIL
+   (8 counts is 6.25% of tuning, about 50 mV at a kappa of 1.3 /V). The ring
+   at 0.55 of typical then ends in CAL_FAIL as it must.
+
+8.3 Band set narrower than planned (open)
+   The logic bench's plant, fitted at tt, gives 8.76 to 3.15 GHz over the
+   bands at VHALF (2.8:1, against the 4.3:1 that the architecture plans for
+   a speed spread of 0.65 to 1.6). A ring at 1.6 of typical speed cannot
+   reach 4.0 GHz at N = 16 (band 31 gives 4.59 GHz at 0.27 V and 4.33 GHz
+   at 0 V), and one at 0.62 of typical reaches 6.0 GHz at N = 24 only at
+   0.43 V. Both stay listed misses of the logic bench. The ring's own
+   corners spread far less (band floor 0.94 and ceiling 0.87 of tt at ss,
+   1.03 and 1.17 at ff in the sign-off run of commit 5a2e4bb), so the fix is a wider bank
+   ratio, or else a narrower speed bound in the plan backed by that spread.
+
+8.4 Trim range short on the DN-weak side (open)
+   At tt and 0.35 V the trim moves DN from -41.6% to +26.4% of UP over codes
+   0 to 63, since a code step is about 1.45 uA below mid and 0.77 uA above
+   it. A seed with DN 27% weak walks TRIM to 63 and raises CAL_FAIL, a
+   listed miss of the logic bench, while the DN-strong seed locks after 22
+   steps. The fix is a trim leg that is linear about mid, or more units
+   above it.
+
+8.5 Logic fault judged on a row with listed misses
+   The trim-sign fault took logic.failures from 3 to 16, but the sign-off
+   could not count it as caught, since the logic_bench row fails without it
+   too. The fault is now judged by ``make calibrations``, which runs the
+   logic bench's three calibrations and two trim cases at tt alone. These
+   pass on the design and fail under the fault.
+
+9. Spur bench
+-------------
+
+9.1 Event charge left to the step bound
+   At a fixed 2 ps step bound with the default chgtol (1e-14 C), the net
+   charge of a coincident event at tt came out -0.046 fC against -0.060 fC
+   at 0.5 ps, and the ripple 2.2 dB low. A 10 ps bound with the default
+   chgtol stopped on its time step. The spur runs use chgtol=1e-18 and
+   trtol=1 with a 10 ps bound, which agreed within 0.1% with a 5 ps bound
+   at chgtol 1e-19, trtol 0.5 and reltol 1e-4, at 2.4 s a cycle against
+   4.1 s. The model bench (1.5 ps bound) and the pump bench (2 ps bound)
+   keep the default chgtol, so their coincident charges may read about
+   0.01 fC small. They were not rerun with the tighter charge tolerance.
+
+9.2 No balance at ff
+   The first balance search, a secant on the last two runs, found no
+   balance in five runs at ff. There the net charge steps by 0.054 fC
+   between 0.120 and 0.138 ps of FB lag, where LATE flips from 0 to 1. At
+   0.10 and 0.15 ps of source lag, FB - REF at the detector was 0.059 and
+   0.192 ps, and UP's start ahead of DN moved by 0.41 ps, so the arbiter's
+   decision moves the detector's timing and no single lag balances. The
+   search now keeps a bracket (Dekker's rule) until it is narrower than
+   the lag whose UP charge is 0.004 fC, and the bench runs both ends and
+   mixes their waveforms to zero net charge. At tt and ss the balance lies
+   on the LATE-high side and needs no mixing.

@@ -368,4 +368,74 @@ edge for 100 windows each. The results are given in the table below.
    * - directed bench, Icarus, 14 cases, 33 checks
      - 0 failures; band 19 and TRIM at the balance code
    * - Yosys synth and check, generic cells
-     - 1,297 cells, 181 flops, 0 latches, 0 problems
+     - 1,323 cells, 181 flops, 0 latches, 0 problems
+
+7. Bench around the model
+-------------------------
+
+The logic bench (benches/logic.py, run by the sign-off at tt) closes the
+logic's loops around a plant of the analog core. The plant steps the model
+of the loop one reference cycle at a time with exact filter integration,
+and its parameters come from block runs on the schematics that the bench
+makes at its own corner: seven bands of the ring from 0 to 0.70 V (the
+other bands are built from the single-bit steps and land within 0.56% of
+band 31's own run), the pump's currents over code and VCTRL from 0.10 to
+0.65 V, the detector's reset with LONG low and high (44.4 and 603 ps at
+tt), the arbiter's offset (-0.09 ps) and the divider's delay (49.6 ps).
+The pump's net charge on coincident edges is not in the plant. The logic
+runs in Icarus under cocotb, and the reset test of section 6 runs in the
+same bench.
+
+The cases and their results at tt are given in the table below (model
+fitted to the schematic blocks, ``signoff sim signoff/blendt.toml logic
+--corner tt``). A case that fails stays in the bench as a listed miss and
+counts in logic.failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Case
+     - Result
+   * - calibration at N = 16, 20 and 24
+     - lock after 9.76 us, VCTRL 0.352, 0.345 and 0.347 V, TRIM 33
+       against a balance code of 32.0
+   * - targets across band steps 0/1 and 1/2, N = 24
+     - lock at VCTRL 0.371 and 0.328 V, band 1
+   * - ring speed 0.55 of typical, N = 24
+     - CAL_FAIL, as required
+   * - ring speed 0.62 of typical, N = 24
+     - listed miss: band 0 reaches 6.0 GHz only at 0.43 V, so the search
+       raises CAL_FAIL
+   * - ring speed 1.6 of typical, N = 16
+     - listed miss: band 31 gives 4.59 GHz at 0.27 V and 4.33 GHz at 0 V,
+       so 4.0 GHz cannot be reached
+   * - FBCLK locked at 0, ±5 and ±20 ps, 100 windows, seams randomised
+     - every count 127 to 129, no loss of lock
+   * - FBCLK at 600 MHz
+     - counts 307 and 308 (307.2 edges a window)
+   * - pump seed with DN 27% strong
+     - lock after 22 trim steps, TRIM 10 against a balance code of 10.1
+   * - pump seed with DN 27% weak
+     - listed miss: the trim reaches +26.4% of UP at code 63, so TRIM
+       reaches 63 and CAL_FAIL is raised
+   * - balanced pump, 64 windows after lock
+     - TRIM within 1 code of mid
+   * - VHALF at 0.3325 and 0.3675 V
+     - lock at VCTRL 0.317 and 0.377 V
+   * - FBCLK stopped during the search
+     - CAL_FAIL 221 cycles later
+   * - FBCLK stopped after lock
+     - loss of lock after 127 cycles, then lock again
+   * - loop settling 0.5% below its target after lock
+     - loss of lock 384 cycles after the slip begins
+   * - DIVSEL of 3, and BAND and TRIM written during calibration
+     - refused, with the ratio kept and STATUS bit 3 set, and the
+       calibration locked on its own codes
+
+Around the model at tt (``make cal CORNER=tt``), the calibration at N = 24
+locks 2,437 cycles (9.75 us) after the start. The search counts bands 16, 8,
+12, 10 and 9 (98, 129, 111, 119 and 124), then band 8 again (128), which
+it keeps. Frequency lock follows 522 cycles after the loop closes, the trim
+takes one step (32 to 33) in 386 cycles, and lock comes 510 cycles after
+LONG falls, at VCTRL 0.347 V.

@@ -11,7 +11,10 @@ pump stacks with a transistor amplifier sets the UP current equal to the DN
 current at the loop's own control voltage, and the pump current is set by
 half the supply across a resistor of the filter resistor's kind. Every analog
 block is a schematic on transistors, and the whole loop locks at every corner
-from the specified start. The calibration logic is not built yet.
+from the specified start. The calibration logic, blendt_ctrl, is
+synthesisable SystemVerilog that powers the core up, searches the band with
+VCTRL held at VHALF, closes the loop, trims the pump with the detector's
+reset lengthened, and reports lock, loss of lock and calibration failure.
 
 ## 1. Block diagram
 
@@ -33,6 +36,10 @@ returns to the detector at 250 MHz.
 
 The leaf cells are xschem schematics in cells/, netlisted from source by the
 build. The core that joins them, spice/blendt_core.sp, is hand-written SPICE.
+The calibration logic (rtl/) runs on REFCLK, counts FBCLK in a small domain
+of its own, samples LATE, and drives BAND, TRIM, S1 S0, HOLD, PUMPEN, LONG
+and PDN. Its ports, registers and sequence are given in the calibration
+logic datasheet, sections 2 to 5.
 
 ## 2. Results
 
