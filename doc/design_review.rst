@@ -119,10 +119,12 @@ work that will cover it is named.
      - medium
      - CPU budgets per bench: loop 15 minutes a corner, ring and pump 5.
      - Each bench prints ``ngspice_cpu_s``. The README's run table records
-       them at tt and ss and the wall time of the whole CI run. The loop
-       (1174 to 1419 s a corner), the ring (446 to 461 s), the pump (308 to
-       333 s, one mismatch seed) and CI (40 minutes) stay over their budgets
-       (keys ``loop_cpu_budget`` and ``block_cpu_budget``).
+       them at every corner and the wall time of the whole CI run. In the
+       CI run of commit a5db783 the loop (673 to 824 s a corner) and the
+       ring (226 to 245 s) met their budgets, while the pump with its ten
+       seeds (755 to 801 s) and CI (33 minutes) stay over theirs (keys
+       ``loop_cpu_budget`` and ``block_cpu_budget``). The same loop runs
+       took 1174 to 1419 s on a more loaded machine.
    * - 10
      - The hold voltage is VDD/2, so it moves to 0.3325 V at ss and
        0.3675 V at ff.

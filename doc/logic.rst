@@ -433,9 +433,9 @@ counts in logic.failures.
      - refused, with the ratio kept and STATUS bit 3 set, and the
        calibration locked on its own codes
 
-Around the model at tt (``make cal CORNER=tt``), the calibration at N = 24
-locks 2,437 cycles (9.75 us) after the start. The search counts bands 16, 8,
-12, 10 and 9 (98, 129, 111, 119 and 124), then band 8 again (128), which
-it keeps. Frequency lock follows 522 cycles after the loop closes, the trim
-takes one step (32 to 33) in 386 cycles, and lock comes 510 cycles after
-LONG falls, at VCTRL 0.347 V.
+Around the model fitted at tt (``make cal CORNER=tt`` on commit a5db783),
+the calibration at N = 24 locks 2,437 cycles (9.75 us) after the start. The
+search counts bands 16, 8, 12, 10 and 9 (98, 129, 111, 119 and 124), then
+band 8 again (128), which it keeps. Frequency lock follows 522 cycles after
+the loop closes, the trim takes one step (32 to 33) in 386 cycles, and lock
+comes 510 cycles after LONG falls, at VCTRL 0.347 V.

@@ -47,10 +47,10 @@ The table below gives every row of the specification that this release
 measures, at the four sign-off corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C
 with passives 1.2; ff 0.735 V −40 °C with passives 0.8; ss_wire2x as ss with
 every wire load doubled). Every figure is from the schematic, since no
-analog layout is drawn on ASAP7. The ring, loop and model figures are from
-the sign-off run `signoff run signoff/blendt.toml` that `.ci/run` made in a
-fresh clone of this release's sources (commit 5a2e4bb; later commits
-changed only documents). The loop rows come from the whole core on transistors for 48
+analog layout is drawn on ASAP7. The figures are from the sign-off run
+`signoff run signoff/blendt.toml` that `.ci/run` made in a fresh clone of
+this release's sources (commit a5db783; later commits changed only
+documents). The loop rows come from the whole core on transistors for 48
 reference cycles at N = 24, started with both filter nodes 1% above the lock
 voltage and FB 20 degrees late at the first counted edge. The bandwidth and
 margin rows come from the Python model, whose parameters the model bench
@@ -67,6 +67,12 @@ measures on the blocks in the same run.
 | model_agreement | at most 20% | 1.53 | 1.22 | 1.02 | 0.91 | loop, model against schematic |
 | loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.48 to 10.70 | 8.89 to 8.93 | 11.94 to 12.04 | 8.82 to 8.95 | model |
 | phase_margin (least over N) | at least 50° | 56.4 | 58.6 | 52.1 | 58.5 | model |
+| pump_mismatch (ten seeds, trimmed) | at most 3% | 1.95 | 3.90* | 1.65 | 2.87 | pump, schematic |
+| pump_mismatch_untrimmed (mid code) | reported | 14.03 | 12.36 | 15.27 | 12.54 | pump, schematic |
+| reference_spur | at most −32 dBc (stretch −35) | −94.64 | −70.57 | −79.44 | −64.55 | spur, schematic |
+| logic_bench (failed cases) | 0 (tt) | 3* | | | | logic, model fitted to the schematic blocks |
+| logic_cases | at least 4 (tt) | 24 | | | | logic, model fitted to the schematic blocks |
+| logic_reset (unknown outputs) | 0 (tt) | 0 | | | | logic, Icarus |
 | area (estimate) | reported | 2654 µm² | | | | model bench, from the netlists |
 
 FB leads REF over cycles 41 to 48 at every corner (the signed static
@@ -81,9 +87,18 @@ ss_wire2x (0.346 V). The area estimate counts each device
 as its fins times the 27 nm fin pitch times its length plus 34 nm, and each
 filter capacitor at 10 fF/µm², so C1 (25 pF) takes almost all of it.
 
-Rows not listed (pump_mismatch, reference_spur, random_jitter,
-supply_jitter, the logic and flow rows) are not built yet and stand in
-signoff/pending.
+Two rows are missed, marked with an asterisk, and stand in
+signoff/pending with their reasons. The ten-seed pump mismatch misses 3% at
+ss only: seed 3 at its code 33 reads −0.40%, 0.57% and 3.90% at 0.27, 0.35
+and 0.43 V, where the PMOS cascode is out of saturation. The logic bench
+has three listed misses, each set by the analog range (section 5). The
+spur is largest at ss_wire2x, where FB must lag REF by 1.92 ps to balance
+the pump's charge. The seeds' codes lie between 28 and 47, and each seed's
+trim curve rises at the codes on both sides of its chosen code at every
+corner.
+
+Rows not listed (random_jitter, supply_jitter and the flow rows) are not
+built yet and stand in signoff/pending.
 
 ## 3. Block figures and crossings
 
@@ -146,7 +161,65 @@ The other block benches gave the figures below, from the same commands
 | least V-to-I margin, Vds − Vdsat (mV) | 15.8 | 12.0 | 18.7 | 12.0 | 15.9 | 7.8 | 3.6 | 24.7 |
 | divider: FB periods not N ring periods (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-## 4. Pins
+## 4. Wire loads doubled
+
+ss_wire2x is the slow corner with every local wire load doubled (0.30 fF
+in place of 0.15 fF), which stands in for layout, since no analog layout
+is drawn on ASAP7. `make wiresweep` ran every bench with rows but the loop
+and the logic at ss and ss_wire2x (commit d1e10ab, whose cells and benches
+are those of this release, schematic). The table below gives each row's
+worst figure at each load, its margin to the limit (positive where met)
+and the shift of the margin from the normal to the doubled load.
+
+| row | limit | ss | margin | ss_wire2x | margin | shift |
+|---|---|---|---|---|---|---|
+| band_floor | at most 4.0 GHz | 2.688 | +1.312 | 2.671 | +1.329 | +0.017 |
+| band_ceiling | at least 6.0 GHz | 8.487 | +2.487 | 8.377 | +2.377 | −0.110 |
+| band_overlap | at least 8% | 14.30 | +6.30 | 14.09 | +6.09 | −0.21 |
+| pump_mismatch | at most 3% | 3.90 | −0.90 | 2.87 | +0.13 | +1.03 |
+| reference_spur | at most −32 dBc | −70.57 | +38.57 | −64.55 | +32.55 | −6.02 |
+| loop_bandwidth | 7 to 14 MHz | 8.894 | +1.894 | 8.820 | +1.820 | −0.075 |
+| phase_margin | at least 50° | 58.58 | +8.58 | 58.52 | +8.52 | −0.06 |
+
+Doubling the wire loads slows the ring by about 1% at its ceiling and
+moves the loop by under 1%. The spur rises by 6 dB, because the pump needs
+FB 1.92 ps late at ss_wire2x against 0.74 ps at ss to balance its charge,
+and the ripple grows with that lag. The ten-seed mismatch misses 3% at ss
+(seed 3 at 0.43 V) and meets it at ss_wire2x, where the same seed chose
+the same code. The loop and logic rows are judged at ss_wire2x in the
+sign-off run (section 2), and the logic bench runs at tt only.
+
+## 5. Calibration logic
+
+blendt_ctrl starts when CTRL is written with enable and start. It lowers
+PDN, waits 64 REFCLK cycles for the bias and 128 for the held filter,
+searches the 32 bands with VCTRL held at VHALF (windows of 128 REFCLK
+cycles, 128 FB edges at the target), closes the loop on the nearer of the
+last two codes, and declares frequency lock when the running sum of
+count − 128 stays within ±1 for 4 windows. It then raises LONG, trims the
+pump one code a step from 32-cycle sums of the arbiter's decisions until
+the sum changes sign, lowers LONG and declares lock after 4 more windows.
+The registers are given in the table below.
+
+| address | register | contents |
+|---|---|---|
+| 0 | CTRL | enable, start, DIVSEL, manual |
+| 1 | BAND | band code, written in manual mode only |
+| 2 | TRIM | trim code, written in manual mode only |
+| 3 | STATUS | lock, sticky loss of lock, CAL_FAIL, DIVSEL refused, frequency lock, state |
+| 4 | PEM | last 32-cycle sum of 2·LATE − 1 |
+| 5 | FMON | last window count and its timeout |
+
+Around the model fitted at tt, a calibration at N = 24 locks 2,437 REFCLK
+cycles (9.75 µs) after the start (`make cal CORNER=tt` on commit a5db783,
+model fitted to the schematic blocks). The logic bench's 24 cases and their results are
+given in the calibration logic datasheet, section 7. Three of them are
+listed misses, each set by the analog blocks' range rather than by the
+logic: a ring at 0.62 of typical speed reaches 6.0 GHz only at 0.43 V, one
+at 1.6 of typical cannot reach 4.0 GHz on the slowest band, and a pump seed
+with DN 27% weak is beyond the trim's +26.4% upward range.
+
+## 6. Pins
 
 The analog core exposes these pins to the logic and the system-on-chip.
 
@@ -165,11 +238,11 @@ The analog core exposes these pins to the logic and the system-on-chip.
 | PDN           | in        | bias power down |
 | VCTRL         | analog    | control voltage, brought out for the open-loop measurement |
 
-## 5. Building and testing
+## 7. Building and testing
 
 The project needs these tools on the PATH: xschem, ngspice (with the ASAP7
-BSIM-CMG OSDI library under `$PDK_ROOT`), Python 3.11 with numpy and pytest,
-GNU make, and `signoff`, the sign-off command that judges every figure against
+BSIM-CMG OSDI library under `$PDK_ROOT`), Python 3.11 with numpy, pytest and
+cocotb, Icarus Verilog, Yosys, GNU make, and `signoff`, the sign-off command that judges every figure against
 the specification. Only a last line of `SIGNOFF PASS` from `signoff` means
 signed off. While rows stand in signoff/pending it ends `SIGNOFF OPEN`.
 
@@ -178,8 +251,8 @@ The test command is:
     make test
 
 It netlists every cell, runs the unit tests of the measurement code and the
-model, and then runs the project checks beside `signoff run
-signoff/blendt.toml`, whole. The checks are benches that no row reads: the
+model, and then runs the project checks at lower priority beside `signoff
+run signoff/blendt.toml`, whole. The checks are benches that no row reads: the
 arbiter bench at tt, ss and ff (LATE right for both edge orders at both FB
 duty cycles), the hold bench at every corner (both filter nodes within 2 mV
 of VHALF after 128 reference cycles) and the divider bench at tt (every FB
@@ -188,9 +261,33 @@ period exactly N ring periods on the fastest band ramped to VDD). Each fails
 runs it.
 
 One bench at one corner runs with `make loop CORNER=tt` (likewise `ring`,
-`pump`, `model`, `arbiter`, `hold` and `divider`). `make crossings` runs
-the arbiter, pump, hold, ring and divider benches at the four range
-crossings into build/crossings, outside CI.
+`pump`, `spur`, `model`, `logic`, `arbiter`, `hold` and `divider`).
+`make crossings` runs the arbiter, pump, hold, ring and divider benches at
+the four range crossings into build/crossings, outside CI. `make wiresweep`
+runs every bench with rows except the loop and the logic at ss and
+ss_wire2x and prints each row's figure and margin at both loads, outside
+CI. `make cal CORNER=tt` runs one calibration at N = 24 around the model
+fitted at the corner and prints its sequence, and `make calibrations` runs
+the logic bench's three calibrations and two trim cases alone at tt.
+
+The logic is simulated with Icarus Verilog 13 under cocotb 2.1.0 and
+synthesised by Yosys with its built-in read_slang. The logic bench measures the blocks it needs
+on the schematics at its corner, fits the plant of the loop to them, runs
+its cases on blendt_ctrl in Icarus under cocotb, and runs the reset test.
+The spur bench locks the detector, pump, filter and bias at the 6.0 GHz
+lock point with FB placed where the pump's net charge per cycle is zero,
+and converts VCTRL's 250 MHz component to a spur with the ring's gain
+measured at the same corner. The pump bench's ten-seed run draws a
+threshold shift for every transistor of the pump, bias, detector and
+arbiter (15 mV over the square root of the fin count, seeds 1 to 10),
+sets each seed's code where the sign of its LONG event's charge, with FB
+at that seed's own arbiter offset, reverses, and reads the charge mismatch
+of that code and of mid code at 0.27, 0.35 and 0.43 V.
+
+Three faults are planted by the sign-off, each as a patch to a copy of the
+project: C1 a decade low (phase_margin fails in the model bench), N13 of
+the bias with 2 fins where 8 are meant (loop_bandwidth fails), and the
+trim step's sign reversed in the logic (`make calibrations` fails).
 
 The loop bench first measures the open loop on the same core (a band
 search at 0.35 V, then the lock voltage and the ring's gain on the kept
@@ -205,51 +302,48 @@ bandwidth and margin at N = 16, 20 and 24 with the detector's half-period
 delay, and the model's 48-cycle runs for both start signs and kappa at
 1.04 and 1.56 /V.
 
-## 6. Run times
+## 8. Run times
 
-The ngspice CPU time of each bench, one thread a run, as printed by the
-bench (`ngspice_cpu_s`) in the `.ci/run` of this release's sources, in a
-fresh clone on an 8-core machine. The sign-off run shared the machine with
-the project checks for its first minutes.
+The table below gives the ngspice CPU time of each bench, one thread a
+run, as printed by the bench (`ngspice_cpu_s`) in the `.ci/run` of commit
+a5db783 in a fresh clone on an 8-core machine. The sign-off run shared the
+machine with the project checks for its first minutes.
 
-| bench | ngspice CPU at tt | at ss | what it runs |
-|---|---|---|---|
-| loop | 1285 s | 1201 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
-| ring | 446 s | 457 s | 32 bands, one transient each, with the real tap loads |
-| pump | 333 s | 328 s | one run per VCTRL point and per trim code (mid-code events 1.5 ns apart), operating points, a step response |
-| model | 290 s | 304 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
-| arbiter | 194 s | 187 s | two ratios, 16 judged decisions and an offset sweep |
-| hold | 8 s | 7 s | settling from 0 V and from VDD, leakage operating points |
-| divider | 606 s | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
+| bench | tt | ss | ff | ss_wire2x | what it runs |
+|---|---|---|---|---|---|
+| loop | 778 s | 727 s | 825 s | 673 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
+| ring | 239 s | 245 s | 245 s | 226 s | 32 bands, one transient each, with the real tap loads |
+| pump | 801 s | 755 s | 759 s | 792 s | the nominal runs (one per VCTRL point and trim code, mid-code events 1.5 ns apart), then ten seeds (618, 576, 584 and 610 s of the total) |
+| spur | 231 s | 186 s | 438 s | 195 s | a band search, the lock point, balance runs of 12 cycles and a spur run of 24; both ends of the charge step at ff |
+| model | 157 s | 149 s | 151 s | 150 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
+| logic | 162 s | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
+| arbiter | 106 s | 108 s | 104 s | | two ratios, 16 judged decisions and an offset sweep |
+| hold | 4 s | 3 s | 4 s | 4 s | settling from 0 V and from VDD, leakage operating points |
+| divider | 322 s | | | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
 
-The loop bench's budget is 15 minutes of CPU a corner, and it took 1174 to
-1419 s at the four corners, so the budget is not met. The two runs of the
-previous release took 1374 to 1863 s. Three changes cut it: the bias and
-pump nodes now start from their operating point, so the start-up is 20 ns
-instead of 40 and the timing run half as long, the detector run of the
-model starts its events at 16 ns instead of 40, and the loop's time-step
-bound is 2 ps instead of 1.5 (failures 1.9 and 1.10). The closed-loop
-run itself (the 20 ns start-up and 48 reference cycles) took 839 to 1026 s
-of wall time at the four corners, since loading the BSIM-CMG devices is 91%
-of the time. The whole `.ci/run` took 40 minutes
-of wall time (2401 s), against the 30 minutes it aims at, most of it the
-four loop runs side by side. The ring and pump benches took longer than in
-the previous release, the pump because its mid-code events are now 1.5 ns
-apart (failures 2.32), the ring by about 30% with no change to its runs,
-which is the spread of these times between runs on a shared machine. The
-ring and pump benches are over their 5-minute budgets as well. These
-budgets and the CI time stand in signoff/pending.
+The whole `.ci/run` took 1997 s (33 minutes) of wall time against the 30
+minutes it aims at: 26 minutes for the benches with rows, bound by the
+loop bench at its four corners, and 6.5 minutes for the three planted
+faults. The loop bench met its budget of 15 minutes of CPU a corner and
+the ring its 5 minutes in this run, while in the run of commit 5a2e4bb,
+on a more heavily loaded machine, the same loop runs took 1174 to 1419 s
+and the ring 446 to 461 s. The CPU time of a run therefore moves by up to
+a factor of two with the load. The pump bench is over its 5 minutes, most
+of it the ten seeds, whose nine 60 ns transients each are the fewest that
+give both window ends at two codes (failures 2.37). The budgets and the CI
+time stand in signoff/pending.
 
-## 7. Open items
+## 9. Open items
 
 Every row of the specification that this release does not meet, and every
 bench, part and fault not built yet, stands in signoff/pending with its
 reason, and `signoff run` still runs and prints it. The main ones are the
-logic and its cocotb bench, the OpenROAD flow, the spur and budget benches
-and the ten-seed mismatch run of the pump. The pending list also holds the
-architecture's block targets that are still missed at some corner or
-crossing, each with its best figure: the pump's dynamic balance and
-Icp R1, the trim units' gm/Id, the PMOS headroom, the detector's reset
-width, and the loop bench's CPU budget with the CI time. The design failures
-met so far, with their causes and fixes, are in doc/failures.rst, and the
-coverage of the design review's findings in doc/design_review.rst.
+OpenROAD flow of the logic and the budget bench, the ten-seed pump mismatch
+at ss, and the three listed misses of the logic bench. The pending list
+also holds the architecture's block targets that are still missed at some
+corner or crossing, each with its best figure: the pump's dynamic balance
+and Icp R1, the trim units' gm/Id, the PMOS headroom, the detector's reset
+width, the pump and spur benches' CPU budgets and the CI time. The design
+failures met so far, with their causes and fixes, are in the failures
+document, and the coverage of the design review's findings in the design
+review document.
