@@ -8,7 +8,7 @@ CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep checks-beside clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep clean
 
 all: netlist
 
@@ -67,13 +67,9 @@ check-hold: netlist
 run: netlist
 	signoff run $(CONFIG)
 
-# the checks run beside the sign-off run at lower priority, since the run is
-# bound by the loop bench
+# the checks run beside the sign-off run, which is bound by the loop bench
 test: netlist unit
-	$(MAKE) --no-print-directory -j 2 checks-beside run
-
-checks-beside:
-	nice -n 10 $(MAKE) --no-print-directory -j 3 checks
+	$(MAKE) --no-print-directory -j 4 checks run
 
 clean:
 	rm -rf build

@@ -105,6 +105,16 @@ named in each entry.
    2e-3, vntol 1e-5, abstol 1e-11) changed the iterations by under 5% and
    the CPU time by under 9%, and were not kept.
 
+1.11 Lower priority for the benches beside the loop
+   The sign-off run of commit a5db783 took 1575 s for the benches with rows
+   and 1997 s in all, against the 30 minutes that CI aims at, and its loop
+   bench ended last at every corner. With the project checks and every
+   bench but the loop at nice 10 (commit 912c323) the benches with rows
+   took 1585 s and the whole run 2073 s, and the loop's ngspice CPU was
+   798 to 929 s a corner against 673 to 824 s. The loop bench's own wall
+   time of about 26 minutes bounds the run whatever shares the machine, so
+   the change was taken back. The CI time needs a shorter loop bench.
+
 2. Charge pump and bias
 -----------------------
 

@@ -49,8 +49,8 @@ with passives 1.2; ff 0.735 V −40 °C with passives 0.8; ss_wire2x as ss with
 every wire load doubled). Every figure is from the schematic, since no
 analog layout is drawn on ASAP7. The figures are from the sign-off run
 `signoff run signoff/blendt.toml` that `.ci/run` made in a fresh clone of
-this release's sources (commit a5db783; later commits changed only
-documents). The loop rows come from the whole core on transistors for 48
+this release's sources (commit a5db783; the later commits leave its
+sources as they were and change documents and reasons in signoff/pending). The loop rows come from the whole core on transistors for 48
 reference cycles at N = 24, started with both filter nodes 1% above the lock
 voltage and FB 20 degrees late at the first counted edge. The bandwidth and
 margin rows come from the Python model, whose parameters the model bench
@@ -251,8 +251,8 @@ The test command is:
     make test
 
 It netlists every cell, runs the unit tests of the measurement code and the
-model, and then runs the project checks at lower priority beside `signoff
-run signoff/blendt.toml`, whole. The checks are benches that no row reads: the
+model, and then runs the project checks beside `signoff run
+signoff/blendt.toml`, whole. The checks are benches that no row reads: the
 arbiter bench at tt, ss and ff (LATE right for both edge orders at both FB
 duty cycles), the hold bench at every corner (both filter nodes within 2 mV
 of VHALF after 128 reference cycles) and the divider bench at tt (every FB
@@ -330,8 +330,11 @@ on a more heavily loaded machine, the same loop runs took 1174 to 1419 s
 and the ring 446 to 461 s. The CPU time of a run therefore moves by up to
 a factor of two with the load. The pump bench is over its 5 minutes, most
 of it the ten seeds, whose nine 60 ns transients each are the fewest that
-give both window ends at two codes (failures 2.37). The budgets and the CI
-time stand in signoff/pending.
+give both window ends at two codes (failures 2.37). A second run on
+commit 912c323, with the checks and every bench but the loop at lower
+priority, took 2073 s, since the loop bench's own wall time of about 26
+minutes bounds the benches with rows (failures 1.11), so that change was
+taken back. The budgets and the CI time stand in signoff/pending.
 
 ## 9. Open items
 
