@@ -181,7 +181,7 @@ and the shift of the margin from the normal to the doubled load.
 | loop_bandwidth | 7 to 14 MHz | 8.894 | +1.894 | 8.820 | +1.820 | −0.075 |
 | phase_margin | at least 50° | 58.58 | +8.58 | 58.52 | +8.52 | −0.06 |
 
-Doubling the wire loads slows the ring by about 1% at its ceiling and
+Doubling the wire loads slows the ring by 1.3% at its ceiling and
 moves the loop by under 1%. The spur rises by 6 dB, because the pump needs
 FB 1.92 ps late at ss_wire2x against 0.74 ps at ss to balance its charge,
 and the ripple grows with that lag. The ten-seed mismatch misses 3% at ss
