@@ -373,6 +373,25 @@ named in each entry.
    0.03 fC, and 4 ps stopped on its time step at tt. The step stays at
    2 ps, so the ten seeds cost 625 to 854 s of ngspice CPU a corner.
 
+2.38 Trim range compressed by the units' drain (open, attempt 1)
+   The trim units' drains sit at NTD, one steering switch (N55) below the
+   DN cascode's source NX, and every unit runs in triode. At tt and 0.35 V,
+   NX falls 46 mV from code 0 to code 63 as the cascode carries more
+   current, and N55's drop grows to 27 mV, so NTD falls from 0.170 to
+   0.097 V. The current of a unit fin falls from 0.85 to 0.58 uA, and the
+   main DN source loses 4.6 uA. The step shrinks from 1.61 to 0.71 uA
+   across the code, and the range is -41.6 to +26.4% (-38.5 to +25.0% at
+   ss), from DC sweeps of all 64 codes with DN held on. With N55 at 64
+   fins and its replica copy at 16, the range became -43.0 to +30.9% at tt
+   and -39.9 to +29.2% at ss, and the step from 31 to 32 stayed positive.
+   The pump bench at tt on that trial gave an LSB of 1.32%, Icp R1 of
+   0.203 V, an unchanged current balance and a ten-seed mismatch of 2.05%,
+   but the turn-off skew moved from -0.6 to -5.6 ps, because the larger
+   gate load on DNG slows the DN turn-off, so the trial was not kept. A
+   wider DN cascode as well gave +37.8% in DC but raised Icp by 12%. A fix
+   must hold NTD against the code, or drive N55 without loading the DN
+   path's gate driver.
+
 3. Oscillator
 -------------
 
@@ -697,7 +716,7 @@ resized for supply pushing, 3.3) with every cell on transistors.
    it. A seed with DN 27% weak walks TRIM to 63 and raises CAL_FAIL, a
    listed miss of the logic bench, while the DN-strong seed locks after 22
    steps. The fix is a trim leg that is linear about mid, or more units
-   above it.
+   above it. The cause and a first attempt are in 2.38.
 
 8.5 Logic fault judged on a row with listed misses
    The trim-sign fault took logic.failures from 3 to 16, but the sign-off
