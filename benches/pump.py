@@ -175,6 +175,33 @@ def events(kinds, spacing=SPACING):
     return [(kind, FIRST_EVENT + index * spacing) for index, kind in enumerate(kinds)]
 
 
+def clock_inputs(reference, feedback):
+    """REF and FB pulses, each through 1 kOhm into a refbuf."""
+    return f"""vref refsource 0 pwl({input_pulses(reference)})
+rref refsource refin 1k
+xrefbuf vdd 0 refin ref refbuf
+vfb fbsource 0 pwl({input_pulses(feedback)})
+rfb fbsource fbin 1k
+xfbbuf vdd 0 fbin fb refbuf"""
+
+
+def shunted_transient(initial, stop, max_step, traces, data):
+    """Transient from a preset state with 1 GOhm on every node, traces written to data."""
+    return f""".ic {initial}
+.options method=trap rshunt=1e9
+.tran 1p {stop:.6e} 0 {max_step:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(traces)}
+run
+wrdata {data} {' '.join(traces)}
+echo {ngspice.END_MARKER}
+.endc
+.end
+"""
+
+
 def transient_deck(title, code, voltage, kinds, initial, data, max_step=MAX_STEP, spacing=SPACING):
     header = ngspice.environment_header()
     plan = events(kinds, spacing)
@@ -183,12 +210,7 @@ def transient_deck(title, code, voltage, kinds, initial, data, max_step=MAX_STEP
     # Stop a fraction of a step off the 2 ps grid: a stop time on the grid leaves a last
     # step of a few 1e-24 s that ngspice rejects as too small.
     stop = plan[-1][1] + spacing + max_step / 4
-    inputs = f"""vref refsource 0 pwl({input_pulses(reference)})
-rref refsource refin 1k
-xrefbuf vdd 0 refin ref refbuf
-vfb fbsource 0 pwl({input_pulses(feedback)})
-rfb fbsource fbin 1k
-xfbbuf vdd 0 fbin fb refbuf
+    inputs = f"""{clock_inputs(reference, feedback)}
 {static_pin("long", "0")}
 xpfd vdd 0 ref fb long up upb dn dnb pfd"""
     return f"""{title}
@@ -202,19 +224,7 @@ vout out 0 {voltage}
 * own operating point (pump off) as a start, and with 1 GOhm on every node,
 * because the detector's reset node floats at DC and the decoupling devices
 * leave the matrix singular at ff. The shunts move no current by over 1 nA.
-.ic {initial}
-.options method=trap rshunt=1e9
-.tran 1p {stop:.6e} 0 {max_step:.3e}
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(TRACES)}
-run
-wrdata {data} {' '.join(TRACES)}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{shunted_transient(initial, stop, max_step, TRACES, data)}"""
 
 
 def step_deck(initial, data):
@@ -564,41 +574,19 @@ def seed_deck(title, netlist, voltage, code, groups, initial, data):
         points += [(time, points[-1][1]), (time + EDGE, "{vdd}" if long else 0)]
     reference = [event["start"] + max(0.0, -event["offset"]) for event in plan]
     feedback = [event["start"] + max(0.0, event["offset"]) for event in plan]
+    inputs = f"""{clock_inputs(reference, feedback)}
+vlong longsource 0 pwl({pwl(points)})
+rlong longsource long 1k
+xpfd vdd 0 ref fb long up upb dn dnb pfd
+{arbiter_loads()}"""
     return f"""{title}
 {header}
 .include "{netlist}"
 
-vdd vdd 0 {{vdd}}
-{static_pin("pdn", "0")}
-xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
-{static_pin("en", "{vdd}")}
-{trim_sources(code)}
-vref refsource 0 pwl({input_pulses(reference)})
-rref refsource refin 1k
-xrefbuf vdd 0 refin ref refbuf
-vfb fbsource 0 pwl({input_pulses(feedback)})
-rfb fbsource fbin 1k
-xfbbuf vdd 0 fbin fb refbuf
-vlong longsource 0 pwl({pwl(points)})
-rlong longsource long 1k
-xpfd vdd 0 ref fb long up upb dn dnb pfd
-{arbiter_loads()}
-xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
+{bias_and_pump(code, inputs)}
 vout out 0 {voltage}
 
-.ic {initial}
-.options method=trap rshunt=1e9
-.tran 1p {stop + MAX_STEP / 4:.6e} 0 {MAX_STEP:.3e}
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(SEED_TRACES)}
-run
-wrdata {data} {' '.join(SEED_TRACES)}
-echo {ngspice.END_MARKER}
-.endc
-.end
-""", plan
+{shunted_transient(initial, stop + MAX_STEP / 4, MAX_STEP, SEED_TRACES, data)}""", plan
 
 
 def arbiter_loads():
@@ -627,12 +615,7 @@ def arbiter_deck(netlist, offsets, data):
 .include "{netlist}"
 
 vdd vdd 0 {{vdd}}
-vref refsource 0 pwl({input_pulses(reference)})
-rref refsource refin 1k
-xrefbuf vdd 0 refin ref refbuf
-vfb fbsource 0 pwl({input_pulses(feedback)})
-rfb fbsource fbin 1k
-xfbbuf vdd 0 fbin fb refbuf
+{clock_inputs(reference, feedback)}
 {static_pin("long", "0")}
 xpfd vdd 0 ref fb long up upb dn dnb pfd
 cup  up  0 {PUMP_GATE}
