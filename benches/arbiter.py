@@ -4,7 +4,6 @@
 # ============================================================================
 """LATE read at REFCLK's falling edge for both edge orders and both FB duty cycles."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -13,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import bench, decks, measure, ngspice  # noqa: E402
+from blendt.bench import BenchError, log  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -46,19 +46,10 @@ PLACEMENT_TOLERANCE = 1 * PS
 # LATE counts as decided within this fraction of the supply from a rail
 RAIL_MARGIN = 0.2
 
-CLOCK_RESISTANCE = "200"
-PIN_RESISTANCE = "1k"
 PUMP_GATE = "1f"
 
 SAVED = "v(refclk) v(fbclk) v(late) v(up) v(dn)"
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+WIRED_NETS = ("refclk", "fbclk", "late", "up", "upb", "dn", "dnb", "quarter", "clkb", "db")
 
 
 # ----------------------------------------------------------------------------
@@ -181,14 +172,6 @@ def both_high_widths(time, up, down, level, starts, span):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def pulse_train(rises, high, low="0", top="{vdd}"):
-    points = ["0 0"]
-    for rise in rises:
-        points += [f"{rise - EDGE / 2:.6e} {low}", f"{rise + EDGE / 2:.6e} {top}",
-                   f"{rise + high - EDGE / 2:.6e} {top}", f"{rise + high + EDGE / 2:.6e} {low}"]
-    return " ".join(points)
-
-
 def step(at):
     if at is None:
         return "0 0"
@@ -196,7 +179,10 @@ def step(at):
 
 
 def deck(ratio, select0, select1, clock, reference_rises, long_at, stop, header, netlist, data):
-    half = 0.5 / clock
+    long = decks.driver("long", "long", f"pwl({step(long_at)})", decks.PIN_RESISTANCE)
+    reference = decks.driver("ref", "refin", f"pwl({decks.pulses(reference_rises, REFERENCE_HIGH, EDGE, True)})",
+                             decks.CLOCK_RESISTANCE, "drive_ref")
+    prescaled = decks.clock("clock", "quarter", 1 / clock, "drive_clock", EDGE)
     return f"""arbiter bench N = {ratio}
 * ============================================================================
 * arbiter{ratio}.sp    Arbiter, detector and their drivers at N = {ratio}
@@ -209,25 +195,22 @@ def deck(ratio, select0, select1, clock, reference_rises, long_at, stop, header,
 * Supply and static pins
 * ----------------------------------------------------------------------------
 vdd vdd 0 {{vdd}}
-vs0 drive_s0 0 {'{vdd}' if select0 else '0'}
-vs1 drive_s1 0 {'{vdd}' if select1 else '0'}
-rs0 drive_s0 s0 {PIN_RESISTANCE}
-rs1 drive_s1 s1 {PIN_RESISTANCE}
-vlong drive_long 0 pwl({step(long_at)})
-rlong drive_long long {PIN_RESISTANCE}
+vs0 drive_s0 0 {decks.level(select0)}
+vs1 drive_s1 0 {decks.level(select1)}
+rs0 drive_s0 s0 {decks.PIN_RESISTANCE}
+rs1 drive_s1 s1 {decks.PIN_RESISTANCE}
+{long}
 
 * ----------------------------------------------------------------------------
 * Reference through its receiver
 * ----------------------------------------------------------------------------
-vref drive_ref 0 pwl({pulse_train(reference_rises, REFERENCE_HIGH)})
-rref drive_ref refin {CLOCK_RESISTANCE}
+{reference}
 xrefbuf vdd 0 refin refclk refbuf
 
 * ----------------------------------------------------------------------------
 * FB from the divider clocked at the prescaler rate
 * ----------------------------------------------------------------------------
-vclock drive_clock 0 pulse(0 {{vdd}} {half:.6e} {EDGE:.3e} {EDGE:.3e} {half - EDGE:.6e} {2 * half:.6e})
-rclock drive_clock quarter {CLOCK_RESISTANCE}
+{prescaled}
 xdiv456 vdd 0 quarter s0 s1 fbclk div456
 
 * ----------------------------------------------------------------------------
@@ -253,29 +236,11 @@ ndp   db   late   vdd vdd pmos_rvt l=20n nfin=3
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-cw1 refclk  0 {{wire_cap}}
-cw2 fbclk   0 {{wire_cap}}
-cw3 late    0 {{wire_cap}}
-cw4 up      0 {{wire_cap}}
-cw5 upb     0 {{wire_cap}}
-cw6 dn      0 {{wire_cap}}
-cw7 dnb     0 {{wire_cap}}
-cw8 quarter 0 {{wire_cap}}
-cw9 clkb    0 {{wire_cap}}
-cw10 db     0 {{wire_cap}}
+{decks.wire_loads(WIRED_NETS)}
 
 * The divider and the detector's dynamic nodes have no reliable operating
 * point, so the run starts with every node at 0 V.
-.save {SAVED}
-.control
-tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {SAVED}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.transient(SAVED, data, stop, MAX_STEP)}"""
 
 
 def simulate(name, folder, text, data):
@@ -379,9 +344,9 @@ def main():
     print(f"reset_max_ps = {short.max() / PS:.1f}")
     print(f"reset_long_ps = {long.mean() / PS:.1f}")
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
-    print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    cpu = bench.cpu_seconds()
+    log(f"ngspice CPU time {cpu:.1f} s")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
 
     # a wrong decision anywhere stops the bench before the offset is trusted
     if wrong:
@@ -392,8 +357,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError) as exc:
-        print(f"arbiter.py: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "arbiter.py")

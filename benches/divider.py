@@ -4,7 +4,6 @@
 # ============================================================================
 """Every FB period must hold exactly N ring periods while the fastest band sweeps up."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -13,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import bench, decks, measure, ngspice  # noqa: E402
+from blendt.bench import BenchError, log  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -28,19 +28,11 @@ MAX_STEP = 1.5e-12
 AVERAGE_CYCLES = 8
 LEAST_PERIODS = 10
 
-SOURCE_RESISTANCE = "1k"
 CLOCK_ROOT_LOAD = "20f"
 DUMMY_LOAD = "0.5f"
 
 SAVED = "v(p2) v(prescale) v(fbclk)"
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+WIRED_NETS = ("p1", "p2", "p3", "sn", "sp", "rbias", "vctrl", "prescale", "quarter", "fbclk", "late")
 
 
 # ----------------------------------------------------------------------------
@@ -99,11 +91,6 @@ def fastest_frequency(clock_edges, cycles=AVERAGE_CYCLES):
 def deck(ratio, select0, select1, header, netlist, data):
     pins = {f"b{bit}": (BAND >> bit) & 1 for bit in range(5)}
     pins.update(s0=select0, s1=select1, pdn=0, ref=0)
-    drivers = []
-    for pin, level in pins.items():
-        drivers.append(f"vpin_{pin} drive_{pin} 0 {'{vdd}' if level else '0'}")
-        drivers.append(f"rpin_{pin} drive_{pin} {pin} {SOURCE_RESISTANCE}")
-
     stop = SETTLE + RAMP + HOLD
     ramp = f"0 {VCTRL_START} {SETTLE:.6e} {VCTRL_START} {SETTLE + RAMP:.6e} {{vdd}} {stop:.6e} {{vdd}}"
 
@@ -118,15 +105,14 @@ def deck(ratio, select0, select1, header, netlist, data):
 * ----------------------------------------------------------------------------
 * Supply, bias and static pins
 * ----------------------------------------------------------------------------
-vdd vdd 0 {{vdd}}
-{chr(10).join(drivers)}
+{decks.supply(pins)}
 xbias vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 
 * ----------------------------------------------------------------------------
 * Vctrl ramp
 * ----------------------------------------------------------------------------
 vcs vcs 0 pwl({ramp})
-rcs vcs vctrl {SOURCE_RESISTANCE}
+rcs vcs vctrl {decks.PIN_RESISTANCE}
 
 * ----------------------------------------------------------------------------
 * Oscillator and taps
@@ -155,32 +141,11 @@ cdnb dnb 0 1f
 * ----------------------------------------------------------------------------
 * Wire loads between blocks
 * ----------------------------------------------------------------------------
-cw1 p1       0 {{wire_cap}}
-cw2 p2       0 {{wire_cap}}
-cw3 p3       0 {{wire_cap}}
-cw4 sn       0 {{wire_cap}}
-cw5 sp       0 {{wire_cap}}
-cw6 rbias    0 {{wire_cap}}
-cw7 vctrl    0 {{wire_cap}}
-cw8 prescale 0 {{wire_cap}}
-cw9 quarter  0 {{wire_cap}}
-cw10 fbclk   0 {{wire_cap}}
-cw11 late    0 {{wire_cap}}
+{decks.wire_loads(WIRED_NETS)}
 
-* The ring's operating point is its metastable state, so the run starts
-* from these tap levels with every other node at 0 V.
-.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
+{decks.RING_START}
 
-.save {SAVED}
-.control
-tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {SAVED}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.transient(SAVED, data, stop, MAX_STEP)}"""
 
 
 # ----------------------------------------------------------------------------
@@ -228,18 +193,14 @@ def main():
         errors += bad
         fastest = max(fastest, high)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice CPU time {cpu.ru_utime + cpu.ru_stime:.1f} s")
+    cpu = bench.cpu_seconds()
+    log(f"ngspice CPU time {cpu:.1f} s")
     print(f"divider_errors = {errors}")
     print(f"fastest_ghz = {fastest / 1e9:.4f}")
-    print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
     if errors:
         raise BenchError(f"{errors} FB periods were not exactly N ring periods")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError) as exc:
-        print(f"divider.py: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "divider.py")

@@ -6,7 +6,6 @@
 
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -15,7 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import bench, decks, measure, ngspice  # noqa: E402
+from blendt.bench import BenchError, log  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -37,7 +37,6 @@ LEAKAGE_POINTS = (0.27, 0.43)
 TAU_HIGH = 30e-3
 TAU_LOW = 5e-3
 
-SOURCE_RESISTANCE = "1k"
 MID_CODE = 32
 
 NODES = {"vctrl": "v(vctrl)", "zero": "v(xlpf.zero)"}
@@ -48,14 +47,6 @@ CORE_LOADED = ("vhalf", "vctrl", "nbias", "ncas", "pbias", "pcas", "rbias",
 
 
 BIAS_NETS = ("nbias", "ncas", "pbias", "pcas", "rbias", "vhalf", "sn", "sp")
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -137,27 +128,17 @@ def worst_leakage(currents):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def static_pins(pins):
-    lines = []
-    for pin, level in pins.items():
-        lines.append(f"vpin_{pin} drive_{pin} 0 {'{vdd}' if level else '0'}")
-        lines.append(f"rpin_{pin} drive_{pin} {pin} {SOURCE_RESISTANCE}")
-    return "\n".join(lines)
-
-
 def circuit(header, netlist, hold_pins, vdd, filter_pin="vctrl"):
     """Bias, pump, filter and V-to-I as in the core, with the pump disabled."""
     pins = {"pdn": 0, "pumpen": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     pins.update({f"t{bit}": (MID_CODE >> bit) & 1 for bit in range(6)})
-    loads = "\n".join(f"cw_{net:<6} {net:<6} 0 {{wire_cap}}" for net in CORE_LOADED)
     return f""".include {header}
 .include {netlist}
 
 * ----------------------------------------------------------------------------
 * Supply and static pins
 * ----------------------------------------------------------------------------
-vdd vdd 0 {{vdd}}
-{static_pins(pins)}
+{decks.supply(pins)}
 
 * ----------------------------------------------------------------------------
 * Hold pins
@@ -176,7 +157,7 @@ xv2i  vdd 0 vctrl rbias sn sp v2i
 * ----------------------------------------------------------------------------
 * Wire loads between blocks
 * ----------------------------------------------------------------------------
-{loads}
+{decks.net_wire_loads(CORE_LOADED, "cw_", 6)}
 
 * The idle pump's operating point fails to converge at -40 C unless VHALF
 * starts near its value.
@@ -193,62 +174,41 @@ def settle_deck(start, header, netlist, vdd, data, first_step=FIRST_STEPS[0], no
     """
     stop = SETTLE_CYCLES * REFCLK_PERIOD + TAIL
     hold_pins = f"""vhold_drive hold_drive 0 pwl(0 0 {EDGE:.3e} {{vdd}})
-rhold hold_drive hold {SOURCE_RESISTANCE}
+rhold hold_drive hold {decks.PIN_RESISTANCE}
 vholdb_drive holdb_drive 0 pwl(0 {{vdd}} {EDGE:.3e} 0)
-rholdb holdb_drive holdb {SOURCE_RESISTANCE}"""
+rholdb holdb_drive holdb {decks.PIN_RESISTANCE}"""
     return f"""hold bench settling from {start}
 {circuit(header, netlist, hold_pins, vdd)}
 .ic v(vctrl)={start} v(xlpf.zero)={start}
 {".nodeset " + nodeset if nodeset else ""}
 .options method=trap
-.tran {first_step:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data} {' '.join(SAVED)}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+.{decks.tran(first_step, stop, MAX_STEP)}
+{decks.written_run(SAVED, data)}"""
 
 
 def settled_deck(header, netlist, vdd):
     """Operating point with HOLD on: both filter nodes at VHALF."""
-    hold_pins = static_pins({"hold": 1, "holdb": 0})
+    hold_pins = decks.static_pins({"hold": 1, "holdb": 0})
     return f"""hold bench held operating point
 {circuit(header, netlist, hold_pins, vdd)}
 .nodeset v(vctrl)={vdd / 2:.6g} v(xlpf.zero)={vdd / 2:.6g}
-.control
-op
-print v(vhalf) v(vctrl) v(xlpf.zero)
-print all
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.control("op", "print v(vhalf) v(vctrl) v(xlpf.zero)", "print all")}"""
 
 
 def leakage_deck(header, netlist, vdd):
     """Operating points with HOLD off and VCTRL forced, at LEAKAGE_TEMP."""
-    hold_pins = static_pins({"hold": 0, "holdb": 1})
+    hold_pins = decks.static_pins({"hold": 0, "holdb": 1})
     points = []
     for index, voltage in enumerate(LEAKAGE_POINTS):
         points += [f"alterparam vforce={voltage}", "reset", f"option temp={LEAKAGE_TEMP}", "op",
                    f"let leak{index} = i(vprobe)", f"print leak{index}",
                    f"let load{index} = -i(vforce) - i(vprobe)", f"print load{index}"]
-    control = "\n".join(points)
     return f"""hold bench switch leakage
 {circuit(header, netlist, hold_pins, vdd, filter_pin="filter")}
 .param vforce={LEAKAGE_POINTS[0]}
 vforce vctrl 0 {{vforce}}
 vprobe vctrl filter 0
-.control
-{control}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.control(*points)}"""
 
 
 # ----------------------------------------------------------------------------
@@ -342,13 +302,13 @@ def main():
         taus.append(tau)
     leakage = worst_leakage(run_leakage(folder, header, netlist, vdd))
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = bench.cpu_seconds()
     print(f"settle_cycles = {SETTLE_CYCLES}")
     print(f"error_mv = {1e3 * worst:.4f}")
     print(f"vhalf_v = {settled:.5f}")
     print(f"leakage_na = {1e9 * leakage:.4f}")
     print(f"tau_ns = {1e9 * max(taus):.2f}")
-    print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
     if worst > ERROR_LIMIT:
         raise BenchError(f"the held nodes are {1e3 * worst:.3f} mV from VHALF after "
                          f"{SETTLE_CYCLES} cycles, over {1e3 * ERROR_LIMIT:.0f} mV")
@@ -358,8 +318,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError) as exc:
-        print(f"hold.py: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "hold.py")

@@ -7,7 +7,6 @@
 import importlib.util
 import json
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice, plant  # noqa: E402
+from blendt import bench, ngspice, plant  # noqa: E402
+from blendt.bench import BenchError, log  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -35,14 +35,6 @@ ARBITER = (20, 1, 0, 1.25e9)                      # N, S0, S1, prescaler clock
 RTL = ROOT / "rtl" / "blendt_ctrl.sv"
 TOP = "blendt_ctrl"
 CASES_MODULE = "logic_cases"
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 def load(name, path):
@@ -208,8 +200,7 @@ def main():
     record = block_parameters(folder, vdd)
     blocks = folder / "logic_blocks.json"
     blocks.write_text(json.dumps(record, indent=1) + "\n")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice_cpu = cpu.ru_utime + cpu.ru_stime
+    ngspice_cpu = bench.cpu_seconds()
 
     # band 31 against the sum of the single-bit steps
     fit = plant.Ring(plant.Parameters.from_record(record).ring).fit_error[max(RING_BANDS)]
@@ -242,12 +233,12 @@ def main():
     print(f"ngspice_cpu_s = {ngspice_cpu:.1f}")
 
 
+def command():
+    if sys.argv[1:2] == ["--sequence"] and len(sys.argv) == 3:
+        print("\n".join(sequence_lines(read_trace(sys.argv[2]))))
+    else:
+        main()
+
+
 if __name__ == "__main__":
-    try:
-        if sys.argv[1:2] == ["--sequence"] and len(sys.argv) == 3:
-            print("\n".join(sequence_lines(read_trace(sys.argv[2]))))
-        else:
-            main()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError, plant.PlantError) as error:
-        log(f"logic bench failed: {error}")
-        sys.exit(1)
+    bench.run(command, "logic bench failed", plant.PlantError)

@@ -29,7 +29,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import bench, decks, measure, ngspice  # noqa: E402
+from blendt.bench import BenchError, log  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -46,6 +47,7 @@ LOCK_WINDOW = 40e-12
 LOCK_RUN = 8
 HOLD_VOLTAGE = 0.35
 BANDS = 32
+SEARCH_STEPS = 6
 MID_TRIM = 32
 DIVIDE_SELECT = (0, 1)          # S0, S1 for N = 24
 MAX_STEP = 2.0e-12              # 0.1 ps of static error from 1.5 ps, a quarter fewer points
@@ -66,14 +68,6 @@ MODEL_BENCH = ROOT / "benches" / "model.py"
 CORE_PINS = ("vdd 0 refin clkout refclk fbclk late b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 "
              "s0 s1 hold holdb pumpen long pdn vctrl").split()
 SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(vctrl)", "i(vdd)"]
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -193,25 +187,18 @@ def pin_drivers(band, trim, pump_enable):
         levels[f"t{index}"] = bit
     levels["s0"], levels["s1"] = DIVIDE_SELECT
     levels.update(hold=0, holdb=1, long=0, pdn=0)
-    lines = []
-    for pin, level in levels.items():
-        voltage = "{vdd}" if level else "0"
-        lines.append(f"vpin_{pin} drive_{pin} 0 {voltage}")
-        lines.append(f"rpin_{pin} drive_{pin} {pin} 1k")
 
     # PUMPEN is 0, 1, or the time at which it rises
     if pump_enable in (0, 1):
-        lines.append(f"vpin_pumpen drive_pumpen 0 {'{vdd}' if pump_enable else '0'}")
+        levels["pumpen"] = pump_enable
     else:
-        lines.append(f"vpin_pumpen drive_pumpen 0 pwl(0 0 {pump_enable:.6e} 0 "
-                     f"{pump_enable + EDGE:.6e} {{vdd}})")
-    lines.append("rpin_pumpen drive_pumpen pumpen 1k")
-    return "\n".join(lines)
+        levels["pumpen"] = f"pwl(0 0 {pump_enable:.6e} 0 {pump_enable + EDGE:.6e} {{vdd}})"
+    return decks.static_pins(levels)
 
 
 def deck(title, cells, band, trim, pump_enable, stimulus, stop, data, initial="", saved=SAVED):
     header = ngspice.environment_header()
-    saved = " ".join(saved)
+    saved = decks.joined(saved)
     return f"""{title}
 {header}
 .include "{cells}"
@@ -229,16 +216,8 @@ cload clkout 0 20f
 * floating capacitor plates is singular.
 .options method=trap
 .save {saved}
-.tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data} {saved}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+.{decks.tran("1p", stop, MAX_STEP, initial=True)}
+{decks.written_run(saved, data)}"""
 
 
 def reference_source(edges=(), short=None):
@@ -248,18 +227,14 @@ def reference_source(edges=(), short=None):
     `short`, which is CLEARING_WIDTH wide.
     """
     if not edges:
-        return "vref refsource 0 0\nrref refsource refin 200"
+        return decks.driver("ref", "refin", "0", decks.CLOCK_RESISTANCE, "refsource")
     if any(later < earlier + REFERENCE_PERIOD / 2 + EDGE for earlier, later in zip(edges, edges[1:])
            if earlier != short) or any(later < earlier + CLEARING_WIDTH + EDGE
                                        for earlier, later in zip(edges, edges[1:]) if earlier == short):
         raise BenchError("reference edges out of order or overlapping")
-    points = ["0 0"]
-    for edge in edges:
-        width = CLEARING_WIDTH if edge == short else REFERENCE_PERIOD / 2
-        for time, level in ((edge, "0"), (edge + EDGE, "{vdd}"), (edge + width, "{vdd}"),
-                            (edge + width + EDGE, "0")):
-            points.append(f"{time:.6e} {level}")
-    return f"vref refsource 0 pwl({' '.join(points)})\nrref refsource refin 200"
+    widths = [CLEARING_WIDTH if edge == short else REFERENCE_PERIOD / 2 for edge in edges]
+    return decks.driver("ref", "refin", f"pwl({decks.pulses(edges, widths, EDGE)})", decks.CLOCK_RESISTANCE,
+                        "refsource")
 
 
 # ----------------------------------------------------------------------------
@@ -301,21 +276,7 @@ class OpenLoop:
                 measured[band] = self.frequencies(band, [HOLD_VOLTAGE])[0]
             return measured[band]
 
-        fast, slow = 0, BANDS - 1
-        if at(fast) < TARGET_FREQUENCY:
-            return fast, measured
-        if at(slow) > TARGET_FREQUENCY:
-            return slow, measured
-        for _ in range(6):
-            if slow - fast <= 1:
-                break
-            middle = (fast + slow) // 2
-            if at(middle) >= TARGET_FREQUENCY:
-                fast = middle
-            else:
-                slow = middle
-        chosen = min((fast, slow), key=lambda band: abs(at(band) - TARGET_FREQUENCY))
-        return chosen, measured
+        return bench.band_search(at, TARGET_FREQUENCY, BANDS, SEARCH_STEPS), measured
 
     def lock_voltage(self, band):
         """VCTRL for 6.0 GHz on the band: a coarse fit, then a narrow interpolation.
@@ -595,7 +556,7 @@ def model_run(folder, lock, kvco, run):
 
 
 def vdd():
-    return float(os.environ["SIGNOFF_VDD"])
+    return ngspice.supply_voltage(BenchError)
 
 
 # ----------------------------------------------------------------------------
@@ -654,8 +615,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError) as error:
-        log(f"loop bench failed: {error}")
-        sys.exit(1)
+    bench.run(main, "loop bench failed")

@@ -12,11 +12,11 @@ read from the netlisted lpf cell.
 """
 
 import dataclasses
+import functools
 import json
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -25,8 +25,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import bench, decks, measure, ngspice  # noqa: E402
 from blendt import model  # noqa: E402
+from blendt.bench import BenchError, log  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -76,8 +77,6 @@ LOCK_WINDOW = 40e-12
 LOCK_RUN = 8
 TRANSIENT_CYCLES = 48
 
-STATIC_SOURCE = "1k"
-CLOCK_SOURCE = "200"
 PRESCALER_LOAD = "0.5f"
 CLOCK_ROOT_LOAD = "20f"
 
@@ -87,13 +86,9 @@ FIN_PITCH = 27e-9
 GATE_SPACING = 34e-9
 CAP_DENSITY = 10e-15 / 1e-12     # F per m^2, 10 fF/um^2
 
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+RING_WIRED = ("p1", "p2", "p3", "sn", "sp", "rbias", "vctrl", "vhalf")
+DETECTOR_WIRED = ("refclk", "fbclk", "up", "upb", "dn", "dnb", "late", "nbias", "ncas", "pbias", "pcas")
+DIVIDER_WIRED = ("prescale", "quarter", "fbclk", "late")
 
 
 # ----------------------------------------------------------------------------
@@ -220,35 +215,22 @@ def cell_areas(netlist_text, cells):
 # Common deck parts
 # ----------------------------------------------------------------------------
 def environment():
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not Path(header).is_file():
-        raise BenchError("SIGNOFF_HEADER is not set or missing (run under signoff)")
-    return header, ngspice.netlist_path()
-
-
-def static_pins(levels):
-    lines = []
-    for pin, level in levels.items():
-        lines.append(f"vpin_{pin} drive_{pin} 0 {'{vdd}' if level else '0'}")
-        lines.append(f"rpin_{pin} drive_{pin} {pin} {STATIC_SOURCE}")
-    return "\n".join(lines)
+    return ngspice.deck_inputs(BenchError)
 
 
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def control(traces, data, stop, initial=True):
-    return f""".save {traces}
-.control
-tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}{' uic' if initial else ''}
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {traces}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+def detector_and_pump(drivers, out):
+    """REF and FB drivers into their refbufs, the detector, the arbiter and the pump into out."""
+    return f"""* FB comes through a refbuf, standing in for div456's output stage
+{drivers}
+xrefbuf vdd 0 refin refclk refbuf
+xfbbuf  vdd 0 fbin  fbclk  refbuf
+xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
+xarb vdd 0 refclk fbclk late arbiter
+xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas {out} cp"""
 
 
 # ----------------------------------------------------------------------------
@@ -260,14 +242,14 @@ def ring_deck(band, steps, dwells, data):
     pins = {f"b{index}": bit for index, bit in enumerate(bits(band, 5))}
     pins["pdn"] = 0
     if steps is None:
-        drive = f"rcs vhalf vctrl {STATIC_SOURCE}"
+        drive = f"rcs vhalf vctrl {decks.PIN_RESISTANCE}"
         stop = dwells[0]
     else:
         points, start = [f"0 {steps[0]:.6f}"], 0.0
         for index in range(1, len(steps)):
             start += dwells[index - 1]
             points += [f"{start:.6e} {steps[index - 1]:.6f}", f"{start + EDGE:.6e} {steps[index]:.6f}"]
-        drive = f"vcs vcs 0 pwl({' '.join(points)})\nrcs vcs vctrl {STATIC_SOURCE}"
+        drive = decks.driver("cs", "vctrl", f"pwl({' '.join(points)})", decks.PIN_RESISTANCE, "vcs")
         stop = sum(dwells)
     return f"""model bench ring band {band}
 .include {header}
@@ -275,7 +257,7 @@ def ring_deck(band, steps, dwells, data):
 .options method=trap trtol=20
 
 vdd  vdd  0 {{vdd}}
-{static_pins(pins)}
+{decks.static_pins(pins)}
 xbias vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 {drive}
 
@@ -288,19 +270,10 @@ croot clkout 0 {CLOCK_ROOT_LOAD}
 cpre  pclk   0 {PRESCALER_LOAD}
 cdum  pdum   0 {PRESCALER_LOAD}
 
-cw1 p1    0 {{wire_cap}}
-cw2 p2    0 {{wire_cap}}
-cw3 p3    0 {{wire_cap}}
-cw4 sn    0 {{wire_cap}}
-cw5 sp    0 {{wire_cap}}
-cw6 rbias 0 {{wire_cap}}
-cw7 vctrl 0 {{wire_cap}}
-cw8 vhalf 0 {{wire_cap}}
+{decks.wire_loads(RING_WIRED)}
 
-* The ring's operating point is its metastable state, so the run starts
-* from these tap levels with every other node at 0 V.
-.ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
-{control("v(p1) v(vctrl)", data, stop)}"""
+{decks.RING_START}
+{decks.transient("v(p1) v(vctrl)", data, stop, MAX_STEP)}"""
 
 
 def step_windows(dwells):
@@ -386,22 +359,7 @@ class Ring:
         raise BenchError(f"band {band}: the lock voltage for {target / 1e9:.2f} GHz did not settle")
 
 
-def band_search(frequency_at, target, bands=BANDS, steps=SEARCH_STEPS):
-    """Binary search over the band code (0 the fastest); the band nearer the target is kept."""
-    fast, slow = 0, bands - 1
-    if frequency_at(fast) < target:
-        return fast
-    if frequency_at(slow) > target:
-        return slow
-    for _ in range(steps):
-        if slow - fast <= 1:
-            break
-        middle = (fast + slow) // 2
-        if frequency_at(middle) >= target:
-            fast = middle
-        else:
-            slow = middle
-    return min((fast, slow), key=lambda band: abs(frequency_at(band) - target))
+band_search = functools.partial(bench.band_search, bands=BANDS, steps=SEARCH_STEPS)
 
 
 # ----------------------------------------------------------------------------
@@ -415,10 +373,9 @@ def pump_deck(points):
         lines += [f"alterparam vout={voltage}", f"alterparam upon={up_on}", f"alterparam dnon={down_on}"]
         lines += [f"alterparam tb{bit}={level}" for bit, level in enumerate(bits(code, 6))]
         lines += ["reset", "op", f"let {name} = i(vout)", f"print {name}"]
-    trims = "\n".join(f"vt{bit} dt{bit} 0 {{vdd*tb{bit}}}\nrt{bit} dt{bit} t{bit} {STATIC_SOURCE}"
+    trims = "\n".join(decks.driver(f"t{bit}", f"t{bit}", f"{{vdd*tb{bit}}}", decks.PIN_RESISTANCE, f"dt{bit}")
                       for bit in range(6))
     levels = " ".join(f"tb{bit}=0" for bit in range(6))
-    newline = "\n"
     return f"""model bench pump currents
 .include {header}
 .include {netlist}
@@ -436,12 +393,7 @@ vdnb dnb 0 {{vdd*(1-dnon)}}
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 {{vout}}
 
-.control
-{newline.join(lines)}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.control(*lines)}"""
 
 
 def pump_currents(folder, requests):
@@ -477,18 +429,11 @@ def bias_deck(header, netlist, vctrl, enable):
 .include {header}
 .include {netlist}
 
-vdd vdd 0 {{vdd}}
-{static_pins(levels)}
+{decks.supply(levels)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 {vctrl:.6f}
-.control
-op
-print all
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.control("op", "print all")}"""
 
 
 def bias_point(folder, header, netlist, vctrl, enable):
@@ -512,48 +457,25 @@ def bias_point(folder, header, netlist, vctrl, enable):
 # ----------------------------------------------------------------------------
 def detector_deck(vctrl, data, stop, reference, feedback, presets=None):
     header, netlist = environment()
-
-    def pulses(edges):
-        points = ["0 0"]
-        for edge in edges:
-            points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {{vdd}}",
-                       f"{edge + INPUT_HIGH:.6e} {{vdd}}", f"{edge + INPUT_HIGH + EDGE:.6e} 0"]
-        return " ".join(points)
-
+    pins = {"pdn": 0, "long": 0, "en": 1, "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1}
+    drivers = f"""vref refsource 0 pwl({decks.pulses(reference, INPUT_HIGH, EDGE)})
+rref refsource refin {decks.CLOCK_RESISTANCE}
+vfb  fbsource  0 pwl({decks.pulses(feedback, INPUT_HIGH, EDGE)})
+rfb  fbsource  fbin  {decks.CLOCK_RESISTANCE}"""
     return f"""model bench detector reset
 .include {header}
 .include {netlist}
 .options method=trap
 
-vdd vdd 0 {{vdd}}
-{static_pins({"pdn": 0, "long": 0, "en": 1, "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1})}
+{decks.supply(pins)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 
-* FB comes through a refbuf, standing in for div456's output stage
-vref refsource 0 pwl({pulses(reference)})
-rref refsource refin {CLOCK_SOURCE}
-vfb  fbsource  0 pwl({pulses(feedback)})
-rfb  fbsource  fbin  {CLOCK_SOURCE}
-xrefbuf vdd 0 refin refclk refbuf
-xfbbuf  vdd 0 fbin  fbclk  refbuf
-xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
-xarb vdd 0 refclk fbclk late arbiter
-xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas vctrl cp
+{detector_and_pump(drivers, "vctrl")}
 vout vctrl 0 {vctrl:.6f}
 
-cw1 refclk 0 {{wire_cap}}
-cw2 fbclk  0 {{wire_cap}}
-cw3 up     0 {{wire_cap}}
-cw4 upb    0 {{wire_cap}}
-cw5 dn     0 {{wire_cap}}
-cw6 dnb    0 {{wire_cap}}
-cw7 late   0 {{wire_cap}}
-cw8 nbias  0 {{wire_cap}}
-cw9 ncas   0 {{wire_cap}}
-cw10 pbias 0 {{wire_cap}}
-cw11 pcas  0 {{wire_cap}}
+{decks.wire_loads(DETECTOR_WIRED)}
 {ngspice.initial_conditions(presets or {})}
-{control("v(refclk) v(fbclk) v(up) v(dn) i(vout)", data, stop)}"""
+{decks.transient("v(refclk) v(fbclk) v(up) v(dn) i(vout)", data, stop, MAX_STEP)}"""
 
 
 def pulse_widths(time, signal, level, starts, span):
@@ -652,17 +574,13 @@ def coincident_charge(charge, by_lead, current_up, current_down, reset):
 # ----------------------------------------------------------------------------
 def divider_deck(frequency, select0, select1, data, stop):
     header, netlist = environment()
-    period = 1 / frequency
-    high = period / 2 - EDGE
     return f"""model bench divider delay
 .include {header}
 .include {netlist}
 .options method=trap
 
-vdd vdd 0 {{vdd}}
-{static_pins({"s0": select0, "s1": select1, "ref": 0, "long": 0})}
-vclk clksource 0 pulse(0 {{vdd}} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {period:.6e})
-rclk clksource prescale {CLOCK_SOURCE}
+{decks.supply({"s0": select0, "s1": select1, "ref": 0, "long": 0})}
+{decks.clock("clk", "prescale", 1 / frequency, "clksource", EDGE)}
 
 xtspc4  vdd 0 prescale quarter tspc4
 xdiv456 vdd 0 quarter s0 s1 fbclk div456
@@ -673,11 +591,8 @@ cupb upb 0 1f
 cdn  dn  0 1f
 cdnb dnb 0 1f
 
-cw1 prescale 0 {{wire_cap}}
-cw2 quarter  0 {{wire_cap}}
-cw3 fbclk    0 {{wire_cap}}
-cw4 late     0 {{wire_cap}}
-{control("v(prescale) v(quarter) v(fbclk)", data, stop)}"""
+{decks.wire_loads(DIVIDER_WIRED)}
+{decks.transient("v(prescale) v(quarter) v(fbclk)", data, stop, MAX_STEP)}"""
 
 
 def chain_delay(clock, quarter, divided):
@@ -792,14 +707,7 @@ def start_runs(loop, kappas):
 # Main
 # ----------------------------------------------------------------------------
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-        raise BenchError("SIGNOFF_DIR is not set or not a folder (run under signoff)")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_VDD is not set to a number") from None
-    environment()
+    folder, _, _, vdd = ngspice.bench_environment(BenchError)
     log(f"corner {os.environ.get('SIGNOFF_CORNER')}, VDD {vdd} V, res_scale {corner_scale('res_scale')}, "
         f"cap_scale {corner_scale('cap_scale')}")
 
@@ -877,7 +785,7 @@ def main():
               "bands": {str(ratio): points[ratio][0] for ratio in points}}
     (folder / "model_parameters.json").write_text(json.dumps(record, indent=2) + "\n")
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = bench.cpu_seconds()
     print(f"bandwidth_mhz = {bandwidth_figure(low, high) / 1e6:.4f}")
     print(f"bandwidth_min_mhz = {low / 1e6:.4f}")
     print(f"bandwidth_max_mhz = {high / 1e6:.4f}")
@@ -890,13 +798,9 @@ def main():
     print(f"kappa_per_v = {main_loop.kappa:.4f}")
     print(f"lock_cycle_worst = {worst_lock}")
     print(f"residue_worst_ps = {worst_residue * 1e12:.3f}")
-    print(f"ngspice_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
     log(f"least bandwidth at N = {low_ratio}, greatest at N = {high_ratio}, least margin at N = {margin_ratio}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError, model.ModelError) as error:
-        log(f"model bench failed: {error}")
-        sys.exit(1)
+    bench.run(main, "model bench failed", model.ModelError)

@@ -7,7 +7,6 @@
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import bench, decks, measure, ngspice  # noqa: E402
+from blendt.bench import BenchError  # noqa: E402
 
 import arbiter as arbiter_bench  # noqa: E402
 
@@ -76,18 +76,11 @@ TRIM_UNITS = ["xc.n47", "xc.n48"]
 BRANCHES = {"up": "@n.xc.n17[ids]", "dn": "@n.xc.n18[ids]"}
 TRACES = ["i(vout)", "v(up)", "v(dn)", "v(xc.upbg)", "v(xc.upx)", "v(xc.dng)", "v(xc.dnx)",
           BRANCHES["up"], BRANCHES["dn"]]
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
+STEP_TRACES = ["v(xc.vrep)", "v(out)", "v(pbias)"]
 
 
 def label(voltage):
     return f"0v{round(voltage * 100):02d}"
-
-
-def supply():
-    return float(os.environ["SIGNOFF_VDD"])
 
 
 # ----------------------------------------------------------------------------
@@ -106,7 +99,7 @@ def resistor_scale():
 # ----------------------------------------------------------------------------
 def static_pin(name, level):
     """A static pin driven through 1 kOhm."""
-    return f"v{name} {name}source 0 {level}\nr{name} {name}source {name} 1k"
+    return decks.driver(name, name, level, decks.PIN_RESISTANCE, f"{name}source")
 
 
 def trim_sources(code):
@@ -140,7 +133,6 @@ def operating_deck(title, points, temperature=None):
         for probe, expression in probes.items():
             lines.append(f"let {name}_{probe} = {expression}")
             lines.append(f"print {name}_{probe}")
-    control = "\n".join(lines)
     return f"""{title}
 {header}
 .include "{ngspice.netlist_path()}"
@@ -149,12 +141,7 @@ def operating_deck(title, points, temperature=None):
 {bias_and_pump(MID_CODE, STATIC_INPUTS)}
 vout out 0 {{vctrl}}
 
-.control
-{control}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.control(*lines)}"""
 
 
 def pwl(points):
@@ -189,17 +176,8 @@ def shunted_transient(initial, stop, max_step, traces, data):
     """Transient from a preset state with 1 GOhm on every node, traces written to data."""
     return f""".ic {initial}
 .options method=trap rshunt=1e9
-.tran 1p {stop:.6e} 0 {max_step:.3e}
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(traces)}
-run
-wrdata {data} {' '.join(traces)}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+.{decks.tran("1p", stop, max_step)}
+{decks.written_run(traces, data, save=True)}"""
 
 
 def transient_deck(title, code, voltage, kinds, initial, data, max_step=MAX_STEP, spacing=SPACING):
@@ -242,16 +220,8 @@ vout out 0 pwl({pwl(levels)})
 
 .ic {initial}
 .options method=trap
-.tran 10p {stop:.6e} 0 {STEP_MAX_STEP:.3e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data} v(xc.vrep) v(out) v(pbias)
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+.{decks.tran("10p", stop, STEP_MAX_STEP)}
+{decks.written_run(STEP_TRACES, data)}"""
 
 
 # ----------------------------------------------------------------------------
@@ -270,13 +240,7 @@ def initial_state(folder, voltage, netlist=None, name="idle"):
 {bias_and_pump(MID_CODE, inputs)}
 vout out 0 {voltage}
 
-.control
-op
-print all
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.control("op", "print all")}"""
     log = ngspice.run(deck, folder, f"{name}{label(voltage)}")
     voltages = ngspice.node_voltages(log)
     kept = {node: value for node, value in voltages.items()
@@ -592,14 +556,12 @@ vout out 0 {voltage}
 def arbiter_loads():
     # The logic samples LATE with the kit's DFFHQNx1 clocked by REFCLK; its clock
     # and data inputs stand in as their input devices, as in the arbiter bench.
-    return """xarbiter vdd 0 ref fb late arbiter
+    return f"""xarbiter vdd 0 ref fb late arbiter
 nclkn clkb ref 0 0 nmos_rvt l=20n nfin=2
 nclkp clkb ref vdd vdd pmos_rvt l=20n nfin=2
 ndn   db   late 0 0 nmos_rvt l=20n nfin=3
 ndp   db   late vdd vdd pmos_rvt l=20n nfin=3
-cw1 late 0 {wire_cap}
-cw2 clkb 0 {wire_cap}
-cw3 db   0 {wire_cap}"""
+{decks.wire_loads(("late", "clkb", "db"))}"""
 
 
 def arbiter_deck(netlist, offsets, data):
@@ -627,17 +589,8 @@ cdnb dnb 0 {PUMP_GATE}
 * The arbiter's latch has no unique operating point, so the run starts from 0 V
 * and its first pairs only settle the cells.
 .options method=trap
-.tran {ARBITER_STEP:.3e} {stop + ARBITER_STEP / 4:.6e} 0 {ARBITER_STEP:.3e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ref) v(late)
-run
-wrdata {data} v(ref) v(late)
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+.{decks.tran(ARBITER_STEP, stop + ARBITER_STEP / 4, ARBITER_STEP, initial=True)}
+{decks.written_run("v(ref) v(late)", data, save=True)}"""
 
 
 def curve_deck(netlist, voltage):
@@ -664,15 +617,8 @@ xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 {voltage}
 
-.control
-save {BRANCHES["dn"]}
-dc vcode 0 {len(CODES) - 1} 1
-let idn = {BRANCHES["dn"]}
-print idn
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.control(f"save {BRANCHES['dn']}", f"dc vcode 0 {len(CODES) - 1} 1", f"let idn = {BRANCHES['dn']}",
+               "print idn")}"""
 
 
 def curve_values(log, count=len(CODES)):
@@ -882,7 +828,7 @@ def seed_run(folder, vdd):
 # ----------------------------------------------------------------------------
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = supply()
+    vdd = ngspice.supply_voltage(BenchError)
     scale = resistor_scale()
 
     figures = margins(folder / "op")
@@ -902,7 +848,7 @@ def main():
     def step_job():
         data = folder / "step" / "step.txt"
         ngspice.run(step_deck(initial[CENTRE], data), folder / "step", "step")
-        return step_response(measure.read_table(data, ["v(xc.vrep)", "v(out)", "v(pbias)"]))
+        return step_response(measure.read_table(data, STEP_TRACES))
 
     middle, trim = {}, {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -963,19 +909,15 @@ def main():
     figures["mismatch_per_code_over_lsb"] = figures["mismatch_per_code_pct"] / figures["trim_lsb_mid_pct"]
 
     # mismatch seeds
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = bench.cpu_seconds()
     figures.update(seed_run(folder / "seeds", vdd))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["mismatch_seeds_cpu_s"] = (cpu.ru_utime + cpu.ru_stime) - (before.ru_utime + before.ru_stime)
-    figures["ngspice_cpu_s"] = cpu.ru_utime + cpu.ru_stime
+    cpu = bench.cpu_seconds()
+    figures["mismatch_seeds_cpu_s"] = cpu - before
+    figures["ngspice_cpu_s"] = cpu
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, measure.MeasureError, BenchError, KeyError, OSError) as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "pump bench failed", KeyError, OSError)

@@ -21,7 +21,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import bench, decks, measure, ngspice  # noqa: E402
+from blendt.bench import BenchError, log  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Run plan
@@ -46,7 +47,6 @@ LOCK_RANGE = (0.30, 0.40)
 OUTPUT_RANGE = (4.0e9, 6.0e9)
 DIVIDE_SELECT = (0, 1)          # S0, S1: divide by 6, the 6 GHz ratio
 
-SOURCE_RESISTANCE = "1k"
 DUMMY_LOAD = "{0.5f*cap_scale}"
 CLOCK_ROOT_LOAD = "20f"
 # The detector's and arbiter's FB inputs (eight gate fins) as a capacitor:
@@ -65,14 +65,6 @@ V2I_DEVICES = (                 # name, drain, source, PMOS
 )
 
 SAVED = "v(p1) i(vosc)"
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -119,18 +111,15 @@ def windows(dwells):
 # ----------------------------------------------------------------------------
 WIRED_NETS = ("P1", "P2", "P3", "SN", "SP", "RBIAS", "VCTRL", "NBIAS", "NCAS", "PBIAS",
               "PCAS", "VHALF", "PRESCALE", "DUMMY", "QUARTER", "CLKOUT", "FBCLK")
-
-
-def wires(nets):
-    return "\n".join(f"CW_{net:<8s} {net:<8s} 0 {{wire_cap}}" for net in nets)
+V2I_WIRED_NETS = ("SN", "SP", "RBIAS", "VCTRL", "NBIAS", "NCAS", "PBIAS", "PCAS", "VHALF")
 
 
 def deck(code, dwells, header, netlist, step=MAX_STEP):
     bits = []
     for j in range(5):
         level = "VDD" if (code >> j) & 1 else "0"
-        bits.append(f"RB{j}   {level} B{j} {SOURCE_RESISTANCE}")
-    selects = "\n".join(f"RS{j}   {'VDD' if level else '0'} S{j} {SOURCE_RESISTANCE}"
+        bits.append(f"RB{j}   {level} B{j} {decks.PIN_RESISTANCE}")
+    selects = "\n".join(f"RS{j}   {'VDD' if level else '0'} S{j} {decks.PIN_RESISTANCE}"
                         for j, level in enumerate(DIVIDE_SELECT))
 
     points, start = [f"0 {VCTRL_STEPS[0]}"], 0.0
@@ -155,7 +144,7 @@ def deck(code, dwells, header, netlist, step=MAX_STEP):
 * ----------------------------------------------------------------------------
 VDD   VDD  0 {{vdd}}
 VOSC  VOSC 0 {{vdd}}
-RPDN  PDN  0 {SOURCE_RESISTANCE}
+RPDN  PDN  0 {decks.PIN_RESISTANCE}
 XBIAS VDD 0 PDN NBIAS NCAS PBIAS PCAS RBIAS VHALF bias
 {chr(10).join(bits)}
 
@@ -163,7 +152,7 @@ XBIAS VDD 0 PDN NBIAS NCAS PBIAS PCAS RBIAS VHALF bias
 * Vctrl steps
 * ----------------------------------------------------------------------------
 VCS   VCS  0 PWL({" ".join(points)})
-RCS   VCS  VCTRL {SOURCE_RESISTANCE}
+RCS   VCS  VCTRL {decks.PIN_RESISTANCE}
 
 * ----------------------------------------------------------------------------
 * Oscillator and its loads
@@ -187,23 +176,14 @@ CFB   FBCLK 0 {FEEDBACK_LOAD}
 * ----------------------------------------------------------------------------
 * Wire loads of the nets between blocks
 * ----------------------------------------------------------------------------
-{wires(WIRED_NETS)}
+{decks.net_wire_loads(WIRED_NETS, "CW_", 8)}
 
 * The operating point of a ring is its metastable state, and the ASAP7
 * models can converge to a nonsense one there, so the run starts from these
 * values without an operating point.
 .ic v(p1)=0 v(p2)={{vdd}} v(p3)=0
 
-.save {SAVED}
-.control
-tran {step:.3e} {stop:.6e} 0 {step:.3e} uic
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {SAVED}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.transient(SAVED, f"{name}.txt", stop, step)}"""
 
 
 # ----------------------------------------------------------------------------
@@ -360,7 +340,6 @@ def margin_deck(header, netlist, points=(VCTRL_STEPS[0], VCTRL_STEPS[-1])):
             vds = f"({node_s} - {node_d})" if pmos else f"({node_d} - {node_s})"
             probes.append(f"let m_{name}_{label(voltage)} = {vds} - @n.xv2i.{name}[vdssat]")
             probes.append(f"print m_{name}_{label(voltage)}")
-    body = "\n".join(probes)
     return f"""ring bench v2i margins
 * ============================================================================
 * margins.sp    Operating point of bias and v2i at both ends of the window
@@ -370,19 +349,14 @@ def margin_deck(header, netlist, points=(VCTRL_STEPS[0], VCTRL_STEPS[-1])):
 
 VDD   VDD  0 {{vdd}}
 VOSC  VOSC 0 {{vdd}}
-RPDN  PDN  0 {SOURCE_RESISTANCE}
+RPDN  PDN  0 {decks.PIN_RESISTANCE}
 XBIAS VDD 0 PDN NBIAS NCAS PBIAS PCAS RBIAS VHALF bias
 VCS   VCS  0 {points[0]}
-RCS   VCS  VCTRL {SOURCE_RESISTANCE}
+RCS   VCS  VCTRL {decks.PIN_RESISTANCE}
 XV2I  VOSC 0 VCTRL RBIAS SN SP v2i
-{wires(("SN", "SP", "RBIAS", "VCTRL", "NBIAS", "NCAS", "PBIAS", "PCAS", "VHALF"))}
+{decks.net_wire_loads(V2I_WIRED_NETS, "CW_", 8)}
 
-.control
-{body}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.control(*probes)}"""
 
 
 def v2i_margins(folder, header, netlist, points=(VCTRL_STEPS[0], VCTRL_STEPS[-1])):
@@ -477,8 +451,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ngspice.SimulationError, measure.MeasureError) as exc:
-        print(f"ring.py: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "ring.py")

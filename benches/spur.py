@@ -16,7 +16,6 @@ the pump current's component times the filter's impedance.
 
 import math
 import os
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -27,7 +26,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice  # noqa: E402
+from blendt import bench, decks, measure, ngspice  # noqa: E402
+from blendt.bench import BenchError, cpu_seconds, log  # noqa: E402
 import model as blocks  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -63,16 +63,8 @@ RESIDUE_LIMIT = 0.004e-15           # net charge per cycle, spur run
 BALANCED = 0.002e-15                # net charge per cycle, balance runs
 AGREEMENT_DB = 3.0                  # voltage and current figures
 
-CLOCK_SOURCE = "200"
 TRACES = ["v(vctrl)", "i(vsense)", "v(late)"]
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+WIRED_NETS = blocks.DETECTOR_WIRED + ("vctrl", "sn", "sp", "rbias")
 
 
 # ----------------------------------------------------------------------------
@@ -222,35 +214,23 @@ def next_lead(runs, gain):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def clock(name, delay):
-    high = PERIOD / 2 - EDGE
-    return (f"v{name} {name}source 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})\n"
-            f"r{name} {name}source {name}in {CLOCK_SOURCE}")
-
-
 def spur_deck(lead, cycles, data, presets):
     """Detector, pump, filter and bias at the reference period, FB lead seconds after REF."""
     header, netlist = blocks.environment()
     pins = {"pdn": 0, "long": 0, "en": 1, "hold": 0, "holdb": 1}
     pins.update({f"t{bit}": level for bit, level in enumerate(blocks.bits(MID_CODE, 6))})
     stop = FIRST_EDGE + cycles * PERIOD + MAX_STEP / 4
+    clocks = "\n".join(decks.clock(name, f"{name}in", PERIOD, f"{name}source", EDGE, delay)
+                       for name, delay in (("ref", FIRST_EDGE), ("fb", FIRST_EDGE + lead)))
     return f"""spur bench lead {lead * 1e12:.3f} ps
 .include {header}
 .include {netlist}
 .options {OPTIONS}
 
-vdd vdd 0 {{vdd}}
-{blocks.static_pins(pins)}
+{decks.supply(pins)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 
-* FB comes through a refbuf, standing in for div456's output stage
-{clock("ref", FIRST_EDGE)}
-{clock("fb", FIRST_EDGE + lead)}
-xrefbuf vdd 0 refin refclk refbuf
-xfbbuf  vdd 0 fbin  fbclk  refbuf
-xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
-xarb vdd 0 refclk fbclk late arbiter
-xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas pumpout cp
+{blocks.detector_and_pump(clocks, "pumpout")}
 
 * a 0 V source reads the pump current into the filter
 vsense pumpout vctrl 0
@@ -259,32 +239,9 @@ xlpf 0 vctrl hold holdb vhalf lpf
 * v2i loads VCTRL as in the core; its outputs drive no ring
 xv2i vdd 0 vctrl rbias sn sp v2i
 
-cw1 refclk 0 {{wire_cap}}
-cw2 fbclk  0 {{wire_cap}}
-cw3 up     0 {{wire_cap}}
-cw4 upb    0 {{wire_cap}}
-cw5 dn     0 {{wire_cap}}
-cw6 dnb    0 {{wire_cap}}
-cw7 late   0 {{wire_cap}}
-cw8 nbias  0 {{wire_cap}}
-cw9 ncas   0 {{wire_cap}}
-cw10 pbias 0 {{wire_cap}}
-cw11 pcas  0 {{wire_cap}}
-cw12 vctrl 0 {{wire_cap}}
-cw13 sn    0 {{wire_cap}}
-cw14 sp    0 {{wire_cap}}
-cw15 rbias 0 {{wire_cap}}
+{decks.wire_loads(WIRED_NETS)}
 {ngspice.initial_conditions(presets)}
-.save {' '.join(TRACES)}
-.control
-tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {' '.join(TRACES)}
-echo {ngspice.END_MARKER}
-.endc
-.end
-"""
+{decks.transient(TRACES, data, stop, TIME_STEP, MAX_STEP)}"""
 
 
 def run_detector(folder, name, lead, cycles, presets):
@@ -402,11 +359,6 @@ def balance(folder, presets, gain):
     raise BenchError(f"no balance within {BALANCED * 1e15:.4f} fC after {BALANCE_RUNS} runs")
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def main():
     folder, header, netlist, vdd = ngspice.bench_environment(BenchError)
     r1, c1, c2 = blocks.filter_at_corner()
@@ -507,8 +459,4 @@ def main():
         raise BenchError("; ".join(failed))
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, blocks.BenchError, ngspice.SimulationError, measure.MeasureError) as error:
-        log(f"spur bench failed: {error}")
-        sys.exit(1)
+    bench.run(main, "spur bench failed")

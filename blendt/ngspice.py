@@ -29,10 +29,12 @@ __all__ = [
     "ERROR_PATTERNS",
     "SimulationError",
     "bench_environment",
+    "deck_inputs",
     "environment_header",
     "netlist_path",
     "node_voltages",
     "run",
+    "supply_voltage",
     "values",
 ]
 
@@ -231,6 +233,26 @@ def initial_conditions(levels: dict[str, float], per_line: int = 8) -> str:
                      for start in range(0, len(items), per_line))
 
 
+def deck_inputs(error=SimulationError):
+    """(header path, netlist path) of signoff's corner header and cell netlist.
+
+    A missing SIGNOFF_HEADER raises ``error``; a missing netlist raises
+    SimulationError, as netlist_path does.
+    """
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise error("SIGNOFF_HEADER is not set or missing (run under signoff)")
+    return header, netlist_path()
+
+
+def supply_voltage(error=SimulationError):
+    """The corner's supply in volts, from SIGNOFF_VDD."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise error("SIGNOFF_VDD is not set to a number") from None
+
+
 def bench_environment(error=SimulationError):
     """(folder, header path, netlist path, vdd) of a command bench under signoff.
 
@@ -240,12 +262,5 @@ def bench_environment(error=SimulationError):
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
         raise error("SIGNOFF_DIR is not set or not a folder (run under signoff)")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not Path(header).is_file():
-        raise error("SIGNOFF_HEADER is not set or missing (run under signoff)")
-    netlist = netlist_path()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise error("SIGNOFF_VDD is not set to a number") from None
-    return folder, header, netlist, vdd
+    header, netlist = deck_inputs(error)
+    return folder, header, netlist, supply_voltage(error)
