@@ -6,9 +6,10 @@ CORNER  ?= tt
 CONFIG  := signoff/blendt.toml
 CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
+DATASHEET ?= doc
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep datasheet clean
 
 all: netlist
 
@@ -45,6 +46,11 @@ crossings: netlist
 wiresweep: netlist
 	$(PYTHON) tools/wiresweep.py $(CONFIG) --out build/wiresweep
 
+# the datasheet and its plots from the last sign-off run, into doc/ or, with
+# DATASHEET=build/datasheet, beside the build
+datasheet:
+	$(PYTHON) tools/datasheet.py --run build/signoff/blendt --out $(DATASHEET)
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -67,9 +73,11 @@ check-hold: netlist
 run: netlist
 	signoff run $(CONFIG)
 
-# the checks run beside the sign-off run, which is bound by the loop bench
+# the checks run beside the sign-off run, which is bound by the loop bench;
+# the datasheet is then made from that run into build/datasheet
 test: netlist unit
 	$(MAKE) --no-print-directory -j 4 checks run
+	$(MAKE) --no-print-directory datasheet DATASHEET=build/datasheet
 
 clean:
 	rm -rf build

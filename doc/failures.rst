@@ -750,3 +750,22 @@ resized for supply pushing, 3.3) with every cell on transistors.
    the lag whose UP charge is 0.004 fC, and the bench runs both ends and
    mixes their waveforms to zero net charge. At tt and ss the balance lies
    on the LATE-high side and needs no mixing.
+
+13. Datasheet
+-------------
+
+13.1 No commit in the sign-off report
+   The datasheet must name the commit of the run that made its figures,
+   but report.json names none, and its input list holds only the files that
+   signoff itself opened (netlists, patches), not the benches or the core.
+   The generator therefore takes the last commit that changed any source
+   (everything but the documents, the pending list and the unit tests), and
+   fails when a tracked source differs from that commit or when the commit
+   is newer than the run's start marker (build/signoff/blendt/.signoff).
+
+13.2 Plot files over their size
+   The four-corner lock plot came to 52 kB as matplotlib's full-colour PNG
+   at 100 dpi, near the 60 kB bound, and denser data would pass it. Every
+   plot is now quantised to 64 colours before it is written, which gave
+   15 kB for the same plot with no visible change. The generator fails on
+   a plot over 60 kB.

@@ -1,0 +1,10 @@
+# ============================================================================
+# budget.toml    Sign-off configuration with a budget bench, for the tests
+# ============================================================================
+include = "signoff/blendt.toml"
+name    = "blendt"
+
+[[bench]]
+name    = "budget"
+command = "python3 benches/budget.py"
+cell    = ["ring"]

@@ -241,8 +241,8 @@ The analog core exposes these pins to the logic and the system-on-chip.
 ## 7. Building and testing
 
 The project needs these tools on the PATH: xschem, ngspice (with the ASAP7
-BSIM-CMG OSDI library under `$PDK_ROOT`), Python 3.11 with numpy, pytest and
-cocotb, Icarus Verilog, Yosys, GNU make, and `signoff`, the sign-off command that judges every figure against
+BSIM-CMG OSDI library under `$PDK_ROOT`), Python 3.11 with numpy, pytest,
+cocotb and matplotlib, Icarus Verilog, Yosys, GNU make, and `signoff`, the sign-off command that judges every figure against
 the specification. Only a last line of `SIGNOFF PASS` from `signoff` means
 signed off. While rows stand in signoff/pending it ends `SIGNOFF OPEN`.
 
@@ -268,7 +268,11 @@ runs every bench with rows except the loop and the logic at ss and
 ss_wire2x and prints each row's figure and margin at both loads, outside
 CI. `make cal CORNER=tt` runs one calibration at N = 24 around the model
 fitted at the corner and prints its sequence, and `make calibrations` runs
-the logic bench's three calibrations and two trim cases alone at tt.
+the logic bench's three calibrations and two trim cases alone at tt. `make datasheet`
+writes the datasheet and its plots into doc/ from the last sign-off run in
+build/signoff/blendt, and `make test` writes them into build/datasheet from
+the run it has just made. The generator fails when a file of the run is
+missing or garbled, or when the sources changed after the run started.
 
 The logic is simulated with Icarus Verilog 13 under cocotb 2.1.0 and
 synthesised by Yosys with its built-in read_slang. The logic bench measures the blocks it needs
