@@ -8,7 +8,7 @@ CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep flow clean
 
 all: netlist
 
@@ -44,6 +44,18 @@ crossings: netlist
 # outside CI
 wiresweep: netlist
 	$(PYTHON) tools/wiresweep.py $(CONFIG) --out build/wiresweep
+
+# ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+# the logic through OpenROAD-flow-scripts, then the picture of the routed
+# block for the datasheet
+FLOW_WORK := build/flow
+
+flow:
+	tools/flow.sh $(FLOW_WORK)
+	klayout -zz -r tools/flow_image.py -rd gds=$(FLOW_WORK)/results/asap7/blendt_ctrl/base/6_final.gds \
+	    -rd out=doc/figures/logic_routed.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

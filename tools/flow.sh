@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# ============================================================================
+# flow.sh    Calibration logic through the stock OpenROAD flow
+# ============================================================================
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${1:-${SIGNOFF_DIR:-$root/build/flow}}
+
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "flow.sh: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
+    exit 1
+fi
+for tool in openroad yosys klayout; do
+    command -v "$tool" >/dev/null || { echo "flow.sh: $tool is not installed" >&2; exit 1; }
+done
+
+# stale reports must never be read
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+
+# Yosys's abc can hang where TMPDIR is long, as it is under a bench folder.
+export TMPDIR=/tmp
+
+# flow
+start=$SECONDS
+if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+        NUM_CORES="${NUM_CORES:-$(nproc)}" >"$work/flow.log" 2>&1; then
+    tail -n 40 "$work/flow.log" >&2
+    echo "flow.sh: the flow failed, log in $work/flow.log" >&2
+    exit 1
+fi
+echo "flow_seconds = $((SECONDS - start))"
+
+# figures
+python3 "$root/tools/flow_figures.py" "$work"
