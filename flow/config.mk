@@ -35,6 +35,7 @@ export PLACE_DENSITY      = 0.60
 # ----------------------------------------------------------------------------
 # Repair and routing
 # ----------------------------------------------------------------------------
+# margins in ps, the libraries' time unit
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 export OR_SEED            = 1
