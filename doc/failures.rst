@@ -750,3 +750,48 @@ resized for supply pushing, 3.3) with every cell on transistors.
    the lag whose UP charge is 0.004 fC, and the bench runs both ends and
    mixes their waveforms to zero net charge. At tt and ss the balance lies
    on the LATE-high side and needs no mixing.
+
+12. Logic flow
+--------------
+
+12.1 Fast library newer than the slow one
+   The platform's FF library of simple gates is a later release (250407,
+   behind the 211120 file name) than the SS one. Its XOR, XNOR and
+   half-adder cells carry an extra arc without a condition, which OpenSTA
+   cannot match to the slow cells and drops at the fast corner, with 28
+   STA-1111 warnings in every step. The conditional arcs of both senses
+   remain, so these cells are still timed at fast. Nothing was changed.
+
+12.2 Gray register names lost in synthesis
+   Synthesis kept the names of six of the ten Gray flops and named the
+   other four _2698_ to _2701_, so the SDC cannot name the launching flops.
+   The maximum delay runs from the clock FBCLK to the D pins of
+   frequency.gray_meta, which keep their names. Each of those pins is fed
+   by exactly one Gray flop through one inverter or buffer, as checked on
+   the synthesised netlist, so no logic mixes the bits before the
+   synchroniser.
+
+12.3 Asynchronous clock groups hide the Gray path
+   With set_clock_groups -asynchronous added for REFCLK and FBCLK on the
+   routed block, report_checks to the Gray capture pins printed "No paths
+   found" at both corners, the maximum delay included. The clocks are left
+   related, the Gray bits carry the maximum delay and a hold false path,
+   and the flow bench fails on an untimed Gray path or on any other timed
+   crossing.
+
+12.4 OpenSTA options of this release
+   report_worst_slack has no -corner option (STA-0562), and report_units
+   cannot be redirected to a file (STA-0564). The flow's own checks take
+   each corner's group slacks from report_checks -corner with -format
+   slack_only, and write the time unit with sta::unit_scale_suffix.
+
+12.5 Empty reports on a clean route
+   The flow leaves 5_route_drc.rpt and drt_antennas.log empty when the
+   route is clean, so an empty file cannot tell a clean route from a step
+   that wrote nothing. The violation counts are read from the route log's
+   last DRT-0199 and ANT-0002 lines, both files must exist, and a count
+   above zero with an empty file fails.
+
+12.6 Platform layer colours
+   KLayout's asap7.lyp drew the routed block as an even pale field at 640
+   pixels. The picture's script sets its own colours for M1 to M5.

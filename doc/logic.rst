@@ -439,3 +439,166 @@ search counts bands 16, 8, 12, 10 and 9 (98, 129, 111, 119 and 124), then
 band 8 again (128), which it keeps. Frequency lock follows 522 cycles after
 the loop closes, the trim takes one step (32 to 33) in 386 cycles, and lock
 comes 510 cycles after LONG falls, at VCTRL 0.347 V.
+
+8. Layout flow
+--------------
+
+blendt_ctrl is synthesised, placed and routed by the stock OpenROAD flow
+scripts on the ASAP7 platform with its RVT cells (``make flow``, or the flow
+bench of the sign-off, both of which run tools/flow.sh). Synthesis maps to
+the slow library (SS, 0.63 V, 100 °C). Placement, clock tree, repair and the
+final timing see the slow and the fast library (FF, 0.77 V, 25 °C) together,
+so both corners are repaired and reported in one run. The final timing uses
+the routed layout with parasitics extracted by OpenRCX. Detailed routing
+uses a fixed seed (OR_SEED 1).
+
+The constraints are given in the table below. The SDC (flow/blendt_ctrl.sdc)
+is written in the libraries' units, ps and fF. Port delays count from the
+REFCLK edge at the port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Item
+     - Constraint
+     - Reason
+   * - REFCLK
+     - 250 MHz
+     - reference clock
+   * - FBCLK
+     - 600 MHz
+     - highest rate during the band search (count 307)
+   * - derate
+     - 0.95 early, 1.05 late
+     - 5% on every cell and net delay, as the specification requires
+   * - clock uncertainty
+     - 20 ps setup, 10 ps hold
+     - reference jitter and tree variation
+   * - address, write_enable, write_data
+     - arrive 0.05 to 2.0 ns after REFCLK, BUFx2 drive
+     - the SoC's bus registers and routing take up to half a cycle
+   * - read_data, locked, cal_fail
+     - valid 1.0 ns before the next REFCLK edge, 5 fF
+     - captured by the SoC's registers
+   * - late
+     - arrives 0 to 1.0 ns after REFCLK rises, 20 ps edges
+     - the arbiter settles within a quarter cycle and holds while REFCLK is
+       low, when it is sampled
+   * - pdn, hold, pumpen, long_reset, band, trim, divsel
+     - valid 2.0 ns before the next REFCLK edge, 10 fF
+     - gate load of the analog blocks' switches and the route to them
+   * - reset_n
+     - false path
+     - reaches only the asynchronous clears of the two reset synchronisers
+   * - Gray bits into the first synchroniser flops
+     - maximum delay of 1.667 ns with clock latency ignored, no hold check
+     - a skew between the bits of more than one FBCLK period can tear a
+       sample into a count far from 128
+
+REFCLK and FBCLK are not declared as asynchronous clock groups, because
+OpenSTA then times no path between them, maximum delays included. With the
+groups added to the routed block, the Gray path is reported as "No paths
+found" at both corners. The flow's own check counts the timed paths
+between the two clocks in both directions and finds only the setup paths
+of the ten Gray bits. The bench fails when the Gray path is not timed by its maximum delay at either
+corner, or when any other crossing is timed.
+
+The results of the run ``signoff sim signoff/blendt.toml flow -j 1`` on
+commit 47a779c (2 cores, 308 s of wall time, about 490 s of CPU) are given
+in the table below. They come from the routed layout with extracted
+parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow
+     - fast
+     - limit
+   * - worst setup slack
+     - 0.549 ns
+     - 0.788 ns
+     - at least 0
+   * - worst hold slack
+     - 0.033 ns
+     - 0.020 ns
+     - at least 0
+   * - Gray path slack (worst bit)
+     - 1.399 ns
+     - 1.554 ns
+     - at least 0
+   * - detailed-route violations
+     - 0
+     -
+     - 0 with antennas
+   * - antenna violations
+     - 0
+     -
+     - 0 with detailed route
+
+The worst setup path is the combinational register read from address[0] to
+read_data[1], which meets the 1.0 ns left by the port budgets with 0.55 ns
+to spare at slow. Inside FBCLK, the Gray counter's next code takes 0.78 ns of
+its 1.667 ns period at slow. Hold is met with the flow's 20 ps hold margin at
+fast. The ten Gray bits each pass one inverter from the counter's flop to the
+synchroniser, and arrive 134 to 225 ps after the FBCLK edge at slow and 59 to
+98 ps at fast, so the bits are skewed by at most 91 ps against the 1.667 ns
+that a sample can tolerate.
+
+The sign-off's layout fault (gray_max_delay_unit) writes that maximum delay
+as 1.67, the FBCLK period in ns, in the SDC's ps. On a patched copy of
+commit 47a779c the flow bench read a setup slack of −0.157 ns at slow and
+−0.071 ns at fast, both on the Gray path, and the setup slack row was
+missed.
+
+The block holds the standard cells given in the table below (same run). The
+die is 24.6 µm square with a 2 µm margin around the core, and the cells
+fill 50% of the core's 415.5 µm². 2,121 fill and decap cells are added
+after routing and are not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Cells
+     - Count
+     - Area (µm²)
+   * - flip-flops (DFFASRHQNx1)
+     - 181
+     - 68.6
+   * - logic gates
+     - 954
+     - 104.3
+   * - inverters
+     - 234
+     - 10.3
+   * - repair buffers
+     - 95
+     - 7.1
+   * - clock tree buffers and inverters
+     - 37
+     - 6.0
+   * - tie cells
+     - 186
+     - 8.1
+   * - tap cells
+     - 150
+     - 4.4
+   * - total
+     - 1,837
+     - 208.8
+
+The only flop in the library with an asynchronous clear also has a set pin,
+so each flop takes a tie cell for its unused set, which is most of the tie
+cells.
+
+The routed block is shown in the figure below, drawn from the GDS of the same
+run by tools/flow_image.py (``make flow`` redraws it from its own run).
+
+.. figure:: figures/logic_routed.png
+   :width: 60%
+
+   Routed blendt_ctrl: M1 of the cells in grey, M2 blue, M3 red, M4 green,
+   M5 orange.
