@@ -9,7 +9,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 DATASHEET ?= doc
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep datasheet clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep datasheet flow clean
 
 all: netlist
 
@@ -50,6 +50,18 @@ wiresweep: netlist
 # DATASHEET=build/datasheet, beside the build
 datasheet:
 	$(PYTHON) tools/datasheet.py --run build/signoff/blendt --out $(DATASHEET)
+
+# ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+# the logic through OpenROAD-flow-scripts, then the picture of the routed
+# block for the datasheet
+FLOW_WORK := build/flow
+
+flow:
+	tools/flow.sh $(FLOW_WORK)
+	klayout -zz -r tools/flow_image.py -rd gds=$(FLOW_WORK)/results/asap7/blendt_ctrl/base/6_final.gds \
+	    -rd out=doc/figures/logic_routed.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
