@@ -18,7 +18,7 @@ from datasheet import DatasheetError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 RUN = CASES / "run"
-CONFIG = datasheet.load_config("signoff/blendt.toml")
+CONFIG = datasheet.load_config("tests/cases/datasheet/blendt.toml")
 BUDGET_CONFIG = datasheet.load_config("tests/cases/datasheet/budget.toml")
 ROWS = datasheet.spec_rows(CONFIG)
 CORNERS = ["tt", "ss", "ff", "ss_wire2x"]

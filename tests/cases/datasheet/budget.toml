@@ -1,7 +1,7 @@
 # ============================================================================
 # budget.toml    Sign-off configuration with a budget bench, for the tests
 # ============================================================================
-include = "signoff/blendt.toml"
+include = "tests/cases/datasheet/blendt.toml"
 name    = "blendt"
 
 [[bench]]
