@@ -750,3 +750,59 @@ resized for supply pushing, 3.3) with every cell on transistors.
    the lag whose UP charge is 0.004 fC, and the bench runs both ends and
    mixes their waveforms to zero net charge. At tt and ss the balance lies
    on the LATE-high side and needs no mixing.
+
+11. Supply pushing
+------------------
+
+11.1 Ring pushing over the supply-jitter row at the slow corners
+   The pushing bench (schematic, with the model's loop at N = 24 from the
+   block runs of the same corner) put a 10 mV peak-to-peak, 50 MHz ripple
+   on the bias cell, V-to-I, ring, buffers and dividers, with VCTRL held by
+   the preset filter, and on the detector and pump at their balance. The
+   totals below are sums of the terms' peak-to-peak values.
+
+   ============  =========  ========  ========  =======  =====  ======  =====
+   corner        pushing    open      1/(1+G)   ring     pump   others  total
+                 (GHz/V)    (ps pp)             (ps pp)  (ps)   (ps)    (ps)
+   ============  =========  ========  ========  =======  =====  ======  =====
+   tt            +2.63      13.9      1.188     16.5     0.04   1.00    17.6
+   ss            +4.47      23.7      1.136     26.9     0.03   1.13    28.1
+   ss, -40 C     +5.33      28.3      1.167     33.0     0.09   1.48    34.6
+   ff            +0.37      2.0       1.224     2.4      0.02   0.81    3.3
+   ss_wire2x     +4.35      23.1      1.137     26.2     0.05   1.30    27.6
+   ============  =========  ========  ========  =======  =====  ======  =====
+
+   The others are the output buffer (0.61 to 1.19 ps), the feedback chain
+   (0.19 to 0.29 ps) and the REF buffer (under 0.01 ps). The row fails at
+   ss, ss -40 C and ss_wire2x because the fixed current's positive supply
+   slope outweighs the ring's negative one there (design review finding
+   23), and the loop's error transfer of 1.14 to 1.22 at 50 MHz adds to it.
+   The review's static steps at VCTRL 0.35 V gave +2.59, +4.38 and
+   +5.24 GHz/V at tt, ss and ss -40 C, and 22.9 and 27.6 ps in open loop at
+   ss and ss -40 C, 2 to 3% under these. No repair is made yet. The
+   architecture's section 6 gives the two ways: the fixed current's supply
+   slope set so that the sum holds 2.5 GHz/V at every corner, or the ring,
+   the V-to-I and the fixed current's reference on one filtered supply.
+
+11.2 Static steps predict the ripple figure
+   The pushing from +-5 mV static steps came within 0.3% of the 50 MHz
+   figure at tt, ss, ss -40 C and ss_wire2x, and within 4.1% at ff, where
+   the pushing is a small difference of two large terms. One step held for
+   80 ns at tt and at ss -40 C settled within 0.2 ns and then stayed within
+   0.01%, and the frequency tone lies within 0.8 degrees of the ripple at
+   every corner but ff (14 degrees). The fixed current comes from RBIAS,
+   fed by R2 from VDD into a diode, which carries no decoupling, so the
+   bias cell's decoupling does not filter it at 50 MHz in this release.
+   Both figures stay in the bench, since a repair that filters the fixed
+   current's feed would separate them.
+
+11.3 Pump runs off balance at the slow corners
+   The first pump run, at the FB lead that the model bench's coincident
+   charge predicts, came 0.094 fC a cycle off balance at ss and 0.170 fC at
+   ss_wire2x. The cause was not traced. The model bench's detector run
+   differs from the spur deck in its step bound and chgtol (entry 9.1) and
+   holds VCTRL with a source instead of the filter. The bench makes a
+   second run with FB moved against the charge, and keeps the run nearer
+   balance (0.024 and 0.016 fC). The net charge's 50 MHz tone moved from 0.0066 to 0.0078 fC
+   and from 0.0108 to 0.0130 fC between the two runs, under 0.05 ps at the
+   output either way.
