@@ -8,7 +8,7 @@ CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic cal calibrations crossings wiresweep clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic budget cal calibrations crossings wiresweep clean
 
 all: netlist
 
@@ -23,7 +23,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop ring pump spur divider hold arbiter model logic: netlist
+loop ring pump spur divider hold arbiter model logic budget: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the calibrations and trims of the logic bench at tt, which must pass and

@@ -750,3 +750,76 @@ resized for supply pushing, 3.3) with every cell on transistors.
    the lag whose UP charge is 0.004 fC, and the bench runs both ends and
    mixes their waveforms to zero net charge. At tt and ss the balance lies
    on the LATE-high side and needs no mixing.
+
+10. Budget bench
+----------------
+
+10.1 Kicks read across the next kick
+   The first kicked runs at tt gave edge shifts that spread by up to
+   744 fs within one read window, against about 2 fs elsewhere, and the
+   sensitivities on either side of those windows came out too high and too
+   low. An edge just ahead of the next kick in the kick-free run was caught
+   in its transition by that kick in the kicked run, whose edges the
+   earlier kicks had moved by a few ps. The read windows now end an eighth
+   of a period before the next kick, and the largest spread is under 5 fs.
+
+10.2 Linearity kicks at different phases
+   Kicks of 0.1 and 0.2 fC at P1's falling edge, two cycles apart, gave
+   sensitivities 3.4% apart at tt, because the first kick's own shift of
+   0.6 ps moved the second by 0.004 of a cycle along the steep side of the
+   sensitivity. A kick of -0.1 fC between them now takes that shift back,
+   and the two agree within 1.4 to 2.2% over tt, ss, ff and ss_wire2x.
+
+10.3 Glitch of a kicked edge
+   The 0.2 fC kick at P1's falling crossing made P1 cross the threshold
+   three times, and the kick's phase read 0 instead of 0.48. A P1 edge less
+   than half a period after the one before is now left out when the kicks
+   are placed in the cycle.
+
+10.4 Steady current into P1 beyond linear
+   The bench checks the kicks' scale with a steady current into P1, whose
+   frequency change must match the cycle's mean sensitivity within 10%. At
+   ss_wire2x a 2 uA step moved the frequency 11% less than predicted and
+   failed the bench. Per uA, 2 uA gave 435 ppm and 0.5 uA 476 ppm there,
+   against 491 ppm predicted, and at tt 2 uA gave 678 ppm and 1 uA 695 ppm.
+   The step into P1 is now 0.5 uA, and those into SN and SP 1 uA. The
+   check then holds within 0.2 to 2.9% at the four corners.
+
+10.5 Tool traps of the noise runs
+   After a noise analysis the current plot is the integrated one, so the
+   per-device spectra are written after ``setplot noise1``, and ``destroy
+   all`` after each bias point keeps that name for the next. The vector of
+   a device inside a subcircuit is named like ``onoise_n.xring.np1`` and
+   appears only with a pts_per_summary of 1. A MOS capacitor with drain
+   and source on one node first put two sources on that node in the forced
+   noise deck, and the operating point failed. pytest.approx passes any
+   value within 1e-12 of the expected one, which would pass every jitter
+   and spectrum here, so the noise tests set its absolute tolerance to 0.
+
+10.6 Random jitter over 5 ps (open, attempt 1)
+   The estimate at 6.0 GHz, 10 kHz to 100 MHz, is 8.06 ps at tt, 10.05 ps
+   at ss, 6.33 ps at ff and 9.94 ps at ss_wire2x against 5 ps (budget
+   bench, schematic). The bias cell and V-to-I give 7.46 ps at tt (9.17 at
+   ss) against their 1.5 ps share, and the ring with its output buffer
+   3.02 ps (4.06 at ss) against 2.5 ps. Pump and R1 give 0.53 ps and the
+   reference side 0.17 ps at tt.
+
+   The ring's frequency moves by -61 GHz/V with SP and +34 GHz/V with SN at
+   tt, against 8 GHz/V with VCTRL, so the noise at the starving gates is
+   not divided down. At 10 MHz the fixed current's diode N26 in the bias
+   cell (two fins, mirrored four times into NFIX) gives 34% of the
+   frequency noise, the V-to-I's diode NPD 24%, NFIX 17% and R2 13%. In
+   the ring, the starving devices' thermal noise dominates (NSP 2.13 ps,
+   NSN 1.88 ps, the inverters 0.67 and 0.75 ps, flicker under 0.14 ps each
+   after the loop), and the free-running ring reaches -75.1 dBc/Hz at
+   1 MHz against the -80 dBc/Hz target.
+
+   Attempt 1, at tt, on a copy of the bench's bias and V-to-I noise deck: a
+   capacitor of 2, 10 and 50 pF from RBIAS to ground took that share to
+   6.66, 5.68 and 5.38 ps, so the V-to-I's own devices hold it above
+   5.3 ps whatever filters the fixed current. A filter on RBIAS also
+   slows the fixed current's response to a 50 MHz ripple, which cancels
+   the ring's supply pushing, so it was not taken into the cell. A fix
+   needs less frequency change per volt at SN and SP, or more current in
+   the V-to-I and the ring for the same change. The power row (12 mW,
+   against about 0.5 mW drawn) leaves room for the latter.
