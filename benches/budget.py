@@ -137,6 +137,17 @@ DIVIDE_SELECT = {"s0": 0, "s1": 1}
 
 SOURCES = ("ring", "pump_r1", "reference", "bias_v2i")
 
+APPROXIMATIONS = (
+    "stages 2 and 3 of the ring are taken as copies of stage 1",
+    "the bank drivers' noise is left out",
+    "flicker noise is one slow source per device whose amplitude follows its bias",
+    "bias and v2i noise is referred quasi-statically through SN and SP",
+    "the pump's noise is its noise with UP and DN held on, gated by the reset width",
+    "the reference side and the output buffer are taken at their switching points, "
+    "each node independent, the detector's reset path left out",
+    "the reference input is noiseless",
+)
+
 
 class BenchError(RuntimeError):
     """The bench could not produce its figures."""
@@ -839,7 +850,9 @@ def main():
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_TEMP is not set to a number") from None
     log(f"corner {os.environ.get('SIGNOFF_CORNER')}, VDD {vdd} V, {temperature} C; every jitter and "
-        "phase-noise figure below is an estimate from simulated device noise and sensitivities")
+        "phase-noise figure below is an estimate from simulated device noise and sensitivities, in which")
+    for approximation in APPROXIMATIONS:
+        log(f"  {approximation}")
 
     # loop at N = 24
     ring_runs = blocks.Ring(folder / "band", vdd)
