@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ============================================================================
 # supply.py    Supply pushing and supply-induced jitter at 6.0 GHz
 # ============================================================================
@@ -469,32 +468,3 @@ def figures(folder, vdd, loop, band, static=True):
         "supply_cpu_s": cpu_seconds() - before,
     })
     return result
-
-
-# ----------------------------------------------------------------------------
-# Main
-# ----------------------------------------------------------------------------
-def main():
-    folder, _, _, vdd = ngspice.bench_environment(BenchError)
-    log(f"corner {os.environ.get('SIGNOFF_CORNER')}, VDD {vdd} V, temperature {os.environ.get('SIGNOFF_TEMP')}")
-
-    # ring lock point and loop at N = 24, as the model bench measures them
-    ring = blocks.Ring(folder / "ring", vdd)
-    band = blocks.band_search(ring.at_vhalf, TARGET)
-    lock, kappa = ring.lock_point(band, TARGET)
-    loop = blocks.block_parameters(folder / "blocks", vdd, RATIO, lock, kappa * TARGET)
-    log(f"band {band}, lock VCTRL {lock:.5f} V, kappa {kappa:.4f} /V, "
-        f"{cpu_seconds():.1f} s of ngspice CPU before the supply runs")
-
-    for name, value in figures(folder, vdd, loop, band).items():
-        print(f"{name} = {value:.6g}")
-    print(f"ngspice_cpu_s = {cpu_seconds():.1f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, blocks.BenchError, ngspice.SimulationError, measure.MeasureError,
-            model.ModelError, ripple.RippleError) as error:
-        log(f"supply bench failed: {error}")
-        sys.exit(1)

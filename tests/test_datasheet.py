@@ -18,7 +18,8 @@ from datasheet import DatasheetError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 RUN = CASES / "run"
-CONFIG = datasheet.load_config("tests/cases/datasheet/blendt.toml")
+CONFIG_PATH = "tests/cases/datasheet/blendt.toml"
+CONFIG = datasheet.load_config(CONFIG_PATH)
 BUDGET_CONFIG = datasheet.load_config("tests/cases/datasheet/budget.toml")
 ROWS = datasheet.spec_rows(CONFIG)
 CORNERS = ["tt", "ss", "ff", "ss_wire2x"]
@@ -494,14 +495,14 @@ def test_source_commit(tmp_path):
 # Whole datasheet
 # ----------------------------------------------------------------------------
 def test_datasheet_of_the_fixture(tmp_path):
-    path = datasheet.generate(RUN, tmp_path / "sheet", commit="abc1234", wiresweep_folder=tmp_path / "none")
+    path = datasheet.generate(RUN, tmp_path / "sheet", commit="abc1234", config_path=CONFIG_PATH, wiresweep_folder=tmp_path / "none")
     text = path.read_text()
     titles = ["1. Function", "2. Pins and registers", "3. Operating conditions", "4. Results",
               "5. Tuning curves", "6. Lock transient", "7. Phase noise by source", "8. Wire loads and crossings",
               "9. Power and area"]
     places = [text.index(f"\n{title}\n") for title in titles]
     assert places == sorted(places)
-    assert "sign-off run ``signoff run\nsignoff/blendt.toml`` on the sources of commit abc1234" in text
+    assert "sign-off run ``signoff run\ntests/cases/datasheet/blendt.toml`` on the sources of commit abc1234" in text
     assert "     - 7.900\\*\n     - missed" in text
     for name in ("tuning_tt.png", "band_set.png", "lock_transient.png"):
         figure = tmp_path / "sheet" / "figures" / name
@@ -519,7 +520,7 @@ def test_datasheet_without_a_run_file_fails(tmp_path, missing):
     folder = copy_run(tmp_path)
     (folder / missing).unlink()
     with pytest.raises(DatasheetError, match="No such file|no such file"):
-        datasheet.generate(folder, tmp_path / "sheet", commit="abc1234", wiresweep_folder=tmp_path / "none")
+        datasheet.generate(folder, tmp_path / "sheet", commit="abc1234", config_path=CONFIG_PATH, wiresweep_folder=tmp_path / "none")
 
 
 def test_command_line_fails_without_a_run(tmp_path, capsys):
@@ -529,11 +530,11 @@ def test_command_line_fails_without_a_run(tmp_path, capsys):
 
 def test_failed_datasheet_leaves_the_last_one(tmp_path):
     sheet = tmp_path / "sheet"
-    datasheet.generate(RUN, sheet, commit="abc1234", wiresweep_folder=tmp_path / "none")
+    datasheet.generate(RUN, sheet, commit="abc1234", config_path=CONFIG_PATH, wiresweep_folder=tmp_path / "none")
     before = {path.name: path.read_bytes() for path in sheet.rglob("*") if path.is_file()}
     folder = copy_run(tmp_path)
     (folder / "spec" / "model" / "tt" / "command.log").unlink()
     with pytest.raises(DatasheetError):
-        datasheet.generate(folder, sheet, commit="def5678", wiresweep_folder=tmp_path / "none")
+        datasheet.generate(folder, sheet, commit="def5678", config_path=CONFIG_PATH, wiresweep_folder=tmp_path / "none")
     after = {path.name: path.read_bytes() for path in sheet.rglob("*") if path.is_file()}
     assert after == before
