@@ -74,7 +74,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, ngspice, noise  # noqa: E402
+from blendt import decks, measure, ngspice, noise  # noqa: E402
 from blendt import model  # noqa: E402
 import model as blocks  # noqa: E402
 import supply  # noqa: E402
@@ -262,7 +262,7 @@ def oscillator(band, vctrl):
     pins = {f"b{index}": bit for index, bit in enumerate(blocks.bits(band, 5))}
     pins["pdn"] = 0
     return f"""vdd  vdd 0 {{vdd}}
-{blocks.static_pins(pins)}
+{decks.static_pins(pins)}
 xbias vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 vcs vcs 0 dc {vctrl:.6f} ac 1
 rcs vcs vctrl {STATIC_SOURCE}
@@ -646,7 +646,7 @@ def pump_noise(folder, header, netlist, vctrl):
 .options sparse
 
 vdd vdd 0 {{vdd}}
-{blocks.static_pins(levels)}
+{decks.static_pins(levels)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 dc {vctrl:.6f} ac 1
@@ -753,7 +753,7 @@ def timing_deck(header, netlist, vctrl, presets, traces, data):
 .options method=trap
 
 vdd vdd 0 {{vdd}}
-{blocks.static_pins(levels)}
+{decks.static_pins(levels)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 
 vref refsource 0 pwl({points})

@@ -52,7 +52,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from blendt import measure, model, ngspice, ripple  # noqa: E402
+from blendt import decks, measure, model, ngspice, ripple  # noqa: E402
 import model as blocks  # noqa: E402
 import spur  # noqa: E402
 
@@ -302,8 +302,8 @@ def pump_deck(lead, cycles, presets, name):
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 
 * FB comes through a refbuf, standing in for div456's output stage
-{spur.clock("ref", spur.FIRST_EDGE)}
-{spur.clock("fb", spur.FIRST_EDGE + lead)}
+{decks.clock("ref", "refin", spur.PERIOD, "refsource", spur.EDGE, spur.FIRST_EDGE)}
+{decks.clock("fb", "fbin", spur.PERIOD, "fbsource", spur.EDGE, spur.FIRST_EDGE + lead)}
 xrefbuf vdd 0 refin refclk refbuf
 xfbbuf  vdd 0 fbin  fbclk  refbuf
 xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
