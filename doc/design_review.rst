@@ -364,3 +364,126 @@ anything. Its cases and their coverage are given below.
        2.
      - Logic bench: a loop settling 0.5% below its target after lock
        raises loss of lock 384 cycles after the slip begins.
+
+4. Review after the logic, mismatch run and spur
+-------------------------------------------------
+
+The release with the calibration logic, the ten-seed mismatch run, the spur
+bench and the wire sweep was reviewed cell by cell, with small decks of the
+bias, pump, replica amplifier and ring at the corners and crossings, and the
+logic driven by directed benches. The review of its fixes and two crossing
+runs added findings 33 and 34. The findings and their coverage are given
+below. Those whose repair is not made yet stand in signoff/pending under the
+key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 23
+     - Static supply steps at 6 GHz give +4.38 GHz/V at ss and +5.24 at
+       ss, −40 °C, so a 10 mV, 50 MHz ripple gives 27 to 35 ps after the
+       loop's error transfer, over the 25 ps row.
+     - high
+     - The fixed current's supply slope set so that the pushing holds
+       ±2.5 GHz/V at every corner and crossing, or ring, V-to-I and the
+       fixed current's reference on one filtered or regulated supply.
+     - Budget bench at every corner: the ring's pushing from a 50 MHz
+       ripple transient, the pump's share, |1/(1+G)| at 50 MHz at the
+       measured κ and both κ limits, and ``supply_jitter_ps``. The repair
+       is not made yet (key ``review_supply_pushing``).
+   * - 24
+     - The bias cell has no start-up path: from a supply ramp NBIAS
+       reaches 0.25 V only after 1.2 µs at ff and 3.7 µs at ss, −40 °C,
+       against the 256 ns bias wait.
+     - high
+     - A start-up leg that pulls PCAS down until NBIAS rises, disabled
+       while PDN is high.
+     - Power-up bench at every corner and crossing (not built yet, key
+       ``review_bias_startup``).
+   * - 25
+     - The replica amplifier's offset has a sigma of 13 mV at ss, and one
+       draw spans 9.9% across the window.
+     - high
+     - Eight-fin loads and a sixteen-fin pair, every device saturated,
+       and the nominal balance re-centred.
+     - Pump bench printing the amplifier's margins and each seed's
+       replica offset (not built yet, key ``review_replica_offset``).
+   * - 26
+     - The replica loop has 33° of phase margin at ff.
+     - medium
+     - CC1 near 500 fF with the sizing of finding 25.
+     - AC run of the replica loop in the pump bench at every corner and
+       crossing (not built yet, key ``review_replica_margin``).
+   * - 27
+     - The kept trim code can lie a full step from balance, and at ss the
+       short-pulse balance at the LONG event's reversal is +1.15 to +1.70%
+       on every seed.
+     - medium
+     - The budget takes the full step, and the gap is mended and printed.
+     - Pump bench printing the gap at every corner and crossing (not
+       built yet, key ``review_trim_gap``).
+   * - 28
+     - A search from the last lock's band reaches only 15 bands either
+       side, so a far target after a ratio change ends in CAL_FAIL.
+     - low to medium
+     - The search is repeated once from band 16 before CAL_FAIL.
+     - Logic bench case with the lock band and the target 18 bands apart
+       (not built yet, key ``review_search_repeat``).
+   * - 29
+     - A manual acquire with a 300-cycle dropout stays in acquire for
+       ever.
+     - low to medium
+     - Before frequency lock a window that times out or leaves ±1 clears
+       the running sum.
+     - Logic bench case of a manual acquire with a dropout (not built
+       yet, key ``review_acquire_dropout``).
+   * - 30
+     - With REFCLK and FBCLK in asynchronous groups the Gray counter's
+       path into the synchroniser is untimed.
+     - medium
+     - The clocks are not declared asynchronous. The Gray bits carry a
+       maximum delay of one FBCLK period with clock latency ignored, and
+       every other crossing a false path from pin to pin.
+     - Flow bench: the Gray path is timed at both corners
+       (``gray_path_slack_slow_ns``, ``gray_path_slack_fast_ns``), and the
+       bench fails on an untimed Gray path or any other timed crossing.
+       The layout fault ``gray_max_delay_unit`` is caught by
+       logic_setup_slack.
+   * - 31
+     - The mismatch run finds each seed's arbiter offset on a 1 ps grid
+       and accepts code 0 or 63 without a reversal.
+     - low to medium
+     - The offset resolved to 0.1 ps, and a walk to code 0 or 63 counted
+       as a calibration failure.
+     - Pump bench unit tests and the ten-seed run (not built yet, key
+       ``review_arbiter_offset_grid``).
+   * - 32
+     - The static phase error is read inside the settling tail, which
+       still moves 0.74 ps a cycle at ss, −40 °C.
+     - low
+     - The docs give the tail's slope and the offset at the zero-charge
+       point beside the static error.
+     - Loop bench printing the slope over cycles 41 to 48 (not built yet,
+       key ``review_static_tail``).
+   * - 33
+     - Phase margin 48.7° at ss, 125 °C, passives 0.8, where Icp·R1 is
+       0.1595 V.
+     - medium
+     - Icp·R1 within 0.184 to 0.216 V at every corner and crossing, or C1
+       and b re-centred.
+     - Model bench at the four crossings in ``make crossings`` (not built
+       yet, key ``review_margin_crossing``).
+   * - 34
+     - The model bench exits 1 at ff, −40 °C, 0.735 V, passives 1.2: the
+       pump's operating point with UP on at 0.43 V does not converge.
+     - medium
+     - The pump's operating points found robustly, a point that still
+       fails failing the bench.
+     - Model bench at the four crossings (not built yet, key
+       ``review_model_crossing``).
