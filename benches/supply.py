@@ -68,7 +68,9 @@ RIPPLE_PERIOD = 1 / RIPPLE_FREQUENCY
 RIPPLE_PP = 10e-3
 STATIC_STEP = 5e-3
 
-RING_SETTLE = 4e-9              # bias and v2i from the uic start
+# The V-to-I's gate charge moves VCTRL at the uic start, and VCTRL then
+# relaxes through R1 and C2 (3.6 ns at ss), so the ring settles for 12 ns.
+RING_SETTLE = 12e-9
 RING_PERIODS = 2                # whole ripple periods measured
 RING_TAIL = 0.5e-9              # edges just past the window
 RING_STEP = 2e-12
