@@ -796,7 +796,7 @@ resized for supply pushing, 3.3) with every cell on transistors.
    value within 1e-12 of the expected one, which would pass every jitter
    and spectrum here, so the noise tests set its absolute tolerance to 0.
 
-10.6 Random jitter over 5 ps (open, attempt 1)
+10.6 Random jitter over 5 ps (attempt 1)
    The estimate at 6.0 GHz, 10 kHz to 100 MHz, is 8.06 ps at tt, 10.05 ps
    at ss, 6.33 ps at ff and 9.94 ps at ss_wire2x against 5 ps (budget
    bench, schematic). The bias cell and V-to-I give 7.46 ps at tt (9.17 at
@@ -823,6 +823,108 @@ resized for supply pushing, 3.3) with every cell on transistors.
    needs less frequency change per volt at SN and SP, or more current in
    the V-to-I and the ring for the same change. The power row (12 mW,
    against about 0.5 mW drawn) leaves room for the latter.
+
+10.7 V-to-I and fixed-current leg scaled by 8 (attempt 2)
+   Every V-to-I device was given eight times its fins, RDEG and RCAS an
+   eighth of their value, and the bias cell's RBIAS leg (N25, N26, R2) the
+   same, so SN and SP stay within 1 uV at the operating point while the
+   V-to-I carries eight times its current. The budget bench (schematic)
+   then gave the figures below, with the supply part's first settling time
+   (10.9).
+
+   ======  =====  =====  ========  ======  =========  ======
+   corner  rj     ring   bias and  pump    reference  supply
+           (ps)   (ps)   V-to-I    and R1  (ps)       jitter
+                         (ps)      (ps)               (ps)
+   ======  =====  =====  ========  ======  =========  ======
+   tt      4.04   3.03   2.61      0.53    0.17       16.97
+   ss      5.26   4.09   3.22      0.68    0.24       27.46
+   ======  =====  =====  ========  ======  =========  ======
+
+   The bias and V-to-I share fell by sqrt(8), as predicted, and the ring's
+   own share then held ss over 5 ps. The stiffer SP and SN no longer carry
+   the ring's kick-back, which had sped the ring up, so the ring ran 1.1 to
+   1.7% slower and locked higher in its band, and the lower supply jitter
+   at tt and ss comes from that. With the V-to-I at 16 instead, the
+   estimate was 3.59, 4.73, 2.90 and 4.97 ps at tt, ss, ff and ss_wire2x,
+   but the slower ring took the next faster band at ff and ss_wire2x,
+   locked at 0.353 and 0.322 V, and its supply jitter rose to 6.8 and 30.4
+   ps there.
+
+10.8 Ring scaled by 2 as well (attempt 3)
+   With the V-to-I at 8, the ring's stage devices, bank units and bit
+   drivers were doubled too, but not the bit inputs NDP and NDN, which load
+   the logic's lines. Current and load rise together, and the lock band's
+   frequency at VHALF came within 0.9% of the first cut's (-0.34% at tt,
+   +0.27% at ss, -0.65% at ff, +0.87% at ss_wire2x). The budget bench
+   (schematic, with the settling of 10.9) gave the figures below, against
+   today's supply jitter in parentheses.
+
+   =========  =====  =====  ========  ======  =========  =============
+   corner     rj     ring   bias and  pump    reference  supply jitter
+              (ps)   (ps)   V-to-I    and R1  (ps)       (ps)
+                            (ps)      (ps)
+   =========  =====  =====  ========  ======  =========  =============
+   tt         3.46   2.16   2.65      0.53    0.17       17.79 (17.58)
+   ss         4.44   2.91   3.28      0.68    0.24       28.32 (28.09)
+   ff         2.70   1.67   2.07      0.41    0.13       3.75 (3.25)
+   ss_wire2x  4.43   2.92   3.26      0.68    0.26       28.15 (27.6)
+   =========  =====  =====  ========  ======  =========  =============
+
+   The row is met at every corner and the 4 ps stretch at tt and ff. The
+   ring bench held its rows at tt, ss, ff and ss_wire2x (floor 2.68 to 2.94
+   GHz, ceiling 8.49 to 11.40 GHz, overlap 14.4 to 15.0%, kappa 1.243 to
+   1.307 /V, first step 5.38 to 7.15%, least span 22.0%), the first step is
+   7.35% at ff, 125 C, 0.665 V with passives at 0.8, and the V-to-I's least
+   Vds - Vdsat did not move (15.8 mV at tt, 12.0 at ss, 18.7 at ff, 7.8 at
+   that crossing). The hold bench at ss read 0.237 mV and 0.19 nA before
+   and after. The model bench gave 10.58 to 10.73 MHz and 56.4 degrees at
+   tt and 8.92 to 8.96 MHz and 58.6 degrees at ss. The loop bench locked by
+   cycle 30 at tt and 37 at ss, with static phase errors of 2.89 and 12.74
+   ps and model agreement within 1.54 and 1.27%, and the locked loop drew
+   1.34 mW at tt against 0.50 mW before.
+
+   The supply jitter rose by 0.2 to 0.55 ps. Ripple runs at the first cut's
+   lock point (band 8, VCTRL 0.347 V at tt, 16 ns of settling) gave 2.624
+   GHz/V for the first cut, 2.634 with the V-to-I at 8, 2.727 with the ring
+   at 2 and 2.682 with both, and at ss 4.467 and 4.490 for the first cut
+   and the kept sizing. Doubling the ring therefore adds about 2% of
+   pushing at tt and 0.5% at ss. The cause was not traced. The fixed loads
+   on the taps (buffers and wires), which become a smaller part of each
+   stage's load, are the likely one. The rest follows the lock's place in
+   its band: the fixed current's share of the ring current falls as VCTRL
+   rises, and the pushing with it. At ss_wire2x the first cut's band 5 lies
+   0.28% above the speed at which the band search takes band 4, so a change
+   that slows the ring there moves the lock to about 0.32 V and adds about
+   0.5 GHz/V, and a change that speeds it up lowers the lock inside band 5
+   (0.339 V against 0.346 V here). No sizing of the V-to-I and ring was
+   found that keeps the supply jitter at today's figures at every corner.
+
+   With the V-to-I at 16 and the ring at 2, the estimate was 2.90, 3.78 and
+   3.78 ps at tt, ss and ss_wire2x, the supply jitter 17.90, 28.36 and
+   28.19 ps, and the bench failed at ff (10.10), so the V-to-I was left at
+   8, which also draws less.
+
+10.9 Supply part started before VCTRL settled
+   With the V-to-I at 8, the budget bench failed at ff because the ring's
+   50 MHz frequency tone differed by 2.38% between the two ripple periods.
+   The oscillator runs start with uic, and NCTL's gate charge pulls VCTRL,
+   which then relaxes through R1 and C2 (2.5 ns at tt, 3.6 ns at ss). With
+   the V-to-I at 16, VCTRL fell 0.18 mV and the ring 1.5 MHz over the first
+   10 ns at tt. After 4 ns of settling, that drift lay in the ripple window
+   and in the first reading of the static steps, and the pushing read up to
+   0.1 GHz/V apart between the two. The oscillator runs now settle for 12
+   ns, and the two agree within 0.02 GHz/V at every corner. The first cut's
+   ripple pushing at tt moved by under 0.002 GHz/V with 14 and 16 ns of
+   settling.
+
+10.10 Operating point of the noise deck at ff
+   With the V-to-I at 16 and the ring at 2, the operating point of the bias
+   and V-to-I noise deck failed at ff ("Transient op failed, timestep too
+   small" after gmin and source stepping, with a singular matrix at the
+   bank's internal nodes). The same deck converged with the V-to-I at 1, 8,
+   12 and 16 and the ring at 1 or 2 in every other pairing tried. Nothing
+   was changed, and the kept sizing converges at all four corners.
 
 11. Supply pushing
 ------------------
