@@ -1027,6 +1027,15 @@ resized for supply pushing, 3.3) with every cell on transistors.
    KLayout's asap7.lyp drew the routed block as an even pale field at 640
    pixels. The picture's script sets its own colours for M1 to M5.
 
+12.7 Flow under an outer parallel make
+   In the first clean-clone run the flow bench failed at the floorplan
+   with "No rule to make target 2_1_floorplan.sdc", while the same script
+   had passed when run alone. make test runs the sign-off beside the checks
+   under make -j 4, and the flow's own make inherited MAKEFLAGS with the job
+   server, so its steps ran in parallel, which the stock flow's Makefile
+   does not support. tools/flow.sh now clears MAKEFLAGS, MFLAGS and
+   MAKELEVEL before it starts the flow.
+
 13. Datasheet
 -------------
 

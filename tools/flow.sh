@@ -22,6 +22,10 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 # Yosys's abc can hang where TMPDIR is long, as it is under a bench folder.
 export TMPDIR=/tmp
 
+# The flow's Makefile is not safe under parallel make, so the job server and
+# flags of an outer make (make -j 4 test) are kept from it.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # flow
 start=$SECONDS
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
