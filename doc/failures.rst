@@ -1054,3 +1054,13 @@ resized for supply pushing, 3.3) with every cell on transistors.
    plot is now quantised to 64 colours before it is written, which gave
    15 kB for the same plot with no visible change. The generator fails on
    a plot over 60 kB.
+
+13.3 Rows of the newer benches without a source
+   The first clean-clone run with the budget and flow benches ended
+   SIGNOFF OPEN, but make test then failed in the datasheet step with "row
+   logic_setup_slack: no source is known for bench flow", because the
+   generator names each row's bench and source from a fixed table that
+   held no flow bench. The table now holds the flow bench (routed layout of
+   the logic) and the supply-jitter row (model with simulated supply
+   pushing), and the datasheet tests fix their configuration to a copy of
+   their own, so that a new bench in the project cannot move them.

@@ -538,3 +538,15 @@ def test_failed_datasheet_leaves_the_last_one(tmp_path):
         datasheet.generate(folder, sheet, commit="def5678", config_path=CONFIG_PATH, wiresweep_folder=tmp_path / "none")
     after = {path.name: path.read_bytes() for path in sheet.rglob("*") if path.is_file()}
     assert after == before
+
+
+def test_sources_of_the_budget_and_flow_rows():
+    slack = datasheet.Row("logic_setup_slack", "flow.setup_slack_ns", low=0, unit="ns")
+    supply = datasheet.Row("supply_jitter", "budget.supply_jitter_ps", high=25, unit="ps")
+    random = datasheet.Row("random_jitter", "budget.rj_ps", high=5, unit="ps")
+    assert datasheet.source_of(slack, ["configured"]) == "flow bench, routed layout of the logic"
+    assert datasheet.source_of(supply, ["schematic"]) == "budget bench, model with schematic supply pushing"
+    assert datasheet.source_of(random, ["schematic"]) == \
+        "budget bench, estimate from the model and schematic device noise"
+    with pytest.raises(DatasheetError, match="no source is known for bench nobench"):
+        datasheet.source_of(datasheet.Row("odd", "nobench.figure"), ["schematic"])

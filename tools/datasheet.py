@@ -51,11 +51,13 @@ BENCH_SOURCES = {
     "model":  "model bench, model fitted to the {netlist} blocks",
     "logic":  "logic bench, model fitted to the {netlist} blocks",
     "budget": "budget bench, estimate from the model and {netlist} device noise",
+    "flow":   "flow bench, routed layout of the logic",
 }
 ROW_SOURCES = {
     "model_agreement": "loop bench, model against {netlist}",
     "area":            "model bench, estimate from the {netlist} netlists",
     "logic_reset":     "logic bench, Icarus",
+    "supply_jitter":   "budget bench, model with {netlist} supply pushing",
 }
 
 RING_HEADER = re.compile(r"f_(\d+)v(\d+)_hz")
