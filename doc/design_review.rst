@@ -68,8 +68,10 @@ work that will cover it is named.
        synchroniser and read back by a toggle handshake.
      - Logic bench: FBCLK locked at 0, +-5 and +-20 ps for 100 windows
        reads 127 to 129 at every window with no loss of lock, and 600 MHz
-       reads 307 and 308. The flow with both clocks is not built yet (key
-       ``review_frequency_monitor``).
+       reads 307 and 308. The flow bench times both clocks (REFCLK at
+       250 MHz, FBCLK at 600 MHz) at its slow and fast corners, with the
+       Gray path met by 1.399 and 1.554 ns in the sign-off run of commit
+       715d068 (finding 30).
    * - 5
      - The prescaler rated at 5.55 GHz at ss drops an edge near the 6.2 GHz
        hand-over peak, and the loop runs away to the rail.
@@ -112,7 +114,13 @@ work that will cover it is named.
        against an 18 ps share.
      - medium
      - Ring pushing at most 2.5 GHz/V and an explicit pump share of 1.3 ps.
-     - Budget bench (not built yet, key ``review_supply_pushing``).
+     - Budget bench at every corner: ring and pump pushing from 50 MHz
+       ripple transients, |1/(1+G)| at 50 MHz at the measured κ and at
+       1.04 and 1.56 /V (1.108 to 1.266), and ``supply_jitter_ps``. In the
+       sign-off run of commit 715d068 the ring pushes +2.65, +4.50, +0.45
+       and +4.44 GHz/V at tt, ss, ff and ss_wire2x and the pump adds under
+       0.06 ps, so the row misses at ss and ss_wire2x (28.3 and 28.2 ps);
+       the repair is finding 23's (key ``review_supply_pushing``).
    * - 9
      - The first plan's 30-minute loop ceiling gives 43 minutes of CI over
        four corners, and the cost of a device evaluation was unmeasured.
@@ -120,11 +128,12 @@ work that will cover it is named.
      - CPU budgets per bench: loop 15 minutes a corner, ring and pump 5.
      - Each bench prints ``ngspice_cpu_s``. The README's run table records
        them at every corner and the wall time of the whole CI run. In the
-       CI run of commit a5db783 the loop (673 to 824 s a corner) and the
-       ring (226 to 245 s) met their budgets, while the pump with its ten
-       seeds (755 to 801 s) and CI (33 minutes) stay over theirs (keys
-       ``loop_cpu_budget`` and ``block_cpu_budget``). The same loop runs
-       took 1174 to 1419 s on a more loaded machine.
+       CI run of commit 715d068 the whole run took 29.3 minutes on 8
+       cores, the loop (592 to 716 s a corner), ring, spur, model and
+       budget benches met their budgets, and the pump with its ten seeds
+       (610 to 630 s) stays over its 5 minutes (key
+       ``block_cpu_budget``). Loop runs took up to twice as long on a
+       more loaded machine in earlier runs.
    * - 10
      - The hold voltage is VDD/2, so it moves to 0.3325 V at ss and
        0.3675 V at ff.

@@ -659,6 +659,18 @@ resized for supply pushing, 3.3) with every cell on transistors.
    converges, now supplies a .nodeset of every bias and pump node to the
    settling runs.
 
+6.7 No operating point at ss, -40 C after the V-to-I was resized (open)
+   With the V-to-I and the bias cell's RBIAS leg at eight times their
+   first size and the ring at twice its size, the hold bench at the slow
+   and cold crossing (ss, 0.665 V, -40 C, passives 1.2; make crossings with
+   the ring, hold and divider benches) stopped in its first settling run
+   with "Transient op failed, timestep too small", after singular-matrix
+   warnings on nodes inside the bias cell (N31's) and the pump (n59, n60).
+   The same bench passed there on the first sizing (0.220 mV), and at the
+   four sign-off corners on the new one (0.018 to 0.236 mV). The ring and
+   divider benches pass at that crossing. No fix is made yet; the case
+   stands in signoff/pending.
+
 7. Model bench
 --------------
 

@@ -1144,9 +1144,8 @@ def section_noise(run, commit, data, out_folder):
 def section_wires(run, overview, wiresweep_folder, root):
     out = heading("8. Wire loads and crossings", "-")
     out += paragraph("No analog layout is drawn on ASAP7, so the corner ss_wire2x, the slow corner with every "
-                     "local wire load doubled, stands in for layout. Every bench with rows but the loop and the "
-                     "logic is run at ss and ss_wire2x, and each row's margin to its limit is compared (positive "
-                     "where met).")
+                     "local wire load doubled, stands in for layout. Each row's worst figure at ss and at "
+                     "ss_wire2x is compared by its margin to the limit (positive where met).")
     built = built_wiresweep(wiresweep_folder, run.config)
     if built is not None:
         header, lines, started = built
@@ -1156,8 +1155,8 @@ def section_wires(run, overview, wiresweep_folder, root):
     else:
         section, (header, lines), commits = overview_wiresweep(overview)
         named = f"commit {', '.join(commits)}" if commits else "a commit that the overview does not name"
-        out += paragraph(f"The table below is recorded in section {section} of the project overview, from "
-                         f"``make wiresweep`` on {named}, on the schematics.")
+        out += paragraph(f"The table below is recorded in section {section} of the project overview, which "
+                         f"names its run ({named}).")
         header = [name if name in run.corners else name[:1].upper() + name[1:] for name in header]
     out += list_table(header, lines)
 

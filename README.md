@@ -16,6 +16,12 @@ synthesisable SystemVerilog that powers the core up, searches the band with
 VCTRL held at VHALF, closes the loop, trims the pump with the detector's
 reset lengthened, and reports lock, loss of lock and calibration failure.
 
+The release meets every row of the specification at every corner except
+three, which stand unmet with their best figures in section 2: the
+supply-induced jitter at the slow corners (28.3 ps against 25 ps), the
+ten-seed pump mismatch at ss (3.90% against 3%) and three listed misses of
+the logic bench, each set by the analog blocks' range.
+
 ## 1. Block diagram
 
 The ring runs at the output frequency. Its second tap drives the TSPC
@@ -43,62 +49,71 @@ logic datasheet, sections 2 to 5.
 
 ## 2. Results
 
-The table below gives every row of the specification that this release
-measures, at the four sign-off corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C
-with passives 1.2; ff 0.735 V −40 °C with passives 0.8; ss_wire2x as ss with
-every wire load doubled). Every figure is from the schematic, since no
-analog layout is drawn on ASAP7. The figures are from the sign-off run
-`signoff run signoff/blendt.toml` that `.ci/run` made in a fresh clone of
-this release's sources (commit a5db783; the later commits leave its
-sources as they were and change documents and reasons in signoff/pending). The loop rows come from the whole core on transistors for 48
-reference cycles at N = 24, started with both filter nodes 1% above the lock
-voltage and FB 20 degrees late at the first counted edge. The bandwidth and
-margin rows come from the Python model, whose parameters the model bench
-measures on the blocks in the same run.
+The table below gives every row of the specification at the four sign-off
+corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C with passives 1.2; ff 0.735 V
+−40 °C with passives 0.8; ss_wire2x as ss with every wire load doubled).
+The figures are from the sign-off run `signoff run signoff/blendt.toml`
+that `.ci/run` made in a fresh clone of commit 715d068, whose sources are
+those of this release. Every analog figure is from the schematic, since no
+analog layout is drawn on ASAP7. The loop rows come from the whole core on
+transistors for 48 reference cycles at N = 24, started with both filter
+nodes 1% above the lock voltage and FB 20 degrees late at the first counted
+edge. The bandwidth and margin rows come from the Python model, whose
+parameters the model bench measures on the blocks in the same run. The
+jitter rows are estimates from the model, with device noise, sensitivities
+and supply pushing simulated on the schematic (section 5). The flow rows
+come from the routed layout of the calibration logic.
 
 | row | limit | tt | ss | ff | ss_wire2x | bench, source |
 |---|---|---|---|---|---|---|
-| band_floor | at most 4.0 GHz | 2.854 | 2.688 | 2.948 | 2.671 | ring, schematic |
-| band_ceiling | at least 6.0 GHz | 9.737 | 8.487 | 11.394 | 8.377 | ring, schematic |
-| band_overlap | at least 8% | 14.89 | 14.30 | 14.52 | 14.09 | ring, schematic |
-| lock_tt, lock (cycle) | at most 40 | 30 | 37 | 26 | 36 | loop, schematic |
-| static_phase_error | at most 20 ps | 2.86 | 12.61 | 0.51 | 11.89 | loop, schematic |
-| power | at most 12 mW (tt) | 0.500 | 0.384 | 0.679 | 0.392 | loop, schematic |
-| model_agreement | at most 20% | 1.53 | 1.22 | 1.02 | 0.91 | loop, model against schematic |
-| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.48 to 10.70 | 8.89 to 8.93 | 11.94 to 12.04 | 8.82 to 8.95 | model |
+| band_floor | at most 4.0 GHz | 2.845 | 2.688 | 2.935 | 2.679 | ring, schematic |
+| band_ceiling | at least 6.0 GHz | 9.757 | 8.543 | 11.395 | 8.490 | ring, schematic |
+| band_overlap | at least 8% | 15.02 | 14.36 | 14.57 | 14.38 | ring, schematic |
+| lock_tt, lock (cycle) | at most 40 | 30 | 37 | 25 | 36 | loop, schematic |
+| static_phase_error | at most 20 ps | 2.89 | 12.74 | 0.55 | 12.49 | loop, schematic |
+| power | at most 12 mW (tt) | 1.339 | 1.003 | 1.867 | 1.013 | loop, schematic |
+| model_agreement | at most 20% | 1.54 | 1.27 | 0.95 | 1.24 | loop, model against schematic |
+| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.58 to 10.73 | 8.92 to 8.96 | 12.02 to 12.07 | 8.95 to 8.99 | model |
 | phase_margin (least over N) | at least 50° | 56.4 | 58.6 | 52.1 | 58.5 | model |
+| random_jitter (estimate) | at most 5 ps (stretch 4) | 3.46 | 4.44 | 2.70 | 4.43 | budget, model with schematic noise and sensitivities |
+| supply_jitter | at most 25 ps | 17.79 | 28.32* | 3.75 | 28.15* | budget, model with schematic pushing |
 | pump_mismatch (ten seeds, trimmed) | at most 3% | 1.95 | 3.90* | 1.65 | 2.87 | pump, schematic |
 | pump_mismatch_untrimmed (mid code) | reported | 14.03 | 12.36 | 15.27 | 12.54 | pump, schematic |
-| reference_spur | at most −32 dBc (stretch −35) | −94.64 | −70.57 | −79.44 | −64.55 | spur, schematic |
+| reference_spur | at most −32 dBc (stretch −35) | −94.81 | −72.45 | −77.69 | −68.50 | spur, schematic |
 | logic_bench (failed cases) | 0 (tt) | 3* | | | | logic, model fitted to the schematic blocks |
 | logic_cases | at least 4 (tt) | 24 | | | | logic, model fitted to the schematic blocks |
 | logic_reset (unknown outputs) | 0 (tt) | 0 | | | | logic, Icarus |
-| area (estimate) | reported | 2654 µm² | | | | model bench, from the netlists |
+| logic_setup_slack | at least 0 ns | 0.549 | | | | flow, routed layout (worst of its slow and fast corners) |
+| logic_hold_slack | at least 0 ns | 0.020 | | | | flow, routed layout (worst of its slow and fast corners) |
+| logic_route (violations) | 0 | 0 | | | | flow, routed layout |
+| area (estimate) | reported | 2660 µm² | | | | model bench, from the netlists |
 
-FB leads REF over cycles 41 to 48 at every corner (the signed static
-phase errors are −2.86, −12.61, −0.51 and −11.89 ps), which is the sign of
-the filter's settling tail from this start. The static error at ss is therefore mostly tail: the model, started
-from the same state, gives −11.07 ps there and locks at cycle 36 against
-the transistors' 37. CLKOUT averaged 6.0 GHz within 0.023% over cycles 41
-to 48 at every corner, and lock is judged on counted cycles only (exactly
-one FB edge within half a period of the REF edge). The loop kept band 8 at
-tt (lock VCTRL 0.347 V), 5 at ss (0.337 V), 10 at ff (0.340 V) and 5 at
-ss_wire2x (0.346 V). The area estimate counts each device
-as its fins times the 27 nm fin pitch times its length plus 34 nm, and each
-filter capacitor at 10 fF/µm², so C1 (25 pF) takes almost all of it.
+FB leads REF over cycles 41 to 48 at every corner (the signed
+static phase errors are −2.89, −12.74, −0.55 and −12.49 ps), which is the
+sign of the filter's settling tail from this start, and the model started
+from the same state gives −1.15, −11.08, +0.77 and −10.92 ps. The static
+error at ss is therefore mostly tail. CLKOUT averaged 6.0 GHz within
+0.023% over cycles 41 to 48 at every corner, and lock is judged on counted
+cycles only (exactly one FB edge within half a period of the REF edge). The
+loop kept band 8 at tt (lock VCTRL 0.350 V), 5 at ss (0.335 V), 10 at ff
+(0.345 V) and 5 at ss_wire2x (0.339 V). The area estimate counts each
+device as its fins times the 27 nm fin pitch times its length plus 34 nm,
+and each filter capacitor at 10 fF/µm², so C1 (25 pF) takes almost all of
+it. The logic's own cell area after routing is 208.8 µm² (section 6).
 
-Two rows are missed, marked with an asterisk, and stand in
-signoff/pending with their reasons. The ten-seed pump mismatch misses 3% at
-ss only: seed 3 at its code 33 reads −0.40%, 0.57% and 3.90% at 0.27, 0.35
+Three rows are missed, marked with an asterisk, and stand in
+signoff/pending with their reasons and best figures. The supply-induced
+jitter misses 25 ps at ss (28.3 ps) and ss_wire2x (28.2 ps), because the
+ring pushes +4.50 GHz/V there against the 2.5 GHz/V of the architecture's
+budget. The repair of the pushing (the fixed current's supply slope, or
+one filtered supply for the ring, V-to-I and the fixed current's
+reference) is not made yet. The ten-seed pump mismatch misses 3% at ss
+only: seed 3 at its code 33 reads −0.40%, 0.57% and 3.90% at 0.27, 0.35
 and 0.43 V, where the PMOS cascode is out of saturation. The logic bench
-has three listed misses, each set by the analog range (section 5). The
-spur is largest at ss_wire2x, where FB must lag REF by 1.92 ps to balance
-the pump's charge. The seeds' codes lie between 28 and 47, and each seed's
-trim curve rises at the codes on both sides of its chosen code at every
-corner.
-
-Rows not listed (random_jitter, supply_jitter and the flow rows) are not
-built yet and stand in signoff/pending.
+has three listed misses, each set by the analog range (section 6). The
+random-jitter stretch of 4 ps is met at tt and ff only. The spur is
+largest at ss_wire2x, where FB must lag REF by 1.14 ps to balance the
+pump's charge.
 
 ## 3. Block figures and crossings
 
@@ -143,8 +158,17 @@ balance by 1.16 to 1.31 LSB, so the replica does not follow TRIM. The
 PMOS cascode and the DN source leave saturation at the window ends at the
 slow hot corners, and the replica holds the current balance there.
 
-The other block benches gave the figures below, from the same commands
-(`signoff sim` at the corner, `make crossings` at the crossings).
+The other block benches gave the figures below. The corner columns are
+from the sign-off run of section 2 (ring) and the project checks of the
+same `.ci/run` (hold, divider at tt). The crossing columns are from
+`make crossings` with the ring, hold and divider benches alone on the
+cells of this release. The divider's ss, ff and ss_wire2x columns and
+the arbiter and detector rows are from the same commands on the cells
+before the V-to-I and ring were resized, a change that leaves the arbiter
+and detector untouched. Figures outside the
+architecture's targets are marked with an asterisk. The hold bench found
+no operating point at ss, −40 °C with the resized V-to-I (failures
+document, 6.7), and that crossing stands in signoff/pending.
 
 | figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
 |---|---|---|---|---|---|---|---|---|
@@ -152,12 +176,12 @@ The other block benches gave the figures below, from the same commands
 | arbiter offset (ps, under 2) | −0.09 | −0.14 | −0.11 | −1.11 | −0.11 | −0.10 | −0.14 | −0.11 |
 | detector reset, LONG low (ps, 30 to 50) | 44.4 | 61.0* | 33.3 | 73.7* | 52.9* | 42.5 | 61.0* | 33.3 |
 | detector reset, LONG high (ps, about 600) | 603 | 709 | 545 | 745 | 590 | 693 | 709 | 545 |
-| held VCTRL and C1 node from VHALF after 128 cycles (mV, 2) | 0.018 | 0.236 | 0.036 | 0.236 | 0.220 | 0.010 | 0.023 | 0.108 |
-| hold switch leakage at 125 °C (nA) | 0.11 | 0.19 | 0.09 | 0.19 | 0.19 | 0.31 | 0.19 | 0.09 |
-| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.275 to 1.305 | 1.235 to 1.246 | 1.257 to 1.291 | 1.235 to 1.246 | 1.375 to 1.432 | 1.229 to 1.243 | 1.164 to 1.181 | 1.277 to 1.302 |
-| first bank step (%, 8) | 5.84 | 5.32 | 7.04 | 5.29 | 4.73 | 7.24 | 5.27 | 7.10 |
-| band floor, ceiling (GHz) | 2.854, 9.737 | 2.688, 8.487 | 2.948, 11.394 | 2.671, 8.377 | 2.776, 8.403 | 2.870, 11.090 | 3.364, 10.451 | 2.128, 8.363 |
-| least band overlap (%, 8) | 14.89 | 14.30 | 14.52 | 14.09 | 16.34 | 14.07 | 13.97 | 13.21 |
+| held VCTRL and C1 node from VHALF after 128 cycles (mV, 2) | 0.018 | 0.236 | 0.036 | 0.236 | no operating point* | 0.010 | 0.023 | 0.108 |
+| hold switch leakage at 125 °C (nA) | 0.11 | 0.19 | 0.09 | 0.19 | no operating point* | 0.31 | 0.19 | 0.09 |
+| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.286 to 1.307 | 1.243 to 1.249 | 1.263 to 1.286 | 1.243 to 1.249 | 1.391 to 1.433 | 1.236 to 1.247 | 1.173 to 1.190 | 1.288 to 1.296 |
+| first bank step (%, 8) | 5.92 | 5.39 | 7.15 | 5.38 | 4.80 | 7.35 | 5.34 | 7.19 |
+| band floor, ceiling (GHz) | 2.845, 9.757 | 2.688, 8.543 | 2.935, 11.395 | 2.679, 8.490 | 2.753, 8.378 | 2.870, 11.180 | 3.362, 10.538 | 2.124, 8.325 |
+| least band overlap (%, 8) | 15.02 | 14.36 | 14.57 | 14.38 | 16.50 | 14.13 | 14.08 | 13.34 |
 | least V-to-I margin, Vds − Vdsat (mV) | 15.8 | 12.0 | 18.7 | 12.0 | 15.9 | 7.8 | 3.6 | 24.7 |
 | divider: FB periods not N ring periods (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -165,31 +189,97 @@ The other block benches gave the figures below, from the same commands
 
 ss_wire2x is the slow corner with every local wire load doubled (0.30 fF
 in place of 0.15 fF), which stands in for layout, since no analog layout
-is drawn on ASAP7. `make wiresweep` ran every bench with rows but the loop
-and the logic at ss and ss_wire2x (commit d1e10ab, whose cells and benches
-are those of this release, schematic). The table below gives each row's
-worst figure at each load, its margin to the limit (positive where met)
-and the shift of the margin from the normal to the doubled load.
+is drawn on ASAP7. The table below gives each row's worst figure at ss and
+at ss_wire2x from the sign-off run of section 2 (commit 715d068,
+schematic; the jitter rows are model estimates), its margin to the limit
+(positive where met) and the shift of the margin from the normal to the
+doubled load. `make wiresweep` runs the same benches at the same two
+corners outside CI and prints the same table.
 
 | row | limit | ss | margin | ss_wire2x | margin | shift |
 |---|---|---|---|---|---|---|
-| band_floor | at most 4.0 GHz | 2.688 | +1.312 | 2.671 | +1.329 | +0.017 |
-| band_ceiling | at least 6.0 GHz | 8.487 | +2.487 | 8.377 | +2.377 | −0.110 |
-| band_overlap | at least 8% | 14.30 | +6.30 | 14.09 | +6.09 | −0.21 |
+| band_floor | at most 4.0 GHz | 2.688 | +1.312 | 2.679 | +1.321 | +0.009 |
+| band_ceiling | at least 6.0 GHz | 8.543 | +2.543 | 8.490 | +2.490 | −0.054 |
+| band_overlap | at least 8% | 14.36 | +6.36 | 14.38 | +6.38 | +0.02 |
+| lock (cycle) | at most 40 | 37 | +3 | 36 | +4 | +1 |
+| static_phase_error | at most 20 ps | 12.74 | +7.26 | 12.49 | +7.51 | +0.25 |
+| model_agreement | at most 20% | 1.27 | +18.73 | 1.24 | +18.76 | +0.03 |
+| loop_bandwidth | 7 to 14 MHz | 8.919 | +1.919 | 8.948 | +1.948 | +0.029 |
+| phase_margin | at least 50° | 58.56 | +8.56 | 58.51 | +8.51 | −0.05 |
+| random_jitter | at most 5 ps | 4.44 | +0.56 | 4.43 | +0.57 | +0.01 |
+| supply_jitter | at most 25 ps | 28.32 | −3.32 | 28.15 | −3.15 | +0.17 |
 | pump_mismatch | at most 3% | 3.90 | −0.90 | 2.87 | +0.13 | +1.03 |
-| reference_spur | at most −32 dBc | −70.57 | +38.57 | −64.55 | +32.55 | −6.02 |
-| loop_bandwidth | 7 to 14 MHz | 8.894 | +1.894 | 8.820 | +1.820 | −0.075 |
-| phase_margin | at least 50° | 58.58 | +8.58 | 58.52 | +8.52 | −0.06 |
+| reference_spur | at most −32 dBc | −72.45 | +40.45 | −68.50 | +36.50 | −3.95 |
 
-Doubling the wire loads slows the ring by 1.3% at its ceiling and
-moves the loop by under 1%. The spur rises by 6 dB, because the pump needs
-FB 1.92 ps late at ss_wire2x against 0.74 ps at ss to balance its charge,
-and the ripple grows with that lag. The ten-seed mismatch misses 3% at ss
-(seed 3 at 0.43 V) and meets it at ss_wire2x, where the same seed chose
-the same code. The loop and logic rows are judged at ss_wire2x in the
-sign-off run (section 2), and the logic bench runs at tt only.
+Doubling the wire loads slows the ring by 0.6% at its ceiling and moves
+the loop and both jitter rows by under 1%. The spur rises by 4 dB, because
+the pump needs FB 1.14 ps late at ss_wire2x against 0.53 ps at ss to
+balance its charge, and the ripple grows with that lag. The ten-seed
+mismatch misses 3% at ss (seed 3 at 0.43 V) and meets it at ss_wire2x.
+The supply-induced jitter misses 25 ps at both loads by about the same
+margin. The logic bench runs at tt only.
 
-## 5. Calibration logic
+## 5. Jitter budget
+
+The budget bench estimates the random jitter at 6.0 GHz from 10 kHz to
+100 MHz at each corner, since ngspice has no periodic noise analysis and
+its devices are silent in a transient. The ring's sensitivity to charge is
+taken from 24 small charge kicks a node kind in one transient at the lock
+band, against a kick-free run. The device noise, thermal and flicker, comes
+from .noise at 48 bias points frozen from the same cycle. The pump's noise
+is gated by the detector's reset width, R1 contributes 4kTR1, the bias cell
+and V-to-I are referred through the ring's sensitivity to SN and SP, and
+the reference side (refbuf, detector, dividers) and the output buffer are
+taken at their switching points. The model's loop transfer at the corner
+shapes each source, and the reference input is taken as noiseless. The
+figures below are from the budget bench in the sign-off run of section 2
+(estimates, model with schematic noise and sensitivities).
+
+| rms jitter (ps), 10 kHz to 100 MHz | budget | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|---|
+| ring and output buffer | 2.5 | 2.16 | 2.91 | 1.67 | 2.92 |
+| bias cell and V-to-I | 1.5 | 2.65 | 3.28 | 2.07 | 3.26 |
+| pump and R1 | 1.0 | 0.53 | 0.68 | 0.41 | 0.68 |
+| refbuf, detector and dividers | 1.0 | 0.17 | 0.24 | 0.13 | 0.26 |
+| total (root sum of squares) | 5 (stretch 4) | 3.46 | 4.44 | 2.70 | 4.43 |
+| free-running ring at 1 MHz (dBc/Hz) | −80 | −78.0 | −76.0 | −79.7 | −76.0 |
+
+The first sizing gave 8.06 ps at tt and 10.05 ps at ss, most of it from
+the V-to-I and the fixed current's bias leg, whose noise at the ring's
+starving gates is not divided down. The V-to-I and the bias cell's RBIAS
+leg now run at eight times their first current and the ring at twice its
+first size, so the relative noise of each falls and the bands stay where
+they were (failures document, entries 10.6 to 10.10). The ring's and the
+V-to-I's shares still exceed their budgets at the slow corners, and the
+total meets the row there because the pump and the reference side stay far
+under theirs.
+
+The supply-induced jitter is taken from two transients with a 10 mV
+peak-to-peak, 50 MHz ripple on VDD. The ring's pushing is read from the
+frequency modulation of the oscillator block with VCTRL held by the filter
+cell, and the pump's share from the net charge per reference cycle of the
+detector and pump at lock. The ring's term passes through the loop's error
+transfer at 50 MHz, the pump's through G/(1 + G), and the output buffer's
+delay adds outside the loop. The row's figure is the sum of the terms'
+peak-to-peak values, the bound for any phases.
+
+| supply ripple, 10 mV pp at 50 MHz | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|
+| ring pushing (GHz/V, budget 2.5) | +2.65 | +4.50 | +0.45 | +4.44 |
+| error transfer 1/(1+G) at 50 MHz, measured κ | 1.190 | 1.137 | 1.226 | 1.137 |
+| same at κ 1.04 and 1.56 /V | 1.141, 1.227 | 1.108, 1.171 | 1.165, 1.266 | 1.108, 1.171 |
+| ring term at the output (ps pp) | 16.75 | 27.16 | 2.91 | 26.80 |
+| pump term (ps pp, budget 1.3) | 0.04 | 0.03 | 0.02 | 0.06 |
+| output buffer and feedback chain (ps pp) | 0.99 | 1.12 | 0.81 | 1.29 |
+| total (ps pp, limit 25) | 17.79 | 28.32 | 3.75 | 28.15 |
+
+The ring's pushing from the ripple agrees with static ±5 mV steps within
+0.02 GHz/V at every corner, so the bias cell does not filter the fixed
+current's response at 50 MHz. The pushing is a small difference between
+the ring and V-to-I's own term and the fixed current's, and it misses its
+budget at the slow corners.
+
+## 6. Calibration logic
 
 blendt_ctrl starts when CTRL is written with enable and start. It lowers
 PDN, waits 64 REFCLK cycles for the bias and 128 for the held filter,
@@ -219,7 +309,20 @@ logic: a ring at 0.62 of typical speed reaches 6.0 GHz only at 0.43 V, one
 at 1.6 of typical cannot reach 4.0 GHz on the slowest band, and a pump seed
 with DN 27% weak is beyond the trim's +26.4% upward range.
 
-## 6. Pins
+The logic goes through the stock OpenROAD flow on ASAP7 by one script
+(tools/flow.sh), synthesised at the slow corner and timed at the slow and
+fast corners with a 5% derate, REFCLK at 250 MHz and FBCLK at 600 MHz. The
+two clocks are not declared asynchronous, because OpenSTA would then skip
+the Gray counter's path into its synchroniser. That path carries a maximum
+delay of one FBCLK period with clock latency ignored, and every other
+crossing a false path from pin to pin. In the sign-off run of section 2
+the routed block holds 1,837 cells in 208.8 µm², with a worst setup slack
+of 0.549 ns at slow and 0.788 ns at fast, a worst hold slack of 0.033 ns
+and 0.020 ns, the Gray path met with 1.399 and 1.554 ns of slack, and no
+route or antenna violation (routed layout). The constraints and the
+routed block are given in the calibration logic datasheet, section 8.
+
+## 7. Pins
 
 The analog core exposes these pins to the logic and the system-on-chip.
 
@@ -238,12 +341,13 @@ The analog core exposes these pins to the logic and the system-on-chip.
 | PDN           | in        | bias power down |
 | VCTRL         | analog    | control voltage, brought out for the open-loop measurement |
 
-## 7. Building and testing
+## 8. Building and testing
 
 The project needs these tools on the PATH: xschem, ngspice (with the ASAP7
 BSIM-CMG OSDI library under `$PDK_ROOT`), Python 3.11 with numpy, pytest,
-cocotb and matplotlib, Icarus Verilog, Yosys, GNU make, and `signoff`, the sign-off command that judges every figure against
-the specification. Only a last line of `SIGNOFF PASS` from `signoff` means
+cocotb and matplotlib, Icarus Verilog, Yosys, OpenROAD and KLayout with
+OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make, and `signoff`, the sign-off
+command that judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff` means
 signed off. While rows stand in signoff/pending it ends `SIGNOFF OPEN`.
 
 The test command is:
@@ -261,7 +365,11 @@ period exactly N ring periods on the fastest band ramped to VDD). Each fails
 runs it.
 
 One bench at one corner runs with `make loop CORNER=tt` (likewise `ring`,
-`pump`, `spur`, `model`, `logic`, `arbiter`, `hold` and `divider`).
+`pump`, `spur`, `model`, `budget`, `logic`, `arbiter`, `hold` and
+`divider`). `make budget` prints the random-jitter and supply-jitter budget
+at the corner. `make flow` takes the calibration logic through the stock
+OpenROAD flow into build/flow, prints its slack and violations, and draws
+the routed block into doc/figures.
 `make crossings` runs the arbiter, pump, hold, ring and divider benches at
 the four range crossings into build/crossings, outside CI. `make wiresweep`
 runs every bench with rows except the loop and the logic at ss and
@@ -288,10 +396,12 @@ sets each seed's code where the sign of its LONG event's charge, with FB
 at that seed's own arbiter offset, reverses, and reads the charge mismatch
 of that code and of mid code at 0.27, 0.35 and 0.43 V.
 
-Three faults are planted by the sign-off, each as a patch to a copy of the
+Four faults are planted by the sign-off, each as a patch to a copy of the
 project: C1 a decade low (phase_margin fails in the model bench), N13 of
-the bias with 2 fins where 8 are meant (loop_bandwidth fails), and the
-trim step's sign reversed in the logic (`make calibrations` fails).
+the bias with 2 fins where 8 are meant (loop_bandwidth fails), the trim
+step's sign reversed in the logic (`make calibrations` fails), and the Gray
+counter's maximum delay written as 1.67 in the flow's constraints, which
+are in ps (logic_setup_slack fails in the flow bench).
 
 The loop bench first measures the open loop on the same core (a band
 search at 0.35 V, then the lock voltage and the ring's gain on the kept
@@ -306,51 +416,51 @@ bandwidth and margin at N = 16, 20 and 24 with the detector's half-period
 delay, and the model's 48-cycle runs for both start signs and kappa at
 1.04 and 1.56 /V.
 
-## 8. Run times
+## 9. Run times
 
 The table below gives the ngspice CPU time of each bench, one thread a
-run, as printed by the bench (`ngspice_cpu_s`) in the `.ci/run` of commit
-a5db783 in a fresh clone on an 8-core machine. The sign-off run shared the
-machine with the project checks for its first minutes.
+run, as printed by the bench (`ngspice_cpu_s`), in the `.ci/run` of commit
+715d068 in a fresh clone with an empty HOME on an 8-core machine. The
+sign-off run shared the machine with the project checks for its first
+minutes.
 
 | bench | tt | ss | ff | ss_wire2x | what it runs |
 |---|---|---|---|---|---|
-| loop | 778 s | 727 s | 825 s | 673 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
-| ring | 239 s | 245 s | 245 s | 226 s | 32 bands, one transient each, with the real tap loads |
-| pump | 801 s | 755 s | 759 s | 792 s | the nominal runs (one per VCTRL point and trim code, mid-code events 1.5 ns apart), then ten seeds (618, 576, 584 and 610 s of the total) |
-| spur | 231 s | 186 s | 438 s | 195 s | a band search, the lock point, balance runs of 12 cycles and a spur run of 24; both ends of the charge step at ff |
-| model | 157 s | 149 s | 151 s | 150 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
-| logic | 162 s | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
-| arbiter | 106 s | 108 s | 104 s | | two ratios, 16 judged decisions and an offset sweep |
-| hold | 4 s | 3 s | 4 s | 4 s | settling from 0 V and from VDD, leakage operating points |
-| divider | 322 s | | | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
+| loop | 674 s | 620 s | 716 s | 592 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
+| ring | 189 s | 189 s | 194 s | 183 s | 32 bands, one transient each, with the real tap loads |
+| pump | 630 s | 610 s | 611 s | 630 s | the nominal runs (one per VCTRL point and trim code, mid-code events 1.5 ns apart), then ten seeds |
+| spur | 172 s | 147 s | 219 s | 149 s | a band search, the lock point, balance runs of 12 cycles and a spur run of 24; both ends of the charge step at ff |
+| model | 118 s | 119 s | 123 s | 120 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
+| budget | 260 s | 277 s | 272 s | 276 s | the loop's block runs, 72 kicks in three transients, .noise at 48 bias points, the two ripple transients and static supply steps |
+| logic | 142 s | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
+| flow | 449 s of wall time | | | | the stock OpenROAD flow of the logic at its slow and fast corners, on all 8 cores beside the other benches |
+| divider | 261 s | | | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
 
-The whole `.ci/run` took 1997 s (33 minutes) of wall time against the 30
-minutes it aims at: 26 minutes for the benches with rows, bound by the
-loop bench at its four corners, and 6.5 minutes for the three planted
-faults. The loop bench met its budget of 15 minutes of CPU a corner and
-the ring its 5 minutes in this run, while in the run of commit 5a2e4bb,
-on a more heavily loaded machine, the same loop runs took 1174 to 1419 s
-and the ring 446 to 461 s. The CPU time of a run therefore moves by up to
-a factor of two with the load. The pump bench is over its 5 minutes, most
-of it the ten seeds, whose nine 60 ns transients each are the fewest that
-give both window ends at two codes (failures 2.37). A second run on
-commit 912c323, with the checks and every bench but the loop at lower
-priority, took 2073 s, since the loop bench's own wall time of about 26
-minutes bounds the benches with rows (failures 1.11), so that change was
-taken back. The budgets and the CI time stand in signoff/pending.
+The whole `.ci/run` took 1757 s (29.3 minutes) of wall time, of which
+`make test` took 1744 s: 1373 s for the benches with rows, bound by the
+loop bench at its four corners, and 347 s for the four planted faults,
+then the datasheet. The shell's children used 10,935 s of CPU (180.9
+minutes user and 1.4 minutes system), which on a 2-core machine is about
+91 minutes of each core's time, within CI's 120 only if the benches pack
+well. The pump bench is over its 5 minutes of
+CPU a corner, most of it the ten seeds, whose nine 60 ns transients each
+are the fewest that give both window ends at two codes (failures document,
+2.37), and the loop bench is within its 15 minutes. The budgets stand in
+signoff/pending.
 
-## 9. Open items
+## 10. Open items
 
-Every row of the specification that this release does not meet, and every
-bench, part and fault not built yet, stands in signoff/pending with its
-reason, and `signoff run` still runs and prints it. The main ones are the
-OpenROAD flow of the logic and the budget bench, the ten-seed pump mismatch
-at ss, and the three listed misses of the logic bench. The pending list
-also holds the architecture's block targets that are still missed at some
-corner or crossing, each with its best figure: the pump's dynamic balance
-and Icp R1, the trim units' gm/Id, the PMOS headroom, the detector's reset
-width, the pump and spur benches' CPU budgets and the CI time. The design
-failures met so far, with their causes and fixes, are in the failures
-document, and the coverage of the design review's findings in the design
-review document.
+Every row of the specification that this release does not meet stands in
+signoff/pending with its reason and best figure, and `signoff run` still
+runs and prints it: the supply-induced jitter at ss and ss_wire2x, the
+ten-seed pump mismatch at ss, and the three listed misses of the logic
+bench. None of them has three recorded attempts yet, so the release is
+not signed off. Every part of the specification is built. The pending
+list also holds the architecture's block targets that are still missed at
+some corner or crossing, each with its best figure (the pump's dynamic
+balance, Icp R1, the trim units' gm/Id, the detector's reset width, the
+benches' sources and loads, the pump bench's CPU budget), and the design
+review's findings whose repairs are not made yet (findings 2, 6, 8 and 23
+to 34 but 30). The design failures met so far, with their causes and
+fixes, are in the failures document, and the coverage of the design
+review's findings in the design review document.
