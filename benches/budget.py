@@ -64,7 +64,6 @@ source in dBc/Hz.
 import dataclasses
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -76,6 +75,7 @@ sys.path.insert(0, str(ROOT))
 
 from blendt import decks, measure, ngspice, noise  # noqa: E402
 from blendt import model  # noqa: E402
+from blendt.bench import BenchError, cpu_seconds, log  # noqa: E402
 import model as blocks  # noqa: E402
 import supply  # noqa: E402
 
@@ -148,19 +148,6 @@ APPROXIMATIONS = (
     "each node independent, the detector's reset path left out",
     "the reference input is noiseless",
 )
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -973,7 +960,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, blocks.BenchError, ngspice.SimulationError, measure.MeasureError, noise.NoiseError,
+    except (BenchError, ngspice.SimulationError, measure.MeasureError, noise.NoiseError,
             model.ModelError) as error:
         log(f"budget bench failed: {error}")
         sys.exit(1)

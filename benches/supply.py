@@ -42,7 +42,6 @@ supply_jitter_phased_ps is the peak-to-peak of their summed waveform.
 import dataclasses
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -53,6 +52,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from blendt import decks, measure, model, ngspice, ripple  # noqa: E402
+from blendt.bench import BenchError, cpu_seconds, log  # noqa: E402
 import model as blocks  # noqa: E402
 import spur  # noqa: E402
 
@@ -90,19 +90,6 @@ CYCLES_PER_RIPPLE = round(RIPPLE_PERIOD / spur.PERIOD)
 
 RING_TRACES = ["v(p1)", "v(p2)", "v(clkout)", "v(prescale)", "v(quarter)", "v(fbclk)", "v(vctrl)"]
 PUMP_TRACES = ["v(refin)", "v(refclk)", "i(vsense)", "v(vctrl)"]
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce its figures."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 # ----------------------------------------------------------------------------
