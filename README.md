@@ -53,8 +53,10 @@ The table below gives every row of the specification at the four sign-off
 corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C with passives 1.2; ff 0.735 V
 −40 °C with passives 0.8; ss_wire2x as ss with every wire load doubled).
 The figures are from the sign-off run `signoff run signoff/blendt.toml`
-that `.ci/run` made in a fresh clone of commit 715d068, whose sources are
-those of this release. Every analog figure is from the schematic, since no
+that `.ci/run` made in a fresh clone of commit 715d068. The later commits
+change documents, and 9a7560b moves three helpers of the budget and supply
+benches into their shared module, after which the budget bench at tt gave
+the same figures. Every analog figure is from the schematic, since no
 analog layout is drawn on ASAP7. The loop rows come from the whole core on
 transistors for 48 reference cycles at N = 24, started with both filter
 nodes 1% above the lock voltage and FB 20 degrees late at the first counted
