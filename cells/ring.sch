@@ -8,9 +8,9 @@ T {ring.sch    Three-stage current-starved ring with band bank} -400 -445 0 0 0.
 T {Every stage is starved on both sides: SP sets the PMOS current and SN the NMOS current.} -400 -405 0 0 0.2 0.2 {}
 T {Each stage output carries a bank of PMOS capacitors, gate on the output, source and drain on the local bit net BD.} -400 -380 0 0 0.2 0.2 {}
 T {A bit at 1 inverts their channels over the lower part of the swing and adds the unit. At 0 only the fringe remains.} -400 -355 0 0 0.2 0.2 {}
-T {Units are 8, 16, 32, 64 and 128 fins at 80 nm, so code 0 (B4..B0 = 00000) is the fastest band.} -400 -330 0 0 0.2 0.2 {}
+T {Code 0 (B4..B0 = 00000) is the fastest band. Each bit's unit is sized so that its first step (codes 0, 1, 3, 7, 15) matches bit 0's.} -400 -330 0 0 0.2 0.2 {}
 T {Each bit is buffered again on the ring's own supply, so the band does not depend on the logic's drive.} -400 -305 0 0 0.2 0.2 {}
-T {Stage devices, bank units and bit drivers are twice their first size, so current and load rise together and the bands stay, while the starving devices' noise relative to the current falls by sqrt(2).} -400 -280 0 0 0.2 0.2 {}
+T {Stage devices and bit drivers are twice their first size, so current and load rise together, while the starving devices' noise relative to the current falls by sqrt(2).} -400 -280 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -240 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -360 -210 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -180 0 0 {name=p3 lab=SN}
@@ -55,36 +55,36 @@ C {cap.sym} 400 220 0 0 {name=CNS1 value=\{wire_cap\}}
 C {lab_pin.sym} 400 190 0 0 {name=l19 lab=NS1}
 C {lab_pin.sym} 400 250 0 0 {name=l20 lab=VSS}
 T {wire load} 415 200 0 0 0.15 0.15 {}
-C {pfet.sym} 0 380 0 0 {name=NB10 model=pmos_lvt l=80n nfin=8}
+C {pfet.sym} 0 380 0 0 {name=NB10 model=pmos_lvt l=105n nfin=6}
 C {lab_pin.sym} 20 350 0 1 {name=l21 lab=BD0}
 C {lab_pin.sym} -20 380 0 0 {name=l22 lab=P1}
 C {lab_pin.sym} 20 410 0 1 {name=l23 lab=BD0}
 C {lab_pin.sym} 20 380 0 1 {name=l24 lab=VDD}
-T {Cu, 8 fins at 80n: first band step 7.35% at ff, 125 C, 0.665 V, passives 0.8} 60 365 0 0 0.15 0.15 {}
-C {pfet.sym} 0 510 0 0 {name=NB11 model=pmos_lvt l=80n nfin=16}
+T {Cu, 6 fins at 105n: few long fins keep band 0's fringe low, first step 7.55% at ff} 60 365 0 0 0.15 0.15 {}
+C {pfet.sym} 0 510 0 0 {name=NB11 model=pmos_lvt l=109n nfin=12}
 C {lab_pin.sym} 20 480 0 1 {name=l25 lab=BD1}
 C {lab_pin.sym} -20 510 0 0 {name=l26 lab=P1}
 C {lab_pin.sym} 20 540 0 1 {name=l27 lab=BD1}
 C {lab_pin.sym} 20 510 0 1 {name=l28 lab=VDD}
-T {2 Cu} 60 495 0 0 0.15 0.15 {}
-C {pfet.sym} 0 640 0 0 {name=NB12 model=pmos_lvt l=80n nfin=32}
+T {12 fins at 109n: step 1 to 2 near the first} 60 495 0 0 0.15 0.15 {}
+C {pfet.sym} 0 640 0 0 {name=NB12 model=pmos_lvt l=105n nfin=26}
 C {lab_pin.sym} 20 610 0 1 {name=l29 lab=BD2}
 C {lab_pin.sym} -20 640 0 0 {name=l30 lab=P1}
 C {lab_pin.sym} 20 670 0 1 {name=l31 lab=BD2}
 C {lab_pin.sym} 20 640 0 1 {name=l32 lab=VDD}
-T {4 Cu} 60 625 0 0 0.15 0.15 {}
-C {pfet.sym} 0 770 0 0 {name=NB13 model=pmos_lvt l=80n nfin=64}
+T {26 fins at 105n: step 3 to 4 near the first} 60 625 0 0 0.15 0.15 {}
+C {pfet.sym} 0 770 0 0 {name=NB13 model=pmos_lvt l=105n nfin=54}
 C {lab_pin.sym} 20 740 0 1 {name=l33 lab=BD3}
 C {lab_pin.sym} -20 770 0 0 {name=l34 lab=P1}
 C {lab_pin.sym} 20 800 0 1 {name=l35 lab=BD3}
 C {lab_pin.sym} 20 770 0 1 {name=l36 lab=VDD}
-T {8 Cu} 60 755 0 0 0.15 0.15 {}
-C {pfet.sym} 0 900 0 0 {name=NB14 model=pmos_lvt l=80n nfin=128}
+T {54 fins at 105n: step 7 to 8 near the first} 60 755 0 0 0.15 0.15 {}
+C {pfet.sym} 0 900 0 0 {name=NB14 model=pmos_lvt l=105n nfin=112}
 C {lab_pin.sym} 20 870 0 1 {name=l37 lab=BD4}
 C {lab_pin.sym} -20 900 0 0 {name=l38 lab=P1}
 C {lab_pin.sym} 20 930 0 1 {name=l39 lab=BD4}
 C {lab_pin.sym} 20 900 0 1 {name=l40 lab=VDD}
-T {16 Cu} 60 885 0 0 0.15 0.15 {}
+T {112 fins at 105n: step 15 to 16 near the first} 60 885 0 0 0.15 0.15 {}
 C {pfet.sym} 1000 -200 0 0 {name=NSP2 model=pmos_slvt l=40n nfin=160}
 C {lab_pin.sym} 1020 -230 0 1 {name=l41 lab=PS2}
 C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=SP}
@@ -117,31 +117,31 @@ C {cap.sym} 1400 220 0 0 {name=CNS2 value=\{wire_cap\}}
 C {lab_pin.sym} 1400 190 0 0 {name=l59 lab=NS2}
 C {lab_pin.sym} 1400 250 0 0 {name=l60 lab=VSS}
 T {wire load} 1415 200 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 380 0 0 {name=NB20 model=pmos_lvt l=80n nfin=8}
+C {pfet.sym} 1000 380 0 0 {name=NB20 model=pmos_lvt l=105n nfin=6}
 C {lab_pin.sym} 1020 350 0 1 {name=l61 lab=BD0}
 C {lab_pin.sym} 980 380 0 0 {name=l62 lab=P2}
 C {lab_pin.sym} 1020 410 0 1 {name=l63 lab=BD0}
 C {lab_pin.sym} 1020 380 0 1 {name=l64 lab=VDD}
 T {as NB10} 1060 365 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 510 0 0 {name=NB21 model=pmos_lvt l=80n nfin=16}
+C {pfet.sym} 1000 510 0 0 {name=NB21 model=pmos_lvt l=109n nfin=12}
 C {lab_pin.sym} 1020 480 0 1 {name=l65 lab=BD1}
 C {lab_pin.sym} 980 510 0 0 {name=l66 lab=P2}
 C {lab_pin.sym} 1020 540 0 1 {name=l67 lab=BD1}
 C {lab_pin.sym} 1020 510 0 1 {name=l68 lab=VDD}
 T {as NB11} 1060 495 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 640 0 0 {name=NB22 model=pmos_lvt l=80n nfin=32}
+C {pfet.sym} 1000 640 0 0 {name=NB22 model=pmos_lvt l=105n nfin=26}
 C {lab_pin.sym} 1020 610 0 1 {name=l69 lab=BD2}
 C {lab_pin.sym} 980 640 0 0 {name=l70 lab=P2}
 C {lab_pin.sym} 1020 670 0 1 {name=l71 lab=BD2}
 C {lab_pin.sym} 1020 640 0 1 {name=l72 lab=VDD}
 T {as NB12} 1060 625 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 770 0 0 {name=NB23 model=pmos_lvt l=80n nfin=64}
+C {pfet.sym} 1000 770 0 0 {name=NB23 model=pmos_lvt l=105n nfin=54}
 C {lab_pin.sym} 1020 740 0 1 {name=l73 lab=BD3}
 C {lab_pin.sym} 980 770 0 0 {name=l74 lab=P2}
 C {lab_pin.sym} 1020 800 0 1 {name=l75 lab=BD3}
 C {lab_pin.sym} 1020 770 0 1 {name=l76 lab=VDD}
 T {as NB13} 1060 755 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 900 0 0 {name=NB24 model=pmos_lvt l=80n nfin=128}
+C {pfet.sym} 1000 900 0 0 {name=NB24 model=pmos_lvt l=105n nfin=112}
 C {lab_pin.sym} 1020 870 0 1 {name=l77 lab=BD4}
 C {lab_pin.sym} 980 900 0 0 {name=l78 lab=P2}
 C {lab_pin.sym} 1020 930 0 1 {name=l79 lab=BD4}
@@ -179,31 +179,31 @@ C {cap.sym} 2400 220 0 0 {name=CNS3 value=\{wire_cap\}}
 C {lab_pin.sym} 2400 190 0 0 {name=l99 lab=NS3}
 C {lab_pin.sym} 2400 250 0 0 {name=l100 lab=VSS}
 T {wire load} 2415 200 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 380 0 0 {name=NB30 model=pmos_lvt l=80n nfin=8}
+C {pfet.sym} 2000 380 0 0 {name=NB30 model=pmos_lvt l=105n nfin=6}
 C {lab_pin.sym} 2020 350 0 1 {name=l101 lab=BD0}
 C {lab_pin.sym} 1980 380 0 0 {name=l102 lab=P3}
 C {lab_pin.sym} 2020 410 0 1 {name=l103 lab=BD0}
 C {lab_pin.sym} 2020 380 0 1 {name=l104 lab=VDD}
 T {as NB10} 2060 365 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 510 0 0 {name=NB31 model=pmos_lvt l=80n nfin=16}
+C {pfet.sym} 2000 510 0 0 {name=NB31 model=pmos_lvt l=109n nfin=12}
 C {lab_pin.sym} 2020 480 0 1 {name=l105 lab=BD1}
 C {lab_pin.sym} 1980 510 0 0 {name=l106 lab=P3}
 C {lab_pin.sym} 2020 540 0 1 {name=l107 lab=BD1}
 C {lab_pin.sym} 2020 510 0 1 {name=l108 lab=VDD}
 T {as NB11} 2060 495 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 640 0 0 {name=NB32 model=pmos_lvt l=80n nfin=32}
+C {pfet.sym} 2000 640 0 0 {name=NB32 model=pmos_lvt l=105n nfin=26}
 C {lab_pin.sym} 2020 610 0 1 {name=l109 lab=BD2}
 C {lab_pin.sym} 1980 640 0 0 {name=l110 lab=P3}
 C {lab_pin.sym} 2020 670 0 1 {name=l111 lab=BD2}
 C {lab_pin.sym} 2020 640 0 1 {name=l112 lab=VDD}
 T {as NB12} 2060 625 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 770 0 0 {name=NB33 model=pmos_lvt l=80n nfin=64}
+C {pfet.sym} 2000 770 0 0 {name=NB33 model=pmos_lvt l=105n nfin=54}
 C {lab_pin.sym} 2020 740 0 1 {name=l113 lab=BD3}
 C {lab_pin.sym} 1980 770 0 0 {name=l114 lab=P3}
 C {lab_pin.sym} 2020 800 0 1 {name=l115 lab=BD3}
 C {lab_pin.sym} 2020 770 0 1 {name=l116 lab=VDD}
 T {as NB13} 2060 755 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 900 0 0 {name=NB34 model=pmos_lvt l=80n nfin=128}
+C {pfet.sym} 2000 900 0 0 {name=NB34 model=pmos_lvt l=105n nfin=112}
 C {lab_pin.sym} 2020 870 0 1 {name=l117 lab=BD4}
 C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=P3}
 C {lab_pin.sym} 2020 930 0 1 {name=l119 lab=BD4}

@@ -484,6 +484,93 @@ named in each entry.
    rise by 0.17 to 0.23 GHz (highest 3.36 GHz at ss, 125 C with passives
    0.8), so the band set spans 3.4:1 at tt (2.85 to 9.74 GHz).
 
+3.14 Band set too narrow for the ring speed bound (attempt 1, kept)
+   The logic bench's cases at ring speed 0.62 with N = 24 and at speed 1.6
+   with N = 16 lock only if band 0 runs at least 9.07 GHz and band 31 at
+   most 2.66 GHz at VHALF at tt, because the search raises CAL_FAIL when
+   its kept code counts more than 8 from 128. The ring bench gave 8.766 and
+   3.142 GHz (2.79:1). A band's period is band 0's period plus the steps of
+   its set bits. Short runs of the ring bench's deck gave band 0 15.27 GHz
+   with one-fin units at tt, so each bank fin adds about 0.196 ps of fringe
+   to band 0's 114.1 ps. The fringe therefore places the band set, while
+   its ratio follows from the first step and the bits' weights alone.
+
+   The units were changed from 8, 16, 32, 64 and 128 fins at 80 nm to 6,
+   12, 26, 54 and 112 fins at 105 nm (109 nm for bit 1). Longer units with
+   fewer fins switch about the same capacitance with 38 fewer fins of
+   fringe, so band 0 rises. Each bit is sized so that its own first step
+   (codes 0, 1, 3, 7 and 15) comes close to bit 0's, which widens the set
+   beyond a binary bank with the same first step. The switches stay at 2,
+   2, 4, 8 and 16 fins. The ring bench on the schematic gave the figures
+   below, beside those of the sign-off run of commit 715d068. Band 0 and
+   band 31 are taken at 0.35 V, which is VHALF at tt.
+
+   ======  ======  ======  =====  =====  =====  =====  =======  ==============
+   corner  run     band 0  band   ratio  floor  first  least    kappa (/V)
+                   (GHz)   31                   step   overlap
+                           (GHz)         (GHz)  (%)    (%)
+   ======  ======  ======  =====  =====  =====  =====  =======  ==============
+   tt      before  8.766   3.142  2.790  2.845  5.92   15.02    1.286 to 1.306
+   tt      after   9.376   2.998  3.127  2.715  6.22   13.40    1.291 to 1.310
+   ss      before  7.728   2.967  2.604  2.688  5.39   14.36    1.243 to 1.249
+   ss      after   8.264   2.853  2.897  2.584  5.63   12.95    1.245 to 1.250
+   ff      before  10.238  3.230  3.170  2.935  7.15   14.57    1.263 to 1.286
+   ff      after   10.925  3.049  3.583  2.770  7.55   12.35    1.268 to 1.290
+   ======  ======  ======  =====  =====  =====  =====  =======  ==============
+
+   The ceilings are 10.44, 9.14 and 12.16 GHz at tt, ss and ff (9.76, 8.54
+   and 11.39 before) and the least band span is 22.0 to 22.9%. The first
+   step is no longer always the largest, so every adjacent step was read
+   from the band table. The largest is 6.71% at tt and 6.30% at ss (codes
+   15 to 16) and the first step at ff. At ff, 125 C, 0.665 V with passives
+   0.8 the first step is 7.74% (7.35% before), the least overlap 11.84%
+   and kappa 1.238 to 1.249 /V. The other crossings were not run. The runs
+   took 245, 202, 223 and 222 s of ngspice CPU at tt, ss, ff and that
+   crossing.
+
+   The logic bench at tt (157 s of block runs) then failed 2 of its 24
+   cases. Speed 0.62 at N = 24 locked in band 0 at VCTRL 0.373 V, speed
+   0.55 still ends in CAL_FAIL, and band 31 agrees with the sum of the
+   single-bit steps within 0.17%. Speed 1.6 at N = 16 still misses (band
+   31 gives 4.35 GHz at 0.27 V and 4.10 GHz at 0 V at that speed), and the
+   DN-weak pump seed is the other miss (8.4). The loop bench kept band 8
+   at tt (lock VCTRL 0.341 V) and band 6 at ss (0.335 V), locked at cycle
+   30 and 37 with static phase errors of 2.92 and 12.68 ps (30 and 37,
+   2.89 and 12.74 ps before), drew 1.329 and 1.003 mW and agreed with the
+   model within 1.56 and 1.26%, in 715 and 649 s. The divider bench at ff
+   found no miscounted FB period up to 15.22 GHz on band 0 (275 s). Static
+   +-10 mV supply steps at VCTRL 0.35 V on the band nearest 6.0 GHz (short
+   runs of the ring bench's deck) gave a pushing of 2.30, 4.05 and 0.60
+   GHz/V at tt, ss and ff, against 2.65, 4.40 and 0.95 GHz/V with the old
+   bank. The change was kept. The budget, model, noise and spur benches
+   were not rerun on it.
+
+3.15 Reach of a bank change alone (open)
+   Both speed cases need 3.42:1 between band 0 and band 31 at VHALF at tt,
+   with each case's count at its limit. The first step at ff is about 1.21
+   times that at tt (5.39, 5.92 and 7.15% at ss, tt and ff with the old
+   bank), because the units' switched capacitance grows by about a quarter
+   at the fast corner against band 0's fringe and stage load. With each
+   bit's first step held at 8% at ff, a bank that makes every bit's first
+   step equal to bit 0's reaches at most about 3.3:1 at tt, against 3.13:1
+   for the bank of 3.14. A bank change alone can therefore lock the 0.62
+   case, by placing band 0, but not both cases at once. With the bank of
+   3.14, the 1.6 case alone would need band 0 at or below 8.31 GHz, where
+   the 0.62 case fails.
+
+   Short runs of bands 0 and 1 at VCTRL 0.35 V with the ring bench's deck
+   compared other kinds of unit. The first step's ratio from tt to ff was
+   1.21 for lvt, slvt, rvt and sram PMOS units alike, 1.30 for NMOS units
+   and 1.26 for half PMOS and half NMOS. An always-on PMOS load on each
+   stage (source and drain on VDD) lowers it, since band 0 then carries
+   capacitance that tracks the units. With 8 fins at 210 nm beside units of
+   3, 6, 13, 27 and 56 fins at 210 nm, the ratio was 1.17, with first steps
+   of 6.24% at tt and 7.31% at ff and 3.14:1 at tt. Scaled up to 7.7% at ff,
+   that bank would give about 3.26:1, still short, so it was not built.
+   Locking both cases needs a unit whose step does not grow at the fast
+   corner, more bank bits, or a narrower speed bound in the plan backed by
+   the ring's own corner spread.
+
 4. Detector and dividers
 ------------------------
 
@@ -712,15 +799,19 @@ resized for supply pushing, 3.3) with every cell on transistors.
    at 0.55 of typical then ends in CAL_FAIL as it must.
 
 8.3 Band set narrower than planned (open)
-   The logic bench's plant, fitted at tt, gives 8.76 to 3.15 GHz over the
+   The logic bench's plant, fitted at tt, gave 8.76 to 3.15 GHz over the
    bands at VHALF (2.8:1, against the 4.3:1 that the architecture plans for
-   a speed spread of 0.65 to 1.6). A ring at 1.6 of typical speed cannot
-   reach 4.0 GHz at N = 16 (band 31 gives 4.59 GHz at 0.27 V and 4.33 GHz
-   at 0 V), and one at 0.62 of typical reaches 6.0 GHz at N = 24 only at
-   0.43 V. Both stay listed misses of the logic bench. The ring's own
-   corners spread far less (band floor 0.94 and ceiling 0.87 of tt at ss,
-   1.03 and 1.17 at ff in the sign-off run of commit 5a2e4bb), so the fix is a wider bank
-   ratio, or else a narrower speed bound in the plan backed by that spread.
+   a speed spread of 0.65 to 1.6), so rings at 0.62 of typical speed at
+   N = 24 and at 1.6 at N = 16 both missed. With the bank of 3.14 the bands
+   span 9.38 to 3.00 GHz (3.13:1). The 0.62 case now locks in band 0 at
+   VCTRL 0.373 V, and speed 0.55 still ends in CAL_FAIL. A ring at 1.6 of
+   typical speed still cannot reach 4.0 GHz at N = 16 (band 31 gives 4.35
+   GHz at 0.27 V and 4.10 GHz at 0 V) and stays a listed miss, which a bank
+   change alone cannot also reach (3.15). The ring's own corners spread
+   far less (band floor 0.94 and ceiling 0.87 of tt at ss, 1.03 and 1.17 at
+   ff in the sign-off run of commit 5a2e4bb), so the fix is a narrower
+   speed bound in the plan backed by that spread, or a bank whose step
+   does not grow at the fast corner.
 
 8.4 Trim range short on the DN-weak side (open)
    At tt and 0.35 V the trim moves DN from -41.6% to +26.4% of UP over codes

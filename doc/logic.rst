@@ -387,8 +387,8 @@ runs in Icarus under cocotb, and the reset test of section 6 runs in the
 same bench.
 
 The cases and their results at tt are given in the table below (model
-fitted to the schematic blocks, ``signoff sim signoff/blendt.toml logic
---corner tt``). A case that fails stays in the bench as a listed miss and
+fitted to the schematic blocks with the ring bank of failures document
+3.14, ``signoff sim signoff/blendt.toml logic --corner tt``). A case that fails stays in the bench as a listed miss and
 counts in logic.failures.
 
 .. list-table::
@@ -398,17 +398,16 @@ counts in logic.failures.
    * - Case
      - Result
    * - calibration at N = 16, 20 and 24
-     - lock after 9.76 us, VCTRL 0.352, 0.345 and 0.347 V, TRIM 33
+     - lock after 9.76 us, VCTRL 0.340, 0.348 and 0.340 V, TRIM 33
        against a balance code of 32.0
    * - targets across band steps 0/1 and 1/2, N = 24
-     - lock at VCTRL 0.371 and 0.328 V, band 1
+     - lock at VCTRL 0.373 and 0.326 V, band 1
    * - ring speed 0.55 of typical, N = 24
      - CAL_FAIL, as required
    * - ring speed 0.62 of typical, N = 24
-     - listed miss: band 0 reaches 6.0 GHz only at 0.43 V, so the search
-       raises CAL_FAIL
+     - lock in band 0 at VCTRL 0.373 V
    * - ring speed 1.6 of typical, N = 16
-     - listed miss: band 31 gives 4.59 GHz at 0.27 V and 4.33 GHz at 0 V,
+     - listed miss: band 31 gives 4.35 GHz at 0.27 V and 4.10 GHz at 0 V,
        so 4.0 GHz cannot be reached
    * - FBCLK locked at 0, ±5 and ±20 ps, 100 windows, seams randomised
      - every count 127 to 129, no loss of lock
@@ -422,7 +421,7 @@ counts in logic.failures.
    * - balanced pump, 64 windows after lock
      - TRIM within 1 code of mid
    * - VHALF at 0.3325 and 0.3675 V
-     - lock at VCTRL 0.317 and 0.377 V
+     - lock at VCTRL 0.340 and 0.370 V
    * - FBCLK stopped during the search
      - CAL_FAIL 221 cycles later
    * - FBCLK stopped after lock
