@@ -524,9 +524,13 @@ named in each entry.
    from the band table. The largest is 6.71% at tt and 6.30% at ss (codes
    15 to 16) and the first step at ff. At ff, 125 C, 0.665 V with passives
    0.8 the first step is 7.74% (7.35% before), the least overlap 11.84%
-   and kappa 1.238 to 1.249 /V. The other crossings were not run. The runs
-   took 245, 202, 223 and 222 s of ngspice CPU at tt, ss, ff and that
-   crossing.
+   and kappa 1.238 to 1.249 /V. At ss, -40 C, 0.665 V with passives 1.2
+   kappa is 1.398 to 1.439 /V (1.391 to 1.433 before) and the least
+   overlap 15.76%. At ss_wire2x the floor, ceiling and least overlap are
+   2.575 GHz, 9.077 GHz and 12.99% (2.679, 8.490 and 14.38 before), with a
+   first step of 5.63%. The other two crossings were not run. The ring
+   bench took 245, 202, 223, 259, 222 and 272 s of ngspice CPU at tt, ss,
+   ff, ss_wire2x and the two crossings.
 
    The logic bench at tt (157 s of block runs) then failed 2 of its 24
    cases. Speed 0.62 at N = 24 locked in band 0 at VCTRL 0.373 V, speed
