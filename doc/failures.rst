@@ -994,6 +994,76 @@ resized for supply pushing, 3.3) with every cell on transistors.
    and from 0.0108 to 0.0130 fC between the two runs, under 0.05 ps at the
    output either way.
 
+11.4 Terms of the pushing over the corners
+   Ripple runs of the supply part's oscillator deck (schematic, from a
+   driver outside the project) at the budget bench's lock points put either
+   the bias cell alone or every other cell on the rippled supply. The two
+   terms add up to the whole run's pushing within 0.02 GHz/V at ss and ff,
+   and the totals at tt and at ss, -40 C below are their sums.
+
+   =============  =============  ===============  =======
+   corner         fixed current  ring, V-to-I     total
+                  (GHz/V)        and loads        (GHz/V)
+                                 (GHz/V)
+   =============  =============  ===============  =======
+   tt             +12.43         -9.78            +2.65
+   ss             +11.81         -7.30            +4.50
+   ff             +12.09         -11.66           +0.45
+   ss, -40 C      +15.00         -8.98            +6.03
+   =============  =============  ===============  =======
+
+   The terms do not track. The ring's term is 0.60 of the fixed current's
+   at ss and at ss, -40 C, and 0.96 at ff, so a common scale on the fixed
+   current's term holds +-2.5 GHz/V at tt, ss and ff only between 0.757
+   and 0.830, and with ss, -40 C only between 0.757 and 0.765. The fixed
+   current is VDD less the diode's Vgs across R2, and its relative slope
+   from DC runs of the bias cell (2.45 /V at tt, 2.52 at ss, 2.31 at ff and
+   2.85 at ss, -40 C) is highest at the slow corners, where the ring's term
+   is weakest. With the ripple on the V-to-I alone the pushing is -39 GHz/V
+   at ss and -76 GHz/V at ff, because SP follows the V-to-I's supply while
+   the ring's stays quiet, so the ring's and the V-to-I's shares have no
+   meaning apart.
+
+   DC runs screened other feeds for RBIAS before any ripple run. A
+   resistive tap raises the slope at equal current: a feed of k VDD gives
+   k/(k VDD - Vgs + I/gm), which is above 1/(VDD - Vgs + I/gm) for every k
+   under 1. An NMOS sink on RBIAS gated by VHALF lowered the slope most at
+   ff (1.66 /V at ff against 2.13 at ss with 4 fins), the wrong way. A PMOS
+   slvt diode biased by a resistor to ground and copied into RBIAS kept a
+   slope of 1.9 to 2.4 /V even in weak inversion, where its noise exceeds
+   R2's. A copy of any diode-and-resistor current keeps a slope near
+   1/(VDD - Vgs), so only the lower Vgs of the diode itself (11.6) or a
+   feedback reference (11.5) moves it.
+
+11.5 Copy of the pump reference into RBIAS (attempt 1, not kept)
+   A copy of NBIAS (N33, 16 fins, cascoded on NCAS), folded through a PMOS
+   mirror (96 fins, l=100n) into RBIAS, gave about three quarters of the
+   fixed current, and R2 at 10 kOhm the rest. The reference's current is
+   VDD/2 over R1, which moves 1.38 to 1.62 /V, and DC runs gave a fixed
+   current slope of 1.92 /V at tt, 2.16 at ss, 1.80 at ff and 2.10 at ss,
+   -40 C. The ripple run at ss at the old lock point (band 5, 0.3346 V)
+   gave +3.16 GHz/V, at 6.23 GHz since the fixed current had risen about 5%
+   and the copy was still settling. At ff the ring's frequency tone moved
+   by 435% between the two ripple periods, and the band search from uic ran
+   on drifting frequencies (band 3 with kappa 4.81 /V at ss, no lock point
+   at ff). The copy follows NPG, the reference loop's dominant pole, which
+   had not settled 12 ns after a uic start at ff, while the ring runs begin
+   to measure 0.3 ns after it. The bias cell also has no start-up leg yet
+   (design review finding 24). Not kept.
+
+11.6 Low-threshold fixed-current mirror (attempt 2, not kept)
+   N26 became nmos_slvt at 64 fins and NFIX nmos_slvt at 256 fins, so the
+   ratio of 4 stayed, and R2 became 4 kOhm. The diode's Vgs fell from 0.40
+   to 0.24 V at tt, more of VDD falls across R2, and the fixed current's
+   slope from DC runs became 1.96 /V at tt, 1.97 at ss, 1.89 at ff and
+   2.23 at ss, -40 C. The budget bench (schematic) gave -0.15 GHz/V and
+   1.96 ps at tt and +1.37 GHz/V and 9.23 ps at ss, and ripple runs +1.34
+   GHz/V at ss_wire2x and -1.96 GHz/V at ff. Random jitter rose to 4.03 ps
+   at tt and 4.87 ps at ss (bias and V-to-I 3.35 and 3.91 ps, against 2.65
+   and 3.28). The diode at a quarter of its former density has a higher
+   gm/I, and NFIX copies its noise four times. Not kept, because ss stood
+   0.13 ps under the 5 ps row.
+
 12. Logic flow
 --------------
 
