@@ -151,22 +151,22 @@ C {lab_pin.sym} 540 800 0 0 {name=l100 lab=PDN}
 C {lab_pin.sym} 580 830 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 580 800 0 1 {name=l102 lab=VSS}
 T {power-down clamp} 650 785 0 0 0.15 0.15 {}
-C {pfet.sym} 1020 800 0 0 {name=N25 model=pmos_lvt l=20n nfin=128}
+C {pfet.sym} 1020 800 0 0 {name=N25 model=pmos_lvt l=20n nfin=256}
 C {lab_pin.sym} 1040 770 0 1 {name=l103 lab=NRS}
 C {lab_pin.sym} 1000 800 0 0 {name=l104 lab=PDN}
 C {lab_pin.sym} 1040 830 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 1040 800 0 1 {name=l106 lab=VDD}
-T {128 fins: under 10 mV drop at 0.12 mA} 1110 785 0 0 0.15 0.15 {}
-C {res.sym} 1480 800 0 0 {name=R2 value=\{2.5k*res_scale\}}
+T {256 fins: under 10 mV drop at 0.22 mA} 1110 785 0 0 0.15 0.15 {}
+C {res.sym} 1480 800 0 0 {name=R2 value=\{2k*res_scale\}}
 C {lab_pin.sym} 1480 770 0 0 {name=l107 lab=NRS}
 C {lab_pin.sym} 1480 830 0 0 {name=l108 lab=RBIAS}
-T {about 0.12 mA at tt, eight times the first cut's, for a sqrt(8) lower relative noise at the ring} 1570 785 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 800 0 0 {name=N26 model=nmos_lvt l=40n nfin=16}
+T {about 0.22 mA at tt, half of Ifix, so the noise of R2 and N26 counts half as much in Ifix as at a ratio of 4} 1570 785 0 0 0.15 0.15 {}
+C {nfet.sym} 1940 800 0 0 {name=N26 model=nmos_slvt l=40n nfin=128}
 C {lab_pin.sym} 1960 770 0 1 {name=l109 lab=RBIAS}
 C {lab_pin.sym} 1920 800 0 0 {name=l110 lab=RBIAS}
 C {lab_pin.sym} 1960 830 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1960 800 0 1 {name=l112 lab=VSS}
-T {16 fins: the oscillator's mirror reference, scaled with R2} 2030 785 0 0 0.15 0.15 {}
+T {slvt at low density, so more of VDD falls across R2 and Ifix rises about 2% per 10 mV of VDD, against the ring's own pushing} 2030 785 0 0 0.15 0.15 {}
 C {pfet.sym} 2400 800 0 0 {name=N27 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 2420 770 0 1 {name=l113 lab=NH1}
 C {lab_pin.sym} 2380 800 0 0 {name=l114 lab=PDN}

@@ -9,7 +9,7 @@ T {The ring current is Ifix + Ictl. NFIX copies the RBIAS current and NCTL turns
 T {Both legs are cascoded into the SP diode, and NPM copies the sum into the SN diode.} -400 -355 0 0 0.2 0.2 {}
 T {VCAS sits one NNV gate drop above SP, so the cascode sources follow SP and keep NCTL and NCASC saturated from 0.27 to 0.43 V.} -400 -330 0 0 0.2 0.2 {}
 T {RCAS holds VCAS up while SP is at VDD, so the cell cannot rest at zero current.} -400 -305 0 0 0.2 0.2 {}
-T {The ring's starving gates pass the noise of SN and SP undivided. Every device here is eight times its first size at the same density, so the noise relative to the ring current is sqrt(8) lower.} -400 -280 0 0 0.2 0.2 {}
+T {The ring's starving gates pass the noise of SN and SP undivided. Every device but NFIX is eight times its first size at the same density, so the noise relative to the ring current is sqrt(8) lower.} -400 -280 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -240 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -360 -210 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -180 0 0 {name=p3 lab=VCTRL}
@@ -40,12 +40,12 @@ C {lab_pin.sym} -20 100 0 0 {name=l14 lab=VCAS}
 C {lab_pin.sym} 20 130 0 1 {name=l15 lab=FA}
 C {lab_pin.sym} 20 100 0 1 {name=l16 lab=VSS}
 T {256 fins: FA high enough for NFIX at 125 C} 60 85 0 0 0.15 0.15 {}
-C {nfet.sym} 0 240 0 0 {name=NFIX model=nmos_lvt l=40n nfin=64}
+C {nfet.sym} 0 240 0 0 {name=NFIX model=nmos_slvt l=40n nfin=256}
 C {lab_pin.sym} 20 210 0 1 {name=l17 lab=FA}
 C {lab_pin.sym} -20 240 0 0 {name=l18 lab=RBIAS}
 C {lab_pin.sym} 20 270 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 240 0 1 {name=l20 lab=VSS}
-T {64 fins: four times the bias diode, Ifix near 0.45 mA} 60 225 0 0 0.15 0.15 {}
+T {twice the bias diode N26 and of its kind, Ifix near 0.45 mA} 60 225 0 0 0.15 0.15 {}
 C {nfet.sym} -300 100 0 0 {name=NCASC model=nmos_rvt l=40n nfin=384}
 C {lab_pin.sym} -280 70 0 1 {name=l21 lab=SP}
 C {lab_pin.sym} -320 100 0 0 {name=l22 lab=VCAS}

@@ -964,12 +964,13 @@ resized for supply pushing, 3.3) with every cell on transistors.
    ss, ss -40 C and ss_wire2x because the fixed current's positive supply
    slope outweighs the ring's negative one there (design review finding
    23), and the loop's error transfer of 1.14 to 1.22 at 50 MHz adds to it.
-   The review's static steps at VCTRL 0.35 V gave +2.59, +4.38 and
-   +5.24 GHz/V at tt, ss and ss -40 C, and 22.9 and 27.6 ps in open loop at
-   ss and ss -40 C, 2 to 3% under these. No repair is made yet. The
-   architecture's section 6 gives the two ways: the fixed current's supply
-   slope set so that the sum holds 2.5 GHz/V at every corner, or the ring,
-   the V-to-I and the fixed current's reference on one filtered supply.
+   The review's static steps at VCTRL 0.35 V gave +2.59, +4.38 and +5.24
+   GHz/V at tt, ss and ss -40 C, and 22.9 and 27.6 ps in open loop at ss
+   and ss -40 C, 2 to 3% under these. Entries 11.4 to 11.7 record the
+   repair. The architecture's section 6 gives the two ways: the fixed
+   current's supply slope set so that the sum holds 2.5 GHz/V at every
+   corner, or the ring, the V-to-I and the fixed current's reference on one
+   filtered supply.
 
 11.2 Static steps predict the ripple figure
    The pushing from +-5 mV static steps came within 0.3% of the 50 MHz
@@ -1063,6 +1064,73 @@ resized for supply pushing, 3.3) with every cell on transistors.
    and 3.28). The diode at a quarter of its former density has a higher
    gm/I, and NFIX copies its noise four times. Not kept, because ss stood
    0.13 ps under the 5 ps row.
+
+11.7 Low-threshold mirror at a ratio of 2 (attempt 3, kept)
+   N26 is nmos_slvt at 128 fins and carries half of Ifix (R2 2 kOhm, N25
+   256 fins), and NFIX, nmos_slvt at 256 fins, copies it twice, so the
+   diode's density and the slope of 11.6 stay while the noise of N26 and
+   R2 counts half as much in Ifix. The budget bench (schematic) gave the
+   figures below, with those of the sign-off run of commit 715d068 in
+   parentheses.
+
+   =========  =============  =======  =============  =============  =======  =====
+   corner     pushing        1/(1+G)  supply jitter  random jitter  band     kappa
+              (GHz/V)                 (ps)           (ps)                    (/V)
+   =========  =============  =======  =============  =============  =======  =====
+   tt         -0.15 (+2.65)  1.184    1.93 (17.79)   3.58 (3.46)    8        1.312
+   ss         +1.37 (+4.50)  1.124    9.23 (28.32)   4.37 (4.44)    7 (5)    1.175
+   ff         -1.96 (+0.45)  1.234    13.61 (3.75)   2.81 (2.70)    10 (11)  1.405
+   ss_wire2x  +1.34 (+4.44)  1.124    9.23 (28.15)   4.36 (4.43)    7        1.176
+   =========  =============  =======  =============  =============  =======  =====
+
+   The static steps agree with the ripple within 0.05 GHz/V. A ripple run
+   at ss, -40 C (driver as in 11.4) gave +2.09 GHz/V against +6.03, with a
+   fixed-current term of +11.42 GHz/V. The bias and V-to-I share of the
+   random jitter is 2.78, 3.27, 2.20 and 3.24 ps at the four corners.
+
+   The ring bench (schematic) gave the figures below, with those of the
+   sign-off run of commit 5d9d1aa in parentheses (V-to-I margins from
+   10.8).
+
+   ======  ==============  ==============  ==============  ==============  =========  ============
+   corner  floor (GHz)     ceiling (GHz)   overlap (%)     kappa (/V)      least      V-to-I
+                                                                           span (%)   margin (mV)
+   ======  ==============  ==============  ==============  ==============  =========  ============
+   tt      2.887 (2.845)   9.878 (9.757)   14.78 (15.02)   1.269 to 1.290  22.4       15.6 (15.8)
+   ss      2.909 (2.688)   9.080 (8.543)   12.99 (14.36)   1.134 to 1.143  19.9       8.1 (12.0)
+   ff      2.830 (2.935)   11.08 (11.39)   15.20 (14.57)   1.310 to 1.331  23.1       19.0 (18.7)
+   ======  ==============  ==============  ==============  ==============  =========  ============
+
+   Kappa was 1.286 to 1.306, 1.243 to 1.249 and 1.263 to 1.286 /V before,
+   and the first bank step is 5.92, 5.37 and 7.14%. The loop bench at tt
+   locked at cycle 30 with a static phase error of 2.86 ps, model agreement
+   1.53% and 1.415 mW (cycle 30, 2.89 ps and 1.34 mW before), and at ss at
+   cycle 38 with 13.01 ps, 1.14% and 1.12 mW (cycle 37 and 12.74 ps
+   before).
+
+   The fixed current now follows R2's spread more closely, because the
+   diode's Vgs hardly moves with its current. From DC runs it is 2.3%
+   higher than before at tt, 10.3% at ss, 2.0% at ss, -40 C, 9.3% at ff,
+   125 C, 0.665 V with passives 0.8 and 20% at ss, 125 C with passives 0.8,
+   and 3.0% lower at ff and 8.0% at ff, -40 C, 0.735 V with passives 1.2.
+   That moves the band at 6.0 GHz from 5 to 7 at ss and lowers kappa at ss
+   by 8.5%. At ss, 125 C with passives 0.8 the ring bench gave kappa 0.962
+   to 0.975 /V against the 1.04 /V target, a least span of 16.3% against
+   18%, a floor of 3.876 GHz and a V-to-I margin of -3.2 mV (NCTL at 0.43
+   V), where it gave 1.173 to 1.190 /V, 3.362 GHz and 3.6 mV before, and a
+   ripple run there gave +2.39 GHz/V. At ff, 125 C, 0.665 V with passives
+   0.8 it gave kappa 1.144 to 1.157 /V, a least span of 20.1%, a first step
+   of 7.35% and a V-to-I margin of 4.4 mV (1.236 to 1.247 /V and 7.8 mV
+   before). The crossing at ss, 125 C with passives 0.8 stays open.
+
+   DC runs of other diodes show the trade. At a higher density the diode's
+   Vgs rises with its current and holds the old spread, but the slope rises
+   too. With nmos_slvt l=20n at 16 fins every corner and crossing stays
+   within 3% of the old spread relative to tt at 0.83 of the old slope,
+   which predicts about +2.5 GHz/V at ss. At 24 fins and 1.7 kOhm it holds
+   ss, 125 C with passives 0.8 at the old current, and the slope predicts
+   about +2.2 GHz/V at ss and -2.3 GHz/V at ff. Neither was run through the
+   benches.
 
 12. Logic flow
 --------------
