@@ -1059,12 +1059,13 @@ resized for supply pushing, 3.3) with every cell on transistors.
    ss, ss -40 C and ss_wire2x because the fixed current's positive supply
    slope outweighs the ring's negative one there (design review finding
    23), and the loop's error transfer of 1.14 to 1.22 at 50 MHz adds to it.
-   The review's static steps at VCTRL 0.35 V gave +2.59, +4.38 and
-   +5.24 GHz/V at tt, ss and ss -40 C, and 22.9 and 27.6 ps in open loop at
-   ss and ss -40 C, 2 to 3% under these. No repair is made yet. The
-   architecture's section 6 gives the two ways: the fixed current's supply
-   slope set so that the sum holds 2.5 GHz/V at every corner, or the ring,
-   the V-to-I and the fixed current's reference on one filtered supply.
+   The review's static steps at VCTRL 0.35 V gave +2.59, +4.38 and +5.24
+   GHz/V at tt, ss and ss -40 C, and 22.9 and 27.6 ps in open loop at ss
+   and ss -40 C, 2 to 3% under these. Entries 11.4 to 11.7 record the
+   repair. The architecture's section 6 gives the two ways: the fixed
+   current's supply slope set so that the sum holds 2.5 GHz/V at every
+   corner, or the ring, the V-to-I and the fixed current's reference on one
+   filtered supply.
 
 11.2 Static steps predict the ripple figure
    The pushing from +-5 mV static steps came within 0.3% of the 50 MHz
@@ -1088,6 +1089,143 @@ resized for supply pushing, 3.3) with every cell on transistors.
    balance (0.024 and 0.016 fC). The net charge's 50 MHz tone moved from 0.0066 to 0.0078 fC
    and from 0.0108 to 0.0130 fC between the two runs, under 0.05 ps at the
    output either way.
+
+11.4 Terms of the pushing over the corners
+   Ripple runs of the supply part's oscillator deck (schematic, from a
+   driver outside the project) at the budget bench's lock points put either
+   the bias cell alone or every other cell on the rippled supply. The two
+   terms add up to the whole run's pushing within 0.02 GHz/V at ss and ff,
+   and the totals at tt and at ss, -40 C below are their sums.
+
+   =============  =============  ===============  =======
+   corner         fixed current  ring, V-to-I     total
+                  (GHz/V)        and loads        (GHz/V)
+                                 (GHz/V)
+   =============  =============  ===============  =======
+   tt             +12.43         -9.78            +2.65
+   ss             +11.81         -7.30            +4.50
+   ff             +12.09         -11.66           +0.45
+   ss, -40 C      +15.00         -8.98            +6.03
+   =============  =============  ===============  =======
+
+   The terms do not track. The ring's term is 0.60 of the fixed current's
+   at ss and at ss, -40 C, and 0.96 at ff, so a common scale on the fixed
+   current's term holds +-2.5 GHz/V at tt, ss and ff only between 0.757
+   and 0.830, and with ss, -40 C only between 0.757 and 0.765. The fixed
+   current is VDD less the diode's Vgs across R2, and its relative slope
+   from DC runs of the bias cell (2.45 /V at tt, 2.52 at ss, 2.31 at ff and
+   2.85 at ss, -40 C) is highest at the slow corners, where the ring's term
+   is weakest. With the ripple on the V-to-I alone the pushing is -39 GHz/V
+   at ss and -76 GHz/V at ff, because SP follows the V-to-I's supply while
+   the ring's stays quiet, so the ring's and the V-to-I's shares have no
+   meaning apart.
+
+   DC runs screened other feeds for RBIAS before any ripple run. A
+   resistive tap raises the slope at equal current: a feed of k VDD gives
+   k/(k VDD - Vgs + I/gm), which is above 1/(VDD - Vgs + I/gm) for every k
+   under 1. An NMOS sink on RBIAS gated by VHALF lowered the slope most at
+   ff (1.66 /V at ff against 2.13 at ss with 4 fins), the wrong way. A PMOS
+   slvt diode biased by a resistor to ground and copied into RBIAS kept a
+   slope of 1.9 to 2.4 /V even in weak inversion, where its noise exceeds
+   R2's. A copy of any diode-and-resistor current keeps a slope near
+   1/(VDD - Vgs), so only the lower Vgs of the diode itself (11.6) or a
+   feedback reference (11.5) moves it.
+
+11.5 Copy of the pump reference into RBIAS (attempt 1, not kept)
+   A copy of NBIAS (N33, 16 fins, cascoded on NCAS), folded through a PMOS
+   mirror (96 fins, l=100n) into RBIAS, gave about three quarters of the
+   fixed current, and R2 at 10 kOhm the rest. The reference's current is
+   VDD/2 over R1, which moves 1.38 to 1.62 /V, and DC runs gave a fixed
+   current slope of 1.92 /V at tt, 2.16 at ss, 1.80 at ff and 2.10 at ss,
+   -40 C. The ripple run at ss at the old lock point (band 5, 0.3346 V)
+   gave +3.16 GHz/V, at 6.23 GHz since the fixed current had risen about 5%
+   and the copy was still settling. At ff the ring's frequency tone moved
+   by 435% between the two ripple periods, and the band search from uic ran
+   on drifting frequencies (band 3 with kappa 4.81 /V at ss, no lock point
+   at ff). The copy follows NPG, the reference loop's dominant pole, which
+   had not settled 12 ns after a uic start at ff, while the ring runs begin
+   to measure 0.3 ns after it. The bias cell also has no start-up leg yet
+   (design review finding 24). Not kept.
+
+11.6 Low-threshold fixed-current mirror (attempt 2, not kept)
+   N26 became nmos_slvt at 64 fins and NFIX nmos_slvt at 256 fins, so the
+   ratio of 4 stayed, and R2 became 4 kOhm. The diode's Vgs fell from 0.40
+   to 0.24 V at tt, more of VDD falls across R2, and the fixed current's
+   slope from DC runs became 1.96 /V at tt, 1.97 at ss, 1.89 at ff and
+   2.23 at ss, -40 C. The budget bench (schematic) gave -0.15 GHz/V and
+   1.96 ps at tt and +1.37 GHz/V and 9.23 ps at ss, and ripple runs +1.34
+   GHz/V at ss_wire2x and -1.96 GHz/V at ff. Random jitter rose to 4.03 ps
+   at tt and 4.87 ps at ss (bias and V-to-I 3.35 and 3.91 ps, against 2.65
+   and 3.28). The diode at a quarter of its former density has a higher
+   gm/I, and NFIX copies its noise four times. Not kept, because ss stood
+   0.13 ps under the 5 ps row.
+
+11.7 Low-threshold mirror at a ratio of 2 (attempt 3, kept)
+   N26 is nmos_slvt at 128 fins and carries half of Ifix (R2 2 kOhm, N25
+   256 fins), and NFIX, nmos_slvt at 256 fins, copies it twice, so the
+   diode's density and the slope of 11.6 stay while the noise of N26 and
+   R2 counts half as much in Ifix. The budget bench (schematic) gave the
+   figures below, with those of the sign-off run of commit 715d068 in
+   parentheses.
+
+   =========  =============  =======  =============  =============  =======  =====
+   corner     pushing        1/(1+G)  supply jitter  random jitter  band     kappa
+              (GHz/V)                 (ps)           (ps)                    (/V)
+   =========  =============  =======  =============  =============  =======  =====
+   tt         -0.15 (+2.65)  1.184    1.93 (17.79)   3.58 (3.46)    8        1.312
+   ss         +1.37 (+4.50)  1.124    9.23 (28.32)   4.37 (4.44)    7 (5)    1.175
+   ff         -1.96 (+0.45)  1.234    13.61 (3.75)   2.81 (2.70)    10 (11)  1.405
+   ss_wire2x  +1.34 (+4.44)  1.124    9.23 (28.15)   4.36 (4.43)    7        1.176
+   =========  =============  =======  =============  =============  =======  =====
+
+   The static steps agree with the ripple within 0.05 GHz/V. A ripple run
+   at ss, -40 C (driver as in 11.4) gave +2.09 GHz/V against +6.03, with a
+   fixed-current term of +11.42 GHz/V. The bias and V-to-I share of the
+   random jitter is 2.78, 3.27, 2.20 and 3.24 ps at the four corners.
+
+   The ring bench (schematic) gave the figures below, with those of the
+   sign-off run of commit 5d9d1aa in parentheses (V-to-I margins from
+   10.8).
+
+   ======  ==============  ==============  ==============  ==============  =========  ============
+   corner  floor (GHz)     ceiling (GHz)   overlap (%)     kappa (/V)      least      V-to-I
+                                                                           span (%)   margin (mV)
+   ======  ==============  ==============  ==============  ==============  =========  ============
+   tt      2.887 (2.845)   9.878 (9.757)   14.78 (15.02)   1.269 to 1.290  22.4       15.6 (15.8)
+   ss      2.909 (2.688)   9.080 (8.543)   12.99 (14.36)   1.134 to 1.143  19.9       8.1 (12.0)
+   ff      2.830 (2.935)   11.08 (11.39)   15.20 (14.57)   1.310 to 1.331  23.1       19.0 (18.7)
+   ======  ==============  ==============  ==============  ==============  =========  ============
+
+   Kappa was 1.286 to 1.306, 1.243 to 1.249 and 1.263 to 1.286 /V before,
+   and the first bank step is 5.92, 5.37 and 7.14%. The loop bench at tt
+   locked at cycle 30 with a static phase error of 2.86 ps, model agreement
+   1.53% and 1.415 mW (cycle 30, 2.89 ps and 1.34 mW before), and at ss at
+   cycle 38 with 13.01 ps, 1.14% and 1.12 mW (cycle 37 and 12.74 ps
+   before).
+
+   The fixed current now follows R2's spread more closely, because the
+   diode's Vgs hardly moves with its current. From DC runs it is 2.3%
+   higher than before at tt, 10.3% at ss, 2.0% at ss, -40 C, 9.3% at ff,
+   125 C, 0.665 V with passives 0.8 and 20% at ss, 125 C with passives 0.8,
+   and 3.0% lower at ff and 8.0% at ff, -40 C, 0.735 V with passives 1.2.
+   That moves the band at 6.0 GHz from 5 to 7 at ss and lowers kappa at ss
+   by 8.5%. At ss, 125 C with passives 0.8 the ring bench gave kappa 0.962
+   to 0.975 /V against the 1.04 /V target, a least span of 16.3% against
+   18%, a floor of 3.876 GHz and a V-to-I margin of -3.2 mV (NCTL at 0.43
+   V), where it gave 1.173 to 1.190 /V, 3.362 GHz and 3.6 mV before, and a
+   ripple run there gave +2.39 GHz/V. At ff, 125 C, 0.665 V with passives
+   0.8 it gave kappa 1.144 to 1.157 /V, a least span of 20.1%, a first step
+   of 7.35% and a V-to-I margin of 4.4 mV (1.236 to 1.247 /V and 7.8 mV
+   before). The crossing at ss, 125 C with passives 0.8 stays open.
+
+   DC runs of other diodes show the trade. At a higher density the diode's
+   Vgs rises with its current and holds the old spread, but the slope rises
+   too. With nmos_slvt l=20n at 16 fins every corner and crossing stays
+   within 3% of the old spread relative to tt at 0.83 of the old slope,
+   which predicts about +2.5 GHz/V at ss. At 24 fins and 1.7 kOhm it holds
+   ss, 125 C with passives 0.8 at the old current, and the slope predicts
+   about +2.2 GHz/V at ss and -2.3 GHz/V at ff. Neither was run through the
+   benches.
 
 12. Logic flow
 --------------
