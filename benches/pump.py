@@ -72,6 +72,12 @@ REPLICA = [("rep_up_source", "xc.n64", "xc.nrp", "xc.nrpc"),
 # bit-5 trim units, on at the mid code
 TRIM_UNITS = ["xc.n47", "xc.n48"]
 
+# replica loop opened at the amplifier's replica input for the AC run
+LOOP_BREAK = "N74"
+LOOP_NODE = "VREP"
+LOOP_SWEEP = "dec 40 1e5 1e11"
+LOOP_TRACE = "loopgain"
+
 # output branch currents: UP through its cascode N17, DN through N18
 BRANCHES = {"up": "@n.xc.n17[ids]", "dn": "@n.xc.n18[ids]"}
 TRACES = ["i(vout)", "v(up)", "v(dn)", "v(xc.upbg)", "v(xc.upx)", "v(xc.dng)", "v(xc.dnx)",
@@ -303,6 +309,123 @@ def margins(folder):
     return figures
 
 
+def broken_loop(text):
+    """The netlist with the replica loop opened at the gate of LOOP_BREAK in cell cp.
+
+    A series source of 0 V carries the AC drive, so the operating point is the
+    closed loop's. N74's gate is a few femtofarads against CC1, so it loads the
+    replica node far less than the rest of the loop does at the crossover.
+    """
+    lines = text.splitlines()
+    inside, found, end = False, None, None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "cp"
+        elif keyword == ".ends" and inside:
+            end = index
+            break
+        elif inside and keyword == LOOP_BREAK.lower():
+            if len(words) < 5 or words[2].upper() != LOOP_NODE:
+                raise BenchError(f"{LOOP_BREAK} does not have its gate on {LOOP_NODE}: {line!r}")
+            found = index
+    if found is None or end is None:
+        raise BenchError(f"the netlist holds no cell cp with device {LOOP_BREAK}")
+    words = lines[found].split()
+    words[2] = f"{LOOP_NODE}G"
+    lines[found] = " ".join(words)
+    lines.insert(end, f"vloopbreak {LOOP_NODE}G {LOOP_NODE} dc 0 ac 1")
+    return "\n".join(lines) + "\n"
+
+
+def loop_gain_table(path):
+    """(frequency, complex loop gain) from a wrdata file of the one complex vector."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if len(rows) < 3 or rows[0] != ["frequency", LOOP_TRACE, LOOP_TRACE]:
+        raise BenchError(f"{path} is not a table of frequency and {LOOP_TRACE}")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise BenchError(f"{path} holds a row that does not parse") from None
+    if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a short or non-finite row")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def phase_margin(frequency, gain):
+    """(phase margin in degrees, crossover in Hz) of a loop gain that is positive at DC.
+
+    The crossover is the first fall of |gain| through 1, found in log-log.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
+        raise BenchError("the loop gain is not one value a frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise BenchError("the loop gain holds a non-finite value")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("the loop gain's frequencies do not rise from above 0")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise BenchError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise BenchError(f"the loop gain's phase is {phase[0]:.1f} degrees at the lowest frequency, "
+                         "so the loop does not feed back negatively")
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if falls.size == 0:
+        raise BenchError("the loop gain never falls through 1")
+    k = int(falls[0])
+    low, high = np.log(magnitude[k]), np.log(magnitude[k + 1])
+    share = low / (low - high)
+    log_frequency = np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+    crossing = phase[k] + share * (phase[k + 1] - phase[k])
+    return 180.0 + float(crossing), float(np.exp(log_frequency))
+
+
+def replica_loop(folder):
+    """Phase margin and crossover of the replica loop, pump idle, at every VCTRL point."""
+    header = ngspice.environment_header()
+    netlist = Path(folder) / "broken_loop.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(broken_loop(Path(ngspice.netlist_path()).read_text()))
+    steps, tables = [], {}
+    for voltage in VCTRL_POINTS:
+        tables[voltage] = Path(folder) / f"loop{label(voltage)}.txt"
+        steps += [f"alterparam vctrl={voltage}", "reset", f"ac {LOOP_SWEEP}",
+                  f"let {LOOP_TRACE} = -v(xc.{LOOP_NODE.lower()}) / v(xc.{LOOP_NODE.lower()}g)",
+                  f"wrdata {tables[voltage]} {LOOP_TRACE}"]
+    deck = f"""pump bench replica loop gain
+{header}
+.include "{netlist}"
+.param vctrl=0.35 upon=0 dnon=0
+
+{bias_and_pump(MID_CODE, STATIC_INPUTS)}
+vout out 0 {{vctrl}}
+
+{decks.control("set wr_singlescale", "set wr_vecnames", *steps)}"""
+    ngspice.run(deck, folder, "loop")
+    return loop_figures({voltage: phase_margin(*loop_gain_table(table)) for voltage, table in tables.items()})
+
+
+def loop_figures(results):
+    """Figures from {VCTRL: (phase margin, crossover)}, with the least margin."""
+    if not results:
+        raise BenchError("no replica loop result")
+    figures = {}
+    for voltage, (margin, crossover) in sorted(results.items()):
+        figures[f"replica_loop_pm_{label(voltage)}_deg"] = margin
+        figures[f"replica_loop_crossover_{label(voltage)}_mhz"] = crossover / 1e6
+    figures["replica_loop_pm_min_deg"] = min(margin for margin, _ in results.values())
+    return figures
+
+
 def leakage(folder):
     """Largest current into OUT (nA) with the pump idle at LEAK_TEMP, over the window."""
     points = {f"idle{label(v)}": (v, 0, 0, {"iout": "i(vout)"}) for v in VCTRL_POINTS}
@@ -473,6 +596,9 @@ ARBITER_SWEEP = tuple((index - 7.5) * 1e-12 for index in range(16))
 ARBITER_SPACING = 0.5e-9
 ARBITER_STEP = 2e-12
 PUMP_GATE = "1f"
+# branch currents early and late in the LONG event, inside the shortest reset (545 ps at ff)
+LONG_EARLY = PLATEAU_WINDOW
+LONG_LATE = (400e-12, 500e-12)
 CHECK_LIMIT = 3
 SEED_TRACES = ["i(vout)", BRANCHES["up"], BRANCHES["dn"]]
 
@@ -617,6 +743,10 @@ xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 {voltage}
 
+* The sweep stopped at a two-bit step (code 13 to 14, seed 2, ff) with no
+* operating point; the seed runs' 1 GOhm shunts carry it through.
+.options rshunt=1e9
+
 {decks.control(f"save {BRANCHES['dn']}", f"dc vcode 0 {len(CODES) - 1} 1", f"let idn = {BRANCHES['dn']}",
                "print idn")}"""
 
@@ -662,6 +792,35 @@ def long_charges(plan, charges, down_charges):
     if not found:
         raise BenchError("the run holds no LONG event")
     return found[-1]
+
+
+def long_drift(table, plan):
+    """Change in percent of the UP and DN branch currents from LONG_EARLY to LONG_LATE
+    in the run's last LONG event."""
+    found = [event for event in plan if event["long"] and event["kind"] == "long"]
+    if not found:
+        raise BenchError("the run holds no LONG event")
+    start = found[-1]["start"]
+    width = LONG_EARLY[1] - LONG_EARLY[0]
+    drift = {}
+    for side in ("up", "dn"):
+        current = branch(table, side)
+        early = measure.charge(table["time"], current, start + LONG_EARLY[0], start + LONG_EARLY[1]) / width
+        late = measure.charge(table["time"], current, start + LONG_LATE[0], start + LONG_LATE[1]) / (
+            LONG_LATE[1] - LONG_LATE[0])
+        if early <= 0:
+            raise BenchError(f"the {side} branch carries no current early in the LONG event")
+        drift[side] = 100.0 * (late - early) / early
+    return drift
+
+
+def long_gap(code_pct, code_charge, previous_pct, previous_charge):
+    """Short-pulse balance (%) where the LONG event's charge changes sign, interpolated
+    between the kept code and the code before it."""
+    if (code_charge < 0) == (previous_charge < 0) or code_charge == previous_charge:
+        raise BenchError("the LONG charge does not change sign between the kept code and the one before it")
+    share = previous_charge / (previous_charge - code_charge)
+    return previous_pct + share * (code_pct - previous_pct)
 
 
 def predicted_balance(charge, down_charge, curve, code=MID_CODE):
@@ -750,19 +909,20 @@ def one_seed(folder, seed, netlist_text, vdd):
                                initial[voltage], data)
         ngspice.run(text, folder, name)
         table = measure.read_table(data, SEED_TRACES)
-        return plan, window_charges(table, plan), window_charges(table, plan, BRANCHES["dn"])
+        return plan, window_charges(table, plan), window_charges(table, plan, BRANCHES["dn"]), table
 
     # centre runs: the pulses, then one LONG event at the arbiter's offset
     centre = {}
 
     def centre_run(code):
         if code not in centre:
-            plan, charges, downs = run(CENTRE, code, [(False, MID_KINDS, 0.0), (True, ("long",), offset)])
-            centre[code] = (group_mismatches(plan, charges), long_charges(plan, charges, downs))
+            plan, charges, downs, table = run(CENTRE, code, [(False, MID_KINDS, 0.0), (True, ("long",), offset)])
+            centre[code] = (group_mismatches(plan, charges), long_charges(plan, charges, downs),
+                            long_drift(table, plan))
         return centre[code]
 
     # the walk predicted from the mid code's LONG event and the trim curve
-    _, (charge, down) = centre_run(MID_CODE)
+    _, (charge, down), _ = centre_run(MID_CODE)
     late = charge < 0
     step = -1 if late else 1
     code = walked_code(predicted_balance(charge, down, curve))
@@ -782,7 +942,7 @@ def one_seed(folder, seed, netlist_text, vdd):
     untrimmed = {CENTRE: centre_run(MID_CODE)[0]}
     for voltage in (VCTRL_POINTS[0], VCTRL_POINTS[-1]):
         for chosen, found in ((MID_CODE, untrimmed), (code, trimmed)):
-            plan, charges, _ = run(voltage, chosen, [(False, MID_KINDS, 0.0)])
+            plan, charges, _, _ = run(voltage, chosen, [(False, MID_KINDS, 0.0)])
             found[voltage] = group_mismatches(plan, charges)
 
     steps = np.diff(curve)
@@ -791,6 +951,10 @@ def one_seed(folder, seed, netlist_text, vdd):
             "balance_fc": 1e15 * centre_run(code)[1][0],
             "previous_fc": 1e15 * centre_run(previous)[1][0],
             "previous_pct": centre_run(previous)[0],
+            "gap_pct": long_gap(centre_run(code)[0], centre_run(code)[1][0],
+                                centre_run(previous)[0], centre_run(previous)[1][0]),
+            "long_up_drift_pct": centre_run(code)[2]["up"],
+            "long_dn_drift_pct": centre_run(code)[2]["dn"],
             "monotonic": bool(np.all(near > 0)), "step_min_ua": 1e6 * float(steps.min())}
 
 
@@ -806,10 +970,14 @@ def seed_figures(results):
         figures[f"{name}_long_charge_fc"] = result["balance_fc"]
         figures[f"{name}_previous_long_charge_fc"] = result["previous_fc"]
         figures[f"{name}_previous_code_pct"] = result["previous_pct"]
+        figures[f"{name}_long_gap_pct"] = result["gap_pct"]
+        figures[f"{name}_long_up_drift_pct"] = result["long_up_drift_pct"]
+        figures[f"{name}_long_dn_drift_pct"] = result["long_dn_drift_pct"]
         figures[f"{name}_monotonic"] = int(result["monotonic"])
         figures[f"{name}_curve_step_min_ua"] = result["step_min_ua"]
     figures["mismatch_trimmed_pct"] = abs(worst(v for r in results.values() for v in r["trimmed"].values()))
     figures["mismatch_untrimmed_pct"] = abs(worst(v for r in results.values() for v in r["untrimmed"].values()))
+    figures["mismatch_long_gap_pct"] = worst(r["gap_pct"] for r in results.values())
     return figures
 
 
@@ -833,6 +1001,7 @@ def main():
 
     figures = margins(folder / "op")
     figures["leak_out_125c_na"] = leakage(folder / "op")
+    figures.update(replica_loop(folder / "op"))
     initial = {voltage: initial_state(folder / "op", voltage) for voltage in VCTRL_POINTS}
 
     # codes 31 and 33 give whole-event charges beside the mid code's, the rest currents

@@ -591,31 +591,31 @@ C {lab_pin.sym} 1920 3400 0 0 {name=l356 lab=NTRIM}
 C {lab_pin.sym} 1960 3430 0 1 {name=l357 lab=VSS}
 C {lab_pin.sym} 1960 3400 0 1 {name=l358 lab=VSS}
 T {a quarter of N48} 2030 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 3400 0 0 {name=N73 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 2400 3400 0 0 {name=N73 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 2420 3370 0 1 {name=l359 lab=NAT}
 C {lab_pin.sym} 2380 3400 0 0 {name=l360 lab=NBIAS}
 C {lab_pin.sym} 2420 3430 0 1 {name=l361 lab=VSS}
 C {lab_pin.sym} 2420 3400 0 1 {name=l362 lab=VSS}
-T {amplifier tail from NBIAS} 2490 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 100 3600 0 0 {name=N74 model=nmos_slvt l=40n nfin=8}
+T {amplifier tail from NBIAS, rvt 2 fins: low Vdsat keeps it saturated at 0.27 V} 2490 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 100 3600 0 0 {name=N74 model=nmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 120 3570 0 1 {name=l363 lab=NAD}
 C {lab_pin.sym} 80 3600 0 0 {name=l364 lab=VREP}
 C {lab_pin.sym} 120 3630 0 1 {name=l365 lab=NAT}
 C {lab_pin.sym} 120 3600 0 1 {name=l366 lab=VSS}
-T {input pair, slvt at low density: input range down to 0.27 V} 190 3585 0 0 0.15 0.15 {}
-C {nfet.sym} 560 3600 0 0 {name=N75 model=nmos_slvt l=40n nfin=8}
+T {input pair, 16 fins slvt: offset sigma near 7 mV, input range down to 0.27 V} 190 3585 0 0 0.15 0.15 {}
+C {nfet.sym} 560 3600 0 0 {name=N75 model=nmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 580 3570 0 1 {name=l367 lab=PBIAS}
 C {lab_pin.sym} 540 3600 0 0 {name=l368 lab=OUT}
 C {lab_pin.sym} 580 3630 0 1 {name=l369 lab=NAT}
 C {lab_pin.sym} 580 3600 0 1 {name=l370 lab=VSS}
 T {second input, gate only on OUT} 650 3585 0 0 0.15 0.15 {}
-C {pfet.sym} 1020 3600 0 0 {name=N76 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 1020 3600 0 0 {name=N76 model=pmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 1040 3570 0 1 {name=l371 lab=NAD}
 C {lab_pin.sym} 1000 3600 0 0 {name=l372 lab=NAD}
 C {lab_pin.sym} 1040 3630 0 1 {name=l373 lab=VDD}
 C {lab_pin.sym} 1040 3600 0 1 {name=l374 lab=VDD}
-T {load diode near the UP source's density, so the output rests near PBIAS} 1110 3585 0 0 0.15 0.15 {}
-C {pfet.sym} 1480 3600 0 0 {name=N77 model=pmos_slvt l=40n nfin=1}
+T {load diode, 8 fins lvt: low offset, and its drain rests near PBIAS} 1110 3585 0 0 0.15 0.15 {}
+C {pfet.sym} 1480 3600 0 0 {name=N77 model=pmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 1500 3570 0 1 {name=l375 lab=PBIAS}
 C {lab_pin.sym} 1460 3600 0 0 {name=l376 lab=NAD}
 C {lab_pin.sym} 1500 3630 0 1 {name=l377 lab=VDD}
@@ -697,10 +697,10 @@ C {cap.sym} 1020 4200 0 0 {name=CW48 value=\{wire_cap\}}
 C {lab_pin.sym} 1020 4170 0 0 {name=l419 lab=NTGS}
 C {lab_pin.sym} 1020 4230 0 0 {name=l420 lab=VSS}
 T {wire load} 1035 4185 0 0 0.15 0.15 {}
-C {cap.sym} 1480 4200 0 0 {name=CC1 value=\{100f*cap_scale\}}
+C {cap.sym} 1480 4200 0 0 {name=CC1 value=\{250f*cap_scale\}}
 C {lab_pin.sym} 1480 4170 0 0 {name=l421 lab=PBIAS}
 C {lab_pin.sym} 1480 4230 0 0 {name=l422 lab=VREP}
-T {Miller capacitor: splits the poles of PBIAS and the replica node} 1495 4185 0 0 0.15 0.15 {}
+T {Miller capacitor, 250 fF: 45 degrees or more with passives 0.8, and a replica loop fast enough for the 20 ns pump-off start} 1495 4185 0 0 0.15 0.15 {}
 C {nfet.sym} 1940 4200 0 0 {name=N82 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1960 4170 0 1 {name=l423 lab=VSS}
 C {lab_pin.sym} 1920 4200 0 0 {name=l424 lab=DNG}

@@ -496,6 +496,7 @@ def lead_mismatch(up_fc, down_fc, voltage):
 def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     monkeypatch.setattr(pump, "margins", lambda folder: {"margin_min_mv": 12.0})
     monkeypatch.setattr(pump, "leakage", lambda folder: 7.0)
+    monkeypatch.setattr(pump, "replica_loop", lambda folder: {"replica_loop_pm_min_deg": 52.0})
     monkeypatch.setattr(pump, "initial_state", lambda folder, voltage: "")
     monkeypatch.setattr(pump, "seed_run", lambda folder, vdd: {"mismatch_trimmed_pct": 1.25})
     spacings = {}
@@ -548,6 +549,7 @@ def test_main_figures(bench, monkeypatch, capsys):
     assert figures["mismatch_mid_nominal_0v43_pct"] == pytest.approx(lead_mismatch(3.9, 4.0, 0.43), rel=1e-5)
     assert figures["leak_out_125c_na"] == 7.0
     assert figures["margin_min_mv"] == 12.0
+    assert figures["replica_loop_pm_min_deg"] == 52.0
     assert figures["amp_step_peak_mv"] == pytest.approx(-30.0, abs=0.1)
     # one code moves DN by 0.25 uA of 23.85 uA
     assert figures["mismatch_code_31_pct"] > 0 > figures["mismatch_code_33_pct"]
@@ -799,17 +801,18 @@ def test_worst_bad_input(values):
         pump.worst(values)
 
 
-def seed_result(code, trimmed, untrimmed):
+def seed_result(code, trimmed, untrimmed, gap=0.7):
     return {"code": code, "trimmed": dict(zip(pump.VCTRL_POINTS, trimmed)),
             "untrimmed": dict(zip(pump.VCTRL_POINTS, untrimmed)), "offset": 1.5 * PS,
-            "balance_fc": -0.2, "previous_fc": 0.3, "previous_pct": 1.1, "monotonic": True,
+            "balance_fc": -0.2, "previous_fc": 0.3, "previous_pct": 1.1, "gap_pct": gap,
+            "long_up_drift_pct": -0.1, "long_dn_drift_pct": 1.2, "monotonic": True,
             "step_min_ua": 0.8}
 
 
 @pytest.mark.parametrize("first", [True, False])
 def test_seed_figures_worst_seed_first_and_last(first):
-    results = {1: seed_result(37, (0.3, -2.6, 0.5), (5.3, 5.2, 5.7)),
-               2: seed_result(27, (1.1, 0.2, 0.9), (-13.9, -14.2, -13.0))}
+    results = {1: seed_result(37, (0.3, -2.6, 0.5), (5.3, 5.2, 5.7), gap=-1.4),
+               2: seed_result(27, (1.1, 0.2, 0.9), (-13.9, -14.2, -13.0), gap=0.6)}
     if not first:
         results = {1: results[2], 2: results[1]}
     figures = pump.seed_figures(results)
@@ -819,6 +822,8 @@ def test_seed_figures_worst_seed_first_and_last(first):
     assert figures[f"mismatch_seed{worst_seed:02d}_trimmed_pct"] == pytest.approx(-2.6)
     assert figures[f"mismatch_seed{worst_seed:02d}_code"] == 37
     assert figures[f"mismatch_seed{worst_seed:02d}_arbiter_offset_ps"] == pytest.approx(1.5)
+    assert figures["mismatch_long_gap_pct"] == pytest.approx(-1.4)
+    assert figures[f"mismatch_seed{worst_seed:02d}_long_dn_drift_pct"] == pytest.approx(1.2)
 
 
 def test_seed_figures_missing_point():
@@ -826,3 +831,148 @@ def test_seed_figures_missing_point():
     result["trimmed"][0.43] = math.nan
     with pytest.raises(pump.BenchError):
         pump.seed_figures({1: result})
+
+
+# ----------------------------------------------------------------------------
+# Replica loop gain
+# ----------------------------------------------------------------------------
+def two_pole(frequency, gain, first, second):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def two_pole_margin(gain, first, second):
+    """Crossover and margin of the two-pole loop, by bisection on |T| = 1."""
+    low, high = first, 1e3 * second
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, gain, first, second)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = math.sqrt(low * high)
+    margin = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+    return margin, crossover
+
+
+@pytest.mark.parametrize("second", [2e7, 5e7, 2e8])
+def test_phase_margin_two_pole(second):
+    frequency = np.logspace(5, 11, 241)
+    margin, crossover = pump.phase_margin(frequency, two_pole(frequency, 300.0, 1e5, second))
+    expected_margin, expected_crossover = two_pole_margin(300.0, 1e5, second)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+    assert crossover == pytest.approx(expected_crossover, rel=0.02)
+
+
+def test_phase_margin_positive_feedback_fails():
+    frequency = np.logspace(5, 11, 241)
+    with pytest.raises(pump.BenchError, match="negatively"):
+        pump.phase_margin(frequency, -two_pole(frequency, 300.0, 1e5, 5e7))
+
+
+@pytest.mark.parametrize("gain", [0.5, 1e9])
+def test_phase_margin_without_crossover_fails(gain):
+    frequency = np.logspace(5, 7, 81)
+    with pytest.raises(pump.BenchError):
+        pump.phase_margin(frequency, two_pole(frequency, gain, 1e12, 1e13))
+
+
+def test_phase_margin_non_finite_fails():
+    frequency = np.logspace(5, 11, 241)
+    gain = two_pole(frequency, 300.0, 1e5, 5e7)
+    gain[40] = complex(math.nan, 0)
+    with pytest.raises(pump.BenchError):
+        pump.phase_margin(frequency, gain)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_figures_least_margin_both_orders(order):
+    results = dict(list({0.27: (61.0, 14e6), 0.35: (47.5, 17e6), 0.43: (55.0, 16e6)}.items())[::order])
+    figures = pump.loop_figures(results)
+    assert figures["replica_loop_pm_min_deg"] == pytest.approx(47.5)
+    assert figures["replica_loop_crossover_0v35_mhz"] == pytest.approx(17.0)
+
+
+def test_loop_figures_empty_fails():
+    with pytest.raises(pump.BenchError):
+        pump.loop_figures({})
+
+
+def test_broken_loop_opens_the_amplifier_input_in_cp_only():
+    text = pump.broken_loop((CASES / "pump_loop_cells.spice").read_text())
+    lines = text.splitlines()
+    assert "N74 NAD VREPG NAT VSS nmos_slvt l=40n nfin=16" in lines
+    assert "N74 A VREP B B nmos_lvt l=20n nfin=1" in lines
+    source = lines.index("vloopbreak VREPG VREP dc 0 ac 1")
+    assert lines[source + 1] == ".ends"
+    assert source < lines.index(".subckt other A B")
+
+
+@pytest.mark.parametrize("text", ["* no cells\n", ".subckt cp A B\nN75 PBIAS OUT NAT VSS nmos_slvt\n.ends\n",
+                                  ".subckt cp A B\nN74 NAD OUT NAT VSS nmos_slvt\n.ends\n"])
+def test_broken_loop_without_the_amplifier_input_fails(text):
+    with pytest.raises(pump.BenchError):
+        pump.broken_loop(text)
+
+
+def test_loop_gain_table_reads_complex_values(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(" frequency loopgain loopgain\n 1e5 200 -1\n 1e6 20 -30\n 1e7 0.5 -2\n")
+    frequency, gain = pump.loop_gain_table(path)
+    assert list(frequency) == [1e5, 1e6, 1e7]
+    assert gain[1] == complex(20, -30)
+
+
+@pytest.mark.parametrize("name", ["pump_loop_garbled.txt", "no_such_file.txt"])
+def test_loop_gain_table_bad_input_fails(name):
+    with pytest.raises(pump.BenchError):
+        pump.loop_gain_table(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# LONG event against the short pulses
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("previous_charge, code_charge", [(0.3, -0.1), (-0.3, 0.1)])
+def test_long_gap_interpolates_to_the_sign_change(previous_charge, code_charge):
+    # three quarters of the way from the code before to the kept code
+    assert pump.long_gap(0.4, code_charge, 1.6, previous_charge) == pytest.approx(1.6 - 0.75 * 1.2)
+
+
+@pytest.mark.parametrize("charges", [(0.3, 0.1), (-0.2, -0.4), (0.0, 0.0)])
+def test_long_gap_without_a_sign_change_fails(charges):
+    with pytest.raises(pump.BenchError):
+        pump.long_gap(0.4, charges[1], 1.6, charges[0])
+
+
+def long_table(up_early, up_late, dn_early, dn_late):
+    """An UP and a DN branch stepping from their early to their late currents at 300 ps."""
+    plan, _, _ = pump.schedule([(False, ("prime",), 0.0), (True, ("long",), 1 * PS)])
+    start = plan[-1]["start"]
+    time = np.arange(0.0, start + 1e-9, 1 * PS)
+    late = time >= start + 300 * PS
+    inside = (time >= start) & (time < start + 600 * PS)
+    up = np.where(late, up_late, up_early) * inside
+    dn = np.where(late, dn_late, dn_early) * inside
+    return {"time": time, "i(vout)": dn - up, pump.BRANCHES["up"]: -up, pump.BRANCHES["dn"]: dn}, plan
+
+
+@pytest.mark.parametrize("rising", ["up", "dn"])
+def test_long_drift_names_the_branch_that_moves(rising):
+    currents = {"up": (80e-6, 80e-6), "dn": (78e-6, 78e-6)}
+    currents[rising] = (currents[rising][0], currents[rising][0] * 1.02)
+    table, plan = long_table(*currents["up"], *currents["dn"])
+    drift = pump.long_drift(table, plan)
+    other = "dn" if rising == "up" else "up"
+    assert drift[rising] == pytest.approx(2.0, abs=1e-6)
+    assert drift[other] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_long_drift_without_a_long_event_fails():
+    table, plan = long_table(80e-6, 80e-6, 78e-6, 78e-6)
+    with pytest.raises(pump.BenchError):
+        pump.long_drift(table, plan[:1])
+
+
+def test_long_drift_without_current_fails():
+    table, plan = long_table(0.0, 0.0, 78e-6, 78e-6)
+    with pytest.raises(pump.BenchError):
+        pump.long_drift(table, plan)
