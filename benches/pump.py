@@ -2,7 +2,7 @@
 # ============================================================================
 # pump.py    Charge pump trim and matching bench
 # ============================================================================
-"""Pump currents, trim curve, charge mismatch, stack margins and mismatch seeds at one corner."""
+"""Pump currents, trim curve, charge mismatch, stack margins, replica loop margin and mismatch seeds at one corner."""
 
 import math
 import os

@@ -392,6 +392,119 @@ named in each entry.
    must hold NTD against the code, or drive N55 without loading the DN
    path's gate driver.
 
+2.39 Replica amplifier offset and loop margin (attempt 1, kept)
+   Seed 3 missed pump_mismatch at ss with -0.40, 0.57 and 3.90% at 0.27,
+   0.35 and 0.43 V, because the amplifier's VREP - VCTRL offset spread its
+   balance across the window (design review finding 25). The amplifier now
+   has a 16-fin input pair (was 8), 8-fin lvt loads (were 1-fin slvt), a
+   2-fin rvt tail (was a 1-fin lvt device) and a CC1 of 250 fF (was
+   100 fF). With the old sizes the tail sat 21 mV into triode at 0.27 V and
+   N74 9 mV at 0.43 V at ss, and the new pair and loads on the old tail left
+   the tail 18 and 30 mV into triode at 0.27 V at tt and ff. The rvt tail's
+   lower Vdsat cures it. In the pump bench the least amplifier margin is
+   22.2 mV at tt, 28.5 mV at ss and 15.3 mV at ff (the tail at 0.27 V at
+   tt and ff, N75 at 0.43 V at ss). The lvt loads bring NAD near PBIAS, and
+   the nominal offset at ss fell from +2.4 to +5.9 mV to -1.2 to -2.3 mV
+   over the window (operating points, schematic). The nominal balance
+   stayed centred with no change to the replica (-0.22, 0.52 and -0.32% at
+   ss), so it was not re-centred. Seed 3 now keeps code 31 and reads 1.54,
+   2.36 and 1.66%. The pump bench gave the figures below, with the
+   ten-seed mismatch of the release before in parentheses.
+
+   =========  ===========  ==========  ========  ======  =======  =========  ========
+   corner     mismatch     untrimmed   LONG gap  Icp R1  replica  crossover  ngspice
+              (%)          (%)         (%)       (V)     margin   at 0.35 V  CPU (s)
+                                                         (deg)    (MHz)
+   =========  ===========  ==========  ========  ======  =======  =========  ========
+   tt         2.03 (1.95)  13.99       1.28      0.198   60.6     48.4       775
+   ss         2.36 (3.90)  12.12       1.60      0.180   62.6     27.7       616
+   ff         1.03 (1.65)  15.21       1.24      0.213   54.0     86.6       692
+   ss_wire2x  2.31 (2.87)  12.28       1.64      0.180   62.5     27.7       819
+   =========  ===========  ==========  ========  ======  =======  =========  ========
+
+   Icp R1 and every skew moved by under 0.001 V and 0.05 ps, and every
+   seed run converged once the trim sweep had the shunts of 2.41. The trim
+   range stays short at the slow corners (+27.77% at ss and +27.73% at
+   ss_wire2x), which 2.43 takes up. The nominal balance at 0.43 V at
+   ss_wire2x is -1.42% (was -0.58%), and the window residue there reaches
+   -2.71% on seed 4. The replica's step settles in 10.5, 11.9, 7.2 and
+   11.9 ns at tt, ss, ff and ss_wire2x (8.6, 10.4, 7.2 and 10.4 ns).
+
+2.40 Replica loop too slow for the pump-off start
+   The phase margin of the replica loop, broken at N74's gate with the
+   pump idle (AC run, schematic), was 33.0 to 41.7 degrees at ff, 43.1 to
+   49.8 at tt and 54.2 to 61.8 at ss with the old amplifier. The sizes of
+   2.39 with CC1 at 500 fF gave 62 to 69 degrees, but the crossover fell to
+   14 MHz at ss, PBIAS was still -1.818 mV from its operating point at the
+   loop bench's first counted REF edge (20.47 ns), and the loop bench
+   stopped on its 1 mV check. With 250 fF the crossover is 27.7 MHz and
+   the margin 62.6 degrees at ss, the least margin is 54.0 degrees at ff
+   and 46.4 degrees at ss, 125 C with passives 0.8 (AC runs), and PBIAS is
+   -0.054 mV off at that edge. The loop bench at ss then locked at cycle 37
+   with a static phase error of 12.64 ps and a model error of 1.25%. The
+   pump bench prints the margin at every VCTRL point.
+
+2.41 Trim sweep without an operating point at ff
+   The first ff run of 2.39 stopped in seed 2's DC trim sweep at the step
+   from code 13 to 14, where two bits change, with "Transient op failed"
+   after every gmin and source step. The seeds' transients carry 1 GOhm
+   from every node to ground (2.25), and the sweep now does as well. It
+   then runs all 64 codes and moves Idn by 4 to 8 nA, about 0.5% of a step.
+
+2.42 LONG event against the short pulses (attempt 2 not made)
+   At ss every seed kept a code whose short-pulse balance, interpolated to
+   where the LONG event's charge changes sign, was +0.52 to +1.60% (pump
+   bench, 2.39), and at tt +0.25 to +1.28%. The bench now prints that gap
+   and the drift of each branch current from 110-210 ps to 400-500 ps into
+   the LONG event. At ss the DN branch rises 1.2% through the event and UP
+   stays within 0.05% (seed 3). A run of the bench's centre deck with the
+   DN path's nodes saved (nominal devices, ss, schematic) splits the rise
+   of DN from 74.0 to 75.5 uA between 100 and 600 ps into two parts. N19
+   follows NBIAS back up from a 2.3 mV kick as NodeN falls, and the trim
+   share through N55 rises from 30.5 to 31.4 uA as the units settle from
+   a 13 mV step of NTD, because the dump node (NDUMP, 191.7 mV) sits 36 mV
+   above the level of NX with DN on (155.8 mV). Four times the NBIAS decoupling cut
+   the NBIAS kick to 0.6 mV and a 12-fin N58 made NTD's step 3 mV, after
+   which DN moved 0.3% from 100 to 600 ps. The same change moved the
+   nominal balance by about -1% at every corner (-1.47 to -1.56% at ff) and
+   the coincident charge at 0.35 V from -0.048 to -0.186 fC at tt and from
+   0.015 to -0.142 fC at ff, since the DN pulse no longer starts short.
+   Because ss met the row after 2.39, no such change was made. A fix of the
+   gap needs the coincident charge retuned with it.
+
+2.43 Trim range from a wider steering switch (attempt 3, not kept)
+   After 2.39 the bench's trim range was -38.9 to +27.8% at ss, and the DC
+   sweep of the codes with DN held on gave -38.5 to +25.1% there, with NTD
+   falling from 137.4 mV at code 32 to 109.6 mV at code 63 (nominal
+   devices, schematic). The trial widened N55 from 16 to 40 fins and its
+   replica copy N69 from 4 to 10, and took the 24-fin dummy N82 off DNG,
+   so DNG's driver carries the same gate load as before. Alone, that made
+   the DN turn-off 0.9 ps later at ss (turn-off skew -1.97 ps at 0.35 V in
+   the bench's mid-code deck), because the wider switch conducts further
+   down DNG's fall, so N5 went to 26 nm to turn UP off as late. In DC the
+   range became -39.6 to +28.4% at ss and NTD fell to 122.2 mV at code 63.
+   The pump bench then gave the figures below, each with the figure of
+   2.39 in parentheses (skews and the move per code at 0.35 V, coincident
+   charge at 0.27 V).
+
+   =========  ===========  ===========  =============  =============  =============  ===========
+   corner     mismatch     range high   Icp R1         turn-on skew   coincident     one code
+              (%)          (%)          (V)            (ps)           charge (fC)    (%)
+   =========  ===========  ===========  =============  =============  =============  ===========
+   tt         1.76 (2.03)  34.5 (29.6)  0.203 (0.198)  1.61 (1.27)    0.119 (0.056)  1.62 (1.43)
+   ss         1.86 (2.36)  32.2 (27.8)  0.183 (0.180)  1.53 (0.95)    0.269 (0.190)  1.64 (1.45)
+   ff         0.93 (1.03)  36.2 (30.7)  0.218 (0.213)  1.52 (1.31)    0.177 (0.086)  1.60 (1.41)
+   ss_wire2x  1.92 (2.31)  32.1 (27.7)  0.183 (0.180)  1.34 (0.70)    0.276 (0.197)  1.73 (1.54)
+   =========  ===========  ===========  =============  =============  =============  ===========
+
+   The turn-off skew at 0.35 V was -0.87, -0.99, -0.63 and -2.14 ps
+   (-0.59, -1.00, -0.54 and -2.15 ps). Icp rose 2% with NTD, which takes
+   Icp R1 at ff over 0.216 V, the coincident charge at 0.27 V now misses
+   0.1 fC at tt and ff, where it met it, and the turn-on skew grew by 0.2
+   to 0.6 ps, so the trial was not kept. NX itself falls 49 mV from code 0
+   to code 63 at ss, as the DN cascode carries more current, so a steering
+   switch alone cannot hold NTD against the code.
+
 3. Oscillator
 -------------
 

@@ -914,6 +914,30 @@ def test_broken_loop_without_the_amplifier_input_fails(text):
         pump.broken_loop(text)
 
 
+def test_replica_loop_reads_each_point_of_its_deck(bench, monkeypatch):
+    (bench / "cells.spice").write_text((CASES / "pump_loop_cells.spice").read_text())
+    frequency = np.logspace(5, 11, 241)
+    second = {0.27: 2e7, 0.35: 5e7, 0.43: 2e8}
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        for voltage, path in re.findall(r"alterparam vctrl=(\S+)\n.*?wrdata (\S+) loopgain", text, re.S):
+            gain = two_pole(frequency, 300.0, 1e5, second[float(voltage)])
+            rows = [" frequency loopgain loopgain"] + [f" {f:.8e} {g.real:.8e} {g.imag:.8e}"
+                                                         for f, g in zip(frequency, gain)]
+            Path(path).write_text("\n".join(rows) + "\n")
+        return ""
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    figures = pump.replica_loop(bench / "op")
+    assert "vloopbreak VREPG VREP dc 0 ac 1" in (bench / "op" / "broken_loop.spice").read_text()
+    assert len(decks) == 1 and decks[0].count("ac dec 40 1e5 1e11") == 3
+    for voltage in pump.VCTRL_POINTS:
+        expected = two_pole_margin(300.0, 1e5, second[voltage])[0]
+        assert figures[f"replica_loop_pm_{pump.label(voltage)}_deg"] == pytest.approx(expected, abs=0.3)
+    assert figures["replica_loop_pm_min_deg"] == pytest.approx(two_pole_margin(300.0, 1e5, 2e7)[0], abs=0.3)
+
+
 def test_loop_gain_table_reads_complex_values(tmp_path):
     path = tmp_path / "loop.txt"
     path.write_text(" frequency loopgain loopgain\n 1e5 200 -1\n 1e6 20 -30\n 1e7 0.5 -2\n")

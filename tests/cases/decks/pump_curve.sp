@@ -37,6 +37,10 @@ rdnb dnbsource dnb 1k
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 0.35
 
+* The sweep stopped at a two-bit step (code 13 to 14, seed 2, ff) with no
+* operating point; the seed runs' 1 GOhm shunts carry it through.
+.options rshunt=1e9
+
 .control
 save @n.xc.n18[ids]
 dc vcode 0 63 1
