@@ -63,6 +63,24 @@ def period_cycles(clock_edges, divided_edges):
     return np.diff(phase)
 
 
+def judged_edges(clock_edges, divided_edges):
+    """The divided edges that the clock record spans.
+
+    An FB edge lags the clock edge that caused it by the divider's latency,
+    so the record can end between the two. Only one such edge is dropped,
+    because a second one would need a divided period shorter than one clock
+    period.
+    """
+    clock = np.asarray(clock_edges, dtype=float)
+    divided = np.asarray(divided_edges, dtype=float)
+    if clock.ndim != 1 or clock.size < 2:
+        raise measure.MeasureError(f"{clock.size} clock edges, need at least 2")
+    late = int(np.count_nonzero(divided > clock[-1]))
+    if late > 1:
+        raise measure.MeasureError(f"{late} divided edges after the last clock edge")
+    return divided[:divided.size - late]
+
+
 def miscounts(cycles, ratio):
     """Indices of the periods whose nearest whole number of clock periods is not the ratio."""
     if int(ratio) != ratio or ratio < 1:
@@ -163,9 +181,12 @@ def run_ratio(ratio, select0, select1, folder, header, netlist, vdd):
     if divided.size < LEAST_PERIODS + 1:
         raise BenchError(f"divide by {ratio}: {divided.size} FB edges after the start-up, "
                          f"need {LEAST_PERIODS + 1}")
+    taps = {tap: measure.crossings(time, table[tap], vdd / 2, "rise") for tap in ("v(p2)", "v(prescale)")}
+    for edges in taps.values():
+        divided = judged_edges(edges, divided)
+
     bad = set()
-    for tap in ("v(p2)", "v(prescale)"):
-        edges = measure.crossings(time, table[tap], vdd / 2, "rise")
+    for tap, edges in taps.items():
         cycles = period_cycles(edges, divided)
         for k in miscounts(cycles, ratio):
             bad.add(k)

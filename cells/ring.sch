@@ -85,8 +85,8 @@ C {lab_pin.sym} -20 900 0 0 {name=l38 lab=P1}
 C {lab_pin.sym} 20 930 0 1 {name=l39 lab=BD4}
 C {lab_pin.sym} 20 900 0 1 {name=l40 lab=VDD}
 T {55 fins: bit 4's unit with CU14} 60 885 0 0 0.15 0.15 {}
-C {cap.sym} 400 380 0 0 {name=CU10 value=\{0.588f*cap_scale\}}
-T {bit 0's capacitor: 0.588 fF puts band 31 at 2.58 GHz at VHALF at tt} 415 360 0 0 0.15 0.15 {}
+C {cap.sym} 400 380 0 0 {name=CU10 value=\{0.612f*cap_scale\}}
+T {bit 0's capacitor: 0.612 fF puts band 31 at 2.58 GHz at VHALF at tt} 415 360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 350 0 0 {name=lu10a lab=P1}
 C {lab_pin.sym} 400 410 0 0 {name=lu10b lab=X10}
 C {nfet.sym} 650 380 0 0 {name=NU10 model=nmos_lvt l=20n nfin=1}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 630 380 0 0 {name=lu10d lab=BD0}
 C {lab_pin.sym} 670 410 0 1 {name=lu10e lab=VSS}
 C {lab_pin.sym} 670 380 0 1 {name=lu10f lab=VSS}
 T {1 fin: on resistance small against the edge} 710 365 0 0 0.15 0.15 {}
-C {cap.sym} 400 510 0 0 {name=CU11 value=\{1.27f*cap_scale\}}
+C {cap.sym} 400 510 0 0 {name=CU11 value=\{1.32f*cap_scale\}}
 T {bit 1's capacitor: its first step near bit 0's} 415 490 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 480 0 0 {name=lu11a lab=P1}
 C {lab_pin.sym} 400 540 0 0 {name=lu11b lab=X11}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 630 510 0 0 {name=lu11d lab=BD1}
 C {lab_pin.sym} 670 540 0 1 {name=lu11e lab=VSS}
 C {lab_pin.sym} 670 510 0 1 {name=lu11f lab=VSS}
 T {2 fins} 710 495 0 0 0.15 0.15 {}
-C {cap.sym} 400 640 0 0 {name=CU12 value=\{2.54f*cap_scale\}}
+C {cap.sym} 400 640 0 0 {name=CU12 value=\{2.64f*cap_scale\}}
 T {bit 2's capacitor: its first step near bit 0's} 415 620 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 610 0 0 {name=lu12a lab=P1}
 C {lab_pin.sym} 400 670 0 0 {name=lu12b lab=X12}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 630 640 0 0 {name=lu12d lab=BD2}
 C {lab_pin.sym} 670 670 0 1 {name=lu12e lab=VSS}
 C {lab_pin.sym} 670 640 0 1 {name=lu12f lab=VSS}
 T {4 fins} 710 625 0 0 0.15 0.15 {}
-C {cap.sym} 400 770 0 0 {name=CU13 value=\{5.22f*cap_scale\}}
+C {cap.sym} 400 770 0 0 {name=CU13 value=\{5.43f*cap_scale\}}
 T {bit 3's capacitor: its first step near bit 0's} 415 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 740 0 0 {name=lu13a lab=P1}
 C {lab_pin.sym} 400 800 0 0 {name=lu13b lab=X13}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 630 770 0 0 {name=lu13d lab=BD3}
 C {lab_pin.sym} 670 800 0 1 {name=lu13e lab=VSS}
 C {lab_pin.sym} 670 770 0 1 {name=lu13f lab=VSS}
 T {9 fins} 710 755 0 0 0.15 0.15 {}
-C {cap.sym} 400 900 0 0 {name=CU14 value=\{10.98f*cap_scale\}}
+C {cap.sym} 400 900 0 0 {name=CU14 value=\{11.42f*cap_scale\}}
 T {bit 4's capacitor: its first step near bit 0's} 415 880 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 870 0 0 {name=lu14a lab=P1}
 C {lab_pin.sym} 400 930 0 0 {name=lu14b lab=X14}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 980 900 0 0 {name=l78 lab=P2}
 C {lab_pin.sym} 1020 930 0 1 {name=l79 lab=BD4}
 C {lab_pin.sym} 1020 900 0 1 {name=l80 lab=VDD}
 T {as NB14} 1060 885 0 0 0.15 0.15 {}
-C {cap.sym} 1400 380 0 0 {name=CU20 value=\{0.588f*cap_scale\}}
+C {cap.sym} 1400 380 0 0 {name=CU20 value=\{0.612f*cap_scale\}}
 C {lab_pin.sym} 1400 350 0 0 {name=lu20a lab=P2}
 C {lab_pin.sym} 1400 410 0 0 {name=lu20b lab=X20}
 C {nfet.sym} 1650 380 0 0 {name=NU20 model=nmos_lvt l=20n nfin=1}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1630 380 0 0 {name=lu20d lab=BD0}
 C {lab_pin.sym} 1670 410 0 1 {name=lu20e lab=VSS}
 C {lab_pin.sym} 1670 380 0 1 {name=lu20f lab=VSS}
 T {as CU10 and NU10} 1710 365 0 0 0.15 0.15 {}
-C {cap.sym} 1400 510 0 0 {name=CU21 value=\{1.27f*cap_scale\}}
+C {cap.sym} 1400 510 0 0 {name=CU21 value=\{1.32f*cap_scale\}}
 C {lab_pin.sym} 1400 480 0 0 {name=lu21a lab=P2}
 C {lab_pin.sym} 1400 540 0 0 {name=lu21b lab=X21}
 C {nfet.sym} 1650 510 0 0 {name=NU21 model=nmos_lvt l=20n nfin=2}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1630 510 0 0 {name=lu21d lab=BD1}
 C {lab_pin.sym} 1670 540 0 1 {name=lu21e lab=VSS}
 C {lab_pin.sym} 1670 510 0 1 {name=lu21f lab=VSS}
 T {as CU11 and NU11} 1710 495 0 0 0.15 0.15 {}
-C {cap.sym} 1400 640 0 0 {name=CU22 value=\{2.54f*cap_scale\}}
+C {cap.sym} 1400 640 0 0 {name=CU22 value=\{2.64f*cap_scale\}}
 C {lab_pin.sym} 1400 610 0 0 {name=lu22a lab=P2}
 C {lab_pin.sym} 1400 670 0 0 {name=lu22b lab=X22}
 C {nfet.sym} 1650 640 0 0 {name=NU22 model=nmos_lvt l=20n nfin=4}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1630 640 0 0 {name=lu22d lab=BD2}
 C {lab_pin.sym} 1670 670 0 1 {name=lu22e lab=VSS}
 C {lab_pin.sym} 1670 640 0 1 {name=lu22f lab=VSS}
 T {as CU12 and NU12} 1710 625 0 0 0.15 0.15 {}
-C {cap.sym} 1400 770 0 0 {name=CU23 value=\{5.22f*cap_scale\}}
+C {cap.sym} 1400 770 0 0 {name=CU23 value=\{5.43f*cap_scale\}}
 C {lab_pin.sym} 1400 740 0 0 {name=lu23a lab=P2}
 C {lab_pin.sym} 1400 800 0 0 {name=lu23b lab=X23}
 C {nfet.sym} 1650 770 0 0 {name=NU23 model=nmos_lvt l=20n nfin=9}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 1630 770 0 0 {name=lu23d lab=BD3}
 C {lab_pin.sym} 1670 800 0 1 {name=lu23e lab=VSS}
 C {lab_pin.sym} 1670 770 0 1 {name=lu23f lab=VSS}
 T {as CU13 and NU13} 1710 755 0 0 0.15 0.15 {}
-C {cap.sym} 1400 900 0 0 {name=CU24 value=\{10.98f*cap_scale\}}
+C {cap.sym} 1400 900 0 0 {name=CU24 value=\{11.42f*cap_scale\}}
 C {lab_pin.sym} 1400 870 0 0 {name=lu24a lab=P2}
 C {lab_pin.sym} 1400 930 0 0 {name=lu24b lab=X24}
 C {nfet.sym} 1650 900 0 0 {name=NU24 model=nmos_lvt l=20n nfin=18}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=P3}
 C {lab_pin.sym} 2020 930 0 1 {name=l119 lab=BD4}
 C {lab_pin.sym} 2020 900 0 1 {name=l120 lab=VDD}
 T {as NB14} 2060 885 0 0 0.15 0.15 {}
-C {cap.sym} 2400 380 0 0 {name=CU30 value=\{0.588f*cap_scale\}}
+C {cap.sym} 2400 380 0 0 {name=CU30 value=\{0.612f*cap_scale\}}
 C {lab_pin.sym} 2400 350 0 0 {name=lu30a lab=P3}
 C {lab_pin.sym} 2400 410 0 0 {name=lu30b lab=X30}
 C {nfet.sym} 2650 380 0 0 {name=NU30 model=nmos_lvt l=20n nfin=1}
@@ -321,7 +321,7 @@ C {lab_pin.sym} 2630 380 0 0 {name=lu30d lab=BD0}
 C {lab_pin.sym} 2670 410 0 1 {name=lu30e lab=VSS}
 C {lab_pin.sym} 2670 380 0 1 {name=lu30f lab=VSS}
 T {as CU10 and NU10} 2710 365 0 0 0.15 0.15 {}
-C {cap.sym} 2400 510 0 0 {name=CU31 value=\{1.27f*cap_scale\}}
+C {cap.sym} 2400 510 0 0 {name=CU31 value=\{1.32f*cap_scale\}}
 C {lab_pin.sym} 2400 480 0 0 {name=lu31a lab=P3}
 C {lab_pin.sym} 2400 540 0 0 {name=lu31b lab=X31}
 C {nfet.sym} 2650 510 0 0 {name=NU31 model=nmos_lvt l=20n nfin=2}
@@ -330,7 +330,7 @@ C {lab_pin.sym} 2630 510 0 0 {name=lu31d lab=BD1}
 C {lab_pin.sym} 2670 540 0 1 {name=lu31e lab=VSS}
 C {lab_pin.sym} 2670 510 0 1 {name=lu31f lab=VSS}
 T {as CU11 and NU11} 2710 495 0 0 0.15 0.15 {}
-C {cap.sym} 2400 640 0 0 {name=CU32 value=\{2.54f*cap_scale\}}
+C {cap.sym} 2400 640 0 0 {name=CU32 value=\{2.64f*cap_scale\}}
 C {lab_pin.sym} 2400 610 0 0 {name=lu32a lab=P3}
 C {lab_pin.sym} 2400 670 0 0 {name=lu32b lab=X32}
 C {nfet.sym} 2650 640 0 0 {name=NU32 model=nmos_lvt l=20n nfin=4}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 2630 640 0 0 {name=lu32d lab=BD2}
 C {lab_pin.sym} 2670 670 0 1 {name=lu32e lab=VSS}
 C {lab_pin.sym} 2670 640 0 1 {name=lu32f lab=VSS}
 T {as CU12 and NU12} 2710 625 0 0 0.15 0.15 {}
-C {cap.sym} 2400 770 0 0 {name=CU33 value=\{5.22f*cap_scale\}}
+C {cap.sym} 2400 770 0 0 {name=CU33 value=\{5.43f*cap_scale\}}
 C {lab_pin.sym} 2400 740 0 0 {name=lu33a lab=P3}
 C {lab_pin.sym} 2400 800 0 0 {name=lu33b lab=X33}
 C {nfet.sym} 2650 770 0 0 {name=NU33 model=nmos_lvt l=20n nfin=9}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 2630 770 0 0 {name=lu33d lab=BD3}
 C {lab_pin.sym} 2670 800 0 1 {name=lu33e lab=VSS}
 C {lab_pin.sym} 2670 770 0 1 {name=lu33f lab=VSS}
 T {as CU13 and NU13} 2710 755 0 0 0.15 0.15 {}
-C {cap.sym} 2400 900 0 0 {name=CU34 value=\{10.98f*cap_scale\}}
+C {cap.sym} 2400 900 0 0 {name=CU34 value=\{11.42f*cap_scale\}}
 C {lab_pin.sym} 2400 870 0 0 {name=lu34a lab=P3}
 C {lab_pin.sym} 2400 930 0 0 {name=lu34b lab=X34}
 C {nfet.sym} 2650 900 0 0 {name=NU34 model=nmos_lvt l=20n nfin=18}

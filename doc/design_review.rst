@@ -44,10 +44,11 @@ work that will cover it is named.
      - Logic bench (benches/logic.py) on the model fitted at tt: targets
        across band steps 0/1 and 1/2 lock, and speed 0.55 at N = 24 ends in
        CAL_FAIL, since a kept code more than 8 counts from 128 fails the
-       search. Speeds 0.62 at N = 24 and 1.6 at N = 16 are listed misses:
-       the band set spans 2.8:1 at VHALF against the 4.3:1 planned (key
-       ``review_band_search``). The loop bench keeps the nearer of the two
-       last codes of its own open-loop search.
+       search. Speed 0.62 at N = 24 locks in band 0 at VCTRL 0.379 V and
+       speed 1.6 at N = 16 in band 31 at 0.311 V, with the ring bank of
+       the failures document, entry 3.17 (3.61:1 at VHALF at tt). The loop
+       bench keeps the nearer of the two last codes of its own open-loop
+       search.
    * - 3
      - ss, FB 20 degrees late and both filter nodes 1% high: the settling
        tail is still 19 to 25 ps over cycles 41 to 48.
@@ -93,9 +94,10 @@ work that will cover it is named.
        replica and amplifier device at both window ends at every corner and
        crossing. The replica leg with its amplifier is built (finding 12),
        but the PMOS cascode and the DN source still leave saturation at the
-       window ends at the slow hot corners (down to -173 mV at ss), key
-       ``review_pump_headroom``. The ten-seed mismatch run misses 3% at ss
-       only (3.90% for seed 3 at 0.43 V, row ``pump_mismatch`` pending).
+       window ends at the slow hot corners (down to -194 mV at ss, 125 °C
+       with passives 0.8), key ``review_pump_headroom``. With the replica
+       amplifier of finding 25 the ten-seed mismatch run meets 3% at every
+       corner and crossing.
    * - 7
      - One-fin trim units in weak inversion make the 31 to 32 step negative
        in about 40% of parts, and a trim loop that sums LATE only counts
@@ -116,11 +118,8 @@ work that will cover it is named.
      - Ring pushing at most 2.5 GHz/V and an explicit pump share of 1.3 ps.
      - Budget bench at every corner: ring and pump pushing from 50 MHz
        ripple transients, |1/(1+G)| at 50 MHz at the measured κ and at
-       1.04 and 1.56 /V (1.108 to 1.266), and ``supply_jitter_ps``. In the
-       sign-off run of commit 715d068 the ring pushes +2.65, +4.50, +0.45
-       and +4.44 GHz/V at tt, ss, ff and ss_wire2x and the pump adds under
-       0.06 ps, so the row misses at ss and ss_wire2x (28.3 and 28.2 ps);
-       the repair is finding 23's (key ``review_supply_pushing``).
+       1.04 and 1.56 /V, and ``supply_jitter_ps``. With the repair of
+       finding 23 the row is met at every corner (README, section 5).
    * - 9
      - The first plan's 30-minute loop ceiling gives 43 minutes of CI over
        four corners, and the cost of a device evaluation was unmeasured.
@@ -402,10 +401,15 @@ key named.
      - The fixed current's supply slope set so that the pushing holds
        ±2.5 GHz/V at every corner and crossing, or ring, V-to-I and the
        fixed current's reference on one filtered or regulated supply.
-     - Budget bench at every corner: the ring's pushing from a 50 MHz
-       ripple transient, the pump's share, |1/(1+G)| at 50 MHz at the
-       measured κ and both κ limits, and ``supply_jitter_ps``. The repair
-       is not made yet (key ``review_supply_pushing``).
+     - The fixed current's mirror moved to slvt at a quarter of its
+       density with a ratio of 2 (failures document, entry 11.7). Budget
+       bench at every corner: the ring's pushing from a 50 MHz ripple
+       transient, the pump's share, |1/(1+G)| at 50 MHz at the measured κ
+       and both κ limits, and ``supply_jitter_ps``, met at every corner.
+       At the crossings the pushing is +3.48 GHz/V at ss, −40 °C and
+       +3.88 GHz/V at ss, 125 °C with passives 0.8, and the budget bench
+       stops at every crossing on its sensitivity check (entry 11.8, key
+       ``review_supply_pushing``).
    * - 24
      - The bias cell has no start-up path: from a supply ramp NBIAS
        reaches 0.25 V only after 1.2 µs at ff and 3.7 µs at ss, −40 °C,
@@ -421,22 +425,31 @@ key named.
      - high
      - Eight-fin loads and a sixteen-fin pair, every device saturated,
        and the nominal balance re-centred.
-     - Pump bench printing the amplifier's margins and each seed's
-       replica offset (not built yet, key ``review_replica_offset``).
+     - The amplifier has a 16-fin pair, 8-fin lvt loads and a 2-fin rvt
+       tail (failures document, entry 2.39). The pump bench prints the
+       amplifier's margins, and the ten-seed run meets 3% at every corner
+       and crossing. Each seed's replica offset is not printed yet, key
+       ``review_replica_offset``.
    * - 26
      - The replica loop has 33° of phase margin at ff.
      - medium
      - CC1 near 500 fF with the sizing of finding 25.
-     - AC run of the replica loop in the pump bench at every corner and
-       crossing (not built yet, key ``review_replica_margin``).
+     - CC1 is 250 fF, since 500 fF left the replica loop too slow for
+       the pump-off start (failures document, entry 2.40). The pump
+       bench's AC run of the replica loop prints its phase margin at every
+       corner and crossing, 46.4° at least (ss, 125 °C with passives
+       0.8).
    * - 27
      - The kept trim code can lie a full step from balance, and at ss the
        short-pulse balance at the LONG event's reversal is +1.15 to +1.70%
        on every seed.
      - medium
      - The budget takes the full step, and the gap is mended and printed.
-     - Pump bench printing the gap at every corner and crossing (not
-       built yet, key ``review_trim_gap``).
+     - The pump bench prints each seed's gap at every corner and
+       crossing, up to 1.64% against ±0.4%, traced to the DN branch's
+       drift through the LONG event (failures document, entry 2.42). The
+       gap and the trim range are not mended yet, key
+       ``review_trim_gap``.
    * - 28
      - A search from the last lock's band reaches only 15 bands either
        side, so a far target after a ratio change ends in CAL_FAIL.

@@ -688,6 +688,62 @@ named in each entry.
    corner, more bank bits, or a narrower speed bound in the plan backed by
    the ring's own corner spread.
 
+3.16 Switched capacitors beside the PMOS units (attempt 2, not kept as sized)
+   3.15 found that a bank change can lock both speed cases only with a
+   unit whose step does not grow at the fast corner. Each unit became a
+   PMOS capacitor of half the fins of 3.14 (3, 6, 13, 27 and 55 fins at
+   105 nm) beside a capacitor of the filter capacitors' kind (0.56, 1.21,
+   2.42, 4.97 and 10.46 fF) switched to VSS by an lvt NMOS of 1, 2, 4, 9
+   and 18 fins gated by BD. Each stage also carries a fixed 2.28 fF, which
+   places band 0. The capacitor does not follow the transistor corner, so
+   the first step at ff falls against tt. On the cells of 3.14 (before the
+   fixed current's mirror of 11.7) the ring bench at ff gave a first step
+   of 6.88%, the largest step 7.07% (codes 3 to 4), a least overlap of
+   12.71%, a floor of 2.990 GHz, a ceiling of 12.48 GHz and kappa 1.266 to
+   1.268 /V. The logic bench's block runs at tt gave band 0 at 9.186 GHz
+   and band 31 at 2.636 GHz at VHALF (3.49:1). The 0.62 case and both
+   cases across band steps locked, but the 1.6 case still raised CAL_FAIL
+   with band 31 counting 137, one count outside the search's 8. The plant
+   builds band 31 from the single-bit steps, and with these units that sum
+   runs 1.84% above band 31's own run (0.17% with the PMOS units), so the
+   count is 2 higher than band 31's own frequency gives.
+
+3.17 Switched capacitors raised by 9% (attempt 3, kept)
+   The capacitors of 3.16 were raised by 5% (0.588 fF for bit 0), which
+   locked the 1.6 case on the cells of 3.14 (band 31 counting 135). With
+   the fixed current's mirror of 11.7 merged the ring runs about 1.5%
+   faster at tt, and band 31 counted 137 again. The capacitors are now
+   0.612, 1.32, 2.64, 5.43 and 11.42 fF, 9% above 3.16, with the PMOS
+   units, switches and fixed load unchanged. The ring bench (schematic)
+   gave the figures below. The largest step is read from the band table at
+   0.35 V, whose frequencies are given to 1 MHz, so it can read 0.01%
+   under the bench's own first step.
+
+   ================  ======  ======  =====  =====  =======  =======  =======  ==============
+   corner            band 0  band    ratio  floor  first    largest  least    kappa (/V)
+                     (GHz)   31                    step     step     overlap
+                             (GHz)          (GHz)  (%)      (%)      (%)
+   ================  ======  ======  =====  =====  =======  =======  =======  ==============
+   tt                9.311   2.576   3.615  2.336  7.05     7.49     12.62    1.290 to 1.297
+   ff                10.856  3.089   3.514  2.802  7.13     7.29     13.25    1.314 to 1.316
+   ss, -40 C, 1.2    7.527   1.944   3.872  1.756  7.67     7.92     13.52    1.383 to 1.415
+   ff, 125 C,        11.742  3.370   3.484  3.071  6.84     7.40     11.07    1.156 to 1.161
+   0.665 V, 0.8
+   ss, 125 C, 0.8    11.629  3.523   3.301  3.259  5.89     7.13     8.69     0.989 to 0.995
+   ff, -40 C,        7.049   1.809   3.897  1.628  8.17     8.16     13.63    1.404 to 1.412
+   0.735 V, 1.2
+   ================  ======  ======  =====  =====  =======  =======  =======  ==============
+
+   The logic bench at tt then locked the 0.62 case in band 0 (count 123 at
+   VHALF, VCTRL 0.379 V) and the 1.6 case in band 31 (count 135, VCTRL
+   0.311 V), and both cases across band steps. The capacitors follow the
+   passives, so the step now grows with passives 1.2 rather than at the
+   fast transistor corner, and the first step at ff, -40 C, 0.735 V with
+   passives 1.2 is 8.17% against the architecture's 8%, while the least
+   overlap there is 13.63%. The bank was kept, because the logic bench's
+   row binds and that crossing's overlap holds. The crossing at ss, 125 C
+   with passives 0.8 keeps the kappa, span and V-to-I margin of 11.7.
+
 4. Detector and dividers
 ------------------------
 
@@ -753,6 +809,16 @@ named in each entry.
    The run must outlast REF's last falling edge plus the largest FB lead
    placed (222 ps). A 2.2 ns tail lost the last edge at N = 24; the tail is
    now 2.5 ns.
+
+4.10 FB edge after the divider bench's record
+   With the bank of 3.17 the divider bench at ss, -40 C, 0.665 V with
+   passives 1.2 stopped with "the clock edges do not span the divided
+   periods" at N = 16. The last FB edge came at 37.995 ns, 75 ps after the
+   last P2 edge of the 38 ns record, because FB lags the clock edge that
+   causes it by the divider's latency. The bench now drops one FB edge
+   that falls after the last clock edge and fails if there are two.
+   Rerun at that crossing, it found no miscounted FB period up to
+   10.09 GHz.
 
 5. Swap sequence
 ----------------
@@ -863,7 +929,7 @@ resized for supply pushing, 3.3) with every cell on transistors.
    converges, now supplies a .nodeset of every bias and pump node to the
    settling runs.
 
-6.7 No operating point at ss, -40 C after the V-to-I was resized (open)
+6.7 No operating point at ss, -40 C after the V-to-I was resized (no longer seen)
    With the V-to-I and the bias cell's RBIAS leg at eight times their
    first size and the ring at twice its size, the hold bench at the slow
    and cold crossing (ss, 0.665 V, -40 C, passives 1.2; make crossings with
@@ -872,8 +938,11 @@ resized for supply pushing, 3.3) with every cell on transistors.
    warnings on nodes inside the bias cell (N31's) and the pump (n59, n60).
    The same bench passed there on the first sizing (0.220 mV), and at the
    four sign-off corners on the new one (0.018 to 0.236 mV). The ring and
-   divider benches pass at that crossing. No fix is made yet; the case
-   stands in signoff/pending.
+   divider benches pass at that crossing. After the replica amplifier of
+   2.39 and the fixed current's mirror of 11.7 the hold bench at that
+   crossing found its operating point and held VCTRL within 0.220 mV over
+   128 cycles (make crossings with the pump and hold benches, schematic).
+   Which change removed the singular matrix was not traced.
 
 7. Model bench
 --------------
@@ -915,20 +984,15 @@ resized for supply pushing, 3.3) with every cell on transistors.
    (8 counts is 6.25% of tuning, about 50 mV at a kappa of 1.3 /V). The ring
    at 0.55 of typical then ends in CAL_FAIL as it must.
 
-8.3 Band set narrower than planned (open)
+8.3 Band set narrower than planned (closed by 3.17)
    The logic bench's plant, fitted at tt, gave 8.76 to 3.15 GHz over the
    bands at VHALF (2.8:1, against the 4.3:1 that the architecture plans for
    a speed spread of 0.65 to 1.6), so rings at 0.62 of typical speed at
-   N = 24 and at 1.6 at N = 16 both missed. With the bank of 3.14 the bands
-   span 9.38 to 3.00 GHz (3.13:1). The 0.62 case now locks in band 0 at
-   VCTRL 0.373 V, and speed 0.55 still ends in CAL_FAIL. A ring at 1.6 of
-   typical speed still cannot reach 4.0 GHz at N = 16 (band 31 gives 4.35
-   GHz at 0.27 V and 4.10 GHz at 0 V) and stays a listed miss, which a bank
-   change alone cannot also reach (3.15). The ring's own corners spread
-   far less (band floor 0.94 and ceiling 0.87 of tt at ss, 1.03 and 1.17 at
-   ff in the sign-off run of commit 5a2e4bb), so the fix is a narrower
-   speed bound in the plan backed by that spread, or a bank whose step
-   does not grow at the fast corner.
+   N = 24 and at 1.6 at N = 16 both missed. The bank of 3.14 (3.13:1)
+   locked the 0.62 case, and the bank of 3.17 (9.31 to 2.58 GHz, 3.61:1)
+   locks both, with the search's kept code 5 counts from 128 at speed 0.62
+   and 7 at speed 1.6. Speed 0.55 still ends in CAL_FAIL, as the case
+   requires.
 
 8.4 Trim range short on the DN-weak side (open)
    At tt and 0.35 V the trim moves DN from -41.6% to +26.4% of UP over codes
@@ -1339,6 +1403,23 @@ resized for supply pushing, 3.3) with every cell on transistors.
    ss, 125 C with passives 0.8 at the old current, and the slope predicts
    about +2.2 GHz/V at ss and -2.3 GHz/V at ff. Neither was run through the
    benches.
+
+11.8 Pushing and the budget bench at the crossings (open)
+   The budget bench was run at the four crossings on the cells of 11.7 and
+   the bank of 3.17 (schematic, one run each). It stopped at every one of
+   them on its own check that the ring's sensitivity, averaged over the
+   cycle, predicts the frequency change of a steady 0.5 uA into P1. The
+   kicks predict +3.5, +98.1, +78.3 and +7.9 ppm where the steady current
+   gives -36.0, +113.9, +54.3 and -14.1 ppm at ss, -40 C (passives 1.2),
+   ff, 125 C, 0.665 V (0.8), ss, 125 C (0.8) and ff, -40 C, 0.735 V (1.2).
+   At the cold crossings the two disagree in sign, so no random-jitter
+   figure is given there. The supply part ran at three crossings and gave
+   a ripple pushing of +3.48 GHz/V at ss, -40 C, +3.88 GHz/V at ss, 125 C
+   with passives 0.8 and -0.89 GHz/V at ff, -40 C, 0.735 V, each within
+   0.02 GHz/V of the static steps, so the two slow crossings miss the
+   2.5 GHz/V budget. At ff, 125 C, 0.665 V the ring's tone moved 3.56%
+   between ripple periods and the supply part stopped. Neither cause is
+   traced yet.
 
 12. Logic flow
 --------------

@@ -87,6 +87,28 @@ def test_garbled_edges_fail(clock, divided):
         divider.period_cycles(clock, divided)
 
 
+def test_edge_after_the_record_is_dropped():
+    clock, divided = clock_and_divided(ratio=16, delay=75 * PS)
+    clock = clock[clock <= divided[-1] - 20 * PS]
+    kept = divider.judged_edges(clock, divided)
+    assert kept.size == divided.size - 1
+    assert divider.miscounts(divider.period_cycles(clock, kept), 16) == []
+
+
+def test_edges_inside_the_record_are_kept():
+    clock, divided = clock_and_divided(ratio=16)
+    assert divider.judged_edges(clock, divided) == pytest.approx(divided)
+
+
+def test_two_edges_after_the_record_fail():
+    clock, divided = clock_and_divided(ratio=16)
+    divided = np.append(divided, [clock[-1] + 50 * PS, clock[-1] + 80 * PS])
+    with pytest.raises(MeasureError):
+        divider.judged_edges(clock, divided)
+    with pytest.raises(MeasureError):
+        divider.judged_edges([1e-9], divided)
+
+
 @pytest.mark.parametrize("cycles, ratio", [
     ([], 16), ([16, 16], 0), ([16, 16], 2.5), ([16, float("nan")], 16)])
 def test_bad_miscount_input_fails(cycles, ratio):
