@@ -6,7 +6,7 @@ S {}
 E {}
 T {cp.sch    Source-switching charge pump with trim} -400 -520 0 0 0.3 0.3 {}
 T {Source-switching pump, 100 uA, with turn-off injection pairs, CslowN and bias decoupling; a quarter-size replica and an amplifier set PBIAS} -400 -480 0 0 0.2 0.2 {}
-T {Trim leg on the NMOS mirror, steered into NX by a 40-fin switch on its own driver, LSB near 1.1 uA; the replica carries a fixed leg equal to code 32} -400 -455 0 0 0.2 0.2 {}
+T {Trim leg on the NMOS mirror, steered into NX, LSB near 1.1 uA; the replica carries a fixed leg equal to code 32} -400 -455 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -360 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -240 0 0 {name=p3 lab=UP}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 1000 200 0 0 {name=l34 lab=DN}
 C {lab_pin.sym} 1040 230 0 1 {name=l35 lab=NA1}
 C {lab_pin.sym} 1040 200 0 1 {name=l36 lab=VSS}
 T {4 fins: stacked NAND pull-down, light load on DN} 1110 185 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 200 0 0 {name=N10 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1480 200 0 0 {name=N10 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1500 170 0 1 {name=l37 lab=NA1}
 C {lab_pin.sym} 1460 200 0 0 {name=l38 lab=PUMPEN}
 C {lab_pin.sym} 1500 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1500 200 0 1 {name=l40 lab=VSS}
-T {8 fins, static gate: pulls DNA down sooner to offset the steering driver's load on DNA} 1570 185 0 0 0.15 0.15 {}
+T {4 fins: NAND enable device} 1570 185 0 0 0.15 0.15 {}
 C {pfet.sym} 1940 200 0 0 {name=N51 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1960 170 0 1 {name=l41 lab=DNA}
 C {lab_pin.sym} 1920 200 0 0 {name=l42 lab=DN}
@@ -97,18 +97,18 @@ C {lab_pin.sym} 2380 200 0 0 {name=l46 lab=PUMPEN}
 C {lab_pin.sym} 2420 230 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 2420 200 0 1 {name=l48 lab=VDD}
 T {holds DN off when disabled} 2490 185 0 0 0.15 0.15 {}
-C {pfet.sym} 100 400 0 0 {name=N53 model=pmos_lvt l=20n nfin=9}
+C {pfet.sym} 100 400 0 0 {name=N53 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 120 370 0 1 {name=l49 lab=DNG}
 C {lab_pin.sym} 80 400 0 0 {name=l50 lab=DNA}
 C {lab_pin.sym} 120 430 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 120 400 0 1 {name=l52 lab=VDD}
-T {9 fins: drives the DN switch on, DNG no longer carries the steering switch} 190 385 0 0 0.15 0.15 {}
-C {nfet.sym} 560 400 0 0 {name=N54 model=nmos_lvt l=20n nfin=6}
+T {12 fins: drives the DN switch and the steering switch on} 190 385 0 0 0.15 0.15 {}
+C {nfet.sym} 560 400 0 0 {name=N54 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 580 370 0 1 {name=l53 lab=DNG}
 C {lab_pin.sym} 540 400 0 0 {name=l54 lab=DNA}
 C {lab_pin.sym} 580 430 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 580 400 0 1 {name=l56 lab=VSS}
-T {6 fins: drives the DN switch off, scaled with N53 to DNG's smaller load} 650 385 0 0 0.15 0.15 {}
+T {8 fins: drives the DN switch off} 650 385 0 0 0.15 0.15 {}
 C {pfet.sym} 1020 400 0 0 {name=N11 model=pmos_lvt l=120n nfin=1}
 C {lab_pin.sym} 1040 370 0 1 {name=l57 lab=UPX}
 C {lab_pin.sym} 1000 400 0 0 {name=l58 lab=UPBG}
@@ -241,12 +241,12 @@ C {lab_pin.sym} 2380 1000 0 0 {name=l142 lab=NCAS}
 C {lab_pin.sym} 2420 1030 0 1 {name=l143 lab=NXR}
 C {lab_pin.sym} 2420 1000 0 1 {name=l144 lab=VSS}
 T {2 fins: replica cascode, puts the replica drain near NX} 2490 985 0 0 0.15 0.15 {}
-C {nfet.sym} 100 1200 0 0 {name=N31 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 100 1200 0 0 {name=N31 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 120 1170 0 1 {name=l145 lab=NTR3}
 C {lab_pin.sym} 80 1200 0 0 {name=l146 lab=VDD}
 C {lab_pin.sym} 120 1230 0 1 {name=l147 lab=NXR}
 C {lab_pin.sym} 120 1200 0 1 {name=l148 lab=VSS}
-T {10 fins: a quarter of N55, matches the drop of the steering switch so Icp holds at mid code} 190 1185 0 0 0.15 0.15 {}
+T {matches the drop of the steering switch} 190 1185 0 0 0.15 0.15 {}
 C {nfet.sym} 560 1200 0 0 {name=N30 model=nmos_lvt l=20n nfin=13}
 C {lab_pin.sym} 580 1170 0 1 {name=l149 lab=NTR3}
 C {lab_pin.sym} 540 1200 0 0 {name=l150 lab=VDD}
@@ -265,12 +265,12 @@ C {lab_pin.sym} 1460 1200 0 0 {name=l158 lab=NTRIM}
 C {lab_pin.sym} 1500 1230 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 1500 1200 0 1 {name=l160 lab=VSS}
 T {second device of the replica stack} 1570 1185 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 1200 0 0 {name=N55 model=nmos_lvt l=20n nfin=40}
+C {nfet.sym} 1940 1200 0 0 {name=N55 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1960 1170 0 1 {name=l161 lab=NX}
-C {lab_pin.sym} 1920 1200 0 0 {name=l162 lab=DNT}
+C {lab_pin.sym} 1920 1200 0 0 {name=l162 lab=DNG}
 C {lab_pin.sym} 1960 1230 0 1 {name=l163 lab=NTD}
 C {lab_pin.sym} 1960 1200 0 1 {name=l164 lab=VSS}
-T {40 fins: steers the trim current into NX while DN is on, 11 mV drop at code 63 and tt (was 27 mV at 16 fins)} 2030 1185 0 0 0.15 0.15 {}
+T {16 fins: steers the trim current into NX while DN is on} 2030 1185 0 0 0.15 0.15 {}
 C {nfet.sym} 2400 1200 0 0 {name=N56 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 1170 0 1 {name=l165 lab=NDUMP}
 C {lab_pin.sym} 2380 1200 0 0 {name=l166 lab=DNA}
@@ -567,7 +567,7 @@ C {lab_pin.sym} 80 3400 0 0 {name=l340 lab=VDD}
 C {lab_pin.sym} 120 3430 0 1 {name=l341 lab=VSS}
 C {lab_pin.sym} 120 3400 0 1 {name=l342 lab=VSS}
 T {replica DN switch, held on} 190 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 560 3400 0 0 {name=N69 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 560 3400 0 0 {name=N69 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 580 3370 0 1 {name=l343 lab=NRX}
 C {lab_pin.sym} 540 3400 0 0 {name=l344 lab=VDD}
 C {lab_pin.sym} 580 3430 0 1 {name=l345 lab=NRTD}
@@ -701,29 +701,13 @@ C {cap.sym} 1480 4200 0 0 {name=CC1 value=\{250f*cap_scale\}}
 C {lab_pin.sym} 1480 4170 0 0 {name=l421 lab=PBIAS}
 C {lab_pin.sym} 1480 4230 0 0 {name=l422 lab=VREP}
 T {Miller capacitor, 250 fF: 45 degrees or more with passives 0.8, and a replica loop fast enough for the 20 ns pump-off start} 1495 4185 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 4200 0 0 {name=N82 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 1940 4200 0 0 {name=N82 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1960 4170 0 1 {name=l423 lab=VSS}
 C {lab_pin.sym} 1920 4200 0 0 {name=l424 lab=DNG}
 C {lab_pin.sym} 1960 4230 0 1 {name=l425 lab=VSS}
 C {lab_pin.sym} 1960 4200 0 1 {name=l426 lab=VSS}
-T {4 fins of gate on DNG: delays both DN edges to meet UP's} 2030 4185 0 0 0.15 0.15 {}
+T {24 fins of gate on DNG: delays both DN edges to meet UP's} 2030 4185 0 0 0.15 0.15 {}
 C {cap.sym} 2400 4200 0 0 {name=CK1 value=\{0.2f*cap_scale\}}
 C {lab_pin.sym} 2400 4170 0 0 {name=l427 lab=UPBG}
 C {lab_pin.sym} 2400 4230 0 0 {name=l428 lab=PBIAS}
 T {cancels the PBIAS kick of NodeP through N16} 2415 4185 0 0 0.15 0.15 {}
-C {pfet.sym} 100 4400 0 0 {name=N83 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 120 4370 0 1 {name=l429 lab=DNT}
-C {lab_pin.sym} 80 4400 0 0 {name=l430 lab=DNA}
-C {lab_pin.sym} 120 4430 0 1 {name=l431 lab=VDD}
-C {lab_pin.sym} 120 4400 0 1 {name=l432 lab=VDD}
-T {4 fins: steering driver, turns N55 on with N20 and keeps its gate load off DNG} 190 4385 0 0 0.15 0.15 {}
-C {nfet.sym} 560 4400 0 0 {name=N84 model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 580 4370 0 1 {name=l433 lab=DNT}
-C {lab_pin.sym} 540 4400 0 0 {name=l434 lab=DNA}
-C {lab_pin.sym} 580 4430 0 1 {name=l435 lab=VSS}
-C {lab_pin.sym} 580 4400 0 1 {name=l436 lab=VSS}
-T {6 fins: strong pull-down, so the wide switch turns off with N20 despite NX's larger load} 650 4385 0 0 0.15 0.15 {}
-C {cap.sym} 1020 4400 0 0 {name=CW49 value=\{wire_cap\}}
-C {lab_pin.sym} 1020 4370 0 0 {name=l437 lab=DNT}
-C {lab_pin.sym} 1020 4430 0 0 {name=l438 lab=VSS}
-T {wire load} 1035 4385 0 0 0.15 0.15 {}

@@ -505,6 +505,79 @@ named in each entry.
    to code 63 at ss, as the DN cascode carries more current, so a steering
    switch alone cannot hold NTD against the code.
 
+2.44 Trim range from a steering switch on its own driver (attempt 4, not kept)
+   The trial (commit 0a6b334) took N55 off DNG and gave it its own
+   inverter from DNA (N83 of 4 fins and N84 of 6 fins, node DNT), so that
+   it could be widened from 16 to 40 fins without loading DNG's driver.
+   Its replica copy N69 and the reference's copy N31 went from 4 to 10
+   fins each. The copy in the reference keeps the units' current at mid
+   code, so Icp rose 0.7% at tt in DC, where the trial of 2.43 gave 2%.
+   Because the new inverter loads DNA and DNG lost 16 fins of gate, N53
+   and N54 went to 9 and 6 fins, N82 to 4 fins and N10 to 8 fins. These
+   four sizes were chosen in transients of the pump and bias with ideal UP
+   and DN inputs at 0.35 V (schematic, tt, ss and ff), which put the DN
+   branch's edges within 0.8 ps of today's and its coincident charge
+   within 0.1 fC.
+
+   The DC sweep of all 64 codes with DN held on at 0.35 V (nominal
+   devices, schematic) gave the figures below, with today's in
+   parentheses.
+
+   ======  ===============================  =============  ============  ============
+   corner  range                            NTD at         N55 drop at   LSB, codes
+           (%)                              code 63 (mV)   code 63 (mV)  31 to 32 (%)
+   ======  ===============================  =============  ============  ============
+   tt      -42.0 to +29.9 (-41.6 to +26.4)  109.5 (96.6)   11.4 (26.9)   1.12 (1.04)
+   ss      -39.0 to +28.5 (-38.4 to +25.3)  123.2 (109.6)  12.3 (28.7)   1.05 (0.98)
+   ff      -43.3 to +30.8 (-43.0 to +26.9)  101.0 (88.1)   11.4 (26.8)   1.15 (1.07)
+   ======  ===============================  =============  ============  ============
+
+   NX still falls 48.6 mV from code 0 to code 63 at tt and 51.5 mV at ss
+   (46.0 and 48.7 mV today), so the wider switch removes more than half
+   of its own drop and none of the cascode's fall. The logic bench at tt
+   (cases d_pump_seed_dn_weak_27pct, d_pump_seed_dn_strong_27pct and
+   e_balanced_pump, schematic) passed all three. The DN-weak seed locked
+   after 28 trim steps at code 60, and the DN-strong seed after 22 steps
+   at code 10.
+
+   The pump bench (schematic) gave the figures below, each with today's
+   in parentheses (skews and the move per code at 0.35 V, coincident
+   charge at 0.27 V). Today's LSB at mid code is 1.13 to 1.21% over the
+   four corners.
+
+   =========  ===========  ===========  =======  ===========  =============  ============  =============  =============
+   corner     mismatch     range high   LSB at   one code     Icp R1         turn-on skew  turn-off skew  coincident
+              (%)          (%)          mid (%)  (%)          (V)            (ps)          (ps)           charge (fC)
+   =========  ===========  ===========  =======  ===========  =============  ============  =============  =============
+   tt         1.39 (2.03)  34.6 (29.6)  1.28     1.61 (1.43)  0.200 (0.198)  0.97 (1.27)   -1.21 (-0.59)  0.079 (0.056)
+   ss         1.73 (2.36)  32.3 (27.8)  1.24     1.62 (1.45)  0.182 (0.180)  0.38 (0.95)   -1.95 (-1.00)  0.190 (0.190)
+   ss_wire2x  2.16 (2.31)  32.3 (27.7)  1.29     1.71 (1.54)  0.182 (0.180)  -0.11 (0.70)  -3.24 (-2.15)  0.193 (0.197)
+   =========  ===========  ===========  =======  ===========  =============  ============  =============  =============
+
+   At ff the bench stopped in seed 1's code-32 transient at 0.35 V with
+   "Timestep too small" at 3.44 ns, after singular-matrix warnings on
+   CslowN's internal drain node, so it printed no figures there. The
+   current balance at mid code stayed within 1.5% at tt and ss, but at
+   ss_wire2x it reached -1.60% at 0.43 V. The turn-off skew at 0.35 V
+   grew at every corner run, to -3.24 ps at ss_wire2x, and to -2.28 and
+   -3.60 ps at 0.43 V at ss and ss_wire2x. The coincident charge at 0.27 V
+   rose at tt. The LSB at mid code rose to 1.24 to 1.29%, and the move per
+   code to 1.61 to 1.71%, because the units' drain now falls less between
+   codes 31 and 32. The trial was therefore not kept, and the schematic is
+   back to today's.
+
+   The 40-fin switch adds 24 fins of drain on NX, which swings about
+   210 mV at each event at tt (349 mV idle, 139 mV with DN on), and this
+   stretches the DN branch's edges. In the ideal-input transients no
+   sizing of N53, N54, N83, N84, N10 and N82 held the DN edges and the
+   coincident charge at tt, ss and ff together. In the same DC sweep, a
+   4-fin unit held on (with the reference stack and its bit-switch copy
+   at 14 fins and the replica's fixed leg at 17) brought the LSB back to
+   1.06% at tt, but the range fell to +28.6% at tt and +27.2% at ss.
+   Within an LSB of 1.2%, a steering switch alone therefore leaves almost
+   no margin on +28%, and a fix must hold NX against the code as well,
+   without adding capacitance on NX.
+
 3. Oscillator
 -------------
 
@@ -936,7 +1009,8 @@ resized for supply pushing, 3.3) with every cell on transistors.
    it. A seed with DN 27% weak walks TRIM to 63 and raises CAL_FAIL, a
    listed miss of the logic bench, while the DN-strong seed locks after 22
    steps. The fix is a trim leg that is linear about mid, or more units
-   above it. The cause and a first attempt are in 2.38.
+   above it. The cause and a first attempt are in 2.38, and two later
+   attempts, neither kept, in 2.43 and 2.44.
 
 8.5 Logic fault judged on a row with listed misses
    The trim-sign fault took logic.failures from 3 to 16, but the sign-off
