@@ -373,7 +373,7 @@ named in each entry.
    0.03 fC, and 4 ps stopped on its time step at tt. The step stays at
    2 ps, so the ten seeds cost 625 to 854 s of ngspice CPU a corner.
 
-2.38 Trim range compressed by the units' drain (open, attempt 1)
+2.38 Trim range compressed by the units' drain (trim range attempt 1, not kept)
    The trim units' drains sit at NTD, one steering switch (N55) below the
    DN cascode's source NX, and every unit runs in triode. At tt and 0.35 V,
    NX falls 46 mV from code 0 to code 63 as the cascode carries more
@@ -392,7 +392,7 @@ named in each entry.
    must hold NTD against the code, or drive N55 without loading the DN
    path's gate driver.
 
-2.39 Replica amplifier offset and loop margin (attempt 1, kept)
+2.39 Replica amplifier offset and loop margin (kept)
    Seed 3 missed pump_mismatch at ss with -0.40, 0.57 and 3.90% at 0.27,
    0.35 and 0.43 V, because the amplifier's VREP - VCTRL offset spread its
    balance across the window (design review finding 25). The amplifier now
@@ -451,7 +451,7 @@ named in each entry.
    from every node to ground (2.25), and the sweep now does as well. It
    then runs all 64 codes and moves Idn by 4 to 8 nA, about 0.5% of a step.
 
-2.42 LONG event against the short pulses (attempt 2 not made)
+2.42 LONG event against the short pulses (not mended)
    At ss every seed kept a code whose short-pulse balance, interpolated to
    where the LONG event's charge changes sign, was +0.52 to +1.60% (pump
    bench, 2.39), and at tt +0.25 to +1.28%. The bench now prints that gap
@@ -472,7 +472,7 @@ named in each entry.
    Because ss met the row after 2.39, no such change was made. A fix of the
    gap needs the coincident charge retuned with it.
 
-2.43 Trim range from a wider steering switch (attempt 3, not kept)
+2.43 Trim range from a wider steering switch (trim range attempt 2, not kept)
    After 2.39 the bench's trim range was -38.9 to +27.8% at ss, and the DC
    sweep of the codes with DN held on gave -38.5 to +25.1% there, with NTD
    falling from 137.4 mV at code 32 to 109.6 mV at code 63 (nominal
@@ -505,7 +505,7 @@ named in each entry.
    to code 63 at ss, as the DN cascode carries more current, so a steering
    switch alone cannot hold NTD against the code.
 
-2.44 Trim range from a steering switch on its own driver (attempt 4, not kept)
+2.44 Trim range from a steering switch on its own driver (trim range attempt 3, not kept)
    The trial (commit 0a6b334) took N55 off DNG and gave it its own
    inverter from DNA (N83 of 4 fins and N84 of 6 fins, node DNT), so that
    it could be widened from 16 to 40 fins without loading DNG's driver.
