@@ -55,8 +55,9 @@ TRIM_CODES = (0, 31, 32, 33, 63)
 # bias and pump nodes start at their operating point (bias_point)
 DETECTOR_SETTLE = 16e-9                          # from the bias operating point; 40 ns from 0 V
 DETECTOR_SPACING = 4e-9                          # the reference period
-DETECTOR_LEADS = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, -100e-12, 0.0)   # FB after REF is positive
+DETECTOR_LEADS = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, 0.0, 0.0, -100e-12, 0.0, 0.0, 0.0)   # FB after REF is positive
 SETTLED_EVENTS = 4
+RECOVERY_EVENTS = 2                              # the replica loop's recovery from a 100 ps lead
 CLEARING_LEAD = 1e-9
 CHARGE_AGREEMENT = 0.1e-15
 INPUT_HIGH = 400e-12
@@ -501,6 +502,21 @@ def event_charges(time, current, starts, window=CHARGE_WINDOW, quiet=QUIET_WINDO
     return charges
 
 
+def judged_events(leads, settled=SETTLED_EVENTS, recovery=RECOVERY_EVENTS):
+    """Indices of the coincident events that follow at least `recovery` coincident events.
+
+    A 100 ps lead kicks PBIAS, and the replica loop takes a few reference
+    periods to restore it, so the coincident events just after a lead carry
+    that recovery.
+    """
+    judged = [index for index, lead in enumerate(leads)
+              if lead == 0.0 and index >= max(settled, recovery)
+              and all(earlier == 0.0 for earlier in leads[index - recovery:index])]
+    if not judged:
+        raise BenchError("no coincident event follows enough coincident events")
+    return judged
+
+
 def reset_width(folder, vdd, vctrl):
     """Reset width and the pump's net charge, both from coincident REF and FB edges.
 
@@ -508,7 +524,8 @@ def reset_width(folder, vdd, vctrl):
     comes from the pump's current into VCTRL. The coincident charge falls
     over the first events (about 1.7 to 0.6 fC at tt) while the pump's inner
     nodes settle, so the first SETTLED_EVENTS events are left out, and the
-    coincident events after them must agree within CHARGE_AGREEMENT.
+    coincident events after them that follow RECOVERY_EVENTS coincident
+    events must agree within CHARGE_AGREEMENT.
     Returns (width, charge, {lead: charge}).
     """
     reference, feedback = [], []
@@ -534,19 +551,16 @@ def reset_width(folder, vdd, vctrl):
     for lead, width_up, width_down, charge in zip(DETECTOR_LEADS, up, down, charges):
         log(f"detector lead {lead * 1e12:6.1f} ps: UP {width_up * 1e12:6.2f} ps, DN {width_down * 1e12:6.2f} ps, "
             f"net charge {charge * 1e15:7.3f} fC")
-    coincident = [index for index, lead in enumerate(DETECTOR_LEADS)
-                  if lead == 0.0 and index >= SETTLED_EVENTS]
-    if not coincident:
-        raise BenchError("no coincident event after the settling events")
+    coincident = judged_events(DETECTOR_LEADS)
     kept = [charges[index] for index in coincident]
     if max(kept) - min(kept) > CHARGE_AGREEMENT:
         raise BenchError("the coincident-event charge has not settled: "
                          + ", ".join(f"{value * 1e15:.3f}" for value in kept) + " fC")
     width = sum(up[index] + down[index] for index in coincident) / (2 * len(coincident))
     charge = sum(kept) / len(kept)
-    by_lead = {}
+    by_lead = {0.0: kept}
     for index, (lead, value) in enumerate(zip(DETECTOR_LEADS, charges)):
-        if index >= SETTLED_EVENTS:
+        if index >= SETTLED_EVENTS and lead != 0.0:
             by_lead.setdefault(lead, []).append(value)
     return width, charge, {lead: sum(values) / len(values) for lead, values in by_lead.items()}
 

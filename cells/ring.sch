@@ -6,9 +6,9 @@ S {}
 E {}
 T {ring.sch    Three-stage current-starved ring with band bank} -400 -445 0 0 0.3 0.3 {}
 T {Every stage is starved on both sides: SP sets the PMOS current and SN the NMOS current.} -400 -405 0 0 0.2 0.2 {}
-T {Each stage output carries a bank of units, each a PMOS capacitor (gate on the output, source and drain on BD) beside a capacitor switched to VSS by an NMOS gated by BD.} -400 -380 0 0 0.2 0.2 {}
-T {A bit at 1 inverts the PMOS channel over the lower part of the swing and closes the switch. At 0 only the fringe and the open switch remain.} -400 -355 0 0 0.2 0.2 {}
-T {The capacitor shrinks at ff while the PMOS part grows, so the first step changes little over the corners. Code 0 (B4..B0 = 00000) is the fastest band.} -400 -330 0 0 0.2 0.2 {}
+T {Each stage output carries a bank of PMOS capacitors, gate on the output, source and drain on the local bit net BD.} -400 -380 0 0 0.2 0.2 {}
+T {A bit at 1 inverts their channels over the lower part of the swing and adds the unit. At 0 only the fringe remains.} -400 -355 0 0 0.2 0.2 {}
+T {Code 0 (B4..B0 = 00000) is the fastest band. Each bit's unit is sized so that its first step (codes 0, 1, 3, 7, 15) matches bit 0's.} -400 -330 0 0 0.2 0.2 {}
 T {Each bit is buffered again on the ring's own supply, so the band does not depend on the logic's drive.} -400 -305 0 0 0.2 0.2 {}
 T {Stage devices and bit drivers are twice their first size, so current and load rise together, while the starving devices' noise relative to the current falls by sqrt(2).} -400 -280 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -240 0 0 {name=p1 lab=VDD}
@@ -55,90 +55,36 @@ C {cap.sym} 400 220 0 0 {name=CNS1 value=\{wire_cap\}}
 C {lab_pin.sym} 400 190 0 0 {name=l19 lab=NS1}
 C {lab_pin.sym} 400 250 0 0 {name=l20 lab=VSS}
 T {wire load} 415 200 0 0 0.15 0.15 {}
-C {pfet.sym} 0 380 0 0 {name=NB10 model=pmos_lvt l=105n nfin=3}
+C {pfet.sym} 0 380 0 0 {name=NB10 model=pmos_lvt l=105n nfin=6}
 C {lab_pin.sym} 20 350 0 1 {name=l21 lab=BD0}
 C {lab_pin.sym} -20 380 0 0 {name=l22 lab=P1}
 C {lab_pin.sym} 20 410 0 1 {name=l23 lab=BD0}
 C {lab_pin.sym} 20 380 0 1 {name=l24 lab=VDD}
-T {3 fins at 105n: with CU10, first step 6.98% at tt and 7.01% at ff} 60 365 0 0 0.15 0.15 {}
-C {pfet.sym} 0 510 0 0 {name=NB11 model=pmos_lvt l=105n nfin=6}
+T {Cu, 6 fins at 105n: few long fins keep band 0's fringe low, first step 7.55% at ff} 60 365 0 0 0.15 0.15 {}
+C {pfet.sym} 0 510 0 0 {name=NB11 model=pmos_lvt l=109n nfin=12}
 C {lab_pin.sym} 20 480 0 1 {name=l25 lab=BD1}
 C {lab_pin.sym} -20 510 0 0 {name=l26 lab=P1}
 C {lab_pin.sym} 20 540 0 1 {name=l27 lab=BD1}
 C {lab_pin.sym} 20 510 0 1 {name=l28 lab=VDD}
-T {6 fins: bit 1's unit with CU11} 60 495 0 0 0.15 0.15 {}
-C {pfet.sym} 0 640 0 0 {name=NB12 model=pmos_lvt l=105n nfin=13}
+T {12 fins at 109n: step 1 to 2 near the first} 60 495 0 0 0.15 0.15 {}
+C {pfet.sym} 0 640 0 0 {name=NB12 model=pmos_lvt l=105n nfin=26}
 C {lab_pin.sym} 20 610 0 1 {name=l29 lab=BD2}
 C {lab_pin.sym} -20 640 0 0 {name=l30 lab=P1}
 C {lab_pin.sym} 20 670 0 1 {name=l31 lab=BD2}
 C {lab_pin.sym} 20 640 0 1 {name=l32 lab=VDD}
-T {13 fins: bit 2's unit with CU12} 60 625 0 0 0.15 0.15 {}
-C {pfet.sym} 0 770 0 0 {name=NB13 model=pmos_lvt l=105n nfin=27}
+T {26 fins at 105n: step 3 to 4 near the first} 60 625 0 0 0.15 0.15 {}
+C {pfet.sym} 0 770 0 0 {name=NB13 model=pmos_lvt l=105n nfin=54}
 C {lab_pin.sym} 20 740 0 1 {name=l33 lab=BD3}
 C {lab_pin.sym} -20 770 0 0 {name=l34 lab=P1}
 C {lab_pin.sym} 20 800 0 1 {name=l35 lab=BD3}
 C {lab_pin.sym} 20 770 0 1 {name=l36 lab=VDD}
-T {27 fins: bit 3's unit with CU13} 60 755 0 0 0.15 0.15 {}
-C {pfet.sym} 0 900 0 0 {name=NB14 model=pmos_lvt l=105n nfin=55}
+T {54 fins at 105n: step 7 to 8 near the first} 60 755 0 0 0.15 0.15 {}
+C {pfet.sym} 0 900 0 0 {name=NB14 model=pmos_lvt l=105n nfin=112}
 C {lab_pin.sym} 20 870 0 1 {name=l37 lab=BD4}
 C {lab_pin.sym} -20 900 0 0 {name=l38 lab=P1}
 C {lab_pin.sym} 20 930 0 1 {name=l39 lab=BD4}
 C {lab_pin.sym} 20 900 0 1 {name=l40 lab=VDD}
-T {55 fins: bit 4's unit with CU14} 60 885 0 0 0.15 0.15 {}
-C {cap.sym} 400 380 0 0 {name=CU10 value=\{0.612f*cap_scale\}}
-T {bit 0's capacitor: 0.612 fF puts band 31 at 2.58 GHz at VHALF at tt} 415 360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 350 0 0 {name=lu10a lab=P1}
-C {lab_pin.sym} 400 410 0 0 {name=lu10b lab=X10}
-C {nfet.sym} 650 380 0 0 {name=NU10 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 670 350 0 1 {name=lu10c lab=X10}
-C {lab_pin.sym} 630 380 0 0 {name=lu10d lab=BD0}
-C {lab_pin.sym} 670 410 0 1 {name=lu10e lab=VSS}
-C {lab_pin.sym} 670 380 0 1 {name=lu10f lab=VSS}
-T {1 fin: on resistance small against the edge} 710 365 0 0 0.15 0.15 {}
-C {cap.sym} 400 510 0 0 {name=CU11 value=\{1.32f*cap_scale\}}
-T {bit 1's capacitor: its first step near bit 0's} 415 490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 480 0 0 {name=lu11a lab=P1}
-C {lab_pin.sym} 400 540 0 0 {name=lu11b lab=X11}
-C {nfet.sym} 650 510 0 0 {name=NU11 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 670 480 0 1 {name=lu11c lab=X11}
-C {lab_pin.sym} 630 510 0 0 {name=lu11d lab=BD1}
-C {lab_pin.sym} 670 540 0 1 {name=lu11e lab=VSS}
-C {lab_pin.sym} 670 510 0 1 {name=lu11f lab=VSS}
-T {2 fins} 710 495 0 0 0.15 0.15 {}
-C {cap.sym} 400 640 0 0 {name=CU12 value=\{2.64f*cap_scale\}}
-T {bit 2's capacitor: its first step near bit 0's} 415 620 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 610 0 0 {name=lu12a lab=P1}
-C {lab_pin.sym} 400 670 0 0 {name=lu12b lab=X12}
-C {nfet.sym} 650 640 0 0 {name=NU12 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 670 610 0 1 {name=lu12c lab=X12}
-C {lab_pin.sym} 630 640 0 0 {name=lu12d lab=BD2}
-C {lab_pin.sym} 670 670 0 1 {name=lu12e lab=VSS}
-C {lab_pin.sym} 670 640 0 1 {name=lu12f lab=VSS}
-T {4 fins} 710 625 0 0 0.15 0.15 {}
-C {cap.sym} 400 770 0 0 {name=CU13 value=\{5.43f*cap_scale\}}
-T {bit 3's capacitor: its first step near bit 0's} 415 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 740 0 0 {name=lu13a lab=P1}
-C {lab_pin.sym} 400 800 0 0 {name=lu13b lab=X13}
-C {nfet.sym} 650 770 0 0 {name=NU13 model=nmos_lvt l=20n nfin=9}
-C {lab_pin.sym} 670 740 0 1 {name=lu13c lab=X13}
-C {lab_pin.sym} 630 770 0 0 {name=lu13d lab=BD3}
-C {lab_pin.sym} 670 800 0 1 {name=lu13e lab=VSS}
-C {lab_pin.sym} 670 770 0 1 {name=lu13f lab=VSS}
-T {9 fins} 710 755 0 0 0.15 0.15 {}
-C {cap.sym} 400 900 0 0 {name=CU14 value=\{11.42f*cap_scale\}}
-T {bit 4's capacitor: its first step near bit 0's} 415 880 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 870 0 0 {name=lu14a lab=P1}
-C {lab_pin.sym} 400 930 0 0 {name=lu14b lab=X14}
-C {nfet.sym} 650 900 0 0 {name=NU14 model=nmos_lvt l=20n nfin=18}
-C {lab_pin.sym} 670 870 0 1 {name=lu14c lab=X14}
-C {lab_pin.sym} 630 900 0 0 {name=lu14d lab=BD4}
-C {lab_pin.sym} 670 930 0 1 {name=lu14e lab=VSS}
-C {lab_pin.sym} 670 900 0 1 {name=lu14f lab=VSS}
-T {18 fins} 710 885 0 0 0.15 0.15 {}
-C {cap.sym} 400 1050 0 0 {name=CF1 value=\{2.28f*cap_scale\}}
-C {lab_pin.sym} 400 1020 0 0 {name=lf1a lab=P1}
-C {lab_pin.sym} 400 1080 0 0 {name=lf1b lab=VSS}
-T {fixed load: places band 0 near 9.2 GHz at tt} 415 1030 0 0 0.15 0.15 {}
+T {112 fins at 105n: step 15 to 16 near the first} 60 885 0 0 0.15 0.15 {}
 C {pfet.sym} 1000 -200 0 0 {name=NSP2 model=pmos_slvt l=40n nfin=160}
 C {lab_pin.sym} 1020 -230 0 1 {name=l41 lab=PS2}
 C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=SP}
@@ -171,85 +117,36 @@ C {cap.sym} 1400 220 0 0 {name=CNS2 value=\{wire_cap\}}
 C {lab_pin.sym} 1400 190 0 0 {name=l59 lab=NS2}
 C {lab_pin.sym} 1400 250 0 0 {name=l60 lab=VSS}
 T {wire load} 1415 200 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 380 0 0 {name=NB20 model=pmos_lvt l=105n nfin=3}
+C {pfet.sym} 1000 380 0 0 {name=NB20 model=pmos_lvt l=105n nfin=6}
 C {lab_pin.sym} 1020 350 0 1 {name=l61 lab=BD0}
 C {lab_pin.sym} 980 380 0 0 {name=l62 lab=P2}
 C {lab_pin.sym} 1020 410 0 1 {name=l63 lab=BD0}
 C {lab_pin.sym} 1020 380 0 1 {name=l64 lab=VDD}
 T {as NB10} 1060 365 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 510 0 0 {name=NB21 model=pmos_lvt l=105n nfin=6}
+C {pfet.sym} 1000 510 0 0 {name=NB21 model=pmos_lvt l=109n nfin=12}
 C {lab_pin.sym} 1020 480 0 1 {name=l65 lab=BD1}
 C {lab_pin.sym} 980 510 0 0 {name=l66 lab=P2}
 C {lab_pin.sym} 1020 540 0 1 {name=l67 lab=BD1}
 C {lab_pin.sym} 1020 510 0 1 {name=l68 lab=VDD}
 T {as NB11} 1060 495 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 640 0 0 {name=NB22 model=pmos_lvt l=105n nfin=13}
+C {pfet.sym} 1000 640 0 0 {name=NB22 model=pmos_lvt l=105n nfin=26}
 C {lab_pin.sym} 1020 610 0 1 {name=l69 lab=BD2}
 C {lab_pin.sym} 980 640 0 0 {name=l70 lab=P2}
 C {lab_pin.sym} 1020 670 0 1 {name=l71 lab=BD2}
 C {lab_pin.sym} 1020 640 0 1 {name=l72 lab=VDD}
 T {as NB12} 1060 625 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 770 0 0 {name=NB23 model=pmos_lvt l=105n nfin=27}
+C {pfet.sym} 1000 770 0 0 {name=NB23 model=pmos_lvt l=105n nfin=54}
 C {lab_pin.sym} 1020 740 0 1 {name=l73 lab=BD3}
 C {lab_pin.sym} 980 770 0 0 {name=l74 lab=P2}
 C {lab_pin.sym} 1020 800 0 1 {name=l75 lab=BD3}
 C {lab_pin.sym} 1020 770 0 1 {name=l76 lab=VDD}
 T {as NB13} 1060 755 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 900 0 0 {name=NB24 model=pmos_lvt l=105n nfin=55}
+C {pfet.sym} 1000 900 0 0 {name=NB24 model=pmos_lvt l=105n nfin=112}
 C {lab_pin.sym} 1020 870 0 1 {name=l77 lab=BD4}
 C {lab_pin.sym} 980 900 0 0 {name=l78 lab=P2}
 C {lab_pin.sym} 1020 930 0 1 {name=l79 lab=BD4}
 C {lab_pin.sym} 1020 900 0 1 {name=l80 lab=VDD}
 T {as NB14} 1060 885 0 0 0.15 0.15 {}
-C {cap.sym} 1400 380 0 0 {name=CU20 value=\{0.612f*cap_scale\}}
-C {lab_pin.sym} 1400 350 0 0 {name=lu20a lab=P2}
-C {lab_pin.sym} 1400 410 0 0 {name=lu20b lab=X20}
-C {nfet.sym} 1650 380 0 0 {name=NU20 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1670 350 0 1 {name=lu20c lab=X20}
-C {lab_pin.sym} 1630 380 0 0 {name=lu20d lab=BD0}
-C {lab_pin.sym} 1670 410 0 1 {name=lu20e lab=VSS}
-C {lab_pin.sym} 1670 380 0 1 {name=lu20f lab=VSS}
-T {as CU10 and NU10} 1710 365 0 0 0.15 0.15 {}
-C {cap.sym} 1400 510 0 0 {name=CU21 value=\{1.32f*cap_scale\}}
-C {lab_pin.sym} 1400 480 0 0 {name=lu21a lab=P2}
-C {lab_pin.sym} 1400 540 0 0 {name=lu21b lab=X21}
-C {nfet.sym} 1650 510 0 0 {name=NU21 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1670 480 0 1 {name=lu21c lab=X21}
-C {lab_pin.sym} 1630 510 0 0 {name=lu21d lab=BD1}
-C {lab_pin.sym} 1670 540 0 1 {name=lu21e lab=VSS}
-C {lab_pin.sym} 1670 510 0 1 {name=lu21f lab=VSS}
-T {as CU11 and NU11} 1710 495 0 0 0.15 0.15 {}
-C {cap.sym} 1400 640 0 0 {name=CU22 value=\{2.64f*cap_scale\}}
-C {lab_pin.sym} 1400 610 0 0 {name=lu22a lab=P2}
-C {lab_pin.sym} 1400 670 0 0 {name=lu22b lab=X22}
-C {nfet.sym} 1650 640 0 0 {name=NU22 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1670 610 0 1 {name=lu22c lab=X22}
-C {lab_pin.sym} 1630 640 0 0 {name=lu22d lab=BD2}
-C {lab_pin.sym} 1670 670 0 1 {name=lu22e lab=VSS}
-C {lab_pin.sym} 1670 640 0 1 {name=lu22f lab=VSS}
-T {as CU12 and NU12} 1710 625 0 0 0.15 0.15 {}
-C {cap.sym} 1400 770 0 0 {name=CU23 value=\{5.43f*cap_scale\}}
-C {lab_pin.sym} 1400 740 0 0 {name=lu23a lab=P2}
-C {lab_pin.sym} 1400 800 0 0 {name=lu23b lab=X23}
-C {nfet.sym} 1650 770 0 0 {name=NU23 model=nmos_lvt l=20n nfin=9}
-C {lab_pin.sym} 1670 740 0 1 {name=lu23c lab=X23}
-C {lab_pin.sym} 1630 770 0 0 {name=lu23d lab=BD3}
-C {lab_pin.sym} 1670 800 0 1 {name=lu23e lab=VSS}
-C {lab_pin.sym} 1670 770 0 1 {name=lu23f lab=VSS}
-T {as CU13 and NU13} 1710 755 0 0 0.15 0.15 {}
-C {cap.sym} 1400 900 0 0 {name=CU24 value=\{11.42f*cap_scale\}}
-C {lab_pin.sym} 1400 870 0 0 {name=lu24a lab=P2}
-C {lab_pin.sym} 1400 930 0 0 {name=lu24b lab=X24}
-C {nfet.sym} 1650 900 0 0 {name=NU24 model=nmos_lvt l=20n nfin=18}
-C {lab_pin.sym} 1670 870 0 1 {name=lu24c lab=X24}
-C {lab_pin.sym} 1630 900 0 0 {name=lu24d lab=BD4}
-C {lab_pin.sym} 1670 930 0 1 {name=lu24e lab=VSS}
-C {lab_pin.sym} 1670 900 0 1 {name=lu24f lab=VSS}
-T {as CU14 and NU14} 1710 885 0 0 0.15 0.15 {}
-C {cap.sym} 1400 1050 0 0 {name=CF2 value=\{2.28f*cap_scale\}}
-C {lab_pin.sym} 1400 1020 0 0 {name=lf2a lab=P2}
-C {lab_pin.sym} 1400 1080 0 0 {name=lf2b lab=VSS}
-T {as CF1} 1415 1030 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 -200 0 0 {name=NSP3 model=pmos_slvt l=40n nfin=160}
 C {lab_pin.sym} 2020 -230 0 1 {name=l81 lab=PS3}
 C {lab_pin.sym} 1980 -200 0 0 {name=l82 lab=SP}
@@ -282,85 +179,36 @@ C {cap.sym} 2400 220 0 0 {name=CNS3 value=\{wire_cap\}}
 C {lab_pin.sym} 2400 190 0 0 {name=l99 lab=NS3}
 C {lab_pin.sym} 2400 250 0 0 {name=l100 lab=VSS}
 T {wire load} 2415 200 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 380 0 0 {name=NB30 model=pmos_lvt l=105n nfin=3}
+C {pfet.sym} 2000 380 0 0 {name=NB30 model=pmos_lvt l=105n nfin=6}
 C {lab_pin.sym} 2020 350 0 1 {name=l101 lab=BD0}
 C {lab_pin.sym} 1980 380 0 0 {name=l102 lab=P3}
 C {lab_pin.sym} 2020 410 0 1 {name=l103 lab=BD0}
 C {lab_pin.sym} 2020 380 0 1 {name=l104 lab=VDD}
 T {as NB10} 2060 365 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 510 0 0 {name=NB31 model=pmos_lvt l=105n nfin=6}
+C {pfet.sym} 2000 510 0 0 {name=NB31 model=pmos_lvt l=109n nfin=12}
 C {lab_pin.sym} 2020 480 0 1 {name=l105 lab=BD1}
 C {lab_pin.sym} 1980 510 0 0 {name=l106 lab=P3}
 C {lab_pin.sym} 2020 540 0 1 {name=l107 lab=BD1}
 C {lab_pin.sym} 2020 510 0 1 {name=l108 lab=VDD}
 T {as NB11} 2060 495 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 640 0 0 {name=NB32 model=pmos_lvt l=105n nfin=13}
+C {pfet.sym} 2000 640 0 0 {name=NB32 model=pmos_lvt l=105n nfin=26}
 C {lab_pin.sym} 2020 610 0 1 {name=l109 lab=BD2}
 C {lab_pin.sym} 1980 640 0 0 {name=l110 lab=P3}
 C {lab_pin.sym} 2020 670 0 1 {name=l111 lab=BD2}
 C {lab_pin.sym} 2020 640 0 1 {name=l112 lab=VDD}
 T {as NB12} 2060 625 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 770 0 0 {name=NB33 model=pmos_lvt l=105n nfin=27}
+C {pfet.sym} 2000 770 0 0 {name=NB33 model=pmos_lvt l=105n nfin=54}
 C {lab_pin.sym} 2020 740 0 1 {name=l113 lab=BD3}
 C {lab_pin.sym} 1980 770 0 0 {name=l114 lab=P3}
 C {lab_pin.sym} 2020 800 0 1 {name=l115 lab=BD3}
 C {lab_pin.sym} 2020 770 0 1 {name=l116 lab=VDD}
 T {as NB13} 2060 755 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 900 0 0 {name=NB34 model=pmos_lvt l=105n nfin=55}
+C {pfet.sym} 2000 900 0 0 {name=NB34 model=pmos_lvt l=105n nfin=112}
 C {lab_pin.sym} 2020 870 0 1 {name=l117 lab=BD4}
 C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=P3}
 C {lab_pin.sym} 2020 930 0 1 {name=l119 lab=BD4}
 C {lab_pin.sym} 2020 900 0 1 {name=l120 lab=VDD}
 T {as NB14} 2060 885 0 0 0.15 0.15 {}
-C {cap.sym} 2400 380 0 0 {name=CU30 value=\{0.612f*cap_scale\}}
-C {lab_pin.sym} 2400 350 0 0 {name=lu30a lab=P3}
-C {lab_pin.sym} 2400 410 0 0 {name=lu30b lab=X30}
-C {nfet.sym} 2650 380 0 0 {name=NU30 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2670 350 0 1 {name=lu30c lab=X30}
-C {lab_pin.sym} 2630 380 0 0 {name=lu30d lab=BD0}
-C {lab_pin.sym} 2670 410 0 1 {name=lu30e lab=VSS}
-C {lab_pin.sym} 2670 380 0 1 {name=lu30f lab=VSS}
-T {as CU10 and NU10} 2710 365 0 0 0.15 0.15 {}
-C {cap.sym} 2400 510 0 0 {name=CU31 value=\{1.32f*cap_scale\}}
-C {lab_pin.sym} 2400 480 0 0 {name=lu31a lab=P3}
-C {lab_pin.sym} 2400 540 0 0 {name=lu31b lab=X31}
-C {nfet.sym} 2650 510 0 0 {name=NU31 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2670 480 0 1 {name=lu31c lab=X31}
-C {lab_pin.sym} 2630 510 0 0 {name=lu31d lab=BD1}
-C {lab_pin.sym} 2670 540 0 1 {name=lu31e lab=VSS}
-C {lab_pin.sym} 2670 510 0 1 {name=lu31f lab=VSS}
-T {as CU11 and NU11} 2710 495 0 0 0.15 0.15 {}
-C {cap.sym} 2400 640 0 0 {name=CU32 value=\{2.64f*cap_scale\}}
-C {lab_pin.sym} 2400 610 0 0 {name=lu32a lab=P3}
-C {lab_pin.sym} 2400 670 0 0 {name=lu32b lab=X32}
-C {nfet.sym} 2650 640 0 0 {name=NU32 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 2670 610 0 1 {name=lu32c lab=X32}
-C {lab_pin.sym} 2630 640 0 0 {name=lu32d lab=BD2}
-C {lab_pin.sym} 2670 670 0 1 {name=lu32e lab=VSS}
-C {lab_pin.sym} 2670 640 0 1 {name=lu32f lab=VSS}
-T {as CU12 and NU12} 2710 625 0 0 0.15 0.15 {}
-C {cap.sym} 2400 770 0 0 {name=CU33 value=\{5.43f*cap_scale\}}
-C {lab_pin.sym} 2400 740 0 0 {name=lu33a lab=P3}
-C {lab_pin.sym} 2400 800 0 0 {name=lu33b lab=X33}
-C {nfet.sym} 2650 770 0 0 {name=NU33 model=nmos_lvt l=20n nfin=9}
-C {lab_pin.sym} 2670 740 0 1 {name=lu33c lab=X33}
-C {lab_pin.sym} 2630 770 0 0 {name=lu33d lab=BD3}
-C {lab_pin.sym} 2670 800 0 1 {name=lu33e lab=VSS}
-C {lab_pin.sym} 2670 770 0 1 {name=lu33f lab=VSS}
-T {as CU13 and NU13} 2710 755 0 0 0.15 0.15 {}
-C {cap.sym} 2400 900 0 0 {name=CU34 value=\{11.42f*cap_scale\}}
-C {lab_pin.sym} 2400 870 0 0 {name=lu34a lab=P3}
-C {lab_pin.sym} 2400 930 0 0 {name=lu34b lab=X34}
-C {nfet.sym} 2650 900 0 0 {name=NU34 model=nmos_lvt l=20n nfin=18}
-C {lab_pin.sym} 2670 870 0 1 {name=lu34c lab=X34}
-C {lab_pin.sym} 2630 900 0 0 {name=lu34d lab=BD4}
-C {lab_pin.sym} 2670 930 0 1 {name=lu34e lab=VSS}
-C {lab_pin.sym} 2670 900 0 1 {name=lu34f lab=VSS}
-T {as CU14 and NU14} 2710 885 0 0 0.15 0.15 {}
-C {cap.sym} 2400 1050 0 0 {name=CF3 value=\{2.28f*cap_scale\}}
-C {lab_pin.sym} 2400 1020 0 0 {name=lf3a lab=P3}
-C {lab_pin.sym} 2400 1080 0 0 {name=lf3b lab=VSS}
-T {as CF1} 2415 1030 0 0 0.15 0.15 {}
 C {pfet.sym} 3000 380 0 0 {name=NDP0 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 3020 350 0 1 {name=l121 lab=BI0}
 C {lab_pin.sym} 2980 380 0 0 {name=l122 lab=B0}

@@ -44,11 +44,12 @@ work that will cover it is named.
      - Logic bench (benches/logic.py) on the model fitted at tt: targets
        across band steps 0/1 and 1/2 lock, and speed 0.55 at N = 24 ends in
        CAL_FAIL, since a kept code more than 8 counts from 128 fails the
-       search. Speed 0.62 at N = 24 locks in band 0 at VCTRL 0.379 V and
-       speed 1.6 at N = 16 in band 31 at 0.311 V, with the ring bank of
-       the failures document, entry 3.17 (3.61:1 at VHALF at tt). The loop
-       bench keeps the nearer of the two last codes of its own open-loop
-       search.
+       search. Speed 0.62 at N = 24 locks in band 0 with the ring bank of
+       the failures document, entry 3.14 (3.13:1 at VHALF at tt). Speed
+       1.6 at N = 16 is a listed miss of the logic bench after three
+       recorded attempts at the bank (entries 3.14, 3.16 and 3.17), row
+       ``logic_bench`` pending. The loop bench keeps the nearer of the two
+       last codes of its own open-loop search.
    * - 3
      - ss, FB 20 degrees late and both filter nodes 1% high: the settling
        tail is still 19 to 25 ps over cycles 41 to 48.

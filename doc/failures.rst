@@ -761,7 +761,7 @@ named in each entry.
    corner, more bank bits, or a narrower speed bound in the plan backed by
    the ring's own corner spread.
 
-3.16 Switched capacitors beside the PMOS units (attempt 2, not kept as sized)
+3.16 Switched capacitors beside the PMOS units (attempt 2, not kept)
    3.15 found that a bank change can lock both speed cases only with a
    unit whose step does not grow at the fast corner. Each unit became a
    PMOS capacitor of half the fins of 3.14 (3, 6, 13, 27 and 55 fins at
@@ -781,7 +781,7 @@ named in each entry.
    runs 1.84% above band 31's own run (0.17% with the PMOS units), so the
    count is 2 higher than band 31's own frequency gives.
 
-3.17 Switched capacitors raised by 9% (attempt 3, kept)
+3.17 Switched capacitors raised by 9% (attempt 3, not kept)
    The capacitors of 3.16 were raised by 5% (0.588 fF for bit 0), which
    locked the 1.6 case on the cells of 3.14 (band 31 counting 135). With
    the fixed current's mirror of 11.7 merged the ring runs about 1.5%
@@ -813,9 +813,20 @@ named in each entry.
    passives, so the step now grows with passives 1.2 rather than at the
    fast transistor corner, and the first step at ff, -40 C, 0.735 V with
    passives 1.2 is 8.17% against the architecture's 8%, while the least
-   overlap there is 13.63%. The bank was kept, because the logic bench's
-   row binds and that crossing's overlap holds. The crossing at ss, 125 C
-   with passives 0.8 keeps the kappa, span and V-to-I margin of 11.7.
+   overlap there is 13.63%.
+
+   In the .ci/run of commit b31bf65 the budget bench then stopped at all
+   four corners on its check that the ring's sensitivity, averaged over
+   the cycle, predicts the frequency change of a steady 0.5 uA into P1
+   (38.2% apart at tt), and at the crossings it had stopped on the same
+   check (11.8). With the bit off, the node between each capacitor and its
+   switch is held only by the switch's leakage and its drain junction, so
+   its level follows P1's swing over many cycles and a steady current
+   into P1 moves the band more slowly than a kick predicts. That node
+   needs a defined level in the off state without grounding it at the
+   ring's frequency, which was not designed in the time left. The bank of
+   3.14 was restored, so the 1.6 case stays a listed miss. With it the
+   budget bench at tt passed the same check within 0.93%.
 
 4. Detector and dividers
 ------------------------
@@ -1039,6 +1050,19 @@ resized for supply pushing, 3.3) with every cell on transistors.
    0.06 fC at ff and the bench stopped. The run now starts its events after
    40 ns.
 
+7.4 Coincident events just after a 100 ps lead
+   In the .ci/run of commit b31bf65 the model bench at ss, and the loop
+   bench's block runs there, stopped with "the coincident-event charge has
+   not settled" (-0.042 and -0.163 fC). The four settled coincident events
+   read -0.213 to -0.208 fC, and the two that were judged came one
+   reference period after the +100 ps and the -100 ps lead. A lead kicks
+   PBIAS, and with CC1 at 250 fF (2.39) the replica loop crosses over at
+   27.7 MHz at ss, so its recovery lasts several periods. At tt the same
+   events read -0.026 and -0.066 fC. The detector run now places three
+   coincident events after each lead and judges only those that follow
+   two coincident events. The slope check takes the judged mean as the
+   zero-lead charge.
+
 8. Calibration logic
 --------------------
 
@@ -1057,15 +1081,20 @@ resized for supply pushing, 3.3) with every cell on transistors.
    (8 counts is 6.25% of tuning, about 50 mV at a kappa of 1.3 /V). The ring
    at 0.55 of typical then ends in CAL_FAIL as it must.
 
-8.3 Band set narrower than planned (closed by 3.17)
+8.3 Band set narrower than planned (open)
    The logic bench's plant, fitted at tt, gave 8.76 to 3.15 GHz over the
    bands at VHALF (2.8:1, against the 4.3:1 that the architecture plans for
    a speed spread of 0.65 to 1.6), so rings at 0.62 of typical speed at
    N = 24 and at 1.6 at N = 16 both missed. The bank of 3.14 (3.13:1)
-   locked the 0.62 case, and the bank of 3.17 (9.31 to 2.58 GHz, 3.61:1)
-   locks both, with the search's kept code 5 counts from 128 at speed 0.62
-   and 7 at speed 1.6. Speed 0.55 still ends in CAL_FAIL, as the case
-   requires.
+   locks the 0.62 case, and speed 0.55 still ends in CAL_FAIL, as the case
+   requires. A ring at 1.6 of typical speed still cannot reach 4.0 GHz at
+   N = 16 and stays a listed miss. The switched capacitors of 3.16 and 3.17
+   reached 3.61:1 and locked it, but their bottom plates float with the
+   bit off, and the bank was not kept. The ring's own corners spread far
+   less (band floor 0.94 and ceiling 0.87 of tt at ss, 1.03 and 1.17 at ff
+   in the sign-off run of commit 5a2e4bb), so the fix is a narrower speed
+   bound in the plan backed by that spread, or a switched capacitor whose
+   off-state node is biased.
 
 8.4 Trim range short on the DN-weak side (open)
    At tt and 0.35 V the trim moves DN from -41.6% to +26.4% of UP over codes

@@ -119,6 +119,20 @@ def test_missing_pulse_fails():
         bench.pulse_widths(time, pulse(time, 0.3e-9, 40 * PS), 0.5, [1.2e-9], 0.6e-9)
 
 
+def test_judged_events_skip_the_recovery_after_a_lead():
+    leads = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, 0.0, 0.0, -100e-12, 0.0, 0.0, 0.0)
+    assert bench.judged_events(leads, settled=4, recovery=2) == [7, 11]
+    assert bench.judged_events(leads, settled=4, recovery=0) == [5, 6, 7, 9, 10, 11]
+    assert bench.judged_events(leads) == [7, 11]
+
+
+def test_judged_events_need_a_settled_run():
+    with pytest.raises(bench.BenchError):
+        bench.judged_events((0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, -100e-12, 0.0), settled=4, recovery=2)
+    with pytest.raises(bench.BenchError):
+        bench.judged_events((), settled=4, recovery=2)
+
+
 def test_chain_delay_adds_both_stages():
     clock = np.arange(0, 4e-9, 1 / 6e9)
     quarter = clock[3::4] + 30 * PS
