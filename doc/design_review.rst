@@ -73,7 +73,7 @@ work that will cover it is named.
        reads 307 and 308. The flow bench times both clocks (REFCLK at
        250 MHz, FBCLK at 600 MHz) at its slow and fast corners, with the
        Gray path met by 1.399 and 1.554 ns in the sign-off run of commit
-       715d068 (finding 30).
+       fc1e419 (finding 30).
    * - 5
      - The prescaler rated at 5.55 GHz at ss drops an edge near the 6.2 GHz
        hand-over peak, and the loop runs away to the rail.
@@ -128,10 +128,10 @@ work that will cover it is named.
      - CPU budgets per bench: loop 15 minutes a corner, ring and pump 5.
      - Each bench prints ``ngspice_cpu_s``. The README's run table records
        them at every corner and the wall time of the whole CI run. In the
-       CI run of commit 715d068 the whole run took 29.3 minutes on 8
-       cores, the loop (592 to 716 s a corner), ring, spur, model and
-       budget benches met their budgets, and the pump with its ten seeds
-       (610 to 630 s) stays over its 5 minutes (key
+       CI run of commit fc1e419 make test took 29.5 minutes on 8 cores,
+       the loop (606 to 735 s a corner), ring, model and budget benches
+       met their budgets, the spur bench took 360 s at ff, and the pump
+       with its ten seeds (602 to 624 s) stays over its 5 minutes (key
        ``block_cpu_budget``). Loop runs took up to twice as long on a
        more loaded machine in earlier runs.
    * - 10
@@ -372,7 +372,7 @@ anything. Its cases and their coverage are given below.
        kept without clearing, and loss of lock is declared when it reaches
        2.
      - Logic bench: a loop settling 0.5% below its target after lock
-       raises loss of lock 384 cycles after the slip begins.
+       raises loss of lock 640 cycles after the slip begins.
 
 4. Review after the logic, mismatch run and spur
 -------------------------------------------------
@@ -407,10 +407,9 @@ key named.
        bench at every corner: the ring's pushing from a 50 MHz ripple
        transient, the pump's share, |1/(1+G)| at 50 MHz at the measured κ
        and both κ limits, and ``supply_jitter_ps``, met at every corner.
-       At the crossings the pushing is +3.48 GHz/V at ss, −40 °C and
-       +3.88 GHz/V at ss, 125 °C with passives 0.8, and the budget bench
-       stops at every crossing on its sensitivity check (entry 11.8, key
-       ``review_supply_pushing``).
+       The budget bench at the four crossings gives a pushing of −1.88 to
+       +2.19 GHz/V and a supply-induced jitter of 7.9 to 14.1 ps (entry
+       11.8).
    * - 24
      - The bias cell has no start-up path: from a supply ramp NBIAS
        reaches 0.25 V only after 1.2 µs at ff and 3.7 µs at ss, −40 °C,

@@ -1507,22 +1507,22 @@ resized for supply pushing, 3.3) with every cell on transistors.
    about +2.2 GHz/V at ss and -2.3 GHz/V at ff. Neither was run through the
    benches.
 
-11.8 Pushing and the budget bench at the crossings (open)
-   The budget bench was run at the four crossings on the cells of 11.7 and
-   the bank of 3.17 (schematic, one run each). It stopped at every one of
-   them on its own check that the ring's sensitivity, averaged over the
-   cycle, predicts the frequency change of a steady 0.5 uA into P1. The
-   kicks predict +3.5, +98.1, +78.3 and +7.9 ppm where the steady current
-   gives -36.0, +113.9, +54.3 and -14.1 ppm at ss, -40 C (passives 1.2),
-   ff, 125 C, 0.665 V (0.8), ss, 125 C (0.8) and ff, -40 C, 0.735 V (1.2).
-   At the cold crossings the two disagree in sign, so no random-jitter
-   figure is given there. The supply part ran at three crossings and gave
-   a ripple pushing of +3.48 GHz/V at ss, -40 C, +3.88 GHz/V at ss, 125 C
-   with passives 0.8 and -0.89 GHz/V at ff, -40 C, 0.735 V, each within
-   0.02 GHz/V of the static steps, so the two slow crossings miss the
-   2.5 GHz/V budget. At ff, 125 C, 0.665 V the ring's tone moved 3.56%
-   between ripple periods and the supply part stopped. Neither cause is
-   traced yet.
+11.8 Pushing and the budget bench at the crossings
+   The budget bench was first run at the four crossings with the switched
+   capacitors of 3.17 in the ring, and stopped at every one of them on its
+   check that the ring's sensitivity, averaged over the cycle, predicts the
+   frequency change of a steady 0.5 uA into P1 (16 to 1124% apart). With
+   the bank of 3.14 restored (commit fc1e419) it ran at all four
+   (schematic, one run each, `--at` as in make crossings). The ripple
+   pushing is +1.54 GHz/V at ss, -40 C, 0.665 V with passives 1.2, -1.15 at
+   ff, 125 C, 0.665 V with passives 0.8, +2.19 at ss, 125 C with passives
+   0.8 and -1.88 at ff, -40 C, 0.735 V with passives 1.2, each within
+   0.01 GHz/V of the static steps, so the mirror of 11.7 holds 2.5 GHz/V
+   at every corner and crossing. The supply-induced jitter there is 11.04,
+   7.93, 14.05 and 12.78 ps and the random jitter 4.18, 3.47, 3.77 and
+   3.77 ps (estimates). The same runs give a phase margin of 46.1 degrees
+   at ss, 125 C with passives 0.8, the crossing of design review finding
+   33.
 
 12. Logic flow
 --------------

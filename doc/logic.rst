@@ -378,7 +378,7 @@ logic's loops around a plant of the analog core. The plant steps the model
 of the loop one reference cycle at a time with exact filter integration,
 and its parameters come from block runs on the schematics that the bench
 makes at its own corner: seven bands of the ring from 0 to 0.70 V (the
-other bands are built from the single-bit steps and land within 0.56% of
+other bands are built from the single-bit steps and land within 0.16% of
 band 31's own run), the pump's currents over code and VCTRL from 0.10 to
 0.65 V, the detector's reset with LONG low and high (44.4 and 603 ps at
 tt), the arbiter's offset (-0.09 ps) and the divider's delay (49.6 ps).
@@ -388,7 +388,7 @@ same bench.
 
 The cases and their results at tt are given in the table below (model
 fitted to the schematic blocks with the ring bank of failures document
-3.14, ``signoff sim signoff/blendt.toml logic --corner tt``). A case that fails stays in the bench as a listed miss and
+3.14, logic bench of the sign-off run on commit fc1e419). A case that fails stays in the bench as a listed miss and
 counts in logic.failures.
 
 .. list-table::
@@ -398,16 +398,16 @@ counts in logic.failures.
    * - Case
      - Result
    * - calibration at N = 16, 20 and 24
-     - lock after 9.76 us, VCTRL 0.340, 0.348 and 0.340 V, TRIM 33
+     - lock after 9.76 us, VCTRL 0.353, 0.337 and 0.360 V, TRIM 31
        against a balance code of 32.0
    * - targets across band steps 0/1 and 1/2, N = 24
-     - lock at VCTRL 0.373 and 0.326 V, band 1
+     - lock at VCTRL 0.373 and 0.325 V, band 1
    * - ring speed 0.55 of typical, N = 24
      - CAL_FAIL, as required
    * - ring speed 0.62 of typical, N = 24
-     - lock in band 0 at VCTRL 0.373 V
+     - lock in band 0 at VCTRL 0.363 V
    * - ring speed 1.6 of typical, N = 16
-     - listed miss: band 31 gives 4.35 GHz at 0.27 V and 4.10 GHz at 0 V,
+     - listed miss: band 31 gives 4.42 GHz at 0.27 V and 4.17 GHz at 0 V,
        so 4.0 GHz cannot be reached
    * - FBCLK locked at 0, ±5 and ±20 ps, 100 windows, seams randomised
      - every count 127 to 129, no loss of lock
@@ -421,13 +421,13 @@ counts in logic.failures.
    * - balanced pump, 64 windows after lock
      - TRIM within 1 code of mid
    * - VHALF at 0.3325 and 0.3675 V
-     - lock at VCTRL 0.340 and 0.370 V
+     - lock at VCTRL 0.329 and 0.360 V
    * - FBCLK stopped during the search
      - CAL_FAIL 221 cycles later
    * - FBCLK stopped after lock
      - loss of lock after 127 cycles, then lock again
    * - loop settling 0.5% below its target after lock
-     - loss of lock 384 cycles after the slip begins
+     - loss of lock 640 cycles after the slip begins
    * - DIVSEL of 3, and BAND and TRIM written during calibration
      - refused, with the ratio kept and STATUS bit 3 set, and the
        calibration locked on its own codes

@@ -17,10 +17,10 @@ VCTRL held at VHALF, closes the loop, trims the pump with the detector's
 reset lengthened, and reports lock, loss of lock and calibration failure.
 
 The release meets every row of the specification at every corner except
-three, which stand unmet with their best figures in section 2: the
-supply-induced jitter at the slow corners (28.3 ps against 25 ps), the
-ten-seed pump mismatch at ss (3.90% against 3%) and three listed misses of
-the logic bench, each set by the analog blocks' range.
+the logic bench, which has two listed misses, each set by the analog
+blocks' range and each after three recorded attempts (section 2): a ring
+at 1.6 of typical speed cannot reach 4.0 GHz at N = 16, and a pump seed
+with DN 27% weak lies beyond the trim's +26.4% upward range.
 
 ## 1. Block diagram
 
@@ -53,10 +53,8 @@ The table below gives every row of the specification at the four sign-off
 corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C with passives 1.2; ff 0.735 V
 −40 °C with passives 0.8; ss_wire2x as ss with every wire load doubled).
 The figures are from the sign-off run `signoff run signoff/blendt.toml`
-that `.ci/run` made in a fresh clone of commit 715d068. The later commits
-change documents, and 9a7560b moves three helpers of the budget and supply
-benches into their shared module, after which the budget bench at tt gave
-the same figures. Every analog figure is from the schematic, since no
+that `.ci/run` made in a fresh clone of commit fc1e419. The later commits
+change documents only. Every analog figure is from the schematic, since no
 analog layout is drawn on ASAP7. The loop rows come from the whole core on
 transistors for 48 reference cycles at N = 24, started with both filter
 nodes 1% above the lock voltage and FB 20 degrees late at the first counted
@@ -68,131 +66,148 @@ come from the routed layout of the calibration logic.
 
 | row | limit | tt | ss | ff | ss_wire2x | bench, source |
 |---|---|---|---|---|---|---|
-| band_floor | at most 4.0 GHz | 2.845 | 2.688 | 2.935 | 2.679 | ring, schematic |
-| band_ceiling | at least 6.0 GHz | 9.757 | 8.543 | 11.395 | 8.490 | ring, schematic |
-| band_overlap | at least 8% | 15.02 | 14.36 | 14.57 | 14.38 | ring, schematic |
-| lock_tt, lock (cycle) | at most 40 | 30 | 37 | 25 | 36 | loop, schematic |
-| static_phase_error | at most 20 ps | 2.89 | 12.74 | 0.55 | 12.49 | loop, schematic |
-| power | at most 12 mW (tt) | 1.339 | 1.003 | 1.867 | 1.013 | loop, schematic |
-| model_agreement | at most 20% | 1.54 | 1.27 | 0.95 | 1.24 | loop, model against schematic |
-| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.58 to 10.73 | 8.92 to 8.96 | 12.02 to 12.07 | 8.95 to 8.99 | model |
-| phase_margin (least over N) | at least 50° | 56.4 | 58.6 | 52.1 | 58.5 | model |
-| random_jitter (estimate) | at most 5 ps (stretch 4) | 3.46 | 4.44 | 2.70 | 4.43 | budget, model with schematic noise and sensitivities |
-| supply_jitter | at most 25 ps | 17.79 | 28.32* | 3.75 | 28.15* | budget, model with schematic pushing |
-| pump_mismatch (ten seeds, trimmed) | at most 3% | 1.95 | 3.90* | 1.65 | 2.87 | pump, schematic |
-| pump_mismatch_untrimmed (mid code) | reported | 14.03 | 12.36 | 15.27 | 12.54 | pump, schematic |
-| reference_spur | at most −32 dBc (stretch −35) | −94.81 | −72.45 | −77.69 | −68.50 | spur, schematic |
-| logic_bench (failed cases) | 0 (tt) | 3* | | | | logic, model fitted to the schematic blocks |
+| band_floor | at most 4.0 GHz | 2.757 | 2.797 | 2.671 | 2.788 | ring, schematic |
+| band_ceiling | at least 6.0 GHz | 10.567 | 9.710 | 11.824 | 9.646 | ring, schematic |
+| band_overlap | at least 8% | 13.16 | 11.45 | 13.00 | 11.49 | ring, schematic |
+| lock_tt, lock (cycle) | at most 40 | 30 | 38 | 25 | 37 | loop, schematic |
+| static_phase_error | at most 20 ps | 2.80 | 11.90 | 0.69 | 11.14 | loop, schematic |
+| power | at most 12 mW (tt) | 1.439 | 1.134 | 1.912 | 1.145 | loop, schematic |
+| model_agreement | at most 20% | 1.46 | 2.10 | 1.19 | 1.47 | loop, model against schematic |
+| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.56 to 10.62 | 7.98 to 8.26 | 12.38 to 12.50 | 8.04 to 8.28 | model |
+| phase_margin (least over N) | at least 50° | 56.5 | 58.8 | 52.3 | 58.7 | model |
+| random_jitter (estimate) | at most 5 ps (stretch 4) | 3.47 | 4.61 | 2.81 | 4.59 | budget, model with schematic noise and sensitivities |
+| supply_jitter | at most 25 ps | 6.25 | 9.59 | 16.22 | 9.55 | budget, model with schematic pushing |
+| pump_mismatch (ten seeds, trimmed) | at most 3% | 2.03 | 2.36 | 1.03 | 2.31 | pump, schematic |
+| pump_mismatch_untrimmed (mid code) | reported | 13.99 | 12.12 | 15.21 | 12.28 | pump, schematic |
+| reference_spur | at most −32 dBc (stretch −35) | −87.67 | −67.95 | −79.57 | −68.49 | spur, schematic |
+| logic_bench (failed cases) | 0 (tt) | 2* | | | | logic, model fitted to the schematic blocks |
 | logic_cases | at least 4 (tt) | 24 | | | | logic, model fitted to the schematic blocks |
 | logic_reset (unknown outputs) | 0 (tt) | 0 | | | | logic, Icarus |
 | logic_setup_slack | at least 0 ns | 0.549 | | | | flow, routed layout (worst of its slow and fast corners) |
 | logic_hold_slack | at least 0 ns | 0.020 | | | | flow, routed layout (worst of its slow and fast corners) |
 | logic_route (violations) | 0 | 0 | | | | flow, routed layout |
-| area (estimate) | reported | 2660 µm² | | | | model bench, from the netlists |
+| area (estimate) | reported | 2676 µm² | | | | model bench, from the netlists |
 
-FB leads REF over cycles 41 to 48 at every corner (the signed
-static phase errors are −2.89, −12.74, −0.55 and −12.49 ps), which is the
-sign of the filter's settling tail from this start, and the model started
-from the same state gives −1.15, −11.08, +0.77 and −10.92 ps. The static
-error at ss is therefore mostly tail. CLKOUT averaged 6.0 GHz within
-0.023% over cycles 41 to 48 at every corner, and lock is judged on counted
-cycles only (exactly one FB edge within half a period of the REF edge). The
-loop kept band 8 at tt (lock VCTRL 0.350 V), 5 at ss (0.335 V), 10 at ff
-(0.345 V) and 5 at ss_wire2x (0.339 V). The area estimate counts each
+FB leads REF over cycles 41 to 48 at every corner (the signed static
+phase errors are −2.80, −11.90, −0.69 and −11.14 ps), which is the sign
+of the filter's settling tail from this start, and the model started from
+the same state gives −1.22, −8.66, +0.62 and −8.91 ps. The static error
+at ss is therefore mostly tail. CLKOUT averaged 6.0 GHz within 0.026%
+over cycles 41 to 48 at every corner, and lock is judged on counted cycles
+only (exactly one FB edge within half a period of the REF edge). The loop
+kept band 9 at tt (lock VCTRL 0.360 V), 8 at ss (0.358 V), 9 at ff
+(0.338 V) and 8 at ss_wire2x (0.363 V). The area estimate counts each
 device as its fins times the 27 nm fin pitch times its length plus 34 nm,
 and each filter capacitor at 10 fF/µm², so C1 (25 pF) takes almost all of
 it. The logic's own cell area after routing is 208.8 µm² (section 6).
 
-Three rows are missed, marked with an asterisk, and stand in
-signoff/pending with their reasons and best figures. The supply-induced
-jitter misses 25 ps at ss (28.3 ps) and ss_wire2x (28.2 ps), because the
-ring pushes +4.50 GHz/V there against the 2.5 GHz/V of the architecture's
-budget. The repair of the pushing (the fixed current's supply slope, or
-one filtered supply for the ring, V-to-I and the fixed current's
-reference) is not made yet. The ten-seed pump mismatch misses 3% at ss
-only: seed 3 at its code 33 reads −0.40%, 0.57% and 3.90% at 0.27, 0.35
-and 0.43 V, where the PMOS cascode is out of saturation. The logic bench
-has three listed misses, each set by the analog range (section 6). The
-random-jitter stretch of 4 ps is met at tt and ff only. The spur is
-largest at ss_wire2x, where FB must lag REF by 1.14 ps to balance the
-pump's charge.
+One row is missed, marked with an asterisk, and stands in signoff/pending
+with its reasons and best figures. The logic bench has two listed misses
+of its 24 cases, each set by the analog range (section 6), each after
+three recorded attempts in the failures document. A ring at 1.6 of
+typical speed gives 4.42 GHz at N = 16 on band 31 at 0.27 V, so it cannot
+reach 4.0 GHz. The bank of switched capacitors that reached it left their
+bottom plates floating with the bit off and was not kept (entries 3.14,
+3.16 and 3.17). A pump seed with DN 27% weak needs +27.0% of trim where
+the trim reaches +26.4%, because the DN cascode's source falls 46 to
+49 mV over the code (entries 2.38, 2.43 and 2.44). The random-jitter
+stretch of 4 ps is met at tt and ff only. The spur is largest at ss and
+ss_wire2x, where FB must lag REF by about 1 ps to balance the pump's
+charge.
 
 ## 3. Block figures and crossings
 
 The blocks are characterised by their own benches. The pump figures below
-are from `signoff sim signoff/blendt.toml pump` at each corner and, for the
-crossings, with `--at` set as in `make crossings` (slow and cold: ss,
-0.665 V, −40 °C, passives 1.2; fast and hot at low supply: ff, 0.665 V,
-125 °C, passives 0.8; passives against transistors: ss, 0.665 V, 125 °C,
-passives 0.8 and ff, 0.735 V, −40 °C, passives 1.2), one run each on the
-cells of this release. Each detector-driven event is integrated over
-1.45 ns, which holds the pump's whole tail. The window balance is the
-mid-code current balance with no mismatch seeds: the charge of a 200 ps UP
-or DN lead less the charge of a coincident event, whose target is within
-±1.5% over the window. The whole-event figure, coincident charge included,
-is given beside it. Figures outside the architecture's targets are marked
-with an asterisk.
+are from the pump bench at each corner in the `.ci/run` of section 2 and,
+for the crossings, from `signoff sim signoff/blendt.toml pump` with `--at`
+set as in `make crossings` (slow and cold: ss, 0.665 V, −40 °C, passives
+1.2; fast and hot at low supply: ff, 0.665 V, 125 °C, passives 0.8;
+passives against transistors: ss, 0.665 V, 125 °C, passives 0.8 and ff,
+0.735 V, −40 °C, passives 1.2), one run each on commit 9356921, whose
+pump, bias, detector and arbiter cells are those of this release. Each
+detector-driven event is integrated over 1.45 ns, which holds the pump's
+whole tail. The window balance is the mid-code current balance with no
+mismatch seeds: the charge of a 200 ps UP or DN lead less the charge of a
+coincident event, whose target is within ±1.5% over the window. The
+whole-event figure, coincident charge included, is given beside it.
+Figures outside the architecture's targets are marked with an asterisk.
 
 | figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
 |---|---|---|---|---|---|---|---|---|
-| current balance at 0.27 V (%) | −0.50 | −0.04 | −0.46 | −0.12 | −0.60 | 0.04 | 0.38 | −0.36 |
-| current balance at 0.35 V (%) | −0.30 | 0.72 | −0.81 | 0.73 | −0.39 | 0.26 | 0.58 | −0.63 |
-| current balance at 0.43 V (%) | 0.12 | 0.50 | −0.82 | −0.58 | −0.15 | 0.76 | 1.15 | −0.95 |
-| whole events at 0.27, 0.43 V (%) | 0.07, −1.17 | 2.61, −4.40 | 0.17, −0.94 | 2.65, −6.35 | −1.28, −1.71 | 2.41, −3.23 | 2.52, −2.40 | 1.35, 0.04 |
-| coincident-event charge at 0.27 V (fC, 0.1) | 0.057 | 0.194* | 0.083 | 0.204* | −0.053 | 0.269* | 0.204* | 0.154* |
-| coincident-event charge at 0.35 V (fC, 0.1) | −0.046 | −0.116* | 0.018 | −0.150* | −0.088 | −0.106* | −0.197* | 0.116* |
-| coincident-event charge at 0.43 V (fC, 0.1) | −0.129* | −0.373* | −0.016 | −0.438* | −0.123* | −0.471* | −0.358* | 0.090 |
-| turn-on skew at 0.27, 0.35, 0.43 V (ps, 2) | 2.81*, 1.27, 0.16 | 3.57*, 0.95, −1.08 | 1.72, 1.31, 0.80 | 3.06*, 0.70, −1.76 | 3.14*, 1.74, 0.86 | 2.69*, 0.56, −0.76 | 2.91*, 0.85, −1.30 | 2.09*, 1.81, 1.26 |
-| turn-off skew at 0.27, 0.35, 0.43 V (ps, 2) | −0.63, −0.58, −0.75 | −0.72, −1.01, −1.35 | −0.60, −0.53, −0.48 | −1.84, −2.16*, −2.52* | −1.02, −0.94, −1.09 | −0.29, −0.42, −0.69 | −0.72, −1.02, −1.27 | −0.62, −0.58, −0.55 |
-| Icp R1 (V, 0.184 to 0.216) | 0.198 | 0.180* | 0.213 | 0.180* | 0.187 | 0.186 | 0.159* | 0.217* |
-| trim LSB at mid code (%, 1.0 to 1.5) | 1.17 | 1.13 | 1.21 | 1.17 | 1.18 | 1.12 | 1.09 | 1.27 |
-| one code moves the balance by (LSB) | 1.22 | 1.28 | 1.16 | 1.31 | 1.22 | 1.23 | 1.21 | 1.17 |
-| trim unit gm/Id (/V, 6) | 5.48 | 5.00 | 6.36* | 5.00 | 6.30* | 4.86 | 4.96 | 7.81* |
+| current balance at 0.27 V (%) | −0.43 | −0.22 | −0.51 | −0.32 | −0.51 | −0.11 | 0.07 | −0.53 |
+| current balance at 0.35 V (%) | −0.13 | 0.52 | −0.56 | 0.51 | −0.14 | 0.11 | 0.24 | −0.54 |
+| current balance at 0.43 V (%) | 0.24 | −0.32 | −0.50 | −1.42 | 0.12 | −0.10 | −0.58 | −0.41 |
+| whole events at 0.27, 0.43 V (%) | 0.14, −1.10 | 2.35, −5.62 | 0.14, −0.65 | 2.36, −7.67 | −1.19, −1.49 | 2.19, −4.43 | 2.05, −4.98 | 1.22, 0.54 |
+| coincident-event charge at 0.27 V (fC, 0.1) | 0.056 | 0.189* | 0.086 | 0.197* | −0.052 | 0.260* | 0.189* | 0.157* |
+| coincident-event charge at 0.35 V (fC, 0.1) | −0.048 | −0.121* | 0.015 | −0.156* | −0.089 | −0.115* | −0.212* | 0.117* |
+| coincident-event charge at 0.43 V (fC, 0.1) | −0.134* | −0.402* | −0.020 | −0.472* | −0.126* | −0.508* | −0.439* | 0.087 |
+| turn-on skew at 0.27, 0.35, 0.43 V (ps, 2) | 2.81*, 1.27, 0.17 | 3.57*, 0.95, −1.07 | 1.72, 1.31, 0.81 | 3.06*, 0.70, −1.75 | 3.14*, 1.75, 0.87 | 2.70*, 0.57, −0.75 | 2.91*, 0.86, −1.29 | 2.08*, 1.81, 1.27 |
+| turn-off skew at 0.27, 0.35, 0.43 V (ps, 2) | −0.63, −0.59, −0.75 | −0.72, −1.00, −1.34 | −0.59, −0.54, −0.49 | −1.84, −2.15*, −2.51* | −1.02, −0.95, −1.09 | −0.29, −0.42, −0.68 | −0.71, −1.01, −1.24 | −0.62, −0.59, −0.55 |
+| Icp R1 (V, 0.184 to 0.216) | 0.198 | 0.180* | 0.213 | 0.180* | 0.187 | 0.186 | 0.158* | 0.217* |
+| trim LSB at mid code (%, 1.0 to 1.5) | 1.17 | 1.13 | 1.21 | 1.17 | 1.17 | 1.12 | 1.09 | 1.27 |
+| one code moves the balance by (LSB) | 1.22 | 1.28 | 1.17 | 1.31 | 1.23 | 1.23 | 1.21 | 1.18 |
+| trim range, low and high (%, ±28) | −41.7, 29.6 | −38.9, 27.8* | −42.7, 30.7 | −39.1, 27.7* | −41.6, 29.6 | −39.4, 28.0* | −34.2, 25.8* | −43.6, 33.0 |
+| trim unit gm/Id (/V, 6) | 5.48 | 5.00 | 6.36* | 5.00 | 6.29* | 4.86 | 4.96 | 7.81* |
 | least trim step (uA) | 0.77 | 0.57 | 1.03 | 0.58 | 0.60 | 0.85 | 0.70 | 0.77 |
 | idle leakage into VCTRL at 125 °C (nA, 50) | 13.1 | 17.5 | 7.7 | 17.5 | 17.5 | 8.8 | 18.3 | 5.6 |
-| amplifier settling of a 40 mV step (ns) | 8.6 | 10.4 | 7.2 | 10.4 | 8.8 | 8.9 | 7.7 | 7.0 |
-| least stack margin, Vds − Vdsat (mV) | −70* | −173* | −44* | −173* | −54* | −146* | −202* | −18* |
+| amplifier settling of a 40 mV step (ns) | 10.5 | 11.9 | 7.2 | 11.9 | 11.9 | 10.2 | 14.6 | 15.7 |
+| replica loop phase margin, least over the window (°, 45) | 60.6 | 62.6 | 54.0 | 62.5 | 67.1 | 53.9 | 46.4 | 74.0 |
+| LONG-to-short-pulse gap, worst seed (%, ±0.4) | 1.28* | 1.60* | 1.24* | 1.64* | 1.41* | 1.27* | 1.44* | 0.86* |
+| ten-seed mismatch, trimmed (%, 3) | 2.03 | 2.36 | 1.03 | 2.31 | 2.05 | 1.49 | 2.08 | 1.38 |
+| least stack margin, Vds − Vdsat (mV) | −69* | −169* | 2 | −169* | −53* | −141* | −194* | −2* |
 
 Every event carries the pump's tail, about −0.5 fC at the slow hot window
 end, so the whole-event figures move with the coincident charge while the
 current balance stays within ±1.5% at every point. One trim code moves the
-balance by 1.16 to 1.31 LSB, so the replica does not follow TRIM. The
+balance by 1.17 to 1.31 LSB, so the replica does not follow TRIM. The
 PMOS cascode and the DN source leave saturation at the window ends at the
-slow hot corners, and the replica holds the current balance there.
+slow hot corners, and the replica holds the current balance there. The
+replica amplifier has a 16-fin input pair, 8-fin lvt loads, a 2-fin rvt
+tail and a 250 fF Miller capacitor (failures document, entry 2.39), which
+keeps its loop at 46° or more of phase margin everywhere and brought the
+ten-seed mismatch under 3% at every corner and crossing. Each seed's
+LONG-to-short-pulse gap stays over its ±0.4% target, because the DN
+branch drifts through the LONG event (entry 2.42).
 
 The other block benches gave the figures below. The corner columns are
 from the sign-off run of section 2 (ring) and the project checks of the
-same `.ci/run` (hold, divider at tt). The crossing columns are from
-`make crossings` with the ring, hold and divider benches alone on the
-cells of this release. The divider's ss, ff and ss_wire2x columns and
-the arbiter and detector rows are from the same commands on the cells
-before the V-to-I and ring were resized, a change that leaves the arbiter
-and detector untouched. Figures outside the
-architecture's targets are marked with an asterisk. The hold bench found
-no operating point at ss, −40 °C with the resized V-to-I (failures
-document, 6.7), and that crossing stands in signoff/pending.
+same `.ci/run` (arbiter at tt, ss and ff, hold at every corner, divider at
+tt). The crossing columns are from the commands of `make crossings`: the
+ring and divider benches on commit fc1e419, and the hold and arbiter
+benches on commit 4847ffc, whose bias, pump, filter, V-to-I, detector and
+arbiter cells are those of this release. The arbiter at ss_wire2x and the
+divider at ss, ff and ss_wire2x were not run on this release. Figures
+outside the architecture's targets are marked with an asterisk.
 
 | figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
 |---|---|---|---|---|---|---|---|---|
-| arbiter: wrong decisions of 16 (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| arbiter offset (ps, under 2) | −0.09 | −0.14 | −0.11 | −1.11 | −0.11 | −0.10 | −0.14 | −0.11 |
-| detector reset, LONG low (ps, 30 to 50) | 44.4 | 61.0* | 33.3 | 73.7* | 52.9* | 42.5 | 61.0* | 33.3 |
-| detector reset, LONG high (ps, about 600) | 603 | 709 | 545 | 745 | 590 | 693 | 709 | 545 |
-| held VCTRL and C1 node from VHALF after 128 cycles (mV, 2) | 0.018 | 0.236 | 0.036 | 0.236 | no operating point* | 0.010 | 0.023 | 0.108 |
-| hold switch leakage at 125 °C (nA) | 0.11 | 0.19 | 0.09 | 0.19 | no operating point* | 0.31 | 0.19 | 0.09 |
-| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.286 to 1.307 | 1.243 to 1.249 | 1.263 to 1.286 | 1.243 to 1.249 | 1.391 to 1.433 | 1.236 to 1.247 | 1.173 to 1.190 | 1.288 to 1.296 |
-| first bank step (%, 8) | 5.92 | 5.39 | 7.15 | 5.38 | 4.80 | 7.35 | 5.34 | 7.19 |
-| band floor, ceiling (GHz) | 2.845, 9.757 | 2.688, 8.543 | 2.935, 11.395 | 2.679, 8.490 | 2.753, 8.378 | 2.870, 11.180 | 3.362, 10.538 | 2.124, 8.325 |
-| least band overlap (%, 8) | 15.02 | 14.36 | 14.57 | 14.38 | 16.50 | 14.13 | 14.08 | 13.34 |
-| least V-to-I margin, Vds − Vdsat (mV) | 15.8 | 12.0 | 18.7 | 12.0 | 15.9 | 7.8 | 3.6 | 24.7 |
-| divider: FB periods not N ring periods (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| arbiter: wrong decisions of 16 (0) | 0 | 0 | 0 | not run | 0 | 0 | 0 | 0 |
+| arbiter offset (ps, under 2) | −0.09 | −0.14 | −0.11 | not run | −0.11 | −0.10 | −0.14 | −0.11 |
+| detector reset, LONG low (ps, 30 to 50) | 44.4 | 61.0* | 33.3 | not run | 52.9* | 42.5 | 61.0* | 33.3 |
+| detector reset, LONG high (ps, about 600) | 603 | 709 | 545 | not run | 590 | 693 | 709 | 545 |
+| held VCTRL and C1 node from VHALF after 128 cycles (mV, 2) | 0.018 | 0.236 | 0.036 | 0.236 | 0.220 | 0.009 | 0.022 | 0.108 |
+| hold switch leakage at 125 °C (nA) | 0.11 | 0.19 | 0.09 | 0.19 | 0.19 | 0.31 | 0.19 | 0.09 |
+| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.273 to 1.293 | 1.136 to 1.145 | 1.315 to 1.335 | 1.136 to 1.145 | 1.377 to 1.415 | 1.146 to 1.159 | 0.964 to 0.977* | 1.398 to 1.403 |
+| first bank step (%, 8) | 6.22 | 5.62 | 7.55 | 5.61 | 5.06 | 7.74 | 5.58 | 7.58 |
+| band floor, ceiling (GHz) | 2.757, 10.567 | 2.796, 9.710 | 2.671, 11.824 | 2.788, 9.646 | 2.710, 9.131 | 2.903, 12.575 | 3.728, 12.499 | 1.834, 8.267 |
+| least band overlap (%, 8) | 13.16 | 11.45 | 13.00 | 11.49 | 15.45 | 10.71 | 8.98 | 14.15 |
+| least band span over 0.27 to 0.43 V (%, 18) | 22.50 | 19.91 | 23.22 | 19.90 | 24.29 | 20.09 | 16.25* | 25.06 |
+| least V-to-I margin, Vds − Vdsat (mV) | 15.6 | 8.1 | 19.0 | 8.1 | 15.7 | 4.4 | −3.2* | 24.5 |
+| divider: FB periods not N ring periods (0) | 0 | not run | not run | not run | 0 | 0 | 0 | 0 |
+
+At ss, 125 °C with passives 0.8 the ring's gain falls under its 1.04 /V
+target and its least band span under 18%, and the V-to-I's control device
+sits 3.2 mV into triode at 0.43 V. The fixed current's mirror of section 5
+follows R2's spread more closely than before and runs 20% above its old
+value there (failures document, entry 11.7). The band rows still hold at
+that crossing, and it stands in signoff/pending.
 
 ## 4. Wire loads doubled
 
 ss_wire2x is the slow corner with every local wire load doubled (0.30 fF
 in place of 0.15 fF), which stands in for layout, since no analog layout
 is drawn on ASAP7. The table below gives each row's worst figure at ss and
-at ss_wire2x from the sign-off run of section 2 (commit 715d068,
+at ss_wire2x from the sign-off run of section 2 (commit fc1e419,
 schematic; the jitter rows are model estimates), its margin to the limit
 (positive where met) and the shift of the margin from the normal to the
 doubled load. `make wiresweep` runs the same benches at the same two
@@ -200,26 +215,23 @@ corners outside CI and prints the same table.
 
 | row | limit | ss | margin | ss_wire2x | margin | shift |
 |---|---|---|---|---|---|---|
-| band_floor | at most 4.0 GHz | 2.688 | +1.312 | 2.679 | +1.321 | +0.009 |
-| band_ceiling | at least 6.0 GHz | 8.543 | +2.543 | 8.490 | +2.490 | −0.054 |
-| band_overlap | at least 8% | 14.36 | +6.36 | 14.38 | +6.38 | +0.02 |
-| lock (cycle) | at most 40 | 37 | +3 | 36 | +4 | +1 |
-| static_phase_error | at most 20 ps | 12.74 | +7.26 | 12.49 | +7.51 | +0.25 |
-| model_agreement | at most 20% | 1.27 | +18.73 | 1.24 | +18.76 | +0.03 |
-| loop_bandwidth | 7 to 14 MHz | 8.919 | +1.919 | 8.948 | +1.948 | +0.029 |
-| phase_margin | at least 50° | 58.56 | +8.56 | 58.51 | +8.51 | −0.05 |
-| random_jitter | at most 5 ps | 4.44 | +0.56 | 4.43 | +0.57 | +0.01 |
-| supply_jitter | at most 25 ps | 28.32 | −3.32 | 28.15 | −3.15 | +0.17 |
-| pump_mismatch | at most 3% | 3.90 | −0.90 | 2.87 | +0.13 | +1.03 |
-| reference_spur | at most −32 dBc | −72.45 | +40.45 | −68.50 | +36.50 | −3.95 |
+| band_floor | at most 4.0 GHz | 2.796 | +1.204 | 2.788 | +1.212 | +0.008 |
+| band_ceiling | at least 6.0 GHz | 9.710 | +3.710 | 9.646 | +3.646 | −0.064 |
+| band_overlap | at least 8% | 11.45 | +3.45 | 11.49 | +3.49 | +0.04 |
+| lock (cycle) | at most 40 | 38 | +2 | 37 | +3 | +1 |
+| static_phase_error | at most 20 ps | 11.90 | +8.10 | 11.14 | +8.86 | +0.77 |
+| model_agreement | at most 20% | 2.10 | +17.90 | 1.47 | +18.53 | +0.63 |
+| loop_bandwidth | 7 to 14 MHz | 7.983 | +0.983 | 8.043 | +1.043 | +0.060 |
+| phase_margin | at least 50° | 58.79 | +8.79 | 58.75 | +8.75 | −0.05 |
+| random_jitter | at most 5 ps | 4.61 | +0.39 | 4.59 | +0.41 | +0.02 |
+| supply_jitter | at most 25 ps | 9.59 | +15.41 | 9.55 | +15.45 | +0.04 |
+| pump_mismatch | at most 3% | 2.36 | +0.64 | 2.31 | +0.69 | +0.05 |
+| reference_spur | at most −32 dBc | −67.95 | +35.95 | −68.49 | +36.49 | +0.54 |
 
-Doubling the wire loads slows the ring by 0.6% at its ceiling and moves
-the loop and both jitter rows by under 1%. The spur rises by 4 dB, because
-the pump needs FB 1.14 ps late at ss_wire2x against 0.53 ps at ss to
-balance its charge, and the ripple grows with that lag. The ten-seed
-mismatch misses 3% at ss (seed 3 at 0.43 V) and meets it at ss_wire2x.
-The supply-induced jitter misses 25 ps at both loads by about the same
-margin. The logic bench runs at tt only.
+Doubling the wire loads slows the ring by 0.7% at its ceiling and moves
+the loop and both jitter rows by under 1%. The spur and the pump mismatch
+stay within 0.6 dB and 0.05% of their ss figures. The logic bench runs at
+tt only.
 
 ## 5. Jitter budget
 
@@ -239,12 +251,12 @@ figures below are from the budget bench in the sign-off run of section 2
 
 | rms jitter (ps), 10 kHz to 100 MHz | budget | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|---|
-| ring and output buffer | 2.5 | 2.16 | 2.91 | 1.67 | 2.92 |
-| bias cell and V-to-I | 1.5 | 2.65 | 3.28 | 2.07 | 3.26 |
-| pump and R1 | 1.0 | 0.53 | 0.68 | 0.41 | 0.68 |
-| refbuf, detector and dividers | 1.0 | 0.17 | 0.24 | 0.13 | 0.26 |
-| total (root sum of squares) | 5 (stretch 4) | 3.46 | 4.44 | 2.70 | 4.43 |
-| free-running ring at 1 MHz (dBc/Hz) | −80 | −78.0 | −76.0 | −79.7 | −76.0 |
+| ring and output buffer | 2.5 | 2.13 | 2.95 | 1.70 | 2.95 |
+| bias cell and V-to-I | 1.5 | 2.68 | 3.48 | 2.20 | 3.44 |
+| pump and R1 | 1.0 | 0.53 | 0.63 | 0.42 | 0.64 |
+| refbuf, detector and dividers | 1.0 | 0.17 | 0.22 | 0.14 | 0.25 |
+| total (root sum of squares) | 5 (stretch 4) | 3.47 | 4.61 | 2.81 | 4.59 |
+| free-running ring at 1 MHz (dBc/Hz) | −80 | −78.0 | −76.3 | −79.5 | −76.3 |
 
 The first sizing gave 8.06 ps at tt and 10.05 ps at ss, most of it from
 the V-to-I and the fixed current's bias leg, whose noise at the ring's
@@ -254,7 +266,8 @@ first size, so the relative noise of each falls and the bands stay where
 they were (failures document, entries 10.6 to 10.10). The ring's and the
 V-to-I's shares still exceed their budgets at the slow corners, and the
 total meets the row there because the pump and the reference side stay far
-under theirs.
+under theirs. The fixed current's mirror of the supply repair below raised
+the bias and V-to-I share at ss from 3.28 to 3.48 ps.
 
 The supply-induced jitter is taken from two transients with a 10 mV
 peak-to-peak, 50 MHz ripple on VDD. The ring's pushing is read from the
@@ -267,19 +280,26 @@ peak-to-peak values, the bound for any phases.
 
 | supply ripple, 10 mV pp at 50 MHz | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
-| ring pushing (GHz/V, budget 2.5) | +2.65 | +4.50 | +0.45 | +4.44 |
-| error transfer 1/(1+G) at 50 MHz, measured κ | 1.190 | 1.137 | 1.226 | 1.137 |
-| same at κ 1.04 and 1.56 /V | 1.141, 1.227 | 1.108, 1.171 | 1.165, 1.266 | 1.108, 1.171 |
-| ring term at the output (ps pp) | 16.75 | 27.16 | 2.91 | 26.80 |
-| pump term (ps pp, budget 1.3) | 0.04 | 0.03 | 0.02 | 0.06 |
-| output buffer and feedback chain (ps pp) | 0.99 | 1.12 | 0.81 | 1.29 |
-| total (ps pp, limit 25) | 17.79 | 28.32 | 3.75 | 28.15 |
+| ring pushing (GHz/V, budget 2.5) | −0.82 | +1.42 | −2.34 | +1.38 |
+| error transfer 1/(1+G) at 50 MHz, measured κ | 1.190 | 1.119 | 1.236 | 1.120 |
+| same at κ 1.04 and 1.56 /V | 1.141, 1.228 | 1.107, 1.170 | 1.165, 1.266 | 1.107, 1.170 |
+| ring term at the output (ps pp) | 5.16 | 8.42 | 15.35 | 8.18 |
+| pump term (ps pp, budget 1.3) | 0.14 | 0.11 | 0.08 | 0.15 |
+| output buffer, reference buffer and feedback chain (ps pp) | 0.95 | 1.06 | 0.79 | 1.22 |
+| total (ps pp, limit 25) | 6.25 | 9.59 | 16.22 | 9.55 |
 
 The ring's pushing from the ripple agrees with static ±5 mV steps within
-0.02 GHz/V at every corner, so the bias cell does not filter the fixed
+0.01 GHz/V at every corner, so the bias cell does not filter the fixed
 current's response at 50 MHz. The pushing is a small difference between
-the ring and V-to-I's own term and the fixed current's, and it misses its
-budget at the slow corners.
+the ring and V-to-I's own term, which falls with the supply, and the fixed
+current's, which rises with it. The fixed current's mirror is now an slvt
+device at a quarter of its former density with a copy ratio of 2, which
+lowers the fixed current's supply slope until the two terms cancel within
+2.5 GHz/V at every corner (failures document, entries 11.4 to 11.7). The
+budget bench at the four crossings of section 3 gives +1.54, −1.15, +2.19
+and −1.88 GHz/V, a supply-induced jitter of 11.0, 7.9, 14.1 and 12.8 ps
+and a random jitter of 4.18, 3.47, 3.77 and 3.77 ps (estimates, one run
+each on commit fc1e419, entry 11.8).
 
 ## 6. Calibration logic
 
@@ -305,11 +325,12 @@ The registers are given in the table below.
 Around the model fitted at tt, a calibration at N = 24 locks 2,437 REFCLK
 cycles (9.75 µs) after the start (`make cal CORNER=tt` on commit a5db783,
 model fitted to the schematic blocks). The logic bench's 24 cases and their results are
-given in the calibration logic datasheet, section 7. Three of them are
+given in the calibration logic datasheet, section 7. Two of them are
 listed misses, each set by the analog blocks' range rather than by the
-logic: a ring at 0.62 of typical speed reaches 6.0 GHz only at 0.43 V, one
-at 1.6 of typical cannot reach 4.0 GHz on the slowest band, and a pump seed
-with DN 27% weak is beyond the trim's +26.4% upward range.
+logic: a ring at 1.6 of typical speed cannot reach 4.0 GHz on the slowest
+band, and a pump seed with DN 27% weak is beyond the trim's +26.4% upward
+range. The ring bank of the failures document, entry 3.14, locks the ring
+at 0.62 of typical speed in band 0.
 
 The logic goes through the stock OpenROAD flow on ASAP7 by one script
 (tools/flow.sh), synthesised at the slow corner and timed at the slow and
@@ -321,7 +342,8 @@ crossing a false path from pin to pin. In the sign-off run of section 2
 the routed block holds 1,837 cells in 208.8 µm², with a worst setup slack
 of 0.549 ns at slow and 0.788 ns at fast, a worst hold slack of 0.033 ns
 and 0.020 ns, the Gray path met with 1.399 and 1.554 ns of slack, and no
-route or antenna violation (routed layout). The constraints and the
+route or antenna violation (routed layout, flow bench in 447 s of wall
+time). The constraints and the
 routed block are given in the calibration logic datasheet, section 8.
 
 ## 7. Pins
@@ -422,47 +444,49 @@ delay, and the model's 48-cycle runs for both start signs and kappa at
 
 The table below gives the ngspice CPU time of each bench, one thread a
 run, as printed by the bench (`ngspice_cpu_s`), in the `.ci/run` of commit
-715d068 in a fresh clone with an empty HOME on an 8-core machine. The
+fc1e419 in a fresh clone with an empty HOME on an 8-core machine. The
 sign-off run shared the machine with the project checks for its first
 minutes.
 
 | bench | tt | ss | ff | ss_wire2x | what it runs |
 |---|---|---|---|---|---|
-| loop | 674 s | 620 s | 716 s | 592 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
-| ring | 189 s | 189 s | 194 s | 183 s | 32 bands, one transient each, with the real tap loads |
-| pump | 630 s | 610 s | 611 s | 630 s | the nominal runs (one per VCTRL point and trim code, mid-code events 1.5 ns apart), then ten seeds |
-| spur | 172 s | 147 s | 219 s | 149 s | a band search, the lock point, balance runs of 12 cycles and a spur run of 24; both ends of the charge step at ff |
-| model | 118 s | 119 s | 123 s | 120 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
-| budget | 260 s | 277 s | 272 s | 276 s | the loop's block runs, 72 kicks in three transients, .noise at 48 bias points, the two ripple transients and static supply steps |
-| logic | 142 s | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
-| flow | 449 s of wall time | | | | the stock OpenROAD flow of the logic at its slow and fast corners, on all 8 cores beside the other benches |
-| divider | 261 s | | | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
+| loop | 700 s | 637 s | 735 s | 606 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
+| ring | 185 s | 178 s | 194 s | 171 s | 32 bands, one transient each, with the real tap loads |
+| pump | 624 s | 608 s | 602 s | 618 s | the nominal runs (one per VCTRL point and trim code, mid-code events 1.5 ns apart), the replica loop's AC run, then ten seeds (483 to 500 s) |
+| spur | 173 s | 127 s | 360 s | 126 s | a band search, the lock point, balance runs of 12 cycles and a spur run of 24; both ends of the charge step at ff |
+| model | 136 s | 131 s | 139 s | 133 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
+| budget | 280 s | 297 s | 291 s | 263 s | the loop's block runs, 72 kicks in three transients, .noise at 48 bias points, the two ripple transients and static supply steps |
+| logic | 140 s | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
+| flow | 447 s of wall time | | | | the stock OpenROAD flow of the logic at its slow and fast corners, on all 8 cores beside the other benches |
+| divider | 259 s | | | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
 
-The whole `.ci/run` took 1757 s (29.3 minutes) of wall time, of which
-`make test` took 1744 s: 1373 s for the benches with rows, bound by the
-loop bench at its four corners, and 347 s for the four planted faults,
-then the datasheet. The shell's children used 10,935 s of CPU (180.9
-minutes user and 1.4 minutes system), which on a 2-core machine is about
-91 minutes of each core's time, within CI's 120 only if the benches pack
-well. The pump bench is over its 5 minutes of
-CPU a corner, most of it the ten seeds, whose nine 60 ns transients each
-are the fewest that give both window ends at two codes (failures document,
-2.37), and the loop bench is within its 15 minutes. The budgets stand in
-signoff/pending.
+`make test` took 1771 s (29.5 minutes) of wall time: 1401 s for the
+benches with rows, bound by the loop bench at its four corners, and 348 s
+for the four planted faults, then the datasheet. The shell's children used
+11,275 s of CPU (186.5 minutes user and 1.4 minutes system), which on a
+2-core machine is about 94 minutes of each core's time, within CI's 120
+only if the benches pack well. The pump bench is over its 5 minutes of CPU
+a corner, most of it the ten seeds, whose nine 60 ns transients each are
+the fewest that give both window ends at two codes (failures document,
+2.37), and the spur bench is over its 5 minutes at ff, where it runs both
+ends of the charge step. The loop bench is within its 15 minutes. The
+budgets stand in signoff/pending.
 
 ## 10. Open items
 
 Every row of the specification that this release does not meet stands in
 signoff/pending with its reason and best figure, and `signoff run` still
-runs and prints it: the supply-induced jitter at ss and ss_wire2x, the
-ten-seed pump mismatch at ss, and the three listed misses of the logic
-bench. None of them has three recorded attempts yet, so the release is
-not signed off. Every part of the specification is built. The pending
-list also holds the architecture's block targets that are still missed at
-some corner or crossing, each with its best figure (the pump's dynamic
-balance, Icp R1, the trim units' gm/Id, the detector's reset width, the
-benches' sources and loads, the pump bench's CPU budget), and the design
-review's findings whose repairs are not made yet (findings 2, 6, 8 and 23
-to 34 but 30). The design failures met so far, with their causes and
-fixes, are in the failures document, and the coverage of the design
-review's findings in the design review document.
+runs and prints it. One row is missed: the logic bench's two listed misses
+(a ring at 1.6 of typical speed at N = 16 and a pump seed with DN 27%
+weak), each after three recorded attempts in the failures document, so the
+release is not signed off. Every part of the specification is built. The
+pending list also holds the architecture's block targets that are still
+missed at some corner or crossing, each with its best figure (the pump's
+dynamic balance, Icp R1, the trim units' gm/Id, the detector's reset
+width, the ring and V-to-I at ss, 125 °C with passives 0.8, the benches'
+sources and loads, the pump and spur benches' CPU budgets), and the design
+review's findings whose repairs are not made yet or not covered at every
+crossing (findings 6, 24, 25, 27 to 29 and 31 to 34). The design failures
+met so far, with their causes and fixes, are in the failures document, and
+the coverage of the design review's findings in the design review
+document.
