@@ -801,13 +801,14 @@ def long_drift(table, plan):
     if not found:
         raise BenchError("the run holds no LONG event")
     start = found[-1]["start"]
-    width = LONG_EARLY[1] - LONG_EARLY[0]
+
+    def mean(current, window):
+        return measure.charge(table["time"], current, start + window[0], start + window[1]) / (window[1] - window[0])
+
     drift = {}
     for side in ("up", "dn"):
         current = branch(table, side)
-        early = measure.charge(table["time"], current, start + LONG_EARLY[0], start + LONG_EARLY[1]) / width
-        late = measure.charge(table["time"], current, start + LONG_LATE[0], start + LONG_LATE[1]) / (
-            LONG_LATE[1] - LONG_LATE[0])
+        early, late = mean(current, LONG_EARLY), mean(current, LONG_LATE)
         if early <= 0:
             raise BenchError(f"the {side} branch carries no current early in the LONG event")
         drift[side] = 100.0 * (late - early) / early
@@ -947,14 +948,15 @@ def one_seed(folder, seed, netlist_text, vdd):
 
     steps = np.diff(curve)
     near = steps[max(code - 1, 0):code + 1]
+    code_pct, (code_charge, _), drift = centre_run(code)
+    previous_pct, (previous_charge, _), _ = centre_run(previous)
     return {"code": code, "trimmed": trimmed, "untrimmed": untrimmed, "offset": offset,
-            "balance_fc": 1e15 * centre_run(code)[1][0],
-            "previous_fc": 1e15 * centre_run(previous)[1][0],
-            "previous_pct": centre_run(previous)[0],
-            "gap_pct": long_gap(centre_run(code)[0], centre_run(code)[1][0],
-                                centre_run(previous)[0], centre_run(previous)[1][0]),
-            "long_up_drift_pct": centre_run(code)[2]["up"],
-            "long_dn_drift_pct": centre_run(code)[2]["dn"],
+            "balance_fc": 1e15 * code_charge,
+            "previous_fc": 1e15 * previous_charge,
+            "previous_pct": previous_pct,
+            "gap_pct": long_gap(code_pct, code_charge, previous_pct, previous_charge),
+            "long_up_drift_pct": drift["up"],
+            "long_dn_drift_pct": drift["dn"],
             "monotonic": bool(np.all(near > 0)), "step_min_ua": 1e6 * float(steps.min())}
 
 
