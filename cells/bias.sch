@@ -96,7 +96,7 @@ C {lab_pin.sym} 1960 370 0 1 {name=l63 lab=NNM}
 C {lab_pin.sym} 1920 400 0 0 {name=l64 lab=NBIAS}
 C {lab_pin.sym} 1960 430 0 1 {name=l65 lab=NNS}
 C {lab_pin.sym} 1960 400 0 1 {name=l66 lab=VSS}
-T {3 fins: 12.5 uA at the DN source's density} 2030 385 0 0 0.15 0.15 {}
+T {3 fins: about 14 uA at the DN source's density} 2030 385 0 0 0.15 0.15 {}
 C {nfet.sym} 2400 400 0 0 {name=N16 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2420 370 0 1 {name=l67 lab=NNS}
 C {lab_pin.sym} 2380 400 0 0 {name=l68 lab=PDNB}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 580 570 0 1 {name=l75 lab=PCAS}
 C {lab_pin.sym} 540 600 0 0 {name=l76 lab=NBIAS}
 C {lab_pin.sym} 580 630 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 580 600 0 1 {name=l78 lab=VSS}
-T {at NBIAS: about 10 uA into the PCAS diode} 650 585 0 0 0.15 0.15 {}
+T {at NBIAS: about 13 uA into the PCAS diode} 650 585 0 0 0.15 0.15 {}
 C {nfet.sym} 1020 600 0 0 {name=N19 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l79 lab=NCAS}
 C {lab_pin.sym} 1000 600 0 0 {name=l80 lab=NCAS}
@@ -252,7 +252,7 @@ T {lower half} 2490 1385 0 0 0.15 0.15 {}
 C {res.sym} 100 1600 0 0 {name=R7 value=\{20k*res_scale\}}
 C {lab_pin.sym} 100 1570 0 0 {name=l157 lab=NTL}
 C {lab_pin.sym} 100 1630 0 0 {name=l158 lab=VSS}
-T {amplifier tail, about 4 uA} 190 1585 0 0 0.15 0.15 {}
+T {amplifier tail, about 6 uA} 190 1585 0 0 0.15 0.15 {}
 C {pfet.sym} 560 1600 0 0 {name=N31 model=pmos_lvt l=500n nfin=16}
 C {lab_pin.sym} 580 1570 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} 540 1600 0 0 {name=l160 lab=NPG}
@@ -277,3 +277,31 @@ C {cap.sym} 2400 1600 0 0 {name=CW15 value=\{wire_cap\}}
 C {lab_pin.sym} 2400 1570 0 0 {name=l171 lab=NTL}
 C {lab_pin.sym} 2400 1630 0 0 {name=l172 lab=VSS}
 T {wire load} 2415 1585 0 0 0.15 0.15 {}
+C {nfet.sym} 100 1800 0 0 {name=N33 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 120 1770 0 1 {name=l173 lab=PCAS}
+C {lab_pin.sym} 80 1800 0 0 {name=l174 lab=NSU}
+C {lab_pin.sym} 120 1830 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 120 1800 0 1 {name=l176 lab=VSS}
+T {start-up: pulls PCAS down until NBIAS rises, then rests under 4 nA} 190 1785 0 0 0.15 0.15 {}
+C {pfet.sym} 560 1800 0 0 {name=N34 model=pmos_rvt l=100n nfin=1}
+C {lab_pin.sym} 580 1770 0 1 {name=l177 lab=NSU}
+C {lab_pin.sym} 540 1800 0 0 {name=l178 lab=NBIAS}
+C {lab_pin.sym} 580 1830 0 1 {name=l179 lab=PDNB}
+C {lab_pin.sym} 580 1800 0 1 {name=l180 lab=VDD}
+T {1 fin rvt 100 nm: weak pull-up under 1 uA at rest, fed from PDNB so the leg stays off in power-down} 650 1785 0 0 0.15 0.15 {}
+C {nfet.sym} 1020 1800 0 0 {name=N35 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1040 1770 0 1 {name=l181 lab=NSU}
+C {lab_pin.sym} 1000 1800 0 0 {name=l182 lab=NBIAS}
+C {lab_pin.sym} 1040 1830 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 1040 1800 0 1 {name=l184 lab=VSS}
+T {2 fins slvt: the leg's gate trips near 0.2 V, under NBIAS at every corner} 1110 1785 0 0 0.15 0.15 {}
+C {nfet.sym} 1480 1800 0 0 {name=N36 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1500 1770 0 1 {name=l185 lab=NSU}
+C {lab_pin.sym} 1460 1800 0 0 {name=l186 lab=PDN}
+C {lab_pin.sym} 1500 1830 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 1500 1800 0 1 {name=l188 lab=VSS}
+T {holds the leg's gate low in power-down} 1570 1785 0 0 0.15 0.15 {}
+C {cap.sym} 1940 1800 0 0 {name=CW16 value=\{wire_cap\}}
+C {lab_pin.sym} 1940 1770 0 0 {name=l189 lab=NSU}
+C {lab_pin.sym} 1940 1830 0 0 {name=l190 lab=VSS}
+T {wire load} 1955 1785 0 0 0.15 0.15 {}

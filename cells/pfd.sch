@@ -66,7 +66,7 @@ C {lab_pin.sym} 480 -170 0 1 {name=l29 lab=UP}
 C {lab_pin.sym} 440 -140 0 0 {name=l30 lab=YU}
 C {lab_pin.sym} 480 -110 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 480 -140 0 1 {name=l32 lab=VSS}
-T {3 fins: 1 fF pump gate plus the complement inverter} 440 -98 0 0 0.15 0.15 {}
+T {3 fins: the complement inverter and the delay gate, the pump takes UPB only} 440 -98 0 0 0.15 0.15 {}
 C {pfet.sym} 460 20 0 0 {name=NP4U model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 480 -10 0 1 {name=l33 lab=UP}
 C {lab_pin.sym} 440 20 0 0 {name=l34 lab=YU}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1400 -10 0 1 {name=l81 lab=DNB}
 C {lab_pin.sym} 1360 20 0 0 {name=l82 lab=DN}
 C {lab_pin.sym} 1400 50 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1400 20 0 1 {name=l84 lab=VSS}
-T {2 fins: 1 fF pump gate plus one reset input} 1360 62 0 0 0.15 0.15 {}
+T {2 fins: one reset input, the pump takes DN only} 1360 62 0 0 0.15 0.15 {}
 C {pfet.sym} 1380 180 0 0 {name=NP5D model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1400 150 0 1 {name=l85 lab=DNB}
 C {lab_pin.sym} 1360 180 0 0 {name=l86 lab=DN}
