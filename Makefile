@@ -9,7 +9,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 DATASHEET ?= doc
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold run loop ring pump spur divider hold arbiter model logic budget cal calibrations crossings wiresweep datasheet flow clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold check-powerup run loop ring pump spur divider hold arbiter model logic budget cal calibrations crossings wiresweep datasheet flow clean
 
 all: netlist
 
@@ -24,7 +24,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc tools/netlist.sh
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop ring pump spur divider hold arbiter model logic budget: netlist
+loop ring pump spur divider hold arbiter model logic budget powerup: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the calibrations and trims of the logic bench at tt, which must pass and
@@ -70,8 +70,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # project checks that no row reads: the arbiter at the typical and extreme
-# corners, the hold path at every corner, the dividers at tt
-checks: check-divider check-arbiter check-hold
+# corners, the hold path and the start-up at every corner, the dividers at tt
+checks: check-divider check-arbiter check-hold check-powerup
 
 check-divider: netlist
 	signoff sim $(CONFIG) divider --corner tt -j 1 --out build/checks/divider
@@ -81,6 +81,9 @@ check-arbiter: netlist
 
 check-hold: netlist
 	signoff sim $(CONFIG) hold --corner tt,ss,ff,ss_wire2x -j 2 --out build/checks/hold
+
+check-powerup: netlist
+	signoff sim $(CONFIG) powerup --corner tt,ss,ff,ss_wire2x -j 2 --out build/checks/powerup
 
 run: netlist
 	signoff run $(CONFIG)

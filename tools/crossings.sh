@@ -4,7 +4,7 @@
 # ============================================================================
 set -uo pipefail
 config=signoff/blendt.toml
-benches=${BENCHES:-"arbiter pump hold ring divider"}
+benches=${BENCHES:-"arbiter pump hold ring divider model powerup"}
 cores=${CORES:-2}
 out=build/crossings
 mkdir -p "$out"
