@@ -417,8 +417,15 @@ key named.
      - high
      - A start-up leg that pulls PCAS down until NBIAS rises, disabled
        while PDN is high.
-     - Power-up bench at every corner and crossing (not built yet, key
-       ``review_bias_startup``).
+     - The leg is built (failures document, entry 14.1). Power-up bench
+       (benches/powerup.py), run by ``make test`` at every corner and by
+       ``make crossings`` at the four crossings: NBIAS, PBIAS and the
+       replica current within 1% of their operating points 1.7 to 100 ns
+       after PDN's release against the 256 ns bias wait, every FB period
+       after the first exactly 24 ring periods inside the hold wait, and
+       the leg's resting current with the operating point unmoved when its
+       gate is grounded. The planted fault ``bias_startup_leg`` (the leg's
+       gate on VSS) fails the bench at ff.
    * - 25
      - The replica amplifier's offset has a sigma of 13 mV at ss, and one
        draw spans 9.9% across the window.

@@ -1606,3 +1606,68 @@ resized for supply pushing, 3.3) with every cell on transistors.
    the logic) and the supply-jitter row (model with simulated supply
    pushing), and the datasheet tests fix their configuration to a copy of
    their own, so that a new bench in the project cannot move them.
+
+14. Bias start-up
+-----------------
+
+14.1 Bias cell held in its zero-current state
+   In power-down N22 clamps PCAS to VDD. After PDN falls, N12 and N29 stay
+   off while NPG is already low, so only leakage starts the cell. A deck of
+   the bias, idle pump, held filter and V-to-I from a 100 ns supply ramp
+   with PDN released at 150 ns, run on the cell before the fix with a
+   0.2 ns step bound, left NBIAS at 0.034 to 0.040 V 1.05 µs after the
+   release at ff, at ff, −40 °C, 0.735 V with passives 1.2 and at ss,
+   −40 °C, 0.665 V with passives 1.2. At tt NBIAS passed 0.25 V 222 ns
+   after the release and the replica current settled within 1% after
+   249 ns, against the 256 ns bias wait. At ss and at the two hot
+   crossings leakage started it within 11 ns. The cell now carries a
+   start-up leg: N33 pulls PCAS down while its gate NSU is high, and NSU is
+   an inverter of NBIAS (a weak 100 nm rvt pull-up fed from PDNB, a 2-fin
+   slvt pull-down) with N36 holding it low while PDN is high, so the leg
+   never fights the clamp. In the power-up bench (the four crossings on
+   commit af40e34, the four corners on the same bias deck) NBIAS is
+   within 1% of its operating point 1.7 to 2.3 ns after the release,
+   PBIAS after 36 to 78 ns and the replica current after 47 to 100 ns, at
+   every corner and crossing. At rest NSU sits at 0.07 to 2.9 mV, N33
+   carries under 4 nA, and grounding NSU moves no operating-point current
+   by more than 0.00004%. The pull-up's own 0.2 to 0.7 µA is the larger
+   part of the leg's resting current. The planted fault
+   ``bias_startup_leg`` puts N33's gate on VSS, and the bench then fails at
+   ff with NBIAS at 0.064 V at the end of the bias wait.
+
+14.2 Power-up runs stopped on their time step
+   The whole set from the supply ramp stopped with "Timestep too small" at
+   every corner with step bounds of 0.2 ns down to 20 ps, at 44 to 128 ns
+   into the ramp. The stopped ring sits at its metastable point near
+   VDD/2, and the tap buffer's output drifts through mid-supply into the
+   prescaler's dynamic stages. After PDN's release the runs stopped again
+   at ff with a 5 ps bound, as the ring grew out of that point. The bench
+   therefore runs the ramp on a 10 ps bound, writes every node at its end
+   into a raw file, and starts the release run from those nodes (the
+   devices' internal nodes are solved from them) on a 2 ps bound. A run
+   that still stops on its time step is run again on half the bound. At
+   ss, −40 °C, 0.665 V with passives 1.2 the ramp needed 5 ps, and the
+   bench then took 266 s of CPU against 170 to 193 s elsewhere.
+
+14.3 Too few FB periods at the fast cold crossing
+   At ff, −40 °C, 0.735 V with passives 1.2 the first window of 48 ns
+   held only four FB periods after the first, against six asked, because
+   the ring starts near 2.66 GHz while VCTRL still climbs onto VHALF
+   through the hold path (the band search reads the ring only after the
+   hold wait). The window is now 56 ns, and three periods after the first,
+   each exactly 24 ring periods, are asked for. That crossing gives four.
+
+14.4 Power-down current
+   The bench reads the supply current at the end of the ramp with PDN
+   high: 4.6 µA at ss, −40 °C, 30 to 42 µA at the four corners, at ss,
+   125 °C with passives 0.8 and at ff, −40 °C, 0.735 V, and 62.5 µA at ff,
+   125 °C, 0.665 V with passives 0.8 (the crossings on commit af40e34, the
+   corners on the same ramp deck before the ring window was lengthened). No current was attributed device by device in these runs. A
+   separate deck of the same blocks at that last crossing, without the
+   bench's wire loads, read 126 µA, of which the ring's three starving
+   PMOS devices carried 23 µA with the stopped stages near mid-supply, the
+   fixed-current mirror NFIX of the V-to-I 9 µA and the tap and output
+   buffers 3.4 µA. The figure therefore depends on where the stopped
+   ring's nodes come to rest. The specification sets no power-down limit,
+   and the ring and V-to-I have no power-down input, so this is recorded
+   and not mended.

@@ -383,19 +383,28 @@ model, and then runs the project checks beside `signoff run
 signoff/blendt.toml`, whole. The checks are benches that no row reads: the
 arbiter bench at tt, ss and ff (LATE right for both edge orders at both FB
 duty cycles), the hold bench at every corner (both filter nodes within 2 mV
-of VHALF after 128 reference cycles) and the divider bench at tt (every FB
-period exactly N ring periods on the fastest band ramped to VDD). Each fails
-`make test` when its check fails. `.ci/run` installs what the build needs and
+of VHALF after 128 reference cycles), the power-up bench at every corner
+and the divider bench at tt (every FB period exactly N ring periods on the
+fastest band ramped to VDD). The power-up bench ramps the supply over
+100 ns with PDN high and releases PDN at 150 ns. NBIAS, PBIAS and the
+replica current must then come within 1% of their operating points inside
+the sequencer's 64-cycle bias wait, and with the ring on band 16 and N = 24
+every FB period after the first must hold exactly 24 ring periods inside
+the hold wait. It also prints the supply current in power-down and the
+start-up leg's resting current, and fails when grounding the leg's gate
+moves an operating-point current by more than 0.1%. Each check fails
+`make test` when it fails. `.ci/run` installs what the build needs and
 runs it.
 
 One bench at one corner runs with `make loop CORNER=tt` (likewise `ring`,
-`pump`, `spur`, `model`, `budget`, `logic`, `arbiter`, `hold` and
-`divider`). `make budget` prints the random-jitter and supply-jitter budget
+`pump`, `spur`, `model`, `budget`, `logic`, `arbiter`, `hold`, `powerup`
+and `divider`). `make budget` prints the random-jitter and supply-jitter budget
 at the corner. `make flow` takes the calibration logic through the stock
 OpenROAD flow into build/flow, prints its slack and violations, and draws
 the routed block into doc/figures.
-`make crossings` runs the arbiter, pump, hold, ring and divider benches at
-the four range crossings into build/crossings, outside CI. `make wiresweep`
+`make crossings` runs the arbiter, pump, hold, ring, divider, model and
+power-up benches at the four range crossings into build/crossings, outside
+CI. `make wiresweep`
 runs every bench with rows except the loop and the logic at ss and
 ss_wire2x and prints each row's figure and margin at both loads, outside
 CI. `make cal CORNER=tt` runs one calibration at N = 24 around the model
@@ -420,12 +429,13 @@ sets each seed's code where the sign of its LONG event's charge, with FB
 at that seed's own arbiter offset, reverses, and reads the charge mismatch
 of that code and of mid code at 0.27, 0.35 and 0.43 V.
 
-Four faults are planted by the sign-off, each as a patch to a copy of the
+Five faults are planted by the sign-off, each as a patch to a copy of the
 project: C1 a decade low (phase_margin fails in the model bench), N13 of
 the bias with 2 fins where 8 are meant (loop_bandwidth fails), the trim
-step's sign reversed in the logic (`make calibrations` fails), and the Gray
+step's sign reversed in the logic (`make calibrations` fails), the Gray
 counter's maximum delay written as 1.67 in the flow's constraints, which
-are in ps (logic_setup_slack fails in the flow bench).
+are in ps (logic_setup_slack fails in the flow bench), and the bias cell's
+start-up leg with its gate on VSS (the power-up bench fails at ff).
 
 The loop bench first measures the open loop on the same core (a band
 search at 0.35 V, then the lock voltage and the ring's gain on the kept
