@@ -366,63 +366,116 @@ band_search = functools.partial(bench.band_search, bands=BANDS, steps=SEARCH_STE
 # ----------------------------------------------------------------------------
 # Pump
 # ----------------------------------------------------------------------------
-def pump_deck(points):
-    """Operating points of bias and cp with the pump held on, one per entry."""
+def pump_deck(voltage, code, up_on, down_on, start=None):
+    """Operating point of bias and cp at one VOUT and code, with UP or DN held on."""
     header, netlist = environment()
-    lines = []
-    for name, (voltage, code, up_on, down_on) in points.items():
-        lines += [f"alterparam vout={voltage}", f"alterparam upon={up_on}", f"alterparam dnon={down_on}"]
-        lines += [f"alterparam tb{bit}={level}" for bit, level in enumerate(bits(code, 6))]
-        lines += ["reset", "op", f"let {name} = i(vout)", f"print {name}"]
-    trims = "\n".join(decks.driver(f"t{bit}", f"t{bit}", f"{{vdd*tb{bit}}}", decks.PIN_RESISTANCE, f"dt{bit}")
-                      for bit in range(6))
-    levels = " ".join(f"tb{bit}=0" for bit in range(6))
-    return f"""model bench pump currents
+    trims = "\n".join(decks.driver(f"t{bit}", f"t{bit}", "{vdd}" if level else "0", decks.PIN_RESISTANCE,
+                                   f"dt{bit}")
+                      for bit, level in enumerate(bits(code, 6)))
+    return f"""model bench pump current
 .include {header}
 .include {netlist}
-.param vout=0.35 upon=0 dnon=0 {levels}
 
 vdd vdd 0 {{vdd}}
 vpdn pdn 0 0
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 ven en 0 {{vdd}}
 {trims}
-vup  up  0 {{vdd*upon}}
-vupb upb 0 {{vdd*(1-upon)}}
-vdn  dn  0 {{vdd*dnon}}
-vdnb dnb 0 {{vdd*(1-dnon)}}
+vup  up  0 {"{vdd}" if up_on else "0"}
+vupb upb 0 {"0" if up_on else "{vdd}"}
+vdn  dn  0 {"{vdd}" if down_on else "0"}
+vdnb dnb 0 {"0" if down_on else "{vdd}"}
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
-vout out 0 {{vout}}
+vout out 0 {voltage:.6f}
+{started(start)}
+{decks.control("op", "let current = i(vout)", "print current", "print all")}"""
 
-{decks.control(*lines)}"""
+
+def signed_currents(up, down):
+    """(Iup, Idn) from the currents into VOUT with UP and with DN on, Idn as a magnitude."""
+    if not up > 0 or not down < 0:
+        raise BenchError(f"pump current of the wrong sign: UP {up:.4g} A, DN {down:.4g} A")
+    return up, -down
 
 
 def pump_currents(folder, requests):
-    """{(VCTRL, code): (Iup, Idn)} with Idn a magnitude, from operating points."""
-    points, names = {}, {}
-    for index, (voltage, code) in enumerate(requests):
-        names[(voltage, code)] = (f"iup{index:02d}", f"idn{index:02d}")
-        points[f"iup{index:02d}"] = (voltage, code, 1, 0)
-        points[f"idn{index:02d}"] = (voltage, code, 0, 1)
-    text = ngspice.run(pump_deck(points), folder, "pump")
-    values = ngspice.values(text, list(points))
+    """{(VCTRL, code): (Iup, Idn)} with Idn a magnitude, from operating points.
+
+    Each point starts from the idle pump's operating point at its VCTRL.
+    """
+    header, netlist = environment()
+    codes = {}
+    for voltage, code in requests:
+        codes.setdefault(voltage, {})[code] = None
     result = {}
-    for key, (up, down) in names.items():
-        current_up, current_down = values[up], -values[down]
-        if current_up <= 0 or current_down <= 0:
-            raise BenchError(f"pump current of the wrong sign at {key}: UP {current_up:.4g} A, "
-                             f"DN {-current_down:.4g} A")
-        result[key] = (current_up, current_down)
+    for group, (voltage, group_codes) in enumerate(sorted(codes.items())):
+        idle = bias_point(folder, header, netlist, voltage, enable=1, name=f"pump{group:02d}_idle")
+        for code in group_codes:
+            currents = []
+            for side, up_on in (("up", 1), ("dn", 0)):
+                name = f"pump{group:02d}_{code:02d}_{side}"
+                text = operating_point(folder, name, voltage,
+                                       functools.partial(pump_deck, code=code, up_on=up_on, down_on=1 - up_on),
+                                       idle)
+                currents.append(ngspice.values(text, "current")["current"])
+            result[(voltage, code)] = signed_currents(*currents)
     return result
 
 
 # ----------------------------------------------------------------------------
 # Bias start
 # ----------------------------------------------------------------------------
-BIAS_DRIVEN = {"vdd", "pdn", "en", "up", "upb", "dn", "dnb", "out"} | {f"t{bit}" for bit in range(6)}
+BIAS_OUTPUTS = ("nbias", "ncas", "pbias", "pcas", "rbias", "vhalf")
+NEIGHBOUR_STEPS = (0.005, -0.005, 0.010, -0.010)
 
 
-def bias_deck(header, netlist, vctrl, enable):
+def started(start):
+    """.nodeset lines from {node: volts}, under the reason for them ('' for none)."""
+    if not start:
+        return ""
+    return f"""
+* Every operating point starts from a singular matrix at the MOS capacitors'
+* inner nodes and falls back on gmin stepping, which from 0 V lost points and
+* settled up to 0.6% off at the corners and crossings, so a nearby solution
+* is given as its start.
+{ngspice.initial_conditions(start, statement=".nodeset")}"""
+
+
+def circuit_nodes(text):
+    """{node: volts} of bias (instance xb) and cp (xc) from a printed operating point."""
+    voltages = ngspice.node_voltages(text)
+    kept = {node: value for node, value in voltages.items()
+            if "#" not in node and (node.startswith(("xb.", "xc.")) or node in BIAS_OUTPUTS)}
+    if "pbias" not in kept or not any(node.startswith("xc.") for node in kept):
+        raise BenchError("the operating point printed no PBIAS or no node inside cp")
+    return kept
+
+
+def operating_point(folder, name, voltage, deck, start=None, steps=NEIGHBOUR_STEPS):
+    """Log of the operating-point deck(voltage, start) run as name.
+
+    Where it does not converge, the deck at each neighbouring VOUT of steps
+    is run in turn, and the first that converges gives the point its start.
+    A point that fails from every start fails the bench.
+    """
+    try:
+        return ngspice.run(deck(voltage, start=start), folder, name)
+    except ngspice.SimulationError as error:
+        failure = error
+    for step in steps:
+        try:
+            near = circuit_nodes(ngspice.run(deck(voltage + step, start=start), folder, f"{name}_near"))
+            text = ngspice.run(deck(voltage, start=near), folder, f"{name}_again")
+        except ngspice.SimulationError as error:
+            failure = error
+            continue
+        log(f"{name}: no operating point at {voltage:.4f} V from the first start, "
+            f"found from the one at {voltage + step:.4f} V")
+        return text
+    raise BenchError(f"{name}: no operating point at {voltage:.4f} V from any start: {failure}")
+
+
+def bias_deck(header, netlist, vctrl, enable, start=None):
     """Operating point of bias and cp, UP and DN off, mid trim, OUT at vctrl."""
     levels = {"pdn": 0, "en": enable, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     levels.update({f"t{bit}": level for bit, level in enumerate(bits(MID_CODE, 6))})
@@ -433,24 +486,19 @@ def bias_deck(header, netlist, vctrl, enable):
 {decks.supply(levels)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
-vout out 0 {vctrl:.6f}
+vout out 0 {vctrl:.6f}{started(start)}
 {decks.control("op", "print all")}"""
 
 
-def bias_point(folder, header, netlist, vctrl, enable):
+def bias_point(folder, header, netlist, vctrl, enable, name="bias"):
     """{node: volts} of bias (instance xb) and cp (xc) at their operating point.
 
     Transient decks preset these nodes, so that PBIAS starts near its
     settled value instead of charging its decoupling from 0 V, which took up
     to 35 ns. Driven pins, their sources and device-internal nodes are left out.
     """
-    text = ngspice.run(bias_deck(header, netlist, vctrl, enable), folder, "bias")
-    voltages = ngspice.node_voltages(text)
-    kept = {node: value for node, value in voltages.items()
-            if "#" not in node and node not in BIAS_DRIVEN and not node.startswith("drive_")}
-    if "pbias" not in kept or not any(node.startswith("xc.") for node in kept):
-        raise BenchError("the bias operating point printed no PBIAS or no node inside cp")
-    return kept
+    deck = functools.partial(bias_deck, header, netlist, enable=enable)
+    return circuit_nodes(operating_point(folder, name, vctrl, deck))
 
 
 # ----------------------------------------------------------------------------

@@ -226,10 +226,12 @@ def node_voltages(log: str) -> dict[str, float]:
     return found
 
 
-def initial_conditions(levels: dict[str, float], per_line: int = 8) -> str:
-    """.ic statements setting {node: volts}, a few nodes to a line ('' for none)."""
+def initial_conditions(levels: dict[str, float], per_line: int = 8, statement: str = ".ic") -> str:
+    """.ic (or .nodeset) statements setting {node: volts}, a few nodes to a line ('' for none)."""
+    if statement not in (".ic", ".nodeset"):
+        raise SimulationError(f"not an initial-condition statement: {statement!r}")
     items = [f"v({node})={value:.6f}" for node, value in levels.items()]
-    return "\n".join(".ic " + " ".join(items[start:start + per_line])
+    return "\n".join(f"{statement} " + " ".join(items[start:start + per_line])
                      for start in range(0, len(items), per_line))
 
 

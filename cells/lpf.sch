@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {lpf.sch    Passive loop filter with hold switches} -400 -420 0 0 0.3 0.3 {}
-T {R1 and C1 set the zero at 3.2 MHz, a third of the 10 MHz crossover} -400 -380 0 0 0.2 0.2 {}
-T {C2 is C1/20, so the ripple pole sits near 64 MHz} -400 -355 0 0 0.2 0.2 {}
+T {R1 and C1 set the zero at 2.9 MHz, under a third of the 10 MHz crossover} -400 -380 0 0 0.2 0.2 {}
+T {C2 is C1/60, so the ripple pole sits near 180 MHz, under the 250 MHz reference} -400 -355 0 0 0.2 0.2 {}
 T {HOLD ties both filter nodes to VHALF, so C1 never charges through R1} -400 -330 0 0 0.2 0.2 {}
 T {Hold settling 128 REFCLK cycles: over 6 time constants at ss for C1 up to 30 pF} -400 -305 0 0 0.2 0.2 {}
 C {ipin.sym} -360 -300 0 0 {name=p1 lab=VSS}
@@ -18,14 +18,14 @@ C {res.sym} -200 -40 0 0 {name=R1 value=\{2k*res_scale\}}
 C {lab_pin.sym} -200 -70 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} -200 -10 0 0 {name=l2 lab=ZERO}
 T {Icp*R1 = 0.2 V sets the crossover} -185 -60 0 0 0.15 0.15 {}
-C {cap.sym} -200 80 0 0 {name=C1 value=\{25p*cap_scale\}}
+C {cap.sym} -200 80 0 0 {name=C1 value=\{27p*cap_scale\}}
 C {lab_pin.sym} -200 50 0 0 {name=l3 lab=ZERO}
 C {lab_pin.sym} -200 110 0 0 {name=l4 lab=VSS}
-T {25 pF: largest C1 with the ss settling residue under 15 ps in the model} -185 60 0 0 0.15 0.15 {}
-C {cap.sym} -40 80 0 0 {name=C2 value=\{1.25p*cap_scale\}}
+T {27 pF holds 50 degrees at ss 125 C passives 0.8, and more would lengthen the ss tail} -185 60 0 0 0.15 0.15 {}
+C {cap.sym} -40 80 0 0 {name=C2 value=\{0.45p*cap_scale\}}
 C {lab_pin.sym} -40 50 0 0 {name=l5 lab=VCTRL}
 C {lab_pin.sym} -40 110 0 0 {name=l6 lab=VSS}
-T {C1/20 ripple pole} -25 60 0 0 0.15 0.15 {}
+T {C1/60: less lag from the ripple pole at the slow hot crossing} -25 60 0 0 0.15 0.15 {}
 C {cap.sym} 100 80 0 0 {name=C3 value=\{wire_cap\}}
 C {lab_pin.sym} 100 50 0 0 {name=l7 lab=ZERO}
 C {lab_pin.sym} 100 110 0 0 {name=l8 lab=VSS}

@@ -240,3 +240,94 @@ def test_bias_point_without_pbias_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.ngspice, "run", lambda deck, folder, name: PRINT_ALL.replace("pbias", "pb"))
     with pytest.raises(bench.BenchError, match="PBIAS"):
         bench.bias_point(tmp_path, "header.sp", "cells.spice", 0.35, enable=1)
+
+
+# ----------------------------------------------------------------------------
+# Pump operating points
+# ----------------------------------------------------------------------------
+def test_signed_currents_take_dn_as_a_magnitude():
+    assert bench.signed_currents(92.83e-6, -51.67e-6) == (pytest.approx(92.83e-6, rel=1e-9),
+                                                         pytest.approx(51.67e-6, rel=1e-9))
+
+
+@pytest.mark.parametrize("up, down", [(-92.83e-6, -92.91e-6), (92.83e-6, 92.91e-6), (0.0, -92.91e-6),
+                                      (float("nan"), -92.91e-6)])
+def test_signed_currents_of_a_wrong_sign_fail(up, down):
+    with pytest.raises(bench.BenchError):
+        bench.signed_currents(up, down)
+
+
+def stand_in(printed, failing=()):
+    """ngspice.run for the pump decks: PRINT_ALL after each run's current, or a failure."""
+    decks = {}
+
+    def run(deck, folder, name):
+        decks[name] = deck
+        voltage = float(deck.split("vout out 0 ")[1].split()[0])
+        if (name, round(voltage, 4)) in failing:
+            raise bench.ngspice.SimulationError("Transient op failed, timestep too small")
+        current = printed.get(name.split("_again")[0].split("_near")[0], "9.2e-05")
+        return f"current = {current}\n" + PRINT_ALL.replace("3.476374e-01", f"{voltage:.6e}")
+    return decks, run
+
+
+@pytest.fixture
+def decks_run(monkeypatch):
+    monkeypatch.setattr(bench, "environment", lambda: ("header.sp", "cells.spice"))
+
+    def install(printed, failing=()):
+        decks, run = stand_in(printed, failing)
+        monkeypatch.setattr(bench.ngspice, "run", run)
+        return decks
+    return install
+
+
+def test_pump_currents_start_from_the_idle_point(tmp_path, decks_run):
+    decks = decks_run({"pump00_00_up": "9.2170781727e-05", "pump00_00_dn": "-5.167030668e-05",
+                       "pump00_32_up": "9.2170507742e-05", "pump00_32_dn": "-9.217476099e-05",
+                       "pump01_32_up": "9.2828384368e-05", "pump01_32_dn": "-9.283271407e-05"})
+    result = bench.pump_currents(tmp_path, [(0.43, 32), (0.35, 0), (0.35, 32)])
+    assert sorted(decks) == ["pump00_00_dn", "pump00_00_up", "pump00_32_dn", "pump00_32_up", "pump00_idle",
+                             "pump01_32_dn", "pump01_32_up", "pump01_idle"]
+    assert "vout out 0 0.350000" in decks["pump00_idle"] and "vout out 0 0.430000" in decks["pump01_idle"]
+    assert ".nodeset v(pbias)=0.433638 v(xb.na)=0.430000 v(xc.nip)=0.348223" in decks["pump01_32_up"]
+    assert "vup  up  0 {vdd}" in decks["pump01_32_up"] and "vdn  dn  0 {vdd}" in decks["pump01_32_dn"]
+    assert "vt5 dt5 0 {vdd}" in decks["pump01_32_up"] and "vt5 dt5 0 0" in decks["pump00_00_up"]
+    assert result == {(0.35, 0): (pytest.approx(92.1708e-6, rel=1e-5), pytest.approx(51.6703e-6, rel=1e-5)),
+                      (0.35, 32): (pytest.approx(92.1705e-6, rel=1e-5), pytest.approx(92.1748e-6, rel=1e-5)),
+                      (0.43, 32): (pytest.approx(92.8284e-6, rel=1e-5), pytest.approx(92.8327e-6, rel=1e-5))}
+
+
+def test_a_point_that_fails_starts_from_its_neighbour(tmp_path, decks_run):
+    decks = decks_run({"pump00_32_up": "9.28e-05", "pump00_32_dn": "-9.29e-05"},
+                      failing={("pump00_32_up", 0.43), ("pump00_32_up_near", 0.435)})
+    result = bench.pump_currents(tmp_path, [(0.43, 32)])
+    assert result[(0.43, 32)] == (pytest.approx(92.8e-6), pytest.approx(92.9e-6))
+    # the +5 mV neighbour failed too, so the -5 mV one gave the start
+    assert "vout out 0 0.425000" in decks["pump00_32_up_near"]
+    assert "v(xb.na)=0.425000" in decks["pump00_32_up_again"]
+    assert "vout out 0 0.430000" in decks["pump00_32_up_again"]
+    assert "pump00_32_dn_again" not in decks
+
+
+def test_a_point_that_fails_from_every_start_fails(tmp_path, decks_run):
+    decks_run({}, failing={("pump00_32_up", 0.43)} | {("pump00_32_up_near", round(0.43 + step, 4))
+                                                      for step in bench.NEIGHBOUR_STEPS})
+    with pytest.raises(bench.BenchError, match="pump00_32_up"):
+        bench.pump_currents(tmp_path, [(0.43, 32)])
+
+
+def test_an_idle_point_that_fails_starts_from_its_neighbour(tmp_path, decks_run):
+    decks = decks_run({}, failing={("pump00_idle", 0.324)})
+    levels = bench.bias_point(tmp_path, "header.sp", "cells.spice", 0.324, 1, name="pump00_idle")
+    assert levels["xb.na"] == pytest.approx(0.324)
+    assert ".nodeset v(pbias)=0.433638 v(xb.na)=0.329000" in decks["pump00_idle_again"]
+
+
+@pytest.mark.parametrize("current", ["9.2x-05", "nan", None])
+def test_pump_point_missing_or_garbled_fails(tmp_path, monkeypatch, current):
+    monkeypatch.setattr(bench, "environment", lambda: ("header.sp", "cells.spice"))
+    printed = PRINT_ALL if current is None else f"current = {current}\n" + PRINT_ALL
+    monkeypatch.setattr(bench.ngspice, "run", lambda deck, folder, name: printed)
+    with pytest.raises((bench.BenchError, bench.ngspice.SimulationError)):
+        bench.pump_currents(tmp_path, [(0.43, 32)])

@@ -260,3 +260,9 @@ def test_initial_conditions_a_few_nodes_to_a_line():
     assert lines[0] == ".ic v(n0)=0.000000 v(n1)=0.100000 v(n2)=0.200000 v(n3)=0.300000"
     assert lines[2] == ".ic v(n8)=0.800000"
     assert ng.initial_conditions({}) == ""
+
+
+def test_nodesets_share_the_format():
+    assert ng.initial_conditions({"pbias": 0.43}, statement=".nodeset") == ".nodeset v(pbias)=0.430000"
+    with pytest.raises(SimulationError):
+        ng.initial_conditions({"pbias": 0.43}, statement=".ic ")

@@ -103,8 +103,7 @@ def model_decks():
     model = bench("model")
     yield "model_ring_vhalf", model.ring_deck(5, None, [1.1e-9], "ring01.txt")
     yield "model_ring_steps", model.ring_deck(12, [0.335, 0.365], [1.2e-9, 0.9e-9], "ring02.txt")
-    yield "model_pump", model.pump_deck({"iup00": (0.35, 32, 1, 0), "idn00": (0.35, 32, 0, 1),
-                                         "iup01": (0.3, 5, 1, 0)})
+    yield "model_pump", model.pump_deck(0.35, 5, 1, 0, {"pbias": 0.41, "xc.nip": 0.31})
     yield "model_bias_on", model.bias_deck("header.sp", "cells.spice", 0.36, 1)
     yield "model_bias_off", model.bias_deck("header.sp", "cells.spice", 0.3636, 0)
     yield "model_detector", model.detector_deck(0.35, "detector.txt", 48e-9, [15e-9, 16e-9, 20.1e-9],
