@@ -1063,6 +1063,38 @@ resized for supply pushing, 3.3) with every cell on transistors.
    two coincident events. The slope check takes the judged mean as the
    zero-lead charge.
 
+7.5 Pump operating points left to gmin stepping
+   In the design review's run at ff, -40 C, 0.735 V with passives 1.2 the
+   model bench stopped on the pump's operating point with UP on at 0.43 V
+   and mid code ("Transient op failed, timestep too small"), while 0.425
+   and 0.435 V converged (design review finding 34). Every operating point
+   of the bias and pump starts from a singular matrix at the inner nodes of
+   the MOS capacitors (N59, N60 and N62 of the pump, N31 of the bias) and
+   goes on by gmin stepping, so whether a point converges, and where, is
+   left to chance. With the bias start-up leg of commit df22ba0 the 0.43 V
+   point converges there, but the same deck swept from 0.40 to 0.45 V in
+   1 mV steps lost UP at 0.410 V and settled 0.21 uA (0.22%) low at
+   0.411 V, and the idle operating point (pump off) failed at 0.324, 0.334,
+   0.340 and 0.374 V in a 2 mV sweep from 0.26 to 0.45 V.
+   Each pump point now runs as its own deck, started by a .nodeset from the
+   idle pump's operating point at the same VOUT. A point, idle or pumping,
+   that does not converge is run again from the operating point 5 mV above,
+   then 5 mV below, then 10 mV above and below, and the bench stops when
+   none of them converges. The decks were swept outside the benches over
+   96 voltages from 0.26 to 0.45 V at mid code, with codes 0, 31, 33 and
+   63 at 0.35 V, at the four corners and the four crossings (schematic,
+   cells of commit df22ba0). As a single deck they lost UP at
+   0.296 V and DN at 0.428 V at ff besides the point above, and settled
+   0.44 uA (0.56%) high at 0.442 V at ss, -40 C with passives 1.2. With the
+   start every point converged at all eight, six idle points from their
+   neighbour 5 mV higher (0.290 and 0.320 V at ff, and the four above), and
+   each lies within 13 nA of the single deck's point wherever that settled
+   on the smooth curve, inside the simulator's tolerance of 0.1% of the
+   current. The model bench then measured its rows at all four crossings
+   with no point started from a neighbour (commit 274914a, section 15). The loop, spur,
+   budget and logic benches take their pump currents and bias presets from
+   the same code.
+
 8. Calibration logic
 --------------------
 
@@ -1606,3 +1638,107 @@ resized for supply pushing, 3.3) with every cell on transistors.
    the logic) and the supply-jitter row (model with simulated supply
    pushing), and the datasheet tests fix their configuration to a copy of
    their own, so that a new bench in the project cannot move them.
+
+15. Loop margin at the crossings
+--------------------------------
+
+15.1 Margin under 50 degrees at ss, 125 C with passives 0.8
+   With C1 at 25 pF and C2 at 1.25 pF (b = 20), the model bench gave the
+   figures below at the four corners and the four crossings (schematic
+   blocks, model figures, one run each of `signoff sim` on the cells of
+   commit df22ba0, at the crossings with `--at` as in make crossings).
+
+   =========================  ==========  ===========  =======  =====
+   corner or crossing         least       bandwidth    Icp R1   kappa
+                              margin      (MHz)        (V)      (/V)
+                              (degrees)
+   =========================  ==========  ===========  =======  =====
+   tt                         56.45       10.56-10.62  0.2015   1.341
+   ss                         58.79       7.98-8.27    0.1807   1.141
+   ff                         52.26       12.38-12.50  0.2164   1.411
+   ss_wire2x                  58.75       8.04-8.29    0.1809   1.149
+   ss, -40 C, 1.2             57.46       10.11-10.66  0.1892   1.409
+   ff, 125 C, 0.665 V, 0.8    50.05       9.41-9.49    0.1874   1.188
+   ss, 125 C, 0.8             46.14       7.23-7.33    0.1586   0.993
+   ff, -40 C, 0.735 V, 1.2    56.00       12.08-12.24  0.2213   1.464
+   =========================  ==========  ===========  =======  =====
+
+   At ss, 125 C with passives 0.8, R1 and C1 at 0.8 raise the zero to
+   4.97 MHz, while an Icp R1 of 0.159 V and a kappa of 0.993 /V hold the
+   crossover at 7.23 MHz, so fc/fz is 1.45. The design review found 48.7
+   degrees there with kappa at 1.213 /V, before the fixed current's mirror
+   of 11.7 lowered kappa at that crossing. An Icp R1 within 0.184 to
+   0.216 V would raise the crossover, but the bias rounds of 2.20, 2.21 and
+   2.26 to 2.31 did not hold that window, so C1 and b were re-centred.
+
+15.2 C1 and b in the model
+   The model's parameters from the runs of 15.1 were kept and only C1 and
+   C2 were changed, each scaled as at its corner (blendt.model, no new
+   simulation). The table gives the least margin and bandwidth at ss,
+   125 C with passives 0.8, and at ss the lock cycle and the mean error
+   over cycles 41 to 48 of the 48-cycle run from FB 20 degrees late with
+   both filter nodes 1% high, the loop bench's start.
+
+   =======  ===  ==========  ===========  =======  ==========
+   C1 (pF)  b    margin      bandwidth    ss lock  ss error
+                 (degrees)   (MHz)        cycle    (ps)
+   =======  ===  ==========  ===========  =======  ==========
+   25       20   46.14       7.23         38       -14.1
+   25       60   49.25       7.42         38       -14.7
+   26       60   50.05       7.35         39       -16.1
+   27       40   49.97       7.24         39       -17.3
+   27       50   50.48       7.27         39       -17.4
+   27       60   50.82       7.29         39       -17.4
+   28       40   50.68       7.18         40       -18.6
+   30       40   52.01       7.08         41       -21.1
+   =======  ===  ==========  ===========  =======  ==========
+
+   A smaller C2 alone reaches 49.3 degrees at b = 60, since it removes only
+   the ripple pole's lag. Each pF of C1 adds about 0.7 degree at the
+   crossing, but takes about 0.06 MHz off its bandwidth, which stood
+   0.23 MHz over the 7 MHz floor, and adds about 1.3 ps to the slow
+   corner's tail, where the transistor loop locked at cycle 38 against 40.
+   C1 of 27 pF with b = 60 leaves 0.8 degree at the crossing for one cycle
+   more of settling at ss in the model. C1 of 26 pF would leave 0.05
+   degree.
+
+15.3 C1 27 pF, C2 0.45 pF (kept)
+   The filter now holds C1 at 27 pF and C2 at 0.45 pF (b = 60), which puts
+   the zero at 2.9 MHz and the ripple pole near 180 MHz at tt. The model
+   bench gave the figures below (schematic blocks, model figures, one run
+   each of `signoff sim` with the filter values and bench code of commit
+   274914a), with those of 15.1 in parentheses. Icp R1 and kappa are those of 15.1.
+
+   =========================  =============  =========================
+   corner or crossing         least margin   bandwidth (MHz)
+                              (degrees)
+   =========================  =============  =========================
+   tt                         63.37 (56.45)  10.93-10.99 (10.56-10.62)
+   ss                         66.18 (58.79)  8.29-8.59 (7.98-8.27)
+   ff                         58.15 (52.26)  12.70-12.82 (12.38-12.50)
+   ss_wire2x                  66.16 (58.75)  8.35-8.61 (8.04-8.29)
+   ss, -40 C, 1.2             66.22 (57.46)  10.59-11.20 (10.11-10.66)
+   ff, 125 C, 0.665 V, 0.8    55.29 (50.05)  9.57-9.65 (9.41-9.49)
+   ss, 125 C, 0.8             50.82 (46.14)  7.29-7.40 (7.23-7.33)
+   ff, -40 C, 0.735 V, 1.2    65.58 (56.00)  12.78-12.95 (12.08-12.24)
+   =========================  =============  =========================
+
+   On the same commit, the loop bench (schematic) locked at ss at cycle 39
+   with a static phase error of 15.48 ps (FB early), model agreement 2.14%
+   and 1.13 mW, and at ss_wire2x at cycle 38 with 14.74 ps, 1.56% and 1.14
+   mW, against cycle 38 with 11.90 ps and cycle 37 with 11.14 ps in the
+   sign-off run of commit fc1e419. The spur bench at ff gave -73.57 dBc
+   (-79.57), because the smaller C2 passes more of the pump's per-cycle
+   charge to VCTRL. The budget bench gave a random jitter of 4.25 ps at ss
+   and 2.62 ps at ff (estimates, 4.61 and 2.81 before) and a supply-induced
+   jitter of 9.94 and 15.94 ps (9.59 and 16.22). The logic bench at tt kept
+   its 22 passing cases and its two listed misses, and the area estimate
+   rose to 2795.7 um2 (2675.7). The loop bench at tt and ff, the spur bench
+   at tt, ss and ss_wire2x, the budget bench at tt and ss_wire2x, the hold
+   bench and the fault runs were not run on this filter. C1 at 27 pF stays
+   within the 30 pF that the hold settling allows, and the planted C1 fault
+   now enters 2.7 pF, which the model with the tt parameters of 15.1 puts
+   at 13 degrees (no fault run). Kept. The slow corner's lock now stands
+   one cycle from its limit and its static phase error 4.5 ps from it, so a
+   later C1 increase must be checked there first.
+
