@@ -241,9 +241,10 @@ def reference_source(edges=(), short=None):
 # Open loop
 # ----------------------------------------------------------------------------
 class OpenLoop:
-    def __init__(self, folder, cells):
+    def __init__(self, folder, cells, presets=None):
         self.folder, self.cells, self.runs = Path(folder), cells, 0
         self.kappa = None
+        self.initial = ngspice.initial_conditions(presets) if presets else ""
 
     def frequencies(self, band, voltages):
         """Ring frequency at each forced VCTRL, from CLKOUT after each step settles."""
@@ -258,7 +259,7 @@ class OpenLoop:
                     + f"vforce vctrl 0 pwl({' '.join(points)})")
         data = self.folder / f"{name}.dat"
         text = deck(f"loop bench open loop {name}", self.cells, band, MID_TRIM, 0, stimulus,
-                    len(voltages) * DWELL, data)
+                    len(voltages) * DWELL, data, self.initial)
         ngspice.run(text, self.folder, name)
         table = measure.read_table(data, ["v(clkout)"])
         result = [measure.frequency(table["time"], table["v(clkout)"], vdd() / 2, start, stop)
@@ -573,7 +574,11 @@ def main():
     log(f"corner {os.environ.get('SIGNOFF_CORNER')}, behavioural views: {', '.join(behavioural) or 'none'}, "
         f"C1's node {node}")
 
-    opened = OpenLoop(folder, cells)
+    # The open-loop runs start from the bias at its operating point, because
+    # from 0 V the bias, RBIAS and the V-to-I took 1.6 ns to start the ring on
+    # band 31 at ff, -40 C, 0.735 V with passives 1.2, past the first settle.
+    held, _ = bias_presets(folder, cells, HOLD_VOLTAGE)
+    opened = OpenLoop(folder, cells, held)
     band, measured = opened.band_search()
     log("band search at 0.35 V: " + ", ".join(
         f"{code}: {frequency / 1e9:.3f} GHz" for code, frequency in sorted(measured.items())))

@@ -504,15 +504,19 @@ key named.
      - Phase margin 48.7° at ss, 125 °C, passives 0.8, where Icp·R1 is
        0.1595 V.
      - medium
-     - Icp·R1 within 0.184 to 0.216 V at every corner and crossing, or C1
-       and b re-centred.
-     - Model bench at the four crossings in ``make crossings`` (not built
-       yet, key ``review_margin_crossing``).
+     - C1 and b re-centred, since Icp·R1 stays open after three rounds:
+       C1 27 pF and C2 0.45 pF, b = 60 (failures document, entry 15.3).
+     - Model bench at the four crossings in ``make crossings``: least
+       margin 50.8° at ss, 125 °C, passives 0.8 and 55.3 to 66.2° at the
+       other three (commit 274914a). The loop rows at the four corners are
+       those of the sign-off run (README, section 2).
    * - 34
      - The model bench exits 1 at ff, −40 °C, 0.735 V, passives 1.2: the
        pump's operating point with UP on at 0.43 V does not converge.
      - medium
-     - The pump's operating points found robustly, a point that still
-       fails failing the bench.
-     - Model bench at the four crossings (not built yet, key
-       ``review_model_crossing``).
+     - Each pump point runs as its own deck, started from the idle
+       pump's operating point at its VOUT and, where that fails, from the
+       converged point 5 or 10 mV away. A point that fails from every
+       start fails the bench (failures document, entry 7.5).
+     - Model bench at the four crossings in ``make crossings``, every row
+       measured (commit 274914a), and unit tests of the retry.

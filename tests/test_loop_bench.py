@@ -353,6 +353,21 @@ def test_open_loop_search_and_lock(bench, monkeypatch):
     assert opened.lock_voltage(band) == pytest.approx(root(law, 6), abs=1e-4)
 
 
+def test_open_loop_runs_start_from_the_presets(bench, monkeypatch):
+    decks = []
+    run = fake_run(ring_law())
+
+    def keep(text, folder, name):
+        decks.append(text)
+        return run(text, folder, name)
+
+    monkeypatch.setattr(loop.ngspice, "run", keep)
+    loop.OpenLoop(bench, "cells.spice", {"xcore.nbias": 0.3638}).frequencies(5, [0.35])
+    loop.OpenLoop(bench, "cells.spice").frequencies(5, [0.35])
+    assert ".ic v(xcore.nbias)=0.363800" in decks[0]
+    assert ".ic" not in decks[1]
+
+
 @pytest.mark.parametrize("broken", ["flat", "column"])
 def test_open_loop_bad_output(bench, monkeypatch, broken):
     monkeypatch.setattr(loop.ngspice, "run", fake_run(ring_law(), broken=broken))
@@ -555,7 +570,7 @@ def bench_main(bench, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(bench / "run"))
     monkeypatch.delenv("BLENDT_BEHAVIOURAL", raising=False)
-    monkeypatch.setattr(loop, "OpenLoop", lambda folder, cells: FakeOpenLoop(ring_law()))
+    monkeypatch.setattr(loop, "OpenLoop", lambda folder, cells, presets=None: FakeOpenLoop(ring_law()))
     nodes = []
 
     def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
