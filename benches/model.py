@@ -441,6 +441,13 @@ def started(start):
 {ngspice.initial_conditions(start, statement=".nodeset")}"""
 
 
+# with the bias's reference mirror short of fins (the planted fault) the
+# first point at ff stopped in every gmin and source step from 0 V, and
+# converged once VHALF started near its value
+FIRST_START = """
+.nodeset v(vhalf)={vdd/2}"""
+
+
 def circuit_nodes(text):
     """{node: volts} of bias (instance xb) and cp (xc) from a printed operating point."""
     voltages = ngspice.node_voltages(text)
@@ -486,7 +493,7 @@ def bias_deck(header, netlist, vctrl, enable, start=None):
 {decks.supply(levels)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
-vout out 0 {vctrl:.6f}{started(start)}
+vout out 0 {vctrl:.6f}{started(start) or FIRST_START}
 {decks.control("op", "print all")}"""
 
 

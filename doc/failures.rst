@@ -115,6 +115,16 @@ named in each entry.
    time of about 26 minutes bounds the run whatever shares the machine, so
    the change was taken back. The CI time needs a shorter loop bench.
 
+1.12 Ring started late in the open-loop runs
+   At ff, −40 °C, 0.735 V with passives 1.2 the loop bench stopped in its
+   band search on commit 4d4dd1e with "2 rising crossings of 0.3675 in the
+   window, need at least 3": the open-loop run of band 31 starts every node
+   at 0 V, and the bias, RBIAS and the V-to-I then took 1.63 ns to start
+   the ring, past the 0.8 ns settle of the first step. The bias cell before
+   its start-up leg gave the same 1.63 ns in the same deck, so the leg is
+   not the cause. The open-loop runs now start from the bias and pump
+   nodes at their operating point at 0.35 V, as the closed-loop run does.
+
 2. Charge pump and bias
 -----------------------
 

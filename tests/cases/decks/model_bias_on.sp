@@ -30,6 +30,7 @@ rpin_t5 drive_t5 t5 1k
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 0.360000
+.nodeset v(vhalf)={vdd/2}
 .control
 op
 print all

@@ -38,8 +38,11 @@ xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 0.35
 
 * The sweep stopped at a two-bit step (code 13 to 14, seed 2, ff) with no
-* operating point; the seed runs' 1 GOhm shunts carry it through.
-.options rshunt=1e9
+* operating point; the seed runs' 1 GOhm shunts carry it through. With the
+* bias's start-up leg it stopped at code 24 of the same seed, and VHALF's
+* start and more iterations a step carry it.
+.options rshunt=1e9 itl2=200
+.nodeset v(vhalf)={vdd/2}
 
 .control
 save @n.xc.n18[ids]
