@@ -588,6 +588,14 @@ named in each entry.
    no margin on +28%, and a fix must hold NX against the code as well,
    without adding capacitance on NX.
 
+2.45 Trim sweep stopped at code 24 with the start-up leg
+   In the clean-clone run of commit 8f16563 the pump bench stopped at ff in
+   seed 2's DC trim sweep ("Timestep too small" at code 24, after
+   "Transient op failed"), the first run with the bias start-up leg, whose
+   four devices also carry threshold draws. The same deck ran through with
+   VHALF started at VDD/2 and with 200 iterations a sweep step, and the
+   sweep now carries both.
+
 3. Oscillator
 -------------
 
@@ -1104,6 +1112,25 @@ resized for supply pushing, 3.3) with every cell on transistors.
    with no point started from a neighbour (commit 274914a, section 15). The loop, spur,
    budget and logic benches take their pump currents and bias presets from
    the same code.
+
+7.6 First bias point under the planted mirror fault
+   In the clean-clone run of commit 8f16563 the planted fault
+   ``bias_mirror_fins`` (N13 with 2 fins) was not caught: the model bench
+   met the planted copy's lowered bandwidth at tt, ss and ss_wire2x (3.5 to
+   4.4 MHz), but stopped at ff on the first idle point at 0.27 V, which
+   failed every gmin and source step from 0 V and had no converged
+   neighbour to start from, and a stopped run counts as no catch. The same
+   deck converged with VHALF started at VDD/2, the remedy the hold bench
+   already uses at −40 °C, so the first bias point of every model bench
+   run now carries that start. In the clean-clone run of commit 3a82776
+   the fault was still not caught (open): with that start the planted
+   copy's first points converged at ff, but the pump point with UP on at
+   0.35 V and code 33 failed from its idle start and from every
+   neighbouring VOUT, so the bench stopped at ff again while tt, ss and
+   ss_wire2x showed the lowered bandwidth. That run therefore ended
+   SIGNOFF FAIL on the faults check. The next step is a start for the
+   pumping points that does not rest on gmin stepping at all, such as the
+   short settling transient from the idle point that the pump bench uses.
 
 8. Calibration logic
 --------------------
@@ -1666,11 +1693,12 @@ resized for supply pushing, 3.3) with every cell on transistors.
    start-up leg: N33 pulls PCAS down while its gate NSU is high, and NSU is
    an inverter of NBIAS (a weak 100 nm rvt pull-up fed from PDNB, a 2-fin
    slvt pull-down) with N36 holding it low while PDN is high, so the leg
-   never fights the clamp. In the power-up bench (the four crossings on
-   commit af40e34, the four corners on the same bias deck) NBIAS is
-   within 1% of its operating point 1.7 to 2.3 ns after the release,
-   PBIAS after 36 to 78 ns and the replica current after 47 to 100 ns, at
-   every corner and crossing. At rest NSU sits at 0.07 to 2.9 mV, N33
+   never fights the clamp. In the power-up bench (the four corners in the
+   project checks of the clean-clone run of commit 3a82776, the four
+   crossings in make crossings on commit 4d4dd1e) NBIAS is within 1% of
+   its operating point 1.7 to 2.3 ns after the release, PBIAS after 23 to
+   81 ns and the replica current after 27 to 105 ns, at every corner and
+   crossing. At rest NSU sits at 0.07 to 2.9 mV, N33
    carries under 4 nA, and grounding NSU moves no operating-point current
    by more than 0.00004%. The pull-up's own 0.2 to 0.7 µA is the larger
    part of the leg's resting current. The planted fault
@@ -1701,10 +1729,10 @@ resized for supply pushing, 3.3) with every cell on transistors.
 
 14.4 Power-down current
    The bench reads the supply current at the end of the ramp with PDN
-   high: 4.6 µA at ss, −40 °C, 30 to 42 µA at the four corners, at ss,
-   125 °C with passives 0.8 and at ff, −40 °C, 0.735 V, and 62.5 µA at ff,
-   125 °C, 0.665 V with passives 0.8 (the crossings on commit af40e34, the
-   corners on the same ramp deck before the ring window was lengthened). No current was attributed device by device in these runs. A
+   high: 4.6 and 13.5 µA at ss, −40 °C in two runs (commits af40e34 and
+   4d4dd1e), 30 to 42 µA at the four corners, at ss, 125 °C with passives
+   0.8 and at ff, −40 °C, 0.735 V, and 62.5 µA at ff, 125 °C, 0.665 V with
+   passives 0.8. No current was attributed device by device in these runs. A
    separate deck of the same blocks at that last crossing, without the
    bench's wire loads, read 126 µA, of which the ring's three starving
    PMOS devices carried 23 µA with the stopped stages near mid-supply, the

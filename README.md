@@ -53,8 +53,13 @@ The table below gives every row of the specification at the four sign-off
 corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C with passives 1.2; ff 0.735 V
 −40 °C with passives 0.8; ss_wire2x as ss with every wire load doubled).
 The figures are from the sign-off run `signoff run signoff/blendt.toml`
-that `.ci/run` made in a fresh clone of commit fc1e419. The later commits
-change documents only. Every analog figure is from the schematic, since no
+that `.ci/run` made in a fresh clone of commit 3a82776. The later commits
+change documents only. That run met or listed every row (19 of 20 met),
+but ended SIGNOFF FAIL, because the planted fault ``bias_mirror_fins`` was
+not caught: the model bench stopped at ff on the planted copy (failures
+document, entry 7.6). `make test` therefore stopped before the datasheet
+step, and doc/datasheet.rst still holds the figures of the run of commit
+fc1e419. Every analog figure is from the schematic, since no
 analog layout is drawn on ASAP7. The loop rows come from the whole core on
 transistors for 48 reference cycles at N = 24, started with both filter
 nodes 1% above the lock voltage and FB 20 degrees late at the first counted
@@ -69,36 +74,36 @@ come from the routed layout of the calibration logic.
 | band_floor | at most 4.0 GHz | 2.757 | 2.797 | 2.671 | 2.788 | ring, schematic |
 | band_ceiling | at least 6.0 GHz | 10.567 | 9.710 | 11.824 | 9.646 | ring, schematic |
 | band_overlap | at least 8% | 13.16 | 11.45 | 13.00 | 11.49 | ring, schematic |
-| lock_tt, lock (cycle) | at most 40 | 30 | 38 | 25 | 37 | loop, schematic |
-| static_phase_error | at most 20 ps | 2.80 | 11.90 | 0.69 | 11.14 | loop, schematic |
-| power | at most 12 mW (tt) | 1.439 | 1.134 | 1.912 | 1.145 | loop, schematic |
-| model_agreement | at most 20% | 1.46 | 2.10 | 1.19 | 1.47 | loop, model against schematic |
-| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.56 to 10.62 | 7.98 to 8.26 | 12.38 to 12.50 | 8.04 to 8.28 | model |
-| phase_margin (least over N) | at least 50° | 56.5 | 58.8 | 52.3 | 58.7 | model |
-| random_jitter (estimate) | at most 5 ps (stretch 4) | 3.47 | 4.61 | 2.81 | 4.59 | budget, model with schematic noise and sensitivities |
-| supply_jitter | at most 25 ps | 6.25 | 9.59 | 16.22 | 9.55 | budget, model with schematic pushing |
-| pump_mismatch (ten seeds, trimmed) | at most 3% | 2.03 | 2.36 | 1.03 | 2.31 | pump, schematic |
+| lock_tt, lock (cycle) | at most 40 | 31 | 39 | 25 | 38 | loop, schematic |
+| static_phase_error | at most 20 ps | 4.60 | 15.48 | 0.73 | 14.74 | loop, schematic |
+| power | at most 12 mW (tt) | 1.439 | 1.135 | 1.912 | 1.145 | loop, schematic |
+| model_agreement | at most 20% | 1.48 | 2.20 | 1.53 | 1.59 | loop, model against schematic |
+| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | model |
+| phase_margin (least over N) | at least 50° | 63.4 | 66.2 | 58.2 | 66.2 | model |
+| random_jitter (estimate) | at most 5 ps (stretch 4) | 3.20 | 4.25 | 2.62 | 4.23 | budget, model with schematic noise and sensitivities |
+| supply_jitter | at most 25 ps | 6.35 | 9.94 | 15.94 | 9.93 | budget, model with schematic pushing |
+| pump_mismatch (ten seeds, trimmed) | at most 3% | 2.02 | 2.57 | 0.98 | 2.30 | pump, schematic |
 | pump_mismatch_untrimmed (mid code) | reported | 13.99 | 12.12 | 15.21 | 12.28 | pump, schematic |
-| reference_spur | at most −32 dBc (stretch −35) | −87.67 | −67.95 | −79.57 | −68.49 | spur, schematic |
+| reference_spur | at most −32 dBc (stretch −35) | −80.37 | −59.94 | −73.57 | −60.44 | spur, schematic |
 | logic_bench (failed cases) | 0 (tt) | 2* | | | | logic, model fitted to the schematic blocks |
 | logic_cases | at least 4 (tt) | 24 | | | | logic, model fitted to the schematic blocks |
 | logic_reset (unknown outputs) | 0 (tt) | 0 | | | | logic, Icarus |
 | logic_setup_slack | at least 0 ns | 0.549 | | | | flow, routed layout (worst of its slow and fast corners) |
 | logic_hold_slack | at least 0 ns | 0.020 | | | | flow, routed layout (worst of its slow and fast corners) |
 | logic_route (violations) | 0 | 0 | | | | flow, routed layout |
-| area (estimate) | reported | 2676 µm² | | | | model bench, from the netlists |
+| area (estimate) | reported | 2796 µm² | | | | model bench, from the netlists |
 
 FB leads REF over cycles 41 to 48 at every corner (the signed static
-phase errors are −2.80, −11.90, −0.69 and −11.14 ps), which is the sign
+phase errors are −4.60, −15.48, −0.73 and −14.74 ps), which is the sign
 of the filter's settling tail from this start, and the model started from
-the same state gives −1.22, −8.66, +0.62 and −8.91 ps. The static error
-at ss is therefore mostly tail. CLKOUT averaged 6.0 GHz within 0.026%
+the same state gives −2.94, −12.06, +0.55 and −12.36 ps. The static error
+at ss is therefore mostly tail. CLKOUT averaged 6.0 GHz within 0.029%
 over cycles 41 to 48 at every corner, and lock is judged on counted cycles
 only (exactly one FB edge within half a period of the REF edge). The loop
 kept band 9 at tt (lock VCTRL 0.360 V), 8 at ss (0.358 V), 9 at ff
 (0.338 V) and 8 at ss_wire2x (0.363 V). The area estimate counts each
 device as its fins times the 27 nm fin pitch times its length plus 34 nm,
-and each filter capacitor at 10 fF/µm², so C1 (25 pF) takes almost all of
+and each filter capacitor at 10 fF/µm², so C1 (27 pF) takes almost all of
 it. The logic's own cell area after routing is 208.8 µm² (section 6).
 
 One row is missed, marked with an asterisk, and stands in signoff/pending
@@ -195,6 +200,32 @@ outside the architecture's targets are marked with an asterisk.
 | least V-to-I margin, Vds − Vdsat (mV) | 15.6 | 8.1 | 19.0 | 8.1 | 15.7 | 4.4 | −3.2* | 24.5 |
 | divider: FB periods not N ring periods (0) | 0 | not run | not run | not run | 0 | 0 | 0 | 0 |
 
+The start-up and the loop at the crossings gave the figures below. The
+power-up columns at the corners are from the project checks of the
+`.ci/run` of section 2, and at the crossings from `make crossings` on
+commit 4d4dd1e, whose power-up bench, bias and filter are those of this
+release. The model bench's columns at the crossings are from its runs on
+commit 274914a (the filter of failures document, entry 15.3), and the loop
+bench at the crossings ran once on commit 4d4dd1e, and on commit 8f16563
+at ff, −40 °C, 0.735 V, where the open-loop runs now start from the bias's
+operating point (entry 1.12). The corner columns of the model and loop
+rows are those of section 2. Times count from PDN's release, and the
+bias wait is 256 ns.
+
+| figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
+|---|---|---|---|---|---|---|---|---|
+| NBIAS within 1% (ns, 256) | 1.81 | 2.05 | 1.73 | 2.06 | 1.74 | 2.25 | 1.88 | 1.65 |
+| PBIAS within 1% (ns, 256) | 39.9 | 81.1 | 23.1 | 81.1 | 54.5 | 37.5 | 55.5 | 37.7 |
+| replica current within 1% (ns, 256) | 48.4 | 105.2 | 26.8 | 105.2 | 64.2 | 49.7 | 65.5 | 50.2 |
+| FB periods of 24 ring periods after the first, of 56 ns | 7 | 7 | 8 | 7 | 6 | 8 | 10 | 4 |
+| supply current in power-down (µA) | 30.1 | 39.1 | 41.6 | 34.5 | 13.5 | 62.5 | 39.0 | 41.5 |
+| start-up leg at rest, with its gate's pull-up (nA) | 305 | 380 | 360 | 380 | 16 | 711 | 198 | 720 |
+| Icp R1, model bench (V, 0.184 to 0.216) | 0.2015 | 0.1807* | 0.2164* | 0.1809* | 0.1892 | 0.1874 | 0.1586* | 0.2213* |
+| loop bandwidth, model bench (MHz, 7 to 14) | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | 10.59 to 11.20 | 9.57 to 9.65 | 7.29 to 7.40 | 12.78 to 12.95 |
+| least phase margin, model bench (°, 50) | 63.4 | 66.2 | 58.2 | 66.2 | 66.2 | 55.3 | 50.8 | 65.6 |
+| loop: lock cycle (40), static phase error (ps, 20) | 31, −4.6 | 39, −15.5 | 25, −0.7 | 38, −14.7 | 35, −13.9 | 29, +2.7 | 34, +9.0 | 32, −13.0 |
+| loop: model agreement (%, 20) | 1.48 | 2.20 | 1.53 | 1.59 | 1.59 | 1.01 | 2.06 | 1.53 |
+
 At ss, 125 °C with passives 0.8 the ring's gain falls under its 1.04 /V
 target and its least band span under 18%, and the V-to-I's control device
 sits 3.2 mV into triode at 0.43 V. The fixed current's mirror of section 5
@@ -255,7 +286,7 @@ figures below are from the budget bench in the sign-off run of section 2
 | bias cell and V-to-I | 1.5 | 2.68 | 3.48 | 2.20 | 3.44 |
 | pump and R1 | 1.0 | 0.53 | 0.63 | 0.42 | 0.64 |
 | refbuf, detector and dividers | 1.0 | 0.17 | 0.22 | 0.14 | 0.25 |
-| total (root sum of squares) | 5 (stretch 4) | 3.47 | 4.61 | 2.81 | 4.59 |
+| total (root sum of squares) | 5 (stretch 4) | 3.20 | 4.25 | 2.62 | 4.23 |
 | free-running ring at 1 MHz (dBc/Hz) | −80 | −78.0 | −76.3 | −79.5 | −76.3 |
 
 The first sizing gave 8.06 ps at tt and 10.05 ps at ss, most of it from
@@ -286,7 +317,7 @@ peak-to-peak values, the bound for any phases.
 | ring term at the output (ps pp) | 5.16 | 8.42 | 15.35 | 8.18 |
 | pump term (ps pp, budget 1.3) | 0.14 | 0.11 | 0.08 | 0.15 |
 | output buffer, reference buffer and feedback chain (ps pp) | 0.95 | 1.06 | 0.79 | 1.22 |
-| total (ps pp, limit 25) | 6.25 | 9.59 | 16.22 | 9.55 |
+| total (ps pp, limit 25) | 6.35 | 9.94 | 15.94 | 9.93 |
 
 The ring's pushing from the ripple agrees with static ±5 mV steps within
 0.01 GHz/V at every corner, so the bias cell does not filter the fixed
@@ -496,7 +527,7 @@ dynamic balance, Icp R1, the trim units' gm/Id, the detector's reset
 width, the ring and V-to-I at ss, 125 °C with passives 0.8, the benches'
 sources and loads, the pump and spur benches' CPU budgets), and the design
 review's findings whose repairs are not made yet or not covered at every
-crossing (findings 6, 24, 25, 27 to 29 and 31 to 34). The design failures
+crossing (findings 6, 25, 27 to 29, 31 and 32). The design failures
 met so far, with their causes and fixes, are in the failures document, and
 the coverage of the design review's findings in the design review
 document.
