@@ -55,7 +55,7 @@ corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C with passives 1.2; ff 0.735 V
 The figures are from the sign-off run `signoff run signoff/blendt.toml`
 that `.ci/run` made in a fresh clone of commit 3a82776. The later commits
 change documents only. That run met or listed every row (19 of 20 met),
-but ended SIGNOFF FAIL, because the planted fault ``bias_mirror_fins`` was
+but ended SIGNOFF FAIL, because the planted fault `bias_mirror_fins` was
 not caught: the model bench stopped at ff on the planted copy (failures
 document, entry 7.6). `make test` therefore stopped before the datasheet
 step, and doc/datasheet.rst still holds the figures of the run of commit
