@@ -70,15 +70,9 @@ def settle_time(time, signal, target, tolerance, start):
     The tolerance is a fraction of |target|. The instant is interpolated
     between the last sample outside the band and the next one.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.size < 2 or signal.shape != time.shape:
-        raise measure.MeasureError("time and signal must be equal one-dimensional arrays "
-                                   "of at least 2 points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise measure.MeasureError("time or signal holds NaN or infinity")
-    if np.any(np.diff(time) <= 0):
-        raise measure.MeasureError("time does not increase")
+    time, signal = measure._waveform(time, signal)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise at every one of at least 2 points")
     target, tolerance, start = (float(value) for value in (target, tolerance, start))
     if not math.isfinite(target) or target == 0:
         raise measure.MeasureError(f"target {target!r} must be finite and not zero")
