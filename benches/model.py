@@ -387,7 +387,7 @@ vdn  dn  0 {"{vdd}" if down_on else "0"}
 vdnb dnb 0 {"0" if down_on else "{vdd}"}
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 {voltage:.6f}
-{started(start)}
+{started(start)}{SHUNTS}
 {decks.control("op", "let current = i(vout)", "print current", "print all")}"""
 
 
@@ -448,6 +448,15 @@ FIRST_START = """
 .nodeset v(vhalf)={vdd/2}"""
 
 
+# with the same fault at ff the pump point with UP on at 0.35 V and code 33,
+# and the idle pump at 0.36 V, stopped from every start (the idle start, each
+# neighbouring VOUT, transient op), and both ran with these shunts
+SHUNTS = """
+* 1 GOhm on every node, as in the pump bench's trim sweep and seed runs: a
+* shunt draws under 1 nA, and it carries points that stopped without it.
+.options rshunt=1e9"""
+
+
 def circuit_nodes(text):
     """{node: volts} of bias (instance xb) and cp (xc) from a printed operating point."""
     voltages = ngspice.node_voltages(text)
@@ -493,7 +502,7 @@ def bias_deck(header, netlist, vctrl, enable, start=None):
 {decks.supply(levels)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
-vout out 0 {vctrl:.6f}{started(start) or FIRST_START}
+vout out 0 {vctrl:.6f}{started(start) or FIRST_START}{SHUNTS}
 {decks.control("op", "print all")}"""
 
 

@@ -1113,7 +1113,7 @@ resized for supply pushing, 3.3) with every cell on transistors.
    budget and logic benches take their pump currents and bias presets from
    the same code.
 
-7.6 First bias point under the planted mirror fault
+7.6 Operating points under the planted mirror fault
    In the clean-clone run of commit 8f16563 the planted fault
    ``bias_mirror_fins`` (N13 with 2 fins) was not caught: the model bench
    met the planted copy's lowered bandwidth at tt, ss and ss_wire2x (3.5 to
@@ -1128,9 +1128,22 @@ resized for supply pushing, 3.3) with every cell on transistors.
    0.35 V and code 33 failed from its idle start and from every
    neighbouring VOUT, so the bench stopped at ff again while tt, ss and
    ss_wire2x showed the lowered bandwidth. That run therefore ended
-   SIGNOFF FAIL on the faults check. The next step is a start for the
-   pumping points that does not rest on gmin stepping at all, such as the
-   short settling transient from the idle point that the pump bench uses.
+   SIGNOFF FAIL on the faults check. In a scratch copy of that deck the
+   point failed again with the iteration limits raised (itl1 500, 100 gmin
+   and source steps) and with gmin at 1e-10 S; transient op (optran) ran
+   but settled at 48.1 to 48.2 uA, against 44.5 uA from the converged
+   points on either side and at codes 0 to 32 (UP does not depend on the
+   code), so it stopped short of the operating point. With 1 GOhm on every
+   node (rshunt, as in the pump bench's trim sweep and seed runs) it
+   converged at once at 44.49 uA. With that shunt on the pump points only,
+   the planted copy then stopped at ff on the idle pump at 0.36 V, which
+   also converged with the shunt. Every model-bench operating point now
+   carries the shunts: on the planted copy the bench ran through at ff
+   (bandwidth 5.23 MHz, margin 43.7 degrees) and at tt (4.35 MHz), both
+   missed as the fault should make them, with no neighbour restart, and on
+   the design at tt and ff the bandwidth, margin and Icp R1 are the same
+   to the printed digits as before (10.989 and 12.823 MHz), single-corner
+   runs of the model bench.
 
 8. Calibration logic
 --------------------

@@ -31,6 +31,9 @@ xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas out cp
 vout out 0 0.360000
 .nodeset v(vhalf)={vdd/2}
+* 1 GOhm on every node, as in the pump bench's trim sweep and seed runs: a
+* shunt draws under 1 nA, and it carries points that stopped without it.
+.options rshunt=1e9
 .control
 op
 print all

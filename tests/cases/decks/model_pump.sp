@@ -30,6 +30,9 @@ vout out 0 0.350000
 * settled up to 0.6% off at the corners and crossings, so a nearby solution
 * is given as its start.
 .nodeset v(pbias)=0.410000 v(xc.nip)=0.310000
+* 1 GOhm on every node, as in the pump bench's trim sweep and seed runs: a
+* shunt draws under 1 nA, and it carries points that stopped without it.
+.options rshunt=1e9
 .control
 op
 let current = i(vout)
