@@ -517,6 +517,11 @@ key named.
      - Each pump point runs as its own deck, started from the idle
        pump's operating point at its VOUT and, where that fails, from the
        converged point 5 or 10 mV away. A point that fails from every
-       start fails the bench (failures document, entry 7.5).
+       start fails the bench (failures document, entry 7.5). Every
+       operating point of the bench carries 1 GOhm on each node, since
+       under the planted fault ``bias_mirror_fins`` two points at ff
+       stopped from every start (entry 7.6).
      - Model bench at the four crossings in ``make crossings``, every row
-       measured (commit 274914a), and unit tests of the retry.
+       measured (commit 274914a), and unit tests of the retry; the planted
+       fault caught at all four corners in the ``.ci/run`` of commit
+       4e38cde.

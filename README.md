@@ -53,13 +53,10 @@ The table below gives every row of the specification at the four sign-off
 corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C with passives 1.2; ff 0.735 V
 −40 °C with passives 0.8; ss_wire2x as ss with every wire load doubled).
 The figures are from the sign-off run `signoff run signoff/blendt.toml`
-that `.ci/run` made in a fresh clone of commit 3a82776. The later commits
+that `.ci/run` made in a fresh clone of commit 4e38cde. The later commits
 change documents only. That run met or listed every row (19 of 20 met),
-but ended SIGNOFF FAIL, because the planted fault `bias_mirror_fins` was
-not caught: the model bench stopped at ff on the planted copy (failures
-document, entry 7.6). `make test` therefore stopped before the datasheet
-step, and doc/datasheet.rst still holds the figures of the run of commit
-fc1e419. Every analog figure is from the schematic, since no
+caught all five planted faults and ended SIGNOFF OPEN, and
+doc/datasheet.rst was generated from it. Every analog figure is from the schematic, since no
 analog layout is drawn on ASAP7. The loop rows come from the whole core on
 transistors for 48 reference cycles at N = 24, started with both filter
 nodes 1% above the lock voltage and FB 20 degrees late at the first counted
@@ -77,13 +74,13 @@ come from the routed layout of the calibration logic.
 | lock_tt, lock (cycle) | at most 40 | 31 | 39 | 25 | 38 | loop, schematic |
 | static_phase_error | at most 20 ps | 4.60 | 15.48 | 0.73 | 14.74 | loop, schematic |
 | power | at most 12 mW (tt) | 1.439 | 1.135 | 1.912 | 1.145 | loop, schematic |
-| model_agreement | at most 20% | 1.48 | 2.20 | 1.53 | 1.59 | loop, model against schematic |
+| model_agreement | at most 20% | 1.47 | 2.20 | 1.49 | 1.59 | loop, model against schematic |
 | loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | model |
 | phase_margin (least over N) | at least 50° | 63.4 | 66.2 | 58.2 | 66.2 | model |
 | random_jitter (estimate) | at most 5 ps (stretch 4) | 3.20 | 4.25 | 2.62 | 4.23 | budget, model with schematic noise and sensitivities |
 | supply_jitter | at most 25 ps | 6.35 | 9.94 | 15.94 | 9.93 | budget, model with schematic pushing |
 | pump_mismatch (ten seeds, trimmed) | at most 3% | 2.02 | 2.57 | 0.98 | 2.30 | pump, schematic |
-| pump_mismatch_untrimmed (mid code) | reported | 13.99 | 12.12 | 15.21 | 12.28 | pump, schematic |
+| pump_mismatch_untrimmed (mid code) | reported | 13.99 | 12.13 | 15.21 | 12.29 | pump, schematic |
 | reference_spur | at most −32 dBc (stretch −35) | −80.37 | −59.94 | −73.57 | −60.44 | spur, schematic |
 | logic_bench (failed cases) | 0 (tt) | 2* | | | | logic, model fitted to the schematic blocks |
 | logic_cases | at least 4 (tt) | 24 | | | | logic, model fitted to the schematic blocks |
@@ -220,11 +217,11 @@ bias wait is 256 ns.
 | FB periods of 24 ring periods after the first, of 56 ns | 7 | 7 | 8 | 7 | 6 | 8 | 10 | 4 |
 | supply current in power-down (µA) | 30.1 | 39.1 | 41.6 | 34.5 | 13.5 | 62.5 | 39.0 | 41.5 |
 | start-up leg at rest, with its gate's pull-up (nA) | 305 | 380 | 360 | 380 | 16 | 711 | 198 | 720 |
-| Icp R1, model bench (V, 0.184 to 0.216) | 0.2015 | 0.1807* | 0.2164* | 0.1809* | 0.1892 | 0.1874 | 0.1586* | 0.2213* |
+| Icp R1, model bench (V, 0.184 to 0.216) | 0.2014 | 0.1806* | 0.2164* | 0.1809* | 0.1892 | 0.1874 | 0.1586* | 0.2213* |
 | loop bandwidth, model bench (MHz, 7 to 14) | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | 10.59 to 11.20 | 9.57 to 9.65 | 7.29 to 7.40 | 12.78 to 12.95 |
 | least phase margin, model bench (°, 50) | 63.4 | 66.2 | 58.2 | 66.2 | 66.2 | 55.3 | 50.8 | 65.6 |
 | loop: lock cycle (40), static phase error (ps, 20) | 31, −4.6 | 39, −15.5 | 25, −0.7 | 38, −14.7 | 35, −13.9 | 29, +2.7 | 34, +9.0 | 32, −13.0 |
-| loop: model agreement (%, 20) | 1.48 | 2.20 | 1.53 | 1.59 | 1.59 | 1.01 | 2.06 | 1.53 |
+| loop: model agreement (%, 20) | 1.47 | 2.20 | 1.49 | 1.59 | 1.59 | 1.01 | 2.06 | 1.53 |
 
 At ss, 125 °C with passives 0.8 the ring's gain falls under its 1.04 /V
 target and its least band span under 18%, and the V-to-I's control device
@@ -238,7 +235,7 @@ that crossing, and it stands in signoff/pending.
 ss_wire2x is the slow corner with every local wire load doubled (0.30 fF
 in place of 0.15 fF), which stands in for layout, since no analog layout
 is drawn on ASAP7. The table below gives each row's worst figure at ss and
-at ss_wire2x from the sign-off run of section 2 (commit fc1e419,
+at ss_wire2x from the sign-off run of section 2 (commit 4e38cde,
 schematic; the jitter rows are model estimates), its margin to the limit
 (positive where met) and the shift of the margin from the normal to the
 doubled load. `make wiresweep` runs the same benches at the same two
@@ -249,20 +246,22 @@ corners outside CI and prints the same table.
 | band_floor | at most 4.0 GHz | 2.796 | +1.204 | 2.788 | +1.212 | +0.008 |
 | band_ceiling | at least 6.0 GHz | 9.710 | +3.710 | 9.646 | +3.646 | −0.064 |
 | band_overlap | at least 8% | 11.45 | +3.45 | 11.49 | +3.49 | +0.04 |
-| lock (cycle) | at most 40 | 38 | +2 | 37 | +3 | +1 |
-| static_phase_error | at most 20 ps | 11.90 | +8.10 | 11.14 | +8.86 | +0.77 |
-| model_agreement | at most 20% | 2.10 | +17.90 | 1.47 | +18.53 | +0.63 |
-| loop_bandwidth | 7 to 14 MHz | 7.983 | +0.983 | 8.043 | +1.043 | +0.060 |
-| phase_margin | at least 50° | 58.79 | +8.79 | 58.75 | +8.75 | −0.05 |
-| random_jitter | at most 5 ps | 4.61 | +0.39 | 4.59 | +0.41 | +0.02 |
-| supply_jitter | at most 25 ps | 9.59 | +15.41 | 9.55 | +15.45 | +0.04 |
-| pump_mismatch | at most 3% | 2.36 | +0.64 | 2.31 | +0.69 | +0.05 |
-| reference_spur | at most −32 dBc | −67.95 | +35.95 | −68.49 | +36.49 | +0.54 |
+| lock (cycle) | at most 40 | 39 | +1 | 38 | +2 | +1 |
+| static_phase_error | at most 20 ps | 15.48 | +4.52 | 14.74 | +5.26 | +0.74 |
+| model_agreement | at most 20% | 2.20 | +17.80 | 1.59 | +18.41 | +0.61 |
+| loop_bandwidth | 7 to 14 MHz | 8.288 | +1.288 | 8.352 | +1.352 | +0.064 |
+| phase_margin | at least 50° | 66.18 | +16.18 | 66.16 | +16.16 | −0.02 |
+| random_jitter | at most 5 ps | 4.25 | +0.75 | 4.23 | +0.77 | +0.02 |
+| supply_jitter | at most 25 ps | 9.94 | +15.06 | 9.93 | +15.07 | +0.01 |
+| pump_mismatch | at most 3% | 2.57 | +0.43 | 2.30 | +0.70 | +0.27 |
+| reference_spur | at most −32 dBc | −59.94 | +27.94 | −60.44 | +28.44 | +0.50 |
 
-Doubling the wire loads slows the ring by 0.7% at its ceiling and moves
-the loop and both jitter rows by under 1%. The spur and the pump mismatch
-stay within 0.6 dB and 0.05% of their ss figures. The logic bench runs at
-tt only.
+Doubling the wire loads slows the ring by 0.7% at its ceiling, moves the
+bandwidth by 0.8%, the margin by under 0.1% and both jitter rows by under
+0.5%, and lowers the static phase error by 0.74 ps with lock one cycle
+earlier. The spur stays within 0.5 dB of its ss figure, and the ten
+seeds' worst trimmed pump mismatch is 0.27% lower. The logic bench runs
+at tt only.
 
 ## 5. Jitter budget
 
@@ -485,33 +484,42 @@ delay, and the model's 48-cycle runs for both start signs and kappa at
 
 The table below gives the ngspice CPU time of each bench, one thread a
 run, as printed by the bench (`ngspice_cpu_s`), in the `.ci/run` of commit
-fc1e419 in a fresh clone with an empty HOME on an 8-core machine. The
+4e38cde in a fresh clone with an empty HOME on an 8-core machine. The
 sign-off run shared the machine with the project checks for its first
 minutes.
 
 | bench | tt | ss | ff | ss_wire2x | what it runs |
 |---|---|---|---|---|---|
-| loop | 700 s | 637 s | 735 s | 606 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
-| ring | 185 s | 178 s | 194 s | 171 s | 32 bands, one transient each, with the real tap loads |
-| pump | 624 s | 608 s | 602 s | 618 s | the nominal runs (one per VCTRL point and trim code, mid-code events 1.5 ns apart), the replica loop's AC run, then ten seeds (483 to 500 s) |
-| spur | 173 s | 127 s | 360 s | 126 s | a band search, the lock point, balance runs of 12 cycles and a spur run of 24; both ends of the charge step at ff |
-| model | 136 s | 131 s | 139 s | 133 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
-| budget | 280 s | 297 s | 291 s | 263 s | the loop's block runs, 72 kicks in three transients, .noise at 48 bias points, the two ripple transients and static supply steps |
-| logic | 140 s | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
-| flow | 447 s of wall time | | | | the stock OpenROAD flow of the logic at its slow and fast corners, on all 8 cores beside the other benches |
-| divider | 259 s | | | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
+| loop | 881 s | 793 s | 933 s | 803 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
+| ring | 200 s | 189 s | 209 s | 183 s | 32 bands, one transient each, with the real tap loads |
+| pump | 692 s | 673 s | 670 s | 703 s | the nominal runs (one per VCTRL point and trim code, mid-code events 1.5 ns apart), the replica loop's AC run, then ten seeds (542 to 571 s) |
+| spur | 202 s | 152 s | 407 s | 147 s | a band search, the lock point, balance runs of 12 cycles and a spur run of 24; both ends of the charge step at ff |
+| model | 156 s | 155 s | 160 s | 153 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
+| budget | 325 s | 337 s | 341 s | 334 s | the loop's block runs, 72 kicks in three transients, .noise at 48 bias points, the two ripple transients and static supply steps |
+| powerup | 217 s | 203 s | 236 s | 212 s | the bias deck from the supply ramp, then the whole set's ramp and its release from the ramp's end state (project check) |
+| arbiter | 76 s | 78 s | 76 s | | the arbiter's decisions and reset widths (project check) |
+| logic | 204 s | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
+| flow | 569 s of wall time | | | | the stock OpenROAD flow of the logic at its slow and fast corners, on all 8 cores beside the other benches |
+| divider | 290 s | | | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
 
-`make test` took 1771 s (29.5 minutes) of wall time: 1401 s for the
-benches with rows, bound by the loop bench at its four corners, and 348 s
-for the four planted faults, then the datasheet. The shell's children used
-11,275 s of CPU (186.5 minutes user and 1.4 minutes system), which on a
-2-core machine is about 94 minutes of each core's time, within CI's 120
-only if the benches pack well. The pump bench is over its 5 minutes of CPU
-a corner, most of it the ten seeds, whose nine 60 ns transients each are
-the fewest that give both window ends at two codes (failures document,
-2.37), and the spur bench is over its 5 minutes at ff, where it runs both
-ends of the charge step. The loop bench is within its 15 minutes. The
-budgets stand in signoff/pending.
+`make test` took 2627 s (43.8 minutes) of wall time: 1784 s for the
+benches with rows, bound by the loop bench at its four corners, and 810 s
+for the five planted faults (the model bench at four corners for each of
+the two filter and bias faults, 166 to 240 s a corner, the pump bench's
+trim sweep for the sign fault, 218 s, the power-up bench at ff, and the
+flow, 499 s of wall time), then the datasheet. The shell's children used
+15,061 s of CPU (249.1 minutes user and 1.9 minutes system), which on a
+2-core machine is about 126 minutes of each core's time, over CI's 120
+minutes even if the benches packed perfectly, so on such a machine this
+run would be late. Every bench in the table took more CPU than in the run
+of commit fc1e419 (the loop 606 to 735 s there, the budget 263 to 297 s,
+the ten seeds 483 to 500 s), and the power-up check and the fifth fault
+are new. The pump bench is over its 5 minutes of CPU a corner, most of it
+the ten seeds, whose nine 60 ns transients each are the fewest that give
+both window ends at two codes (failures document, 2.37); the spur bench is
+over its 5 minutes at ff, where it runs both ends of the charge step; the
+budget bench is over its 5 minutes at every corner and the loop bench over
+its 15 at ff in this run. The budgets stand in signoff/pending.
 
 ## 10. Open items
 
@@ -525,9 +533,9 @@ pending list also holds the architecture's block targets that are still
 missed at some corner or crossing, each with its best figure (the pump's
 dynamic balance, Icp R1, the trim units' gm/Id, the detector's reset
 width, the ring and V-to-I at ss, 125 °C with passives 0.8, the benches'
-sources and loads, the pump and spur benches' CPU budgets), and the design
-review's findings whose repairs are not made yet or not covered at every
-crossing (findings 6, 25, 27 to 29, 31 and 32). The design failures
-met so far, with their causes and fixes, are in the failures document, and
-the coverage of the design review's findings in the design review
-document.
+sources and loads, the pump, spur, budget and loop benches' CPU budgets),
+and the design review's findings whose repairs are not made yet or not
+covered at every crossing (findings 6, 25, 27 to 29, 31 and 32). The
+design failures met so far, with their causes and fixes, are in the
+failures document, and the coverage of the design review's findings in the
+design review document.
