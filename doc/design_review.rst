@@ -522,6 +522,7 @@ key named.
        under the planted fault ``bias_mirror_fins`` two points at ff
        stopped from every start (entry 7.6).
      - Model bench at the four crossings in ``make crossings``, every row
-       measured (commit 274914a), and unit tests of the retry; the planted
-       fault caught at all four corners in the ``.ci/run`` of commit
-       4e38cde.
+       measured (commit 274914a), and unit tests of the retry; in the
+       ``.ci/run`` of commit 4e38cde the planted copy ran through at the
+       four corners with a bandwidth of 3.46 to 5.23 MHz, and the fault
+       was caught.
