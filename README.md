@@ -72,7 +72,7 @@ come from the routed layout of the calibration logic.
 | band_ceiling | at least 6.0 GHz | 10.567 | 9.710 | 11.824 | 9.646 | ring, schematic |
 | band_overlap | at least 8% | 13.16 | 11.45 | 13.00 | 11.49 | ring, schematic |
 | lock_tt, lock (cycle) | at most 40 | 31 | 39 | 25 | 38 | loop, schematic |
-| static_phase_error | at most 20 ps | 4.60 | 15.48 | 0.73 | 14.74 | loop, schematic |
+| static_phase_error | at most 20 ps | 4.60 | 15.48 | 0.74 | 14.74 | loop, schematic |
 | power | at most 12 mW (tt) | 1.439 | 1.135 | 1.912 | 1.145 | loop, schematic |
 | model_agreement | at most 20% | 1.47 | 2.20 | 1.49 | 1.59 | loop, model against schematic |
 | loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | model |
@@ -91,7 +91,7 @@ come from the routed layout of the calibration logic.
 | area (estimate) | reported | 2796 µm² | | | | model bench, from the netlists |
 
 FB leads REF over cycles 41 to 48 at every corner (the signed static
-phase errors are −4.60, −15.48, −0.73 and −14.74 ps), which is the sign
+phase errors are −4.60, −15.48, −0.74 and −14.74 ps), which is the sign
 of the filter's settling tail from this start, and the model started from
 the same state gives −2.94, −12.06, +0.55 and −12.36 ps. The static error
 at ss is therefore mostly tail. CLKOUT averaged 6.0 GHz within 0.029%
