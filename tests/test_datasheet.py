@@ -166,6 +166,20 @@ def test_pending_reason_of_a_stretch_row_follows_its_figure():
     assert datasheet.pending_reason(run, row("reference_spur"), pending) == "no pending row"
 
 
+def test_pending_reason_of_a_missed_stretch_row_under_its_own_key(tmp_path):
+    run = datasheet.Run(RUN, CONFIG)
+    text = (CASES / "pending").read_text()
+    (tmp_path / "pending").write_text(text + "\nreference_spur_stretch    4 dB short at ss\n")
+    pending = datasheet.read_pending(tmp_path / "pending")
+    assert datasheet.pending_reason(run, row("reference_spur_stretch"), pending) == "4 dB short at ss"
+    assert datasheet.pending_reason(run, row("reference_spur"), pending) == "no pending row"
+    # a row's own spec key and its figure's row come before the project's key
+    (tmp_path / "pending").write_text(text + "\nrandom_jitter_stretch    never read\n")
+    pending = datasheet.read_pending(tmp_path / "pending")
+    assert datasheet.pending_reason(run, row("random_jitter_stretch"), pending) == \
+        "the budget bench is not built (row random_jitter)"
+
+
 def test_pending_groups():
     pending = datasheet.read_pending(CASES / "pending")
     assert pending[0] == ("Rows not met", "blendt:spec:pump_mismatch", "misses 3% at ss")

@@ -1005,7 +1005,11 @@ def ordered(corners):
 
 
 def pending_reason(run, row, pending):
-    """The pending reason of a row, or of the row that judges the same figure."""
+    """The pending reason of a row, or of the row that judges the same figure.
+
+    A stretch row never fails the sign-off, so a missed one stands under the
+    project's own key, named as the row, and is found there last.
+    """
     reasons = {key.split(":", 2)[2]: reason for _, key, reason in pending
                if key.startswith(f"{run.config['name']}:spec:")}
     if row.name in reasons:
@@ -1013,7 +1017,8 @@ def pending_reason(run, row, pending):
     same = [other.name for other in run.rows if other.figure == row.figure and other.name in reasons]
     if same:
         return f"{reasons[same[0]]} (row {same[0]})"
-    return "no pending row"
+    own = {key: reason for _, key, reason in pending if ":" not in key}
+    return own.get(row.name, "no pending row")
 
 
 def section_results(run, commit, pending):
