@@ -529,13 +529,14 @@ runs and prints it. One row is missed: the logic bench's two listed misses
 (a ring at 1.6 of typical speed at N = 16 and a pump seed with DN 27%
 weak), each after three recorded attempts in the failures document, so the
 release is not signed off. Every part of the specification is built. The
-pending list also holds the architecture's block targets that are still
-missed at some corner or crossing, each with its best figure (the pump's
-dynamic balance, Icp R1, the trim units' gm/Id, the detector's reset
-width, the ring and V-to-I at ss, 125 °C with passives 0.8, the benches'
-sources and loads, the pump, spur, budget and loop benches' CPU budgets),
-and the design review's findings whose repairs are not made yet or not
-covered at every crossing (findings 6, 25, 27 to 29, 31 and 32). The
-design failures met so far, with their causes and fixes, are in the
-failures document, and the coverage of the design review's findings in the
-design review document.
+pending list also holds the random-jitter stretch of 4 ps, missed at ss
+and ss_wire2x, the architecture's block targets that are still missed at
+some corner or crossing, each with its best figure (the pump's dynamic
+balance, Icp R1, the trim units' gm/Id, the detector's reset width, the
+ring and V-to-I at ss, 125 °C with passives 0.8, the benches' sources and
+loads, the pump, spur, budget and loop benches' CPU budgets) and the
+design review's findings whose repairs are not made yet or not covered at
+every crossing (findings 6, 25, 27 to 29, 31 and 32). The design failures
+met so far, with their causes and fixes, are in the failures document, and
+the coverage of the design review's findings in the design review
+document.
