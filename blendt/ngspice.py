@@ -22,6 +22,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 __all__ = [
@@ -98,7 +99,8 @@ def run(deck: str, folder, name: str) -> str:
     stdout and stderr go to ``folder/name.log``. Raises SimulationError on a
     non-zero exit, on any log line matching ``ERROR_PATTERNS`` (the message
     names the log and the first such line), or when no log line reads
-    ``END_MARKER``. There is no time-out.
+    ``END_MARKER``. There is no time-out. The run's own CPU time goes to
+    stderr with the folder's and the run's names.
     """
     if not name or "/" in name or name.startswith("."):
         raise SimulationError(f"bad run name {name!r}")
@@ -125,7 +127,7 @@ def run(deck: str, folder, name: str) -> str:
 
     with open(log_path, "wb") as log:
         try:
-            proc = subprocess.run(
+            proc = subprocess.Popen(
                 ["ngspice", "-b", deck_path.name],
                 cwd=folder,
                 stdin=subprocess.DEVNULL,
@@ -135,6 +137,12 @@ def run(deck: str, folder, name: str) -> str:
             )
         except OSError as exc:
             raise SimulationError(f"cannot start ngspice: {exc}") from exc
+        # wait4 gives this child's own CPU, which stays right when a bench
+        # runs several ngspice processes from threads
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"ngspice run {folder.name}/{name}: {cpu:.1f} s of CPU", file=sys.stderr, flush=True)
     text = log_path.read_text(errors="replace")
 
     bad = _first_bad_line(text)

@@ -2,6 +2,9 @@
 # test_ngspice.py    Tests of the ngspice runner
 # ============================================================================
 """Tests of blendt.ngspice; they run the real ngspice on tiny RC decks (no ASAP7 models)."""
+import re
+import resource
+
 import pytest
 
 from blendt import ngspice as ng
@@ -90,6 +93,20 @@ def test_failed_dot_meas_raises(tmp_path, init_dir):
     )
     with pytest.raises(SimulationError):
         ng.run(deck(f"run\necho {END_MARKER}", netlist), tmp_path, "baddotmeas")
+
+
+def test_run_prints_its_own_cpu(tmp_path, init_dir, capsys):
+    # a long RC transient, so that its CPU stands well above the clock's tick
+    control = GOOD_CONTROL.replace("tran 10p 4n", "tran 1p 400n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ng.run(deck(control), tmp_path / "cpu", "long")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    line = capsys.readouterr().err.strip().splitlines()[-1]
+    match = re.fullmatch(r"ngspice run cpu/long: (\S+) s of CPU", line)
+    assert match, line
+    assert spent > 0.2
+    assert float(match.group(1)) == pytest.approx(spent, abs=0.06)
 
 
 def test_writes_spiceinit_without_userinit_dir(tmp_path, monkeypatch):
