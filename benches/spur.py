@@ -43,9 +43,18 @@ FIRST_EDGE = 1e-9
 EDGE = 20e-12
 BALANCE_CYCLES = 12
 BALANCE_READ = 3                    # last cycles of a balance run read for its charge
-BALANCE_RUNS = 10
+BALANCE_RUNS = 8                    # balance and spur runs together
+DECISION_RUNS = 16
+DECISION_CYCLES = 0.3               # up to just after the first REF edge
 SPUR_CYCLES = 24
 WINDOW_CYCLES = 12                  # the last whole cycles of the spur run
+
+# The search starts past the arbiter's decision, which lies under 0.2 ps of
+# lag at tt, ss, ff and ss_wire2x. The slope and step only place runs, so a
+# wrong value costs runs but never moves a figure.
+FIRST_LEAD = 0.5e-12
+SLOPE = 0.85                        # rise of the net charge with lag, over the UP current
+STEP = 0.05e-15                     # rise of the net charge at the decision
 
 # The pump's events carry a few fC each way and net under 0.1 fC, which the
 # default chgtol of 10 fC leaves to the step bound: at a fixed 2 ps step the
@@ -176,39 +185,51 @@ def filter_impedance(r1, c1, c2, frequency):
     return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
 
 
-def next_lead(runs, gain):
-    """FB lead for the next balance run from [(lead, net charge)] of the runs so far.
+@dataclass
+class Run:
+    """A run at one FB lead, read over cycles BALANCE_CYCLES - BALANCE_READ + 1 to BALANCE_CYCLES."""
+    lead: float
+    charge: float               # net charge per cycle
+    late: bool                  # the arbiter's decision in the last cycle read
+    table: dict | None = None   # waveforms of a run of SPUR_CYCLES
 
-    After a single run the step is -charge / gain, with gain the UP current,
-    since each picosecond of FB lag lengthens the UP pulse alone. Later steps
-    take the secant of the last two runs. Once runs of both signs bracket the
-    balance, a secant step that does not fall between the best run and the
-    middle of the bracket is replaced by that middle (Dekker's rule), because
-    near coincident edges the charge rises several times faster over a
-    fraction of a picosecond than elsewhere.
+
+def rising(runs):
+    """Fail unless the net charge rises with FB's lag over runs at distinct leads."""
+    ordered = sorted(runs, key=lambda run: run.lead)
+    for low, high in zip(ordered, ordered[1:]):
+        if low.lead == high.lead or high.charge <= low.charge:
+            raise BenchError(f"the net charge does not rise with FB's lag: {low.charge * 1e15:.4f} fC at "
+                             f"{low.lead * 1e12:.4f} ps, {high.charge * 1e15:.4f} fC at {high.lead * 1e12:.4f} ps")
+
+
+def decision_bracket(decisions):
+    """(last lead decided early, first lead decided late) of {lead: late}, None where there is none."""
+    early = [lead for lead, late in decisions.items() if not late]
+    late = [lead for lead, late in decisions.items() if late]
+    low, high = (max(early) if early else None), (min(late) if late else None)
+    if low is not None and high is not None and low >= high:
+        raise BenchError(f"the arbiter decides late at {high * 1e12:.4f} ps of lag but early at "
+                         f"{low * 1e12:.4f} ps")
+    return low, high
+
+
+def zero_crossing(runs, late, gain):
+    """FB lead where the net charge on one side of the arbiter's decision crosses zero.
+
+    Each side is close to a straight line, so two runs on the side give its
+    secant. One run takes the slope SLOPE * gain, because UP has not reached
+    its full current when the reset ends the pulse. None without a run there.
     """
-    if not runs:
-        raise BenchError("the balance needs a run to start from")
-    if len(runs) == 1:
+    side = sorted((run for run in runs if run.late == late), key=lambda run: abs(run.charge))
+    if not side:
+        return None
+    if len(side) == 1:
         if not gain > 0:
             raise BenchError(f"the UP current {gain!r} is not positive")
-        lead, charge = runs[0]
-        return lead - charge / gain
-    ordered = sorted(runs)
-    for (lead_a, charge_a), (lead_b, charge_b) in zip(ordered, ordered[1:]):
-        if lead_a == lead_b or charge_b <= charge_a:
-            raise BenchError(f"the net charge does not rise with FB's lag: {charge_a * 1e15:.4f} fC at "
-                             f"{lead_a * 1e12:.3f} ps, {charge_b * 1e15:.4f} fC at {lead_b * 1e12:.3f} ps")
-    (lead_a, charge_a), (lead_b, charge_b) = runs[-2:]
-    step = lead_b - charge_b * (lead_b - lead_a) / (charge_b - charge_a)
-    best, best_charge = min(runs, key=lambda run: abs(run[1]))
-    opposite = [lead for lead, charge in runs if charge * best_charge < 0]
-    if opposite:
-        other = min(opposite, key=lambda lead: abs(lead - best))
-        middle = 0.5 * (best + other)
-        if not min(best, middle) < step < max(best, middle):
-            return middle
-    return step
+        return side[0].lead - side[0].charge / (SLOPE * gain)
+    near, far = side[:2]
+    return near.lead - near.charge * (near.lead - far.lead) / (near.charge - far.charge)
 
 
 # ----------------------------------------------------------------------------
@@ -296,17 +317,17 @@ def mixed(low, high):
 
 
 def charge_step(runs, gain):
-    """(low lead, high lead) of a bracket narrower than the lead whose UP charge is RESIDUE_LIMIT.
+    """(low run, high run) of a bracket narrower than the lead whose UP charge is RESIDUE_LIMIT.
 
     No lead between them can hold the net charge within BALANCED when
     neither end does, so the charge steps there. None without such a bracket.
     """
-    below = [lead for lead, charge in runs if charge < -BALANCED]
-    above = [lead for lead, charge in runs if charge > BALANCED]
-    if not below or not above or any(abs(charge) <= BALANCED for _, charge in runs):
+    below = [run for run in runs if run.charge < -BALANCED]
+    above = [run for run in runs if run.charge > BALANCED]
+    if not below or not above or any(abs(run.charge) <= BALANCED for run in runs):
         return None
-    low, high = max(below), min(above)
-    if low < high and (high - low) * gain <= RESIDUE_LIMIT:
+    low, high = max(below, key=lambda run: run.lead), min(above, key=lambda run: run.lead)
+    if low.lead < high.lead and (high.lead - low.lead) * gain <= RESIDUE_LIMIT:
         return low, high
     return None
 
@@ -333,30 +354,134 @@ def cycle_start(cycle):
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-def balance(folder, presets, gain):
-    """FB leads of the spur runs: the one whose net charge per cycle is within BALANCED,
-    or the two ends of a step in the net charge."""
-    runs, lead = [], 0.0
-    for index in range(BALANCE_RUNS):
-        table = run_detector(folder, f"balance{index + 1}", lead, BALANCE_CYCLES, presets)
-        start = cycle_start(BALANCE_CYCLES - BALANCE_READ + 1)
-        charge = net_charge(table["time"], table["i(vsense)"], start, PERIOD, BALANCE_READ)
-        decision = float(np.interp(start + BALANCE_READ * PERIOD - PERIOD / 4, table["time"], table["v(late)"]))
-        log(f"balance run {index + 1}: FB {lead * 1e12:+.4f} ps after REF, net charge "
-            f"{charge * 1e15:+.5f} fC per cycle over cycles {BALANCE_CYCLES - BALANCE_READ + 1} "
-            f"to {BALANCE_CYCLES}, LATE {decision:.3f} V")
-        runs.append((lead, charge))
-        if abs(charge) <= BALANCED:
-            return [lead]
+def search(measure, decide, gain):
+    """Runs at the balance: one whose net charge per cycle is within BALANCED, or the two ends of a step.
+
+    measure(lead, full) gives the Run at a lead, of SPUR_CYCLES when full and
+    BALANCE_CYCLES otherwise, and decide(lead) the arbiter's decision at the
+    first REF edge. The net charge is close to a straight line in FB's lag on
+    either side of the decision and rises there by about STEP. Only runs of
+    SPUR_CYCLES are returned, so the spur is read from the run whose balance
+    was judged.
+    """
+    runs, decisions, measured, probes = [], {}, [], []
+
+    def run(lead, full):
+        if any(other.lead == lead and other.table is not None for other in runs):
+            raise BenchError(f"the balance search came back to {lead * 1e12:+.4f} ps")
+        if len(measured) >= BALANCE_RUNS:
+            raise BenchError(f"no balance within {BALANCED * 1e15:.4f} fC after {BALANCE_RUNS} runs")
+        measured.append(lead)
+        runs[:] = [other for other in runs if other.lead != lead]
+        runs.append(measure(lead, full))
+        rising(runs)
+        decisions[lead] = runs[-1].late
+        decision_bracket(decisions)
+
+    def side(lead):
+        early, late = decision_bracket(decisions)
+        if early is not None and lead <= early:
+            return False
+        if late is not None and lead >= late:
+            return True
+        if len(probes) >= DECISION_RUNS:
+            raise BenchError(f"the arbiter's decision is not bracketed after {DECISION_RUNS} runs")
+        probes.append(lead)
+        decisions[lead] = decide(lead)
+        decision_bracket(decisions)
+        return decisions[lead]
+
+    run(FIRST_LEAD, False)
+    while True:
+        # balanced, or a step between two runs
+        balanced = [each for each in runs if abs(each.charge) <= BALANCED]
+        if balanced:
+            best = min(balanced, key=lambda each: abs(each.charge))
+            if best.table is not None:
+                return [best]
+            run(best.lead, True)
+            continue
         step = charge_step(runs, gain)
         if step:
-            (low, low_charge), (high, high_charge) = (run for run in sorted(runs) if run[0] in step)
-            log(f"the net charge steps from {low_charge * 1e15:+.4f} to {high_charge * 1e15:+.4f} fC between "
-                f"{low * 1e12:+.4f} and {high * 1e12:+.4f} ps, under the {RESIDUE_LIMIT * 1e15:.3f} fC of UP "
-                "charge apart, so both ends are run and mixed")
-            return list(step)
-        lead = next_lead(runs, gain)
-    raise BenchError(f"no balance within {BALANCED * 1e15:.4f} fC after {BALANCE_RUNS} runs")
+            short = [end for end in step if end.table is None]
+            if not short:
+                return list(step)
+            run(short[0].lead, True)
+            continue
+
+        # a zero on its own side of the decision
+        sides = sorted({each.late for each in runs},
+                       key=lambda late: min(abs(each.charge) for each in runs if each.late == late))
+        zeros = {late: zero_crossing(runs, late, gain) for late in sides}
+        target = next((zeros[late] for late in sides if side(zeros[late]) == late), None)
+        if target is not None:
+            run(target, True)
+            continue
+
+        # The one side measured so far holds no zero, so the other side is
+        # tried where its zero would lie one STEP away, unless the decision
+        # falls between the two.
+        if len(sides) == 1:
+            late = sides[0]
+            other = zeros[late] + (1 if late else -1) * STEP / (SLOPE * gain)
+            if side(other) != late:
+                run(other, False)
+                continue
+
+        # step: the decision bracketed to within RESIDUE_LIMIT of UP charge
+        early, late = decision_bracket(decisions)
+        while (late - early) * gain > RESIDUE_LIMIT:
+            side(0.5 * (early + late))
+            early, late = decision_bracket(decisions)
+        ends = [lead for lead in (early, late)
+                if not any(each.lead == lead and each.table is not None for each in runs)]
+        if not ends:
+            raise BenchError(f"no balance and no step between {early * 1e12:+.4f} and {late * 1e12:+.4f} ps")
+        run(ends[0], True)
+
+
+def logic_level(time, signal, at, vdd, what):
+    """True for a high level at time at, False for a low one; fails in between."""
+    level = float(np.interp(at, *_samples(time, signal, what)))
+    if level <= 0.2 * vdd:
+        return False
+    if level >= 0.8 * vdd:
+        return True
+    raise BenchError(f"{what} is {level:.3f} V at {at * 1e9:.3f} ns, neither low nor high")
+
+
+def balance(folder, presets, gain, vdd):
+    """Runs of SPUR_CYCLES at the balance, from detector runs in folder."""
+    counts, decided = {True: 0, False: 0}, []
+
+    def measure(lead, full):
+        counts[full] += 1
+        cycles, name = (SPUR_CYCLES, "spur") if full else (BALANCE_CYCLES, "balance")
+        table = run_detector(folder, f"{name}{counts[full]}", lead, cycles, presets)
+        start = cycle_start(BALANCE_CYCLES - BALANCE_READ + 1)
+        charge = net_charge(table["time"], table["i(vsense)"], start, PERIOD, BALANCE_READ)
+        late = logic_level(table["time"], table["v(late)"], start + BALANCE_READ * PERIOD - PERIOD / 4, vdd,
+                           "LATE")
+        log(f"{name} run {counts[full]}: FB {lead * 1e12:+.4f} ps after REF, net charge {charge * 1e15:+.5f} fC "
+            f"per cycle over cycles {BALANCE_CYCLES - BALANCE_READ + 1} to {BALANCE_CYCLES}, "
+            f"LATE {'high' if late else 'low'}")
+        return Run(lead, charge, late, table if full else None)
+
+    def decide(lead):
+        index = len(decided) + 1
+        table = run_detector(folder, f"decision{index}", lead, DECISION_CYCLES, presets)
+        late = logic_level(table["time"], table["v(late)"], FIRST_EDGE + PERIOD / 4, vdd, "LATE")
+        log(f"decision run {index}: FB {lead * 1e12:+.4f} ps after REF, LATE {'high' if late else 'low'} "
+            "after the first REF edge")
+        decided.append(late)
+        return late
+
+    ends = search(measure, decide, gain)
+    if len(ends) == 2:
+        log(f"the net charge steps from {ends[0].charge * 1e15:+.4f} to {ends[1].charge * 1e15:+.4f} fC between "
+            f"{ends[0].lead * 1e12:+.4f} and {ends[1].lead * 1e12:+.4f} ps, under the "
+            f"{RESIDUE_LIMIT * 1e15:.3f} fC of UP charge apart, so both ends are mixed")
+    return ends
 
 
 def main():
@@ -381,10 +506,11 @@ def main():
 
     # FB where the net charge per cycle is zero
     before = cpu_seconds()
-    leads = balance(folder, presets, current_up)
-    log(f"balance runs {cpu_seconds() - before:.1f} s of ngspice CPU")
+    ends = balance(folder, presets, current_up, vdd)
+    leads = [end.lead for end in ends]
+    log(f"balance search {cpu_seconds() - before:.1f} s of ngspice CPU")
 
-    # spur runs
+    # spur windows of the runs at the balance
     first = SPUR_CYCLES - WINDOW_CYCLES + 1
     log(f"window: cycles {first} to {SPUR_CYCLES}, each from half a period before its REF edge "
         f"({cycle_start(first) * 1e9:.3f} to {cycle_start(SPUR_CYCLES + 1) * 1e9:.3f} ns); steady when its "
@@ -392,12 +518,10 @@ def main():
         f"and the net charge is at most {RESIDUE_LIMIT * 1e15:.3f} fC per cycle")
     impedance = filter_impedance(r1, c1, c2, REFERENCE_FREQUENCY)
     windows, failed = [], []
-    for index, lead in enumerate(leads):
-        before = cpu_seconds()
-        name = "spur" if len(leads) == 1 else ("spur_low", "spur_high")[index]
-        table = run_detector(folder, name, lead, SPUR_CYCLES, presets)
-        log(f"{name} run, FB {lead * 1e12:+.4f} ps after REF, {cpu_seconds() - before:.1f} s of ngspice CPU")
-        time, vctrl, current = table["time"], table["v(vctrl)"], table["i(vsense)"]
+    for index, run in enumerate(ends):
+        name = "spur" if len(ends) == 1 else ("spur_low", "spur_high")[index]
+        log(f"{name}: FB {run.lead * 1e12:+.4f} ps after REF")
+        time, vctrl, current = run.table["time"], run.table["v(vctrl)"], run.table["i(vsense)"]
         for cycle in range(2, SPUR_CYCLES + 1):
             each = component(time, vctrl, REFERENCE_FREQUENCY, cycle_start(cycle), cycle_start(cycle + 1))
             log(f"cycle {cycle:2d}: 250 MHz component of VCTRL {abs(each) * 1e6:8.4f} uV, mean "
@@ -407,7 +531,7 @@ def main():
         log(f"{name}: ripple {abs(end.voltage) * 1e6:.4f} uV, from the current "
             f"{abs(end.current * impedance) * 1e6:.4f} uV, net charge {end.residue * 1e15:+.5f} fC per cycle, "
             f"drift {end.change * 1e6:+.3f} uV")
-        if len(leads) == 2:
+        if len(ends) == 2:
             halves = 20 * math.log10(abs(end.late) / abs(end.early))
             if not abs(halves) <= STEADY_DB:
                 failed.append(f"the halves of the {name} window differ by {halves:+.3f} dB")

@@ -1220,6 +1220,50 @@ resized for supply pushing, 3.3) with every cell on transistors.
    mixes their waveforms to zero net charge. At tt and ss the balance lies
    on the LATE-high side and needs no mixing.
 
+9.3 Balance runs repeated by the spur runs
+   A balance run of 12 cycles repeats the first 12 cycles of the spur run
+   at the same lead, because both start from the same presets, and the
+   search took four balance runs at tt, three at ss and ss_wire2x and
+   eight at ff, where its secant steps crossed the arbiter's decision. The
+   search now keeps the two sides of the decision apart. It starts with one
+   balance run at 0.5 ps of FB lag, past the decision, which lies under
+   0.2 ps of lag at all four corners. Along one side it steps by the secant
+   of two runs, or from one run by a slope of 0.85 of the UP current (0.78
+   to 0.87 measured), and the other side is tried 0.05 fC away (steps of
+   0.041 to 0.054 fC measured). Where the decision must be known, a run
+   stops 1 ns after the first REF edge and reads LATE there. At ff these
+   decisions matched cycles 1 to 12 of full runs 0.0008 ps on either side
+   of the decision. A run at an expected balance is given the 24 cycles of
+   a spur run and read over the same cycles 10 to 12, so a balanced run is
+   the spur run. At ff the decision is bracketed to within the lag whose
+   UP charge is 0.004 fC before both ends run.
+
+   The search was run on its own at the four corners, with the figures and
+   the ngspice CPU of the balance and spur runs below. The earlier figures
+   at tt and ff are from runs with seven other benches on the machine, and
+   those at ss and ss_wire2x from runs beside other work.
+
+   =========  ==================  =======  =======  =========  =========
+   corner     runs before, after  CPU      CPU      spur       spur
+              (cycles)            before   after    before     after
+                                  (s)      (s)      (dBc)      (dBc)
+   =========  ==================  =======  =======  =========  =========
+   tt         4x12+24, 12+24      213.8    95.7     -80.37     -80.44
+   ss         3x12+24, 2x12+24    141.6    109.5    -59.94     -59.93
+   ff         8x12+2x24, 12+2x24  481.0    186.9    -73.57     -73.57
+   ss_wire2x  3x12+24, 2x12+24    173.5    97.6     -60.44     -60.46
+   =========  ==================  =======  =======  =========  =========
+
+   The runs after include one decision run at tt, two at ss and ss_wire2x
+   and five at ff, 1.7 to 3.3 s each. The balanced lead moved by under
+   0.004 ps at tt, ss and ss_wire2x, and the window checks passed with
+   halves within 0.12 dB, drift within 0.5 uV, residue within 0.001 fC and
+   the two figures within 0.03 dB. At ff the ends moved from 0.117 and
+   0.136 ps to 0.109 and 0.134 ps, their spurs from -71.30 and -71.70 to
+   -70.95 and -71.80 dBc, and the mixed figure stayed at -73.57 dBc. At ss
+   and ss_wire2x the balance lies on the LATE-low side, with FB 0.94 and
+   1.06 ps early, and not on the LATE-high side as 9.2 has it.
+
 10. Budget bench
 ----------------
 

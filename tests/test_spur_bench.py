@@ -131,68 +131,149 @@ def test_filter_impedance_ends_and_order():
 # ----------------------------------------------------------------------------
 # Balance
 # ----------------------------------------------------------------------------
-def test_first_step_moves_fb_against_the_charge():
-    assert bench.next_lead([(0.0, 0.05e-15)], 100e-6) == pytest.approx(-0.5e-12)
-    assert bench.next_lead([(0.0, -0.05e-15)], 100e-6) == pytest.approx(0.5e-12)
+def run(lead_ps, charge_fc, late, full=False):
+    return bench.Run(lead_ps * 1e-12, charge_fc * 1e-15, late, {} if full else None)
 
 
-@pytest.mark.parametrize("runs", [
-    [(0.0, -0.06e-15), (0.6e-12, 0.03e-15)],
-    [(0.6e-12, 0.03e-15), (0.0, -0.06e-15)],
-])
-def test_secant_in_both_orders(runs):
-    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.4e-12)
-
-
-def test_charge_falling_with_lag_fails():
-    with pytest.raises(bench.BenchError, match="does not rise"):
-        bench.next_lead([(0.0, 0.06e-15), (0.6e-12, -0.03e-15)], 100e-6)
-    with pytest.raises(bench.BenchError, match="does not rise"):
-        bench.next_lead([(0.0, -0.06e-15), (0.6e-12, 0.03e-15), (0.3e-12, 0.04e-15)], 100e-6)
-
-
-# net charge per cycle (fC) against FB lag (ps) of the first ff runs
-FF_RUNS = [(0.0, -0.06437), (0.4758, 0.04203), (0.2878, 0.02061)]
-
-
-def scaled(runs):
-    return [(lead * 1e-12, charge * 1e-15) for lead, charge in runs]
-
-
-def test_secant_towards_the_best_run_is_kept():
-    # the tt runs, whose secant steps each fall between the best run and the middle
-    runs = scaled([(0.0, -0.05907), (0.5872, 0.03266)])
-    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.3781e-12, abs=2e-16)
-    runs = scaled([(0.0, -0.05907), (0.5872, 0.03266), (0.3781, 0.01465)])
-    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.2081e-12, abs=2e-16)
-
-
-def test_secant_past_the_middle_gives_the_middle():
-    # the secant of the last two ff runs lands at 0.107 ps, beyond the middle at 0.1439 ps
-    assert bench.next_lead(scaled(FF_RUNS), 100e-6) == pytest.approx(0.1439e-12, abs=1e-16)
+@pytest.mark.parametrize("charge, expected", [(0.0127, 0.5 - 0.0127 / 0.085), (-0.0127, 0.5 + 0.0127 / 0.085)])
+def test_one_run_steps_against_its_charge_at_the_pump_slope(charge, expected):
+    zero = bench.zero_crossing([run(0.5, charge, True)], True, 100e-6)
+    assert zero == pytest.approx(expected * 1e-12, abs=1e-17)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_bracket_in_both_orders(order):
-    runs = scaled([(0.0, -0.06), (0.4, 0.04)])[::order]
-    assert bench.next_lead(runs, 100e-6) == pytest.approx(0.24e-12)
+def test_two_runs_on_a_side_give_their_secant(order):
+    runs = [run(0.5, 0.0127, True), run(0.3, -0.0045, True), run(-1.0, -0.2, False)][::order]
+    assert bench.zero_crossing(runs, True, 100e-6) == pytest.approx(0.35233e-12, abs=1e-17)
 
 
-# ----------------------------------------------------------------------------
-# Step in the net charge
-# ----------------------------------------------------------------------------
-STEP_RUNS = scaled([(0.0, -0.06437), (0.4758, 0.04203), (0.2878, 0.02061), (0.1439, 0.00461),
-                    (0.1024, -0.05233), (0.1406, 0.00429), (0.1377, 0.00401), (0.1200, -0.04962)])
+def test_side_without_a_run_has_no_zero():
+    assert bench.zero_crossing([run(0.5, 0.0127, True)], False, 100e-6) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_falling_with_lag_fails(order):
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.rising([run(0.0, 0.06, False), run(0.6, -0.03, True)][::order])
+    with pytest.raises(bench.BenchError, match="does not rise"):
+        bench.rising([run(0.2, 0.01, True), run(0.2, 0.01, True)])
+    bench.rising([run(0.0, -0.06, False), run(0.6, 0.03, True)][::order])
+
+
+def test_decision_bracket_and_its_ends():
+    decisions = {0.5e-12: True, 0.11e-12: False, 0.2e-12: True, -1e-12: False}
+    assert bench.decision_bracket(decisions) == (0.11e-12, 0.2e-12)
+    assert bench.decision_bracket({0.5e-12: True}) == (None, 0.5e-12)
+    assert bench.decision_bracket({}) == (None, None)
+    with pytest.raises(bench.BenchError, match="decides late"):
+        bench.decision_bracket({0.1e-12: True, 0.3e-12: False})
+
+
+# net charge per cycle (fC) against FB lag (ps), balance runs at ff
+FF_RUNS = [(0.0, -0.06361, False), (0.4703, 0.04145, True), (0.2847, 0.02047, True), (0.1424, 0.00478, True),
+           (0.0990, -0.05203, False), (0.1387, 0.00444, True), (0.1356, 0.00417, True), (0.1173, -0.04957, False)]
 
 
 def test_step_found_once_the_bracket_holds_under_the_residue_of_up_charge():
-    assert bench.charge_step(STEP_RUNS[:7], 135e-6) is None
-    assert bench.charge_step(STEP_RUNS, 135e-6) == pytest.approx((0.12e-12, 0.1377e-12), abs=1e-18)
-    assert bench.charge_step(STEP_RUNS, 300e-6) is None
+    runs = [run(*each) for each in FF_RUNS]
+    assert bench.charge_step(runs[:7], 135e-6) is None
+    low, high = bench.charge_step(runs, 135e-6)
+    assert (low.lead, high.lead) == pytest.approx((0.1173e-12, 0.1356e-12), abs=1e-18)
+    assert bench.charge_step(runs, 300e-6) is None
 
 
 def test_no_step_beside_a_balanced_run():
-    assert bench.charge_step(STEP_RUNS + [(0.13e-12, 0.001e-15)], 135e-6) is None
+    runs = [run(*each) for each in FF_RUNS] + [run(0.13, 0.001, True)]
+    assert bench.charge_step(runs, 135e-6) is None
+
+
+# ----------------------------------------------------------------------------
+# Balance search on a pump with a known answer
+# ----------------------------------------------------------------------------
+class Pump:
+    """Net charge a + g * lag on either side of the decision at lag F, STEP higher on the late side."""
+
+    def __init__(self, early_fc, slope_fc_per_ps, step_fc, decision_ps):
+        self.early, self.slope, self.step, self.decision = early_fc, slope_fc_per_ps, step_fc, decision_ps
+        self.runs, self.decided = [], []
+
+    def charge(self, lead):
+        late = lead >= self.decision * 1e-12
+        return (self.early + self.slope * lead * 1e12 + (self.step if late else 0.0)) * 1e-15, late
+
+    def measure(self, lead, full):
+        self.runs.append((lead, full))
+        charge, late = self.charge(lead)
+        return bench.Run(lead, charge, late, {"lead": lead} if full else None)
+
+    def decide(self, lead):
+        self.decided.append(lead)
+        return self.charge(lead)[1]
+
+
+def test_balance_on_the_late_side_takes_one_short_and_one_full_run():
+    # the tt runs: balance at 0.3507 ps, 0.20 ps past the decision
+    pump = Pump(-0.0711, 0.0862, 0.041, 0.15)
+    found, = bench.search(pump.measure, pump.decide, 100.7e-6)
+    assert found.table is not None and abs(found.charge) <= bench.BALANCED
+    assert found.lead == pytest.approx((0.0711 - 0.041) / 0.0862 * 1e-12, abs=0.02e-12)
+    assert [full for _, full in pump.runs] == [False, True]
+
+
+@pytest.mark.parametrize("step", [0.05, 0.035])
+def test_balance_on_the_early_side_is_reached_across_the_decision(step):
+    # the ss runs: balance at -0.932 ps, on the early side
+    pump = Pump(0.05995, 0.0643, step, 0.1)
+    found, = bench.search(pump.measure, pump.decide, 75.2e-6)
+    assert not found.late and abs(found.charge) <= bench.BALANCED
+    assert found.lead == pytest.approx(-0.05995 / 0.0643 * 1e-12, abs=0.03e-12)
+    assert found.table is not None
+
+
+@pytest.mark.parametrize("slope", [0.110, 0.100])
+def test_step_returns_full_runs_at_both_ends_around_the_decision(slope):
+    # the ff runs: the late side's zero lies under the decision
+    pump = Pump(-0.0647, slope, 0.054, 0.1197)
+    low, high = bench.search(pump.measure, pump.decide, 135.27e-6)
+    assert low.table is not None and high.table is not None
+    assert not low.late and high.late
+    assert low.lead < 0.1197e-12 <= high.lead
+    assert (high.lead - low.lead) * 135.27e-6 <= bench.RESIDUE_LIMIT
+    assert low.charge < -bench.BALANCED < bench.BALANCED < high.charge
+    assert sum(full for _, full in pump.runs) <= 3
+
+
+def test_decisions_against_the_runs_fail():
+    # the early-side balance of ss, with every decision run reading late
+    pump = Pump(0.05995, 0.0643, 0.05, 0.1)
+    with pytest.raises(bench.BenchError):
+        bench.search(pump.measure, lambda lead: True, 75.2e-6)
+
+
+def test_search_gives_up_after_its_runs():
+    # a balance that no measured lead reaches: the charge is read with its sign lost
+    pump = Pump(-0.0711, 0.0862, 0.041, 0.15)
+
+    def measure(lead, full):
+        found = pump.measure(lead, full)
+        return bench.Run(found.lead, abs(found.charge) + 0.01e-15 + lead * 1e-4, found.late, found.table)
+
+    with pytest.raises(bench.BenchError):
+        bench.search(measure, pump.decide, 100.7e-6)
+
+
+# ----------------------------------------------------------------------------
+# LATE levels
+# ----------------------------------------------------------------------------
+def test_late_level_reads_high_and_low_and_fails_in_between():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    late = np.array([0.0, 0.0, 0.70, 0.70])
+    assert bench.logic_level(time, late, 0.5e-9, 0.70, "LATE") is False
+    assert bench.logic_level(time, late, 2.5e-9, 0.70, "LATE") is True
+    with pytest.raises(bench.BenchError, match="neither"):
+        bench.logic_level(time, late, 1.5e-9, 0.70, "LATE")
+    with pytest.raises(bench.BenchError):
+        bench.logic_level(time, np.array([0.0, np.nan, 0.7, 0.7]), 2.5e-9, 0.70, "LATE")
 
 
 def flat_window(ripple, residue, mean=0.35):
@@ -223,6 +304,14 @@ def test_deck_puts_fb_after_ref_for_a_positive_lead(monkeypatch):
             delays[words[0]] = float(words[5])
     assert delays["vfb"] - delays["vref"] == pytest.approx(3e-12, abs=1e-16)
     assert ".ic v(vctrl)=0.350000" in deck
+
+
+def test_decision_run_ends_after_the_first_ref_edge(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "model_cells.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_cells.spice"))
+    deck = bench.spur_deck(0.0, bench.DECISION_CYCLES, "data.txt", {"vctrl": 0.35})
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    assert bench.FIRST_EDGE + bench.PERIOD / 4 < stop < bench.FIRST_EDGE + bench.PERIOD / 2
 
 
 # ----------------------------------------------------------------------------
