@@ -61,9 +61,12 @@ STEP = 0.05e-15                     # rise of the net charge at the decision
 # net charge of coincident edges came out 0.014 fC smaller and the ripple
 # 2.2 dB lower. With chgtol at 1e-18 C the error control resolves each event,
 # and a 10 ps bound agreed within 0.1% with a 5 ps bound at chgtol 1e-19,
-# trtol 0.5 and reltol 1e-4.
+# trtol 0.5 and reltol 1e-4. Between the events the bound alone sets the
+# step, so this bench's own runs take 30 ps there, while the supply bench's
+# pump runs keep MAX_STEP.
 TIME_STEP = 1e-12
 MAX_STEP = 10e-12
+SPUR_MAX_STEP = 30e-12
 OPTIONS = "method=trap chgtol=1e-18 trtol=1"
 
 STEADY_DB = 0.5                     # between the halves of the window
@@ -240,7 +243,7 @@ def spur_deck(lead, cycles, data, presets):
     header, netlist = blocks.environment()
     pins = {"pdn": 0, "long": 0, "en": 1, "hold": 0, "holdb": 1}
     pins.update({f"t{bit}": level for bit, level in enumerate(blocks.bits(MID_CODE, 6))})
-    stop = FIRST_EDGE + cycles * PERIOD + MAX_STEP / 4
+    stop = FIRST_EDGE + cycles * PERIOD + SPUR_MAX_STEP / 4
     clocks = "\n".join(decks.clock(name, f"{name}in", PERIOD, f"{name}source", EDGE, delay)
                        for name, delay in (("ref", FIRST_EDGE), ("fb", FIRST_EDGE + lead)))
     return f"""spur bench lead {lead * 1e12:.3f} ps
@@ -262,7 +265,7 @@ xv2i vdd 0 vctrl rbias sn sp v2i
 
 {decks.wire_loads(WIRED_NETS)}
 {ngspice.initial_conditions(presets)}
-{decks.transient(TRACES, data, stop, TIME_STEP, MAX_STEP)}"""
+{decks.transient(TRACES, data, stop, TIME_STEP, SPUR_MAX_STEP)}"""
 
 
 def run_detector(folder, name, lead, cycles, presets):

@@ -1264,6 +1264,32 @@ resized for supply pushing, 3.3) with every cell on transistors.
    and ss_wire2x the balance lies on the LATE-low side, with FB 0.94 and
    1.06 ps early, and not on the LATE-high side as 9.2 has it.
 
+9.4 Step bound of the spur runs
+   Between the pump's events the 10 ps bound set the step, for about 400
+   of the 900 to 970 points of each cycle. With a 30 ps bound the error
+   control still resolves the events, and a run of 24 cycles took 17.5%
+   fewer Newton iterations at tt (57.0k against 69.1k) and 15.8% fewer at
+   ff (64.7k against 76.8k). The supply bench's pump runs keep the 10 ps
+   bound. The bench was run at the four corners with both bounds, and the
+   figures and the ngspice CPU of the balance and spur runs are below.
+
+   =========  =========  =========  =======  =======  ==========
+   corner     spur at    spur at    CPU at   CPU at   lead moved
+              10 ps      30 ps      10 ps    30 ps    (ps)
+              (dBc)      (dBc)      (s)      (s)
+   =========  =========  =========  =======  =======  ==========
+   tt         -80.445    -80.451    95.7     66.7     -0.0001
+   ss         -59.930    -59.932    109.5    84.3     -0.0012
+   ff         -73.570    -73.576    186.9    143.2    0.0000
+   ss_wire2x  -60.456    -60.457    97.6     83.0     -0.0001
+   =========  =========  =========  =======  =======  ==========
+
+   The ripple moved by under 0.1%, the figure from the pump current by
+   under 0.014 dB, the residue by under 0.0002 fC, the drift by under
+   0.05 uV and the halves by under 0.007 dB. The CPU times were read beside
+   other work and vary by up to 30% between repeats of one run (53.7 and
+   75.1 s for one run at ff), so the iteration counts give the saving.
+
 10. Budget bench
 ----------------
 

@@ -64,7 +64,7 @@ cw15 rbias 0 {wire_cap}
 .ic v(vctrl)=0.350000 v(xc.nip)=0.300000
 .save v(vctrl) i(vsense) v(late)
 .control
-tran 1.000e-12 1.700250e-08 0 1.000e-11 uic
+tran 1.000e-12 1.700750e-08 0 3.000e-11 uic
 set wr_singlescale
 set wr_vecnames
 wrdata spur.txt v(vctrl) i(vsense) v(late)

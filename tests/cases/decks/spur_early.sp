@@ -64,7 +64,7 @@ cw15 rbias 0 {wire_cap}
 .ic v(pumpout)=0.360000
 .save v(vctrl) i(vsense) v(late)
 .control
-tran 1.000e-12 4.900250e-08 0 1.000e-11 uic
+tran 1.000e-12 4.900750e-08 0 3.000e-11 uic
 set wr_singlescale
 set wr_vecnames
 wrdata balance2.txt v(vctrl) i(vsense) v(late)
