@@ -1290,6 +1290,26 @@ resized for supply pushing, 3.3) with every cell on transistors.
    other work and vary by up to 30% between repeats of one run (53.7 and
    75.1 s for one run at ff), so the iteration counts give the saving.
 
+9.5 Shorter runs and looser tolerances (not kept)
+   The net charge per cycle settles over the whole balance run. At ss,
+   with FB 0.933 ps early, it read -0.0035 fC over cycles 7 to 9 against
+   -0.0003 fC over cycles 10 to 12, and at ff, with FB 0.136 ps late,
+   +0.0017 against +0.0042 fC. A balance run of 9 cycles would therefore
+   misplace the spur run by more than BALANCED, and the balance runs keep
+   12 cycles. The ripple's component per cycle at tt still rises from 5.05
+   to 6.00 uV over cycles 9 to 20, so a window of cycles 9 to 20 would
+   have halves about 0.6 dB apart against the 0.5 dB check. That was
+   estimated from the spur run's cycles and not run, and the window stays
+   at cycles 13 to 24.
+
+   Looser tolerances were run at tt on the spur run of 24 cycles at the
+   balance, against 69.1k Newton iterations and 5.952 uV of ripple with
+   the 10 ps bound. A chgtol of 1e-17 took 48.7k iterations and gave
+   6.078 uV, and a trtol of 2 took 58.8k and gave 5.804 uV. Both moved the
+   ripple by over 2%, where the step bound moves it by under 0.1%, and
+   neither was kept. Bounds of 20 and 40 ps took 60.0k and 55.6k
+   iterations with ripple within 0.1%, and 30 ps (57.0k) was kept.
+
 10. Budget bench
 ----------------
 
