@@ -1220,6 +1220,96 @@ resized for supply pushing, 3.3) with every cell on transistors.
    mixes their waveforms to zero net charge. At tt and ss the balance lies
    on the LATE-high side and needs no mixing.
 
+9.3 Balance runs repeated by the spur runs
+   A balance run of 12 cycles repeats the first 12 cycles of the spur run
+   at the same lead, because both start from the same presets, and the
+   search took four balance runs at tt, three at ss and ss_wire2x and
+   eight at ff, where its secant steps crossed the arbiter's decision. The
+   search now keeps the two sides of the decision apart. It starts with one
+   balance run at 0.5 ps of FB lag, past the decision, which lies under
+   0.2 ps of lag at all four corners. Along one side it steps by the secant
+   of two runs, or from one run by a slope of 0.85 of the UP current (0.78
+   to 0.87 measured), and the other side is tried 0.05 fC away (steps of
+   0.041 to 0.054 fC measured). Where the decision must be known, a run
+   stops 1 ns after the first REF edge and reads LATE there. At ff these
+   decisions matched cycles 1 to 12 of full runs 0.0008 ps on either side
+   of the decision. A run at an expected balance is given the 24 cycles of
+   a spur run and read over the same cycles 10 to 12, so a balanced run is
+   the spur run. At ff the decision is bracketed to within the lag whose
+   UP charge is 0.004 fC before both ends run.
+
+   The search was run on its own at the four corners, with the figures and
+   the ngspice CPU of the balance and spur runs below. The earlier figures
+   at tt and ff are from runs with seven other benches on the machine, and
+   those at ss and ss_wire2x from runs beside other work.
+
+   =========  ==================  =======  =======  =========  =========
+   corner     runs before, after  CPU      CPU      spur       spur
+              (cycles)            before   after    before     after
+                                  (s)      (s)      (dBc)      (dBc)
+   =========  ==================  =======  =======  =========  =========
+   tt         4x12+24, 12+24      213.8    95.7     -80.37     -80.44
+   ss         3x12+24, 2x12+24    141.6    109.5    -59.94     -59.93
+   ff         8x12+2x24, 12+2x24  481.0    186.9    -73.57     -73.57
+   ss_wire2x  3x12+24, 2x12+24    173.5    97.6     -60.44     -60.46
+   =========  ==================  =======  =======  =========  =========
+
+   The runs after include one decision run at tt, two at ss and ss_wire2x
+   and five at ff, 1.7 to 3.3 s each. The balanced lead moved by under
+   0.004 ps at tt, ss and ss_wire2x, and the window checks passed with
+   halves within 0.12 dB, drift within 0.5 uV, residue within 0.001 fC and
+   the two figures within 0.03 dB. At ff the ends moved from 0.117 and
+   0.136 ps to 0.109 and 0.134 ps, their spurs from -71.30 and -71.70 to
+   -70.95 and -71.80 dBc, and the mixed figure stayed at -73.57 dBc. At ss
+   and ss_wire2x the balance lies on the LATE-low side, with FB 0.94 and
+   1.06 ps early, and not on the LATE-high side as 9.2 has it.
+
+9.4 Step bound of the spur runs
+   Between the pump's events the 10 ps bound set the step, for about 400
+   of the 900 to 970 points of each cycle. With a 30 ps bound the error
+   control still resolves the events, and a run of 24 cycles took 17.5%
+   fewer Newton iterations at tt (57.0k against 69.1k) and 15.8% fewer at
+   ff (64.7k against 76.8k). The supply bench's pump runs keep the 10 ps
+   bound. The bench was run at the four corners with both bounds, and the
+   figures and the ngspice CPU of the balance and spur runs are below.
+
+   =========  =========  =========  =======  =======  ==========
+   corner     spur at    spur at    CPU at   CPU at   lead moved
+              10 ps      30 ps      10 ps    30 ps    (ps)
+              (dBc)      (dBc)      (s)      (s)
+   =========  =========  =========  =======  =======  ==========
+   tt         -80.445    -80.451    95.7     66.7     -0.0001
+   ss         -59.930    -59.932    109.5    84.3     -0.0012
+   ff         -73.570    -73.576    186.9    143.2    0.0000
+   ss_wire2x  -60.456    -60.457    97.6     83.0     -0.0001
+   =========  =========  =========  =======  =======  ==========
+
+   The ripple moved by under 0.1%, the figure from the pump current by
+   under 0.014 dB, the residue by under 0.0002 fC, the drift by under
+   0.05 uV and the halves by under 0.007 dB. The CPU times were read beside
+   other work and vary by up to 30% between repeats of one run (53.7 and
+   75.1 s for one run at ff), so the iteration counts give the saving.
+
+9.5 Shorter runs and looser tolerances (not kept)
+   The net charge per cycle settles over the whole balance run. At ss,
+   with FB 0.933 ps early, it read -0.0035 fC over cycles 7 to 9 against
+   -0.0003 fC over cycles 10 to 12, and at ff, with FB 0.136 ps late,
+   +0.0017 against +0.0042 fC. A balance run of 9 cycles would therefore
+   misplace the spur run by more than BALANCED, and the balance runs keep
+   12 cycles. The ripple's component per cycle at tt still rises from 5.05
+   to 6.00 uV over cycles 9 to 20, so a window of cycles 9 to 20 would
+   have halves about 0.6 dB apart against the 0.5 dB check. That was
+   estimated from the spur run's cycles and not run, and the window stays
+   at cycles 13 to 24.
+
+   Looser tolerances were run at tt on the spur run of 24 cycles at the
+   balance, against 69.1k Newton iterations and 5.952 uV of ripple with
+   the 10 ps bound. A chgtol of 1e-17 took 48.7k iterations and gave
+   6.078 uV, and a trtol of 2 took 58.8k and gave 5.804 uV. Both moved the
+   ripple by over 2%, where the step bound moves it by under 0.1%, and
+   neither was kept. Bounds of 20 and 40 ps took 60.0k and 55.6k
+   iterations with ripple within 0.1%, and 30 ps (57.0k) was kept.
+
 10. Budget bench
 ----------------
 
