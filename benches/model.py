@@ -39,7 +39,7 @@ BANDS = 32
 MID_CODE = 32
 SEARCH_STEPS = 6
 
-CYCLES = 12                     # ring periods measured at each step
+CYCLES = 4                      # ring periods measured at each step
 START = 0.3e-9
 SETTLE = 0.12e-9
 PERIOD_MARGIN = 1.3
@@ -52,11 +52,15 @@ RETRIES = 1
 PUMP_POINTS = (0.27, 0.35, 0.43)
 TRIM_CODES = (0, 31, 32, 33, 63)
 
-# bias and pump nodes start at their operating point (bias_point)
-DETECTOR_SETTLE = 16e-9                          # from the bias operating point; 40 ns from 0 V
+# every node starts at rest: bias and pump at their operating point
+# (bias_point), refbufs, detector and arbiter from a short run of their own
+IDLE_RUN = 1e-9
+IDLE_CLEARING = 0.1e-9
+IDLE_WRITTEN = 20e-12                            # end of the idle run kept in its raw file
+DETECTOR_SETTLE = 1.2e-9                         # first event, 1 ns after the clearing pair
 DETECTOR_SPACING = 4e-9                          # the reference period
-DETECTOR_LEADS = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, 0.0, 0.0, -100e-12, 0.0, 0.0, 0.0)   # FB after REF is positive
-SETTLED_EVENTS = 4
+DETECTOR_LEADS = (100e-12, 0.0, 0.0, 0.0, -100e-12, 0.0, 0.0, 0.0)    # FB after REF is positive
+SETTLED_EVENTS = 0                               # events left out before any is judged
 RECOVERY_EVENTS = 2                              # the replica loop's recovery from a 100 ps lead
 CLEARING_LEAD = 1e-9
 CHARGE_AGREEMENT = 0.1e-15
@@ -67,6 +71,7 @@ GAIN_TOLERANCE = 0.2
 
 DIVIDER_PERIODS = 2
 DIVIDER_SETTLE = 1       # FB period left for the uic start-up
+DIVIDER_FIRST_EDGE = 0.3  # FB period; the first FB edge came by 0.13 to 0.84 ns
 
 MAX_STEP = 1.5e-12
 EDGE = 20e-12
@@ -89,6 +94,7 @@ CAP_DENSITY = 10e-15 / 1e-12     # F per m^2, 10 fF/um^2
 
 RING_WIRED = ("p1", "p2", "p3", "sn", "sp", "rbias", "vctrl", "vhalf")
 DETECTOR_WIRED = ("refclk", "fbclk", "up", "upb", "dn", "dnb", "late", "nbias", "ncas", "pbias", "pcas")
+IDLE_WIRED = DETECTOR_WIRED[:7]
 DIVIDER_WIRED = ("prescale", "quarter", "fbclk", "late")
 
 
@@ -360,7 +366,60 @@ class Ring:
         raise BenchError(f"band {band}: the lock voltage for {target / 1e9:.2f} GHz did not settle")
 
 
-band_search = functools.partial(bench.band_search, bands=BANDS, steps=SEARCH_STEPS)
+def predicted_band(measured, target, low, high):
+    """Code that the period line through the two bands nearest the target puts at it, within [low, high]."""
+    period = 1 / target
+    nearest = sorted(measured.items(), key=lambda item: (abs(1 / item[1] - period), item[0]))[:2]
+    slope = (SLOWEST_PERIOD - FASTEST_PERIOD) / (BANDS - 1)
+    code, anchor = 0, FASTEST_PERIOD
+    if nearest:
+        code, anchor = nearest[0][0], 1 / nearest[0][1]
+    if len(nearest) == 2:
+        (code_a, frequency_a), (code_b, frequency_b) = nearest
+        secant = (1 / frequency_b - 1 / frequency_a) / (code_b - code_a)
+        slope = secant if secant > 0 else slope
+    return min(max(round(code + (period - anchor) / slope), low), high)
+
+
+def band_search(frequency_at, target, known=None):
+    """The band that the binary search of bench.band_search keeps, from fewer runs.
+
+    Where the frequency falls with the code, the binary search ends on the
+    one pair of adjacent bands that straddle the target and keeps the nearer,
+    so the bands are run from the period line's guess until that pair is
+    found. known holds bands already measured at VHALF. Where the measured
+    bands are out of order, the binary search itself runs on them.
+    """
+    measured = {}
+
+    def keep(band, frequency):
+        if not 0 < frequency < math.inf:
+            raise BenchError(f"band {band}: frequency {frequency!r} at VHALF")
+        measured[band] = frequency
+
+    def at(band):
+        if band not in measured:
+            keep(band, frequency_at(band))
+        return measured[band]
+
+    for band, frequency in (known or {}).items():
+        keep(band, frequency)
+
+    for _ in range(BANDS + 1):
+        codes = sorted(measured)
+        if any(measured[slower] >= measured[faster] for faster, slower in zip(codes, codes[1:])):
+            log(f"bands out of order at VHALF, binary search for {target / 1e9:.2f} GHz")
+            return bench.band_search(at, target, BANDS, SEARCH_STEPS)
+        fast = max((code for code in codes if measured[code] >= target), default=None)
+        slow = min((code for code in codes if measured[code] < target), default=None)
+        if fast == BANDS - 1 or slow == 0:
+            return fast if slow is None else slow
+        if fast is not None and slow is not None and slow - fast == 1:
+            return min((fast, slow), key=lambda band: abs(measured[band] - target))
+        low = 0 if fast is None else fast + 1
+        high = BANDS - 1 if slow is None else slow - 1
+        at(predicted_band(measured, target, low, high))
+    raise BenchError(f"the band search for {target / 1e9:.2f} GHz did not end")
 
 
 # ----------------------------------------------------------------------------
@@ -520,27 +579,103 @@ def bias_point(folder, header, netlist, vctrl, enable, name="bias"):
 # ----------------------------------------------------------------------------
 # Detector reset
 # ----------------------------------------------------------------------------
-def detector_deck(vctrl, data, stop, reference, feedback, presets=None):
-    header, netlist = environment()
-    pins = {"pdn": 0, "long": 0, "en": 1, "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1}
-    drivers = f"""vref refsource 0 pwl({decks.pulses(reference, INPUT_HIGH, EDGE)})
+DETECTOR_PINS = {"pdn": 0, "long": 0, "en": 1, "t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1}
+
+
+def clock_drivers(reference, feedback):
+    """REF and FB pulses through their source resistance into refin and fbin."""
+    return f"""vref refsource 0 pwl({decks.pulses(reference, INPUT_HIGH, EDGE)})
 rref refsource refin {decks.CLOCK_RESISTANCE}
 vfb  fbsource  0 pwl({decks.pulses(feedback, INPUT_HIGH, EDGE)})
 rfb  fbsource  fbin  {decks.CLOCK_RESISTANCE}"""
+
+
+def idle_deck(data, stop, clearing):
+    """Refbufs, detector and arbiter alone, cleared by one coincident pair, written at the end.
+
+    The pump is left out, because its switches only load UP and DN, which
+    rest at the rails, and its own levels come from the bias point.
+    """
+    header, netlist = environment()
+    return f"""model bench detector idle state
+.include {header}
+.include {netlist}
+.options method=trap
+
+{decks.supply(DETECTOR_PINS)}
+{clock_drivers([clearing], [clearing])}
+xrefbuf vdd 0 refin refclk refbuf
+xfbbuf  vdd 0 fbin  fbclk  refbuf
+xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
+xarb vdd 0 refclk fbclk late arbiter
+
+{decks.wire_loads(IDLE_WIRED)}
+{decks.control(f"tran {MAX_STEP:.3e} {stop:.6e} {stop - IDLE_WRITTEN:.6e} {MAX_STEP:.3e} uic",
+               "set filetype=ascii", f"write {data}")}"""
+
+
+def detector_deck(vctrl, data, stop, reference, feedback, levels):
+    """Detector, arbiter and pump on the bias, every node in levels held there for the operating point."""
+    header, netlist = environment()
     return f"""model bench detector reset
 .include {header}
 .include {netlist}
 .options method=trap
 
-{decks.supply(pins)}
+{decks.supply(DETECTOR_PINS)}
 xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 
-{detector_and_pump(drivers, "vctrl")}
+{detector_and_pump(clock_drivers(reference, feedback), "vctrl")}
 vout vctrl 0 {vctrl:.6f}
 
 {decks.wire_loads(DETECTOR_WIRED)}
-{ngspice.initial_conditions(presets or {})}
-{decks.transient("v(refclk) v(fbclk) v(up) v(dn) i(vout)", data, stop, MAX_STEP)}"""
+
+* The operating point is found with every node but the devices' own held at
+* these levels. Under uic those internal nodes started at 0 V and kicked PBIAS
+* by 0.6 V, which took 16 ns to settle.
+{ngspice.initial_conditions(levels)}
+{decks.transient("v(refclk) v(fbclk) v(up) v(dn) i(vout)", data, stop, MAX_STEP, initial=False)}"""
+
+
+def final_levels(path):
+    """{node: volts} at the last point of an ASCII raw file, the devices' own nodes left out."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    counts = {}
+    for line in lines:
+        for key in ("No. Variables", "No. Points"):
+            if line.startswith(key + ":"):
+                counts[key] = line.split(":", 1)[1].strip()
+    try:
+        variables, points = int(counts["No. Variables"]), int(counts["No. Points"])
+        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:][:variables]]
+        values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        last = [float(value) for value in values[-variables:]]
+    except (KeyError, ValueError, IndexError):
+        raise BenchError(f"{path} is not a whole ASCII raw file") from None
+    if points < 1 or len(values) != variables * points or len(names) != variables:
+        raise BenchError(f"{path} holds {len(values)} values for {variables} vectors at {points} points")
+    levels = {}
+    for name, value in zip(names, last):
+        match = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if match:
+            if not math.isfinite(value):
+                raise BenchError(f"{path}: {name} ends at {value}")
+            levels[match.group(1)] = value
+    if not levels:
+        raise BenchError(f"{path} holds no node voltage")
+    return levels
+
+
+def idle_levels(folder):
+    """{node: volts} of refbufs, detector and arbiter at rest after a clearing pair."""
+    data = Path(folder) / "detector_idle.raw"
+    ngspice.run(idle_deck(data.name, IDLE_RUN, IDLE_CLEARING), folder, "detector_idle")
+    levels = final_levels(data)
+    data.unlink()
+    return levels
 
 
 def pulse_widths(time, signal, level, starts, span):
@@ -585,11 +720,9 @@ def reset_width(folder, vdd, vctrl):
     """Reset width and the pump's net charge, both from coincident REF and FB edges.
 
     The width is the mean of the UP and DN pulses. The charge of each event
-    comes from the pump's current into VCTRL. The coincident charge falls
-    over the first events (about 1.7 to 0.6 fC at tt) while the pump's inner
-    nodes settle, so the first SETTLED_EVENTS events are left out, and the
-    coincident events after them that follow RECOVERY_EVENTS coincident
-    events must agree within CHARGE_AGREEMENT.
+    comes from the pump's current into VCTRL. The coincident events that
+    follow RECOVERY_EVENTS coincident events after each lead are judged, and
+    their charges must agree within CHARGE_AGREEMENT.
     Returns (width, charge, {lead: charge}).
     """
     reference, feedback = [], []
@@ -597,13 +730,13 @@ def reset_width(folder, vdd, vctrl):
         base = DETECTOR_SETTLE + index * DETECTOR_SPACING
         reference.append(base + max(-lead, 0.0))
         feedback.append(base + max(lead, 0.0))
-    # a clearing pair first, because the detector may come up in any state under uic
     clearing = DETECTOR_SETTLE - CLEARING_LEAD
     data = Path(folder) / "detector.txt"
-    stop = DETECTOR_SETTLE + len(DETECTOR_LEADS) * DETECTOR_SPACING
+    stop = DETECTOR_SETTLE + (len(DETECTOR_LEADS) - 1) * DETECTOR_SPACING + CHARGE_WINDOW
     header, netlist = environment()
-    presets = bias_point(folder, header, netlist, vctrl, enable=1)
-    text = detector_deck(vctrl, data.name, stop, [clearing] + reference, [clearing] + feedback, presets)
+    levels = bias_point(folder, header, netlist, vctrl, enable=1)
+    levels.update(idle_levels(folder))
+    text = detector_deck(vctrl, data.name, stop, [clearing] + reference, [clearing] + feedback, levels)
     ngspice.run(text, folder, "detector")
     table = measure.read_table(data, ["v(refclk)", "v(fbclk)", "v(up)", "v(dn)", "i(vout)"])
     time, level = table["time"], vdd / 2
@@ -695,20 +828,30 @@ def chain_delay(clock, quarter, divided):
 
 
 def divider_delay(folder, vdd, ratio, select0, select1):
+    """Delay from PRESCALE to FBCLK over the FB edges after the start-up.
+
+    FB edges come one FB period apart from the first, so the run stops a
+    little after the last edge it needs. It runs again for whole periods
+    when the first edge came later than DIVIDER_FIRST_EDGE.
+    """
     frequency = ratio * REFERENCE_FREQUENCY
-    stop = (DIVIDER_SETTLE + DIVIDER_PERIODS) / REFERENCE_FREQUENCY
-    name = f"divider{ratio}"
-    data = Path(folder) / f"{name}.txt"
-    ngspice.run(divider_deck(frequency, select0, select1, data.name, stop), folder, name)
-    table = measure.read_table(data, ["v(prescale)", "v(quarter)", "v(fbclk)"])
-    data.unlink()
-    time, level = table["time"], vdd / 2
     settled = DIVIDER_SETTLE / REFERENCE_FREQUENCY
+    lengths = (DIVIDER_SETTLE + DIVIDER_PERIODS - 1 + DIVIDER_FIRST_EDGE, DIVIDER_SETTLE + DIVIDER_PERIODS)
+    for attempt, length in enumerate(lengths):
+        name = f"divider{ratio}" + ("_again" if attempt else "")
+        data = Path(folder) / f"{name}.txt"
+        ngspice.run(divider_deck(frequency, select0, select1, data.name, length / REFERENCE_FREQUENCY), folder, name)
+        table = measure.read_table(data, ["v(prescale)", "v(quarter)", "v(fbclk)"])
+        data.unlink()
+        time, level = table["time"], vdd / 2
+        divided = measure.crossings(time, table["v(fbclk)"], level, "rise", settled)
+        if divided.size >= DIVIDER_PERIODS:
+            break
+        log(f"divide by {ratio}: {divided.size} FB edges after the start-up in {length:.2f} FB periods")
+    else:
+        raise BenchError(f"divide by {ratio}: {divided.size} FB edges after the start-up")
     clock = measure.crossings(time, table["v(prescale)"], level, "rise")
     quarter = measure.crossings(time, table["v(quarter)"], level, "rise")
-    divided = measure.crossings(time, table["v(fbclk)"], level, "rise", settled)
-    if divided.size < 2:
-        raise BenchError(f"divide by {ratio}: {divided.size} FB edges after the start-up")
     counted = np.diff(np.interp(divided, clock, np.arange(clock.size)))
     if np.any(np.rint(counted) != ratio):
         raise BenchError(f"divide by {ratio}: FB periods of {counted} clock periods")
@@ -803,7 +946,7 @@ def main():
     points = {}
     for ratio, _, _ in RATIOS:
         target = ratio * REFERENCE_FREQUENCY
-        band = band_search(ring.at_vhalf, target)
+        band = band_search(ring.at_vhalf, target, ring.at_half)
         lock, gain = ring.lock_point(band, target)
         points[ratio] = (band, lock, gain)
         log(f"N = {ratio}: band {band}, lock VCTRL {lock:.4f} V, kappa {gain:.3f} /V")

@@ -1145,6 +1145,98 @@ resized for supply pushing, 3.3) with every cell on transistors.
    to the printed digits as before (10.989 and 12.823 MHz), single-corner
    runs of the model bench.
 
+7.7 Detector run started under uic (kept)
+   The detector run took 86.0 s of the model bench's 196.6 s of ngspice CPU
+   at tt, and the loop and budget benches run it again. It started under
+   uic from the bias point, and the devices' own internal nodes, which .ic
+   cannot reach, started at 0 V. At the first time point PBIAS stood 0.63 V
+   and PCAS 0.53 V above their operating points (tt). PBIAS was 12.6 mV low
+   at 4 ns and 0.25 mV low at 16 ns, and the four coincident events before
+   the first lead only waited for it. Under uic, with those four events
+   left out and the first lead at 4, 8, 12 and 16 ns instead of 32 ns, the
+   judged coincident charge at tt moved by -0.010, -0.004, -0.0024 and
+   -0.0015 fC, where a tenth of its margin to the 0.1 fC target is
+   0.006 fC. An operating point of the whole deck failed at tt after gmin,
+   source and transient stepping, started by .nodeset from the bias point,
+   with 1 GOhm shunts as well, or with .ic on the bias and pump nodes
+   alone. A separate settling run at a 20 ps step bound stopped at 83 ps at
+   ss on "timestep too small" (10 ps stopped as well, 5 ps ran).
+
+   The run now finds its own operating point with every node outside the
+   devices held by .ic, so the internal nodes start consistent and PBIAS
+   starts on its operating point. Bias and pump are held at the bias point,
+   and refbufs, detector and arbiter at their levels at the end of a 1 ns
+   run of their own that one coincident pair clears (0.4 to 0.8 s of CPU).
+   The events are the +100 ps lead, three coincident events, the -100 ps
+   lead and three coincident events, 4 ns apart from 1.2 ns, after the
+   clearing pair at 0.2 ns. The third coincident event after each lead is
+   judged as before, and the run ends one charge window after the last
+   event (32.2 ns, 64 ns before). Single-corner runs of the model bench
+   gave the figures below, with the ring and divider changes of 7.9 to 7.11
+   in both the after column and the CPU total.
+
+   =========  ===========  ===========  ===============  ===============  ============
+   corner     reset (ps)   charge (fC)  charge (fC)      detector CPU     bench CPU
+              both runs    before       after            before, after    before, after
+   =========  ===========  ===========  ===============  ===============  ============
+   tt         34.506       -0.0408      -0.0404          86.0, 35.1 s     196.6, 69.5 s
+   ss         46.569       0.1828       0.1829           73.2, 33.6 s     179.6, 66.6 s
+   ff         26.576       -0.0250      -0.0245          74.4, 34.9 s     170.7, 72.9 s
+   ss_wire2x  58.901       0.0487       0.0487           93.4, 40.8 s     192.9, 75.6 s
+   =========  ===========  ===========  ===============  ===============  ============
+
+   The run holds 21,599 time points against 42,848. The lead charges moved
+   by under 0.1 fC (+9.859 to +9.894 fC and -9.951 to -9.948 fC at tt),
+   well inside the gain check's 20%.
+
+7.8 Step bound of the detector run (not kept)
+   The detector run's points are set by its 1.5 ps bound. A 3 ps bound on
+   the same deck gave a coincident charge of -0.016 fC against -0.041 fC
+   at tt and a reset 0.30 ps wider, in 62 s against 86 s of CPU. The
+   difference arises within 150 ps of each edge, not in the pump's tail. A
+   5 ps bound with trtol=1 gave +0.005 fC (24 s), and a 6 ps bound stopped
+   at the clearing pair on "timestep too small". The bound stays at
+   1.5 ps.
+
+7.9 Band search from the period line (kept)
+   The binary search ran bands 0, 31 and 15 and three or four more at
+   VHALF for each of 4.0, 5.0 and 6.0 GHz, 13 runs at each corner with
+   the searches' shared runs. Where the frequency falls with the code, the
+   search ends on the one pair of adjacent bands that straddles the target
+   and keeps the nearer, so the bench now runs the band that the period
+   line through the two measured bands nearest the target predicts, and
+   moves on until two adjacent bands straddle it. The three searches share
+   their runs, and where the measured bands are out of order the binary
+   search runs instead. The runs at VHALF fell to 6 at tt (bands 19, 20,
+   14, 13, 9 and 8) and 7 at ss, ff and ss_wire2x. Every corner kept its
+   bands (20, 14 and 9 for N = 16, 20 and 24 at tt, 19, 12 and 7 at ss and
+   ss_wire2x, 20, 15 and 10 at ff) and its lock voltages to the logged
+   0.1 mV.
+
+7.10 Ring periods measured at each step (kept)
+   A ring run measured 12 periods at each step with a 1.3 margin on its
+   dwell. The period repeats within 0.01 ps from the second period after
+   the uic start (243.118 ps, then 243.125 ps for 46 more, band 19 at
+   VHALF at tt) and from the first whole period after a 30 mV step
+   (244.966 ps, then 244.925 ps within 0.001 ps), so the runs now measure
+   4 periods with the same margin. With 7.9 the ring runs took 18.4, 17.8,
+   19.4 and 19.5 s of CPU at tt, ss, ff and ss_wire2x, against 82.5, 84.0,
+   73.4 and 72.6 s. The frequencies at VHALF moved by at most 0.1 MHz, and
+   the figures moved by at most 0.0013 MHz of bandwidth (limit margin
+   1.29 MHz at ss), 0.001 degrees of margin and 0.0001 /V of kappa.
+
+7.11 Divider run past its last edge (kept)
+   The divider run went on for 12 ns, 3.5 ns after the second FB edge that
+   it measures. The first FB edge after the uic start came at 0.48, 0.49,
+   0.13 and 0.84 ns at tt, ss, ff and ss_wire2x, so the run now stops 2.3
+   FB periods in (9.2 ns) and runs again for the whole 3 periods when the
+   first edge came later. The same two edges are measured, and the delay
+   is unchanged at every corner (49.609, 62.701, 40.487 and 76.492 ps). The
+   run holds 6,743 time points against 8,789 and took 11.5, 11.0, 13.4 and
+   11.6 s of CPU against 22.4, 16.2, 17.2 and 22.6 s. A 3 ps step bound,
+   run at tt only, moved the delay by +0.27 ps in 9 s against 15 s for the
+   9 ns run, and was not kept.
+
 8. Calibration logic
 --------------------
 

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_model_bench.py    Netlist values, search and timing of the model bench
 # ============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import model as bench  # noqa: E402
+from blendt import bench as blendt_bench  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -98,6 +100,83 @@ def test_band_search_at_the_ends():
     assert bench.band_search(bands(), 1e9) == 31
 
 
+def ring_bands(first=105e-12, step=7.2e-12, carry=6e-12):
+    """Frequency by band with a period that grows by step a code and by carry more at 15 to 16."""
+    return {band: 1 / (first + step * band + carry * (band >= 16)) for band in range(32)}
+
+
+def counted(frequencies):
+    runs = []
+
+    def frequency_at(band):
+        runs.append(band)
+        return frequencies[band]
+    return frequency_at, runs
+
+
+@pytest.mark.parametrize("target", np.arange(3.05e9, 9.45e9, 0.037e9))
+def test_band_search_keeps_the_band_of_the_binary_search(target):
+    frequencies = ring_bands()
+    frequency_at, runs = counted(frequencies)
+    binary_at, binary_runs = counted(frequencies)
+    assert bench.band_search(frequency_at, target) == blendt_bench.band_search(binary_at, target, 32, 6)
+    assert len(runs) <= 4 < len(set(binary_runs))
+
+
+@pytest.mark.parametrize("target, expected", [(4.0e9, 20), (4.06e9, 19), (6.0e9, 9), (6.06e9, 8)])
+def test_band_search_keeps_the_nearer_of_the_straddling_pair(target, expected):
+    # 4.0 and 6.0 GHz lie nearer the slower band, 4.06 and 6.06 GHz the faster
+    frequencies = {band: 1 / (105.2e-12 + 7.2e-12 * band) for band in range(32)}
+    frequencies.update({19: 4.1131e9, 20: 3.9843e9, 8: 6.1567e9, 9: 5.9230e9})
+    assert bench.band_search(counted(frequencies)[0], target) == expected
+
+
+def test_band_search_ends_match_the_binary_search():
+    frequencies = ring_bands()
+    assert bench.band_search(counted(frequencies)[0], 12e9) == 0
+    assert bench.band_search(counted(frequencies)[0], 2e9) == 31
+
+
+def test_band_search_reuses_known_bands():
+    frequencies = ring_bands()
+    known = {}
+    for target in (4e9, 5e9, 6e9):
+        frequency_at, runs = counted(frequencies)
+        band = bench.band_search(frequency_at, target, known)
+        known.update({run: frequencies[run] for run in runs})
+        assert band == blendt_bench.band_search(counted(frequencies)[0], target, 32, 6)
+    frequency_at, runs = counted(frequencies)
+    assert bench.band_search(frequency_at, 5e9, known) == bench.band_search(counted(frequencies)[0], 5e9)
+    assert runs == []
+
+
+def test_band_search_out_of_order_runs_the_binary_search():
+    frequencies = ring_bands()
+    frequencies[19], frequencies[20] = frequencies[20], frequencies[19]
+    frequency_at, runs = counted(frequencies)
+    target = 4.02e9
+    expected = blendt_bench.band_search(counted(frequencies)[0], target, 32, 6)
+    assert bench.band_search(frequency_at, target, {19: frequencies[19], 20: frequencies[20]}) == expected
+    assert {0, 31, 15} <= set(runs)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -4e9, float("inf")])
+def test_band_search_with_a_bad_frequency_fails(bad):
+    frequencies = ring_bands()
+    frequencies.update({band: bad for band in range(15, 25)})
+    with pytest.raises(bench.BenchError):
+        bench.band_search(counted(frequencies)[0], 4e9)
+    with pytest.raises(bench.BenchError):
+        bench.band_search(counted(ring_bands())[0], 4e9, {20: bad})
+
+
+def test_band_search_failing_run_fails():
+    def frequency_at(band):
+        raise bench.BenchError(f"band {band}: fewer than 4 periods at a step after 1 rerun")
+    with pytest.raises(bench.BenchError, match="fewer than"):
+        bench.band_search(frequency_at, 5e9)
+
+
 # ----------------------------------------------------------------------------
 # Detector and divider timing
 # ----------------------------------------------------------------------------
@@ -123,7 +202,7 @@ def test_judged_events_skip_the_recovery_after_a_lead():
     leads = (0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, 0.0, 0.0, -100e-12, 0.0, 0.0, 0.0)
     assert bench.judged_events(leads, settled=4, recovery=2) == [7, 11]
     assert bench.judged_events(leads, settled=4, recovery=0) == [5, 6, 7, 9, 10, 11]
-    assert bench.judged_events(leads) == [7, 11]
+    assert bench.judged_events(bench.DETECTOR_LEADS) == [3, 7]
 
 
 def test_judged_events_need_a_settled_run():
@@ -131,6 +210,107 @@ def test_judged_events_need_a_settled_run():
         bench.judged_events((0.0, 0.0, 0.0, 0.0, 100e-12, 0.0, -100e-12, 0.0), settled=4, recovery=2)
     with pytest.raises(bench.BenchError):
         bench.judged_events((), settled=4, recovery=2)
+
+
+def ascii_raw(names, points):
+    """Text of an ngspice ASCII raw file with the vectors and points given."""
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        lines.append(f" {index}\t{point[0]!r}")
+        lines += [f"\t{value!r}" for value in point[1:]]
+    return "\n".join(lines) + "\n\n"
+
+
+IDLE_NAMES = ["time", "v(up)", "v(upb)", "v(xpfd.rst)", "v(n.xpfd.n1#di)", "i(vdd)"]
+IDLE_POINTS = [(0.98e-9, 0.01, 0.69, 0.2, 0.5, -1e-6), (1e-9, 0.0, 0.7, 0.01, 0.6, -2e-6)]
+
+
+def detector_run(extra=0.0, extra_event=7):
+    """ngspice.run for the detector deck: 35 ps pulses widened by each lead, 100 uA each way."""
+    stops = []
+
+    def run(deck, folder, name):
+        if name == "detector_idle":
+            data = re.search(r"^write (\S+)", deck, re.M).group(1)
+            (Path(folder) / data).write_text(ascii_raw(IDLE_NAMES, IDLE_POINTS))
+            return ngspice_end
+        assert not re.search(r"^tran .* uic", deck, re.M)
+        assert "v(pbias)=0.430000" in deck and "v(upb)=0.700000" in deck and "#" not in deck.split(".ic")[1]
+        stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+        data = re.search(r"^wrdata (\S+)", deck, re.M).group(1)
+        stops.append(stop)
+        time = np.arange(0, stop, 0.5 * PS)
+        up, down, current = np.zeros_like(time), np.zeros_like(time), np.full_like(time, -2e-9)
+        for index, lead in enumerate(bench.DETECTOR_LEADS):
+            event = bench.DETECTOR_SETTLE + index * bench.DETECTOR_SPACING
+            up_width, down_width = 35 * PS + max(lead, 0.0), 35 * PS + max(-lead, 0.0)
+            up += levels(time, [event], up_width)
+            down += levels(time, [event], down_width)
+            current += 100e-6 * (levels(time, [event], up_width, 1.0) - levels(time, [event], down_width, 1.0))
+            if index == extra_event:
+                current += extra / (100 * PS) * levels(time, [event + 200 * PS], 100 * PS, 1.0)
+        table = np.column_stack([time, up * 0, up * 0, up, down, current])
+        np.savetxt(Path(folder) / data, table, header="time v(refclk) v(fbclk) v(up) v(dn) i(vout)",
+                   comments="")
+        return ngspice_end
+    return stops, run
+
+
+@pytest.fixture
+def detector_decks(monkeypatch):
+    monkeypatch.setattr(bench, "environment", lambda: ("header.sp", "cells.spice"))
+    monkeypatch.setattr(bench, "bias_point", lambda *args, **options: {"pbias": 0.43})
+
+    def install(**options):
+        stops, run = detector_run(**options)
+        monkeypatch.setattr(bench.ngspice, "run", run)
+        return stops
+    return install
+
+
+def test_reset_width_and_charges(tmp_path, detector_decks):
+    stops = detector_decks(extra=0.04e-15)
+    width, charge, by_lead = bench.reset_width(tmp_path, 0.7, 0.36)
+    assert width == pytest.approx(35 * PS, abs=0.2 * PS)
+    # the extra charge rides on one of the two judged events
+    assert charge == pytest.approx(0.02e-15, abs=0.005e-15)
+    assert by_lead[100 * PS] == pytest.approx(10e-15, rel=0.01)
+    assert by_lead[-100 * PS] == pytest.approx(-10e-15, rel=0.01)
+    last = bench.DETECTOR_SETTLE + (len(bench.DETECTOR_LEADS) - 1) * bench.DETECTOR_SPACING
+    assert stops == [pytest.approx(last + bench.CHARGE_WINDOW)]
+
+
+def test_final_levels_keep_the_last_node_voltages(tmp_path):
+    path = tmp_path / "idle.raw"
+    path.write_text(ascii_raw(IDLE_NAMES, IDLE_POINTS))
+    assert bench.final_levels(path) == {"up": 0.0, "upb": 0.7, "xpfd.rst": 0.01}
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "garbled", "nan", "currents only"])
+def test_final_levels_of_a_bad_file_fail(tmp_path, damage):
+    path = tmp_path / "idle.raw"
+    text = ascii_raw(IDLE_NAMES, IDLE_POINTS)
+    if damage == "truncated":
+        text = text[:text.rindex("\t0.7")]
+    elif damage == "garbled":
+        text = text.replace("\t0.7\n", "\t0.7x\n")
+    elif damage == "nan":
+        text = text.replace("\t0.7\n", "\tnan\n")
+    elif damage == "currents only":
+        text = ascii_raw(["time", "i(vdd)"], [(0.0, 1e-6), (1e-9, 2e-6)])
+    if damage != "missing":
+        path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.final_levels(path)
+
+
+def test_unsettled_coincident_charge_fails(tmp_path, detector_decks):
+    detector_decks(extra=0.15e-15, extra_event=3)
+    with pytest.raises(bench.BenchError, match="not settled"):
+        bench.reset_width(tmp_path, 0.7, 0.36)
 
 
 def test_chain_delay_adds_both_stages():
@@ -145,6 +325,74 @@ def test_chain_delay_without_edges_fails():
         bench.chain_delay([1e-9], [0.5e-9], [0.6e-9])
     with pytest.raises(bench.BenchError):
         bench.chain_delay([1e-9], [1.1e-9], [])
+
+
+ngspice_end = "blendt run end\n"
+
+
+def levels(time, rises, width, vdd=0.7, edge=10 * PS):
+    points, values = [0.0], [0.0]
+    for rise in rises:
+        points += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        values += [0.0, vdd, vdd, 0.0]
+    return np.interp(time, points + [1.0], values + [0.0])
+
+
+def divider_run(first_quarter, fb_every=6, with_fb=True):
+    """ngspice.run for the divider decks: edges to each run's stop, and the stops asked for."""
+    stops = []
+
+    def run(deck, folder, name):
+        stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+        data = re.search(r"^wrdata (\S+)", deck, re.M).group(1)
+        stops.append((name, stop))
+        period = 1 / 6e9
+        time = np.arange(0, stop, 1 * PS)
+        clock = 83 * PS + period * np.arange(int(stop / period) + 1)
+        quarter = clock[3::4] + 30 * PS
+        divided = quarter[first_quarter::fb_every] + 50 * PS if with_fb else np.array([])
+        table = np.column_stack([time, levels(time, clock, period / 2), levels(time, quarter, 2 * period),
+                                 levels(time, divided, 2e-9)])
+        np.savetxt(Path(folder) / data, table, header="time v(prescale) v(quarter) v(fbclk)", comments="")
+        return ngspice_end
+    return stops, run
+
+
+@pytest.fixture
+def divider_decks(monkeypatch):
+    monkeypatch.setattr(bench, "environment", lambda: ("header.sp", "cells.spice"))
+
+    def install(*args, **options):
+        stops, run = divider_run(*args, **options)
+        monkeypatch.setattr(bench.ngspice, "run", run)
+        return stops
+    return install
+
+
+def test_divider_delay_stops_after_the_second_edge(tmp_path, divider_decks):
+    stops = divider_decks(first_quarter=0)
+    assert bench.divider_delay(tmp_path, 0.7, 24, 0, 1) == pytest.approx(80 * PS, abs=0.5 * PS)
+    assert [name for name, _ in stops] == ["divider24"]
+    assert stops[0][1] == pytest.approx(9.2e-9)
+
+
+def test_divider_delay_runs_again_when_the_first_edge_is_late(tmp_path, divider_decks):
+    stops = divider_decks(first_quarter=2)
+    assert bench.divider_delay(tmp_path, 0.7, 24, 0, 1) == pytest.approx(80 * PS, abs=0.5 * PS)
+    assert [name for name, _ in stops] == ["divider24", "divider24_again"]
+    assert stops[1][1] == pytest.approx(12e-9)
+
+
+def test_divider_without_fb_edges_fails(tmp_path, divider_decks):
+    divider_decks(first_quarter=0, with_fb=False)
+    with pytest.raises(bench.BenchError, match="0 FB edges"):
+        bench.divider_delay(tmp_path, 0.7, 24, 0, 1)
+
+
+def test_divider_with_a_wrong_count_fails(tmp_path, divider_decks):
+    divider_decks(first_quarter=0, fb_every=5)
+    with pytest.raises(bench.BenchError, match="clock periods"):
+        bench.divider_delay(tmp_path, 0.7, 24, 0, 1)
 
 
 # ----------------------------------------------------------------------------

@@ -108,7 +108,7 @@ def model_decks():
     yield "model_bias_off", model.bias_deck("header.sp", "cells.spice", 0.3636, 0)
     yield "model_detector", model.detector_deck(0.35, "detector.txt", 48e-9, [15e-9, 16e-9, 20.1e-9],
                                                 [15e-9, 16e-9, 20e-9], {"pbias": 0.41, "xc.nip": 0.31})
-    yield "model_detector_bare", model.detector_deck(0.4, "detector.txt", 24e-9, [15e-9], [15e-9])
+    yield "model_detector_idle", model.idle_deck("detector_idle.raw", 1e-9, 0.1e-9)
     yield "model_divider", model.divider_deck(6e9, 0, 1, "divider24.txt", 12e-9)
 
 

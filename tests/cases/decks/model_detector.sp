@@ -47,10 +47,14 @@ cw8 nbias  0 {wire_cap}
 cw9 ncas   0 {wire_cap}
 cw10 pbias 0 {wire_cap}
 cw11 pcas  0 {wire_cap}
+
+* The operating point is found with every node but the devices' own held at
+* these levels. Under uic those internal nodes started at 0 V and kicked PBIAS
+* by 0.6 V, which took 16 ns to settle.
 .ic v(pbias)=0.410000 v(xc.nip)=0.310000
 .save v(refclk) v(fbclk) v(up) v(dn) i(vout)
 .control
-tran 1.500e-12 4.800000e-08 0 1.500e-12 uic
+tran 1.500e-12 4.800000e-08 0 1.500e-12
 set wr_singlescale
 set wr_vecnames
 wrdata detector.txt v(refclk) v(fbclk) v(up) v(dn) i(vout)

@@ -1,4 +1,4 @@
-model bench detector reset
+model bench detector idle state
 .include <run>/header.spice
 .include <run>/cells.spice
 .options method=trap
@@ -22,19 +22,14 @@ vpin_t4 drive_t4 0 0
 rpin_t4 drive_t4 t4 1k
 vpin_t5 drive_t5 0 {vdd}
 rpin_t5 drive_t5 t5 1k
-xb vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
-
-* FB comes through a refbuf, standing in for div456's output stage
-vref refsource 0 pwl(0 0 1.500000e-08 0 1.502000e-08 {vdd} 1.540000e-08 {vdd} 1.542000e-08 0)
+vref refsource 0 pwl(0 0 1.000000e-10 0 1.200000e-10 {vdd} 5.000000e-10 {vdd} 5.200000e-10 0)
 rref refsource refin 200
-vfb  fbsource  0 pwl(0 0 1.500000e-08 0 1.502000e-08 {vdd} 1.540000e-08 {vdd} 1.542000e-08 0)
+vfb  fbsource  0 pwl(0 0 1.000000e-10 0 1.200000e-10 {vdd} 5.000000e-10 {vdd} 5.200000e-10 0)
 rfb  fbsource  fbin  200
 xrefbuf vdd 0 refin refclk refbuf
 xfbbuf  vdd 0 fbin  fbclk  refbuf
 xpfd vdd 0 refclk fbclk long up upb dn dnb pfd
 xarb vdd 0 refclk fbclk late arbiter
-xc vdd 0 up upb dn dnb en t0 t1 t2 t3 t4 t5 nbias ncas pbias pcas vctrl cp
-vout vctrl 0 0.400000
 
 cw1 refclk 0 {wire_cap}
 cw2 fbclk  0 {wire_cap}
@@ -43,17 +38,10 @@ cw4 upb    0 {wire_cap}
 cw5 dn     0 {wire_cap}
 cw6 dnb    0 {wire_cap}
 cw7 late   0 {wire_cap}
-cw8 nbias  0 {wire_cap}
-cw9 ncas   0 {wire_cap}
-cw10 pbias 0 {wire_cap}
-cw11 pcas  0 {wire_cap}
-
-.save v(refclk) v(fbclk) v(up) v(dn) i(vout)
 .control
-tran 1.500e-12 2.400000e-08 0 1.500e-12 uic
-set wr_singlescale
-set wr_vecnames
-wrdata detector.txt v(refclk) v(fbclk) v(up) v(dn) i(vout)
+tran 1.500e-12 1.000000e-09 9.800000e-10 1.500e-12 uic
+set filetype=ascii
+write detector_idle.raw
 echo blendt run end
 .endc
 .end
