@@ -1187,7 +1187,13 @@ resized for supply pushing, 3.3) with every cell on transistors.
 
    The run holds 21,599 time points against 42,848. The lead charges moved
    by under 0.1 fC (+9.859 to +9.894 fC and -9.951 to -9.948 fC at tt),
-   well inside the gain check's 20%.
+   well inside the gain check's 20%. In a scratch copy with the planted
+   fault bias_mirror_fins the bench ran through at ff and tt and missed
+   the bandwidth row (5.23 and 4.35 MHz, margin 43.7 degrees at ff, as in
+   7.6), and with filter_capacitor_decade it ran through at ff and missed
+   the margin row (5.57 degrees). The bench also ran at the four crossings
+   of make crossings, where bandwidth, margin and Icp R1 agree with the
+   README's figures within 0.01 MHz, 0.03 degrees and 0.0001 V.
 
 7.8 Step bound of the detector run (not kept)
    The detector run's points are set by its 1.5 ps bound. A 3 ps bound on
@@ -1233,9 +1239,11 @@ resized for supply pushing, 3.3) with every cell on transistors.
    first edge came later. The same two edges are measured, and the delay
    is unchanged at every corner (49.609, 62.701, 40.487 and 76.492 ps). The
    run holds 6,743 time points against 8,789 and took 11.5, 11.0, 13.4 and
-   11.6 s of CPU against 22.4, 16.2, 17.2 and 22.6 s. A 3 ps step bound,
-   run at tt only, moved the delay by +0.27 ps in 9 s against 15 s for the
-   9 ns run, and was not kept.
+   11.6 s of CPU against 22.4, 16.2, 17.2 and 22.6 s. At ss, -40 C,
+   0.665 V with passives 1.2 the first edge came at 2.48 ns, so the run
+   went again (10.7 and 14.7 s). A 3 ps step bound, run at tt only, moved
+   the delay by +0.27 ps in 9 s against 15 s for the 9 ns run, and was not
+   kept.
 
 8. Calibration logic
 --------------------
