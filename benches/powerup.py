@@ -34,12 +34,15 @@ TOLERANCE = 0.01
 LEG_SHIFT_LIMIT = 1e-3
 
 BIAS_TAIL = 10e-9
-# step bounds, each halved once or twice where a run stops on its time step;
-# the ramp runs on 10 ps steps, and the ring needs 2 ps once it runs
-BIAS_STEPS = (10e-12, 5e-12)
+# step bounds, each run again on the next where a run stops on its time step;
+# the ramp needs 10 ps, the bias path alone 50 ps (100 ps stopped at tt and
+# ff), and the ring 3 ps once it runs (4 ps stopped at ff)
+BIAS_STEPS = (50e-12, 10e-12)
 RAMP_STEPS = (10e-12, 5e-12, 2.5e-12)
-RING_STEPS = (2e-12, 1e-12)
-RING_WINDOW = 56e-9
+RING_STEPS = (3e-12, 2e-12, 1e-12)
+# the first window holds LEAST_PERIODS FB periods after the first at the four
+# corners; a release with fewer is run again over the last one
+RING_WINDOWS = (32e-9, 56e-9)
 # the ramp's end state is read from its last nanosecond
 RAMP_SAVED = 1e-9
 HANDOVER = 0.1e-9
@@ -58,6 +61,7 @@ LEG_GATE = "xbias.nsu"
 RING_SAVED = ["v(p2)", "v(fbclk)"]
 
 BIAS_NETS = ("vhalf", "vctrl", "nbias", "ncas", "pbias", "pcas", "rbias", "sn", "sp")
+BIAS_INSTANCES = ("xbias", "xcp", "xlpf", "xv2i")
 RING_NETS = ("p1", "p2", "p3", "prescale", "quarter", "fbclk", "late")
 
 
@@ -136,6 +140,23 @@ def node_levels(point):
     if not levels:
         raise measure.MeasureError("the raw point holds no node voltage")
     return levels
+
+
+def bias_levels(levels):
+    """Levels of the bias-path deck's own nodes: its nets, its pins and its blocks' inner nodes."""
+    nets = set(BIAS_NETS) | set(core_pins(0, static))
+    kept = {node: value for node, value in levels.items()
+            if node in nets or node.split(".")[0] in BIAS_INSTANCES}
+    lacking = sorted(nets - set(kept))
+    if lacking:
+        raise measure.MeasureError(f"the ramp's end state lacks {', '.join(lacking)}")
+    return kept
+
+
+def ring_levels(levels):
+    """Levels of every node of the whole set but the supply and the pins' drive nodes."""
+    return {node: value for node, value in levels.items()
+            if node != "vdd" and not node.startswith("drive_")}
 
 
 def counted_periods(ring_edges, divided_edges, ratio, least=LEAST_PERIODS):
@@ -247,12 +268,15 @@ vdd vdd 0 {decks.level(ramp)}
 {decks.net_wire_loads(wired, "cw_", 8)}"""
 
 
-def bias_deck(header, netlist, data, step):
-    """Bias path alone from the ramp to the end of the bias wait."""
-    stop = RELEASE + BIAS_WAIT + BIAS_TAIL
+def bias_deck(header, netlist, levels, data, step):
+    """Bias path alone from the ramp's end state to the end of the bias wait."""
+    stop = HANDOVER + BIAS_WAIT + BIAS_TAIL
     traces = list(CURRENTS.values())
     return f"""power-up bench, bias path
-{circuit(header, netlist, pdn_source(RELEASE), ring=False)}
+{circuit(header, netlist, pdn_source(HANDOVER, ramp=False), supply=static, ring=False)}
+
+* The bias path's nodes start where the whole set's ramp left them.
+{ngspice.initial_conditions(bias_levels(levels), per_line=6)}
 
 .save {" ".join(traces)}
 {decks.control(decks.tran(1e-12, stop, step), "set wr_singlescale", "set wr_vecnames",
@@ -269,18 +293,16 @@ def ramp_deck(header, netlist, raw, step):
                "set filetype=ascii", f"write {raw}")}"""
 
 
-def ring_deck(header, netlist, levels, data, step):
+def ring_deck(header, netlist, levels, data, step, window):
     """Whole set from the ramp's end state, PDN released after the handover."""
-    held = {node: value for node, value in levels.items()
-            if node != "vdd" and not node.startswith("drive_")}
     return f"""power-up bench, release
 {circuit(header, netlist, pdn_source(HANDOVER, ramp=False), supply=static)}
 
 * The ramp ran on longer steps, so its end state is carried over node by node
 * and the devices' internal nodes are solved from it.
-{ngspice.initial_conditions(held, per_line=6)}
+{ngspice.initial_conditions(ring_levels(levels), per_line=6)}
 
-{decks.transient(RING_SAVED, data, HANDOVER + RING_WINDOW, 1e-12, step, initial=False)}"""
+{decks.transient(RING_SAVED, data, HANDOVER + window, 1e-12, step, initial=False)}"""
 
 
 def op_deck(header, netlist, vdd):
@@ -335,15 +357,27 @@ def run_ops(folder, header, netlist, vdd):
     return free, grounded, leg
 
 
-def run_bias(folder, header, netlist, targets):
+def run_ramp(folder, header, netlist):
+    """Node levels at the ramp's end and the supply current in power-down."""
+    raw = folder / "ramp.raw"
+    run_stepped(lambda step: ramp_deck(header, netlist, raw.name, step), RAMP_STEPS, folder, "ramp")
+    point = last_point(raw.read_text())
+    if "i(vdd)" not in point:
+        raise BenchError("the ramp's raw file lacks the supply current")
+    raw.unlink()
+    return node_levels(point), abs(point["i(vdd)"])
+
+
+def run_bias(folder, header, netlist, targets, levels):
     """Time after PDN's release at which each current settles within 1% of its operating point."""
     data = folder / "bias.txt"
-    run_stepped(lambda step: bias_deck(header, netlist, data.name, step), BIAS_STEPS, folder, "bias")
+    run_stepped(lambda step: bias_deck(header, netlist, levels, data.name, step), BIAS_STEPS,
+                folder, "bias")
     table = measure.read_table(data, list(CURRENTS.values()))
     times = {}
     for name, trace in CURRENTS.items():
         try:
-            times[name] = settle_time(table["time"], table[trace], targets[name], TOLERANCE, RELEASE)
+            times[name] = settle_time(table["time"], table[trace], targets[name], TOLERANCE, HANDOVER)
         except measure.MeasureError as error:
             raise BenchError(f"{name} after PDN's release: {error}") from None
         log(f"{name}: within {100 * TOLERANCE:g}% of its operating point {1e9 * times[name]:.1f} ns "
@@ -352,35 +386,40 @@ def run_bias(folder, header, netlist, targets):
     return times
 
 
-def run_ring(folder, header, netlist, vdd):
-    """Ring and FB from the ramp's end state, and the power-down current before the release."""
-    raw = folder / "ramp.raw"
-    run_stepped(lambda step: ramp_deck(header, netlist, raw.name, step), RAMP_STEPS, folder, "ramp")
-    point = last_point(raw.read_text())
-    if "i(vdd)" not in point:
-        raise BenchError("the ramp's raw file lacks the supply current")
-    power_down = abs(point["i(vdd)"])
-    levels = node_levels(point)
-    raw.unlink()
-
-    data = folder / "ring.txt"
-    run_stepped(lambda step: ring_deck(header, netlist, levels, data.name, step), RING_STEPS,
-                folder, "ring")
+def run_window(folder, header, netlist, vdd, levels, window, name):
+    """Ring and FB rising edges over one window, timed from PDN's release."""
+    data = folder / f"{name}.txt"
+    run_stepped(lambda step: ring_deck(header, netlist, levels, data.name, step, window), RING_STEPS,
+                folder, name)
     table = measure.read_table(data, RING_SAVED)
     time = table["time"] - HANDOVER
     ring = measure.crossings(time, table["v(p2)"], vdd / 2, "rise", 0.0, None)
     divided = measure.crossings(time, table["v(fbclk)"], vdd / 2, "rise", 0.0, None)
+    data.unlink()
     if ring.size < 2:
-        raise BenchError(f"the ring made {ring.size} edges in {1e9 * RING_WINDOW:.0f} ns after "
+        raise BenchError(f"the ring made {ring.size} edges in {1e9 * window:.0f} ns after "
                          "PDN's release")
+    return ring, divided
+
+
+def run_ring(folder, header, netlist, vdd, levels):
+    """Ring and FB from the ramp's end state, over the first window that holds enough FB periods."""
+    for index, window in enumerate(RING_WINDOWS):
+        name = "ring" if index == 0 else f"ring_{1e9 * window:.0f}ns"
+        ring, divided = run_window(folder, header, netlist, vdd, levels, window, name)
+        judged = divider.judged_edges(ring, divided[divided > ring[0]])
+        if judged.size >= LEAST_PERIODS + 2 or index == len(RING_WINDOWS) - 1:
+            break
+        log(f"ring: {max(judged.size - 2, 0)} FB periods after the first in {1e9 * window:.0f} ns, "
+            f"so the release is run again over {1e9 * RING_WINDOWS[-1]:.0f} ns")
+
     cycles, bad = counted_periods(ring, divided, RATIO)
-    judged = divider.judged_edges(ring, divided[divided > ring[0]])
     frequency = RATIO * (judged.size - 2) / (judged[-1] - judged[1])
     log(f"ring: first FB period "
         f"{cycles[0]:.2f} ring periods; {cycles.size - 1} FB periods after it of "
-        f"{', '.join(f'{value:.2f}' for value in cycles[1:])}; ring {frequency / 1e9:.3f} GHz")
-    data.unlink()
-    return judged[1], len(bad), cycles.size - 1, frequency, power_down
+        f"{', '.join(f'{value:.2f}' for value in cycles[1:])}, the last ending "
+        f"{1e9 * judged[-1]:.2f} ns after PDN's release; ring {frequency / 1e9:.3f} GHz")
+    return judged[1], len(bad), cycles.size - 1, frequency
 
 
 # ----------------------------------------------------------------------------
@@ -391,9 +430,9 @@ def main():
 
     free, grounded, leg = run_ops(folder, header, netlist, vdd)
     worst, shift = largest_shift(free, grounded)
-    times = run_bias(folder, header, netlist, free)
-    counting, miscounted, periods, frequency, power_down = run_ring(
-        folder, header, netlist, vdd)
+    levels, power_down = run_ramp(folder, header, netlist)
+    times = run_bias(folder, header, netlist, free, levels)
+    counting, miscounted, periods, frequency = run_ring(folder, header, netlist, vdd, levels)
 
     cpu = bench.cpu_seconds()
     print(f"nbias_settle_ns = {1e9 * times['nbias']:.2f}")

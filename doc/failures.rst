@@ -1755,6 +1755,69 @@ resized for supply pushing, 3.3) with every cell on transistors.
    and the ring and V-to-I have no power-down input, so this is recorded
    and not mended.
 
+14.5 Bias run repeating the ramp (kept)
+   The bias deck ran the bias path alone from the supply ramp through the
+   bias wait, 416 ns on a 10 ps bound, while the whole set's ramp already
+   held the same blocks at the end of the ramp with PDN high. The bias run
+   now starts from the ramp's end state, like the release run, and covers
+   the 266 ns from the handover to the end of the bias wait. Its .ic
+   statements take the bias path's nets, pins and inner nodes only. From
+   that start on the old 10 ps bound, at ss, the three settling times were
+   2.05, 81.09 and 105.17 ns, as in the bench of commit 3fda10b, and the
+   run took 43.5 s of CPU against 91.8 s.
+
+14.6 Step bound of the bias run (kept)
+   The bias run's points were set by its bound (41,620 rows for 416 ns).
+   From the ramp's end state at ss, bounds of 10, 20, 50 and 100 ps gave
+   the same NBIAS, PBIAS and replica settling times to 0.01 ns (2.05 or
+   2.06, 81.09 and 105.17 ns) for 43.5, 17.3, 8.2 and 4.8 s of CPU, and
+   50 and 20 ps gave the figures of commit 3fda10b at tt and ff too. At
+   100 ps the runs at tt and ff stopped on their time step 0.46 ns into
+   the run, with a singular matrix at a pump device, and were run again
+   on 10 ps. The bound is 50 ps, with 10 ps as the retry.
+
+14.7 Step bound of the release run (kept)
+   The release run's points were also set by its 2 ps bound (28,065 rows
+   for 56.1 ns). Over the full window from the ramp's end state of commit
+   3fda10b, 5 ps at tt gave FB counting from 7.273 ns, 7 periods of 24 and
+   3.8533 GHz (7.27 ns and 3.8557 GHz at 2 ps) for 77.8 s of CPU, and
+   4 ps gave 7.272 ns and 3.8543 GHz. At ff, 5 ps stopped on its time step
+   at 1.90 ns, at the first edge of the prescaler, 4 ps stopped at
+   11.76 ns, and 5 ps with Gear integration stopped at 3.03 ns. At ff,
+   3 ps ran through with FB counting from 7.213 ns, 8 periods of 24 and
+   4.0117 GHz (7.212 ns and 4.0121 GHz at 2 ps) for 123 s of CPU against
+   215 s. The release now runs on 3 ps, then 2 and 1 ps where a run
+   stops.
+
+14.8 Release window by FB count (kept)
+   The check needs three FB periods after the first, and the 56 ns window
+   held seven or eight at the four corners. The release now runs over
+   32 ns, and again over 56 ns when the first window holds fewer than
+   three, so a crossing such as ff, −40 °C, 0.735 V with passives 1.2
+   (entry 14.3) costs both runs. In the four corners' runs the third
+   judged period ended 26.08 ns after the release at tt, 27.11 ns at ss,
+   28.32 ns at ss_wire2x and the fourth 31.73 ns at ff. Every judged
+   period held exactly 24 ring periods. The printed ring frequency is now
+   the mean over the first three or four periods, while PBIAS is still
+   settling, so it fell from 3.8557 to 3.8287 GHz at tt, 3.7230 to
+   3.7025 at ss, 4.0121 to 3.9151 at ff and 3.7090 to 3.6872 at
+   ss_wire2x. No limit applies to it or to the period count.
+
+14.9 Ramp on a 20 ps bound (not kept)
+   The whole set's ramp on 20 ps stopped on its time step at ff 73.6 ns
+   into the ramp after 17 s of CPU, as in entry 14.2, so the ramp keeps
+   its 10 ps bound.
+
+14.10 Power-up bench CPU time
+   With entries 14.5 to 14.8 the bench at tt, ss, ff and ss_wire2x printed
+   the settling times as before to within 0.01 ns and FB's start to
+   within 0.002 ns, the power-down current and the leg's figures
+   unchanged, and 3, 3, 4 and 3 FB periods of 24 after the first, with no
+   miscount. Its ngspice CPU was 96.0, 93.8, 107.2 and 93.8 s, against
+   292.1, 351.1, 352.6 and 297.7 s for the bench of commit 3fda10b run
+   earlier on the same machine under more load. The ramp deck did not
+   change and took 38.7 to 45.1 s against 51.5 to 87.7 s in those runs.
+
 15. Loop margin at the crossings
 --------------------------------
 

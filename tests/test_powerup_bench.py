@@ -122,6 +122,53 @@ def test_a_raw_value_that_does_not_parse_fails():
 
 
 # ----------------------------------------------------------------------------
+# bias_levels and ring_levels
+# ----------------------------------------------------------------------------
+def ramp_end():
+    """End state of a whole-set ramp: bias nets and pins, inner nodes, ring nodes, supply."""
+    levels = {net: 0.1 for net in powerup.BIAS_NETS}
+    levels.update({pin: 0.7 for pin in ("hold", "holdb", "pumpen", "up", "upb", "dn", "dnb", "pdn")})
+    levels.update({f"t{bit}": 0.0 for bit in range(6)})
+    levels.update({"xbias.pcas": 0.69, "xcp.xtrim.nodea": 0.2, "xv2i.nfix": 0.3,
+                   "xlpf.c1top": 0.35, "p2": 0.7, "fbclk": 0.0, "xring.n4": 0.4,
+                   "xtspc4.a": 0.6, "xbiasdummy.x": 0.5, "vdd": 0.7, "drive_pdn": 0.7})
+    return levels
+
+
+def test_bias_levels_keep_the_bias_path_alone():
+    kept = powerup.bias_levels(ramp_end())
+    inner = {"xbias.pcas", "xcp.xtrim.nodea", "xv2i.nfix", "xlpf.c1top"}
+    assert inner <= set(kept) and set(powerup.BIAS_NETS) <= set(kept)
+    assert not {"p2", "fbclk", "xring.n4", "xtspc4.a", "xbiasdummy.x", "vdd", "drive_pdn"} & set(kept)
+    assert len(kept) == len(powerup.BIAS_NETS) + 14 + len(inner)
+    assert kept["xbias.pcas"] == 0.69
+
+
+@pytest.mark.parametrize("lost", ["nbias", "pdn", "t5"])
+def test_bias_levels_without_a_bias_node_fail(lost):
+    levels = ramp_end()
+    del levels[lost]
+    with pytest.raises(measure.MeasureError, match=lost):
+        powerup.bias_levels(levels)
+
+
+def test_ring_levels_drop_the_supply_and_drive_nodes():
+    kept = powerup.ring_levels(ramp_end())
+    assert "vdd" not in kept and "drive_pdn" not in kept
+    assert kept["xring.n4"] == 0.4 and kept["nbias"] == 0.1 and len(kept) == len(ramp_end()) - 2
+
+
+def test_the_bias_deck_starts_from_the_ramp_end():
+    deck = powerup.bias_deck("header.sp", "cells.spice", ramp_end(), "bias.txt", 10e-12)
+    assert "v(xbias.pcas)=0.690000" in deck and "v(nbias)=0.100000" in deck
+    assert "v(p2)=" not in deck and "xring" not in deck
+    release = f"{powerup.HANDOVER:.6e} {{vdd}} {powerup.HANDOVER + powerup.PDN_EDGE:.6e} 0"
+    assert release in deck
+    stop = powerup.HANDOVER + powerup.BIAS_WAIT + powerup.BIAS_TAIL
+    assert f"tran 1.000e-12 {stop:.6e} 0 1.000e-11" in deck
+
+
+# ----------------------------------------------------------------------------
 # counted_periods
 # ----------------------------------------------------------------------------
 def divided(ring, ratio, first=3, count=10):
@@ -161,6 +208,66 @@ def test_too_few_fb_periods_fail():
     ring = np.arange(400) * 0.25 * NS
     with pytest.raises(measure.MeasureError, match="need"):
         powerup.counted_periods(ring, divided(ring, 24, count=4), 24)
+
+
+# ----------------------------------------------------------------------------
+# run_ring
+# ----------------------------------------------------------------------------
+def fake_windows(monkeypatch, ring_period, fb_edges):
+    """run_window replaced by one whose FB edges are those inside the asked window."""
+    calls = []
+
+    def run_window(folder, header, netlist, vdd, levels, window, name):
+        calls.append((window, name))
+        ring = np.arange(0.0, window, ring_period)
+        return ring, fb_edges[fb_edges < window]
+
+    monkeypatch.setattr(powerup, "run_window", run_window)
+    return calls
+
+
+def test_a_window_with_enough_periods_is_the_only_run(monkeypatch, tmp_path):
+    ring = np.arange(0.0, 56 * NS, 0.25 * NS)
+    calls = fake_windows(monkeypatch, 0.25 * NS, divided(ring, 24, first=4, count=9))
+    counting, bad, periods, frequency = powerup.run_ring(tmp_path, "h", "n", 0.7, {})
+    assert calls == [(powerup.RING_WINDOWS[0], "ring")]
+    assert periods == 4 and bad == 0
+    assert counting == pytest.approx(28 * 0.25 * NS + 20e-12)
+    assert frequency == pytest.approx(4e9)
+
+
+def test_a_short_window_runs_again_over_the_last(monkeypatch, tmp_path):
+    ring = np.arange(0.0, 56 * NS, 0.3 * NS)
+    calls = fake_windows(monkeypatch, 0.3 * NS, divided(ring, 24, first=40, count=9))
+    counting, bad, periods, frequency = powerup.run_ring(tmp_path, "h", "n", 0.7, {})
+    assert [window for window, _ in calls] == list(powerup.RING_WINDOWS)
+    assert calls[1][1] != calls[0][1]
+    assert periods == 5 and bad == 0
+    assert frequency == pytest.approx(1 / (0.3 * NS))
+
+
+def test_a_miscount_in_the_window_is_counted(monkeypatch, tmp_path):
+    ring = np.arange(0.0, 56 * NS, 0.25 * NS)
+    fb = divided(ring, 24, first=4, count=9)
+    fb[3:] += 0.25 * NS
+    fake_windows(monkeypatch, 0.25 * NS, fb)
+    _, bad, _, _ = powerup.run_ring(tmp_path, "h", "n", 0.7, {})
+    assert bad == 1
+
+
+def test_too_few_periods_in_the_last_window_fail(monkeypatch, tmp_path):
+    ring = np.arange(0.0, 56 * NS, 0.25 * NS)
+    calls = fake_windows(monkeypatch, 0.25 * NS, divided(ring, 24, first=150, count=9))
+    with pytest.raises(measure.MeasureError, match="need"):
+        powerup.run_ring(tmp_path, "h", "n", 0.7, {})
+    assert len(calls) == len(powerup.RING_WINDOWS)
+
+
+def test_the_release_deck_stops_at_the_end_of_its_window():
+    deck = powerup.ring_deck("header.sp", "cells.spice", ramp_end(), "ring.txt", 3e-12, 32 * NS)
+    stop = powerup.HANDOVER + 32 * NS
+    assert f"tran 1.000e-12 {stop:.6e} 0 3.000e-12" in deck
+    assert "v(xring.n4)=0.400000" in deck and "v(vdd)=" not in deck
 
 
 # ----------------------------------------------------------------------------
