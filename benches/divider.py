@@ -22,9 +22,12 @@ RATIOS = ((16, 0, 0), (20, 1, 0), (24, 0, 1))     # N, S0, S1
 BAND = 0
 VCTRL_START = 0.27
 SETTLE = 3e-9
+# the ramp at N = 24; a lower ratio ramps over a time shortened in proportion,
+# so every ratio sweeps the same range over as many FB periods
 RAMP = 32e-9
+RAMP_RATIO = 24
 HOLD = 3e-9
-MAX_STEP = 1.5e-12
+MAX_STEP = 3e-12
 AVERAGE_CYCLES = 8
 LEAST_PERIODS = 10
 
@@ -103,14 +106,22 @@ def fastest_frequency(clock_edges, cycles=AVERAGE_CYCLES):
     return cycles / (edges[cycles:] - edges[:-cycles]).min()
 
 
+def ramp_time(ratio):
+    """Length of the VCTRL ramp at a divide ratio."""
+    if int(ratio) != ratio or ratio < 1:
+        raise measure.MeasureError(f"ratio {ratio!r} is not a positive whole number")
+    return RAMP * ratio / RAMP_RATIO
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 def deck(ratio, select0, select1, header, netlist, data):
     pins = {f"b{bit}": (BAND >> bit) & 1 for bit in range(5)}
     pins.update(s0=select0, s1=select1, pdn=0, ref=0)
-    stop = SETTLE + RAMP + HOLD
-    ramp = f"0 {VCTRL_START} {SETTLE:.6e} {VCTRL_START} {SETTLE + RAMP:.6e} {{vdd}} {stop:.6e} {{vdd}}"
+    sweep = ramp_time(ratio)
+    stop = SETTLE + sweep + HOLD
+    ramp = f"0 {VCTRL_START} {SETTLE:.6e} {VCTRL_START} {SETTLE + sweep:.6e} {{vdd}} {stop:.6e} {{vdd}}"
 
     return f"""divider bench N = {ratio}
 * ============================================================================

@@ -922,6 +922,25 @@ named in each entry.
    Rerun at that crossing, it found no miscounted FB period up to
    10.09 GHz.
 
+4.11 Divider ramp in proportion to the ratio (kept)
+   Every ratio ramped VCTRL over 32 ns, so N = 16 judged 23 FB periods and
+   N = 20 judged 18 where N = 24 judged 16, against the 10 the bench asks.
+   The ramp now lasts 32 ns × N/24, so each ratio sweeps 0.27 V to VDD
+   over about 16 FB periods (16, 15 and 16 at tt), and the runs are 27.3,
+   32.7 and 38 ns long.
+
+4.12 Step bound of the divider runs (kept)
+   The divider runs' points were set by their 1.5 ps bound (25,351 rows
+   for 38 ns). At N = 24 and tt, 1.5, 2.5 and 3 ps bounds found no
+   miscounted FB period in 16, and the fastest ring frequency read
+   12.6908, 12.6648 and 12.6467 GHz for 121.7, 65.7 and 68.2 s of CPU.
+   The largest departure of a period from 24 was 0.0255, 0.0254 and
+   0.0264 ring periods. The runs use 3 ps, which is 26 steps a period at
+   12.6 GHz. With entry 4.11 the bench at tt read no miscounted period
+   and 12.6467 GHz (12.6908 GHz before) for 135.4 s of ngspice CPU
+   against 339.9 s (39.5, 46.2 and 49.7 s against 123.7, 108.5 and
+   107.7 s for N = 16, 20 and 24).
+
 5. Swap sequence
 ----------------
 

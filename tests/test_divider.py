@@ -132,3 +132,24 @@ def test_fastest_frequency_needs_enough_edges():
         divider.fastest_frequency(np.arange(8) * 100 * PS, 8)
     with pytest.raises(MeasureError):
         divider.fastest_frequency(np.r_[np.arange(12), 5] * 100 * PS, 8)
+
+
+# ----------------------------------------------------------------------------
+# ramp_time and the deck's ramp
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("ratio, nanoseconds", [(16, 32 * 16 / 24), (20, 32 * 20 / 24), (24, 32.0)])
+def test_ramp_time_is_in_proportion_to_the_ratio(ratio, nanoseconds):
+    assert divider.ramp_time(ratio) == pytest.approx(nanoseconds * 1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("ratio", [0, -24, 20.5])
+def test_a_bad_ratio_has_no_ramp(ratio):
+    with pytest.raises(MeasureError):
+        divider.ramp_time(ratio)
+
+
+def test_the_deck_ramps_to_vdd_and_holds_at_its_ratio():
+    text = divider.deck(16, 0, 0, "header.sp", "cells.spice", "divide16.txt")
+    top, stop = 3e-9 + 32e-9 * 16 / 24, 3e-9 + 32e-9 * 16 / 24 + 3e-9
+    assert f"pwl(0 0.27 3.000000e-09 0.27 {top:.6e} {{vdd}} {stop:.6e} {{vdd}})" in text
+    assert f"tran 3.000e-12 {stop:.6e} 0 3.000e-12 uic" in text

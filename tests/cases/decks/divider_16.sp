@@ -33,7 +33,7 @@ xbias vdd 0 pdn nbias ncas pbias pcas rbias vhalf bias
 * ----------------------------------------------------------------------------
 * Vctrl ramp
 * ----------------------------------------------------------------------------
-vcs vcs 0 pwl(0 0.27 3.000000e-09 0.27 3.500000e-08 {vdd} 3.800000e-08 {vdd})
+vcs vcs 0 pwl(0 0.27 3.000000e-09 0.27 2.433333e-08 {vdd} 2.733333e-08 {vdd})
 rcs vcs vctrl 1k
 
 * ----------------------------------------------------------------------------
@@ -81,7 +81,7 @@ cw11 late    0 {wire_cap}
 
 .save v(p2) v(prescale) v(fbclk)
 .control
-tran 1.500e-12 3.800000e-08 0 1.500e-12 uic
+tran 3.000e-12 2.733333e-08 0 3.000e-12 uic
 set wr_singlescale
 set wr_vecnames
 wrdata divide16.txt v(p2) v(prescale) v(fbclk)

@@ -81,7 +81,7 @@ cw11 late    0 {wire_cap}
 
 .save v(p2) v(prescale) v(fbclk)
 .control
-tran 1.500e-12 3.800000e-08 0 1.500e-12 uic
+tran 3.000e-12 3.800000e-08 0 3.000e-12 uic
 set wr_singlescale
 set wr_vecnames
 wrdata divide24.txt v(p2) v(prescale) v(fbclk)
