@@ -939,7 +939,10 @@ named in each entry.
    12.6 GHz. With entry 4.11 the bench at tt read no miscounted period
    and 12.6467 GHz (12.6908 GHz before) for 135.4 s of ngspice CPU
    against 339.9 s (39.5, 46.2 and 49.7 s against 123.7, 108.5 and
-   107.7 s for N = 16, 20 and 24).
+   107.7 s for N = 16, 20 and 24). At ff, which the check does not run,
+   the old and new benches found no miscounted period in 27, 21 and 17
+   and in 19, 18 and 17 FB periods, up to 14.922 and 14.849 GHz, for
+   305.7 and 142.9 s.
 
 5. Swap sequence
 ----------------
@@ -1836,6 +1839,11 @@ resized for supply pushing, 3.3) with every cell on transistors.
    292.1, 351.1, 352.6 and 297.7 s for the bench of commit 3fda10b run
    earlier on the same machine under more load. The ramp deck did not
    change and took 38.7 to 45.1 s against 51.5 to 87.7 s in those runs.
+   Run back to back at tt, the old bench took 217.5 s (ramp 37.8 s) and
+   the new one 114.9 s (ramp 50.8 s), so the load alone moves a run by
+   about a third. The planted fault ``bias_startup_leg`` still fails the
+   bench at ff, with NBIAS at 0.0637 V at the end of the bias run, after
+   47.5 s of CPU.
 
 15. Loop margin at the crossings
 --------------------------------
