@@ -1872,6 +1872,16 @@ resized for supply pushing, 3.3) with every cell on transistors.
    does not support. tools/flow.sh now clears MAKEFLAGS, MFLAGS and
    MAKELEVEL before it starts the flow.
 
+12.8 Flow threads
+   The flow took every core it found, and make test runs it twice, once in
+   the sign-off and once for the planted Gray-path fault. Run alone on the
+   8-core machine of this release, tools/flow.sh took 354 s of wall time
+   and 638 s of CPU with eight threads, 320 s and 512 s with two, and
+   489 s and 490 s with one, and the three routed blocks gave the same
+   slack, cells, area and violations to the printed digits. Detailed
+   routing takes 366 s of the CPU with two threads. The flow now takes at
+   most two threads unless NUM_CORES is set.
+
 13. Datasheet
 -------------
 

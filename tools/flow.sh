@@ -26,10 +26,14 @@ export TMPDIR=/tmp
 # flags of an outer make (make -j 4 test) are kept from it.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
+# Two threads route this block as fast as eight and spend a fifth less CPU,
+# with the same result, so the flow takes at most two.
+cores=${NUM_CORES:-$(( $(nproc) < 2 ? $(nproc) : 2 ))}
+
 # flow
 start=$SECONDS
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-        NUM_CORES="${NUM_CORES:-$(nproc)}" >"$work/flow.log" 2>&1; then
+        NUM_CORES="$cores" >"$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "flow.sh: the flow failed, log in $work/flow.log" >&2
     exit 1
