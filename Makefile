@@ -8,6 +8,8 @@ CELLS   := refbuf pfd cp lpf v2i ring tapbuf outbuf tspc4 div456 arbiter bias
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 DATASHEET ?= doc
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
+CORES   := $(shell nproc)
+least    = $(shell echo $$(( $(1) < $(CORES) ? $(1) : $(CORES) )))
 
 .PHONY: all netlist test unit checks check-divider check-arbiter check-hold check-powerup run loop ring pump spur divider hold arbiter model logic budget cal calibrations crossings wiresweep datasheet flow clean
 
@@ -69,29 +71,31 @@ flow:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# project checks that no row reads: the arbiter at the typical and extreme
-# corners, the hold path and the start-up at every corner, the dividers at tt
-checks: check-divider check-arbiter check-hold check-powerup
+# project checks that no row reads: the start-up and the hold path at every
+# corner, the dividers at tt, the arbiter at the typical and extreme corners,
+# longest first and each on at most as many cores as the machine has
+checks: check-powerup check-divider check-arbiter check-hold
+
+check-powerup: netlist
+	signoff sim $(CONFIG) powerup --corner tt,ss,ff,ss_wire2x -j $(call least,4) --out build/checks/powerup
 
 check-divider: netlist
 	signoff sim $(CONFIG) divider --corner tt -j 1 --out build/checks/divider
 
 check-arbiter: netlist
-	signoff sim $(CONFIG) arbiter --corner tt,ss,ff -j 3 --out build/checks/arbiter
+	signoff sim $(CONFIG) arbiter --corner tt,ss,ff -j $(call least,3) --out build/checks/arbiter
 
 check-hold: netlist
-	signoff sim $(CONFIG) hold --corner tt,ss,ff,ss_wire2x -j 2 --out build/checks/hold
-
-check-powerup: netlist
-	signoff sim $(CONFIG) powerup --corner tt,ss,ff,ss_wire2x -j 2 --out build/checks/powerup
+	signoff sim $(CONFIG) hold --corner tt,ss,ff,ss_wire2x -j $(call least,4) --out build/checks/hold
 
 run: netlist
 	signoff run $(CONFIG)
 
-# the checks run beside the sign-off run, which is bound by the loop bench;
-# the datasheet is then made from that run into build/datasheet
+# The sign-off run, which holds the longest benches and the faults, starts
+# first and the checks fill the other cores beside it; the datasheet is then
+# made from that run into build/datasheet.
 test: netlist unit
-	$(MAKE) --no-print-directory -j 4 checks run
+	$(MAKE) --no-print-directory -j $(CORES) run checks
 	$(MAKE) --no-print-directory datasheet DATASHEET=build/datasheet
 
 clean:
