@@ -46,6 +46,9 @@ LEAK_TEMP = 125
 # windows relative to the leading detector input edge
 CHARGE_WINDOW = (-50e-12, 1.4e-9)
 PLATEAU_WINDOW = (110e-12, 210e-12)
+# A trim curve run stops this long after its DN event's edge. Nothing before
+# the stop depends on it, so the plateau reads as in a run of the whole window.
+CURVE_SPAN = PLATEAU_WINDOW[1] + 20e-12
 
 # amplifier step: VCTRL steps by STEP_SIZE at STEP_AT, pump idle
 STEP_AT = 1e-9
@@ -186,14 +189,16 @@ def shunted_transient(initial, stop, max_step, traces, data):
 {decks.written_run(traces, data, save=True)}"""
 
 
-def transient_deck(title, code, voltage, kinds, initial, data, max_step=MAX_STEP, spacing=SPACING):
+def transient_deck(title, code, voltage, kinds, initial, data, max_step=MAX_STEP, spacing=SPACING, span=None):
+    """Pump, bias and detector at one code and VCTRL; the run ends `span` after the last
+    event's edge, or a whole spacing after it."""
     header = ngspice.environment_header()
     plan = events(kinds, spacing)
     reference = [t + (LEAD if kind == "dn" else 0.0) for kind, t in plan]
     feedback = [t + (LEAD if kind == "up" else 0.0) for kind, t in plan]
     # Stop a fraction of a step off the 2 ps grid: a stop time on the grid leaves a last
     # step of a few 1e-24 s that ngspice rejects as too small.
-    stop = plan[-1][1] + spacing + max_step / 4
+    stop = plan[-1][1] + (spacing if span is None else span) + max_step / 4
     inputs = f"""{clock_inputs(reference, feedback)}
 {static_pin("long", "0")}
 xpfd vdd 0 ref fb long up upb dn dnb pfd"""
@@ -450,18 +455,20 @@ def branch(table, kind):
     return -current if kind == "up" else current
 
 
-def pulse_figures(table, vdd, kinds, spacing=SPACING):
+def pulse_figures(table, vdd, kinds, spacing=SPACING, currents_only=False):
     """Charge of every event; plateau current, turn-on and turn-off delays of the single
-    ones; for a coincident event, the turn-on and turn-off skews of UP against DN."""
+    ones; for a coincident event, the turn-on and turn-off skews of UP against DN.
+    With currents_only, the plateau currents of the single events alone."""
     time, current = table["time"], table["i(vout)"]
     result = {}
     plateaus = {}
     integrated = (CHARGE_WINDOW[0], min(CHARGE_WINDOW[1], spacing + CHARGE_WINDOW[0]))
     for kind, start in events(kinds, spacing):
-        if kind == "prime":
+        if kind == "prime" or (currents_only and kind == "both"):
             continue
-        charge = measure.charge(time, current, start + integrated[0], start + integrated[1])
         end = start + spacing
+        if not currents_only:
+            charge = measure.charge(time, current, start + integrated[0], start + integrated[1])
         if kind == "both":
             edges = {}
             for side in ("up", "dn"):
@@ -482,6 +489,9 @@ def pulse_figures(table, vdd, kinds, spacing=SPACING):
         if own <= 0:
             raise BenchError(f"the {kind} branch carries no current in its own pulse")
         plateaus[kind] = own
+        if currents_only:
+            result[kind] = {"current": plateau}
+            continue
         # each search ends with its own event, so a missing pulse never borrows the next one
         command = first_after(time, table[f"v({kind})"], vdd / 2, "rise", start, end)
         release = first_after(time, table[f"v({kind})"], vdd / 2, "fall", command, end)
@@ -503,11 +513,13 @@ def delay_td(table, vdd):
     return td_up, td_dn
 
 
-def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing=SPACING):
+def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing=SPACING, span=None):
+    """Figures of one run; a run cut short by `span` gives the plateau currents alone."""
     data = Path(folder) / f"{name}.txt"
     title = f"pump bench trim code {code} at {voltage} V"
     try:
-        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data, spacing=spacing), folder, name)
+        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data, spacing=spacing, span=span),
+                    folder, name)
     except ngspice.SimulationError as error:
         # At ff and -40 C one run stopped on a 2.5e-24 s step near the first
         # DN pulse; the same deck runs through with half the step, so a run
@@ -516,10 +528,10 @@ def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing=SPACING
             raise
         print(f"{name}: the run stopped on its time step, so it is run again with a "
               f"{MAX_STEP / 2:.1e} s step", file=sys.stderr)
-        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data, MAX_STEP / 2, spacing),
+        ngspice.run(transient_deck(title, code, voltage, kinds, initial, data, MAX_STEP / 2, spacing, span),
                     folder, name + "_fine")
     table = measure.read_table(data, TRACES)
-    return pulse_figures(table, vdd, kinds, spacing), table
+    return pulse_figures(table, vdd, kinds, spacing, currents_only=span is not None), table
 
 
 def step_response(table):
@@ -1016,8 +1028,11 @@ def main():
     def job(entry):
         kind, code, voltage, kinds = entry
         name = f"code{code:02d}_{label(voltage)}"
-        spacing = SPACING if kind == "mid" or abs(code - MID_CODE) == 1 else CURVE_SPACING
-        return entry, run_pulses(folder / name, name, code, voltage, kinds, initial[voltage], vdd, spacing)
+        if kind == "mid" or abs(code - MID_CODE) == 1:
+            spacing, span = SPACING, None
+        else:
+            spacing, span = CURVE_SPACING, CURVE_SPAN
+        return entry, run_pulses(folder / name, name, code, voltage, kinds, initial[voltage], vdd, spacing, span)
 
     def step_job():
         data = folder / "step" / "step.txt"

@@ -596,6 +596,35 @@ named in each entry.
    VHALF started at VDD/2 and with 200 iterations a sweep step, and the
    sweep now carries both.
 
+2.46 Trim curve runs longer than their plateau (kept)
+   The 61 trim curve runs other than codes 31 and 33 are read for their DN
+   plateau alone, 110 to 210 ps after the DN event's edge, yet ran 600 ps
+   past that edge. Each now stops 230 ps after it. The steps of a transient
+   up to its stop do not depend on the stop, so the plateau reads the same
+   (code 5 at ss gave 50.65597 uA from both runs). The pump bench at tt,
+   ss, ff and ss_wire2x printed every figure unchanged. The time points
+   written by the 62 runs at 0.35 V (the mid-code run among them) fell from
+   58,052 to 46,157 at every corner, and the ngspice CPU of the 61 runs from
+   170, 138, 124 and 173 s to 89, 83, 78 and 86 s at tt, ss, ff and
+   ss_wire2x. Most of the CPU change is the machine's load, which moved the
+   unchanged operating-point, step and mid-code runs between 25 and 45 s.
+
+2.47 Trim curve from a DC sweep (not kept)
+   The seeds' DC sweep of the code with DN held on was run on the nominal
+   devices at ss (0.5 s of CPU) against the 63 trim curve transients. Its
+   currents differ by up to 2.13 uA (code 15), its LSB at mid code is 0.98%
+   against 1.13%, its range -38.0 to +26.1% against -38.9 to +27.8%, and its
+   least step 0.515 uA against 0.572 uA. A tenth of the LSB's margin is
+   0.013 points and of the range's 0.02 points, so the transients stay.
+   The plateau 110 to 210 ps into a DN pulse is not the DC current.
+
+2.48 Runs without the prime event (not kept)
+   Without the coincident event ahead of the measured ones, seed 2's
+   balance at code 43 and 0.43 V at ss_wire2x moved from -2.140 to -3.524%,
+   and the trim curve's plateau at ss moved by 0.007 uA at code 5 and
+   0.069 uA at code 60, against 0.017 uA for a tenth of the range's margin.
+
+
 3. Oscillator
 -------------
 

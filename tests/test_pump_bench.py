@@ -185,6 +185,39 @@ def test_pulse_figures_at_the_trim_curve_spacing():
         pump.pulse_figures(transient(spacing=pump.CURVE_SPACING), VDD, KINDS)
 
 
+def test_pulse_figures_currents_only_from_a_run_cut_after_the_plateau():
+    kinds = ("prime", "up", "dn")
+    table = transient(kinds=kinds, spacing=pump.CURVE_SPACING)
+    stop = pump.events(kinds, pump.CURVE_SPACING)[-1][1] + pump.CURVE_SPAN
+    cut = {name: values[table["time"] <= stop] for name, values in table.items()}
+    result = pump.pulse_figures(cut, VDD, kinds, pump.CURVE_SPACING, currents_only=True)
+    assert result == {"up": {"current": pytest.approx(UP_CURRENT, rel=1e-9)},
+                      "dn": {"current": pytest.approx(DN_CURRENT, rel=1e-9)}}
+    # the whole-event figures need the rest of the window
+    with pytest.raises(measure.MeasureError):
+        pump.pulse_figures(cut, VDD, kinds, pump.CURVE_SPACING)
+
+
+def test_pulse_figures_currents_only_dead_branch():
+    table = transient(spacing=pump.CURVE_SPACING)
+    table[pump.BRANCHES["up"]] = np.zeros_like(table["time"])
+    with pytest.raises(pump.BenchError, match="up branch"):
+        pump.pulse_figures(table, VDD, KINDS, pump.CURVE_SPACING, currents_only=True)
+
+
+def test_transient_deck_span_ends_the_run_after_the_plateau(bench):
+    text = pump.transient_deck("pump bench trim code 40", 40, 0.35, pump.TRIM_KINDS, "v(xc.na)=0.3",
+                               bench / "code40.txt", spacing=pump.CURVE_SPACING, span=pump.CURVE_SPAN)
+    stop = float(re.search(r"^\.tran 1p (\S+) ", text, re.M).group(1))
+    edge = pump.events(pump.TRIM_KINDS, pump.CURVE_SPACING)[-1][1]
+    assert stop == pytest.approx(edge + pump.CURVE_SPAN + pump.MAX_STEP / 4, abs=1e-15)
+    assert stop > edge + pump.PLATEAU_WINDOW[1]
+    whole = pump.transient_deck("pump bench trim code 40", 40, 0.35, pump.TRIM_KINDS, "v(xc.na)=0.3",
+                                bench / "code40.txt", spacing=pump.CURVE_SPACING)
+    assert float(re.search(r"^\.tran 1p (\S+) ", whole, re.M).group(1)) == pytest.approx(
+        edge + pump.CURVE_SPACING + pump.MAX_STEP / 4, abs=1e-15)
+
+
 def test_pulse_figures_skip_the_prime_event():
     kinds = ("prime",) + KINDS
     primed = pump.pulse_figures(transient(kinds=kinds), VDD, kinds)
@@ -499,10 +532,10 @@ def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     monkeypatch.setattr(pump, "replica_loop", lambda folder: {"replica_loop_pm_min_deg": 52.0})
     monkeypatch.setattr(pump, "initial_state", lambda folder, voltage: "")
     monkeypatch.setattr(pump, "seed_run", lambda folder, vdd: {"mismatch_trimmed_pct": 1.25})
-    spacings = {}
+    spacings, spans = {}, {}
 
-    def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing):
-        spacings[name] = spacing
+    def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing, span):
+        spacings[name], spans[name] = spacing, span
         return code_pulses(code, kinds, up_charge, dn_charge, voltage), None
     monkeypatch.setattr(pump, "run_pulses", run_pulses)
     monkeypatch.setattr(pump, "delay_td", lambda table, vdd: (12 * PS, 17 * PS))
@@ -513,6 +546,10 @@ def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     assert {name for name, spacing in spacings.items() if spacing == pump.SPACING} == {
         "code32_0v27", "code32_0v35", "code32_0v43", "code31_0v35", "code33_0v35"}
     assert sum(spacing == pump.CURVE_SPACING for spacing in spacings.values()) == 61
+    # and those runs stop once the plateau is read
+    assert {name for name, span in spans.items() if span is None} == {
+        "code32_0v27", "code32_0v35", "code32_0v43", "code31_0v35", "code33_0v35"}
+    assert sum(span == pump.CURVE_SPAN for span in spans.values()) == 61
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
@@ -592,6 +629,36 @@ def test_run_pulses_retries_a_stopped_step_once(bench, monkeypatch):
         pump.run_pulses(bench, "code00_0v35", 0, 0.35, ("dn",), "v(up)=0", VDD)
     assert [name for name, _ in steps] == ["code00_0v35", "code00_0v35_fine"]
     assert steps[1][1] == pytest.approx(steps[0][1] / 2)
+
+
+def test_run_pulses_with_a_span_reads_currents_alone(bench, monkeypatch):
+    kinds = pump.TRIM_KINDS
+    table = transient(kinds=kinds, spacing=pump.CURVE_SPACING)
+    stop = pump.events(kinds, pump.CURVE_SPACING)[-1][1] + pump.CURVE_SPAN
+    cut = {name: values[table["time"] <= stop] for name, values in table.items()}
+    monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(pump.measure, "read_table", lambda path, names: cut)
+    pulses, _ = pump.run_pulses(bench, "code05_0v35", 5, 0.35, kinds, "v(up)=0", VDD,
+                                pump.CURVE_SPACING, pump.CURVE_SPAN)
+    assert pulses == {"dn": {"current": pytest.approx(DN_CURRENT, rel=1e-9)}}
+
+
+def test_run_pulses_retry_keeps_the_span(bench, monkeypatch):
+    stops = []
+
+    def run(text, folder, name):
+        stops.append(float(re.search(r"^\.tran 1p (\S+) ", text, re.M).group(1)))
+        if len(stops) == 1:
+            raise pump.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.036e-09")
+        raise pump.ngspice.SimulationError("second failure")
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    with pytest.raises(pump.ngspice.SimulationError, match="second failure"):
+        pump.run_pulses(bench, "code05_0v35", 5, 0.35, pump.TRIM_KINDS, "v(up)=0", VDD,
+                        pump.CURVE_SPACING, pump.CURVE_SPAN)
+    edge = pump.events(pump.TRIM_KINDS, pump.CURVE_SPACING)[-1][1]
+    assert stops == pytest.approx([edge + pump.CURVE_SPAN + pump.MAX_STEP / 4,
+                                   edge + pump.CURVE_SPAN + pump.MAX_STEP / 8], abs=1e-15)
 
 
 def test_run_pulses_does_not_retry_other_failures(bench, monkeypatch):

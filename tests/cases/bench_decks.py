@@ -140,7 +140,7 @@ def pump_decks(folder, recorded):
                                                 "v(xc.na)=0.3", "code05_0v43.txt")
     yield "pump_transient_fine", pump.transient_deck("pump bench trim code 40 at 0.35 V", 40, 0.35,
                                                      pump.TRIM_KINDS, "v(xc.na)=0.3", "code40_0v35.txt",
-                                                     pump.MAX_STEP / 2, pump.CURVE_SPACING)
+                                                     pump.MAX_STEP / 2, pump.CURVE_SPACING, pump.CURVE_SPAN)
     yield "pump_step", pump.step_deck("v(xc.na)=0.3 v(pbias)=0.4", "step.txt")
     pump.initial_state(folder, 0.43)
     yield "pump_idle", recorded.pop()

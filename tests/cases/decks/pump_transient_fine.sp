@@ -42,7 +42,7 @@ vout out 0 0.35
 * leave the matrix singular at ff. The shunts move no current by over 1 nA.
 .ic v(xc.na)=0.3
 .options method=trap rshunt=1e9
-.tran 1p 1.600250e-09 0 1.000e-12
+.tran 1p 1.230250e-09 0 1.000e-12
 .control
 set wr_singlescale
 set wr_vecnames
