@@ -611,7 +611,8 @@ PUMP_GATE = "1f"
 # branch currents early and late in the LONG event, inside the shortest reset (545 ps at ff)
 LONG_EARLY = PLATEAU_WINDOW
 LONG_LATE = (400e-12, 500e-12)
-CHECK_LIMIT = 3
+# runs at 0.35 V, besides the mid code's, in the search for each seed's code
+PROBE_LIMIT = 5
 SEED_TRACES = ["i(vout)", BRANCHES["up"], BRANCHES["dn"]]
 
 
@@ -866,20 +867,77 @@ def walked_code(balance, start=MID_CODE):
     return code
 
 
-def checked_code(code, late, at_code, at_previous, count=len(CODES)):
-    """The code the check run confirms, or the next one to try.
+def predicted_crossing(balance, start=MID_CODE):
+    """Fractional code at which the walk from `start` sees the balance change sign,
+    interpolated between the code it stops at and the one before; the rail code where
+    the sign never changes."""
+    code = walked_code(balance, start)
+    balance = np.asarray(balance, dtype=float)
+    late = balance[start] < 0
+    if (balance[code] < 0) == late:
+        return float(code)
+    before = code + (1 if late else -1)
+    return before + (code - before) * balance[before] / (balance[before] - balance[code])
 
-    The walk that started late (or early) must see the reversed decision at its code
-    and not yet at the code before it; a rail code needs only the first.
+
+def next_probe(known, late, guess, count=len(CODES), start=MID_CODE):
+    """(code, None) once the code is found, else (None, the code to run next).
+
+    known holds the LONG charge of every code run so far, the start code's among them.
+    The code is the first one along the walk whose decision differs from the start's,
+    found once the code before it is known to keep the start's decision, or the last
+    code of the range when none differs. The next run goes to the code nearest the
+    reversal, interpolated between the known codes that straddle it, extrapolated from
+    the start and the farthest code that keeps its decision, or taken from `guess`
+    while only the start is known.
     """
+    if start not in known:
+        raise BenchError(f"the search holds no charge at the start code {start}")
+    if not all(math.isfinite(value) for value in known.values()) or not math.isfinite(guess):
+        raise BenchError("the search holds a charge or a guess that is not finite")
     step = -1 if late else 1
-    reversed_here = (at_code < 0) != late
-    reversed_before = (at_previous < 0) != late
-    rail = code + step < 0 or code + step >= count
-    if reversed_before and code - step != MID_CODE:
-        return code - step
-    if not reversed_here and not rail:
-        return code + step
+    rail = 0 if late else count - 1
+
+    def ahead(code):
+        return step * (code - start)
+
+    def reversed_at(code):
+        return (known[code] < 0) != late
+
+    if reversed_at(start):
+        raise BenchError("the start code's charge does not give the decision the walk started from")
+    reversals = [code for code in known if ahead(code) > 0 and reversed_at(code)]
+    after = min(reversals, key=ahead) if reversals else None
+    kept = [code for code in known if ahead(code) >= 0 and not reversed_at(code)
+            and (after is None or ahead(code) < ahead(after))]
+    before = max(kept, key=ahead)
+    if after is not None and ahead(after) - ahead(before) == 1:
+        return after, None
+    if after is None and before == rail:
+        return before, None
+
+    if after is not None:
+        estimate = before + (after - before) * known[before] / (known[before] - known[after])
+        last = ahead(after) - 1
+    elif before != start and known[start] != known[before]:
+        estimate = start + (before - start) * known[start] / (known[start] - known[before])
+        last = ahead(rail)
+    else:
+        estimate = guess
+        last = ahead(rail)
+    nearest = math.floor(step * (estimate - start) + 0.5)
+    return None, start + step * min(max(nearest, ahead(before) + 1), last)
+
+
+def searched_code(start_charge, late, guess, charge_at, limit=PROBE_LIMIT):
+    """Code found by next_probe's search, charge_at(code) giving each code's LONG charge."""
+    known = {MID_CODE: start_charge}
+    code, probe = next_probe(known, late, guess)
+    while code is None:
+        if len(known) > limit:
+            raise BenchError(f"no code found after {limit} runs at {CENTRE} V")
+        known[probe] = charge_at(probe)
+        code, probe = next_probe(known, late, guess)
     return code
 
 
@@ -937,21 +995,17 @@ def one_seed(folder, seed, netlist_text, vdd):
                             long_drift(table, plan))
         return centre[code]
 
-    # the walk predicted from the mid code's LONG event and the trim curve
+    # search from the crossing that the mid code's LONG event and the trim curve
+    # predict, until the reversed code and the one before it have both been run
     _, (charge, down), _ = centre_run(MID_CODE)
     late = charge < 0
     step = -1 if late else 1
-    code = walked_code(predicted_balance(charge, down, curve))
-
-    # check: the decision reversed at the code and not yet at the code before it
-    for _ in range(CHECK_LIMIT):
-        previous = code - step
-        confirmed = checked_code(code, late, centre_run(code)[1][0], centre_run(previous)[1][0])
-        if confirmed == code:
-            break
-        code = confirmed
-    else:
-        raise BenchError(f"seed {seed}: no code confirmed after {CHECK_LIMIT} check runs")
+    guess = predicted_crossing(predicted_balance(charge, down, curve))
+    try:
+        code = searched_code(charge, late, guess, lambda probe: centre_run(probe)[1][0])
+    except BenchError as error:
+        raise BenchError(f"seed {seed}: {error}") from None
+    previous = code - step
 
     # window ends, each code in its own run
     trimmed = {CENTRE: centre_run(code)[0]}

@@ -605,9 +605,9 @@ named in each entry.
    ss, ff and ss_wire2x printed every figure unchanged. The time points
    written by the 62 runs at 0.35 V (the mid-code run among them) fell from
    58,052 to 46,157 at every corner, and the ngspice CPU of the 61 runs from
-   170, 138, 124 and 173 s to 89, 83, 78 and 86 s at tt, ss, ff and
+   170, 138, 124 and 173 s to 85, 106, 80 and 80 s at tt, ss, ff and
    ss_wire2x. Most of the CPU change is the machine's load, which moved the
-   unchanged operating-point, step and mid-code runs between 25 and 45 s.
+   unchanged operating-point, step and mid-code runs between 24 and 45 s.
 
 2.47 Trim curve from a DC sweep (not kept)
    The seeds' DC sweep of the code with DN held on was run on the nominal
@@ -624,6 +624,65 @@ named in each entry.
    and the trim curve's plateau at ss moved by 0.007 uA at code 5 and
    0.069 uA at code 60, against 0.017 uA for a tenth of the range's margin.
 
+2.49 Seed code search from the predicted crossing (kept)
+   Each seed ran the code that its mid-code LONG charge and trim curve
+   predicted and the code before it, and then moved one code a run. The
+   prediction scales the DN charge with the DC trim curve, whose step is
+   smaller than the pump's, so it overshot by one code on far seeds (seed 7
+   at tt predicted 47 for 46) and cost a third run at 0.35 V. The search now
+   runs the code nearest the predicted crossing, then the code nearest the
+   crossing interpolated from the charges known so far, until the reversed
+   code and the code before it have both been run. With the LONG charge
+   monotonic in the code this finds the same code as before. More than five
+   runs at 0.35 V, besides the mid code's, fail the bench. Every seed kept
+   its code and every figure was unchanged at all four corners, since the
+   runs that give the figures are the same decks. The table below gives the
+   runs at 0.35 V, the time points written by the seed transients and the
+   ngspice CPU of the seed part and of the bench, before and after 2.46 and
+   this entry. The same deck took 6.2 and 7.9 s of CPU in two runs on this
+   machine while other work shared it, so the time points are the measure
+   of the change. Run back to back at tt, the bench took 674 s before both
+   changes and 642 s after them (seeds 547 and 525 s, the 61 trim curve
+   runs 102 and 90 s), against the architecture's 5 minutes for the seeds.
+
+   =========  ========  ====================  ==============  ==============
+   corner     runs at   seed time points      seed CPU (s)    bench CPU (s)
+              0.35 V
+   =========  ========  ====================  ==============  ==============
+   tt         31 to 28  271,812 to 258,156    737 to 535      951 to 651
+   ss         30 to 29  267,305 to 262,753    652 to 548      820 to 681
+   ff         30 to 29  267,320 to 262,768    839 to 555      1000 to 662
+   ss_wire2x  32 to 30  276,389 to 267,285    865 to 514      1083 to 617
+   =========  ========  ====================  ==============  ==============
+
+2.50 Step bound and integration method of the seed runs (not kept)
+   With a 3 ps bound, seed 2's window-end run at code 43 and 0.43 V at
+   ss_wire2x took 5,217 iterations against 7,484 and its balance moved from
+   -2.1403 to -2.1464%. At ff the runs of seed 6 (code 34 at 0.27 and
+   0.43 V, code 33 at 0.35 V) stopped with "Timestep too small" on node pdn
+   at 0.4375 and 2.1375 ns with a 3 ps bound and at 2.13875 and 3.43875 ns
+   with 2.5 ps, and again with xmu of 0.4 and 0.45 and with Gear at 3 and
+   4 ps. At 2 ps, Gear moved the balance at code 34 and 0.27 V from -0.950
+   to -0.861% and xmu 0.4 to -1.011%. The step bound stays at 2 ps with
+   trapezoidal integration. Four LONG charges that set a code lie within
+   0.006 fC of zero (ss seeds 1 and 10, ff seed 6, ss_wire2x seed 7), so a
+   change of the centre runs' numerics that moves charges by 0.006 fC can
+   move a code.
+
+2.51 Shorter event spacing in the window-end runs (not kept)
+   Events 1.2 ns apart cut a window-end run's iterations by 16%, but moved
+   seed 2's balance at code 43 at ss_wire2x from -2.140 to -2.298% at
+   0.43 V and from 0.683 to 0.625% at 0.27 V, and seed 3's at code 31 at ss
+   from 1.648 to 1.686% at 0.43 V, against 0.043 points for a tenth of the
+   mismatch row's margin at ss.
+
+2.52 Linear solver and operating-point start (not kept)
+   In a seed centre run at ss, the device load took 8.93 s of the 9.77 s
+   transient and the matrix solve 0.10 s, so KLU changed the analysis time
+   from 10.18 to 10.10 s. Skipping the plain Newton attempt before gmin
+   stepping (noopiter) saved about 100 of the 2,447 iterations of a trim
+   curve run and moved its currents by up to 2e-11 A, so the runs were
+   left as they are.
 
 3. Oscillator
 -------------

@@ -843,17 +843,84 @@ def test_walked_code_bad_input():
         pump.walked_code([1.0, math.nan, 2.0])
 
 
-def test_checked_code():
-    # walk upward (not late): reversed at 37, not at 36
-    assert pump.checked_code(37, False, -0.3e-15, 0.2e-15) == 37
-    assert pump.checked_code(37, False, 0.1e-15, 0.4e-15) == 38
-    assert pump.checked_code(37, False, -0.6e-15, -0.1e-15) == 36
-    # walk downward (late): reversed at 27, not at 28
-    assert pump.checked_code(27, True, 0.3e-15, -0.2e-15) == 27
-    assert pump.checked_code(27, True, -0.1e-15, -0.4e-15) == 26
-    assert pump.checked_code(27, True, 0.6e-15, 0.1e-15) == 28
-    # the rail stands even without a reversal
-    assert pump.checked_code(63, False, 0.5e-15, 0.6e-15) == 63
+def test_predicted_crossing_both_directions():
+    codes = np.arange(64)
+    assert pump.predicted_crossing(0.7e-15 * (36.4 - codes)) == pytest.approx(36.4)
+    assert pump.predicted_crossing(0.7e-15 * (27.6 - codes)) == pytest.approx(27.6)
+    # no reversal: the rail
+    assert pump.predicted_crossing(0.7e-15 * (80 - codes)) == 63
+    assert pump.predicted_crossing(0.7e-15 * (-9 - codes)) == 0
+
+
+def search(charge_at, guess, limit=10):
+    """Codes run by the search over the charges charge_at(code), and the code found."""
+    runs = []
+
+    def run(code):
+        runs.append(code)
+        return charge_at(code)
+
+    code = pump.searched_code(charge_at(32), charge_at(32) < 0, guess, run, limit)
+    return runs, code
+
+
+def test_searched_code_stops_at_its_limit():
+    # a guess far short of the reversal needs more runs than allowed
+    with pytest.raises(pump.BenchError, match="after 2 runs"):
+        search(lambda code: 0.7e-15 * (36.4 - code) if code < 37 else -1e-15, 33.0, limit=2)
+    runs, code = search(lambda code: 0.7e-15 * (36.4 - code) if code < 37 else -1e-15, 33.0, limit=5)
+    assert code == 37
+
+
+@pytest.mark.parametrize("guess", [36.4, 36.1, 36.8])
+def test_next_probe_upward_from_a_good_guess(guess):
+    # DN too weak: the charge falls 0.7 fC a code and reverses at 37
+    runs, code = search(lambda code: 0.7e-15 * (36.4 - code), guess)
+    assert code == 37
+    assert sorted(runs) == [36, 37]
+
+
+@pytest.mark.parametrize("guess", [27.6, 27.9, 27.2])
+def test_next_probe_downward_from_a_good_guess(guess):
+    # DN too strong: the charge rises 0.7 fC a code and reverses at 27
+    runs, code = search(lambda code: 0.7e-15 * (27.6 - code), guess)
+    assert code == 27
+    assert sorted(runs) == [27, 28]
+
+
+@pytest.mark.parametrize("guess, first", [(40.2, 40), (33.0, 33)])
+def test_next_probe_from_a_guess_past_or_short_of_the_reversal(guess, first):
+    runs, code = search(lambda code: 0.7e-15 * (36.4 - code), guess)
+    assert code == 37
+    assert runs[0] == first and {36, 37} <= set(runs) and len(runs) <= 3
+
+
+def test_next_probe_next_to_the_start():
+    runs, code = search(lambda code: 0.7e-15 * (32.5 - code), 32.4)
+    assert (runs, code) == ([33], 33)
+    runs, code = search(lambda code: 0.7e-15 * (31.5 - code), 31.6)
+    assert (runs, code) == ([31], 31)
+
+
+def test_next_probe_found_from_known_codes():
+    # reversed at 45 and kept at 44: found without a run
+    assert pump.next_probe({32: 7e-15, 44: 0.2e-15, 45: -0.3e-15, 47: -1e-15}, False, 45.0) == (45, None)
+    # a reversed code nearer the start than 47 is looked for between 44 and 47
+    assert pump.next_probe({32: 7e-15, 44: 0.6e-15, 47: -1.2e-15}, False, 45.0) == (None, 45)
+
+
+def test_next_probe_rail():
+    runs, code = search(lambda code: 0.7e-15 * (80 - code), 63.0)
+    assert code == 63 and runs == [63]
+    runs, code = search(lambda code: 0.7e-15 * (-9 - code), 0.0)
+    assert code == 0 and runs == [0]
+
+
+@pytest.mark.parametrize("known, guess", [({33: 1e-15}, 33.0), ({32: math.nan}, 33.0), ({32: 1e-15}, math.inf),
+                                          ({32: -1e-15}, 33.0)])
+def test_next_probe_bad_input(known, guess):
+    with pytest.raises(pump.BenchError):
+        pump.next_probe(known, False, guess)
 
 
 @pytest.mark.parametrize("order", [1, -1])
