@@ -185,6 +185,39 @@ def test_pulse_figures_at_the_trim_curve_spacing():
         pump.pulse_figures(transient(spacing=pump.CURVE_SPACING), VDD, KINDS)
 
 
+def test_pulse_figures_currents_only_from_a_run_cut_after_the_plateau():
+    kinds = ("prime", "up", "dn")
+    table = transient(kinds=kinds, spacing=pump.CURVE_SPACING)
+    stop = pump.events(kinds, pump.CURVE_SPACING)[-1][1] + pump.CURVE_SPAN
+    cut = {name: values[table["time"] <= stop] for name, values in table.items()}
+    result = pump.pulse_figures(cut, VDD, kinds, pump.CURVE_SPACING, currents_only=True)
+    assert result == {"up": {"current": pytest.approx(UP_CURRENT, rel=1e-9)},
+                      "dn": {"current": pytest.approx(DN_CURRENT, rel=1e-9)}}
+    # the whole-event figures need the rest of the window
+    with pytest.raises(measure.MeasureError):
+        pump.pulse_figures(cut, VDD, kinds, pump.CURVE_SPACING)
+
+
+def test_pulse_figures_currents_only_dead_branch():
+    table = transient(spacing=pump.CURVE_SPACING)
+    table[pump.BRANCHES["up"]] = np.zeros_like(table["time"])
+    with pytest.raises(pump.BenchError, match="up branch"):
+        pump.pulse_figures(table, VDD, KINDS, pump.CURVE_SPACING, currents_only=True)
+
+
+def test_transient_deck_span_ends_the_run_after_the_plateau(bench):
+    text = pump.transient_deck("pump bench trim code 40", 40, 0.35, pump.TRIM_KINDS, "v(xc.na)=0.3",
+                               bench / "code40.txt", spacing=pump.CURVE_SPACING, span=pump.CURVE_SPAN)
+    stop = float(re.search(r"^\.tran 1p (\S+) ", text, re.M).group(1))
+    edge = pump.events(pump.TRIM_KINDS, pump.CURVE_SPACING)[-1][1]
+    assert stop == pytest.approx(edge + pump.CURVE_SPAN + pump.MAX_STEP / 4, abs=1e-15)
+    assert stop > edge + pump.PLATEAU_WINDOW[1]
+    whole = pump.transient_deck("pump bench trim code 40", 40, 0.35, pump.TRIM_KINDS, "v(xc.na)=0.3",
+                                bench / "code40.txt", spacing=pump.CURVE_SPACING)
+    assert float(re.search(r"^\.tran 1p (\S+) ", whole, re.M).group(1)) == pytest.approx(
+        edge + pump.CURVE_SPACING + pump.MAX_STEP / 4, abs=1e-15)
+
+
 def test_pulse_figures_skip_the_prime_event():
     kinds = ("prime",) + KINDS
     primed = pump.pulse_figures(transient(kinds=kinds), VDD, kinds)
@@ -499,10 +532,10 @@ def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     monkeypatch.setattr(pump, "replica_loop", lambda folder: {"replica_loop_pm_min_deg": 52.0})
     monkeypatch.setattr(pump, "initial_state", lambda folder, voltage: "")
     monkeypatch.setattr(pump, "seed_run", lambda folder, vdd: {"mismatch_trimmed_pct": 1.25})
-    spacings = {}
+    spacings, spans = {}, {}
 
-    def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing):
-        spacings[name] = spacing
+    def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing, span):
+        spacings[name], spans[name] = spacing, span
         return code_pulses(code, kinds, up_charge, dn_charge, voltage), None
     monkeypatch.setattr(pump, "run_pulses", run_pulses)
     monkeypatch.setattr(pump, "delay_td", lambda table, vdd: (12 * PS, 17 * PS))
@@ -513,6 +546,10 @@ def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     assert {name for name, spacing in spacings.items() if spacing == pump.SPACING} == {
         "code32_0v27", "code32_0v35", "code32_0v43", "code31_0v35", "code33_0v35"}
     assert sum(spacing == pump.CURVE_SPACING for spacing in spacings.values()) == 61
+    # and those runs stop once the plateau is read
+    assert {name for name, span in spans.items() if span is None} == {
+        "code32_0v27", "code32_0v35", "code32_0v43", "code31_0v35", "code33_0v35"}
+    assert sum(span == pump.CURVE_SPAN for span in spans.values()) == 61
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
@@ -592,6 +629,36 @@ def test_run_pulses_retries_a_stopped_step_once(bench, monkeypatch):
         pump.run_pulses(bench, "code00_0v35", 0, 0.35, ("dn",), "v(up)=0", VDD)
     assert [name for name, _ in steps] == ["code00_0v35", "code00_0v35_fine"]
     assert steps[1][1] == pytest.approx(steps[0][1] / 2)
+
+
+def test_run_pulses_with_a_span_reads_currents_alone(bench, monkeypatch):
+    kinds = pump.TRIM_KINDS
+    table = transient(kinds=kinds, spacing=pump.CURVE_SPACING)
+    stop = pump.events(kinds, pump.CURVE_SPACING)[-1][1] + pump.CURVE_SPAN
+    cut = {name: values[table["time"] <= stop] for name, values in table.items()}
+    monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(pump.measure, "read_table", lambda path, names: cut)
+    pulses, _ = pump.run_pulses(bench, "code05_0v35", 5, 0.35, kinds, "v(up)=0", VDD,
+                                pump.CURVE_SPACING, pump.CURVE_SPAN)
+    assert pulses == {"dn": {"current": pytest.approx(DN_CURRENT, rel=1e-9)}}
+
+
+def test_run_pulses_retry_keeps_the_span(bench, monkeypatch):
+    stops = []
+
+    def run(text, folder, name):
+        stops.append(float(re.search(r"^\.tran 1p (\S+) ", text, re.M).group(1)))
+        if len(stops) == 1:
+            raise pump.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 1.036e-09")
+        raise pump.ngspice.SimulationError("second failure")
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    with pytest.raises(pump.ngspice.SimulationError, match="second failure"):
+        pump.run_pulses(bench, "code05_0v35", 5, 0.35, pump.TRIM_KINDS, "v(up)=0", VDD,
+                        pump.CURVE_SPACING, pump.CURVE_SPAN)
+    edge = pump.events(pump.TRIM_KINDS, pump.CURVE_SPACING)[-1][1]
+    assert stops == pytest.approx([edge + pump.CURVE_SPAN + pump.MAX_STEP / 4,
+                                   edge + pump.CURVE_SPAN + pump.MAX_STEP / 8], abs=1e-15)
 
 
 def test_run_pulses_does_not_retry_other_failures(bench, monkeypatch):
@@ -776,17 +843,84 @@ def test_walked_code_bad_input():
         pump.walked_code([1.0, math.nan, 2.0])
 
 
-def test_checked_code():
-    # walk upward (not late): reversed at 37, not at 36
-    assert pump.checked_code(37, False, -0.3e-15, 0.2e-15) == 37
-    assert pump.checked_code(37, False, 0.1e-15, 0.4e-15) == 38
-    assert pump.checked_code(37, False, -0.6e-15, -0.1e-15) == 36
-    # walk downward (late): reversed at 27, not at 28
-    assert pump.checked_code(27, True, 0.3e-15, -0.2e-15) == 27
-    assert pump.checked_code(27, True, -0.1e-15, -0.4e-15) == 26
-    assert pump.checked_code(27, True, 0.6e-15, 0.1e-15) == 28
-    # the rail stands even without a reversal
-    assert pump.checked_code(63, False, 0.5e-15, 0.6e-15) == 63
+def test_predicted_crossing_both_directions():
+    codes = np.arange(64)
+    assert pump.predicted_crossing(0.7e-15 * (36.4 - codes)) == pytest.approx(36.4)
+    assert pump.predicted_crossing(0.7e-15 * (27.6 - codes)) == pytest.approx(27.6)
+    # no reversal: the rail
+    assert pump.predicted_crossing(0.7e-15 * (80 - codes)) == 63
+    assert pump.predicted_crossing(0.7e-15 * (-9 - codes)) == 0
+
+
+def search(charge_at, guess, limit=10):
+    """Codes run by the search over the charges charge_at(code), and the code found."""
+    runs = []
+
+    def run(code):
+        runs.append(code)
+        return charge_at(code)
+
+    code = pump.searched_code(charge_at(32), charge_at(32) < 0, guess, run, limit)
+    return runs, code
+
+
+def test_searched_code_stops_at_its_limit():
+    # a guess far short of the reversal needs more runs than allowed
+    with pytest.raises(pump.BenchError, match="after 2 runs"):
+        search(lambda code: 0.7e-15 * (36.4 - code) if code < 37 else -1e-15, 33.0, limit=2)
+    runs, code = search(lambda code: 0.7e-15 * (36.4 - code) if code < 37 else -1e-15, 33.0, limit=5)
+    assert code == 37
+
+
+@pytest.mark.parametrize("guess", [36.4, 36.1, 36.8])
+def test_next_probe_upward_from_a_good_guess(guess):
+    # DN too weak: the charge falls 0.7 fC a code and reverses at 37
+    runs, code = search(lambda code: 0.7e-15 * (36.4 - code), guess)
+    assert code == 37
+    assert sorted(runs) == [36, 37]
+
+
+@pytest.mark.parametrize("guess", [27.6, 27.9, 27.2])
+def test_next_probe_downward_from_a_good_guess(guess):
+    # DN too strong: the charge rises 0.7 fC a code and reverses at 27
+    runs, code = search(lambda code: 0.7e-15 * (27.6 - code), guess)
+    assert code == 27
+    assert sorted(runs) == [27, 28]
+
+
+@pytest.mark.parametrize("guess, first", [(40.2, 40), (33.0, 33)])
+def test_next_probe_from_a_guess_past_or_short_of_the_reversal(guess, first):
+    runs, code = search(lambda code: 0.7e-15 * (36.4 - code), guess)
+    assert code == 37
+    assert runs[0] == first and {36, 37} <= set(runs) and len(runs) <= 3
+
+
+def test_next_probe_next_to_the_start():
+    runs, code = search(lambda code: 0.7e-15 * (32.5 - code), 32.4)
+    assert (runs, code) == ([33], 33)
+    runs, code = search(lambda code: 0.7e-15 * (31.5 - code), 31.6)
+    assert (runs, code) == ([31], 31)
+
+
+def test_next_probe_found_from_known_codes():
+    # reversed at 45 and kept at 44: found without a run
+    assert pump.next_probe({32: 7e-15, 44: 0.2e-15, 45: -0.3e-15, 47: -1e-15}, False, 45.0) == (45, None)
+    # a reversed code nearer the start than 47 is looked for between 44 and 47
+    assert pump.next_probe({32: 7e-15, 44: 0.6e-15, 47: -1.2e-15}, False, 45.0) == (None, 45)
+
+
+def test_next_probe_rail():
+    runs, code = search(lambda code: 0.7e-15 * (80 - code), 63.0)
+    assert code == 63 and runs == [63]
+    runs, code = search(lambda code: 0.7e-15 * (-9 - code), 0.0)
+    assert code == 0 and runs == [0]
+
+
+@pytest.mark.parametrize("known, guess", [({33: 1e-15}, 33.0), ({32: math.nan}, 33.0), ({32: 1e-15}, math.inf),
+                                          ({32: -1e-15}, 33.0)])
+def test_next_probe_bad_input(known, guess):
+    with pytest.raises(pump.BenchError):
+        pump.next_probe(known, False, guess)
 
 
 @pytest.mark.parametrize("order", [1, -1])
