@@ -7,8 +7,9 @@
 Each band is one transient of bias, v2i and ring with the loads of the core:
 outbuf into the 20 fF clock root on P1, the prescaler's tapbuf, tspc4 and
 div456 on P2, and the dummy tapbuf with its 0.5 fF on P3. Vctrl steps through
-the three voltages, and the frequency of P1 is taken at VDD/2 after each step
-has settled. An operating point of bias and v2i at both ends of the Vctrl
+the three voltages, and the frequency of P1 and the oscillator's supply
+current are taken over whole periods of P1 at VDD/2 after each step has
+settled. An operating point of bias and v2i at both ends of the Vctrl
 window gives Vds - Vdsat of every v2i device first.
 """
 
@@ -29,8 +30,9 @@ from blendt.bench import BenchError, log  # noqa: E402
 # ----------------------------------------------------------------------------
 BANDS = 32
 VCTRL_STEPS = (0.27, 0.35, 0.43)
-CYCLES = 8                      # least cycles measured at each step
+CYCLES = 3                      # least whole periods measured at each step
 SPARE_CYCLES = 1
+STARTUP_CYCLES = 1              # first period after the uic start, never measured
 PERIOD_MARGIN = 1.03            # on the period extrapolated from faster bands
 FIRST_STEP = 1.1                # period ratio of band 1 to band 0
 FIRST_PERIOD = 200e-12          # band 0 has no faster band to go by
@@ -91,8 +93,11 @@ def dwell_times(periods):
     for k, period in enumerate(periods):
         if not period > 0:
             raise BenchError(f"expected period {period!r} at step {k} is not positive")
-        settle = START if k == 0 else SETTLE
-        times.append(settle + (CYCLES + SPARE_CYCLES) * PERIOD_MARGIN * period)
+        if k == 0:
+            settle, cycles = START, CYCLES + SPARE_CYCLES + STARTUP_CYCLES
+        else:
+            settle, cycles = SETTLE, CYCLES + SPARE_CYCLES
+        times.append(settle + cycles * PERIOD_MARGIN * period)
     return times
 
 
@@ -190,16 +195,26 @@ CFB   FBCLK 0 {FEEDBACK_LOAD}
 # Measurement of one band
 # ----------------------------------------------------------------------------
 def measure_band(table, dwells, vdd):
-    """Frequency and mean oscillator supply current at each Vctrl step."""
+    """Frequency and mean oscillator supply current over whole periods at each Vctrl step.
+
+    The first period after the uic start runs short, and on slow bands it
+    begins after START, so the first step is measured from the later of START
+    and the run's second rising edge.
+    """
     time, p1, current = table["time"], table["v(p1)"], table["i(vosc)"]
+    rising = measure.crossings(time, p1, vdd / 2, "rise")
+    if rising.size <= STARTUP_CYCLES:
+        return None, None
     frequencies, currents = [], []
-    for start, stop in windows(dwells):
-        stop = min(stop, time[-1])
-        edges = measure.crossings(time, p1, vdd / 2, "rise", start, stop)
+    for k, (start, stop) in enumerate(windows(dwells)):
+        if k == 0:
+            start = max(start, rising[STARTUP_CYCLES])
+        edges = rising[(rising >= start) & (rising <= stop)]
         if edges.size < CYCLES + 1:
             return None, None
-        frequencies.append(measure.frequency(time, p1, vdd / 2, start, stop))
-        currents.append(-measure.charge(time, current, start, stop) / (stop - start))
+        first, last = edges[0], edges[-1]
+        frequencies.append((edges.size - 1) / (last - first))
+        currents.append(-measure.charge(time, current, first, last) / (last - first))
     return frequencies, currents
 
 

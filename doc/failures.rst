@@ -846,6 +846,48 @@ named in each entry.
    3.14 was restored, so the 1.6 case stays a listed miss. With it the
    budget bench at tt passed the same check within 0.93%.
 
+3.18 Ring periods measured at each step (kept)
+   The ring bench measured at least 8 periods at each VCTRL step, over a
+   window from a fixed time after the step. Runs of bands 0 and 31 at tt
+   with long dwells showed the period repeating within 0.025 ps from the
+   first whole period that starts after the 120 ps settling time, so the
+   bench now measures 3 periods a step. The run's first period after the
+   uic start is the exception. On band 31 at tt it begins 304 ps in, after
+   START, and runs 2.69 ps short, and the old window averaged it into the
+   0.27 V figure (band floor 2.757 GHz against 2.7548 GHz settled). The
+   first step is therefore measured from the later of START and the
+   second rising edge, and its dwell holds one more period. Frequency and
+   supply current are both taken between the first and last measured
+   edges, because the current averaged over a window of 3 periods carried
+   up to 0.037% of ripple on band 0.
+
+   The bench then held 40,151 to 40,444 time points a corner against
+   75,380 to 75,847, and took 110.9, 100.2, 134.9 and 103.7 s of ngspice
+   CPU at tt, ss, ff and ss_wire2x against 257.3, 202.2, 198.1 and
+   177.7 s. The CPU of one time point varied from 2.5 to 3.4 ms with the
+   machine's load, and the old tt figure is from a run beside seven other
+   benches. No band was run twice. The printed figures moved as shown
+   below, against a tenth of each figure's margin to its limit or target
+   at the corner where that is least.
+
+   ==================  =======  =======  =======  =========  ===========
+   figure              tt       ss       ff       ss_wire2x  tenth of
+                                                             margin
+   ==================  =======  =======  =======  =========  ===========
+   band floor (GHz)    -0.0022  -0.0015  0        +0.0012    0.120
+   band ceiling (GHz)  0        +0.0003  0        -0.0001    0.365
+   band overlap (%)    0        0        +0.001   0          0.345
+   kappa min (/V)      +0.0002  0        0        0          0.0096
+   kappa max (/V)      0        +0.0004  -0.0001  -0.0001    0.0105
+   first step (%)      -0.001   +0.002   +0.005   -0.002     0.045
+   least span (%)      -0.008   -0.002   -0.010   0          0.190
+   lock kappa (/V)     -0.0003  -0.0001  0        -0.0003    0.0106
+   ring power (mW)     +0.0001  0        -0.0001  0          none
+   ==================  =======  =======  =======  =========  ===========
+
+   Band 0 and band 31 at 0.35 V moved by at most 0.0001 GHz, and the lock
+   band, the lock VCTRL and the least V-to-I margin were unchanged.
+
 4. Detector and dividers
 ------------------------
 

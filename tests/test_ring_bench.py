@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,10 +35,14 @@ def test_expected_periods_first_bands():
 def test_dwell_covers_the_cycles():
     period = 150e-12
     dwells = ring.dwell_times([period] * 3)
-    for (start, stop), dwell in zip(ring.windows(dwells), dwells):
+    windows = ring.windows(dwells)
+    # the first step also holds the start-up period, which is never measured
+    assert windows[0][1] - windows[0][0] >= (ring.CYCLES + 1 + ring.STARTUP_CYCLES) * period
+    for start, stop in windows[1:]:
         assert stop - start >= (ring.CYCLES + 1) * period
-    assert ring.windows(dwells)[0][0] == pytest.approx(ring.START)
-    assert ring.windows(dwells)[1][0] == pytest.approx(dwells[0] + ring.SETTLE)
+        assert stop - start < (ring.CYCLES + 2) * period
+    assert windows[0][0] == pytest.approx(ring.START)
+    assert windows[1][0] == pytest.approx(dwells[0] + ring.SETTLE)
 
 
 def test_dwell_rejects_garbage():
@@ -85,23 +90,65 @@ def test_choose_lock_band_nearest_middle_in_both_orders():
 
 
 # band measurement
-def synthetic(frequencies, dwells, current=1e-4, step=1e-12):
-    import numpy as np
+def synthetic(frequencies, dwells, current=1e-4, ripple=0.0, startup=(0, 0, 1.0), step=0.25e-12):
+    """P1 and the supply current of a ring stepped through the frequencies.
+
+    Periods startup[0] to startup[1] after the start (counted in rising edges)
+    run at startup[2] times the first frequency. The current carries a ripple
+    of the given share in phase with P1.
+    """
     time = np.arange(0.0, sum(dwells), step)
-    phase, start, signal = 0.0, 0.0, []
     edges = np.cumsum([0.0] + list(dwells))
     frequency = np.select([(time >= a) & (time < b) for a, b in zip(edges[:-1], edges[1:])], frequencies,
                           frequencies[-1])
+    first, last, scale = startup
+    for _ in range(2):
+        cycles = np.cumsum(frequency) * step
+        frequency = np.where((cycles >= first) & (cycles < last), scale * frequencies[0], frequency)
     phase = 2 * math.pi * np.cumsum(frequency) * step
-    return {"time": time, "v(p1)": 0.35 + 0.35 * np.sin(phase), "i(vosc)": -current * np.ones_like(time)}
+    supply = -current * (1 + ripple * np.sin(phase))
+    return {"time": time, "v(p1)": 0.35 + 0.35 * np.sin(phase), "i(vosc)": supply}
 
 
 def test_measure_band_known_answer():
     f = [5e9, 6e9, 7e9]
     dwells = ring.dwell_times([1 / x for x in f])
     measured, currents = ring.measure_band(synthetic(f, dwells), dwells, 0.7)
-    assert measured == pytest.approx(f, rel=2e-3)
+    assert measured == pytest.approx(f, rel=2e-4)
     assert currents == pytest.approx([1e-4] * 3, rel=1e-6)
+
+
+def test_measure_band_current_over_whole_periods():
+    # a full-scale ripple averages out only over whole periods
+    f = [5e9, 6e9, 7e9]
+    dwells = ring.dwell_times([1 / x for x in f])
+    measured, currents = ring.measure_band(synthetic(f, dwells, ripple=1.0), dwells, 0.7)
+    assert measured == pytest.approx(f, rel=2e-4)
+    assert currents == pytest.approx([1e-4] * 3, rel=1e-4)
+
+
+def test_measure_band_skips_a_late_start_up_period():
+    # 3 GHz: the first rising edge comes after START, and the period that
+    # follows it runs 20% slow
+    f = [3e9, 3.3e9, 3.6e9]
+    dwells = ring.dwell_times([1 / x for x in f])
+    assert 1 / f[0] > ring.START
+    table = synthetic(f, dwells, startup=(1, 2, 0.8))
+    assert ring.measure.crossings(table["time"], table["v(p1)"], 0.35, "rise")[0] > ring.START
+    measured, _ = ring.measure_band(table, dwells, 0.7)
+    assert measured == pytest.approx(f, rel=2e-4)
+
+
+def test_measure_band_skips_start_up_periods_before_start():
+    # 10 GHz: the second and third periods run 20% fast and end before START,
+    # so the window starts at START rather than at the second rising edge
+    f = [10e9, 11e9, 12e9]
+    dwells = ring.dwell_times([1 / x for x in f])
+    table = synthetic(f, dwells, startup=(1, 3, 1.2))
+    edges = ring.measure.crossings(table["time"], table["v(p1)"], 0.35, "rise")
+    assert edges[1] < edges[2] < ring.START < edges[3]
+    measured, _ = ring.measure_band(table, dwells, 0.7)
+    assert measured == pytest.approx(f, rel=2e-4)
 
 
 def test_measure_band_too_few_cycles():
@@ -109,6 +156,30 @@ def test_measure_band_too_few_cycles():
     dwells = ring.dwell_times([0.5 / x for x in f])
     measured, currents = ring.measure_band(synthetic(f, dwells), dwells, 0.7)
     assert measured is None and currents is None
+
+
+def test_measure_band_without_oscillation():
+    f = [5e9, 6e9, 7e9]
+    dwells = ring.dwell_times([1 / x for x in f])
+    table = synthetic(f, dwells)
+    table["v(p1)"] = 0.7 * np.ones_like(table["time"])
+    assert ring.measure_band(table, dwells, 0.7) == (None, None)
+
+
+def test_measure_band_rejects_garbled_traces():
+    f = [5e9, 6e9, 7e9]
+    dwells = ring.dwell_times([1 / x for x in f])
+    table = synthetic(f, dwells)
+    table["v(p1)"][1000] = float("nan")
+    with pytest.raises(ring.measure.MeasureError):
+        ring.measure_band(table, dwells, 0.7)
+    table = synthetic(f, dwells)
+    table["i(vosc)"] = table["i(vosc)"][:-1]
+    with pytest.raises(ring.measure.MeasureError):
+        ring.measure_band(table, dwells, 0.7)
+    del table["i(vosc)"]
+    with pytest.raises(KeyError):
+        ring.measure_band(table, dwells, 0.7)
 
 
 # band set

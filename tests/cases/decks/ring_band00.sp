@@ -23,7 +23,7 @@ RB4   0 B4 1k
 * ----------------------------------------------------------------------------
 * Vctrl steps
 * ----------------------------------------------------------------------------
-VCS   VCS  0 PWL(0 0.27 2.154000e-09 0.27 2.174000e-09 0.35 4.128000e-09 0.35 4.148000e-09 0.43)
+VCS   VCS  0 PWL(0 0.27 1.330000e-09 0.27 1.350000e-09 0.35 2.274000e-09 0.35 2.294000e-09 0.43)
 RCS   VCS  VCTRL 1k
 
 * ----------------------------------------------------------------------------
@@ -74,7 +74,7 @@ CW_FBCLK    FBCLK    0 {wire_cap}
 
 .save v(p1) i(vosc)
 .control
-tran 2.000e-12 6.102000e-09 0 2.000e-12 uic
+tran 2.000e-12 3.218000e-09 0 2.000e-12 uic
 set wr_singlescale
 set wr_vecnames
 wrdata band00.txt v(p1) i(vosc)

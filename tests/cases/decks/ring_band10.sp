@@ -23,7 +23,7 @@ RB4   0 B4 1k
 * ----------------------------------------------------------------------------
 * Vctrl steps
 * ----------------------------------------------------------------------------
-VCS   VCS  0 PWL(0 0.27 2.154000e-09 0.27 2.174000e-09 0.35 4.035300e-09 0.35 4.055300e-09 0.43)
+VCS   VCS  0 PWL(0 0.27 1.330000e-09 0.27 1.350000e-09 0.35 2.232800e-09 0.35 2.252800e-09 0.43)
 RCS   VCS  VCTRL 1k
 
 * ----------------------------------------------------------------------------
@@ -74,7 +74,7 @@ CW_FBCLK    FBCLK    0 {wire_cap}
 
 .save v(p1) i(vosc)
 .control
-tran 4.000e-12 5.823900e-09 0 4.000e-12 uic
+tran 4.000e-12 3.094400e-09 0 4.000e-12 uic
 set wr_singlescale
 set wr_vecnames
 wrdata band10.txt v(p1) i(vosc)
