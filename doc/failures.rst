@@ -888,6 +888,22 @@ named in each entry.
    Band 0 and band 31 at 0.35 V moved by at most 0.0001 GHz, and the lock
    band, the lock VCTRL and the least V-to-I margin were unchanged.
 
+3.19 Longer step bound on slow bands (not kept)
+   Band 31 at tt, run alone with bounds of 1.5, 3, 4, 5 and 6 ps, gave a
+   frequency at 0.27 V within 77, 187 and 328 ppm of the 1.5 ps run at 3, 4
+   and 5 ps, and the 6 ps run stopped on the bias cell's PDN node at 3.18
+   ns. With entry 3.18 in place, LONGEST_STEP was raised from 3 to 4 ps and
+   the bench was run at the four corners. At tt, ss and ss_wire2x it held
+   33,304 to 33,617 time points against 40,151 to 40,268, and no band
+   stopped. The CPU was 123.0, 110.0 and 87.5 s against 110.9, 100.2 and
+   103.7 s, so under this machine's load it did not follow the points. At
+   ff 12 of the 32 bands, all from band 16 up with bounds of 3.84 and 4 ps,
+   stopped on their time step and ran again at 2 ps, which took 52,479
+   points and 147.3 s against 40,444 and 134.9 s, as 3.11 found with bounds
+   from 3.8 ps. The figures moved by at most 0.013 points of overlap,
+   0.0007 /V of kappa and 0.0005 GHz. The bound stays at 3 ps, because the
+   CPU did not fall and ff ran bands twice.
+
 4. Detector and dividers
 ------------------------
 
