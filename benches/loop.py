@@ -47,17 +47,23 @@ LOCK_WINDOW = 40e-12
 LOCK_RUN = 8
 HOLD_VOLTAGE = 0.35
 BANDS = 32
-SEARCH_STEPS = 6
 MID_TRIM = 32
 DIVIDE_SELECT = (0, 1)          # S0, S1 for N = 24
 MAX_STEP = 2.0e-12              # 0.1 ps of static error from 1.5 ps, a quarter fewer points
-DWELL = 2.5e-9
-SETTLE = 0.8e-9
+FIRST_SETTLE = 0.8e-9           # first step of an open-loop run, from the presets
+STEP_SETTLE = 0.2e-9            # after a VCTRL step
+WINDOW = 0.8e-9                 # band search
+GAIN_WINDOW = 1.2e-9            # lock voltage and kappa: 0.8 ns moved kappa 0.5%
+WINDOW_EDGES = 3
+GAIN_GUESS = 1.3                # centre of kappa's 1.04 to 1.56 /V
 REFINE_STEP = 0.002
+LOCK_PAIRS = 3
 EDGE = 20e-12
 PROBE_EDGE = 0.5e-9
 START_UP = 20e-9                # PBIAS from its operating point: within 1 mV in about 15 ns
 BIAS_SETTLED = 1e-3             # PBIAS from its operating point at the first counted REF edge
+TIMING_STOP = 14e-9             # four FB edges after the probe edge
+PERIOD_SETTLED = 2e-12          # between the timing run's last two FB periods
 CLEARING_DELAY = 2e-9
 CLEARING_WIDTH = 0.6e-9
 ENABLE_DELAY = 1.0e-9
@@ -246,30 +252,51 @@ class OpenLoop:
         self.kappa = None
         self.initial = ngspice.initial_conditions(presets) if presets else ""
 
-    def frequencies(self, band, voltages):
-        """Ring frequency at each forced VCTRL, from CLKOUT after each step settles."""
+    def frequencies(self, band, voltages, window=WINDOW):
+        """Ring frequency at each forced VCTRL, from CLKOUT after each step settles.
+
+        A run with fewer than WINDOW_EDGES rising edges in a window is run
+        once more with every window twice as long.
+        """
+        for window in (window, 2 * window):
+            result = self.attempt(band, voltages, window)
+            if result is not None:
+                log(f"open loop band {band}: " + ", ".join(
+                    f"{voltage:.4f} V {frequency / 1e9:.4f} GHz" for voltage, frequency in zip(voltages, result)))
+                return result
+        raise BenchError(f"band {band}: fewer than {WINDOW_EDGES} CLKOUT edges in a {window * 1e9:.1f} ns window")
+
+    def attempt(self, band, voltages, window):
+        """Frequencies of one run with the given window, or None where a window holds too few edges."""
         self.runs += 1
         name = f"open{self.runs:02d}"
-        points, edges = [], []
+        points, edges, start = [], [], 0.0
         for index, voltage in enumerate(voltages):
-            start = index * DWELL
-            points += [f"{start:.6e} {voltage:.6f}", f"{start + DWELL - 1e-12:.6e} {voltage:.6f}"]
-            edges.append((start + SETTLE, start + DWELL))
+            settle = FIRST_SETTLE if index == 0 else STEP_SETTLE
+            stop = start + settle + window
+            points += [f"{start:.6e} {voltage:.6f}", f"{stop - 1e-12:.6e} {voltage:.6f}"]
+            edges.append((start + settle, stop))
+            start = stop
         stimulus = (reference_source() + "\n"
                     + f"vforce vctrl 0 pwl({' '.join(points)})")
         data = self.folder / f"{name}.dat"
         text = deck(f"loop bench open loop {name}", self.cells, band, MID_TRIM, 0, stimulus,
-                    len(voltages) * DWELL, data, self.initial)
+                    start, data, self.initial)
         ngspice.run(text, self.folder, name)
         table = measure.read_table(data, ["v(clkout)"])
-        result = [measure.frequency(table["time"], table["v(clkout)"], vdd() / 2, start, stop)
-                  for start, stop in edges]
-        log(f"open loop band {band}: " + ", ".join(
-            f"{voltage:.4f} V {frequency / 1e9:.4f} GHz" for voltage, frequency in zip(voltages, result)))
-        return result
+        time, clock, level = table["time"], table["v(clkout)"], vdd() / 2
+        if any(measure.crossings(time, clock, level, "rise", low, high).size < WINDOW_EDGES for low, high in edges):
+            log(f"{name}: fewer than {WINDOW_EDGES} CLKOUT edges in a {window * 1e9:.1f} ns window")
+            return None
+        return [measure.frequency(time, clock, level, low, high) for low, high in edges]
 
     def band_search(self):
-        """Binary search over BAND at the hold voltage; the band nearer 6.0 GHz is kept."""
+        """Bisection over BAND at the hold voltage; the nearer to 6.0 GHz of the last two codes is kept.
+
+        As in the logic's search, the end codes are not run first. With the
+        frequency falling as the code rises, the bisection ends on the same
+        pair of codes as a search that starts from the ends.
+        """
         measured = {}
 
         def at(band):
@@ -277,18 +304,26 @@ class OpenLoop:
                 measured[band] = self.frequencies(band, [HOLD_VOLTAGE])[0]
             return measured[band]
 
-        return bench.band_search(at, TARGET_FREQUENCY, BANDS, SEARCH_STEPS), measured
+        fast, slow = 0, BANDS - 1
+        while slow - fast > 1:
+            middle = (fast + slow) // 2
+            if at(middle) >= TARGET_FREQUENCY:
+                fast = middle
+            else:
+                slow = middle
+        return min((fast, slow), key=lambda band: abs(at(band) - TARGET_FREQUENCY)), measured
 
-    def lock_voltage(self, band):
-        """VCTRL for 6.0 GHz on the band: a coarse fit, then a narrow interpolation.
+    def lock_voltage(self, band, held):
+        """VCTRL for 6.0 GHz on the band from narrow pairs of steps.
 
-    The last narrow pair also gives the ring's gain at the lock point (kappa).
-    """
-        coarse = [HOLD_VOLTAGE - 0.04, HOLD_VOLTAGE, HOLD_VOLTAGE + 0.04]
-        estimate = interpolate(coarse, self.frequencies(band, coarse))
-        for _ in range(2):
+        The first pair is centred where GAIN_GUESS puts 6.0 GHz from `held`,
+        the band's frequency at the hold voltage. The last pair also gives
+        the ring's gain at the lock point (kappa).
+        """
+        estimate = HOLD_VOLTAGE + math.log(TARGET_FREQUENCY / held) / GAIN_GUESS
+        for _ in range(LOCK_PAIRS):
             narrow = [estimate - REFINE_STEP, estimate + REFINE_STEP]
-            measured = self.frequencies(band, narrow)
+            measured = self.frequencies(band, narrow, GAIN_WINDOW)
             estimate = interpolate(narrow, measured)
             self.kappa = measure.kappa(measured[0], measured[1], narrow[0], narrow[1])
             if abs(estimate - sum(narrow) / 2) < REFINE_STEP:
@@ -298,7 +333,6 @@ class OpenLoop:
 
 def interpolate(voltages, frequencies):
     """VCTRL at the target from log frequency, linear between the nearest two points."""
-    import math
     if len(voltages) != len(frequencies) or len(voltages) < 2:
         raise BenchError("interpolation needs one frequency per voltage, two or more")
     pairs = sorted(zip(voltages, frequencies))
@@ -414,23 +448,16 @@ def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
     bias = dict(bias or {})
     if probe is not None and probe not in bias:
         raise BenchError(f"PBIAS's node {probe} has no preset")
-    watched = [f"v({probe})"] if probe is not None else []
     timing = folder / "timing.dat"
-    text = deck("loop bench timing", cells, band, MID_TRIM, 0, reference_source([PROBE_EDGE]),
-                START_UP + 1.5 * REFERENCE_PERIOD, timing,
-                ngspice.initial_conditions({name: target for name in nodes} | bias),
-                ["v(refclk)", "v(fbclk)"] + probes + watched)
+    text = deck("loop bench timing", cells, band, MID_TRIM, 0, reference_source([PROBE_EDGE]), TIMING_STOP,
+                timing, ngspice.initial_conditions({name: target for name in nodes} | bias),
+                ["v(refclk)", "v(fbclk)"] + probes)
     ngspice.run(text, folder, "timing")
-    table = measure.read_table(timing, ["v(refclk)", "v(fbclk)"] + probes + watched)
+    table = measure.read_table(timing, ["v(refclk)", "v(fbclk)"] + probes)
     buffer_delay = measure.crossings(table["time"], table["v(refclk)"], level)[0] - (PROBE_EDGE + EDGE / 2)
-    feedback = list(measure.crossings(table["time"], table["v(fbclk)"], level))
-    after_probe = [index for index, edge in enumerate(feedback) if edge > PROBE_EDGE + 0.2e-9]
-    candidates = [index for index in range(len(feedback))
-                  if feedback[index] >= START_UP and index - 2 >= (after_probe[0] if after_probe else len(feedback))]
-    if not candidates:
-        raise BenchError(f"no feedback edge after {START_UP * 1e9:.0f} ns with two before it: "
-                         + ", ".join(f"{edge * 1e9:.3f}" for edge in feedback) + " ns")
-    first = candidates[0]
+    measured = measure.crossings(table["time"], table["v(fbclk)"], level)
+    feedback, known = feedback_edges(measured)
+    first = next(index for index, edge in enumerate(feedback) if edge >= START_UP and index >= 2)
     late = PHASE_STEP_DEG / 360 * REFERENCE_PERIOD
     clearing = feedback[first - 1] + CLEARING_DELAY
     first_edge = feedback[first] - late - buffer_delay - EDGE / 2
@@ -439,29 +466,26 @@ def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
         raise BenchError(f"the FB period {1e9 * (feedback[first] - feedback[first - 1]):.3f} ns leaves no room "
                          "for the clearing edge and the pump enable")
     log(f"refbuf delay {buffer_delay * 1e12:.2f} ps, FB edges "
-        + ", ".join(f"{edge * 1e9:.4f}" for edge in feedback) + " ns")
+        + ", ".join(f"{edge * 1e9:.4f}" for edge in feedback[:known]) + " ns, then "
+        + ", ".join(f"{edge * 1e9:.4f}" for edge in feedback[known:]) + " ns at the last period")
     log(f"clearing REF edge {clearing * 1e9:.4f} ns, pump enabled {enable * 1e9:.4f} ns, "
         f"first REFIN edge {first_edge * 1e9:.4f} ns for FB at {feedback[first] * 1e9:.4f} ns")
 
-    # Each preset is moved against its own drift up to the first REF edge, so
-    # that the start state holds when the loop closes rather than at time 0.
-    arrival = feedback[first] - late
+    # Each preset is moved against its own drift, read at the phase of the
+    # first REF edge in the last FB period of the timing run, so that the
+    # start state holds when the loop closes rather than at time 0.
+    arrival = feedback[known - 1] - late
     presets = {}
     for name, column in zip(nodes, probes):
         drift = float(np.interp(arrival, table["time"], table[column])) - target
         presets[name] = target - drift
         log(f"v({name}) drifts {drift * 1e3:+.3f} mV by {arrival * 1e9:.3f} ns with the pump off, "
             f"preset {presets[name]:.6f} V")
-    if probe is not None:
-        error = float(np.interp(arrival, table["time"], table[f"v({probe})"])) - bias[probe]
-        log(f"v({probe}) is {error * 1e3:+.3f} mV from its operating point at {arrival * 1e9:.3f} ns")
-        if abs(error) > BIAS_SETTLED:
-            raise BenchError(f"PBIAS is {error * 1e3:+.3f} mV from its operating point at the first counted "
-                             f"REF edge, beyond {BIAS_SETTLED * 1e3:.1f} mV: the start-up is too short")
 
     # 48 reference cycles
     data = folder / "closed.dat"
-    saved = SAVED + [column for column in probes if column not in SAVED]
+    watched = [f"v({probe})"] if probe is not None else []
+    saved = SAVED + [column for column in probes + watched if column not in SAVED]
     edges = [PROBE_EDGE, clearing] + [first_edge + cycle * REFERENCE_PERIOD for cycle in range(CYCLES + 1)]
     stop = edges[-1] + 0.3e-9
     text = deck("loop bench closed loop", cells, band, MID_TRIM, enable, reference_source(edges, clearing),
@@ -473,7 +497,35 @@ def closed_loop(folder, cells, band, lock, node, bias=None, probe=None):
     feedback = measure.crossings(time, table["v(fbclk)"], level)
     if len(reference) < CYCLES + 1:
         raise BenchError(f"only {len(reference)} reference edges in the closed-loop run")
+    if probe is not None:
+        error = float(np.interp(reference[0], time, table[f"v({probe})"])) - bias[probe]
+        log(f"v({probe}) is {error * 1e3:+.3f} mV from its operating point at the first REF edge "
+            f"({reference[0] * 1e9:.4f} ns)")
+        if abs(error) > BIAS_SETTLED:
+            raise BenchError(f"PBIAS is {error * 1e3:+.3f} mV from its operating point at the first counted "
+                             f"REF edge, beyond {BIAS_SETTLED * 1e3:.1f} mV: the start-up is too short")
     return closed_figures(table, reference, feedback, lock, nodes)
+
+
+def feedback_edges(measured):
+    """FB edges after the probe edge, continued at the last period until one reaches START_UP.
+
+    Returns the edges and how many of them were measured. With the pump off
+    the period settles within a picosecond after the first FB period, so the
+    timing run stops after four edges and its last two periods must agree
+    within PERIOD_SETTLED.
+    """
+    edges = [float(edge) for edge in measured if edge > PROBE_EDGE + 0.2e-9]
+    if len(edges) < 4:
+        raise BenchError(f"{len(edges)} FB edges after the probe edge in the timing run, need 4")
+    earlier, period = edges[-2] - edges[-3], edges[-1] - edges[-2]
+    if abs(period - earlier) > PERIOD_SETTLED:
+        raise BenchError(f"the FB period moved from {earlier * 1e9:.4f} to {period * 1e9:.4f} ns at the end "
+                         "of the timing run")
+    known = len(edges)
+    while edges[-1] < START_UP:
+        edges.append(edges[-1] + period)
+    return edges, known
 
 
 def closed_figures(table, reference, feedback, lock, nodes):
@@ -582,7 +634,7 @@ def main():
     band, measured = opened.band_search()
     log("band search at 0.35 V: " + ", ".join(
         f"{code}: {frequency / 1e9:.3f} GHz" for code, frequency in sorted(measured.items())))
-    lock = opened.lock_voltage(band)
+    lock = opened.lock_voltage(band, measured[band])
     kvco = opened.kappa * TARGET_FREQUENCY
     log(f"band {band}, lock VCTRL {lock:.5f} V, kappa {opened.kappa:.4f} /V, Kvco {kvco / 1e9:.4f} GHz/V")
 

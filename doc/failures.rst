@@ -125,6 +125,48 @@ named in each entry.
    not the cause. The open-loop runs now start from the bias and pump
    nodes at their operating point at 0.35 V, as the closed-loop run does.
 
+1.13 Open-loop runs longer than their figures need
+   The open-loop runs took 86 s of ngspice CPU at tt and 93 s at ss (30 ns
+   of simulated time): seven 2.5 ns runs of the band search, which ran
+   codes 0 and 31 before the bisection, a 7.5 ns run at 0.31, 0.35 and
+   0.39 V, whose 0.35 V point repeated the search's own, and one or two
+   5 ns pairs. They serve the band, the lock voltage and kappa. In the old
+   runs the ring's frequency held within 2e-5 in any window from 0.6 ns
+   after the first step and from 0.2 ns after a VCTRL step. The search now
+   bisects without running the end codes first, as the logic does, which
+   ends on the same last pair while the frequency falls with the code.
+   Each step is read over 0.8 ns after its settle (0.8 ns for the first
+   step, 0.2 ns after a step), and a window with fewer than three CLKOUT
+   edges is run again twice as long. The lock pair is centred where a gain
+   of 1.3 /V puts 6.0 GHz from the search's point, and is read over
+   1.2 ns, because 0.8 ns windows moved kappa by 0.5% (1.3488 against
+   1.3425 /V at tt). Five 1.6 ns runs and one 3.4 ns pair remain
+   (11.4 ns). At tt, ss, ff and ss_wire2x the bands stayed 9, 8, 9 and 8,
+   the lock voltage moved +0.01, -0.01, -0.01 and -0.01 mV, kappa 0.0000,
+   -0.0008, +0.0017 and +0.0039 /V, and the open-loop CPU fell from 86,
+   93, 112 and 80 s to 28, 26, 36 and 27 s.
+
+1.14 Timing run up to the first counted edge
+   The pump-off timing run simulated the whole 20 ns start-up and 1.5
+   reference periods more (26 ns, 89 s at tt) to read the FB edges, the
+   filter nodes' drift and PBIAS at the first counted REF edge. After the
+   first FB period the FB period settles within a picosecond (3980.94,
+   3980.87 and 3980.86 ps at tt, 3983.49, 3983.07 and 3983.05 ps at ss),
+   so the run now stops at 14 ns, after four FB edges, and the edges are
+   continued at the last period. The bench fails when the last two periods
+   differ by more than 2 ps. In the 26 ns runs of tt, ss and ff the
+   continued edge fell 0.01, 0.04 and 0.34 ps from the simulated one, and
+   the drift of each filter node read two FB periods earlier at the same
+   phase differed by at most 7.5 uV. PBIAS is now judged in the
+   closed-loop run at the first counted REF edge, with the same 1 mV
+   limit. There it reads as in the timing run (-0.286 against -0.285 mV at
+   tt, -0.014 against -0.012 mV at ss, -0.339 mV at ff in both), since the
+   clearing edge and the pump enable do not move it. FB stood 219.96,
+   221.14, 217.43 and 221.44 ps late at the first counted edge of tt, ss,
+   ff and ss_wire2x (219.96, 221.26, 217.75 and 221.54 ps before). The
+   timing run took 35, 31, 40 and 40 s of CPU against 89, 77, 89 and
+   57 s.
+
 2. Charge pump and bias
 -----------------------
 

@@ -51,7 +51,7 @@ class FakeOpenLoop(loop.OpenLoop):
         super().__init__("unused", "unused")
         self.law, self.calls = law, []
 
-    def frequencies(self, band, voltages):
+    def frequencies(self, band, voltages, window=loop.WINDOW):
         self.calls.append((band, list(voltages)))
         return [self.law(band, voltage) for voltage in voltages]
 
@@ -239,8 +239,7 @@ def test_band_search_nearer_band_above():
     opened = FakeOpenLoop(ring_law())
     band, measured = opened.band_search()
     assert band == 6
-    assert {6, 7} <= set(measured)
-    assert len(measured) <= 8
+    assert [call[0] for call in opened.calls] == [15, 7, 3, 5, 6]
     assert all(voltages == [loop.HOLD_VOLTAGE] for _, voltages in opened.calls)
     assert measured[6] == pytest.approx(9e9 / 1.48)
 
@@ -251,54 +250,78 @@ def test_band_search_nearer_band_below():
     band, measured = opened.band_search()
     assert band == 7
     assert {6, 7} <= set(measured)
+    assert len(opened.calls) == 5
+
+
+def test_band_search_picks_the_nearer_of_unequal_pairs_both_ways():
+    # the last pair is (6, 7) in both laws, with the nearer band swapped
+    above = FakeOpenLoop(ring_law(scale=6e9 * 1.48 * 1.001)).band_search()[0]
+    below = FakeOpenLoop(ring_law(scale=6e9 * 1.56 * 0.999)).band_search()[0]
+    assert (above, below) == (6, 7)
+
+
+@pytest.mark.parametrize("scale", [5.5e9, 6e9 * 1.0001, 6e9 * 2.5 * 1.1, 30e9])
+def test_band_search_agrees_with_a_search_from_the_ends(scale):
+    law = ring_law(scale=scale)
+    opened = FakeOpenLoop(law)
+    expected = loop.bench.band_search(lambda band: law(band, loop.HOLD_VOLTAGE), loop.TARGET_FREQUENCY,
+                                      loop.BANDS, 6)
+    assert opened.band_search()[0] == expected
+    assert len(opened.calls) <= 6
 
 
 def test_band_search_ends_of_the_range():
     band, measured = FakeOpenLoop(ring_law(scale=5.5e9)).band_search()
-    assert band == 0 and list(measured) == [0]
+    assert band == 0 and {0, 1} <= set(measured)
     band, measured = FakeOpenLoop(ring_law(scale=30e9)).band_search()
-    assert band == loop.BANDS - 1 and sorted(measured) == [0, loop.BANDS - 1]
+    assert band == loop.BANDS - 1 and {loop.BANDS - 2, loop.BANDS - 1} <= set(measured)
 
 
 def test_lock_voltage_known_answer():
-    opened = FakeOpenLoop(ring_law())
-    assert opened.lock_voltage(6) == pytest.approx(root(ring_law(), 6), abs=1e-9)
-    assert opened.calls[0][0] == 6
-    assert opened.calls[0][1] == pytest.approx([0.31, 0.35, 0.39])
-
-
-def test_lock_voltage_refines_a_curved_law():
-    law = ring_law(curve=6.0)
+    law = ring_law()
     opened = FakeOpenLoop(law)
-    coarse = loop.interpolate([0.31, 0.35, 0.39], [law(6, voltage) for voltage in (0.31, 0.35, 0.39)])
+    assert opened.lock_voltage(6, law(6, loop.HOLD_VOLTAGE)) == pytest.approx(root(law, 6), abs=1e-9)
+    assert len(opened.calls) == 1
+    band, voltages = opened.calls[0]
+    centre = loop.HOLD_VOLTAGE + math.log(6e9 / law(6, loop.HOLD_VOLTAGE)) / loop.GAIN_GUESS
+    assert band == 6
+    assert voltages == pytest.approx([centre - 0.002, centre + 0.002], abs=1e-12)
+    assert opened.kappa == pytest.approx(1.3, abs=1e-9)
+
+
+def test_lock_voltage_refines_a_gain_far_from_the_guess():
+    law = ring_law(gain=1.0, curve=3.0)
+    opened = FakeOpenLoop(law)
     answer = root(law, 6)
-    assert abs(coarse - answer) > 1e-3
-    assert opened.lock_voltage(6) == pytest.approx(answer, abs=2e-5)
-    assert len(opened.calls) >= 2
+    assert opened.lock_voltage(6, law(6, loop.HOLD_VOLTAGE)) == pytest.approx(answer, abs=2e-5)
+    assert len(opened.calls) == 2
+    assert abs(sum(opened.calls[0][1]) / 2 - answer) > loop.REFINE_STEP
+    assert abs(sum(opened.calls[1][1]) / 2 - answer) < loop.REFINE_STEP
+    assert opened.kappa == pytest.approx(1.0 + 6.0 * (answer - 0.35), abs=0.015)
 
 
 def test_lock_voltage_that_does_not_settle():
     class Wandering(FakeOpenLoop):
-        def frequencies(self, band, voltages):
+        def frequencies(self, band, voltages, window=loop.WINDOW):
             self.calls.append((band, list(voltages)))
-            if len(voltages) == 3:
-                return [5.5e9, 6.0e9, 6.5e9]
             # a flat slope pushes every estimate far from the last one
             return [5.9e9, 5.901e9]
 
+    opened = Wandering(ring_law())
     with pytest.raises(loop.BenchError, match="did not settle"):
-        Wandering(ring_law()).lock_voltage(3)
+        opened.lock_voltage(3, 5.9e9)
+    assert len(opened.calls) == loop.LOCK_PAIRS
 
 
 def test_lock_voltage_flat_band():
     with pytest.raises(loop.BenchError):
-        FakeOpenLoop(lambda band, voltage: 5e9).lock_voltage(3)
+        FakeOpenLoop(lambda band, voltage: 5e9).lock_voltage(3, 5e9)
 
 
 # ----------------------------------------------------------------------------
 # Open loop through a fake simulator
 # ----------------------------------------------------------------------------
-def fake_run(law, step=1e-12, broken=None):
+def fake_run(law, step=1e-12, broken=None, runs=None):
     """ngspice.run stand-in: a ring at law(band, VCTRL) that runs at half speed while it settles."""
     def run(text, folder, name):
         band = sum(1 << index for index in range(5)
@@ -306,12 +329,15 @@ def fake_run(law, step=1e-12, broken=None):
         times, voltages = pwl_points(text, "vforce")
         stop = float(re.search(r"^\.tran 1p (\S+)", text, re.M).group(1))
         data = re.search(r"^wrdata (\S+) ", text, re.M).group(1)
+        if runs is not None:
+            runs.append((band, times, voltages, stop))
 
         time = np.arange(0.0, stop + step / 2, step)
         vctrl = np.interp(time, times, voltages)
         frequency = np.array([law(band, voltage) for voltage in vctrl])
-        since_step = np.mod(time, loop.DWELL)
-        frequency[since_step < 0.6 * loop.SETTLE] *= 0.5
+        for index, start in enumerate(times[0::2]):
+            settle = loop.FIRST_SETTLE if index == 0 else loop.STEP_SETTLE
+            frequency[(time >= start) & (time < start + 0.6 * settle)] *= 0.5
         phase = 2 * math.pi * np.cumsum(frequency) * step
         clock = VDD / 2 + VDD / 2 * np.sin(phase)
         if broken == "flat":
@@ -336,21 +362,48 @@ def bench(tmp_path, monkeypatch):
 
 def test_open_loop_frequencies_per_step(bench, monkeypatch):
     law = ring_law()
-    monkeypatch.setattr(loop.ngspice, "run", fake_run(law))
+    runs = []
+    monkeypatch.setattr(loop.ngspice, "run", fake_run(law, runs=runs))
     opened = loop.OpenLoop(bench, "cells.spice")
     voltages = [0.31, 0.35, 0.39]
     measured = opened.frequencies(5, voltages)
     assert measured == pytest.approx([law(5, voltage) for voltage in voltages], rel=1e-4)
     assert (bench / "open01.dat").is_file()
+    _, times, levels, stop = runs[0]
+    first, step = loop.FIRST_SETTLE + loop.WINDOW, loop.STEP_SETTLE + loop.WINDOW
+    assert times[0::2] == pytest.approx([0.0, first, first + step], abs=1e-15)
+    assert list(levels[0::2]) == voltages and list(levels[1::2]) == voltages
+    assert stop == pytest.approx(first + 2 * step, abs=1e-15)
+
+
+def test_open_loop_slow_band_runs_again_with_longer_windows(bench, monkeypatch):
+    # 2.5 GHz gives two rising edges in a 0.8 ns window
+    law = lambda band, voltage: 2.5e9
+    runs = []
+    monkeypatch.setattr(loop.ngspice, "run", fake_run(law, runs=runs))
+    opened = loop.OpenLoop(bench, "cells.spice")
+    assert opened.frequencies(31, [0.35]) == pytest.approx([2.5e9], rel=1e-4)
+    assert [stop for *_, stop in runs] == pytest.approx([loop.FIRST_SETTLE + loop.WINDOW,
+                                                         loop.FIRST_SETTLE + 2 * loop.WINDOW], abs=1e-15)
+
+
+def test_open_loop_stopped_ring_fails(bench, monkeypatch):
+    monkeypatch.setattr(loop.ngspice, "run", fake_run(lambda band, voltage: 1e9))
+    with pytest.raises(loop.BenchError, match="fewer than 3"):
+        loop.OpenLoop(bench, "cells.spice").frequencies(31, [0.35])
 
 
 def test_open_loop_search_and_lock(bench, monkeypatch):
     law = ring_law()
-    monkeypatch.setattr(loop.ngspice, "run", fake_run(law))
+    runs = []
+    monkeypatch.setattr(loop.ngspice, "run", fake_run(law, runs=runs))
     opened = loop.OpenLoop(bench, "cells.spice")
-    band, _ = opened.band_search()
+    band, measured = opened.band_search()
     assert band == 6
-    assert opened.lock_voltage(band) == pytest.approx(root(law, 6), abs=1e-4)
+    assert opened.lock_voltage(band, measured[band]) == pytest.approx(root(law, 6), abs=1e-4)
+    assert opened.runs == 6
+    assert runs[-1][3] == pytest.approx(loop.FIRST_SETTLE + loop.STEP_SETTLE + 2 * loop.GAIN_WINDOW, abs=1e-15)
+    assert all(stop == pytest.approx(loop.FIRST_SETTLE + loop.WINDOW, abs=1e-15) for *_, stop in runs[:-1])
 
 
 def test_open_loop_runs_start_from_the_presets(bench, monkeypatch):
@@ -368,10 +421,10 @@ def test_open_loop_runs_start_from_the_presets(bench, monkeypatch):
     assert ".ic" not in decks[1]
 
 
-@pytest.mark.parametrize("broken", ["flat", "column"])
-def test_open_loop_bad_output(bench, monkeypatch, broken):
+@pytest.mark.parametrize("broken, error", [("flat", loop.BenchError), ("column", measure.MeasureError)])
+def test_open_loop_bad_output(bench, monkeypatch, broken, error):
     monkeypatch.setattr(loop.ngspice, "run", fake_run(ring_law(), broken=broken))
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(error):
         loop.OpenLoop(bench, "cells.spice").frequencies(5, [0.35])
 
 
@@ -433,6 +486,45 @@ def test_closed_loop_presets_both_filter_nodes(fake_ngspice):
         assert set(levels) == {"vctrl", NODE}
         shift = 0 if name == "timing" else 0.5e-3
         assert all(float(value) == pytest.approx(LOCK * 1.01 + shift, abs=2e-6) for value in levels.values())
+
+
+def test_closed_loop_places_ref_from_the_continued_feedback(fake_ngspice):
+    # FB every 4 ns from 1.3 ns: the timing run sees 1.3 to 13.3 ns, 21.3 ns is the first counted edge
+    fake_ngspice()
+    folder = Path(os.environ["FAKE_LOOP_CASE"]).parent / "runs"
+    text = (folder / "closed.sp").read_text()
+    times, levels = pwl_points(text, "vref")
+    rises = [time for time, level, after in zip(times, levels, levels[1:]) if level == 0 and after > 0]
+    late = loop.REFERENCE_PERIOD / 18
+    assert rises[1] == pytest.approx(17.3e-9 + loop.CLEARING_DELAY, abs=1e-14)
+    assert rises[2] == pytest.approx(21.3e-9 - late - 15e-12 - loop.EDGE / 2, abs=1e-14)
+    assert "2.030000e-08" in re.search(r"^vpin_pumpen .*$", text, re.M).group(0)
+    assert float(re.search(r"^\.tran 1p (\S+)", (folder / "timing.sp").read_text(), re.M).group(1)) \
+        == pytest.approx(loop.TIMING_STOP)
+
+
+def test_feedback_edges_continue_at_the_last_period():
+    measured = [0.0015e-9, 0.9143e-9, 4.8964e-9, 8.8773e-9, 12.8582e-9]
+    edges, known = loop.feedback_edges(measured)
+    assert known == 4
+    assert edges[:4] == pytest.approx(measured[1:], abs=1e-18)
+    assert edges[4:] == pytest.approx([16.8391e-9, 20.8200e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("shift", [3e-12, -3e-12])
+def test_feedback_edges_unsettled_period_fails(shift):
+    measured = [0.9e-9, 4.9e-9, 8.9e-9, 12.9e-9 + shift]
+    with pytest.raises(loop.BenchError, match="FB period moved"):
+        loop.feedback_edges(measured)
+    edges, _ = loop.feedback_edges([0.9e-9, 4.9e-9, 8.9e-9, 12.9e-9 + shift / 2])
+    assert edges[-1] >= loop.START_UP
+
+
+def test_feedback_edges_too_few():
+    with pytest.raises(loop.BenchError, match="need 4"):
+        loop.feedback_edges([0.2e-9, 0.9e-9, 4.9e-9, 8.9e-9])
+    with pytest.raises(loop.BenchError):
+        loop.feedback_edges([])
 
 
 @pytest.mark.parametrize("feedback", ["double", "glitch"])
