@@ -167,6 +167,47 @@ named in each entry.
    timing run took 35, 31, 40 and 40 s of CPU against 89, 77, 89 and
    57 s.
 
+1.15 Time-step bound of 2.5 and 3 ps (not kept)
+   The closed-loop run at 2 ps has 107,065 time points in 212.9 ns at tt,
+   so the bound sets them, and 2.5 and 3 ps give 85,776 and 71,618. Over
+   the first 12 ns of the tt timing deck, 2, 2.5 and 3 ps took 22,091,
+   18,758 and 16,107 Newton iterations and 32.9, 28.0 and 23.4 s. The
+   closed deck of ss alone at 2.5 ps, placed from a 2 ps timing run, had
+   FB 4.6 ps later at the first counted edge and locked at cycle 38,
+   because the ring runs slower at the coarser bound, so every run of the
+   bench must share it. With the whole bench at 2.5 ps, tt gave lock 31,
+   static error 4.762 ps (+0.161), model error 1.65% and lock VCTRL
+   0.35982 V, ss gave lock 39, 15.511 ps (+0.035), 2.14% and 0.35828 V,
+   and ff stopped at 20.60 ns on "timestep too small" at
+   xcore.xrefbuf.mid. At 3 ps tt gave 31, 4.938 ps (+0.337), 1.68% and
+   0.36000 V, ss gave 39, 15.463 ps (-0.013), 2.29% and 0.35854 V, and ff
+   stopped at 24.73 ns at the same node. Both ss runs read the lock pair
+   over 0.8 ns. With trap
+   damping (xmu 0.4) the ff closed deck ran through 28 ns at 2.5 ps but
+   stopped at 20.60 ns at 3 ps, and the whole ff bench at 2.5 ps stopped
+   at 20.78 ns. Every stop fell in the first two counted cycles, at the
+   node that the reference buffer's first inverter drives, so any of the
+   48 cycles at any corner may hold one, and the loop stays at 2 ps. Its
+   closed run took 525 to 714 s at tt in these runs, as the machine was
+   more or less loaded, against 481 s at 2.5 ps and 385 s at 3 ps.
+
+1.16 Shorter start-up from more presets (not kept)
+   Under uic the BSIM-CMG devices' internal drain nodes start at 0 V. The
+   MOS capacitor on PBIAS in cp (source and drain on VDD) then throws
+   PBIAS from 0.433 V to 1.037 V within 0.5 ps at tt, and VREP, PCAS and
+   the bias's NA move as far, so PBIAS is back within 1 mV only after
+   11.5 ns at tt and 16 ns at ss. .ic cannot reach those nodes (ngspice
+   answers "IC on non-existent node" for n.xcore.xbias.n1#di and every
+   other), so no uic preset removes the kick. The FB edge after 16.9 ns
+   would leave PBIAS 0.86 mV off at ss against 0.01 mV now, so the
+   start-up stays 20 ns. A 12 ns timing deck at tt started without uic,
+   from an operating point with the 189 nodes of the core outside the
+   V-to-I held at their presets or at 0 V, kept PBIAS within 0.11 mV of
+   its operating point throughout and VCTRL within 0.08 mV, with FB
+   edges from 0.59 ns. It would put the first counted edge near 12.5 ns
+   instead of 20.8 ns (about 4% of the closed-loop run), but no loop was
+   run from it.
+
 2. Charge pump and bias
 -----------------------
 
