@@ -125,6 +125,89 @@ named in each entry.
    not the cause. The open-loop runs now start from the bias and pump
    nodes at their operating point at 0.35 V, as the closed-loop run does.
 
+1.13 Open-loop runs longer than their figures need
+   The open-loop runs took 86 s of ngspice CPU at tt and 93 s at ss (30 ns
+   of simulated time): seven 2.5 ns runs of the band search, which ran
+   codes 0 and 31 before the bisection, a 7.5 ns run at 0.31, 0.35 and
+   0.39 V, whose 0.35 V point repeated the search's own, and one or two
+   5 ns pairs. They serve the band, the lock voltage and kappa. In the old
+   runs the ring's frequency held within 2e-5 in any window from 0.6 ns
+   after the first step and from 0.2 ns after a VCTRL step. The search now
+   bisects without running the end codes first, as the logic does, which
+   ends on the same last pair while the frequency falls with the code.
+   Each step is read over 0.8 ns after its settle (0.8 ns for the first
+   step, 0.2 ns after a step), and a window with fewer than three CLKOUT
+   edges is run again twice as long. The lock pair is centred where a gain
+   of 1.3 /V puts 6.0 GHz from the search's point, and is read over
+   1.2 ns, because 0.8 ns windows moved kappa by 0.5% (1.3488 against
+   1.3425 /V at tt). Five 1.6 ns runs and one 3.4 ns pair remain
+   (11.4 ns). At tt, ss, ff and ss_wire2x the bands stayed 9, 8, 9 and 8,
+   the lock voltage moved +0.01, -0.01, -0.01 and -0.01 mV, kappa 0.0000,
+   -0.0008, +0.0017 and +0.0039 /V, and the open-loop CPU fell from 86,
+   93, 112 and 80 s to 28, 26, 36 and 27 s.
+
+1.14 Timing run up to the first counted edge
+   The pump-off timing run simulated the whole 20 ns start-up and 1.5
+   reference periods more (26 ns, 89 s at tt) to read the FB edges, the
+   filter nodes' drift and PBIAS at the first counted REF edge. After the
+   first FB period the FB period settles within a picosecond (3980.94,
+   3980.87 and 3980.86 ps at tt, 3983.49, 3983.07 and 3983.05 ps at ss),
+   so the run now stops at 14 ns, after four FB edges, and the edges are
+   continued at the last period. The bench fails when the last two periods
+   differ by more than 2 ps. In the 26 ns runs of tt, ss and ff the
+   continued edge fell 0.01, 0.04 and 0.34 ps from the simulated one, and
+   the drift of each filter node read two FB periods earlier at the same
+   phase differed by at most 7.5 uV. PBIAS is now judged in the
+   closed-loop run at the first counted REF edge, with the same 1 mV
+   limit. There it reads as in the timing run (-0.286 against -0.285 mV at
+   tt, -0.014 against -0.012 mV at ss, -0.339 mV at ff in both), since the
+   clearing edge and the pump enable do not move it. FB stood 219.96,
+   221.14, 217.43 and 221.44 ps late at the first counted edge of tt, ss,
+   ff and ss_wire2x (219.96, 221.26, 217.75 and 221.54 ps before). The
+   timing run took 35, 31, 40 and 40 s of CPU against 89, 77, 89 and
+   57 s.
+
+1.15 Time-step bound of 2.5 and 3 ps (not kept)
+   The closed-loop run at 2 ps has 107,065 time points in 212.9 ns at tt,
+   so the bound sets them, and 2.5 and 3 ps give 85,776 and 71,618. Over
+   the first 12 ns of the tt timing deck, 2, 2.5 and 3 ps took 22,091,
+   18,758 and 16,107 Newton iterations and 32.9, 28.0 and 23.4 s. The
+   closed deck of ss alone at 2.5 ps, placed from a 2 ps timing run, had
+   FB 4.6 ps later at the first counted edge and locked at cycle 38,
+   because the ring runs slower at the coarser bound, so every run of the
+   bench must share it. With the whole bench at 2.5 ps, tt gave lock 31,
+   static error 4.762 ps (+0.161), model error 1.65% and lock VCTRL
+   0.35982 V, ss gave lock 39, 15.511 ps (+0.035), 2.14% and 0.35828 V,
+   and ff stopped at 20.60 ns on "timestep too small" at
+   xcore.xrefbuf.mid. At 3 ps tt gave 31, 4.938 ps (+0.337), 1.68% and
+   0.36000 V, ss gave 39, 15.463 ps (-0.013), 2.29% and 0.35854 V, and ff
+   stopped at 24.73 ns at the same node. Both ss runs read the lock pair
+   over 0.8 ns. With trap
+   damping (xmu 0.4) the ff closed deck ran through 28 ns at 2.5 ps but
+   stopped at 20.60 ns at 3 ps, and the whole ff bench at 2.5 ps stopped
+   at 20.78 ns. Every stop fell in the first two counted cycles, at the
+   node that the reference buffer's first inverter drives, so any of the
+   48 cycles at any corner may hold one, and the loop stays at 2 ps. Its
+   closed run took 525 to 714 s at tt in these runs, as the machine was
+   more or less loaded, against 481 s at 2.5 ps and 385 s at 3 ps.
+
+1.16 Shorter start-up from more presets (not kept)
+   Under uic the BSIM-CMG devices' internal drain nodes start at 0 V. The
+   MOS capacitor on PBIAS in cp (source and drain on VDD) then throws
+   PBIAS from 0.433 V to 1.037 V within 0.5 ps at tt, and VREP, PCAS and
+   the bias's NA move as far, so PBIAS is back within 1 mV only after
+   11.5 ns at tt and 16 ns at ss. .ic cannot reach those nodes (ngspice
+   answers "IC on non-existent node" for n.xcore.xbias.n1#di and every
+   other), so no uic preset removes the kick. The FB edge after 16.9 ns
+   would leave PBIAS 0.86 mV off at ss against 0.01 mV now, so the
+   start-up stays 20 ns. A 12 ns timing deck at tt started without uic,
+   from an operating point with the 189 nodes of the core outside the
+   V-to-I held at their presets or at 0 V, kept PBIAS within 0.11 mV of
+   its operating point throughout and VCTRL within 0.08 mV, with FB
+   edges from 0.59 ns. It would put the first counted edge near 12.5 ns
+   instead of 20.8 ns (about 4% of the closed-loop run), but no loop was
+   run from it.
+
 2. Charge pump and bias
 -----------------------
 
