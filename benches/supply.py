@@ -3,15 +3,17 @@
 # ============================================================================
 """Output jitter for a 10 mV peak-to-peak, 50 MHz ripple on VDD, at N = 24.
 
-Two transients carry the ripple, a sine with zero phase at t = 0:
+Two transients carry the ripple, a sine starting from zero:
 
 - The oscillator run holds bias, v2i, ring, tap buffers, output buffer,
   prescaler and divider with their loads, all on the rippled supply, at the
   kept band. VCTRL sits on the lpf cell with both filter nodes preset to the
   lock voltage, so the filter holds it as in the chip and no other source
-  drives it. The ring's frequency modulation comes from the P1 edges, the
-  output buffer's delay from P1 to CLKOUT, and the feedback chain's delay
-  from P2 to FBCLK.
+  drives it. The supply first sits STATIC_STEP below nominal and then
+  STATIC_STEP above it, which gives the static pushing, and the ripple
+  starts where it returns to nominal. The ring's frequency modulation comes
+  from the P1 edges, the output buffer's delay from P1 to CLKOUT, and the
+  feedback chain's delay from P2 to FBCLK.
 - The pump run holds the spur bench's circuit (refbuf, pfd, arbiter, cp,
   lpf, v2i, bias) on the rippled supply, with FB placed so that the net
   charge per reference cycle is within BALANCED of zero. Its figures are
@@ -68,20 +70,23 @@ RIPPLE_PERIOD = 1 / RIPPLE_FREQUENCY
 RIPPLE_PP = 10e-3
 STATIC_STEP = 5e-3
 
-# The V-to-I's gate charge moves VCTRL at the uic start, and VCTRL then
-# relaxes through R1 and C2 (3.6 ns at ss), so the ring settles for 12 ns.
-RING_SETTLE = 12e-9
+# The uic start kicks VCTRL by 0.7 to 0.8 mV, which relaxes through R1 and
+# C2 (3.6 ns at ss), so the ring settles for 6 ns before the low step is read.
+RING_SETTLE = 6e-9
+STEP_SETTLE = 1e-9              # after the step, which settles within 0.2 ns
+STEP_MEASURE = 1e-9
+RIPPLE_SETTLE = 1e-9            # after the ripple starts
 RING_PERIODS = 2                # whole ripple periods measured
 RING_TAIL = 0.5e-9              # edges just past the window
-RING_STEP = 2e-12
+# A 3 ps bound reads the pushing at ff 0.006 GHz/V under a 2 ps bound and
+# 0.014 GHz/V under a 1 ps bound.
+RING_STEP = 3e-12
 RING_OPTIONS = "method=trap"
-STEP_SETTLE = 2e-9              # after the step, which settles within 0.2 ns
-STEP_MEASURE = 2e-9
 LONGEST_DELAY = 0.9 / TARGET    # a stage's delay stays under one ring period
 STEADY = 0.02                   # spread of the ring's tone over the ripple periods
 
 PUMP_SETTLE_CYCLES = 5          # cycles left out while the pump's nodes settle
-PUMP_PERIODS = 2
+PUMP_PERIODS = 1
 PUMP_RUNS = 2
 BALANCED = 0.05e-15             # net charge per cycle, 0.5 ps of UP at 100 uA
 
@@ -99,10 +104,14 @@ def rippled_supply():
     return f"vdd vdd 0 sin({{vdd}} {RIPPLE_PP / 2:.6e} {RIPPLE_FREQUENCY:.6e} 0 0 0)"
 
 
-def stepped_supply(low_until):
-    """VDD STATIC_STEP below nominal until low_until, then STATIC_STEP above it."""
-    return (f"vdd vdd 0 pwl(0 '{{vdd}}-{STATIC_STEP}' {low_until:.6e} '{{vdd}}-{STATIC_STEP}' "
-            f"{low_until + blocks.EDGE:.6e} '{{vdd}}+{STATIC_STEP}')")
+def stepped_supply(low_until, onset):
+    """VDD STATIC_STEP below nominal until low_until, STATIC_STEP above it until onset,
+    then nominal with the ripple starting from zero."""
+    low, high = -STATIC_STEP, STATIC_STEP
+    steps = " ".join(f"{time:.6e} {level:.6e}" for time, level in (
+        (0, low), (low_until, low), (low_until + blocks.EDGE, high), (onset, high), (onset + blocks.EDGE, 0)))
+    return (f"vstep vdd rippled pwl({steps})\n"
+            f"vdd rippled 0 sin({{vdd}} {RIPPLE_PP / 2:.6e} {RIPPLE_FREQUENCY:.6e} {onset:.6e} 0 0)")
 
 
 def rail_pins(levels):
@@ -185,25 +194,26 @@ cw13 fbclk    0 {{wire_cap}}
 {control(RING_TRACES, RING_STEP, stop, RING_STEP, name)}"""
 
 
-def edges(table, trace, edge, vdd, rippled=True):
-    """Crossings of half the supply, rippled or quiet."""
+def edges(table, trace, edge, vdd, rippled=True, onset=0.0):
+    """Crossings of half the supply, quiet or rippled from onset on."""
     time = table["time"]
     half = 0.5 * vdd
     if rippled:
-        half = half + 0.25 * RIPPLE_PP * np.sin(2 * math.pi * RIPPLE_FREQUENCY * time)
+        phase = 2 * math.pi * RIPPLE_FREQUENCY * np.maximum(time - onset, 0.0)
+        half = half + 0.25 * RIPPLE_PP * np.sin(phase)
     return measure.crossings(time, table[trace] - half, 0.0, edge)
 
 
-def chain_delays(table, vdd, start):
+def chain_delays(table, vdd, start, onset=0.0):
     """(FBCLK edges from start, delay from the P2 edge behind each) through tapbuf, tspc4, div456.
 
     Each stage is traced back to the last rising edge of its input before
     its own edge, which holds while its delay is under its input's period.
     """
-    taps = edges(table, "v(p2)", "rise", vdd)
-    prescaled = edges(table, "v(prescale)", "rise", vdd)
-    quarters = edges(table, "v(quarter)", "rise", vdd)
-    divided = edges(table, "v(fbclk)", "rise", vdd)
+    taps = edges(table, "v(p2)", "rise", vdd, onset=onset)
+    prescaled = edges(table, "v(prescale)", "rise", vdd, onset=onset)
+    quarters = edges(table, "v(quarter)", "rise", vdd, onset=onset)
+    divided = edges(table, "v(fbclk)", "rise", vdd, onset=onset)
     divided = divided[divided >= start]
     sources = divided
     for inputs, longest in ((quarters, 4 / TARGET), (prescaled, 1 / TARGET), (taps, 1 / TARGET)):
@@ -219,19 +229,34 @@ class Oscillator:
     chain: complex              # tone of the feedback chain's delay, s
     control: complex            # tone of VCTRL, V
     mean: float                 # mean frequency over the window
+    static: tuple               # frequencies STATIC_STEP below and above nominal
+
+
+def oscillator_plan():
+    """(end of the low step, ripple onset, start and stop of the ripple window)."""
+    low_until = RING_SETTLE + STEP_MEASURE
+    onset = low_until + STEP_SETTLE + STEP_MEASURE
+    start = onset + RIPPLE_SETTLE
+    return low_until, onset, start, start + RING_PERIODS * RIPPLE_PERIOD
 
 
 def oscillator_ripple(folder, vdd, band, lock):
-    start = RING_SETTLE
-    stop = start + RING_PERIODS * RIPPLE_PERIOD
-    deck = oscillator_deck(band, lock, rippled_supply(), stop + RING_TAIL, "oscillator")
+    low_until, onset, start, stop = oscillator_plan()
+    deck = oscillator_deck(band, lock, stepped_supply(low_until, onset), stop + RING_TAIL, "oscillator")
     table = sampled_run(deck, folder, "oscillator", RING_TRACES)
 
+    # static steps
+    static = tuple(measure.frequency(table["time"], table["v(p1)"], vdd / 2, end - STEP_MEASURE, end)
+                   for end in (low_until, onset))
+
     # ring frequency, whole window and each ripple period
-    rises = edges(table, "v(p1)", "rise", vdd)
-    modulation = ripple.frequency_modulation(rises, RIPPLE_FREQUENCY, start, stop)
-    each = [ripple.frequency_modulation(rises, RIPPLE_FREQUENCY, start + index * RIPPLE_PERIOD,
-                                        start + (index + 1) * RIPPLE_PERIOD)
+    def referred(value):
+        return ripple.referred(value, RIPPLE_FREQUENCY, onset)
+
+    rises = edges(table, "v(p1)", "rise", vdd, onset=onset)
+    modulation = referred(ripple.frequency_modulation(rises, RIPPLE_FREQUENCY, start, stop))
+    each = [referred(ripple.frequency_modulation(rises, RIPPLE_FREQUENCY, start + index * RIPPLE_PERIOD,
+                                                 start + (index + 1) * RIPPLE_PERIOD))
             for index in range(RING_PERIODS)]
     inside = rises[(rises >= start) & (rises <= stop)]
     mean = (inside.size - 1) / (inside[-1] - inside[0])
@@ -244,32 +269,21 @@ def oscillator_ripple(folder, vdd, band, lock):
                          "the oscillator has not settled")
 
     # output buffer, where CLKOUT rises after P1 falls
-    falls = edges(table, "v(p1)", "fall", vdd)
-    outputs = edges(table, "v(clkout)", "rise", vdd)
+    falls = edges(table, "v(p1)", "fall", vdd, onset=onset)
+    outputs = edges(table, "v(clkout)", "rise", vdd, onset=onset)
     times, delay = ripple.delays(falls, outputs[outputs >= start], LONGEST_DELAY)
-    output = ripple.tone(times, delay, RIPPLE_FREQUENCY, start, stop)
+    output = referred(ripple.tone(times, delay, RIPPLE_FREQUENCY, start, stop))
     log(f"output buffer delay {np.mean(delay) * 1e12:.2f} ps, tone {abs(output) * 1e15:.2f} fs")
 
     # feedback chain
-    times, delay = chain_delays(table, vdd, start)
-    chain = ripple.tone(times, delay, RIPPLE_FREQUENCY, start, stop)
+    times, delay = chain_delays(table, vdd, start, onset)
+    chain = referred(ripple.tone(times, delay, RIPPLE_FREQUENCY, start, stop))
     log(f"feedback chain delay {np.mean(delay) * 1e12:.2f} ps over {times.size} FBCLK edges, "
         f"tone {abs(chain) * 1e15:.2f} fs")
 
-    control_voltage = ripple.tone(table["time"], table["v(vctrl)"], RIPPLE_FREQUENCY, start, stop)
+    control_voltage = referred(ripple.tone(table["time"], table["v(vctrl)"], RIPPLE_FREQUENCY, start, stop))
     log(f"VCTRL tone {abs(control_voltage) * 1e6:.3f} uV")
-    return Oscillator(modulation, output, chain, control_voltage, mean)
-
-
-def static_pushing(folder, vdd, band, lock):
-    """(Pushing in Hz/V, both frequencies) from VDD STATIC_STEP below and then above nominal."""
-    low_until = RING_SETTLE + STEP_MEASURE
-    stop = low_until + STEP_SETTLE + STEP_MEASURE
-    deck = oscillator_deck(band, lock, stepped_supply(low_until), stop, "static")
-    table = sampled_run(deck, folder, "static", RING_TRACES)
-    frequencies = [measure.frequency(table["time"], table["v(p1)"], vdd / 2, end - STEP_MEASURE, end)
-                   for end in (low_until, stop)]
-    return (frequencies[1] - frequencies[0]) / (2 * STATIC_STEP), frequencies
+    return Oscillator(modulation, output, chain, control_voltage, mean, static)
 
 
 # ----------------------------------------------------------------------------
@@ -383,12 +397,11 @@ def output_terms(oscillator, pump, loop):
     }
 
 
-def figures(folder, vdd, loop, band, static=True):
+def figures(folder, vdd, loop, band):
     """Supply pushing and jitter figures of the corner, by name without a bench prefix.
 
     loop is the model.Loop at N = 24 from the corner's block runs, band the
-    kept band at 6.0 GHz. The runs go in a subfolder of folder. static adds
-    the pushing from static supply steps, about 12 s of ngspice CPU.
+    kept band at 6.0 GHz. The runs go in a subfolder of folder.
     """
     if loop.n != RATIO:
         raise BenchError(f"the loop is at N = {loop.n}, not {RATIO}")
@@ -404,14 +417,11 @@ def figures(folder, vdd, loop, band, static=True):
     result["ring_pushing_phase_deg"] = math.degrees(np.angle(pushing))
     result["ring_mean_ghz"] = oscillator.mean / 1e9
     result["vctrl_ripple_uv"] = abs(oscillator.control) * 1e6
+    low, high = oscillator.static
+    log(f"static steps: {low / 1e9:.5f} GHz at {vdd - STATIC_STEP:.3f} V, "
+        f"{high / 1e9:.5f} GHz at {vdd + STATIC_STEP:.3f} V")
+    result["ring_static_pushing_ghz_per_v"] = (high - low) / (2 * STATIC_STEP) / 1e9
     result["supply_oscillator_cpu_s"] = cpu_seconds() - before
-    if static:
-        mark = cpu_seconds()
-        slope, levels = static_pushing(folder, vdd, band, loop.vctrl_lock)
-        log(f"static steps: {levels[0] / 1e9:.5f} GHz at {vdd - STATIC_STEP:.3f} V, "
-            f"{levels[1] / 1e9:.5f} GHz at {vdd + STATIC_STEP:.3f} V")
-        result["ring_static_pushing_ghz_per_v"] = slope / 1e9
-        result["supply_static_cpu_s"] = cpu_seconds() - mark
 
     # pump
     mark = cpu_seconds()

@@ -4,9 +4,9 @@
 """Arithmetic of the supply-jitter figures.
 
 A tone is returned as its complex amplitude c, so that the waveform holds
-Re(c exp(j w t)). Every bench that uses these functions drives its ripple
-as a sine with zero phase at t = 0, so that tones from different runs share
-one reference: a ripple a*sin(w t) is the tone -j*a.
+Re(c exp(j w t)). Tones from different runs share one reference, a ripple
+a*sin(w t) starting from zero at t = 0, which is the tone -j*a. A run whose
+ripple starts later refers its tones to that one (referred).
 """
 from __future__ import annotations
 
@@ -24,6 +24,7 @@ __all__ = [
     "error_transfer",
     "frequency_modulation",
     "period_frequencies",
+    "referred",
     "ripple_tone",
     "signed_magnitude",
     "time_deviation",
@@ -116,6 +117,17 @@ def tone(times, values, frequency, start, stop, drift=True):
     if rank < len(columns):
         raise RippleError("the samples do not determine the tone")
     return complex(solution[-2], -solution[-1])
+
+
+def referred(value, frequency, onset):
+    """Tone of a response to a ripple that starts from zero at onset, referred to one
+    that starts from zero at t = 0."""
+    omega = 2 * math.pi * _positive(frequency, "the frequency")
+    onset = _number(onset, "the onset")
+    value = complex(value)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise RippleError(f"the tone {value!r} is not finite")
+    return value * complex(math.cos(omega * onset), math.sin(omega * onset))
 
 
 def ripple_tone(peak_to_peak):

@@ -63,6 +63,21 @@ def test_ripple_tone_is_the_sine_at_zero_phase():
     assert ripple.tone(times, values, RIPPLE, 0, 40e-9) == pytest.approx(ripple.ripple_tone(10e-3), abs=1e-9)
 
 
+@pytest.mark.parametrize("onset", [5e-9, 13e-9])
+def test_late_ripple_is_referred_to_one_from_zero(onset):
+    times = np.linspace(0, 80e-9, 1601)
+    late = 0.7 + 5e-3 * np.sin(OMEGA * (times - onset))
+    found = ripple.tone(times, late, RIPPLE, 40e-9, 80e-9)
+    assert abs(found - ripple.ripple_tone(10e-3)) > 1e-3
+    assert ripple.referred(found, RIPPLE, onset) == pytest.approx(ripple.ripple_tone(10e-3), abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(float("nan"), RIPPLE, 5e-9), (1j, 0.0, 5e-9), (1j, RIPPLE, "late")])
+def test_referred_rejects_garbled_input(arguments):
+    with pytest.raises(ripple.RippleError):
+        ripple.referred(*arguments)
+
+
 def test_tone_rejects_a_partial_period():
     times = np.linspace(0, 40e-9, 801)
     with pytest.raises(ripple.RippleError, match="whole number"):

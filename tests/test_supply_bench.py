@@ -73,6 +73,38 @@ def test_edges_follow_the_rippled_half_supply():
     assert np.max(np.abs(quiet - found)) > 10e-12
 
 
+def test_edges_follow_a_ripple_from_its_onset():
+    time = np.linspace(0, 30e-9, 300001)
+    onset = 10.5e-9
+    rippled = np.where(time >= onset, np.sin(2 * math.pi * bench.RIPPLE_FREQUENCY * (time - onset)), 0.0)
+    level = 0.5 * VDD + 0.25 * bench.RIPPLE_PP * rippled
+    signal = level + 0.01 * np.sin(2 * math.pi * 1e9 * time)
+    found = bench.edges({"time": time, "v(x)": signal}, "v(x)", "rise", VDD, onset=onset)
+    assert np.allclose(found, np.arange(1, 30) * 1e-9, atol=1e-15)
+    from_zero = bench.edges({"time": time, "v(x)": signal}, "v(x)", "rise", VDD)
+    assert np.max(np.abs(from_zero - found)) > 10e-12
+
+
+def test_supply_steps_low_then_high_then_ripples():
+    text = bench.stepped_supply(14e-9, 18e-9)
+    step, rippled = text.splitlines()
+    assert step.startswith("vstep vdd rippled pwl(") and rippled.startswith("vdd rippled 0 sin(")
+    points = [float(value) for value in step[step.index("(") + 1:step.index(")")].split()]
+    times, levels = np.array(points[0::2]), np.array(points[1::2])
+    assert np.interp([1e-9, 13.9e-9, 14.1e-9, 17.9e-9, 18.1e-9], times, levels) == pytest.approx(
+        [-bench.STATIC_STEP, -bench.STATIC_STEP, bench.STATIC_STEP, bench.STATIC_STEP, 0.0])
+    fields = rippled[rippled.index("(") + 1:rippled.index(")")].split()
+    assert [float(value) for value in fields[1:4]] == pytest.approx(
+        [bench.RIPPLE_PP / 2, bench.RIPPLE_FREQUENCY, 18e-9])
+
+
+def test_oscillator_plan_measures_whole_ripple_periods_after_the_steps():
+    low_until, onset, start, stop = bench.oscillator_plan()
+    assert bench.STEP_MEASURE <= low_until < onset <= start < stop
+    assert onset - low_until == pytest.approx(bench.STEP_SETTLE + bench.STEP_MEASURE)
+    assert (stop - start) * bench.RIPPLE_FREQUENCY == pytest.approx(bench.RING_PERIODS)
+
+
 def test_high_pins_ride_on_the_rail():
     text = bench.rail_pins({"holdb": 1, "pdn": 0})
     assert text.splitlines() == ["rpin_holdb vdd holdb 1k", "rpin_pdn 0 pdn 1k"]
@@ -82,7 +114,8 @@ def test_high_pins_ride_on_the_rail():
 # Terms at the output
 # ----------------------------------------------------------------------------
 def test_terms_through_a_stiff_loop():
-    oscillator = bench.Oscillator(modulation=0j, output=1e-12, chain=2e-12, control=0j, mean=6e9)
+    oscillator = bench.Oscillator(modulation=0j, output=1e-12, chain=2e-12, control=0j, mean=6e9,
+                                  static=(6e9, 6e9))
     pump = bench.PumpRun(lead=0.0, mean=0.0, charge=1e-15, reference=3e-12)
     terms = bench.output_terms(oscillator, pump, loop(1e16))
     assert terms["pump"] == pytest.approx(-10e-12, rel=0.05)
@@ -94,7 +127,8 @@ def test_terms_through_a_stiff_loop():
 
 def test_ring_term_through_a_weak_loop_is_its_open_loop_lateness():
     modulation = -0.5j * 13e6
-    oscillator = bench.Oscillator(modulation=modulation, output=0j, chain=0j, control=0j, mean=6e9)
+    oscillator = bench.Oscillator(modulation=modulation, output=0j, chain=0j, control=0j, mean=6e9,
+                                  static=(6e9, 6e9))
     pump = bench.PumpRun(lead=0.0, mean=0.0, charge=0j, reference=0j)
     terms = bench.output_terms(oscillator, pump, loop(1e3))
     assert 2 * abs(terms["ring"]) == pytest.approx(6.5e6 / (math.pi * 50e6 * 6e9), rel=1e-3)
@@ -141,11 +175,21 @@ def test_runs_stop_at_their_count(monkeypatch):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+@pytest.mark.parametrize("static, pushing", [((5.987e9, 6.013e9), 2.6), ((6.013e9, 5.987e9), -2.6)])
+def test_static_pushing_is_the_high_step_less_the_low(monkeypatch, tmp_path, static, pushing):
+    oscillator = bench.Oscillator(modulation=-13e6j, output=0j, chain=0j, control=0j, mean=6e9, static=static)
+    pump = bench.PumpRun(lead=0.0, mean=0.0, charge=0j, reference=0j)
+    monkeypatch.setattr(bench, "oscillator_ripple", lambda *args: oscillator)
+    monkeypatch.setattr(bench, "pump_balance", lambda *args: (pump, [pump]))
+    found = bench.figures(tmp_path, VDD, loop(1.3 * 6e9), 8)
+    assert found["ring_static_pushing_ghz_per_v"] == pytest.approx(pushing)
+
+
 def test_figures_carry_the_rows_and_add_the_terms(monkeypatch, tmp_path):
-    oscillator = bench.Oscillator(modulation=-13e6j, output=0.4e-12, chain=0.5e-12, control=1e-6, mean=6e9)
+    oscillator = bench.Oscillator(modulation=-13e6j, output=0.4e-12, chain=0.5e-12, control=1e-6, mean=6e9,
+                                  static=(5.987e9, 6.013e9))
     pump = bench.PumpRun(lead=0.3e-12, mean=0.01e-15, charge=0.01e-15, reference=0.02e-12)
     monkeypatch.setattr(bench, "oscillator_ripple", lambda *args: oscillator)
-    monkeypatch.setattr(bench, "static_pushing", lambda *args: (2.6e9, [5.987e9, 6.013e9]))
     monkeypatch.setattr(bench, "pump_balance", lambda *args: (pump, [pump]))
     case = loop(1.3 * 6e9)
     found = bench.figures(tmp_path, VDD, case, 8)
