@@ -21,8 +21,9 @@ Sources and methods:
 - Ring. Charge kicks at stage 1's output P1 and at its two starving nodes,
   one transient of 24 kicks for each node kind, give the impulse
   sensitivity function. Each kick's shift is read from the later edges of
-  all three taps against a kick-free transient. Two kick sizes at one
-  phase must agree, and the cycle's mean sensitivity must predict the
+  all three taps against the edges of a kick-free transient, continued
+  from its settled cycles as periodic trains. Two kick sizes at one phase
+  of P1 must agree, and the cycle's mean sensitivity must predict the
   frequency change of a steady current into P1. Every ring node is then held at its voltage in the
   kick-free transient at 48 points over a cycle, and .noise there gives
   each device's white and flicker noise (fitted at 10 kHz and 1 GHz). White
@@ -90,6 +91,9 @@ STEPS_PER_CYCLE = 200
 BAND_LOW, BAND_HIGH = 10e3, 100e6
 
 START_CYCLES = 6                # the ring's period settles within four
+REFERENCE_CYCLES = 12           # settled cycles of the kick-free run
+SNAPSHOT_CYCLE = START_CYCLES + 2
+PERIODIC_LIMIT = 10e-15         # kick-free edges off their periodic train
 KICKS = 24                      # a transient, for each node kind
 KICK_SPACING = 1.5              # cycles between kicks
 KICK_SETTLE = 0.8               # cycles after a kick before its shift is read
@@ -97,6 +101,7 @@ KICK_WIDTH = 3e-12
 KICK_CHARGE = 0.1e-15
 KICK_GUARD = PERIOD / 8         # edges this close before a kick are left out
 LINEARITY_KICKS = (1, -1, 2)    # times KICK_CHARGE, all at P1's falling edge
+LINEARITY_KIND = "output"
 LINEARITY_LIMIT = 0.05
 KIND_NODES = {"output": "p1", "pmos_source": "xring.ps1", "nmos_source": "xring.ns1"}
 STAGE_DEVICES = ("nsp1", "np1", "nn1", "nsn1")
@@ -117,11 +122,14 @@ FIT_CHECK = 1e6
 SPECTRUM_START, SPECTRUM_STOP, SPECTRUM_POINTS = 1e3, 1e10, 5
 
 TIMING_STEP = 2e-12
-# The detector may start with UP or DN set, and FB comes every 4 ns once the
-# divider counts, so the REF edge at 5 ns finds UP low. DN's path is read
-# from an FB edge at least 1.5 ns into the run, after the prescaler's start.
-REFERENCE_EDGES = (1e-9, 5e-9)
-TIMING_STOP = 6.5e-9
+# The detector may start with UP or DN set. The divider's first FB edge,
+# 2.15 to 2.21 ns into the run, ends that state, so the REF edge at 3 ns
+# finds UP low, and REF is high for 1 ns only to rise again there. DN's path
+# is read from that FB edge, at least 1.5 ns into the run, after the
+# prescaler's start.
+REFERENCE_EDGES = (1e-9, 3e-9)
+REFERENCE_HIGH = 1e-9
+TIMING_STOP = 3.5e-9
 PATH_ENDS = (("up", "refin", 0.5e-9), ("dn", "clkin", 1.5e-9))
 LOOKBACK = 150e-12
 
@@ -424,8 +432,13 @@ class Ring:
 
     # kick-free run
     def reference_run(self):
-        """The kick-free run, with a current step into SN, SP and P1 in turn after the kick section."""
-        kick_section = (START_CYCLES + linearity_cycle() + 2 * len(LINEARITY_KICKS) + 3) * PERIOD
+        """The kick-free run, with a current step into SN, SP and P1 in turn after its settled cycles.
+
+        The settled ring repeats each cycle within a few fs, so its edges are
+        continued over the kicked runs as periodic trains (extended_edges),
+        and the run stops after the injections.
+        """
+        kick_section = (START_CYCLES + REFERENCE_CYCLES) * PERIOD
         self.injection = INJECTION_SETTLE + (INJECTION_CYCLES + 1) * PERIOD
         self.injection_start = kick_section
         self.stop = kick_section + len(INJECTED) * self.injection
@@ -443,7 +456,7 @@ class Ring:
         self.rises = measure.crossings(time, self.table["v(p1)"], self.vdd / 2, "rise")
         self.falls = measure.crossings(time, self.table["v(p1)"], self.vdd / 2, "fall")
         settled = self.rises[START_CYCLES:][self.rises[START_CYCLES:] < kick_section]
-        if settled.size < KICKS:
+        if settled.size < REFERENCE_CYCLES - 1:
             raise BenchError(f"the kick-free run has {settled.size} settled P1 edges before its injections")
         self.period = float(np.mean(np.diff(settled)))
         log(f"kick-free run: {1 / self.period / 1e9:.5f} GHz, {settled.size} settled cycles, "
@@ -455,6 +468,22 @@ class Ring:
             self.steps[node] = tuple(value - base for value, base in zip(measured, self.nominal))
             log(f"{INJECTED[node] * 1e6:.1f} uA into {node.upper()}: SN {self.steps[node][0] * 1e3:+.4f} mV, "
                 f"SP {self.steps[node][1] * 1e3:+.4f} mV, {self.steps[node][2] / 1e6:+.4f} MHz")
+
+    def extended_edges(self, start, stop):
+        """{(trace, direction): edges} of the kick-free run from start to stop.
+
+        Each train is fitted over the settled cycles before the injections
+        and continued as a periodic train. A train off its fit by more than
+        PERIODIC_LIMIT fails.
+        """
+        found, worst = {}, 0.0
+        for key, edges in edges_of(self.table, self.vdd, start, self.injection_start).items():
+            train, residue = noise.periodic_train(edges, stop)
+            found[key] = train[train >= start]
+            worst = max(worst, residue)
+        if not worst <= PERIODIC_LIMIT:
+            raise BenchError(f"a kick-free edge lies {worst * 1e15:.2f} fs off its periodic train")
+        return found, worst
 
     def injected(self, start):
         """Mean SN, mean SP and frequency over INJECTION_CYCLES whole cycles from start."""
@@ -497,8 +526,8 @@ class Ring:
         table = measure.read_table(data, list(RING_TAPS))
         data.unlink()
         window = (self.rises[START_CYCLES - 2], stop - self.period / 4)
-        reference, moved = noise.pair_edges(edges_of(self.table, self.vdd, *window),
-                                   edges_of(table, self.vdd, window[0] - self.period, stop))
+        trains, residue = self.extended_edges(*window)
+        reference, moved = noise.pair_edges(trains, edges_of(table, self.vdd, window[0] - self.period, stop))
         centres = np.array([centre for centre, _ in kicks])
         charges = np.array([charge for _, charge in kicks])
         shifts, spreads = noise.kick_shifts(reference, moved, centres, KICK_SETTLE * self.period, KICK_GUARD)
@@ -507,7 +536,7 @@ class Ring:
         sensitivity = shifts / charges
         log(f"{kind} kicks into {node}: {KICK_CHARGE * 1e15:.3f} fC each, largest shift "
             f"{np.max(np.abs(shifts)) * 1e15:.1f} fs, largest edge spread in a read window "
-            f"{np.max(spreads) * 1e15:.2f} fs")
+            f"{np.max(spreads) * 1e15:.2f} fs, kick-free trains fitted within {residue * 1e15:.2f} fs")
         for phase, value, spread in zip(phases, sensitivity, spreads):
             log(f"  phase {phase:.4f}  {value * 1e-3:+10.4f} ps/fC  spread {spread * 1e15:.2f} fs")
         return phases, sensitivity
@@ -700,7 +729,7 @@ def path_timing(folder, name, header, netlist, table, devices, nodes, instances,
 def outbuf_timing(ring):
     """(variance, flicker) of CLKOUT's rising edge from the output buffer."""
     table = ring.table
-    origin = ring.rises[START_CYCLES + KICKS]
+    origin = ring.rises[SNAPSHOT_CYCLE]
     crossings = crossings_of(table, OUTBUF_NODES, ring.vdd, origin - ring.period)
     rises = measure.crossings(table["time"], table["v(clkout)"], ring.vdd / 2, "rise", origin)
     if rises.size == 0:
@@ -731,7 +760,7 @@ def timing_deck(header, netlist, vctrl, presets, traces, data):
     levels.update({f"t{bit}": level for bit, level in enumerate(blocks.bits(MID_CODE, 6))})
     points = ["0 0"]
     for edge in REFERENCE_EDGES:
-        fall = edge + 0.5 / REFERENCE_FREQUENCY
+        fall = edge + REFERENCE_HIGH
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
     points = " ".join(points)
     return f"""budget bench detector and divider timing
@@ -848,15 +877,17 @@ def main():
     ring = Ring(folder / "ring", header, netlist, vdd, band, lock)
     ring.reference_run()
     kicks = ring.schedule()
-    phases, sensitivities, linearity = {}, {}, {}
+    phases, sensitivities = {}, {}
     for kind in KIND_NODES:
-        found_phases, found = ring.kicked(kind, kicks)
+        # The linearity kicks go into P1 alone, the node whose kicks are judged.
+        found_phases, found = ring.kicked(kind, kicks if kind == LINEARITY_KIND else kicks[:KICKS])
         phases[kind], sensitivities[kind] = found_phases[:KICKS], found[:KICKS]
-        single, double = found[KICKS], found[KICKS + LINEARITY_KICKS.index(2)]
-        linearity[kind] = abs(double / single - 1) if single else math.inf
-        log(f"{kind}: kicks of " + ", ".join(f"{scale * KICK_CHARGE * 1e15:+.2f}" for scale in LINEARITY_KICKS)
-            + f" fC at phase {found_phases[KICKS]:.4f} give "
-            + ", ".join(f"{value * 1e-3:+.4f}" for value in found[KICKS:]) + " ps/fC")
+        if kind == LINEARITY_KIND:
+            single, double = found[KICKS], found[KICKS + LINEARITY_KICKS.index(2)]
+            linearity = abs(double / single - 1) if single else math.inf
+            log(f"{kind}: kicks of " + ", ".join(f"{scale * KICK_CHARGE * 1e15:+.2f}" for scale in LINEARITY_KICKS)
+                + f" fC at phase {found_phases[KICKS]:.4f} give "
+                + ", ".join(f"{value * 1e-3:+.4f}" for value in found[KICKS:]) + " ps/fC")
     k_sn, k_sp = ring.control_sensitivity()
     measured, predicted = ring.isf_check(phases["output"], sensitivities["output"])
     isf_check = abs(measured / predicted - 1)
@@ -865,7 +896,7 @@ def main():
     log(f"ring runs done, {cpu_seconds():.1f} s of ngspice CPU so far")
 
     # device noise
-    device_noise = ring.device_noise(ring.snapshots(START_CYCLES + KICKS))
+    device_noise = ring.device_noise(ring.snapshots(SNAPSHOT_CYCLE))
     rate_white, rate_flicker = ring_rates(phases, sensitivities, device_noise)
     outbuf_variance, outbuf_flicker = outbuf_timing(ring)
     control_frequencies, control_spectrum = control_noise(folder / "control", header, netlist, band, lock,
@@ -927,7 +958,7 @@ def main():
         "rj_r1_ps": parts["r1"] * 1e12,
         "ring_pn_1mhz_dbc": ring_pn,
         "bias_v2i_pn_1mhz_dbc": control_pn,
-        "isf_linearity_pct": 100 * linearity["output"],
+        "isf_linearity_pct": 100 * linearity,
         "isf_dc_check_pct": 100 * isf_check,
         "band": band,
         "lock_vctrl_v": lock,
@@ -940,8 +971,8 @@ def main():
 
     # checks of the kicks
     failed = []
-    if not linearity["output"] <= LINEARITY_LIMIT:
-        failed.append(f"kicks of two sizes at P1 disagree by {100 * linearity['output']:.2f}%")
+    if not linearity <= LINEARITY_LIMIT:
+        failed.append(f"kicks of two sizes at P1 disagree by {100 * linearity:.2f}%")
     if not isf_check <= ISF_CHECK_LIMIT:
         failed.append(f"the kicks' mean sensitivity misses the steady current's frequency change by "
                       f"{100 * isf_check:.1f}%")

@@ -42,6 +42,7 @@ __all__ = [
     "oscillator_phase_noise",
     "pair_edges",
     "periodic_interpolation",
+    "periodic_train",
     "read_spectra",
     "resistor_noise",
     "rms_jitter",
@@ -173,6 +174,27 @@ def pair_edges(reference, kicked):
     ours, theirs = np.concatenate(ours), np.concatenate(theirs)
     order = np.argsort(ours)
     return ours[order], theirs[order]
+
+
+def periodic_train(edges, stop):
+    """(train, residue) of a periodic edge train continued to stop.
+
+    edges are the train's settled crossings in time order, at least three.
+    The train holds the straight-line fit of edge time against edge number
+    from the first edge to stop, and the residue is the largest departure
+    of an edge from the fit.
+    """
+    edges = _increasing(edges, "edges")
+    stop = _number(stop, "stop")
+    if edges.size < 3:
+        raise NoiseError(f"{edges.size} edges, need at least 3 for a periodic train")
+    numbers = np.arange(edges.size)
+    period, first = np.polyfit(numbers, edges, 1)
+    if stop < edges[-1]:
+        raise NoiseError("the train must continue past its last edge")
+    count = int(math.floor((stop - first) / period)) + 1
+    residue = float(np.max(np.abs(edges - (first + period * numbers))))
+    return first + period * np.arange(count), residue
 
 
 def kick_phases(kicks, origins, period):

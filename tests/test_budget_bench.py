@@ -55,3 +55,32 @@ def test_table_has_one_row_per_offset_in_dbc(tmp_path):
     assert first[0] == pytest.approx(1e4)
     assert first[1] == pytest.approx(-100.0, abs=1e-3)
     assert first[5] == pytest.approx(-100.0 + 10 * math.log10(4), abs=1e-3)
+
+
+def ring_with_taps(moved=0.0):
+    """A kick-free run whose taps are sines at 6 GHz, P1's tenth rise moved by `moved`."""
+    time = np.arange(0, 30 * bench.PERIOD, bench.PERIOD / 400)
+    warped = time + moved * np.exp(-(((time - 10 * bench.PERIOD) / (0.2 * bench.PERIOD)) ** 2))
+    ring = object.__new__(bench.Ring)
+    ring.vdd, ring.period, ring.injection_start = 0.7, bench.PERIOD, 20 * bench.PERIOD
+    ring.table = {"time": time}
+    for index, trace in enumerate(bench.RING_TAPS):
+        phase = 2 * math.pi * (warped / bench.PERIOD - index / 3)
+        ring.table[trace] = 0.35 - 0.35 * np.cos(phase)
+    return ring
+
+
+def test_kick_free_trains_continue_past_the_run():
+    ring = ring_with_taps()
+    trains, residue = ring.extended_edges(2 * bench.PERIOD, 60 * bench.PERIOD)
+    rises = trains[("v(p1)", "rise")]
+    assert residue < 0.1e-15
+    assert rises[-1] == pytest.approx(59.25 * bench.PERIOD, rel=1e-9)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, bench.PERIOD), rel=1e-9)
+    falls = trains[("v(p1)", "fall")]
+    assert falls[0] - rises[0] == pytest.approx(0.5 * bench.PERIOD, rel=1e-6)
+
+
+def test_kick_free_edge_off_its_train_fails():
+    with pytest.raises(bench.BenchError, match="periodic train"):
+        ring_with_taps(moved=50e-15).extended_edges(2 * bench.PERIOD, 60 * bench.PERIOD)

@@ -96,6 +96,34 @@ def test_pair_edges_refuses_a_lost_edge():
         noise.pair_edges(reference, {("p2", "rise"): np.array([1.0, 2.0, 3.0])})
 
 
+def test_periodic_train_continues_the_fitted_edges():
+    edges = 1e-9 + PERIOD * np.arange(10)
+    train, residue = noise.periodic_train(edges, 1e-9 + 40.5 * PERIOD)
+    assert train.size == 41
+    assert train[0] == pytest.approx(1e-9, rel=0, abs=1e-20)
+    assert train[40] == pytest.approx(1e-9 + 40 * PERIOD, rel=0, abs=1e-19)
+    assert residue < 1e-20
+
+
+def test_periodic_train_reports_an_edge_off_the_fit():
+    edges = 1e-9 + PERIOD * np.arange(10)
+    edges[4] += 3e-15
+    residue = noise.periodic_train(edges, 5e-9)[1]
+    assert 2e-15 < residue < 3e-15
+
+
+@pytest.mark.parametrize("edges, stop", [
+    ([1e-9, 1.2e-9], 5e-9),
+    ([1e-9, 1.2e-9, 1.1e-9, 1.3e-9], 5e-9),
+    ([1e-9, 1.2e-9, float("nan")], 5e-9),
+    ([1e-9, 1.2e-9, 1.4e-9], 1.3e-9),
+    ("garbled", 5e-9),
+])
+def test_periodic_train_refuses_bad_edges(edges, stop):
+    with pytest.raises(NoiseError):
+        noise.periodic_train(edges, stop)
+
+
 def test_kick_phases_skip_a_glitch_edge():
     origins = np.array([0.0, 1.0, 1.4, 1.41, 2.0]) * PERIOD
     kicks = np.array([0.25, 1.45, 2.9]) * PERIOD
