@@ -1395,6 +1395,91 @@ resized for supply pushing, 3.3) with every cell on transistors.
    12 and 16 and the ring at 1 or 2 in every other pairing tried. Nothing
    was changed, and the kept sizing converges at all four corners.
 
+10.11 Kick-free run continued as periodic trains (kept)
+   The kick-free run carried the whole kick section, 52 of its 72 cycles,
+   only to give the kicked runs their reference edges. The settled ring
+   repeats each cycle within a few fs, so each tap's rising and falling
+   edges are now fitted over the 12 settled cycles before the current
+   steps and continued as periodic trains over the kicked runs, and the
+   kick-free run stops after the steps (38 cycles). A train more than 10 fs
+   off its fit fails the bench. The fits hold within 0.02 fs at tt and
+   0.06 fs at ss and ff. From one set of runs at tt the continued trains lay
+   within 2.9 fs of the simulated kick-free edges over the kick section,
+   the sensitivities moved by at most 0.009 ps/fC and their mean over the
+   cycle by under 0.0001 ps/fC. The bias points and the output buffer's
+   edge are now taken in cycle 8 instead of cycle 30.
+
+10.12 Linearity kicks at P1 only (kept)
+   The kicks of 0.1, -0.1 and 0.2 fC were given to all three node kinds,
+   but only those at P1 are judged (isf_linearity_pct). At PS1 they fell
+   where the sensitivity is zero and fed no figure. The runs into PS1 and
+   NS1 now stop two cycles after their 24th kick, 43 cycles instead of
+   49.5, and their sensitivities are unchanged.
+
+10.13 Sixteen or twenty kicks a node kind (attempt, not kept)
+   Fewer kicks shorten the three kicked runs and the kick section, but the
+   sensitivity is interpolated straight between its samples, and its sharp
+   slopes near P1's edges lose area. With 16 kicks (the kick-free run still
+   in full) the ring's share fell 1.2 to 1.4% at every corner: random
+   jitter 3.205 to 3.189 ps at tt and 4.251 to 4.230 ps at ss, the ring's
+   share at ss 2.715 to 2.682 ps (a tenth of its 0.215 ps overshoot of the
+   2.5 ps budget is 0.022 ps), the free-running ring at ff -79.48 to -79.58
+   dBc/Hz (a tenth of its distance to -80 is 0.052 dB) and
+   isf_dc_check_pct at ff 1.02 to 2.23%. With 20 kicks the ring at ff moved
+   by 0.0525 dB against 0.052 and every other figure stayed within a tenth
+   of its margin. The kick-free and kicked runs took 57.4 s with 24 kicks,
+   50.8 s with 20 and 41.2 s with 16 at tt (separate runs). Not kept.
+
+10.14 Fewer time steps a cycle in the ring runs (attempt, not kept)
+   At tt with 140 and 100 steps a cycle instead of 200, random jitter read
+   3.211 and 3.204 ps against 3.205 ps, but the kicks' mean moved: the
+   steady current into P1 was predicted at 202.1 and 206.6 ppm against
+   198.9, with 197.0 ppm measured, and isf_dc_check_pct rose from 0.94 to
+   2.53 and 4.39% (a tenth of its margin to 10% is 0.91). The ring runs took
+   40.2 and 29.4 s against 57.4 s. Not kept.
+
+10.15 Kicks 1.25 cycles apart (attempt, not kept)
+   Kicks 1.25 instead of 1.5 cycles apart, read from 0.6 instead of 0.8 of
+   a cycle after each kick, keep the 24 phases of the sensitivity. At tt,
+   ss and ff the largest spread in a read window rose from 1.8 to 2.6 fs to
+   3.6 to 5.9 fs, and isf_linearity_pct moved from 0.95 to 1.39% at tt and
+   from 1.34 to 1.84% at ss, beyond a tenth of its margin to the 5% check
+   (0.41 and 0.37). Random jitter stayed within 0.001 ps. The kicked runs
+   took no less CPU within the scatter of the machine's load. Not kept.
+
+10.16 Shorter detector and divider timing run (kept)
+   The timing run held the REF edge at 5 ns, so that the detector had been
+   reset by an FB edge before it, and ran to 6.5 ns. The divider's first FB
+   edge comes 2.15 to 2.21 ns into the run at the four corners and already
+   resets the detector, so REF now rises at 1 and 3 ns, high for 1 ns, and
+   the run stops at 3.5 ns. The DN path is read from the first FB edge,
+   which is 1.5 ns or more into the run as before. The variance of the
+   reference side changed by +3.1, +1.1, -2.3 and +1.0% at tt, ss, ff and
+   ss_wire2x (rj_reference_ps 0.170 to 0.172 ps at tt), and the timing run
+   took 8.3 s instead of 16.5 s at tt.
+
+10.17 Figures and CPU after 10.11, 10.12 and 10.16
+   The budget bench was run at the four corners before (commit 3fda10b)
+   and after 10.11, 10.12 and 10.16, together with 11.9, 11.11 and 11.12,
+   one corner of each in turn on the same machine. The random-jitter
+   figures below are estimates (model with schematic noise and
+   sensitivities). The CPU is that of the kick-free run, the three kicked
+   runs and the timing run.
+
+   =========  ===============  ===============  ===============  ===============  ===========  ===========
+   corner     rj (ps)          ring (ps)        bias and V-to-I  ring at 1 MHz    isf_dc_      CPU (s)
+                                                (ps)             (dBc/Hz)         check (%)
+   =========  ===============  ===============  ===============  ===============  ===========  ===========
+   tt         3.2050, 3.2047   1.9666, 1.9649   2.4712, 2.4719   -78.05, -78.06   0.94, 1.23   74.1, 51.7
+   ss         4.2509, 4.2499   2.7151, 2.7138   3.2021, 3.2018   -76.33, -76.34   1.89, 1.87   67.5, 53.5
+   ff         2.6219, 2.6220   1.5823, 1.5821   2.0455, 2.0458   -79.48, -79.48   1.02, 1.22   83.8, 64.3
+   ss_wire2x  4.2306, 4.2306   2.7177, 2.7177   3.1697, 3.1696   -76.30, -76.30   1.99, 2.16   75.1, 58.0
+   =========  ===============  ===============  ===============  ===============  ===========  ===========
+
+   Every other printed figure of the random-jitter part moved by less than
+   a tenth of its margin: the reference side by at most 0.0026 ps (0.170 to
+   0.172 ps at tt) and isf_linearity_pct by at most 0.02.
+
 11. Supply pushing
 ------------------
 
@@ -1605,6 +1690,88 @@ resized for supply pushing, 3.3) with every cell on transistors.
    3.77 ps (estimates). The same runs give a phase margin of 46.1 degrees
    at ss, 125 C with passives 0.8, the crossing of design review finding
    33.
+
+11.9 Static steps inside the ripple run (kept)
+   The static run repeated the oscillator run's 12 ns of settling from its
+   uic start only to read two frequencies, and the ripple run settled for
+   as long. The two are now one run: the supply sits 5 mV low for 7 ns and
+   5 mV high for 2 ns, each read over its last 1 ns, and then returns to
+   nominal with the ripple starting from zero (9 ns in), whose window runs
+   from 10 to 50 ns. The tones are referred back to a ripple starting at
+   t = 0, so the phases are read as before. The uic start kicks VCTRL by
+   0.77 mV at tt, and 6 ns later the ring lies within 10 kHz of its settled
+   frequency at tt and ff and within 40 kHz at ss, 0.004 GHz/V of pushing.
+   With the first plan (12 ns of settling, 2 ns steps and reads, the ripple
+   from 20 ns) the static pushing at tt was unchanged and the ripple
+   pushing moved from -0.8173 to -0.8165 GHz/V. The oscillator and static
+   runs of 52.5 and 18 ns became one of 50.5 ns.
+
+11.10 Oscillator run from an operating point (attempt, not kept)
+   Without uic, with the taps held by .ic for the operating point, VCTRL
+   stayed at the lock voltage and the ring settled within 1 ns at tt,
+   where the uic start had left C1 18 uV high (160 kHz). At ff the
+   operating point failed ("Transient op failed, timestep too small" at
+   b0 after gmin and source stepping), also with the bank's pins and
+   drivers held and without the prescaler and divider. Presetting bias and
+   V-to-I from their own operating point under uic cut the kick on VCTRL
+   only from 0.77 to 0.67 mV, and the settling was unchanged. Not kept.
+
+11.11 Oscillator run at a 3 ps step (kept)
+   At ff, where the pushing lies 0.16 GHz/V inside its 2.5 GHz/V budget,
+   the pushing read -2.3485, -2.3433, -2.3404 and -2.3345 GHz/V at step
+   bounds of 1, 2, 2.5 and 3 ps. From 2 to 3 ps the ripple pushing moved
+   by +0.004, -0.001, +0.007 and -0.001 GHz/V at tt, ss, ff and ss_wire2x,
+   the static pushing by +0.004, +0.001, +0.006 and +0.003 GHz/V, the
+   feedback chain's term by -0.005, 0.000, -0.016 and +0.001 ps, and the
+   ring's mean frequency by -2.5 to -3.1 MHz. The oscillator run took 50.5,
+   52.5, 54.2 and 44.9 s against 72.6, 64.5, 75.9 and 63.9 s. A 10 ns run
+   of the oscillator deck without div456 took 37% less CPU, but the
+   divider's delay would then need a run of its own with a driver standing
+   in for tspc4, and that was not tried.
+
+11.12 Pump run over one ripple period (kept)
+   The pump run read the net charge over two ripple periods (cycles 6 to
+   15) after five cycles of settling. From the per-cycle charges of the
+   runs before the change, the first period alone gives the charge tone within 1%
+   and the pump term within 0.002 ps at every corner, and the mean net
+   charge within 0.0024 fC. The run now stops after cycle 10, 10 cycles
+   instead of 15.
+
+11.13 Shorter pump settling (attempt, not kept)
+   The uic start leaves the pump 0.41 fC off balance in cycle 2, 0.11 fC in
+   cycle 3 and 0.01 fC in cycles 4 and 5 at tt, while PBIAS recovers from
+   11 mV under its value in a run started from an operating point. With two
+   cycles of settling the mean net charge at tt read 0.0136 fC against
+   0.0041 fC, and at ss_wire2x the first run missed BALANCED and took a
+   second. Four cycles, taken from the same charges,
+   give a pump term of 0.162 ps against 0.175 ps at tt, and cycle 5 still
+   lies 0.013 fC off. Started from an operating point instead of uic, the
+   charges at tt and ss settled from cycle 2 within 0.0025 fC of their
+   values one ripple period later, but at ff the operating point failed
+   with every preset held, with the filter nodes alone held, and with the
+   bias and pump nodes as nodesets. Not kept.
+
+11.14 Figures and CPU after 11.9, 11.11 and 11.12
+   From the runs of 10.17, the supply figures (model with schematic
+   pushing) and the CPU of the oscillator and static runs and of the pump
+   runs (two at ss) are given below, before and after.
+
+   =========  ================  ================  ==============  ==============  ==============  ===========  ===========
+   corner     pushing (GHz/V)   static (GHz/V)    supply jitter   pump term       feedback chain  oscillator   pump
+                                                  (ps pp)         (ps pp)         (ps pp)         CPU (s)      CPU (s)
+   =========  ================  ================  ==============  ==============  ==============  ===========  ===========
+   tt         -0.8173, -0.8122  -0.8099, -0.8012  6.347, 6.311    0.177, 0.175    0.260, 0.259    90.4, 43.6   38.2, 21.7
+   ss         +1.4191, +1.4195  +1.4170, +1.4140  9.936, 9.938    0.163, 0.163    0.247, 0.247    86.9, 45.4   61.6, 40.5
+   ff         -2.3420, -2.3357  -2.3385, -2.3307  15.935, 15.855  0.093, 0.092    0.216, 0.180    112.6, 61.2  45.7, 28.5
+   ss_wire2x  +1.3779, +1.3785  +1.3753, +1.3777  9.928, 9.933    0.213, 0.213    0.316, 0.317    85.5, 43.3   31.0, 22.1
+   =========  ================  ================  ==============  ==============  ==============  ===========  ===========
+
+   The ring's mean frequency in the ripple window fell by 2.4 to 3.2 MHz
+   with the 3 ps step, the VCTRL ripple by 0.06 to 0.12 uV, and the mean
+   net charge of the kept pump run moved by at most 0.0024 fC (0.0305 to
+   0.0281 fC at ss_wire2x), inside BALANCED, so the count of pump runs is
+   unchanged. The bench's own runs took 120.1, 141.8, 158.2 and 126.3 s
+   against 206.3, 218.6, 247.1 and 195.9 s at tt, ss, ff and ss_wire2x.
 
 12. Logic flow
 --------------
