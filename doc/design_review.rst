@@ -526,3 +526,78 @@ key named.
        ``.ci/run`` of commit 4e38cde the planted copy ran through at the
        four corners with a bandwidth of 3.46 to 5.23 MHz, and the fault
        was caught.
+
+5. Fourth review
+----------------
+
+The release of commit 4c1b8f1 was run, unchanged, on cases that neither CI
+nor the make targets run: ten pump seeds beyond the sign-off's ten, the
+loop on transistors at N = 16 and 20, a reference frequency step against
+the model, the ring's phase-noise chain against a transient with injected
+white noise, and the specified supply ripple on the whole locked core. The
+same review read the plan's section on the next release (fabric output and
+fractional mode). The findings and their coverage are given below. Those
+whose repair is not made yet stand in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 35
+     - Ten further pump seeds give a worst trimmed mismatch of 3.93% at
+       ss_wire2x, at a window end of a seed trimmed within 0.1% at
+       0.35 V.
+     - high
+     - The trimmed balance at 0.27 and 0.43 V held within ±0.8% of its
+       value at 0.35 V on each seed at ss, ss_wire2x and the slow hot
+       crossing, with each seed's balance printed at all three voltages.
+     - ``make mismatch`` with seeds 11 to 50 at ss and ss_wire2x (not
+       built yet, key ``review_pump_seeds``).
+   * - 36
+     - make test took 16,332 s of CPU in the clean-clone ``.ci/run`` of
+       commit 4c1b8f1, at least 136 minutes on a 2-core machine against
+       CI's 120.
+     - high
+     - make test held within 10,500 s of CPU with every row, corner,
+       seed, cycle count, fault and check kept: shorter block runs in the
+       model, loop, budget, spur, ring, pump, power-up and divider benches
+       (failures document, entries 1.13, 1.14, 2.46, 2.49, 3.18, 4.11,
+       4.12, 7.7, 7.9 to 7.11, 9.3, 9.4, 10.11, 10.12, 10.16, 11.9, 11.11,
+       11.12 and 14.5 to 14.8, with the attempts not kept beside them), the
+       flow on at most two threads, the two model faults judged by the
+       model bench at ff alone, and every job count of make test from
+       nproc.
+     - One ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an
+       empty HOME, its wall time and CPU in the README, section 9.
+   * - 37
+     - The loop locks at cycles 38 and 39 at ss at N = 16 and 20, and 39
+       at N = 24, with the error still falling 2.6 ps a cycle as it
+       crosses the lock window.
+     - medium
+     - The spread of the loop's gain over the corners compressed, for
+       lock by cycle 34 and at most 12 ps of static error at every corner
+       and ratio, with at least 50° of margin at every crossing.
+     - ``make ratios`` at tt and ss and the sign-off's loop rows (not
+       built yet, key ``review_lock_margin``).
+   * - 38 to 42
+     - Runt pulses on CLKFAB, CLKFAB through the band search, the loop
+       run with the fabric divider, the fractional sketch's 4 MHz branch
+       and its divider's modulus range.
+     - high to low
+     - Each fixed in the plan's section on the next release, which this
+       release does not build.
+     - None in this release (key ``review_next_release``).
+   * - 43
+     - The loop bench searches the bands at 0.35 V and keeps band 9 at
+       ff, where the model and budget benches and the logic search at
+       VHALF and keep band 10.
+     - low
+     - Every bench picks the lock band as the logic does, with VCTRL
+       held at VHALF from the bias cell.
+     - The loop, model and budget benches printing the same band at
+       every corner (not built yet, key ``review_band_choice``).

@@ -409,18 +409,22 @@ The test command is:
     make test
 
 It netlists every cell, runs the unit tests of the measurement code and the
-model, and then runs the project checks beside `signoff run
-signoff/blendt.toml`, whole. The checks are benches that no row reads: the
-arbiter bench at tt, ss and ff (LATE right for both edge orders at both FB
-duty cycles), the hold bench at every corner (both filter nodes within 2 mV
-of VHALF after 128 reference cycles), the power-up bench at every corner
-and the divider bench at tt (every FB period exactly N ring periods on the
-fastest band ramped to VDD). The power-up bench ramps the supply over
+model, and then runs `signoff run signoff/blendt.toml`, whole, with the
+project checks beside it. The sign-off run starts first, since it holds
+the longest benches and the faults, and every job count of make test
+follows the number of cores that `nproc` gives, so that a 2-core machine
+runs two jobs at a time. The checks are benches that no row reads, run
+longest first: the power-up bench at every corner, the divider bench at tt
+(every FB period exactly N ring periods on the fastest band ramped to
+VDD), the arbiter bench at tt, ss and ff (LATE right for both edge orders
+at both FB duty cycles) and the hold bench at every corner (both filter
+nodes within 2 mV of VHALF after 128 reference cycles). The power-up bench ramps the supply over
 100 ns with PDN high and releases PDN at 150 ns. NBIAS, PBIAS and the
 replica current must then come within 1% of their operating points inside
 the sequencer's 64-cycle bias wait, and with the ring on band 16 and N = 24
 every FB period after the first must hold exactly 24 ring periods inside
-the hold wait. It also prints the supply current in power-down and the
+the hold wait, over 32 ns of the release and at least three periods, or
+over 56 ns where 32 ns holds fewer. It also prints the supply current in power-down and the
 start-up leg's resting current, and fails when grounding the leg's gate
 moves an operating-point current by more than 0.1%. Each check fails
 `make test` when it fails. `.ci/run` installs what the build needs and
@@ -460,8 +464,9 @@ at that seed's own arbiter offset, reverses, and reads the charge mismatch
 of that code and of mid code at 0.27, 0.35 and 0.43 V.
 
 Five faults are planted by the sign-off, each as a patch to a copy of the
-project: C1 a decade low (phase_margin fails in the model bench), N13 of
-the bias with 2 fins where 8 are meant (loop_bandwidth fails), the trim
+project: C1 a decade low (phase_margin fails in the model bench at ff), N13
+of the bias with 2 fins where 8 are meant (loop_bandwidth fails in the
+model bench at ff), the trim
 step's sign reversed in the logic (`make calibrations` fails), the Gray
 counter's maximum delay written as 1.67 in the flow's constraints, which
 are in ps (logic_setup_slack fails in the flow bench), and the bias cell's
@@ -470,7 +475,7 @@ start-up leg with its gate on VSS (the power-up bench fails at ff).
 The loop bench first measures the open loop on the same core (a band
 search at 0.35 V, then the lock voltage and the ring's gain on the kept
 band), presets both filter nodes 1% above the lock voltage, sets mid trim
-and N = 24, keeps the pump off for 40 ns while the bias settles, and runs
+and N = 24, keeps the pump off for 20 ns while the bias settles, and runs
 48 reference cycles with FB 20 degrees late at the first counted edge. It
 then measures the pump currents, the detector's reset and the divider's
 delay in small block runs and runs the model from the same start. The model
