@@ -9,7 +9,6 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 DATASHEET ?= doc
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 CORES   := $(shell nproc)
-least    = $(shell echo $$(( $(1) < $(CORES) ? $(1) : $(CORES) )))
 
 .PHONY: all netlist test unit checks check-divider check-arbiter check-hold check-powerup run loop ring pump spur divider hold arbiter model logic budget cal calibrations crossings wiresweep datasheet flow clean
 
@@ -73,29 +72,35 @@ unit:
 
 # project checks that no row reads: the start-up and the hold path at every
 # corner, the dividers at tt, the arbiter at the typical and extreme corners,
-# longest first and each on at most as many cores as the machine has
+# longest first; below 8 cores each takes one, so that make -j $(CORES)
+# never runs more simulations than there are cores
 checks: check-powerup check-divider check-arbiter check-hold
 
+check_jobs = $(shell echo $$(( $(CORES) < 8 ? 1 : $(1) )))
+
 check-powerup: netlist
-	signoff sim $(CONFIG) powerup --corner tt,ss,ff,ss_wire2x -j $(call least,4) --out build/checks/powerup
+	signoff sim $(CONFIG) powerup --corner tt,ss,ff,ss_wire2x -j $(call check_jobs,4) --out build/checks/powerup
 
 check-divider: netlist
 	signoff sim $(CONFIG) divider --corner tt -j 1 --out build/checks/divider
 
 check-arbiter: netlist
-	signoff sim $(CONFIG) arbiter --corner tt,ss,ff -j $(call least,3) --out build/checks/arbiter
+	signoff sim $(CONFIG) arbiter --corner tt,ss,ff -j $(call check_jobs,3) --out build/checks/arbiter
 
 check-hold: netlist
-	signoff sim $(CONFIG) hold --corner tt,ss,ff,ss_wire2x -j $(call least,4) --out build/checks/hold
+	signoff sim $(CONFIG) hold --corner tt,ss,ff,ss_wire2x -j $(call check_jobs,4) --out build/checks/hold
 
 run: netlist
 	signoff run $(CONFIG)
 
-# The sign-off run, which holds the longest benches and the faults, starts
-# first and the checks fill the other cores beside it; the datasheet is then
-# made from that run into build/datasheet.
+# The sign-off run, which holds the longest benches and the faults, takes
+# every core first, and the checks follow on the same cores: run side by
+# side, more simulations than cores spent a third more CPU on a 2-core
+# machine. The datasheet is then made from the sign-off run into
+# build/datasheet.
 test: netlist unit
-	$(MAKE) --no-print-directory -j $(CORES) run checks
+	$(MAKE) --no-print-directory run
+	$(MAKE) --no-print-directory -j $(CORES) checks
 	$(MAKE) --no-print-directory datasheet DATASHEET=build/datasheet
 
 clean:

@@ -8,7 +8,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,7 +38,6 @@ CURVE_SPACING = 0.6e-9          # trim curve runs, read for their plateau curren
 INPUT_HIGH = 300e-12
 EDGE = 15e-12
 MAX_STEP = 2e-12
-WORKERS = 2
 R1_NOMINAL = 2e3
 LEAK_TEMP = 125
 
@@ -1053,12 +1051,9 @@ def seed_figures(results):
 
 
 def seed_run(folder, vdd):
-    """Every seed, WORKERS at a time."""
+    """Every seed in turn, since the bench holds one core of the sign-off run."""
     text = Path(ngspice.netlist_path()).read_text()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = {seed: pool.submit(one_seed, folder / f"seed{seed:02d}", seed, text, vdd)
-                for seed in SEEDS}
-        results = {seed: run.result() for seed, run in runs.items()}
+    results = {seed: one_seed(folder / f"seed{seed:02d}", seed, text, vdd) for seed in SEEDS}
     return seed_figures(results)
 
 
@@ -1094,16 +1089,14 @@ def main():
         return step_response(measure.read_table(data, STEP_TRACES))
 
     middle, trim = {}, {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        step = pool.submit(step_job)
-        for (kind, code, voltage, _), (pulses, table) in pool.map(job, jobs):
-            if kind == "mid":
-                middle[voltage] = pulses
-                if voltage == CENTRE:
-                    td_up, td_dn = delay_td(table, vdd)
-            else:
-                trim[code] = pulses
-        figures.update(step.result())
+    figures.update(step_job())
+    for (kind, code, voltage, _), (pulses, table) in map(job, jobs):
+        if kind == "mid":
+            middle[voltage] = pulses
+            if voltage == CENTRE:
+                td_up, td_dn = delay_td(table, vdd)
+        else:
+            trim[code] = pulses
     trim[MID_CODE] = middle[CENTRE]
 
     # mid code over the window

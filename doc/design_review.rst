@@ -569,9 +569,9 @@ whose repair is not made yet stand in signoff/pending under the key named.
        (failures document, entries 1.13, 1.14, 2.46, 2.49, 3.18, 4.11,
        4.12, 7.7, 7.9 to 7.11, 9.3, 9.4, 10.11, 10.12, 10.16, 11.9, 11.11,
        11.12 and 14.5 to 14.8, with the attempts not kept beside them), the
-       flow on at most two threads, the two model faults judged by the
-       model bench at ff alone, and every job count of make test from
-       nproc.
+       flow on one core under signoff (entry 12.8), the two model faults
+       judged by the model bench at ff alone, and every job count of make
+       test from nproc with no more simulations than cores (entry 16.1).
      - One ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an
        empty HOME, its wall time and CPU in the README, section 9.
    * - 37

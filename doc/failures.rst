@@ -439,7 +439,7 @@ named in each entry.
 2.33 Two simulators a pump bench
    The pump bench runs its VCTRL points in two threads, so one bench at
    one corner with -j 1 runs two ngspice processes. Core counts must
-   allow for it.
+   allow for it. It now runs one process (entry 16.1).
 
 2.34 Seeds started from the nominal operating point
    The ten-seed run first started every seed from the design's own
@@ -2275,8 +2275,9 @@ resized for supply pushing, 3.3) with every cell on transistors.
    and 638 s of CPU with eight threads, 320 s and 512 s with two, and
    489 s and 490 s with one, and the three routed blocks gave the same
    slack, cells, area and violations to the printed digits. Detailed
-   routing takes 366 s of the CPU with two threads. The flow now takes at
-   most two threads unless NUM_CORES is set.
+   routing takes 366 s of the CPU with two threads. The flow alone now
+   takes at most two threads unless NUM_CORES is set, and under signoff
+   the one core it is given (entry 16.1).
 
 13. Datasheet
 -------------
@@ -2544,3 +2545,24 @@ resized for supply pushing, 3.3) with every cell on transistors.
    one cycle from its limit and its static phase error 4.5 ps from it, so a
    later C1 increase must be checked there first.
 
+
+16. Test run time
+-----------------
+
+16.1 More simulations than cores
+   The first 2-core run of ``.ci/run`` (``taskset -c 0,1`` in a fresh clone
+   of commit db61f89) ran the project checks beside the sign-off run under
+   make -j 2, while the pump bench ran two ngspice processes and the flow
+   two threads, so four or five simulations shared the two cores. The ring
+   bench took 142, 142, 148 and 129 s of ngspice CPU at tt, ss, ff and
+   ss_wire2x there, and the power-up bench 144, 144, 150 and 126 s,
+   against 111, 100, 135 and 104 s and 96, 94, 107 and 94 s for the same
+   decks on the 8-core machine with four to six runs at once. At that rate
+   make test would have overrun 10,500 s of CPU, so the run was stopped
+   after 12 minutes. make test now gives the sign-off run every core first
+   and runs the checks after it, one simulation a core below 8 cores. The
+   pump bench runs its codes and seeds one at a time (in place of entry
+   2.33), the flow takes the one core that signoff gives a bench
+   (entry 12.8), and the flow's fault is listed first of the faults,
+   since signoff plants them two at a time on 2 cores and the longest one
+   last would leave a core idle.

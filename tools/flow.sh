@@ -26,9 +26,10 @@ export TMPDIR=/tmp
 # flags of an outer make (make -j 4 test) are kept from it.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
-# Two threads route this block as fast as eight and spend a fifth less CPU,
-# with the same result, so the flow takes at most two.
-cores=${NUM_CORES:-$(( $(nproc) < 2 ? $(nproc) : 2 ))}
+# Under signoff the flow takes the one core that OMP_NUM_THREADS gives it.
+# Alone it takes at most two, which route this block as fast as eight with
+# a fifth less CPU and the same result.
+cores=${NUM_CORES:-${OMP_NUM_THREADS:-$(( $(nproc) < 2 ? $(nproc) : 2 ))}}
 
 # flow
 start=$SECONDS

@@ -409,12 +409,11 @@ The test command is:
     make test
 
 It netlists every cell, runs the unit tests of the measurement code and the
-model, and then runs `signoff run signoff/blendt.toml`, whole, with the
-project checks beside it. The sign-off run starts first, since it holds
-the longest benches and the faults, and every job count of make test
-follows the number of cores that `nproc` gives, so that a 2-core machine
-runs two jobs at a time. The checks are benches that no row reads, run
-longest first: the power-up bench at every corner, the divider bench at tt
+model, runs `signoff run signoff/blendt.toml`, whole, on every core that
+`nproc` gives, and then the project checks on the same cores, one
+simulation a core below 8 cores, so that no simulation waits for a core
+behind another. The checks are benches that no row reads, run longest
+first: the power-up bench at every corner, the divider bench at tt
 (every FB period exactly N ring periods on the fastest band ramped to
 VDD), the arbiter bench at tt, ss and ff (LATE right for both edge orders
 at both FB duty cycles) and the hold bench at every corner (both filter
