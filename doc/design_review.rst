@@ -572,8 +572,11 @@ whose repair is not made yet stand in signoff/pending under the key named.
        flow on one core under signoff (entry 12.8), the two model faults
        judged by the model bench at ff alone, and every job count of make
        test from nproc with no more simulations than cores (entry 16.1).
-     - One ``taskset -c 0,1 bash .ci/run`` in a fresh clone with an
-       empty HOME, its wall time and CPU in the README, section 9.
+     - One ``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
+       00f31ef with an empty HOME: passed in 4,825 s (80.4 minutes), make
+       test 8,944 s of CPU, 19 of 20 rows met and 5 of 5 faults caught,
+       the figures in the README, section 9. The pump's ten seeds stay
+       over their 5 minutes (key ``block_cpu_budget``).
    * - 37
      - The loop locks at cycles 38 and 39 at ss at N = 16 and 20, and 39
        at N = 24, with the error still falling 2.6 ps a cycle as it

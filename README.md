@@ -53,8 +53,8 @@ The table below gives every row of the specification at the four sign-off
 corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C with passives 1.2; ff 0.735 V
 −40 °C with passives 0.8; ss_wire2x as ss with every wire load doubled).
 The figures are from the sign-off run `signoff run signoff/blendt.toml`
-that `.ci/run` made in a fresh clone of commit 4e38cde. The later commits
-change documents only. That run met or listed every row (19 of 20 met),
+that `.ci/run` made in a fresh clone of commit 00f31ef on two cores
+(`taskset -c 0,1`, section 9). The later commits change documents only. That run met or listed every row (19 of 20 met),
 caught all five planted faults and ended SIGNOFF OPEN, and
 doc/datasheet.rst was generated from it. Every analog figure is from the schematic, since no
 analog layout is drawn on ASAP7. The loop rows come from the whole core on
@@ -68,20 +68,20 @@ come from the routed layout of the calibration logic.
 
 | row | limit | tt | ss | ff | ss_wire2x | bench, source |
 |---|---|---|---|---|---|---|
-| band_floor | at most 4.0 GHz | 2.757 | 2.797 | 2.671 | 2.788 | ring, schematic |
-| band_ceiling | at least 6.0 GHz | 10.567 | 9.710 | 11.824 | 9.646 | ring, schematic |
+| band_floor | at most 4.0 GHz | 2.755 | 2.795 | 2.671 | 2.789 | ring, schematic |
+| band_ceiling | at least 6.0 GHz | 10.567 | 9.711 | 11.824 | 9.646 | ring, schematic |
 | band_overlap | at least 8% | 13.16 | 11.45 | 13.00 | 11.49 | ring, schematic |
 | lock_tt, lock (cycle) | at most 40 | 31 | 39 | 25 | 38 | loop, schematic |
-| static_phase_error | at most 20 ps | 4.60 | 15.48 | 0.74 | 14.74 | loop, schematic |
+| static_phase_error | at most 20 ps | 4.61 | 15.47 | 0.74 | 14.73 | loop, schematic |
 | power | at most 12 mW (tt) | 1.439 | 1.135 | 1.912 | 1.145 | loop, schematic |
-| model_agreement | at most 20% | 1.47 | 2.20 | 1.49 | 1.59 | loop, model against schematic |
+| model_agreement | at most 20% | 1.50 | 2.14 | 1.44 | 1.65 | loop, model against schematic |
 | loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | model |
 | phase_margin (least over N) | at least 50° | 63.4 | 66.2 | 58.2 | 66.2 | model |
 | random_jitter (estimate) | at most 5 ps (stretch 4) | 3.20 | 4.25 | 2.62 | 4.23 | budget, model with schematic noise and sensitivities |
-| supply_jitter | at most 25 ps | 6.35 | 9.94 | 15.94 | 9.93 | budget, model with schematic pushing |
+| supply_jitter | at most 25 ps | 6.31 | 9.94 | 15.86 | 9.93 | budget, model with schematic pushing |
 | pump_mismatch (ten seeds, trimmed) | at most 3% | 2.02 | 2.57 | 0.98 | 2.30 | pump, schematic |
 | pump_mismatch_untrimmed (mid code) | reported | 13.99 | 12.13 | 15.21 | 12.29 | pump, schematic |
-| reference_spur | at most −32 dBc (stretch −35) | −80.37 | −59.94 | −73.57 | −60.44 | spur, schematic |
+| reference_spur | at most −32 dBc (stretch −35) | −80.45 | −59.93 | −73.58 | −60.46 | spur, schematic |
 | logic_bench (failed cases) | 0 (tt) | 2* | | | | logic, model fitted to the schematic blocks |
 | logic_cases | at least 4 (tt) | 24 | | | | logic, model fitted to the schematic blocks |
 | logic_reset (unknown outputs) | 0 (tt) | 0 | | | | logic, Icarus |
@@ -91,9 +91,9 @@ come from the routed layout of the calibration logic.
 | area (estimate) | reported | 2796 µm² | | | | model bench, from the netlists |
 
 FB leads REF over cycles 41 to 48 at every corner (the signed static
-phase errors are −4.60, −15.48, −0.74 and −14.74 ps), which is the sign
+phase errors are −4.61, −15.47, −0.74 and −14.73 ps), which is the sign
 of the filter's settling tail from this start, and the model started from
-the same state gives −2.94, −12.06, +0.55 and −12.36 ps. The static error
+the same state gives −2.95, −12.08, +0.54 and −12.33 ps. The static error
 at ss is therefore mostly tail. CLKOUT averaged 6.0 GHz within 0.029%
 over cycles 41 to 48 at every corner, and lock is judged on counted cycles
 only (exactly one FB edge within half a period of the REF edge). The loop
@@ -114,8 +114,8 @@ bottom plates floating with the bit off and was not kept (entries 3.14,
 the trim reaches +26.4%, because the DN cascode's source falls 46 to
 49 mV over the code (entries 2.38, 2.43 and 2.44). The random-jitter
 stretch of 4 ps is met at tt and ff only. The spur is largest at ss and
-ss_wire2x, where FB must lag REF by about 1 ps to balance the pump's
-charge.
+ss_wire2x, where FB must lead REF by about 1 ps (0.94 and 1.06 ps) to
+balance the pump's charge.
 
 ## 3. Block figures and crossings
 
@@ -154,8 +154,8 @@ Figures outside the architecture's targets are marked with an asterisk.
 | idle leakage into VCTRL at 125 °C (nA, 50) | 13.1 | 17.5 | 7.7 | 17.5 | 17.5 | 8.8 | 18.3 | 5.6 |
 | amplifier settling of a 40 mV step (ns) | 10.5 | 11.9 | 7.2 | 11.9 | 11.9 | 10.2 | 14.6 | 15.7 |
 | replica loop phase margin, least over the window (°, 45) | 60.6 | 62.6 | 54.0 | 62.5 | 67.1 | 53.9 | 46.4 | 74.0 |
-| LONG-to-short-pulse gap, worst seed (%, ±0.4) | 1.28* | 1.60* | 1.24* | 1.64* | 1.41* | 1.27* | 1.44* | 0.86* |
-| ten-seed mismatch, trimmed (%, 3) | 2.03 | 2.36 | 1.03 | 2.31 | 2.05 | 1.49 | 2.08 | 1.38 |
+| LONG-to-short-pulse gap, worst seed (%, ±0.4) | 1.23* | 1.60* | 1.25* | 1.63* | 1.41* | 1.27* | 1.44* | 0.86* |
+| ten-seed mismatch, trimmed (%, 3) | 2.02 | 2.57 | 0.98 | 2.30 | 2.05 | 1.49 | 2.08 | 1.38 |
 | least stack margin, Vds − Vdsat (mV) | −69* | −169* | 2 | −169* | −53* | −141* | −194* | −2* |
 
 Every event carries the pump's tail, about −0.5 fC at the slow hot window
@@ -187,13 +187,13 @@ outside the architecture's targets are marked with an asterisk.
 | arbiter offset (ps, under 2) | −0.09 | −0.14 | −0.11 | not run | −0.11 | −0.10 | −0.14 | −0.11 |
 | detector reset, LONG low (ps, 30 to 50) | 44.4 | 61.0* | 33.3 | not run | 52.9* | 42.5 | 61.0* | 33.3 |
 | detector reset, LONG high (ps, about 600) | 603 | 709 | 545 | not run | 590 | 693 | 709 | 545 |
-| held VCTRL and C1 node from VHALF after 128 cycles (mV, 2) | 0.018 | 0.236 | 0.036 | 0.236 | 0.220 | 0.009 | 0.022 | 0.108 |
+| held VCTRL and C1 node from VHALF after 128 cycles (mV, 2) | 0.018 | 0.320 | 0.060 | 0.320 | 0.220 | 0.009 | 0.022 | 0.108 |
 | hold switch leakage at 125 °C (nA) | 0.11 | 0.19 | 0.09 | 0.19 | 0.19 | 0.31 | 0.19 | 0.09 |
-| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.273 to 1.293 | 1.136 to 1.145 | 1.315 to 1.335 | 1.136 to 1.145 | 1.377 to 1.415 | 1.146 to 1.159 | 0.964 to 0.977* | 1.398 to 1.403 |
+| kappa over the bands reaching 4 to 6 GHz (/V, 1.04 to 1.56) | 1.274 to 1.293 | 1.136 to 1.145 | 1.315 to 1.335 | 1.136 to 1.144 | 1.377 to 1.415 | 1.146 to 1.159 | 0.964 to 0.977* | 1.398 to 1.403 |
 | first bank step (%, 8) | 6.22 | 5.62 | 7.55 | 5.61 | 5.06 | 7.74 | 5.58 | 7.58 |
-| band floor, ceiling (GHz) | 2.757, 10.567 | 2.796, 9.710 | 2.671, 11.824 | 2.788, 9.646 | 2.710, 9.131 | 2.903, 12.575 | 3.728, 12.499 | 1.834, 8.267 |
+| band floor, ceiling (GHz) | 2.755, 10.567 | 2.795, 9.711 | 2.671, 11.824 | 2.789, 9.646 | 2.710, 9.131 | 2.903, 12.575 | 3.728, 12.499 | 1.834, 8.267 |
 | least band overlap (%, 8) | 13.16 | 11.45 | 13.00 | 11.49 | 15.45 | 10.71 | 8.98 | 14.15 |
-| least band span over 0.27 to 0.43 V (%, 18) | 22.50 | 19.91 | 23.22 | 19.90 | 24.29 | 20.09 | 16.25* | 25.06 |
+| least band span over 0.27 to 0.43 V (%, 18) | 22.49 | 19.91 | 23.21 | 19.90 | 24.29 | 20.09 | 16.25* | 25.06 |
 | least V-to-I margin, Vds − Vdsat (mV) | 15.6 | 8.1 | 19.0 | 8.1 | 15.7 | 4.4 | −3.2* | 24.5 |
 | divider: FB periods not N ring periods (0) | 0 | not run | not run | not run | 0 | 0 | 0 | 0 |
 
@@ -211,17 +211,17 @@ bias wait is 256 ns.
 
 | figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
 |---|---|---|---|---|---|---|---|---|
-| NBIAS within 1% (ns, 256) | 1.81 | 2.05 | 1.73 | 2.06 | 1.74 | 2.25 | 1.88 | 1.65 |
+| NBIAS within 1% (ns, 256) | 1.81 | 2.06 | 1.73 | 2.06 | 1.74 | 2.25 | 1.88 | 1.65 |
 | PBIAS within 1% (ns, 256) | 39.9 | 81.1 | 23.1 | 81.1 | 54.5 | 37.5 | 55.5 | 37.7 |
 | replica current within 1% (ns, 256) | 48.4 | 105.2 | 26.8 | 105.2 | 64.2 | 49.7 | 65.5 | 50.2 |
-| FB periods of 24 ring periods after the first, of 56 ns | 7 | 7 | 8 | 7 | 6 | 8 | 10 | 4 |
+| FB periods of 24 ring periods after the first, over 32 ns at the corners and 56 ns at the crossings | 3 | 3 | 4 | 3 | 6 | 8 | 10 | 4 |
 | supply current in power-down (µA) | 30.1 | 39.1 | 41.6 | 34.5 | 13.5 | 62.5 | 39.0 | 41.5 |
 | start-up leg at rest, with its gate's pull-up (nA) | 305 | 380 | 360 | 380 | 16 | 711 | 198 | 720 |
 | Icp R1, model bench (V, 0.184 to 0.216) | 0.2014 | 0.1806* | 0.2164* | 0.1809* | 0.1892 | 0.1874 | 0.1586* | 0.2213* |
 | loop bandwidth, model bench (MHz, 7 to 14) | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | 10.59 to 11.20 | 9.57 to 9.65 | 7.29 to 7.40 | 12.78 to 12.95 |
 | least phase margin, model bench (°, 50) | 63.4 | 66.2 | 58.2 | 66.2 | 66.2 | 55.3 | 50.8 | 65.6 |
 | loop: lock cycle (40), static phase error (ps, 20) | 31, −4.6 | 39, −15.5 | 25, −0.7 | 38, −14.7 | 35, −13.9 | 29, +2.7 | 34, +9.0 | 32, −13.0 |
-| loop: model agreement (%, 20) | 1.47 | 2.20 | 1.49 | 1.59 | 1.59 | 1.01 | 2.06 | 1.53 |
+| loop: model agreement (%, 20) | 1.50 | 2.14 | 1.44 | 1.65 | 1.59 | 1.01 | 2.06 | 1.53 |
 
 At ss, 125 °C with passives 0.8 the ring's gain falls under its 1.04 /V
 target and its least band span under 18%, and the V-to-I's control device
@@ -235,7 +235,7 @@ that crossing, and it stands in signoff/pending.
 ss_wire2x is the slow corner with every local wire load doubled (0.30 fF
 in place of 0.15 fF), which stands in for layout, since no analog layout
 is drawn on ASAP7. The table below gives each row's worst figure at ss and
-at ss_wire2x from the sign-off run of section 2 (commit 4e38cde,
+at ss_wire2x from the sign-off run of section 2 (commit 00f31ef,
 schematic; the jitter rows are model estimates), its margin to the limit
 (positive where met) and the shift of the margin from the normal to the
 doubled load. `make wiresweep` runs the same benches at the same two
@@ -243,23 +243,23 @@ corners outside CI and prints the same table.
 
 | row | limit | ss | margin | ss_wire2x | margin | shift |
 |---|---|---|---|---|---|---|
-| band_floor | at most 4.0 GHz | 2.796 | +1.204 | 2.788 | +1.212 | +0.008 |
-| band_ceiling | at least 6.0 GHz | 9.710 | +3.710 | 9.646 | +3.646 | −0.064 |
+| band_floor | at most 4.0 GHz | 2.795 | +1.205 | 2.789 | +1.211 | +0.006 |
+| band_ceiling | at least 6.0 GHz | 9.711 | +3.711 | 9.646 | +3.646 | −0.065 |
 | band_overlap | at least 8% | 11.45 | +3.45 | 11.49 | +3.49 | +0.04 |
 | lock (cycle) | at most 40 | 39 | +1 | 38 | +2 | +1 |
-| static_phase_error | at most 20 ps | 15.48 | +4.52 | 14.74 | +5.26 | +0.74 |
-| model_agreement | at most 20% | 2.20 | +17.80 | 1.59 | +18.41 | +0.61 |
+| static_phase_error | at most 20 ps | 15.47 | +4.53 | 14.73 | +5.27 | +0.74 |
+| model_agreement | at most 20% | 2.14 | +17.86 | 1.65 | +18.35 | −0.51 |
 | loop_bandwidth | 7 to 14 MHz | 8.288 | +1.288 | 8.352 | +1.352 | +0.064 |
 | phase_margin | at least 50° | 66.18 | +16.18 | 66.16 | +16.16 | −0.02 |
 | random_jitter | at most 5 ps | 4.25 | +0.75 | 4.23 | +0.77 | +0.02 |
 | supply_jitter | at most 25 ps | 9.94 | +15.06 | 9.93 | +15.07 | +0.01 |
 | pump_mismatch | at most 3% | 2.57 | +0.43 | 2.30 | +0.70 | +0.27 |
-| reference_spur | at most −32 dBc | −59.94 | +27.94 | −60.44 | +28.44 | +0.50 |
+| reference_spur | at most −32 dBc | −59.93 | +27.93 | −60.46 | +28.46 | +0.53 |
 
 Doubling the wire loads slows the ring by 0.7% at its ceiling, moves the
 bandwidth by 0.8%, the margin by under 0.1% and both jitter rows by under
 0.5%, and lowers the static phase error by 0.74 ps with lock one cycle
-earlier. The spur stays within 0.5 dB of its ss figure, and the ten
+earlier. The spur stays within 0.6 dB of its ss figure, and the ten
 seeds' worst trimmed pump mismatch is 0.27% lower. The logic bench runs
 at tt only.
 
@@ -281,10 +281,10 @@ figures below are from the budget bench in the sign-off run of section 2
 
 | rms jitter (ps), 10 kHz to 100 MHz | budget | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|---|
-| ring and output buffer | 2.5 | 2.13 | 2.95 | 1.70 | 2.95 |
-| bias cell and V-to-I | 1.5 | 2.68 | 3.48 | 2.20 | 3.44 |
-| pump and R1 | 1.0 | 0.53 | 0.63 | 0.42 | 0.64 |
-| refbuf, detector and dividers | 1.0 | 0.17 | 0.22 | 0.14 | 0.25 |
+| ring and output buffer | 2.5 | 1.97 | 2.71 | 1.58 | 2.72 |
+| bias cell and V-to-I | 1.5 | 2.47 | 3.20 | 2.05 | 3.17 |
+| pump and R1 | 1.0 | 0.52 | 0.63 | 0.41 | 0.64 |
+| refbuf, detector and dividers | 1.0 | 0.17 | 0.22 | 0.13 | 0.25 |
 | total (root sum of squares) | 5 (stretch 4) | 3.20 | 4.25 | 2.62 | 4.23 |
 | free-running ring at 1 MHz (dBc/Hz) | −80 | −78.0 | −76.3 | −79.5 | −76.3 |
 
@@ -296,11 +296,11 @@ first size, so the relative noise of each falls and the bands stay where
 they were (failures document, entries 10.6 to 10.10). The ring's and the
 V-to-I's shares still exceed their budgets at the slow corners, and the
 total meets the row there because the pump and the reference side stay far
-under theirs. The fixed current's mirror of the supply repair below raised
-the bias and V-to-I share at ss from 3.28 to 3.48 ps.
+under theirs.
 
 The supply-induced jitter is taken from two transients with a 10 mV
-peak-to-peak, 50 MHz ripple on VDD. The ring's pushing is read from the
+peak-to-peak, 50 MHz ripple on VDD, the first of which holds the static
+±5 mV steps before its ripple starts. The ring's pushing is read from the
 frequency modulation of the oscillator block with VCTRL held by the filter
 cell, and the pump's share from the net charge per reference cycle of the
 detector and pump at lock. The ring's term passes through the loop's error
@@ -310,13 +310,13 @@ peak-to-peak values, the bound for any phases.
 
 | supply ripple, 10 mV pp at 50 MHz | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
-| ring pushing (GHz/V, budget 2.5) | −0.82 | +1.42 | −2.34 | +1.38 |
-| error transfer 1/(1+G) at 50 MHz, measured κ | 1.190 | 1.119 | 1.236 | 1.120 |
-| same at κ 1.04 and 1.56 /V | 1.141, 1.228 | 1.107, 1.170 | 1.165, 1.266 | 1.107, 1.170 |
-| ring term at the output (ps pp) | 5.16 | 8.42 | 15.35 | 8.18 |
-| pump term (ps pp, budget 1.3) | 0.14 | 0.11 | 0.08 | 0.15 |
-| output buffer, reference buffer and feedback chain (ps pp) | 0.95 | 1.06 | 0.79 | 1.22 |
-| total (ps pp, limit 25) | 6.35 | 9.94 | 15.94 | 9.93 |
+| ring pushing (GHz/V, budget 2.5) | −0.81 | +1.42 | −2.34 | +1.38 |
+| error transfer 1/(1+G) at 50 MHz, measured κ | 1.192 | 1.147 | 1.210 | 1.149 |
+| same at κ 1.04 and 1.56 /V | 1.145, 1.228 | 1.133, 1.210 | 1.150, 1.235 | 1.134, 1.212 |
+| ring term at the output (ps pp) | 5.14 | 8.64 | 14.99 | 8.40 |
+| pump term (ps pp, budget 1.3) | 0.17 | 0.16 | 0.09 | 0.21 |
+| output buffer, reference buffer and feedback chain (ps pp) | 1.00 | 1.13 | 0.77 | 1.32 |
+| total (ps pp, limit 25) | 6.31 | 9.94 | 15.86 | 9.93 |
 
 The ring's pushing from the ripple agrees with static ±5 mV steps within
 0.01 GHz/V at every corner, so the bias cell does not filter the fixed
@@ -372,8 +372,8 @@ crossing a false path from pin to pin. In the sign-off run of section 2
 the routed block holds 1,837 cells in 208.8 µm², with a worst setup slack
 of 0.549 ns at slow and 0.788 ns at fast, a worst hold slack of 0.033 ns
 and 0.020 ns, the Gray path met with 1.399 and 1.554 ns of slack, and no
-route or antenna violation (routed layout, flow bench in 447 s of wall
-time). The constraints and the
+route or antenna violation (routed layout, flow bench in 460 s of wall
+time on one thread). The constraints and the
 routed block are given in the calibration logic datasheet, section 8.
 
 ## 7. Pins
@@ -488,42 +488,46 @@ delay, and the model's 48-cycle runs for both start signs and kappa at
 
 The table below gives the ngspice CPU time of each bench, one thread a
 run, as printed by the bench (`ngspice_cpu_s`), in the `.ci/run` of commit
-4e38cde in a fresh clone with an empty HOME on an 8-core machine. The
-sign-off run shared the machine with the project checks for its first
-minutes.
+00f31ef in a fresh clone with an empty HOME on two cores of this machine
+(`taskset -c 0,1 bash .ci/run`, where `nproc` gives 2). Each bench's log
+also gives the CPU of every ngspice run it makes, by name. The figures in
+brackets are those of the `.ci/run` of commit 4c1b8f1 on 8 cores, with
+the checks beside the sign-off run.
 
 | bench | tt | ss | ff | ss_wire2x | what it runs |
 |---|---|---|---|---|---|
-| loop | 881 s | 793 s | 933 s | 803 s | a bias operating point, 9 open-loop runs, a 26 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
-| ring | 200 s | 189 s | 209 s | 183 s | 32 bands, one transient each, with the real tap loads |
-| pump | 692 s | 673 s | 670 s | 703 s | the nominal runs (one per VCTRL point and trim code, mid-code events 1.5 ns apart), the replica loop's AC run, then ten seeds (542 to 571 s) |
-| spur | 202 s | 152 s | 407 s | 147 s | a band search, the lock point, balance runs of 12 cycles and a spur run of 24; both ends of the charge step at ff |
-| model | 156 s | 155 s | 160 s | 153 s | band searches for 4, 5 and 6 GHz, pump operating points, detector and divider runs |
-| budget | 325 s | 337 s | 341 s | 334 s | the loop's block runs, 72 kicks in three transients, .noise at 48 bias points, the two ripple transients and static supply steps |
-| powerup | 217 s | 203 s | 236 s | 212 s | the bias deck from the supply ramp, then the whole set's ramp and its release from the ramp's end state (project check) |
-| arbiter | 76 s | 78 s | 76 s | | the arbiter's decisions and reset widths (project check) |
-| logic | 204 s | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
-| flow | 569 s of wall time | | | | the stock OpenROAD flow of the logic at its slow and fast corners, on all 8 cores beside the other benches |
-| divider | 290 s | | | | N = 16, 20 and 24, fastest band ramped to VDD (tt only in `make test`) |
+| loop | 624 s (992) | 555 s (892) | 671 s (1001) | 550 s (844) | a bias operating point, 6 open-loop runs, a 14 ns timing run, 48 reference cycles after a 20 ns start-up at a 2 ps step bound, and the model's block runs |
+| pump | 607 s (783) | 609 s (753) | 592 s (747) | 605 s (770) | the nominal runs, the trim curve's runs cut at their DN plateau, the replica loop's AC run, then ten seeds (494 to 508 s against 609 to 637 s) |
+| budget | 164 s (433) | 175 s (452) | 175 s (439) | 155 s (397) | the loop's block runs, 72 kicks in three transients, .noise at 48 bias points, one ripple transient holding the static steps, and the pump's ripple run |
+| ring | 106 s (227) | 101 s (216) | 108 s (237) | 93 s (211) | 32 bands, one transient each, three periods a step, with the real tap loads |
+| spur | 68 s (235) | 75 s (164) | 133 s (518) | 77 s (169) | a band search, the lock point, short runs to the arbiter's decision, balance runs of 12 cycles, and the spur run of 24 cycles, both ends of the charge step at ff |
+| model | 61 s (204) | 61 s (198) | 66 s (207) | 62 s (199) | band searches for 4, 5 and 6 GHz from the period line, pump operating points, the detector from its operating point, the divider |
+| powerup | 97 s | 92 s | 102 s | 105 s | the whole set's ramp, the bias path from its end state and the release over 32 ns (project check; 203 to 236 s in the run of 4e38cde) |
+| arbiter | 74 s | 73 s | 74 s | | the arbiter's decisions and reset widths (project check) |
+| hold | 4 s | 4 s | 7 s | 4 s | the held filter and the hold switches' leakage (project check) |
+| logic | 99 s (216) | | | | seven bands from 0 to 0.70 V, pump currents, detector, arbiter and divider runs; the 24 cases take about a minute of Icarus |
+| flow | 460 s of wall time (580) | | | | the stock OpenROAD flow of the logic at its slow and fast corners, on one thread |
+| divider | 124 s (290) | | | | N = 16, 20 and 24, fastest band ramped to VDD over 32 ns at N = 24 (tt only in `make test`) |
 
-`make test` took 2627 s (43.8 minutes) of wall time: 1784 s for the
-benches with rows, bound by the loop bench at its four corners, and 810 s
-for the five planted faults (the model bench at four corners for each of
-the two filter and bias faults, 166 to 240 s a corner, the pump bench's
-trim sweep for the sign fault, 218 s, the power-up bench at ff, and the
-flow, 499 s of wall time), then the datasheet. The shell's children used
-15,061 s of CPU (249.1 minutes user and 1.9 minutes system), which on a
-2-core machine is about 126 minutes of each core's time, over CI's 120
-minutes even if the benches packed perfectly, so on such a machine this
-run would be late. Every bench in the table took more CPU than in the run
-of commit fc1e419 (the loop 606 to 735 s there, the budget 263 to 297 s,
-the ten seeds 483 to 500 s), and the power-up check and the fifth fault
-are new. The pump bench is over its 5 minutes of CPU a corner, most of it
-the ten seeds, whose nine 60 ns transients each are the fewest that give
-both window ends at two codes (failures document, 2.37); the spur bench is
-over its 5 minutes at ff, where it runs both ends of the charge step; the
-budget bench is over its 5 minutes at every corner and the loop bench over
-its 15 at ff in this run. The budgets stand in signoff/pending.
+`.ci/run` took 4,825 s (80.4 minutes) on the two cores, 4,809 s of it
+`make test`: 3,748 s for the benches with rows, 634 s for the five
+planted faults (the flow's fault first, the two model faults at ff with
+one shared clean run, the power-up bench at ff and the logic bench's
+calibrations, each with and without its fault), then the project checks
+and the datasheet. The shell's children used 8,944 s of CPU (8,860 s user
+and 84 s system), within the 10,500 s of the architecture's compute
+budget, against 16,332 s in the run of commit 4c1b8f1. A first 2-core
+run of commit db61f89, with the checks beside the sign-off run, spent a
+quarter to a half more CPU a bench and was stopped (failures document,
+entry 16.1). The 8-core wall time of this release has not been measured.
+
+The pump bench is still over its 5 minutes of CPU a corner for the ten
+seeds, which take seven transients each at the 2 ps step bound that sets
+their time points (failures document, entries 2.37 and 2.49 to 2.52).
+Every other bench is within its line of the architecture's budget, the
+loop bench within its 15 minutes, although its closed run alone takes
+most of it, since the 2.5 and 3 ps bounds stopped at ff on their time
+step (entry 1.15). The pump's overrun stands in signoff/pending.
 
 ## 10. Open items
 
@@ -538,9 +542,10 @@ and ss_wire2x, the architecture's block targets that are still missed at
 some corner or crossing, each with its best figure (the pump's dynamic
 balance, Icp R1, the trim units' gm/Id, the detector's reset width, the
 ring and V-to-I at ss, 125 °C with passives 0.8, the benches' sources and
-loads, the pump, spur, budget and loop benches' CPU budgets) and the
+loads, the pump bench's CPU budget for the ten seeds) and the
 design review's findings whose repairs are not made yet or not covered at
-every crossing (findings 6, 25, 27 to 29, 31 and 32). The design failures
+every crossing (findings 6, 25, 27 to 29, 31, 32, 35, 37 and 43, and
+findings 38 to 42 on the next release's blocks). The design failures
 met so far, with their causes and fixes, are in the failures document, and
 the coverage of the design review's findings in the design review
 document.
