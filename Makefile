@@ -10,7 +10,7 @@ DATASHEET ?= doc
 CALIBRATIONS := a_calibration_n16,a_calibration_n20,a_calibration_n24,d_pump_seed_dn_strong_27pct,e_balanced_pump
 CORES   := $(shell nproc)
 
-.PHONY: all netlist test unit checks check-divider check-arbiter check-hold check-powerup run loop ring pump spur divider hold arbiter model logic budget cal calibrations crossings wiresweep datasheet flow clean
+.PHONY: all netlist test unit checks check-divider check-arbiter check-hold check-powerup run loop ring pump spur divider hold arbiter model logic budget cal calibrations crossings wiresweep mismatch datasheet flow clean
 
 all: netlist
 
@@ -41,6 +41,21 @@ cal: netlist
 # each block's shortest bench at the four range crossings, outside CI
 crossings: netlist
 	tools/crossings.sh
+
+# the pump's trim on forty seeds beyond the sign-off's ten at ss and ss_wire2x,
+# seeds side by side with one ngspice process a worker, outside CI; each
+# corner's log and seed table go to build/mismatch/<corner>/
+MISMATCH_SEEDS   ?= 11-50
+MISMATCH_CORNERS ?= ss ss_wire2x
+MISMATCH_WORKERS ?= $(CORES)
+
+mismatch: netlist
+	for corner in $(MISMATCH_CORNERS); do \
+	    PUMP_SEEDS=$(MISMATCH_SEEDS) PUMP_SEEDS_ONLY=1 PUMP_WORKERS=$(MISMATCH_WORKERS) \
+	        signoff sim $(CONFIG) pump --corner $$corner -j 1 --out build/mismatch/$$corner/run; \
+	    $(PYTHON) benches/pump.py --summary build/mismatch/$$corner/run/spec/pump/$$corner/command.log \
+	        build/mismatch/$$corner/summary.txt || exit 1; \
+	done
 
 # every block bench with rows at ss and ss_wire2x, margin shifts printed,
 # outside CI

@@ -8,6 +8,8 @@ import math
 import os
 import re
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -238,10 +240,19 @@ vout out 0 pwl({pwl(levels)})
 # ----------------------------------------------------------------------------
 def initial_state(folder, voltage, netlist=None, name="idle"):
     """.ic text from the operating point of bias and pump with the pump off at one VCTRL."""
+    return idle_point(folder, voltage, netlist, name)[0]
+
+
+def idle_point(folder, voltage, netlist=None, name="idle", probes=None):
+    """(.ic text, node voltages, probe values) of bias and pump with the pump off at one
+    VCTRL; probes maps names to expressions read at the same operating point."""
     header = ngspice.environment_header()
     netlist = netlist or ngspice.netlist_path()
     inputs = "\n".join([static_pin("up", "0"), static_pin("upb", "{vdd}"),
                         static_pin("dn", "0"), static_pin("dnb", "{vdd}")])
+    probes = probes or {}
+    reads = [line for probe, expression in probes.items()
+             for line in (f"let probe_{probe} = {expression}", f"print probe_{probe}")]
     deck = f"""pump bench idle operating point
 {header}
 .include "{netlist}"
@@ -249,7 +260,7 @@ def initial_state(folder, voltage, netlist=None, name="idle"):
 {bias_and_pump(MID_CODE, inputs)}
 vout out 0 {voltage}
 
-{decks.control("op", "print all")}"""
+{decks.control("op", "print all", *reads)}"""
     log = ngspice.run(deck, folder, f"{name}{label(voltage)}")
     voltages = ngspice.node_voltages(log)
     kept = {node: value for node, value in voltages.items()
@@ -257,7 +268,9 @@ vout out 0 {voltage}
             ("nbias", "ncas", "pbias", "pcas", "rbias", "vhalf", "up", "upb", "dn", "dnb")}
     if "xb.na" not in kept or "xc.ntrim" not in kept:
         raise BenchError(f"the idle operating point in {folder} lacks the bias nodes")
-    return " ".join(f"v({node})={value:.6g}" for node, value in sorted(kept.items()))
+    read = ngspice.values(log, [f"probe_{probe}" for probe in probes]) if probes else {}
+    text = " ".join(f"v({node})={value:.6g}" for node, value in sorted(kept.items()))
+    return text, voltages, {probe: read[f"probe_{probe}"] for probe in probes}
 
 
 def margin_probes(devices):
@@ -605,6 +618,8 @@ ARBITER_SETTLING = (-20e-12, 20e-12)
 ARBITER_SWEEP = tuple((index - 7.5) * 1e-12 for index in range(16))
 ARBITER_SPACING = 0.5e-9
 ARBITER_STEP = 2e-12
+# the second arbiter run steps across the interval that the sweep's flip lies in
+ARBITER_FINE_STEP = 0.1e-12
 PUMP_GATE = "1f"
 # branch currents early and late in the LONG event, inside the shortest reset (545 ps at ff)
 LONG_EARLY = PLATEAU_WINDOW
@@ -612,6 +627,13 @@ LONG_LATE = (400e-12, 500e-12)
 # runs at 0.35 V, besides the mid code's, in the search for each seed's code
 PROBE_LIMIT = 5
 SEED_TRACES = ["i(vout)", BRANCHES["up"], BRANCHES["dn"]]
+# amplifier tail, read at the low window end from the seed's idle operating point
+TAIL = next(device for device in REPLICA if device[0] == "amp_tail")
+TAIL_POINT = VCTRL_POINTS[0]
+# environment of a seeds-only run outside the sign-off
+SEED_LIST = "PUMP_SEEDS"
+SEEDS_ONLY = "PUMP_SEEDS_ONLY"
+WORKERS = "PUMP_WORKERS"
 
 
 def seeded_netlist(text, seed):
@@ -947,6 +969,59 @@ def worst(values):
     return max(values, key=abs)
 
 
+def arbiter_decisions(folder, seed, netlist, offsets, name, vdd):
+    """LATE after each pair at FB minus REF `offsets`, from a run that places the
+    ARBITER_SETTLING pairs ahead of them."""
+    placed = ARBITER_SETTLING + tuple(offsets)
+    data = folder / f"{name}.txt"
+    ngspice.run(arbiter_deck(netlist, placed, data), folder, name)
+    table = measure.read_table(data, ["v(ref)", "v(late)"])
+    # the uic start can leave REF with a glitch before the first pair
+    rises = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise", start=FIRST_EVENT / 2)
+    falls = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "fall", start=FIRST_EVENT / 2)
+    if rises.size != len(placed):
+        raise BenchError(f"seed {seed}: {rises.size} REF edges in the {name} run, placed {len(placed)}")
+    decided = arbiter_bench.decisions_at(table["time"], table["v(late)"],
+                                         arbiter_bench.reading_instants(rises, falls), vdd)
+    return decided[len(ARBITER_SETTLING):]
+
+
+def fine_sweep(offsets, decisions, step=ARBITER_FINE_STEP):
+    """Offsets `step` apart inside the interval between the last pair that read 0 and
+    the first that read 1, its ends left out."""
+    arbiter_bench.flip_offset(offsets, decisions)
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions)
+    low, high = offsets[decisions == 0].max(), offsets[decisions == 1].min()
+    count = round((high - low) / step)
+    if count < 2:
+        raise BenchError(f"the sweep's flip is bracketed to {1e12 * (high - low):.3g} ps, "
+                         f"within one step of {1e12 * step:.3g} ps")
+    return tuple(low + index * (high - low) / count for index in range(1, count))
+
+
+def resolved_offset(coarse_offsets, coarse_decisions, fine_offsets, fine_decisions):
+    """Flip offset of both runs' pairs together, which must still read one flip from 0 to 1."""
+    offsets = np.concatenate([np.asarray(coarse_offsets, dtype=float), np.asarray(fine_offsets, dtype=float)])
+    decisions = np.concatenate([np.asarray(coarse_decisions), np.asarray(fine_decisions)])
+    return arbiter_bench.flip_offset(offsets, decisions)
+
+
+def calibration_failed(code, late, count=len(CODES)):
+    """True where the walk ends on the rail it walks toward. The logic takes the step
+    onto code 0 or 63 and raises CAL_FAIL there without reading that code, so a
+    reversal on the rail is a failure as well, and the rail code is what it leaves."""
+    return code == (0 if late else count - 1)
+
+
+def replica_offset(voltages):
+    """VREP - VCTRL (V) from the node voltages of an idle operating point."""
+    missing = [node for node in ("xc.vrep", "out") if node not in voltages]
+    if missing:
+        raise BenchError(f"the idle operating point holds no {', '.join(missing)}")
+    return voltages["xc.vrep"] - voltages["out"]
+
+
 def one_seed(folder, seed, netlist_text, vdd):
     """Code, mismatch and checks of one seed."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -956,23 +1031,22 @@ def one_seed(folder, seed, netlist_text, vdd):
 
     # The replica loop takes tens of nanoseconds to move PBIAS, so every run
     # starts from the seed's own operating point rather than the nominal one.
-    initial = {voltage: initial_state(folder, voltage, netlist_path) for voltage in VCTRL_POINTS}
+    # The replica is always on, so the same points give its offset.
+    initial, offsets = {}, {}
+    for voltage in VCTRL_POINTS:
+        probes = margin_probes([TAIL]) if voltage == TAIL_POINT else None
+        initial[voltage], voltages, read = idle_point(folder, voltage, netlist_path, probes=probes)
+        offsets[voltage] = replica_offset(voltages)
+        if probes:
+            tail_margin = read[f"{TAIL[0]}_vds"] - read[f"{TAIL[0]}_vdsat"]
 
-    # trim curve and arbiter
+    # trim curve and arbiter, its flip then resolved in a second run
     curve = curve_values(ngspice.run(curve_deck(netlist_path, CENTRE), folder, "curve"))
-    offsets = ARBITER_SETTLING + ARBITER_SWEEP
-    data = folder / "arbiter.txt"
-    ngspice.run(arbiter_deck(netlist_path, offsets, data), folder, "arbiter")
-    table = measure.read_table(data, ["v(ref)", "v(late)"])
-    # the uic start can leave REF with a glitch before the first pair
-    rises = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "rise", start=FIRST_EVENT / 2)
-    falls = measure.crossings(table["time"], table["v(ref)"], vdd / 2, "fall", start=FIRST_EVENT / 2)
-    if rises.size != len(offsets):
-        raise BenchError(f"seed {seed}: {rises.size} REF edges in the arbiter run, placed {len(offsets)}")
-    decided = arbiter_bench.decisions_at(table["time"], table["v(late)"],
-                                         arbiter_bench.reading_instants(rises, falls), vdd)
-    sweep = slice(len(ARBITER_SETTLING), None)
-    offset = arbiter_bench.flip_offset(np.array(offsets[sweep]), decided[sweep])
+    coarse = arbiter_decisions(folder, seed, netlist_path, ARBITER_SWEEP, "arbiter", vdd)
+    coarse_offset = arbiter_bench.flip_offset(np.array(ARBITER_SWEEP), coarse)
+    fine = fine_sweep(ARBITER_SWEEP, coarse)
+    offset = resolved_offset(ARBITER_SWEEP, coarse, fine,
+                             arbiter_decisions(folder, seed, netlist_path, fine, "arbiter_fine", vdd))
 
     def run(voltage, code, groups):
         name = f"code{code:02d}_{label(voltage)}"
@@ -1004,6 +1078,7 @@ def one_seed(folder, seed, netlist_text, vdd):
     except BenchError as error:
         raise BenchError(f"seed {seed}: {error}") from None
     previous = code - step
+    failed = calibration_failed(code, late)
 
     # window ends, each code in its own run
     trimmed = {CENTRE: centre_run(code)[0]}
@@ -1017,18 +1092,43 @@ def one_seed(folder, seed, netlist_text, vdd):
     near = steps[max(code - 1, 0):code + 1]
     code_pct, (code_charge, _), drift = centre_run(code)
     previous_pct, (previous_charge, _), _ = centre_run(previous)
+    # a walk that reached its rail without a reversal has no gap
+    reversed_at_code = (code_charge < 0) != (previous_charge < 0)
+    gap = long_gap(code_pct, code_charge, previous_pct, previous_charge) if reversed_at_code or not failed else None
     return {"code": code, "trimmed": trimmed, "untrimmed": untrimmed, "offset": offset,
+            "coarse_offset": coarse_offset, "calibration_failure": failed,
+            "replica_offset": offsets, "tail_margin": tail_margin,
             "balance_fc": 1e15 * code_charge,
             "previous_fc": 1e15 * previous_charge,
             "previous_pct": previous_pct,
-            "gap_pct": long_gap(code_pct, code_charge, previous_pct, previous_charge),
+            "gap_pct": gap,
             "long_up_drift_pct": drift["up"],
             "long_dn_drift_pct": drift["dn"],
             "monotonic": bool(np.all(near > 0)), "step_min_ua": 1e6 * float(steps.min())}
 
 
+def window_residues(balances):
+    """Balance (%) at each window end less its value at the centre."""
+    missing = [voltage for voltage in VCTRL_POINTS if voltage not in balances]
+    if missing:
+        raise BenchError(f"no balance at {', '.join(f'{voltage} V' for voltage in missing)}")
+    values = {voltage: float(balances[voltage]) for voltage in VCTRL_POINTS}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise BenchError("a balance over the window is not finite")
+    return {voltage: values[voltage] - values[CENTRE] for voltage in VCTRL_POINTS if voltage != CENTRE}
+
+
+def spread(values):
+    """(least, largest, standard deviation) of two or more finite values."""
+    values = np.array([float(value) for value in values])
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("a spread needs two or more finite values")
+    return float(values.min()), float(values.max()), float(values.std(ddof=1))
+
+
 def seed_figures(results):
-    """Per-seed lines and the worst trimmed and untrimmed mismatch over seeds and window."""
+    """Per-seed lines and the worst trimmed and untrimmed mismatch over seeds and window,
+    the worst window residue, the replica offset's spread and the calibration failures."""
     figures = {}
     for seed, result in sorted(results.items()):
         name = f"mismatch_seed{seed:02d}"
@@ -1039,30 +1139,193 @@ def seed_figures(results):
         figures[f"{name}_long_charge_fc"] = result["balance_fc"]
         figures[f"{name}_previous_long_charge_fc"] = result["previous_fc"]
         figures[f"{name}_previous_code_pct"] = result["previous_pct"]
-        figures[f"{name}_long_gap_pct"] = result["gap_pct"]
+        if result["gap_pct"] is not None:
+            figures[f"{name}_long_gap_pct"] = result["gap_pct"]
         figures[f"{name}_long_up_drift_pct"] = result["long_up_drift_pct"]
         figures[f"{name}_long_dn_drift_pct"] = result["long_dn_drift_pct"]
         figures[f"{name}_monotonic"] = int(result["monotonic"])
         figures[f"{name}_curve_step_min_ua"] = result["step_min_ua"]
+
+        # window and replica
+        residues = window_residues(result["trimmed"])
+        window_residues(result["untrimmed"])
+        for voltage in VCTRL_POINTS:
+            figures[f"{name}_trimmed_{label(voltage)}_pct"] = result["trimmed"][voltage]
+        for voltage in VCTRL_POINTS:
+            figures[f"{name}_untrimmed_{label(voltage)}_pct"] = result["untrimmed"][voltage]
+        for voltage, residue in residues.items():
+            figures[f"{name}_residue_{label(voltage)}_pct"] = residue
+        for voltage in VCTRL_POINTS:
+            figures[f"{name}_replica_offset_{label(voltage)}_mv"] = 1e3 * result["replica_offset"][voltage]
+        figures[f"{name}_amp_tail_margin_{label(TAIL_POINT)}_mv"] = 1e3 * result["tail_margin"]
+        figures[f"{name}_arbiter_coarse_offset_ps"] = 1e12 * result["coarse_offset"]
+        figures[f"{name}_calibration_failure"] = int(result["calibration_failure"])
+
     figures["mismatch_trimmed_pct"] = abs(worst(v for r in results.values() for v in r["trimmed"].values()))
     figures["mismatch_untrimmed_pct"] = abs(worst(v for r in results.values() for v in r["untrimmed"].values()))
-    figures["mismatch_long_gap_pct"] = worst(r["gap_pct"] for r in results.values())
+    figures["mismatch_long_gap_pct"] = worst(r["gap_pct"] for r in results.values() if r["gap_pct"] is not None)
+    figures["mismatch_residue_pct"] = worst(v for r in results.values() for v in window_residues(r["trimmed"]).values())
+    for voltage in VCTRL_POINTS:
+        least, largest, sigma = spread(1e3 * r["replica_offset"][voltage] for r in results.values())
+        figures[f"mismatch_replica_offset_{label(voltage)}_min_mv"] = least
+        figures[f"mismatch_replica_offset_{label(voltage)}_max_mv"] = largest
+        figures[f"mismatch_replica_offset_{label(voltage)}_sigma_mv"] = sigma
+    figures["mismatch_calibration_failures"] = sum(int(r["calibration_failure"]) for r in results.values())
     return figures
 
 
-def seed_run(folder, vdd):
-    """Every seed in turn, since the bench holds one core of the sign-off run."""
+def seed_list(text):
+    """Seeds from a list such as '11-50' or '1,4,7-9', each once."""
+    seeds = []
+    for item in text.split(","):
+        match = re.fullmatch(r"\s*(\d+)\s*(?:-\s*(\d+)\s*)?", item)
+        if not match:
+            raise BenchError(f"seed list {text!r}: {item!r} is not a seed or a range of seeds")
+        first = int(match.group(1))
+        last = int(match.group(2)) if match.group(2) else first
+        if first < 1 or last < first:
+            raise BenchError(f"seed list {text!r}: {item!r} is not a rising range of positive seeds")
+        seeds += range(first, last + 1)
+    if len(set(seeds)) != len(seeds):
+        raise BenchError(f"seed list {text!r} names a seed twice")
+    return seeds
+
+
+def seed_plan(environment):
+    """(seeds, seeds only, workers) from the environment; the sign-off's own ten seeds,
+    one after another, with the rest of the bench, where none is set."""
+    seeds = seed_list(environment[SEED_LIST]) if environment.get(SEED_LIST) else list(SEEDS)
+    only = environment.get(SEEDS_ONLY, "0")
+    if only not in ("0", "1"):
+        raise BenchError(f"{SEEDS_ONLY} reads {only!r}, not 0 or 1")
+    workers = environment.get(WORKERS, "1")
+    if not re.fullmatch(r"[1-9]\d*", workers):
+        raise BenchError(f"{WORKERS} reads {workers!r}, not a positive whole number")
+    return seeds, only == "1", int(workers)
+
+
+def seed_run(folder, vdd, seeds=SEEDS, workers=1):
+    """Every seed in turn, since the bench holds one core of the sign-off run, or
+    `workers` seeds side by side, one ngspice process each."""
     text = Path(ngspice.netlist_path()).read_text()
-    results = {seed: one_seed(folder / f"seed{seed:02d}", seed, text, vdd) for seed in SEEDS}
+
+    def one(seed):
+        return seed, one_seed(folder / f"seed{seed:02d}", seed, text, vdd)
+
+    if workers > 1:
+        with ThreadPoolExecutor(workers) as pool:
+            results = dict(pool.map(one, seeds))
+    else:
+        results = dict(map(one, seeds))
     return seed_figures(results)
+
+
+# ----------------------------------------------------------------------------
+# Seed summary
+# ----------------------------------------------------------------------------
+SUMMARY_COLUMNS = [("code", "code", "{:.0f}"),
+                   ("trimmed_0v27_pct", "Q 0.27", "{:+.2f}"),
+                   ("trimmed_0v35_pct", "Q 0.35", "{:+.2f}"),
+                   ("trimmed_0v43_pct", "Q 0.43", "{:+.2f}"),
+                   ("residue_0v27_pct", "res 0.27", "{:+.2f}"),
+                   ("residue_0v43_pct", "res 0.43", "{:+.2f}"),
+                   ("untrimmed_pct", "untrim", "{:+.2f}"),
+                   ("replica_offset_0v27_mv", "rep 0.27", "{:+.1f}"),
+                   ("replica_offset_0v35_mv", "rep 0.35", "{:+.1f}"),
+                   ("replica_offset_0v43_mv", "rep 0.43", "{:+.1f}"),
+                   ("amp_tail_margin_0v27_mv", "tail", "{:+.1f}"),
+                   ("arbiter_offset_ps", "arb ps", "{:+.2f}"),
+                   ("long_gap_pct", "gap", "{:+.2f}"),
+                   ("calibration_failure", "fail", "{:.0f}")]
+
+
+def log_figures(text):
+    """{name: value} of the 'name = value' lines of a bench log."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"figure line does not parse: {line.strip()!r}") from None
+    return figures
+
+
+def mismatch_limit(path=ROOT / "signoff" / "blendt.limits.toml"):
+    """The pump_mismatch row's limit (%)."""
+    with open(path, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "pump_mismatch"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise BenchError(f"{path} holds no single pump_mismatch row with a maximum")
+    return float(rows[0]["max"])
+
+
+def seed_summary(figures, limit):
+    """(text, seeds over the limit) of a seeds run's figures: a line a seed and the totals.
+    A seed whose calibration failed counts as over the limit."""
+    seeds = sorted(int(match.group(1)) for name in figures
+                   if (match := re.fullmatch(r"mismatch_seed(\d+)_code", name)))
+    if not seeds:
+        raise BenchError("the log holds no seed's figures")
+    lines = ["seed " + " ".join(f"{title:>8}" for _, title, _ in SUMMARY_COLUMNS)]
+    over = []
+    for seed in seeds:
+        name = f"mismatch_seed{seed:02d}"
+        row = []
+        for key, _, form in SUMMARY_COLUMNS:
+            value = figures.get(f"{name}_{key}")
+            if value is None and not (key == "long_gap_pct" and figures.get(f"{name}_calibration_failure") == 1):
+                raise BenchError(f"seed {seed} has no figure {key}")
+            row.append(f"{'-' if value is None else form.format(value):>8}")
+        lines.append(f"{seed:4d} " + " ".join(row))
+        trimmed = figures.get(f"{name}_trimmed_pct")
+        if trimmed is None or not math.isfinite(trimmed):
+            raise BenchError(f"seed {seed} has no trimmed figure")
+        if abs(trimmed) > limit or figures[f"{name}_calibration_failure"] == 1:
+            over.append(seed)
+
+    def total(name):
+        if name not in figures:
+            raise BenchError(f"the log holds no {name}")
+        return figures[name]
+
+    gaps = [figures[f"mismatch_seed{seed:02d}_long_gap_pct"] for seed in seeds
+            if f"mismatch_seed{seed:02d}_long_gap_pct" in figures]
+    lines += ["",
+              f"seeds                        {len(seeds)}",
+              f"worst trimmed (%)            {total('mismatch_trimmed_pct'):.3f}",
+              f"worst untrimmed (%)          {total('mismatch_untrimmed_pct'):.3f}",
+              f"worst window residue (%)     {total('mismatch_residue_pct'):+.3f}",
+              f"calibration failures         {total('mismatch_calibration_failures'):.0f}",
+              f"seeds over {limit:g}%             {len(over)}"
+              + (f" ({', '.join(str(seed) for seed in over)})" if over else ""),
+              f"LONG gap (%)                 {min(gaps):+.3f} to {max(gaps):+.3f}" if gaps else
+              "LONG gap (%)                 none"]
+    for voltage in VCTRL_POINTS:
+        key = f"mismatch_replica_offset_{label(voltage)}"
+        lines.append(f"replica offset {voltage:.2f} V (mV)  {total(key + '_min_mv'):+.1f} to "
+                     f"{total(key + '_max_mv'):+.1f}, sigma {total(key + '_sigma_mv'):.1f}")
+    return "\n".join(lines) + "\n", over
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = ngspice.supply_voltage(BenchError)
+    seeds, seeds_only, workers = seed_plan(os.environ)
+    if seeds_only:
+        figures = seed_run(folder / "seeds", vdd, seeds, workers)
+        figures["ngspice_cpu_s"] = bench.cpu_seconds()
+        print_figures(figures)
+        return
     scale = resistor_scale()
 
     figures = margins(folder / "op")
@@ -1146,14 +1409,33 @@ def main():
 
     # mismatch seeds
     before = bench.cpu_seconds()
-    figures.update(seed_run(folder / "seeds", vdd))
+    figures.update(seed_run(folder / "seeds", vdd, seeds, workers))
     cpu = bench.cpu_seconds()
     figures["mismatch_seeds_cpu_s"] = cpu - before
     figures["ngspice_cpu_s"] = cpu
+    print_figures(figures)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    # The logic stops with the pump off after CAL_FAIL, so no seed's trimmed
+    # figure stands where one seed failed.
+    if figures["mismatch_calibration_failures"]:
+        failed = [name.split("_")[1] for name, value in figures.items()
+                  if name.endswith("_calibration_failure") and value]
+        raise BenchError(f"the trim walk reached its rail code on {', '.join(failed)}")
+
+
+def summary_main(arguments):
+    """Seed table and totals of a seeds run's log, written to the given file."""
+    if len(arguments) != 2:
+        raise BenchError("usage: pump.py --summary LOG SUMMARY")
+    log, out = (Path(argument) for argument in arguments)
+    text, _ = seed_summary(log_figures(log.read_text()), mismatch_limit())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text, end="")
 
 
 if __name__ == "__main__":
-    bench.run(main, "pump bench failed", KeyError, OSError)
+    if sys.argv[1:2] == ["--summary"]:
+        bench.run(lambda: summary_main(sys.argv[2:]), "pump seed summary failed", OSError)
+    else:
+        bench.run(main, "pump bench failed", KeyError, OSError)

@@ -531,7 +531,12 @@ def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     monkeypatch.setattr(pump, "leakage", lambda folder: 7.0)
     monkeypatch.setattr(pump, "replica_loop", lambda folder: {"replica_loop_pm_min_deg": 52.0})
     monkeypatch.setattr(pump, "initial_state", lambda folder, voltage: "")
-    monkeypatch.setattr(pump, "seed_run", lambda folder, vdd: {"mismatch_trimmed_pct": 1.25})
+    plans = []
+
+    def seed_run(folder, vdd, seeds, workers):
+        plans.append((list(seeds), workers))
+        return {"mismatch_trimmed_pct": 1.25, "mismatch_calibration_failures": 0}
+    monkeypatch.setattr(pump, "seed_run", seed_run)
     spacings, spans = {}, {}
 
     def run_pulses(folder, name, code, voltage, kinds, initial, vdd, spacing, span):
@@ -542,6 +547,8 @@ def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
     monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: "")
     monkeypatch.setattr(pump.measure, "read_table", lambda path, names: step_table())
     pump.main()
+    # the sign-off's ten seeds, one after another
+    assert plans == [(list(range(1, 11)), 1)]
     # whole-event charges need the long spacing, the trim curve's currents do not
     assert {name for name, spacing in spacings.items() if spacing == pump.SPACING} == {
         "code32_0v27", "code32_0v35", "code32_0v43", "code31_0v35", "code33_0v35"}
@@ -935,9 +942,11 @@ def test_worst_bad_input(values):
         pump.worst(values)
 
 
-def seed_result(code, trimmed, untrimmed, gap=0.7):
+def seed_result(code, trimmed, untrimmed, gap=0.7, replica=(0.002, -0.001, 0.004), failed=False):
     return {"code": code, "trimmed": dict(zip(pump.VCTRL_POINTS, trimmed)),
             "untrimmed": dict(zip(pump.VCTRL_POINTS, untrimmed)), "offset": 1.5 * PS,
+            "coarse_offset": 1.0 * PS, "calibration_failure": failed,
+            "replica_offset": dict(zip(pump.VCTRL_POINTS, replica)), "tail_margin": 0.031,
             "balance_fc": -0.2, "previous_fc": 0.3, "previous_pct": 1.1, "gap_pct": gap,
             "long_up_drift_pct": -0.1, "long_dn_drift_pct": 1.2, "monotonic": True,
             "step_min_ua": 0.8}
@@ -964,7 +973,7 @@ def test_seed_figures_missing_point():
     result = seed_result(37, (0.3, 0.6, 0.5), (5.3, 5.2, 5.7))
     result["trimmed"][0.43] = math.nan
     with pytest.raises(pump.BenchError):
-        pump.seed_figures({1: result})
+        pump.seed_figures({1: result, 2: seed_result(30, (0.3, 0.6, 0.5), (5.3, 5.2, 5.7))})
 
 
 # ----------------------------------------------------------------------------
