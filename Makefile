@@ -43,18 +43,22 @@ crossings: netlist
 	tools/crossings.sh
 
 # the pump's trim on forty seeds beyond the sign-off's ten at ss and ss_wire2x,
-# seeds side by side with one ngspice process a worker, outside CI; each
-# corner's log and seed table go to build/mismatch/<corner>/
-MISMATCH_SEEDS   ?= 11-50
+# outside CI; seeds run side by side, one ngspice process a worker, in groups
+# that each finish within the bench's time limit, and each corner's logs and
+# seed table go to build/mismatch/<corner>/
+MISMATCH_SEEDS   ?= 11-20 21-30 31-40 41-50
 MISMATCH_CORNERS ?= ss ss_wire2x
 MISMATCH_WORKERS ?= $(CORES)
 
 mismatch: netlist
 	for corner in $(MISMATCH_CORNERS); do \
-	    PUMP_SEEDS=$(MISMATCH_SEEDS) PUMP_SEEDS_ONLY=1 PUMP_WORKERS=$(MISMATCH_WORKERS) \
-	        signoff sim $(CONFIG) pump --corner $$corner -j 1 --out build/mismatch/$$corner/run; \
-	    $(PYTHON) benches/pump.py --summary build/mismatch/$$corner/run/spec/pump/$$corner/command.log \
-	        build/mismatch/$$corner/summary.txt || exit 1; \
+	    logs=; \
+	    for seeds in $(MISMATCH_SEEDS); do \
+	        PUMP_SEEDS=$$seeds PUMP_SEEDS_ONLY=1 PUMP_WORKERS=$(MISMATCH_WORKERS) \
+	            signoff sim $(CONFIG) pump --corner $$corner -j 1 --out build/mismatch/$$corner/seeds$$seeds; \
+	        logs="$$logs build/mismatch/$$corner/seeds$$seeds/spec/pump/$$corner/command.log"; \
+	    done; \
+	    $(PYTHON) benches/pump.py --summary build/mismatch/$$corner/summary.txt $$logs || exit 1; \
 	done
 
 # every block bench with rows at ss and ss_wire2x, margin shifts printed,

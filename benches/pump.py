@@ -1261,51 +1261,63 @@ def mismatch_limit(path=ROOT / "signoff" / "blendt.limits.toml"):
     return float(rows[0]["max"])
 
 
-def seed_summary(figures, limit):
-    """(text, seeds over the limit) of a seeds run's figures: a line a seed and the totals.
-    A seed whose calibration failed counts as over the limit."""
-    seeds = sorted(int(match.group(1)) for name in figures
-                   if (match := re.fullmatch(r"mismatch_seed(\d+)_code", name)))
+def seed_logs(texts):
+    """{seed: {figure: value}} from the logs of seeds runs, each seed in one log only."""
+    seeds = {}
+    for text in texts:
+        found = {}
+        for name, value in log_figures(text).items():
+            match = re.fullmatch(r"mismatch_seed(\d+)_(\w+)", name)
+            if match:
+                found.setdefault(int(match.group(1)), {})[match.group(2)] = value
+        twice = sorted(set(found) & set(seeds))
+        if twice:
+            raise BenchError(f"seeds {', '.join(map(str, twice))} appear in two logs")
+        seeds.update(found)
     if not seeds:
-        raise BenchError("the log holds no seed's figures")
+        raise BenchError("the logs hold no seed's figures")
+    return seeds
+
+
+def seed_summary(seeds, limit):
+    """(text, seeds over the limit) from {seed: {figure: value}}: a line a seed, then the
+    worst figures and spreads over the seeds. A seed whose calibration failed counts as
+    over the limit."""
     lines = ["seed " + " ".join(f"{title:>8}" for _, title, _ in SUMMARY_COLUMNS)]
     over = []
-    for seed in seeds:
-        name = f"mismatch_seed{seed:02d}"
+    for seed, figures in sorted(seeds.items()):
+        failed = figures.get("calibration_failure")
+        if failed not in (0, 1):
+            raise BenchError(f"seed {seed} has no calibration verdict")
         row = []
         for key, _, form in SUMMARY_COLUMNS:
-            value = figures.get(f"{name}_{key}")
-            if value is None and not (key == "long_gap_pct" and figures.get(f"{name}_calibration_failure") == 1):
+            value = figures.get(key)
+            if value is None and not (key == "long_gap_pct" and failed):
                 raise BenchError(f"seed {seed} has no figure {key}")
             row.append(f"{'-' if value is None else form.format(value):>8}")
         lines.append(f"{seed:4d} " + " ".join(row))
-        trimmed = figures.get(f"{name}_trimmed_pct")
-        if trimmed is None or not math.isfinite(trimmed):
-            raise BenchError(f"seed {seed} has no trimmed figure")
-        if abs(trimmed) > limit or figures[f"{name}_calibration_failure"] == 1:
+        if "trimmed_pct" not in figures:
+            raise BenchError(f"seed {seed} has no figure trimmed_pct")
+        if abs(figures["trimmed_pct"]) > limit or failed:
             over.append(seed)
 
-    def total(name):
-        if name not in figures:
-            raise BenchError(f"the log holds no {name}")
-        return figures[name]
+    def every(key):
+        return [figures[key] for figures in seeds.values() if key in figures]
 
-    gaps = [figures[f"mismatch_seed{seed:02d}_long_gap_pct"] for seed in seeds
-            if f"mismatch_seed{seed:02d}_long_gap_pct" in figures]
-    lines += ["",
-              f"seeds                        {len(seeds)}",
-              f"worst trimmed (%)            {total('mismatch_trimmed_pct'):.3f}",
-              f"worst untrimmed (%)          {total('mismatch_untrimmed_pct'):.3f}",
-              f"worst window residue (%)     {total('mismatch_residue_pct'):+.3f}",
-              f"calibration failures         {total('mismatch_calibration_failures'):.0f}",
-              f"seeds over {limit:g}%             {len(over)}"
-              + (f" ({', '.join(str(seed) for seed in over)})" if over else ""),
-              f"LONG gap (%)                 {min(gaps):+.3f} to {max(gaps):+.3f}" if gaps else
-              "LONG gap (%)                 none"]
+    gaps = every("long_gap_pct")
+    residues = every("residue_0v27_pct") + every("residue_0v43_pct")
+    totals = [("seeds", f"{len(seeds)}"),
+              ("worst trimmed (%)", f"{abs(worst(every('trimmed_pct'))):.3f}"),
+              ("worst untrimmed (%)", f"{abs(worst(every('untrimmed_pct'))):.3f}"),
+              ("worst window residue (%)", f"{worst(residues):+.3f}"),
+              ("calibration failures", f"{sum(every('calibration_failure')):.0f}"),
+              (f"seeds over {limit:g}%", f"{len(over)}" + (f" ({', '.join(map(str, over))})" if over else "")),
+              ("LONG gap (%)", f"{min(gaps):+.3f} to {max(gaps):+.3f}" if gaps else "none")]
     for voltage in VCTRL_POINTS:
-        key = f"mismatch_replica_offset_{label(voltage)}"
-        lines.append(f"replica offset {voltage:.2f} V (mV)  {total(key + '_min_mv'):+.1f} to "
-                     f"{total(key + '_max_mv'):+.1f}, sigma {total(key + '_sigma_mv'):.1f}")
+        least, largest, sigma = spread(every(f"replica_offset_{label(voltage)}_mv"))
+        totals.append((f"replica offset at {voltage:.2f} V (mV)",
+                       f"{least:+.1f} to {largest:+.1f}, sigma {sigma:.1f}"))
+    lines += [""] + [f"{name:<32}{value}" for name, value in totals]
     return "\n".join(lines) + "\n", over
 
 
@@ -1424,11 +1436,11 @@ def main():
 
 
 def summary_main(arguments):
-    """Seed table and totals of a seeds run's log, written to the given file."""
-    if len(arguments) != 2:
-        raise BenchError("usage: pump.py --summary LOG SUMMARY")
-    log, out = (Path(argument) for argument in arguments)
-    text, _ = seed_summary(log_figures(log.read_text()), mismatch_limit())
+    """Seed table and totals of the logs of seeds runs, written to the first argument."""
+    if len(arguments) < 2:
+        raise BenchError("usage: pump.py --summary SUMMARY LOG...")
+    out, *logs = (Path(argument) for argument in arguments)
+    text, _ = seed_summary(seed_logs(log.read_text() for log in logs), mismatch_limit())
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(text, end="")

@@ -526,7 +526,7 @@ def lead_mismatch(up_fc, down_fc, voltage):
     return 100 * (up - down) / (0.5 * (up + down))
 
 
-def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
+def run_main(bench, monkeypatch, capsys, up_charge, dn_charge, seed_figures=None):
     monkeypatch.setattr(pump, "margins", lambda folder: {"margin_min_mv": 12.0})
     monkeypatch.setattr(pump, "leakage", lambda folder: 7.0)
     monkeypatch.setattr(pump, "replica_loop", lambda folder: {"replica_loop_pm_min_deg": 52.0})
@@ -535,7 +535,7 @@ def run_main(bench, monkeypatch, capsys, up_charge, dn_charge):
 
     def seed_run(folder, vdd, seeds, workers):
         plans.append((list(seeds), workers))
-        return {"mismatch_trimmed_pct": 1.25, "mismatch_calibration_failures": 0}
+        return seed_figures or {"mismatch_trimmed_pct": 1.25, "mismatch_calibration_failures": 0}
     monkeypatch.setattr(pump, "seed_run", seed_run)
     spacings, spans = {}, {}
 
@@ -1143,3 +1143,370 @@ def test_long_drift_without_current_fails():
     table, plan = long_table(0.0, 0.0, 78e-6, 78e-6)
     with pytest.raises(pump.BenchError):
         pump.long_drift(table, plan)
+
+
+# ----------------------------------------------------------------------------
+# Seed readings from the idle points
+# ----------------------------------------------------------------------------
+def test_idle_point_reads_its_probes(bench, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        return IDLE_LOG + "probe_amp_tail_vds = 9.100000e-02\nprobe_amp_tail_vdsat = 6.200000e-02\n"
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    text, voltages, read = pump.idle_point(bench / "seed", 0.27, probes=pump.margin_probes([pump.TAIL]))
+    assert text == pump.initial_state(bench / "seed", 0.27)
+    assert read == {"amp_tail_vds": pytest.approx(0.091), "amp_tail_vdsat": pytest.approx(0.062)}
+    assert voltages["out"] == pytest.approx(0.27)
+    assert "let probe_amp_tail_vdsat = @n.xc.n73[vdssat]" in decks[0]
+    # the nominal idle deck reads nothing more
+    assert "probe_" not in decks[1]
+
+
+def test_idle_point_missing_probe_fails(bench, monkeypatch):
+    monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: IDLE_LOG)
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.idle_point(bench / "seed", 0.27, probes=pump.margin_probes([pump.TAIL]))
+
+
+@pytest.mark.parametrize("vrep, expected", [(0.2824, 12.4e-3), (0.2611, -8.9e-3)])
+def test_replica_offset_known_answer(vrep, expected):
+    assert pump.replica_offset({"xc.vrep": vrep, "out": 0.27}) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("voltages", [{"out": 0.27}, {"xc.vrep": 0.27}, {}])
+def test_replica_offset_missing_node_fails(voltages):
+    with pytest.raises(pump.BenchError):
+        pump.replica_offset(voltages)
+
+
+# ----------------------------------------------------------------------------
+# Arbiter offset to 0.1 ps
+# ----------------------------------------------------------------------------
+def decided(offsets, flip):
+    return np.array([int(offset > flip) for offset in offsets])
+
+
+def test_fine_sweep_spans_the_bracketed_step():
+    coarse = np.array(pump.ARBITER_SWEEP)
+    fine = pump.fine_sweep(coarse, decided(coarse, 0.83 * PS))
+    assert np.array(fine) / PS == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4])
+    # the same pairs given in falling order
+    assert pump.fine_sweep(coarse[::-1], decided(coarse[::-1], 0.83 * PS)) == pytest.approx(fine)
+
+
+@pytest.mark.parametrize("decisions", [[0] * 8 + [1, 0] + [1] * 6, [1] * 8 + [0] * 8, [0] * 16,
+                                       [0] * 7 + [-1] + [1] * 8])
+def test_fine_sweep_garbled_decisions_fail(decisions):
+    with pytest.raises((pump.BenchError, measure.MeasureError)):
+        pump.fine_sweep(np.array(pump.ARBITER_SWEEP), np.array(decisions))
+
+
+def test_fine_sweep_within_one_step_fails():
+    with pytest.raises(pump.BenchError, match="within one step"):
+        pump.fine_sweep(np.array([0.0, 0.15 * PS]), np.array([0, 1]))
+
+
+@pytest.mark.parametrize("flip", [-3.27, 0.0, 0.83, 0.97, 6.01])
+def test_resolved_offset_known_flip(flip):
+    coarse = np.array(pump.ARBITER_SWEEP)
+    coarse_decisions = decided(coarse, flip * PS)
+    fine = np.array(pump.fine_sweep(coarse, coarse_decisions))
+    offset = pump.resolved_offset(coarse, coarse_decisions, fine, decided(fine, flip * PS))
+    assert abs(offset / PS - flip) <= 0.05 + 1e-9
+    # the fine pairs in falling order give the same offset
+    assert pump.resolved_offset(coarse, coarse_decisions, fine[::-1],
+                                decided(fine[::-1], flip * PS)) == pytest.approx(offset)
+
+
+@pytest.mark.parametrize("fine_decisions", [[0, 1, 0, 1, 1, 1, 1, 1, 1], [0, 0, 0, -1, 1, 1, 1, 1, 1],
+                                            [1, 1, 1, 1, 1, 1, 1, 1, 0], [0, 0, 2, 1, 1, 1, 1, 1, 1]])
+def test_resolved_offset_garbled_fine_run_fails(fine_decisions):
+    coarse = np.array(pump.ARBITER_SWEEP)
+    coarse_decisions = decided(coarse, 0.83 * PS)
+    fine = np.array(pump.fine_sweep(coarse, coarse_decisions))
+    with pytest.raises(measure.MeasureError):
+        pump.resolved_offset(coarse, coarse_decisions, fine, np.array(fine_decisions))
+
+
+def arbiter_table(offsets, decisions, skip=None):
+    """REF pulses as the arbiter deck places them, LATE set to each pair's decision
+    from its REF edge on; skip leaves one REF pulse out."""
+    starts = [pump.FIRST_EVENT + k * pump.ARBITER_SPACING for k in range(len(offsets))]
+    time = np.arange(0.0, starts[-1] + pump.ARBITER_SPACING, 2 * PS)
+    ref = np.zeros_like(time)
+    late = np.zeros_like(time)
+    for k, (start, offset, decision) in enumerate(zip(starts, offsets, decisions)):
+        rise = start + max(0.0, -offset)
+        if k != skip:
+            ref[(time >= rise) & (time < rise + 200 * PS)] = VDD
+        late[time >= rise + 50 * PS] = VDD * decision
+    return {"time": time, "v(ref)": ref, "v(late)": late}
+
+
+def test_arbiter_decisions_leave_out_the_settling_pairs(bench, monkeypatch):
+    offsets = (0.6 * PS, 0.7 * PS, 0.8 * PS, 0.9 * PS)
+    placed = pump.ARBITER_SETTLING + offsets
+    decks = []
+    monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: decks.append((text, name)) or "")
+    monkeypatch.setattr(pump.measure, "read_table",
+                        lambda path, names: arbiter_table(placed, (0, 1, 0, 0, 1, 1)))
+    found = pump.arbiter_decisions(bench, 3, bench / "cells.spice", offsets, "arbiter_fine", VDD)
+    assert list(found) == [0, 0, 1, 1]
+    text, name = decks[0]
+    assert name == "arbiter_fine"
+    reference = measure.crossings(*pwl_of(text, "vref"), VDD / 2, "rise")
+    feedback = measure.crossings(*pwl_of(text, "vfb"), VDD / 2, "rise")
+    assert (feedback - reference) / PS == pytest.approx(np.array(placed) / PS, abs=1e-3)
+
+
+def test_arbiter_decisions_missing_pair_fails(bench, monkeypatch):
+    offsets = (0.6 * PS, 0.7 * PS)
+    placed = pump.ARBITER_SETTLING + offsets
+    monkeypatch.setattr(pump.ngspice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(pump.measure, "read_table",
+                        lambda path, names: arbiter_table(placed, (0, 1, 0, 1), skip=3))
+    with pytest.raises(pump.BenchError, match="3 REF edges"):
+        pump.arbiter_decisions(bench, 3, bench / "cells.spice", offsets, "arbiter_fine", VDD)
+
+
+# ----------------------------------------------------------------------------
+# Calibration failures
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("code, late, failed", [(0, True, True), (63, False, True), (1, True, False),
+                                                (62, False, False), (0, False, False), (63, True, False),
+                                                (37, False, False)])
+def test_calibration_failed_at_the_rails(code, late, failed):
+    assert pump.calibration_failed(code, late) is failed
+
+
+@pytest.mark.parametrize("crossing, code, failed", [
+    (-9.0, 0, True),        # no reversal on the way down
+    (0.5, 0, True),         # reversed on the rail, which the logic never reads
+    (1.5, 1, False),        # reversed one step before the rail
+    (80.0, 63, True),       # no reversal on the way up
+    (62.5, 63, True),
+    (61.5, 62, False)])
+def test_searched_code_at_the_rails(crossing, code, failed):
+    # the LONG charge falls 0.7 fC a code and changes sign at the crossing
+    runs, found = search(lambda probe: 0.7e-15 * (crossing - probe), min(max(crossing, 0.0), 63.0))
+    assert found == code
+    late = 0.7e-15 * (crossing - 32) < 0
+    assert pump.calibration_failed(found, late) is failed
+
+
+# ----------------------------------------------------------------------------
+# Window residue, spreads and seed figures
+# ----------------------------------------------------------------------------
+def test_window_residues_known_answer():
+    residues = pump.window_residues({0.27: 1.9, 0.35: 0.4, 0.43: -0.7})
+    assert residues == {0.27: pytest.approx(1.5), 0.43: pytest.approx(-1.1)}
+
+
+@pytest.mark.parametrize("balances", [{0.27: 1.9, 0.43: -0.7}, {0.27: 1.9, 0.35: math.nan, 0.43: -0.7}, {}])
+def test_window_residues_garbled_fails(balances):
+    with pytest.raises(pump.BenchError):
+        pump.window_residues(balances)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_known_answer(order):
+    least, largest, sigma = pump.spread([4.0, -2.0, 1.0][::order])
+    assert (least, largest) == (-2.0, 4.0)
+    assert sigma == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("values", [[1.0], [], [1.0, math.nan]])
+def test_spread_garbled_fails(values):
+    with pytest.raises(pump.BenchError):
+        pump.spread(values)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_seed_figures_window_and_replica(first):
+    results = {1: seed_result(37, (1.4, 0.2, -0.3), (5.3, 5.2, 5.7), replica=(0.012, 0.003, -0.009)),
+               2: seed_result(27, (0.5, 0.6, 0.1), (-13.9, -14.2, -13.0), replica=(-0.004, 0.001, 0.015))}
+    if not first:
+        results = {1: results[2], 2: results[1]}
+    figures = pump.seed_figures(results)
+    seed = "mismatch_seed01" if first else "mismatch_seed02"
+    assert figures[f"{seed}_trimmed_0v27_pct"] == pytest.approx(1.4)
+    assert figures[f"{seed}_trimmed_0v43_pct"] == pytest.approx(-0.3)
+    assert figures[f"{seed}_untrimmed_0v35_pct"] == pytest.approx(5.2)
+    assert figures[f"{seed}_residue_0v27_pct"] == pytest.approx(1.2)
+    assert figures[f"{seed}_residue_0v43_pct"] == pytest.approx(-0.5)
+    assert figures[f"{seed}_replica_offset_0v27_mv"] == pytest.approx(12.0)
+    assert figures[f"{seed}_amp_tail_margin_0v27_mv"] == pytest.approx(31.0)
+    assert figures[f"{seed}_arbiter_coarse_offset_ps"] == pytest.approx(1.0)
+    assert figures[f"{seed}_calibration_failure"] == 0
+    assert figures["mismatch_residue_pct"] == pytest.approx(1.2)
+    assert figures["mismatch_replica_offset_0v27_min_mv"] == pytest.approx(-4.0)
+    assert figures["mismatch_replica_offset_0v27_max_mv"] == pytest.approx(12.0)
+    assert figures["mismatch_replica_offset_0v43_sigma_mv"] == pytest.approx(24 / math.sqrt(2))
+    assert figures["mismatch_calibration_failures"] == 0
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_seed_figures_count_a_failed_calibration(first):
+    # reached code 0 with no reversal: no gap, the trimmed figure at code 0
+    failed = seed_result(0, (2.1, 2.4, 2.8), (33.0, 32.5, 32.9), gap=None, failed=True)
+    passed = seed_result(40, (0.2, 0.3, 0.1), (9.0, 9.2, 9.1), gap=-0.9)
+    results = {1: failed, 2: passed} if first else {1: passed, 2: failed}
+    figures = pump.seed_figures(results)
+    seed, other = ("mismatch_seed01", "mismatch_seed02") if first else ("mismatch_seed02", "mismatch_seed01")
+    assert figures[f"{seed}_calibration_failure"] == 1
+    assert figures[f"{other}_calibration_failure"] == 0
+    assert f"{seed}_long_gap_pct" not in figures
+    assert figures["mismatch_long_gap_pct"] == pytest.approx(-0.9)
+    assert figures[f"{seed}_trimmed_pct"] == pytest.approx(2.8)
+    assert figures["mismatch_trimmed_pct"] == pytest.approx(2.8)
+    assert figures["mismatch_calibration_failures"] == 1
+
+
+def test_seed_run_keeps_each_seed_with_its_result(bench, monkeypatch):
+    monkeypatch.setattr(pump, "one_seed", lambda folder, seed, text, vdd: {"code": seed, "folder": folder.name})
+    monkeypatch.setattr(pump, "seed_figures", lambda results: results)
+    for workers in (1, 3):
+        results = pump.seed_run(bench / "seeds", VDD, [14, 11, 12, 13], workers)
+        assert sorted(results) == [11, 12, 13, 14]
+        assert all(result == {"code": seed, "folder": f"seed{seed}"} for seed, result in results.items())
+
+
+# ----------------------------------------------------------------------------
+# Seed list and seeds-only runs
+# ----------------------------------------------------------------------------
+def test_seed_list_known_answer():
+    assert pump.seed_list("11-50") == list(range(11, 51))
+    assert pump.seed_list("1, 4,7 - 9") == [1, 4, 7, 8, 9]
+    assert pump.seed_list("12") == [12]
+
+
+@pytest.mark.parametrize("text", ["", "11-", "50-11", "a", "1,,2", "0", "3,3", "1-3,2", "1;2", "-4", "1.5"])
+def test_seed_list_garbled_fails(text):
+    with pytest.raises(pump.BenchError):
+        pump.seed_list(text)
+
+
+def test_seed_plan():
+    assert pump.seed_plan({}) == (list(range(1, 11)), False, 1)
+    assert pump.seed_plan({"PUMP_SEEDS": "11-13", "PUMP_SEEDS_ONLY": "1", "PUMP_WORKERS": "2"}) == (
+        [11, 12, 13], True, 2)
+
+
+@pytest.mark.parametrize("environment", [{"PUMP_SEEDS_ONLY": "yes"}, {"PUMP_WORKERS": "0"},
+                                         {"PUMP_WORKERS": "two"}, {"PUMP_SEEDS": "1-"}])
+def test_seed_plan_garbled_fails(environment):
+    with pytest.raises(pump.BenchError):
+        pump.seed_plan(environment)
+
+
+def test_main_seeds_only(bench, monkeypatch, capsys):
+    monkeypatch.setenv("PUMP_SEEDS", "11-12")
+    monkeypatch.setenv("PUMP_SEEDS_ONLY", "1")
+    monkeypatch.setenv("PUMP_WORKERS", "2")
+    plans = []
+
+    def seed_run(folder, vdd, seeds, workers):
+        plans.append((folder.name, list(seeds), workers))
+        return {"mismatch_trimmed_pct": 3.5, "mismatch_calibration_failures": 1}
+    monkeypatch.setattr(pump, "seed_run", seed_run)
+    monkeypatch.setattr(pump, "margins", lambda folder: pytest.fail("a seeds-only run ran the margins"))
+    pump.main()
+    assert plans == [("seeds", [11, 12], 2)]
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["mismatch_trimmed_pct", "mismatch_calibration_failures", "ngspice_cpu_s"]
+
+
+def test_main_fails_on_a_calibration_failure_after_its_figures(bench, monkeypatch, capsys):
+    failed = {"mismatch_seed04_calibration_failure": 1, "mismatch_seed05_calibration_failure": 0,
+              "mismatch_trimmed_pct": 1.25, "mismatch_calibration_failures": 1}
+    with pytest.raises(pump.BenchError, match="seed04$"):
+        run_main(bench, monkeypatch, capsys, dict.fromkeys(pump.VCTRL_POINTS, 4.0e-15),
+                 dict.fromkeys(pump.VCTRL_POINTS, -4.0e-15), failed)
+    printed = capsys.readouterr().out
+    assert "mismatch_seed04_calibration_failure = 1" in printed
+    assert "mismatch_trimmed_pct = 1.25" in printed
+
+
+# ----------------------------------------------------------------------------
+# Seed summary
+# ----------------------------------------------------------------------------
+def summary_seed(trimmed, failed=0, gap=0.6, residue=0.1, replica=1.0):
+    figures = {key: 0.5 for key, _, _ in pump.SUMMARY_COLUMNS}
+    figures.update({"code": 40, "trimmed_pct": trimmed, "calibration_failure": failed, "long_gap_pct": gap,
+                    "residue_0v43_pct": residue, "replica_offset_0v35_mv": replica})
+    if gap is None:
+        del figures["long_gap_pct"]
+    return figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seed_summary_counts_seeds_over_the_limit(order):
+    seeds = [(11, -3.4, 0, -0.2, 0.3, -2.0), (12, 2.9, 0, 1.3, -1.1, 4.0), (13, 1.0, 1, None, 0.2, 1.0),
+             (14, 3.0, 0, 0.4, 0.9, 0.0)][::order]
+    text, over = pump.seed_summary({seed: summary_seed(*rest) for seed, *rest in seeds}, 3.0)
+    assert over == [11, 13]
+    totals = dict(re.split(r"\s{2,}", line, maxsplit=1) for line in text.split("\n\n")[1].splitlines())
+    assert totals["seeds over 3%"] == "2 (11, 13)"
+    assert totals["worst trimmed (%)"] == "3.400"
+    assert totals["worst window residue (%)"] == "-1.100"
+    assert totals["calibration failures"] == "1"
+    assert totals["LONG gap (%)"] == "-0.200 to +1.300"
+    assert totals["replica offset at 0.35 V (mV)"] == f"-2.0 to +4.0, sigma {np.std([-2, 4, 1, 0], ddof=1):.1f}"
+    rows = [line.split() for line in text.splitlines()[1:5]]
+    assert [row[0] for row in rows] == ["11", "12", "13", "14"]
+    assert rows[2][pump.SUMMARY_COLUMNS.index(("long_gap_pct", "gap", "{:+.2f}")) + 1] == "-"
+
+
+def test_seed_summary_missing_figure_fails():
+    seeds = {11: summary_seed(1.0), 12: summary_seed(1.2)}
+    del seeds[11]["replica_offset_0v35_mv"]
+    with pytest.raises(pump.BenchError, match="replica_offset_0v35_mv"):
+        pump.seed_summary(seeds, 3.0)
+    # a seed with no gap must have failed its calibration
+    with pytest.raises(pump.BenchError, match="long_gap_pct"):
+        pump.seed_summary({11: summary_seed(1.0, gap=None), 12: summary_seed(1.2)}, 3.0)
+    with pytest.raises(pump.BenchError, match="calibration verdict"):
+        pump.seed_summary({11: summary_seed(1.0, failed=0.5), 12: summary_seed(1.2)}, 3.0)
+
+
+def test_seed_logs_merge_and_refuse_a_seed_twice():
+    first = "mismatch_seed11_code = 37\nmismatch_seed11_trimmed_pct = 2.41\nmismatch_trimmed_pct = 2.41\n"
+    second = "ngspice run seeds/seed12/curve: 0.4 s of CPU\nmismatch_seed12_code = 30\n"
+    assert pump.seed_logs([first, second]) == {11: {"code": 37.0, "trimmed_pct": 2.41}, 12: {"code": 30.0}}
+    with pytest.raises(pump.BenchError, match="two logs"):
+        pump.seed_logs([first, second, first])
+    with pytest.raises(pump.BenchError, match="no seed"):
+        pump.seed_logs(["mismatch_trimmed_pct = 2.41\n"])
+
+
+def test_log_figures():
+    text = ("ngspice run seeds/seed11/curve: 0.4 s of CPU\n"
+            "mismatch_seed11_code = 37\nmismatch_trimmed_pct = 2.41\n")
+    assert pump.log_figures(text) == {"mismatch_seed11_code": 37.0, "mismatch_trimmed_pct": 2.41}
+    with pytest.raises(pump.BenchError):
+        pump.log_figures("mismatch_trimmed_pct = 2.4.1\n")
+
+
+def test_mismatch_limit(tmp_path):
+    assert pump.mismatch_limit() == 3.0
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "pump_mismatch_untrimmed"\nfigure = "pump.mismatch_untrimmed_pct"\n')
+    with pytest.raises(pump.BenchError):
+        pump.mismatch_limit(limits)
+
+
+def test_summary_main_writes_the_table(tmp_path, capsys):
+    logs = []
+    for seed, trimmed in ((21, 3.2), (22, -0.4)):
+        path = tmp_path / f"seeds{seed}.log"
+        path.write_text("".join(f"mismatch_seed{seed}_{key} = {value}\n"
+                                for key, value in summary_seed(trimmed).items()))
+        logs.append(str(path))
+    out = tmp_path / "ss" / "summary.txt"
+    pump.summary_main([str(out), *logs])
+    assert "seeds over 3%                   1 (21)" in out.read_text()
+    with pytest.raises(pump.BenchError, match="usage"):
+        pump.summary_main([str(out)])
