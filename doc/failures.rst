@@ -767,6 +767,41 @@ named in each entry.
    curve run and moved its currents by up to 2e-11 A, so the runs were
    left as they are.
 
+2.70 Arbiter offset on a 1 ps grid (kept)
+   Each seed's arbiter offset came from one run of pairs 1 ps apart, as the
+   midpoint of the last pair that left LATE low and the first that set it,
+   so nine of the ten seeds at tt read +1.0 ps and one 0.0 ps. A second
+   run of pairs 0.1 ps apart across that 1 ps step, after the same two
+   settling pairs, now resolves the offset, and both runs' pairs together
+   must read one flip from 0 to 1 or the bench fails. In the pump bench at
+   tt (commit 442dca3, schematic) the offsets of seeds 1 to 10 became 0.45,
+   0.95, 0.55, 0.55, 0.55, 0.55, 1.15, 0.55, 0.55 and 1.05 ps. Seed 5 moved
+   from code 35 to 34. Its LONG charge at code 34 was +0.019 fC at 1.0 ps
+   and is -0.019 fC at 0.55 ps, so the walk reverses a step earlier, and
+   its trimmed balance went from -0.452 to +0.937%. Every other seed kept
+   its code and its balances. Their LONG charges moved by up to 0.046 fC
+   and their gaps by up to 0.07 points (the worst gap from 1.234 to
+   1.242%). The pump_mismatch figure (2.022%) and the untrimmed one
+   (13.99%) did not move. The second run has 11 pairs against the first
+   run's 18 and costs about 2.4 s of CPU a seed. On this machine, shared
+   with other work during the run, the seed part took 867 s against 502 s
+   in the CI run, and one unchanged deck (seed 1, code 32 at 0.35 V) took
+   12.7 s against 7.6 s.
+
+2.71 Trim walk ending on a rail code (kept)
+   The bench kept code 0 or 63 when the walk reached it, with or without a
+   reversal there. The logic takes the step onto the rail, raises CAL_FAIL
+   without reading that code, and leaves the rail code in TRIM with the
+   pump off. A walk that ends on its rail now counts as a calibration
+   failure, per seed and in total (mismatch_calibration_failures), with the
+   seed's figures read at the rail code. A reversal one step before the
+   rail (code 1 or 62) is a normal end. The sign-off run fails after
+   printing its figures when any seed failed, since no trimmed figure
+   stands for a part whose calibration failed. Before, a walk that reached
+   its rail without a reversal stopped the bench in the gap's
+   interpolation. Such a seed now has no gap figure. No seed reached a rail
+   at tt (commit 442dca3), so no figure moved.
+
 3. Oscillator
 -------------
 
