@@ -1148,7 +1148,6 @@ def seed_figures(results):
 
         # window and replica
         residues = window_residues(result["trimmed"])
-        window_residues(result["untrimmed"])
         for voltage in VCTRL_POINTS:
             figures[f"{name}_trimmed_{label(voltage)}_pct"] = result["trimmed"][voltage]
         for voltage in VCTRL_POINTS:

@@ -802,6 +802,36 @@ named in each entry.
    interpolation. Such a seed now has no gap figure. No seed reached a rail
    at tt (commit 442dca3), so no figure moved.
 
+2.72 Forty seeds beyond the sign-off's ten (open)
+   ``make mismatch`` ran seeds 11 to 50 at ss and ss_wire2x (commit
+   4262dd6, schematic, the circuit as at 52974ef), two seeds side by side.
+   The table below gives the totals. At ss one seed misses the 3% row:
+   seed 45, trimmed to code 15, reads +1.07, +2.61 and +3.33% at 0.27, 0.35
+   and 0.43 V. No walk reached a rail code at either corner. The window
+   residue exceeds the budget's 0.8 points on 30 seeds at ss and on 38 at
+   ss_wire2x, at 0.43 V on most of them, and the worst (seed 34) is -2.26
+   and -3.59 points. The trimmed balance at 0.35 V itself reaches +2.74%
+   (seed 32, code 30), because the gap to the LONG event's balance stays
+   positive on every seed. The replica offset (VREP - VCTRL, pump idle)
+   and the amplifier tail's margin at 0.27 V are the same at both corners,
+   since the wire loads carry no DC current. Seed 41 holds the tail N73
+   0.8 mV into triode at 0.27 V.
+
+   ===========================  ==============  ==============
+   figure                       ss              ss_wire2x
+   ===========================  ==============  ==============
+   worst trimmed (%)            3.328 (45)      2.843 (36)
+   seeds over 3%                1               0
+   worst untrimmed (%)          17.37           17.82
+   worst window residue         -2.26           -3.59
+   LONG gap (%)                 +0.53 to +1.85  +0.43 to +1.87
+   replica offset (mV)          -17.6 to +16.7  -17.6 to +16.7
+   replica offset sigma (mV)    6.8             6.8
+   arbiter offset (ps)          0.45 to 1.95    0.35 to 2.25
+   codes                        15 to 48        15 to 48
+   seed CPU, 40 seeds (s)       3,006           2,921
+   ===========================  ==============  ==============
+
 3. Oscillator
 -------------
 
