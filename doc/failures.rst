@@ -823,7 +823,7 @@ named in each entry.
    worst trimmed (%)            3.328 (45)      2.843 (36)
    seeds over 3%                1               0
    worst untrimmed (%)          17.37           17.82
-   worst window residue         -2.26           -3.59
+   window residue (points)      -2.26           -3.59
    LONG gap (%)                 +0.53 to +1.85  +0.43 to +1.87
    replica offset (mV)          -17.6 to +16.7  -17.6 to +16.7
    replica offset sigma (mV)    6.8             6.8
