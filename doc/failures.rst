@@ -767,6 +767,71 @@ named in each entry.
    curve run and moved its currents by up to 2e-11 A, so the runs were
    left as they are.
 
+2.70 Arbiter offset on a 1 ps grid (kept)
+   Each seed's arbiter offset came from one run of pairs 1 ps apart, as the
+   midpoint of the last pair that left LATE low and the first that set it,
+   so nine of the ten seeds at tt read +1.0 ps and one 0.0 ps. A second
+   run of pairs 0.1 ps apart across that 1 ps step, after the same two
+   settling pairs, now resolves the offset, and both runs' pairs together
+   must read one flip from 0 to 1 or the bench fails. In the pump bench at
+   tt (commit 442dca3, schematic) the offsets of seeds 1 to 10 became 0.45,
+   0.95, 0.55, 0.55, 0.55, 0.55, 1.15, 0.55, 0.55 and 1.05 ps. Seed 5 moved
+   from code 35 to 34. Its LONG charge at code 34 was +0.019 fC at 1.0 ps
+   and is -0.019 fC at 0.55 ps, so the walk reverses a step earlier, and
+   its trimmed balance went from -0.452 to +0.937%. Every other seed kept
+   its code and its balances. Their LONG charges moved by up to 0.046 fC
+   and their gaps by up to 0.07 points (the worst gap from 1.234 to
+   1.242%). The pump_mismatch figure (2.022%) and the untrimmed one
+   (13.99%) did not move. The second run has 11 pairs against the first
+   run's 18 and costs about 2.4 s of CPU a seed. On this machine, shared
+   with other work during the run, the seed part took 867 s against 502 s
+   in the CI run, and one unchanged deck (seed 1, code 32 at 0.35 V) took
+   12.7 s against 7.6 s.
+
+2.71 Trim walk ending on a rail code (kept)
+   The bench kept code 0 or 63 when the walk reached it, with or without a
+   reversal there. The logic takes the step onto the rail, raises CAL_FAIL
+   without reading that code, and leaves the rail code in TRIM with the
+   pump off. A walk that ends on its rail now counts as a calibration
+   failure, per seed and in total (mismatch_calibration_failures), with the
+   seed's figures read at the rail code. A reversal one step before the
+   rail (code 1 or 62) is a normal end. The sign-off run fails after
+   printing its figures when any seed failed, since no trimmed figure
+   stands for a part whose calibration failed. Before, a walk that reached
+   its rail without a reversal stopped the bench in the gap's
+   interpolation. Such a seed now has no gap figure. No seed reached a rail
+   at tt (commit 442dca3), so no figure moved.
+
+2.72 Forty seeds beyond the sign-off's ten (open)
+   ``make mismatch`` ran seeds 11 to 50 at ss and ss_wire2x (commit
+   4262dd6, schematic, the circuit as at 52974ef), two seeds side by side.
+   The table below gives the totals. At ss one seed misses the 3% row:
+   seed 45, trimmed to code 15, reads +1.07, +2.61 and +3.33% at 0.27, 0.35
+   and 0.43 V. No walk reached a rail code at either corner. The window
+   residue exceeds the budget's 0.8 points on 30 seeds at ss and on 38 at
+   ss_wire2x, at 0.43 V on most of them, and the worst (seed 34) is -2.26
+   and -3.59 points. The trimmed balance at 0.35 V itself reaches +2.74%
+   (seed 32, code 30), because the gap to the LONG event's balance stays
+   positive on every seed. The replica offset (VREP - VCTRL, pump idle)
+   and the amplifier tail's margin at 0.27 V are the same at both corners,
+   since the wire loads carry no DC current. Seed 41 holds the tail N73
+   0.8 mV into triode at 0.27 V.
+
+   ===========================  ==============  ==============
+   figure                       ss              ss_wire2x
+   ===========================  ==============  ==============
+   worst trimmed (%)            3.328 (45)      2.843 (36)
+   seeds over 3%                1               0
+   worst untrimmed (%)          17.37           17.82
+   window residue (points)      -2.26           -3.59
+   LONG gap (%)                 +0.53 to +1.85  +0.43 to +1.87
+   replica offset (mV)          -17.6 to +16.7  -17.6 to +16.7
+   replica offset sigma (mV)    6.8             6.8
+   arbiter offset (ps)          0.45 to 1.95    0.35 to 2.25
+   codes                        15 to 48        15 to 48
+   seed CPU, 40 seeds (s)       3,006           2,921
+   ===========================  ==============  ==============
+
 3. Oscillator
 -------------
 
