@@ -1973,7 +1973,7 @@ resized for supply pushing, 3.3) with every cell on transistors.
    runs and the timing run.
 
    =========  ===============  ===============  ===============  ===============  ===========  ===========
-   corner     rj (ps)          ring (ps)        bias and V-to-I  ring at 1 MHz    isf_dc_      CPU (s)
+   corner     rj (ps)          ring (ps)        bias and V-to-I  ring at 1 MHz    ISF DC       CPU (s)
                                                 (ps)             (dBc/Hz)         check (%)
    =========  ===============  ===============  ===============  ===============  ===========  ===========
    tt         3.2050, 3.2047   1.9666, 1.9649   2.4712, 2.4719   -78.05, -78.06   0.94, 1.23   74.1, 51.7
