@@ -490,8 +490,12 @@ key named.
      - low to medium
      - The offset resolved to 0.1 ps, and a walk to code 0 or 63 counted
        as a calibration failure.
-     - Pump bench unit tests and the ten-seed run (not built yet, key
-       ``review_arbiter_offset_grid``).
+     - Each seed's offset comes from a 1 ps sweep and a second run of
+       pairs 0.1 ps apart across the step it brackets, and a walk that ends
+       on its rail code is counted as a calibration failure and fails the
+       sign-off run (failures document, entries 2.70 and 2.71). Pump bench
+       unit tests of both, and the ten-seed run at every corner in
+       ``make test``.
    * - 32
      - The static phase error is read inside the settling tail, which
        still moves 0.74 ps a cycle at ss, −40 °C.
