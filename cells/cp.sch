@@ -6,7 +6,7 @@ S {}
 E {}
 T {cp.sch    Source-switching charge pump with trim} -400 -520 0 0 0.3 0.3 {}
 T {Source-switching pump, 100 uA, with turn-off injection pairs, CslowN and bias decoupling; a quarter-size replica and an amplifier set PBIAS} -400 -480 0 0 0.2 0.2 {}
-T {Trim leg on the NMOS mirror, steered into NX, LSB near 1.1 uA; the replica carries a fixed leg equal to code 32} -400 -455 0 0 0.2 0.2 {}
+T {Trim leg on the NMOS mirror, steered into NX by one switch for bit 5 and one for bits 0 to 4, LSB near 1.1 uA; the replica carries a fixed leg equal to code 32} -400 -455 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -360 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -360 -240 0 0 {name=p3 lab=UP}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 120 370 0 1 {name=l49 lab=DNG}
 C {lab_pin.sym} 80 400 0 0 {name=l50 lab=DNA}
 C {lab_pin.sym} 120 430 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 120 400 0 1 {name=l52 lab=VDD}
-T {12 fins: drives the DN switch and the steering switch on} 190 385 0 0 0.15 0.15 {}
+T {12 fins: drives the DN switch and both steering switches on} 190 385 0 0 0.15 0.15 {}
 C {nfet.sym} 560 400 0 0 {name=N54 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 580 370 0 1 {name=l53 lab=DNG}
 C {lab_pin.sym} 540 400 0 0 {name=l54 lab=DNA}
@@ -265,18 +265,18 @@ C {lab_pin.sym} 1460 1200 0 0 {name=l158 lab=NTRIM}
 C {lab_pin.sym} 1500 1230 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 1500 1200 0 1 {name=l160 lab=VSS}
 T {second device of the replica stack} 1570 1185 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 1200 0 0 {name=N55 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1940 1200 0 0 {name=N55 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1960 1170 0 1 {name=l161 lab=NX}
 C {lab_pin.sym} 1920 1200 0 0 {name=l162 lab=DNG}
 C {lab_pin.sym} 1960 1230 0 1 {name=l163 lab=NTD}
 C {lab_pin.sym} 1960 1200 0 1 {name=l164 lab=VSS}
-T {16 fins: steers the trim current into NX while DN is on} 2030 1185 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 1200 0 0 {name=N56 model=nmos_lvt l=20n nfin=8}
+T {12 fins: steers bit 5 into NX while DN is on; bits 0 to 4 have their own switch N83, so its drop does not grow with the code} 2030 1185 0 0 0.15 0.15 {}
+C {nfet.sym} 2400 1200 0 0 {name=N56 model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 2420 1170 0 1 {name=l165 lab=NDUMP}
 C {lab_pin.sym} 2380 1200 0 0 {name=l166 lab=DNA}
 C {lab_pin.sym} 2420 1230 0 1 {name=l167 lab=NTD}
 C {lab_pin.sym} 2420 1200 0 1 {name=l168 lab=VSS}
-T {8 fins: dumps the trim current while DN is off} 2490 1185 0 0 0.15 0.15 {}
+T {5 fins: dumps bit 5 while DN is off; sets the level its units start a DN pulse from} 2490 1185 0 0 0.15 0.15 {}
 C {nfet.sym} 560 1400 0 0 {name=N58 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 580 1370 0 1 {name=l173 lab=VDD}
 C {lab_pin.sym} 540 1400 0 0 {name=l174 lab=NCAS}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 1500 1430 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1500 1400 0 1 {name=l184 lab=VSS}
 T {stacked, halves the unit's offset} 1570 1385 0 0 0.15 0.15 {}
 C {nfet.sym} 1940 1400 0 0 {name=N34 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1960 1370 0 1 {name=l185 lab=NTD}
+C {lab_pin.sym} 1960 1370 0 1 {name=l185 lab=NTL}
 C {lab_pin.sym} 1920 1400 0 0 {name=l186 lab=T0}
 C {lab_pin.sym} 1960 1430 0 1 {name=l187 lab=NU0C}
 C {lab_pin.sym} 1960 1400 0 1 {name=l188 lab=VSS}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 120 1630 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 120 1600 0 1 {name=l196 lab=VSS}
 T {stacked, halves the unit's offset} 190 1585 0 0 0.15 0.15 {}
 C {nfet.sym} 560 1600 0 0 {name=N37 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 580 1570 0 1 {name=l197 lab=NTD}
+C {lab_pin.sym} 580 1570 0 1 {name=l197 lab=NTL}
 C {lab_pin.sym} 540 1600 0 0 {name=l198 lab=T1}
 C {lab_pin.sym} 580 1630 0 1 {name=l199 lab=NU1C}
 C {lab_pin.sym} 580 1600 0 1 {name=l200 lab=VSS}
@@ -332,7 +332,7 @@ C {lab_pin.sym} 1500 1630 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 1500 1600 0 1 {name=l208 lab=VSS}
 T {stacked, halves the unit's offset} 1570 1585 0 0 0.15 0.15 {}
 C {nfet.sym} 1940 1600 0 0 {name=N40 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1960 1570 0 1 {name=l209 lab=NTD}
+C {lab_pin.sym} 1960 1570 0 1 {name=l209 lab=NTL}
 C {lab_pin.sym} 1920 1600 0 0 {name=l210 lab=T2}
 C {lab_pin.sym} 1960 1630 0 1 {name=l211 lab=NU2C}
 C {lab_pin.sym} 1960 1600 0 1 {name=l212 lab=VSS}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 120 1830 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 120 1800 0 1 {name=l220 lab=VSS}
 T {stacked, halves the unit's offset} 190 1785 0 0 0.15 0.15 {}
 C {nfet.sym} 560 1800 0 0 {name=N43 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 580 1770 0 1 {name=l221 lab=NTD}
+C {lab_pin.sym} 580 1770 0 1 {name=l221 lab=NTL}
 C {lab_pin.sym} 540 1800 0 0 {name=l222 lab=T3}
 C {lab_pin.sym} 580 1830 0 1 {name=l223 lab=NU3C}
 C {lab_pin.sym} 580 1800 0 1 {name=l224 lab=VSS}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 1500 1830 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 1500 1800 0 1 {name=l232 lab=VSS}
 T {stacked, halves the unit's offset} 1570 1785 0 0 0.15 0.15 {}
 C {nfet.sym} 1940 1800 0 0 {name=N46 model=nmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 1960 1770 0 1 {name=l233 lab=NTD}
+C {lab_pin.sym} 1960 1770 0 1 {name=l233 lab=NTL}
 C {lab_pin.sym} 1920 1800 0 0 {name=l234 lab=T4}
 C {lab_pin.sym} 1960 1830 0 1 {name=l235 lab=NU4C}
 C {lab_pin.sym} 1960 1800 0 1 {name=l236 lab=VSS}
@@ -572,7 +572,7 @@ C {lab_pin.sym} 580 3370 0 1 {name=l343 lab=NRX}
 C {lab_pin.sym} 540 3400 0 0 {name=l344 lab=VDD}
 C {lab_pin.sym} 580 3430 0 1 {name=l345 lab=NRTD}
 C {lab_pin.sym} 580 3400 0 1 {name=l346 lab=VSS}
-T {fixed leg: steering switch held on, a quarter of N55} 650 3385 0 0 0.15 0.15 {}
+T {fixed leg: steering switch held on, a third of N55; its lighter drop centres the nominal balance} 650 3385 0 0 0.15 0.15 {}
 C {nfet.sym} 1020 3400 0 0 {name=N70 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1040 3370 0 1 {name=l347 lab=NRTD}
 C {lab_pin.sym} 1000 3400 0 0 {name=l348 lab=VDD}
@@ -701,13 +701,29 @@ C {cap.sym} 1480 4200 0 0 {name=CC1 value=\{250f*cap_scale\}}
 C {lab_pin.sym} 1480 4170 0 0 {name=l421 lab=PBIAS}
 C {lab_pin.sym} 1480 4230 0 0 {name=l422 lab=VREP}
 T {Miller capacitor, 250 fF: 45 degrees or more with passives 0.8, and a replica loop fast enough for the 20 ns pump-off start} 1495 4185 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 4200 0 0 {name=N82 model=nmos_lvt l=20n nfin=24}
+C {nfet.sym} 1940 4200 0 0 {name=N82 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1960 4170 0 1 {name=l423 lab=VSS}
 C {lab_pin.sym} 1920 4200 0 0 {name=l424 lab=DNG}
 C {lab_pin.sym} 1960 4230 0 1 {name=l425 lab=VSS}
 C {lab_pin.sym} 1960 4200 0 1 {name=l426 lab=VSS}
-T {24 fins of gate on DNG: delays both DN edges to meet UP's} 2030 4185 0 0 0.15 0.15 {}
+T {4 fins of gate on DNG: with both steering switches, delays both DN edges to meet UP's} 2030 4185 0 0 0.15 0.15 {}
 C {cap.sym} 2400 4200 0 0 {name=CK1 value=\{0.2f*cap_scale\}}
 C {lab_pin.sym} 2400 4170 0 0 {name=l427 lab=UPBG}
 C {lab_pin.sym} 2400 4230 0 0 {name=l428 lab=PBIAS}
 T {cancels the PBIAS kick of NodeP through N16} 2415 4185 0 0 0.15 0.15 {}
+C {nfet.sym} 100 4400 0 0 {name=N83 model=nmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 120 4370 0 1 {name=l429 lab=NX}
+C {lab_pin.sym} 80 4400 0 0 {name=l430 lab=DNG}
+C {lab_pin.sym} 120 4430 0 1 {name=l431 lab=NTL}
+C {lab_pin.sym} 120 4400 0 1 {name=l432 lab=VSS}
+T {12 fins: steers bits 0 to 4 into NX, the same density as N55 at codes 31 and 32} 190 4385 0 0 0.15 0.15 {}
+C {nfet.sym} 560 4400 0 0 {name=N84 model=nmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 580 4370 0 1 {name=l433 lab=NDUMP}
+C {lab_pin.sym} 540 4400 0 0 {name=l434 lab=DNA}
+C {lab_pin.sym} 580 4430 0 1 {name=l435 lab=NTL}
+C {lab_pin.sym} 580 4400 0 1 {name=l436 lab=VSS}
+T {5 fins: dumps bits 0 to 4, as N56 does bit 5} 650 4385 0 0 0.15 0.15 {}
+C {cap.sym} 1020 4400 0 0 {name=CW49 value=\{wire_cap\}}
+C {lab_pin.sym} 1020 4370 0 0 {name=l437 lab=NTL}
+C {lab_pin.sym} 1020 4430 0 0 {name=l438 lab=VSS}
+T {wire load} 1035 4385 0 0 0.15 0.15 {}
