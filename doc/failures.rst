@@ -767,6 +767,112 @@ named in each entry.
    curve run and moved its currents by up to 2e-11 A, so the runs were
    left as they are.
 
+2.62 Trim range candidates in DC (not kept)
+   The trim curve was swept in DC with DN held on at 0.35 V (nominal
+   devices, schematic, commit 52974ef and uncommitted trials) to find
+   where the upper range is lost. Between codes 32 and 63 the units'
+   drain NTD falls 31 mV at ss, 125 C with passives 0.8, of which 18 mV is
+   NX and 13 mV the growing drop of N55, and the main DN source loses
+   2.3 uA. Each candidate below was netlisted as a copy of cp. The range
+   is taken against Idn at code 32, since not every candidate kept the
+   replica in step, and the LSB is DN(32) - DN(31) against UP.
+
+   ===========================================  ===========================  ======================
+   candidate                                    range high, tt / ss hot /    LSB at mid, tt / ss
+                                                ff cold (%)                  hot / ff cold (%)
+   ===========================================  ===========================  ======================
+   design of 52974ef                            26.4 / 22.9 / 28.3           1.04 / 0.88 / 1.11
+   N55 as slvt                                  26.9 / 23.5 / 28.6           1.06 / 0.90 / 1.12
+   N20 at 24 fins                               25.0 / 21.3 / 27.0           1.02 / 0.86 / 1.09
+   trim leg on its own 16-fin cascode to OUT    26.0 / 24.2 / 27.4           1.06 / 0.95 / 1.12
+   one steering switch a bit (32 fins on NX)    31.5 / 27.1 / 33.1           1.09 / 0.92 / 1.15
+   bit 5 and bits 0 to 4 apart, 16 and 16       31.5 / 27.1 / 33.1           1.04 / 0.88 / 1.11
+   bit 5 and bits 0 to 4 apart, 12 and 12       31.2 / 26.9 / 32.9           1.00 / 0.85 / 1.07
+   bit 5 and bits 0 to 4 apart, 8 and 8         30.8 / 26.3 / 32.4           0.91 / 0.77 / 0.98
+   ===========================================  ===========================  ======================
+
+   The own cascode holds NX, but its current doubles from code 32 to 63,
+   so its source falls further than NX did, and the larger share at mid
+   code raised Icp by 7%. A wider N20 raises the main DN current and
+   shrinks the range against it. A separate switch for bits 0 to 4 keeps
+   the drop on bit 5 from growing with the code, which the shared N55
+   cannot. With equal switches for bit 5 and bits 0 to 4 the mid-code step
+   is the same as with one switch, but a step between switches of unequal
+   width moves it by about 0.7% of Icp a fin (12 and 8 fins gave 3.0% at
+   tt). With 8 and 8 fins (no fin added on NX) the pump bench's own
+   transients gave a range of +34.4% at tt and +29.6% at ss, 125 C with
+   passives 0.8, but an LSB at mid code of 0.99 and 0.91%, because the
+   larger drop at mid code lowers the units' share. With 16 and 16 fins
+   the LSB held at 1.17% at tt, but the 16 fins added on NX and DNG moved
+   the turn-off skew at 0.35 V from -0.59 to -2.67 ps. None of these was
+   kept as it stood. The dumps then set the transient figures. A 5-fin
+   dump on bit 5 with a 4-fin dump on bits 0 to 4 gave an LSB of 0.60 to
+   0.89%, because the plateau is read while NTD still carries the dump's
+   level, so the two dumps must be equal.
+
+2.63 Trim range from a switch for bits 0 to 4 (trim range attempt 4, kept)
+   Bits 0 to 4 now reach NX through their own 12-fin steering switch N83
+   and their own 5-fin dump N84 (node NTL), and bit 5 keeps N55, now 12
+   fins, and N56, now 5 fins. The drop on bit 5 then stays put as the
+   lower bits switch in, and at codes 31 and 32 each switch carries the
+   same density, so the mid-code step is that of one switch. The switches
+   add 8 fins on NX and DNG, and the dummy N82 went from 24 to 4 fins,
+   which with the dumps' size sets both DN edges. The replica's N69 stays
+   at 4 fins, now a third of N55 rather than a quarter, because its
+   lighter drop keeps the nominal balance within 0.6% of the design
+   before (with 3 fins it moved by -1.1% at tt). Dumps of 4 and 4 fins
+   moved the nominal balance by -1% and the coincident charge by -0.04 fC,
+   6 and 6 fins the turn-off skew by -0.7 ps at tt, and N82 at 8 and
+   6 fins left the turn-off skew at ss_wire2x at -2.34 and -2.11 ps.
+   N83 and N84 follow every other device of cp in the netlist, so the
+   seeds' threshold draws of cp are unchanged and those of bias and
+   arbiter move by two draws.
+
+   The pump bench (commit c1faafd, schematic) gave the figures below, each
+   with that of the CI run of commit 00f31ef in parentheses. CI does not
+   run the slow hot crossing (ss, 0.665 V, 125 C, passives 0.8), so its
+   figures in parentheses come from the bench's mid-code and trim runs of
+   commit 52974ef rerun in a scratch folder, and its seeds were not run
+   before the change. Skews and the coincident charge are at 0.35 V,
+   the nominal balance is the worst of the three VCTRL points, and the gap
+   is the worst seed's gap between the LONG balance and the short-pulse
+   balance.
+
+   =========  ===========  ===========  ===========  ===========  ===========  ===============  ===========  =============  ===========
+   corner     mismatch     range high   LSB at mid   one code     nominal      coincident       turn-on      turn-off       LONG gap
+              (%)          (%)          (%)          (%)          balance (%)  charge (fC)      skew (ps)    skew (ps)      (%)
+   =========  ===========  ===========  ===========  ===========  ===========  ===============  ===========  =============  ===========
+   tt         1.87 (2.02)  33.9 (29.6)  1.10 (1.17)  1.48 (1.43)  0.82 (0.43)  0.018 (-0.048)   0.81 (1.27)  -0.34 (-0.59)  1.18 (1.23)
+   ss         2.15 (2.57)  31.5 (27.8)  1.07 (1.13)  1.49 (1.45)  1.03 (0.52)  -0.071 (-0.121)  0.54 (0.95)  -0.79 (-1.00)  1.37 (1.60)
+   ff         1.35 (0.98)  35.4 (30.7)  1.12 (1.21)  1.46 (1.41)  0.11 (0.56)  0.105 (0.015)    0.42 (1.31)  -0.09 (-0.54)  0.99 (1.25)
+   ss_wire2x  2.49 (2.30)  31.4 (27.7)  1.09 (1.17)  1.55 (1.54)  1.05 (1.42)  -0.099 (-0.156)  0.38 (0.70)  -1.88 (-2.15)  1.42 (1.63)
+   ss hot     1.77         29.4 (25.8)  1.02 (1.09)  1.33 (1.31)  0.61 (0.59)  -0.166 (-0.212)  0.81 (0.86)  -0.62 (-1.01)  1.32
+   =========  ===========  ===========  ===========  ===========  ===========  ===============  ===========  =============  ===========
+
+   Every seed's curve is monotonic at every corner, and the least step rose
+   at every corner (0.77 to 0.87 uA at tt). Icp R1 moved by under 0.001 V,
+   the stack and amplifier margins, the replica loop's margin and step,
+   td and the UP delays are unchanged, and the leakage fell by 0.1 to
+   0.3 nA. The ten-seed mismatch improved at tt and ss and the LONG gap
+   at every corner, and the coincident charge at 0.35 V now meets 0.1 fC
+   at tt, ss and ss_wire2x.
+
+   Worse: the coincident charge at 0.35 V at ff (0.015 to 0.105 fC, now
+   over 0.1 fC), the coincident charge at 0.27 V at every corner (tt 0.056
+   to 0.127, ss 0.189 to 0.248, ff 0.085 to 0.177, ss_wire2x 0.198 to
+   0.263 fC), the ten-seed mismatch at ff (0.98 to 1.35%) and ss_wire2x
+   (2.30 to 2.49%, seed 10 from 1.39 to 2.12%), the nominal balance at tt
+   (worst 0.43 to 0.82%) and ss (0.52 to 1.03%), the whole-event balance
+   at 0.27 V at ss (2.35 to 3.64%), the turn-on skew at 0.43 V at ss
+   (-1.07 to -1.43 ps) and ss_wire2x (-1.75 to -2.09 ps), the move per code
+   (by 0.01 to 0.05 points, already over the budget's 1.1%) and the LSB at
+   mid code, which fell by 0.07 to 0.09 points and stays within 1.0 to
+   1.5%. The DN turn-on is 0.46 ps later at tt. The ngspice CPU of the
+   bench rose from 591 to 609 s to 850 to 901 s, but the machine was loaded
+   (the arbiter deck, which holds no pump, took 1.6 to 2.2 times its CPU
+   of the CI run), and the mid-code run at 0.35 V at ss took 7,379
+   iterations and 3,268 time points against 7,371 and 3,268 before.
+
 3. Oscillator
 -------------
 
