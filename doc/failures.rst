@@ -832,8 +832,9 @@ named in each entry.
    with that of the CI run of commit 00f31ef in parentheses. CI does not
    run the slow hot crossing (ss, 0.665 V, 125 C, passives 0.8), so its
    figures in parentheses come from the bench's mid-code and trim runs of
-   commit 52974ef rerun in a scratch folder, and its seeds were not run
-   before the change. Skews and the coincident charge are at 0.35 V,
+   commit 52974ef rerun in a scratch folder, and its mismatch and gap from
+   the crossing run of commit 9356921 in the README, whose pump cells are
+   those of 52974ef. Skews and the coincident charge are at 0.35 V,
    the nominal balance is the worst of the three VCTRL points, and the gap
    is the worst seed's gap between the LONG balance and the short-pulse
    balance.
@@ -846,15 +847,15 @@ named in each entry.
    ss         2.15 (2.57)  31.5 (27.8)  1.07 (1.13)  1.49 (1.45)  1.03 (0.52)  -0.071 (-0.121)  0.54 (0.95)  -0.79 (-1.00)  1.37 (1.60)
    ff         1.35 (0.98)  35.4 (30.7)  1.12 (1.21)  1.46 (1.41)  0.11 (0.56)  0.105 (0.015)    0.42 (1.31)  -0.09 (-0.54)  0.99 (1.25)
    ss_wire2x  2.49 (2.30)  31.4 (27.7)  1.09 (1.17)  1.55 (1.54)  1.05 (1.42)  -0.099 (-0.156)  0.38 (0.70)  -1.88 (-2.15)  1.42 (1.63)
-   ss hot     1.77         29.4 (25.8)  1.02 (1.09)  1.33 (1.31)  0.61 (0.59)  -0.166 (-0.212)  0.81 (0.86)  -0.62 (-1.01)  1.32
+   ss hot     1.77 (2.08)  29.4 (25.8)  1.02 (1.09)  1.33 (1.31)  0.61 (0.59)  -0.166 (-0.212)  0.81 (0.86)  -0.62 (-1.01)  1.32 (1.44)
    =========  ===========  ===========  ===========  ===========  ===========  ===============  ===========  =============  ===========
 
    Every seed's curve is monotonic at every corner, and the least step rose
    at every corner (0.77 to 0.87 uA at tt). Icp R1 moved by under 0.001 V,
    the stack and amplifier margins, the replica loop's margin and step,
    td and the UP delays are unchanged, and the leakage fell by 0.1 to
-   0.3 nA. The ten-seed mismatch improved at tt and ss and the LONG gap
-   at every corner, and the coincident charge at 0.35 V now meets 0.1 fC
+   0.3 nA. The ten-seed mismatch improved at tt, ss and the slow hot crossing
+   and the LONG gap at every corner, and the coincident charge at 0.35 V now meets 0.1 fC
    at tt, ss and ss_wire2x.
 
    Worse: the coincident charge at 0.35 V at ff (0.015 to 0.105 fC, now
