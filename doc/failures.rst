@@ -874,6 +874,12 @@ named in each entry.
    of the CI run), and the mid-code run at 0.35 V at ss took 7,379
    iterations and 3,268 time points against 7,371 and 3,268 before.
 
+   The logic bench at tt with its two pump seed cases alone (commit
+   c1faafd, schematic) passed both. The seed with DN 27% weak locked at
+   code 60 after 28 trim steps and the seed with DN 27% strong at code 10
+   after 22, and the bench's pump table moves DN by -41.6 to +29.8% of UP
+   at 0.350 V (+26.4% before). Its other 22 cases were not run.
+
 3. Oscillator
 -------------
 
