@@ -211,12 +211,12 @@ C {lab_pin.sym} 80 1000 0 0 {name=l122 lab=PCAS}
 C {lab_pin.sym} 120 1030 0 1 {name=l123 lab=VDD}
 C {lab_pin.sym} 120 1000 0 1 {name=l124 lab=VDD}
 T {40 fins, 500n: holds PCAS} 190 985 0 0 0.15 0.15 {}
-C {nfet.sym} 560 1000 0 0 {name=N61 model=nmos_lvt l=500n nfin=80}
+C {nfet.sym} 560 1000 0 0 {name=N61 model=nmos_lvt l=500n nfin=320}
 C {lab_pin.sym} 580 970 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 540 1000 0 0 {name=l126 lab=NBIAS}
 C {lab_pin.sym} 580 1030 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 580 1000 0 1 {name=l128 lab=VSS}
-T {CN, 80 fins, 500n: holds NBIAS when NodeN swings} 650 985 0 0 0.15 0.15 {}
+T {CN, 320 fins, 500n: holds NBIAS when NodeN swings; a smaller kick keeps DN flat through the LONG event} 650 985 0 0 0.15 0.15 {}
 C {nfet.sym} 1020 1000 0 0 {name=N62 model=nmos_lvt l=500n nfin=40}
 C {lab_pin.sym} 1040 970 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 1000 1000 0 0 {name=l130 lab=NCAS}
