@@ -880,6 +880,84 @@ named in each entry.
    after 22, and the bench's pump table moves DN by -41.6 to +29.8% of UP
    at 0.350 V (+26.4% before). Its other 22 cases were not run.
 
+2.64 Parts of the LONG gap
+   The bench's seed deck was run on nominal devices at ss (commit c1faafd
+   and uncommitted trials, schematic, scratch folder), with the pulse group
+   and one LONG event at FB - REF of 0 at codes 31 to 34, and each branch
+   current read alone in the single events and early (110 to 210 ps) and
+   late (400 to 500 ps) in the LONG event. The table below gives them at
+   code 32 with the gap, the short-pulse balance where the LONG charge
+   changes sign.
+
+   ========================  ==========  ===============  ==========  ===============  ===========  =======
+   design                    UP alone    UP in LONG,      DN alone    DN in LONG,      coincident   gap
+                             (uA)        early, late      (uA)        early, late      event (fC)   (%)
+   ========================  ==========  ===============  ==========  ===============  ===========  =======
+   52974ef                   75.38       75.15, 75.14     74.74       74.76, 75.44     -0.253       1.63
+   c1faafd                   75.39       75.12, 75.14     74.45       74.46, 74.89     -0.202       1.28
+   N61 at 320 fins           75.37       75.18, 75.26     74.88       74.88, 75.10     -0.224       0.98
+   N61 at 320, N58 at 12     75.38       75.15, 75.25     75.31       75.31, 75.21     -0.317       1.00
+   ========================  ==========  ===============  ==========  ===============  ===========  =======
+
+   The short-pulse balance lies within 0.25% of the balance of the single
+   events' plateau currents, so the gap lies in the LONG event, in three
+   parts. UP falls by about 0.3% while
+   DN is on, in every design, which the DN branch does not set. DN rises
+   through the event by 0.9% before the change of 2.63 and by 0.6% after
+   it, and a quieter NBIAS with a lower dump takes the rise away. The
+   edges of the LONG event carry the rest, about 0.3 fC more on DN, or
+   0.6% of its 45 fC, and they stay when the rise is gone, so the DN
+   branch's decoupling alone cannot bring the gap to 0.4%.
+
+2.65 NBIAS decoupling against the LONG gap (LONG gap attempt 1, kept)
+   N61, the NBIAS decoupling, went from 80 to 320 fins (500n), which cuts
+   the kick on NBIAS as NodeN falls and halves DN's rise through the LONG
+   event (2.64). A lower dump level as well (N58 at 12 fins) took the rise
+   away but moved the coincident charge by -0.1 fC at ss and left the gap
+   where N61 alone put it, so N58 stays at 16 fins. Dumps, dummy and N69
+   were left as 2.63 set them, because the larger decoupling itself moves
+   the nominal balance by about -0.5% at every corner, back toward its
+   place before 2.63. No device was added, so the seeds' draws keep their
+   order. The pump bench (commit 9f67f0f, schematic) gave the
+   figures below, each with that of commit c1faafd in parentheses, with
+   the coincident charge at 0.35 V and the nominal balance the worst of
+   the three VCTRL points.
+
+   =========  ===========  ===========  ===============  ===============  ==============
+   corner     mismatch     LONG gap,    seeds with the   nominal          coincident
+              (%)          worst (%)    gap in +-0.4%    balance (%)      charge (fC)
+   =========  ===========  ===========  ===============  ===============  ==============
+   tt         1.35 (1.87)  0.93 (1.18)  6 (3)            0.31 (0.82)      -0.001 (0.018)
+   ss         1.63 (2.15)  1.10 (1.37)  3 (0)            0.51 (1.03)      -0.092 (-0.071)
+   ff         1.69 (1.35)  0.81 (0.99)  6 (6)            0.33 (0.11)      0.089 (0.105)
+   ss_wire2x  2.35 (2.49)  1.01 (1.42)  4 (0)            1.46 (1.05)      -0.126 (-0.099)
+   ss hot     1.82 (1.77)  1.11 (1.32)  4 (1)            0.64 (0.61)      -0.187 (-0.166)
+   =========  ===========  ===========  ===============  ===============  ==============
+
+   The range rose by 0.3 to 0.5 points, and the LSB, the skews, Icp R1
+   (by 0.0005 V at most), the margins and the replica loop did not move.
+   The power-up check (tt, ss, ff and ss_wire2x, commit 9f67f0f) passed at
+   every corner. NBIAS now settles 6.8 to 7.7 ns after PDN's release
+   against 1.7 to 2.1 ns, and the pump's own settling, 27 to 105 ns, moved
+   by 0.7 ns at most, far inside the 256 ns wait. The model bench was not
+   run, since Icp did not move.
+
+   Worse: the nominal balance at 0.43 V at ss_wire2x (-0.88 to -1.46%,
+   against -1.42% in the CI run of 00f31ef, within 1.5%), the coincident
+   charge at 0.35 V at ss (-0.071 to -0.092 fC), ss_wire2x (-0.099 to
+   -0.126 fC, over 0.1 fC again) and the slow hot crossing (-0.166 to
+   -0.187 fC), and at 0.43 V at every corner but ff by 0.02 to 0.03 fC,
+   the ten-seed mismatch at ff (1.35 to 1.69%) and the slow hot crossing
+   (1.77 to 1.82%), and the whole-event balance at 0.43 V at ss (-4.49 to
+   -5.37%) and ss_wire2x (-6.43 to -7.38%). At ff four seeds' gaps moved
+   from within 0.16% of zero to -0.20 to -0.39%. It was kept because the
+   worst gap fell at every corner and the mismatch at three of the five
+   runs, with no figure outside its target that met it before but the
+   coincident charge at ss_wire2x, which missed in the CI run as well.
+   The gap still reaches 0.81 to 1.11% against 0.4%, and its larger part,
+   the LONG event's edges and UP's dip while DN is on (2.64), is not
+   mended.
+
 3. Oscillator
 -------------
 
