@@ -294,8 +294,10 @@ revised after it.
        trim ends at its first sign reversal with a limit of 48 steps, and
        the lock timeout never runs during the trim.
      - Logic bench: a seed with DN 27% strong locks after 22 trim steps
-       without CAL_FAIL. The seed with DN 27% weak is a listed miss, since
-       the trim reaches only +26.4% of UP at code 63 (row ``logic_bench``).
+       without CAL_FAIL. The seed with DN 27% weak locks at code 60 after
+       28 steps since bits 0 to 4 of the trim got their own steering
+       switch (failures document, entry 2.63, the two seed cases run alone
+       at tt); before it, it was a listed miss with the trim at +26.4%.
    * - 21
      - A window count gated by a synchronised flag, with the counter reset
        between windows, reads 127 to 129 at random at lock, so the running
@@ -453,9 +455,11 @@ key named.
      - medium
      - The budget takes the full step, and the gap is mended and printed.
      - The pump bench prints each seed's gap at every corner and
-       crossing, up to 1.64% against ±0.4%, traced to the DN branch's
-       drift through the LONG event (failures document, entry 2.42). The
-       gap and the trim range are not mended yet, key
+       crossing, up to 1.11% against ±0.4% since entries 2.63 and 2.65 of
+       the failures document, from UP's dip while DN is on, DN's rise
+       through the LONG event and the LONG event's edges (entry 2.64). The
+       trim range reaches +29.7% or more at tt, ss, ff, ss_wire2x and the
+       slow hot crossing (entry 2.63). The gap is not mended yet, key
        ``review_trim_gap``.
    * - 28
      - A search from the last lock's band reaches only 15 bands either
