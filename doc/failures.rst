@@ -958,6 +958,15 @@ named in each entry.
    the LONG event's edges and UP's dip while DN is on (2.64), is not
    mended.
 
+2.66 NCAS and NTRIM decoupling against the LONG gap (LONG gap attempt 2, not kept)
+   On top of 2.65, the seed deck of 2.64 (nominal devices, ss, uncommitted
+   trials, schematic) was run with N62, the NCAS decoupling, at 160 fins
+   instead of 40, and with a new 40- or 160-fin MOS capacitor on NTRIM,
+   which carries the units' gates and the replica's fixed leg. The gap
+   moved from 0.98 to 0.93, 0.98 and 0.97%, and UP still fell from 75.37 uA
+   alone to 75.17 to 75.19 uA early in the LONG event, so neither node
+   carries UP's dip, and neither change went to the pump bench.
+
 3. Oscillator
 -------------
 
