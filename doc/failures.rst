@@ -820,9 +820,10 @@ named in each entry.
    which with the dumps' size sets both DN edges. The replica's N69 stays
    at 4 fins, now a third of N55 rather than a quarter, because its
    lighter drop keeps the nominal balance within 0.6% of the design
-   before (with 3 fins it moved by -1.1% at tt). Dumps of 4 and 4 fins
-   moved the nominal balance by -1% and the coincident charge by -0.04 fC,
-   6 and 6 fins the turn-off skew by -0.7 ps at tt, and N82 at 8 and
+   before (with 3 fins it moved by -1.1% at tt). Against 5-fin dumps
+   (N82 at 8 fins, tt), 4-fin dumps moved the nominal balance by -0.46%
+   and the coincident charge by -0.10 fC, and 6-fin dumps moved them by
+   +0.33% and +0.07 fC and the turn-off skew by -0.36 ps. N82 at 8 and
    6 fins left the turn-off skew at ss_wire2x at -2.34 and -2.11 ps.
    N83 and N84 follow every other device of cp in the netlist, so the
    seeds' threshold draws of cp are unchanged and those of bias and
