@@ -773,7 +773,7 @@ named in each entry.
    where the upper range is lost. Between codes 32 and 63 the units'
    drain NTD falls 31 mV at ss, 125 C with passives 0.8, of which 18 mV is
    NX and 13 mV the growing drop of N55, and the main DN source loses
-   2.3 uA. Each candidate below was netlisted as a copy of cp. The range
+   4.6 uA from code 0 to code 63. Each candidate below was netlisted as a copy of cp. The range
    is taken against Idn at code 32, since not every candidate kept the
    replica in step, and the LSB is DN(32) - DN(31) against UP.
 
