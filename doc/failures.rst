@@ -767,6 +767,221 @@ named in each entry.
    curve run and moved its currents by up to 2e-11 A, so the runs were
    left as they are.
 
+   figure                       ss              ss_wire2x
+   ===========================  ==============  ==============
+   worst trimmed (%)            3.328 (45)      2.843 (36)
+   seeds over 3%                1               0
+   worst untrimmed (%)          17.37           17.82
+   window residue (points)      -2.26           -3.59
+   LONG gap (%)                 +0.53 to +1.85  +0.43 to +1.87
+   replica offset (mV)          -17.6 to +16.7  -17.6 to +16.7
+   replica offset sigma (mV)    6.8             6.8
+   arbiter offset (ps)          0.45 to 1.95    0.35 to 2.25
+   codes                        15 to 48        15 to 48
+   seed CPU, 40 seeds (s)       3,006           2,921
+   ===========================  ==============  ==============
+=======
+2.62 Trim range candidates in DC (not kept)
+   The trim curve was swept in DC with DN held on at 0.35 V (nominal
+   devices, schematic, commit 52974ef and uncommitted trials) to find
+   where the upper range is lost. Between codes 32 and 63 the units'
+   drain NTD falls 31 mV at ss, 125 C with passives 0.8, of which 18 mV is
+   NX and 13 mV the growing drop of N55, and the main DN source loses
+   4.6 uA from code 0 to code 63. Each candidate below was netlisted as a copy of cp. The range
+   is taken against Idn at code 32, since not every candidate kept the
+   replica in step, and the LSB is DN(32) - DN(31) against UP.
+
+   ===========================================  ===========================  ======================
+   candidate                                    range high, tt / ss hot /    LSB at mid, tt / ss
+                                                ff cold (%)                  hot / ff cold (%)
+   ===========================================  ===========================  ======================
+   design of 52974ef                            26.4 / 22.9 / 28.3           1.04 / 0.88 / 1.11
+   N55 as slvt                                  26.9 / 23.5 / 28.6           1.06 / 0.90 / 1.12
+   N20 at 24 fins                               25.0 / 21.3 / 27.0           1.02 / 0.86 / 1.09
+   trim leg on its own 16-fin cascode to OUT    26.0 / 24.2 / 27.4           1.06 / 0.95 / 1.12
+   one steering switch a bit (32 fins on NX)    31.5 / 27.1 / 33.1           1.09 / 0.92 / 1.15
+   bit 5 and bits 0 to 4 apart, 16 and 16       31.5 / 27.1 / 33.1           1.04 / 0.88 / 1.11
+   bit 5 and bits 0 to 4 apart, 12 and 12       31.2 / 26.9 / 32.9           1.00 / 0.85 / 1.07
+   bit 5 and bits 0 to 4 apart, 8 and 8         30.8 / 26.3 / 32.4           0.91 / 0.77 / 0.98
+   ===========================================  ===========================  ======================
+
+   The own cascode holds NX, but its current doubles from code 32 to 63,
+   so its source falls further than NX did, and the larger share at mid
+   code raised Icp by 7%. A wider N20 raises the main DN current and
+   shrinks the range against it. A separate switch for bits 0 to 4 keeps
+   the drop on bit 5 from growing with the code, which the shared N55
+   cannot. With equal switches for bit 5 and bits 0 to 4 the mid-code step
+   is the same as with one switch, but a step between switches of unequal
+   width moves it by about 0.7% of Icp a fin (12 and 8 fins gave 3.0% at
+   tt). With 8 and 8 fins (no fin added on NX) the pump bench's own
+   transients gave a range of +34.4% at tt and +29.6% at ss, 125 C with
+   passives 0.8, but an LSB at mid code of 0.99 and 0.91%, because the
+   larger drop at mid code lowers the units' share. With 16 and 16 fins
+   the LSB held at 1.17% at tt, but the 16 fins added on NX and DNG moved
+   the turn-off skew at 0.35 V from -0.59 to -2.67 ps. None of these was
+   kept as it stood. The dumps then set the transient figures. A 5-fin
+   dump on bit 5 with a 4-fin dump on bits 0 to 4 gave an LSB of 0.60 to
+   0.89%, because the plateau is read while NTD still carries the dump's
+   level, so the two dumps must be equal.
+
+2.63 Trim range from a switch for bits 0 to 4 (trim range attempt 4, kept)
+   Bits 0 to 4 now reach NX through their own 12-fin steering switch N83
+   and their own 5-fin dump N84 (node NTL), and bit 5 keeps N55, now 12
+   fins, and N56, now 5 fins. The drop on bit 5 then stays put as the
+   lower bits switch in, and at codes 31 and 32 each switch carries the
+   same density, so the mid-code step is that of one switch. The switches
+   add 8 fins on NX and DNG, and the dummy N82 went from 24 to 4 fins,
+   which with the dumps' size sets both DN edges. The replica's N69 stays
+   at 4 fins, now a third of N55 rather than a quarter, because its
+   lighter drop keeps the nominal balance within 0.6% of the design
+   before (with 3 fins it moved by -1.1% at tt). Against 5-fin dumps
+   (N82 at 8 fins, tt), 4-fin dumps moved the nominal balance by -0.46%
+   and the coincident charge by -0.10 fC, and 6-fin dumps moved them by
+   +0.33% and +0.07 fC and the turn-off skew by -0.36 ps. N82 at 8 and
+   6 fins left the turn-off skew at ss_wire2x at -2.34 and -2.11 ps.
+   N83 and N84 follow every other device of cp in the netlist, so the
+   seeds' threshold draws of cp are unchanged and those of bias and
+   arbiter move by two draws.
+
+   The pump bench (commit c1faafd, schematic) gave the figures below, each
+   with that of the CI run of commit 00f31ef in parentheses. CI does not
+   run the slow hot crossing (ss, 0.665 V, 125 C, passives 0.8), so its
+   figures in parentheses come from the bench's mid-code and trim runs of
+   commit 52974ef rerun in a scratch folder, and its mismatch and gap from
+   the crossing run of commit 9356921 in the README, whose pump cells are
+   those of 52974ef. Skews and the coincident charge are at 0.35 V,
+   the nominal balance is the worst of the three VCTRL points, and the gap
+   is the worst seed's gap between the LONG balance and the short-pulse
+   balance.
+
+   =========  ===========  ===========  ===========  ===========  ===========  ===============  ===========  =============  ===========
+   corner     mismatch     range high   LSB at mid   one code     nominal      coincident       turn-on      turn-off       LONG gap
+              (%)          (%)          (%)          (%)          balance (%)  charge (fC)      skew (ps)    skew (ps)      (%)
+   =========  ===========  ===========  ===========  ===========  ===========  ===============  ===========  =============  ===========
+   tt         1.87 (2.02)  33.9 (29.6)  1.10 (1.17)  1.48 (1.43)  0.82 (0.43)  0.018 (-0.048)   0.81 (1.27)  -0.34 (-0.59)  1.18 (1.23)
+   ss         2.15 (2.57)  31.5 (27.8)  1.07 (1.13)  1.49 (1.45)  1.03 (0.52)  -0.071 (-0.121)  0.54 (0.95)  -0.79 (-1.00)  1.37 (1.60)
+   ff         1.35 (0.98)  35.4 (30.7)  1.12 (1.21)  1.46 (1.41)  0.11 (0.56)  0.105 (0.015)    0.42 (1.31)  -0.09 (-0.54)  0.99 (1.25)
+   ss_wire2x  2.49 (2.30)  31.4 (27.7)  1.09 (1.17)  1.55 (1.54)  1.05 (1.42)  -0.099 (-0.156)  0.38 (0.70)  -1.88 (-2.15)  1.42 (1.63)
+   ss hot     1.77 (2.08)  29.4 (25.8)  1.02 (1.09)  1.33 (1.31)  0.61 (0.59)  -0.166 (-0.212)  0.81 (0.86)  -0.62 (-1.01)  1.32 (1.44)
+   =========  ===========  ===========  ===========  ===========  ===========  ===============  ===========  =============  ===========
+
+   Every seed's curve is monotonic at every corner, and the least step rose
+   at every corner (0.77 to 0.87 uA at tt). Icp R1 moved by under 0.001 V,
+   the stack and amplifier margins, the replica loop's margin and step,
+   td and the UP delays are unchanged, and the leakage fell by 0.1 to
+   0.3 nA. The ten-seed mismatch improved at tt, ss and the slow hot crossing
+   and the LONG gap at every corner, and the coincident charge at 0.35 V now meets 0.1 fC
+   at tt, ss and ss_wire2x.
+
+   Worse: the coincident charge at 0.35 V at ff (0.015 to 0.105 fC, now
+   over 0.1 fC), the coincident charge at 0.27 V at every corner (tt 0.056
+   to 0.127, ss 0.189 to 0.248, ff 0.085 to 0.177, ss_wire2x 0.198 to
+   0.263 fC), the ten-seed mismatch at ff (0.98 to 1.35%) and ss_wire2x
+   (2.30 to 2.49%, seed 10 from 1.39 to 2.12%), the nominal balance at tt
+   (worst 0.43 to 0.82%) and ss (0.52 to 1.03%), the whole-event balance
+   at 0.27 V at ss (2.35 to 3.64%), the turn-on skew at 0.43 V at ss
+   (-1.07 to -1.43 ps) and ss_wire2x (-1.75 to -2.09 ps), the move per code
+   (by 0.01 to 0.05 points, already over the budget's 1.1%) and the LSB at
+   mid code, which fell by 0.07 to 0.09 points and stays within 1.0 to
+   1.5%. The DN turn-on is 0.46 ps later at tt. The ngspice CPU of the
+   bench rose from 591 to 609 s to 850 to 901 s, but the machine was loaded
+   (the arbiter deck, which holds no pump, took 1.6 to 2.2 times its CPU
+   of the CI run), and the mid-code run at 0.35 V at ss took 7,379
+   iterations and 3,268 time points against 7,371 and 3,268 before.
+
+   The logic bench at tt with its two pump seed cases alone (commit
+   c1faafd, schematic) passed both. The seed with DN 27% weak locked at
+   code 60 after 28 trim steps and the seed with DN 27% strong at code 10
+   after 22, and the bench's pump table moves DN by -41.6 to +29.8% of UP
+   at 0.350 V (+26.4% before). Its other 22 cases were not run.
+
+2.64 Parts of the LONG gap
+   The bench's seed deck was run on nominal devices at ss (commit c1faafd
+   and uncommitted trials, schematic, scratch folder), with the pulse group
+   and one LONG event at FB - REF of 0 at codes 31 to 34, and each branch
+   current read alone in the single events and early (110 to 210 ps) and
+   late (400 to 500 ps) in the LONG event. The table below gives them at
+   code 32 with the gap, the short-pulse balance where the LONG charge
+   changes sign.
+
+   ========================  ==========  ===============  ==========  ===============  ===========  =======
+   design                    UP alone    UP in LONG,      DN alone    DN in LONG,      coincident   gap
+                             (uA)        early, late      (uA)        early, late      event (fC)   (%)
+   ========================  ==========  ===============  ==========  ===============  ===========  =======
+   52974ef                   75.38       75.15, 75.14     74.74       74.76, 75.44     -0.253       1.63
+   c1faafd                   75.39       75.12, 75.14     74.45       74.46, 74.89     -0.202       1.28
+   N61 at 320 fins           75.37       75.18, 75.26     74.88       74.88, 75.10     -0.224       0.98
+   N61 at 320, N58 at 12     75.38       75.15, 75.25     75.31       75.31, 75.21     -0.317       1.00
+   ========================  ==========  ===============  ==========  ===============  ===========  =======
+
+   The short-pulse balance lies within 0.25% of the balance of the single
+   events' plateau currents, so the gap lies in the LONG event, in three
+   parts. UP falls by about 0.3% while
+   DN is on, in every design, which the DN branch does not set. DN rises
+   through the event by 0.9% before the change of 2.63 and by 0.6% after
+   it, and a quieter NBIAS with a lower dump takes the rise away. The
+   edges of the LONG event carry the rest, about 0.3 fC more on DN, or
+   0.6% of its 45 fC, and they stay when the rise is gone, so the DN
+   branch's decoupling alone cannot bring the gap to 0.4%.
+
+2.65 NBIAS decoupling against the LONG gap (LONG gap attempt 1, kept)
+   N61, the NBIAS decoupling, went from 80 to 320 fins (500n), which cuts
+   the kick on NBIAS as NodeN falls and halves DN's rise through the LONG
+   event (2.64). A lower dump level as well (N58 at 12 fins) took the rise
+   away but moved the coincident charge by -0.1 fC at ss and left the gap
+   where N61 alone put it, so N58 stays at 16 fins. Dumps, dummy and N69
+   were left as 2.63 set them, because the larger decoupling itself moves
+   the nominal balance by about -0.5% at every corner, back toward its
+   place before 2.63. No device was added, so the seeds' draws keep their
+   order. The pump bench (commit 9f67f0f, schematic) gave the
+   figures below, each with that of commit c1faafd in parentheses, with
+   the coincident charge at 0.35 V and the nominal balance the worst of
+   the three VCTRL points.
+
+   =========  ===========  ===========  ===============  ===============  ==============
+   corner     mismatch     LONG gap,    seeds with the   nominal          coincident
+              (%)          worst (%)    gap in +-0.4%    balance (%)      charge (fC)
+   =========  ===========  ===========  ===============  ===============  ==============
+   tt         1.35 (1.87)  0.93 (1.18)  6 (3)            0.31 (0.82)      -0.001 (0.018)
+   ss         1.63 (2.15)  1.10 (1.37)  3 (0)            0.51 (1.03)      -0.092 (-0.071)
+   ff         1.69 (1.35)  0.81 (0.99)  6 (6)            0.33 (0.11)      0.089 (0.105)
+   ss_wire2x  2.35 (2.49)  1.01 (1.42)  4 (0)            1.46 (1.05)      -0.126 (-0.099)
+   ss hot     1.82 (1.77)  1.11 (1.32)  4 (1)            0.64 (0.61)      -0.187 (-0.166)
+   =========  ===========  ===========  ===============  ===============  ==============
+
+   The range rose by 0.3 to 0.5 points, and the LSB, the skews, Icp R1
+   (by 0.0005 V at most), the margins and the replica loop did not move.
+   The power-up check (tt, ss, ff and ss_wire2x, commit 9f67f0f) passed at
+   every corner. NBIAS now settles 6.8 to 7.7 ns after PDN's release
+   against 1.7 to 2.1 ns, and the pump's own settling, 27 to 105 ns, moved
+   by 0.7 ns at most, far inside the 256 ns wait. The model bench was not
+   run, since Icp did not move.
+
+   Worse: the nominal balance at 0.43 V at ss_wire2x (-0.88 to -1.46%,
+   against -1.42% in the CI run of 00f31ef, within 1.5%), the coincident
+   charge at 0.35 V at ss (-0.071 to -0.092 fC), ss_wire2x (-0.099 to
+   -0.126 fC, over 0.1 fC again) and the slow hot crossing (-0.166 to
+   -0.187 fC), and at 0.43 V at every corner but ff by 0.02 to 0.03 fC,
+   the ten-seed mismatch at ff (1.35 to 1.69%) and the slow hot crossing
+   (1.77 to 1.82%), and the whole-event balance at 0.43 V at ss (-4.49 to
+   -5.37%) and ss_wire2x (-6.43 to -7.38%). At ff four seeds' gaps moved
+   from within 0.16% of zero to -0.20 to -0.39%. It was kept because the
+   worst gap fell at every corner and the mismatch at three of the five
+   runs, with no figure outside its target that met it before but the
+   coincident charge at ss_wire2x, which missed in the CI run as well.
+   The gap still reaches 0.81 to 1.11% against 0.4%, and its larger part,
+   the LONG event's edges and UP's dip while DN is on (2.64), is not
+   mended.
+
+2.66 NCAS and NTRIM decoupling against the LONG gap (LONG gap attempt 2, not kept)
+   On top of 2.65, the seed deck of 2.64 (nominal devices, ss, uncommitted
+   trials, schematic) was run with N62, the NCAS decoupling, at 160 fins
+   instead of 40, and with a new 40- or 160-fin MOS capacitor on NTRIM,
+   which carries the units' gates and the replica's fixed leg. The gap
+   moved from 0.98 to 0.93, 0.98 and 0.97%, and UP still fell from 75.37 uA
+   alone to 75.17 to 75.19 uA early in the LONG event, so neither node
+   carries UP's dip, and neither change went to the pump bench.
+
 2.70 Arbiter offset on a 1 ps grid (kept)
    Each seed's arbiter offset came from one run of pairs 1 ps apart, as the
    midpoint of the last pair that left LATE low and the first that set it,
@@ -817,20 +1032,7 @@ named in each entry.
    since the wire loads carry no DC current. Seed 41 holds the tail N73
    0.8 mV into triode at 0.27 V.
 
-   ===========================  ==============  ==============
-   figure                       ss              ss_wire2x
-   ===========================  ==============  ==============
-   worst trimmed (%)            3.328 (45)      2.843 (36)
-   seeds over 3%                1               0
-   worst untrimmed (%)          17.37           17.82
-   window residue (points)      -2.26           -3.59
-   LONG gap (%)                 +0.53 to +1.85  +0.43 to +1.87
-   replica offset (mV)          -17.6 to +16.7  -17.6 to +16.7
-   replica offset sigma (mV)    6.8             6.8
-   arbiter offset (ps)          0.45 to 1.95    0.35 to 2.25
-   codes                        15 to 48        15 to 48
-   seed CPU, 40 seeds (s)       3,006           2,921
-   ===========================  ==============  ==============
+   ===========================  ==============  =======
 
 3. Oscillator
 -------------
