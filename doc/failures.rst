@@ -767,6 +767,203 @@ named in each entry.
    curve run and moved its currents by up to 2e-11 A, so the runs were
    left as they are.
 
+2.53 What sets the window residue (analysis)
+   The window residue (a seed's balance at 0.27 or 0.43 V less its
+   balance at 0.35 V) was taken apart on the pump bench's mid-code decks
+   with the internal nodes saved (nominal devices, schematic, commit
+   52974ef), and on the seeds' decks with one threshold shift at a time.
+   The DC balance, from operating points with UP or DN held on, stays
+   within -0.14 to -0.30% over the window at ss and within 0.04% at tt
+   and ff, so the replica holds the static currents. The nominal residue
+   at the hot corners comes from three dynamic effects that the DC
+   replica does not see.
+
+   - At the end of every UP pulse N23 and N24 pull NodeP down until UPX
+     falls. UPX is driven by a 120 nm, one-fin inverter and reached only
+     0.60 V by the end of a coincident event, against the full supply
+     after a 200 ps lead, so NodeP fell to 0.128 V after the coincident
+     event and to 0.044 V after a lead (ss, 0.43 V). At 0.43 V PBIAS lies
+     within 7 mV of VCTRL, N16 conducts in subthreshold and NodeP refills
+     from OUT over about 800 ps. The deeper pull after a lead took
+     0.25 fC more from OUT at ss and 0.46 fC at ss_wire2x, where the
+     doubled wire load slows UPX further. This alone set about -1.7 and
+     -3.0% of the balance at 0.43 V and is the ss_wire2x excess.
+   - After every DN pulse N21 and N22 lift NodeN to about 0.63 V. At
+     0.27 V N19 conducts weakly back into OUT, and at ss NodeN was still
+     30 to 39 mV above VCTRL at the end of the bench's 1.45 ns charge
+     window, with 0.12 to 0.13 uA still flowing into OUT after a lead
+     and 0.06 uA after the coincident event. A lead event ends 200 ps
+     later than the coincident one, so more of its tail falls outside
+     its window, which cost -0.55% at 0.27 V at ss. With passives 0.8
+     the tail ends inside the window. Events 3 ns apart (with N11 at
+     20 nm) moved the balance at 0.27 V by only 0.05 points, so the tail
+     is long rather than spilling into the next event.
+   - NodeP idles near VCTRL at 0.43 V but at 0.07 to 0.14 V at 0.27 V,
+     where N16 stays off and NodeP cannot refill. Its step at the next
+     turn-on kicks PBIAS through N16 by about 1.3 mV at 0.27 V and
+     0.2 mV at 0.43 V (ss), and the UP plateau then sat 1.0% and 0.2%
+     under its DC value.
+
+   Per seed, the residue follows the offset between the main UP source
+   N16 and the replica's N64 and the amplifier's offset, each of which
+   the triode stack turns into a balance that moves with VCTRL. The
+   table below gives the change of the residue for a one-sigma threshold
+   shift of each device (ss_wire2x, mid code, with N11 already at 20 nm,
+   one device at a time). The root sum of squares is 0.24 points at
+   0.27 V and 0.53 points at 0.43 V, as the twenty seeds run at mid code
+   on the same netlist showed (-0.66 to +1.57 at 0.43 V about a nominal
+   +0.21).
+
+   ======  =====  ==========  ============  ============
+   device  fins   sigma (mV)  at 0.27 V     at 0.43 V
+                              (points)      (points)
+   ======  =====  ==========  ============  ============
+   N64     12     4.33        -0.13         +0.35
+   N77     8      5.30        -0.07         -0.19
+   N76     8      5.30        +0.06         +0.18
+   N75     16     3.75        +0.05         +0.18
+   N74     16     3.75        -0.07         -0.17
+   N16     48     2.17        +0.06         -0.16
+   N66     6      6.12        -0.10         -0.02
+   N18     24     3.06        +0.07         -0.01
+   N67     3      8.66        -0.05         -0.03
+   N19     12     4.33        -0.05         0.00
+   ======  =====  ==========  ============  ============
+
+2.54 Window residue, attempt 1 (not kept)
+   The trial (uncommitted, schematic) acted on each cause of 2.53.
+   N11 went from 120 to 20 nm, so UPX reaches the supply within 30 ps
+   and every UP pulse, short or long, ends with the same NodeP pull. N24
+   went from 4 to 2 fins and N22 from 4 to 1 fin, so NodeP is pulled less
+   deep and NodeN is lifted only to about VCTRL, and the NodeN tail at
+   0.27 V ends inside the charge window. N22 belongs to the DN path, and
+   the tail it sets could not be met from the UP side. For the per-seed
+   terms the replica went from a quarter to half of the pump (N63 to N72
+   doubled), the input pair from 16 to 20 fins and the loads from 8 to 16
+   fins, with CC1 at 150 fF (was 250 fF) to keep the step settling. No
+   device was added, removed or reordered, so every seed keeps its draws
+   and only the resized devices' shifts scale with their fins. The pump
+   bench gave the figures below, each with the figure of the release
+   before in parentheses. The residues are those of each seed at its kept
+   code, and the slow hot crossing (ss, 0.665 V, 125 C, passives 0.8) has
+   no earlier bench run, so its figures in parentheses come from the
+   bench's own mid-code, loop and step decks run on the release.
+
+   =========  ========================  ===============  ================  ===========  ===========  ==========
+   corner     nominal balance at 0.27,  seed residue     seed residue      mismatch     replica      step
+              0.35 and 0.43 V (%)       at 0.27 V        at 0.43 V         (%)          margin       settle
+                                        (points)         (points)                       (deg)        (ns)
+   =========  ========================  ===============  ================  ===========  ===========  ==========
+   tt         0.00, 0.21, 0.47          -0.52 to 0.24    -0.13 to 0.73     1.35 (2.02)  69.9 (60.6)  4.8 (10.5)
+              (-0.43, -0.13, 0.24)      (-0.62 to 0.35)  (-0.11 to 0.94)
+   ss         0.18, 0.39, 0.40          -0.45 to 0.33    -0.56 to 0.82     1.94 (2.57)  72.5 (62.5)  9.5 (11.9)
+              (-0.22, 0.52, -0.32)      (-0.82 to 0.05)  (-1.61 to 0.34)
+   ff         0.06, 0.01, 0.06          -0.48 to 0.36    -0.16 to 0.20     1.57 (0.98)  63.5 (53.9)  3.6 (7.2)
+              (-0.51, -0.56, -0.50)     (-0.19 to 0.44)  (-0.15 to 0.22)
+   ss_wire2x  0.02, 0.40, 0.43          -0.62 to 0.07    -0.62 to 0.83     2.38 (2.30)  72.4 (62.5)  9.5 (11.9)
+              (-0.33, 0.51, -1.42)      (-1.04 to 0.15)  (-2.71 to -0.64)
+   slow hot   0.19, 0.08, -0.14         -0.37 to 0.66    -0.97 to 0.75     1.52         61.4 (46.4)  5.6 (14.6)
+              (0.07, 0.24, -0.59)
+   =========  ========================  ===============  ================  ===========  ===========  ==========
+
+   Seeds 11 to 20 at ss_wire2x, run through the bench's own seed routine
+   on the same netlist, gave residues of -1.01 (seed 14) and -0.96
+   (seed 20) at 0.27 V and up to 0.77 at 0.43 V, and a worst trimmed
+   mismatch of 2.73% (seed 20, code 19). The amplifier's tail now has
+   4.7 mV at 0.27 V at the slow hot crossing (was -2.9 mV, finding 25),
+   and N75 6.8 mV at 0.43 V there. The coincident charge at 0.35 V moved
+   to 0.017, -0.044, 0.063 and -0.135 fC at tt, ss, ff and ss_wire2x
+   (-0.048, -0.121, 0.015 and -0.156 fC), and at 0.27 V to 0.111, 0.121,
+   0.129 and 0.100 fC (0.056, 0.189, 0.085 and 0.198 fC). Icp R1, the LSB,
+   the move per code and the skews at 0.35 V moved by under 0.002 V,
+   0.02 points, 0.03 points and 0.5 ps (the turn-on skew at tt fell from
+   1.27 to 0.78 ps). Figures that got worse: the ten-seed mismatch
+   at ff (1.57 against 0.98%) and ss_wire2x (2.38 against 2.30%), the
+   coincident charge at 0.27 V at tt and ff, the leakage at ff (17.6
+   against 7.7 nA), the trim range's top at ff (29.6 against 30.7%, from
+   Iup 0.8% higher), td of the UP pair at tt and ff (10.5 and 8.0 ps
+   against 13.7 and 11.4 ps), td of the DN pair at ss and ss_wire2x
+   (20.5 and 29.5 ps against 17.9 and 26.1 ps), the systematic replica
+   offset at ss (-2.93 against -1.66 mV at the step's end) and the
+   ngspice CPU of the bench (862, 876, 781 and 915 s against 607, 609,
+   592 and 605 s, with other work on the machine). Seed 9 (0.82 and 0.83
+   at 0.43 V at ss and ss_wire2x), seeds 14 and 20, and seed 2 at the slow
+   hot crossing (-0.97 at 0.43 V, code 39) miss the 0.8 points, so the
+   trial was not kept. At the slow hot crossing the residue follows the
+   code, by about -0.03 points a code at 0.43 V and +0.03 at 0.27 V (seed
+   2 at codes 32 and 39), because the trim units run in triode there
+   (2.26).
+
+2.55 Window residue, attempt 2 (not kept)
+   Seed 9 of 2.54 carries most of its 0.43 V residue in the amplifier
+   (0.67 of 0.89 points at ss, found by removing one group of draws at a
+   time), and seeds 14 and 20 in the amplifier, N16 against N64, and the
+   code's share. The trial kept 2.54 and made the replica a full copy of
+   the pump (N63 to N72 doubled again) and the loads 32 fins at 80 nm.
+   Longer input devices were tried and dropped, because their larger
+   Vdsat put both the tail at 0.27 V and N75 at 0.43 V into triode at the
+   slow hot crossing. The pump bench gave the figures below at the three
+   corners of the window row (uncommitted, schematic).
+
+   =========  ========================  =============  =============  ========  =======  ======
+   corner     nominal balance at 0.27,  seed residue   seed residue   mismatch  replica  step
+              0.35 and 0.43 V (%)       at 0.27 V      at 0.43 V      (%)       margin   settle
+                                        (points)       (points)                 (deg)    (ns)
+   =========  ========================  =============  =============  ========  =======  ======
+   ss         0.25, 0.40, 0.35          -0.39 to 0.25  -0.52 to 0.66  1.80      80.6     11.4
+   ss_wire2x  0.09, 0.41, 0.37          -0.54 to 0.04  -0.57 to 0.64  1.78      80.6     11.4
+   slow hot   0.26, 0.11, -0.16         -0.31 to 0.64  -0.86 to 0.61  1.58      74.2     4.5
+   =========  ========================  =============  =============  ========  =======  ======
+
+   Seed 2 at the slow hot crossing (-0.86 at 0.43 V, code 37) still
+   missed, so tt, ff and seeds 11 to 20 were not run through the bench
+   and the trial was not kept. At mid code seed 14 at ss_wire2x read
+   -0.84 at 0.27 V. The larger loads raise NAD 75 mV above PBIAS, and the
+   systematic offset that this sets grows from -2.6 to -4.7 mV between
+   0.35 and 0.43 V at the slow hot crossing, which alone moves the DC
+   balance at 0.43 V by -0.40 points there.
+
+2.56 Window residue, attempt 3 (not kept)
+   The trial kept 2.55 with two changes. The loads went to 32 fins at
+   200 nm, which puts NAD 32 to 41 mV above PBIAS at the slow hot
+   crossing (70 to 85 mV with the loads of 2.54 and 2.55) and the step's
+   systematic offset at ss at -1.45 mV (-2.89 mV in 2.55, -1.66 mV in
+   the release). N14, the pull-down of the DN pair's delay inverter, went
+   from 120 to 20 nm for the reason that N11 did in 2.54, which moved the
+   mid-code residue at 0.27 V at ss_wire2x from -0.31 to -0.22 points. It
+   is a DN-path device as well. The pump bench gave the figures below
+   (uncommitted, schematic).
+
+   =========  ========================  =============  =============  ========  =======  ======
+   corner     nominal balance at 0.27,  seed residue   seed residue   mismatch  replica  step
+              0.35 and 0.43 V (%)       at 0.27 V      at 0.43 V      (%)       margin   settle
+                                        (points)       (points)                 (deg)    (ns)
+   =========  ========================  =============  =============  ========  =======  ======
+   ss         0.36, 0.49, 0.50          -0.38 to 0.29  -0.50 to 0.71  2.05      80.0     11.4
+   ss_wire2x  0.24, 0.46, 0.50          -0.48 to 0.12  -0.53 to 0.72  2.01      79.9     11.4
+   slow hot   0.41, 0.26, 0.09          -0.29 to 0.63  -0.84 to 0.66  2.01      73.0     4.5
+   =========  ========================  =============  =============  ========  =======  ======
+
+   Seeds 11 to 20 at ss_wire2x, run through the bench's own seed routine
+   on the same netlist, gave residues of -0.69 to 0.50 points at 0.27 V
+   and -0.57 to 0.58 points at 0.43 V and a worst trimmed mismatch of
+   2.46% (seed 20, code 21), so all twenty seeds at ss_wire2x and the ten
+   at ss were within 0.8 points. Seed 2 at the slow hot crossing read
+   -0.84 points at 0.43 V at its code 37 (-0.71 at code 32), so the trial
+   was not kept, and tt, ff and the model bench were not run on it. The
+   coincident charge at 0.35 V was -0.075, -0.148 and -0.114 fC at ss,
+   ss_wire2x and the slow hot crossing (-0.121, -0.156 and -0.212 fC in
+   the release), td of the DN pair 17.5 and 26.0 ps at ss and ss_wire2x,
+   and the amplifier's tail had 5.1 mV at 0.27 V and N75 6.1 mV at 0.43 V
+   at the slow hot crossing. Figures that got worse at those corners: the
+   trim range's top (27.43 against 27.76% at ss) and the bench's ngspice
+   CPU (849 and 816 s against 609 and 605 s at ss and ss_wire2x). The
+   schematic is back to the release's, so the window row of the pump
+   budget and the tail's margin of design review finding 25 stay open.
+   What is left at the slow hot crossing is the code's share of 2.54,
+   which the trim units' triode operation sets (2.26), with the nominal
+   residue at 0.43 V at -0.17 points.
+
 3. Oscillator
 -------------
 
