@@ -767,20 +767,6 @@ named in each entry.
    curve run and moved its currents by up to 2e-11 A, so the runs were
    left as they are.
 
-   figure                       ss              ss_wire2x
-   ===========================  ==============  ==============
-   worst trimmed (%)            3.328 (45)      2.843 (36)
-   seeds over 3%                1               0
-   worst untrimmed (%)          17.37           17.82
-   window residue (points)      -2.26           -3.59
-   LONG gap (%)                 +0.53 to +1.85  +0.43 to +1.87
-   replica offset (mV)          -17.6 to +16.7  -17.6 to +16.7
-   replica offset sigma (mV)    6.8             6.8
-   arbiter offset (ps)          0.45 to 1.95    0.35 to 2.25
-   codes                        15 to 48        15 to 48
-   seed CPU, 40 seeds (s)       3,006           2,921
-   ===========================  ==============  ==============
-=======
 2.53 What sets the window residue (analysis)
    The window residue (a seed's balance at 0.27 or 0.43 V less its
    balance at 0.35 V) was taken apart on the pump bench's mid-code decks
@@ -1229,7 +1215,20 @@ named in each entry.
    since the wire loads carry no DC current. Seed 41 holds the tail N73
    0.8 mV into triode at 0.27 V.
 
-   ===========================  ==============  =======
+   ===========================  ==============  ==============
+   figure                       ss              ss_wire2x
+   ===========================  ==============  ==============
+   worst trimmed (%)            3.328 (45)      2.843 (36)
+   seeds over 3%                1               0
+   worst untrimmed (%)          17.37           17.82
+   window residue (points)      -2.26           -3.59
+   LONG gap (%)                 +0.53 to +1.85  +0.43 to +1.87
+   replica offset (mV)          -17.6 to +16.7  -17.6 to +16.7
+   replica offset sigma (mV)    6.8             6.8
+   arbiter offset (ps)          0.45 to 1.95    0.35 to 2.25
+   codes                        15 to 48        15 to 48
+   seed CPU, 40 seeds (s)       3,006           2,921
+   ===========================  ==============  ==============
 
 3. Oscillator
 -------------
