@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cp.sch    Source-switching charge pump with trim} -400 -520 0 0 0.3 0.3 {}
-T {Source-switching pump, 100 uA, with turn-off injection pairs, CslowN and bias decoupling; a quarter-size replica and an amplifier set PBIAS} -400 -480 0 0 0.2 0.2 {}
+T {Source-switching pump, 100 uA, with turn-off injection pairs, CslowN and bias decoupling; a full-size replica and an amplifier set PBIAS} -400 -480 0 0 0.2 0.2 {}
 T {Trim leg on the NMOS mirror, steered into NX by one switch for bit 5 and one for bits 0 to 4, LSB near 1.1 uA; the replica carries a fixed leg equal to code 32} -400 -455 0 0 0.2 0.2 {}
 C {iopin.sym} -360 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -360 -270 0 0 {name=p2 lab=VSS}
@@ -109,12 +109,12 @@ C {lab_pin.sym} 540 400 0 0 {name=l54 lab=DNA}
 C {lab_pin.sym} 580 430 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 580 400 0 1 {name=l56 lab=VSS}
 T {8 fins: drives the DN switch off} 650 385 0 0 0.15 0.15 {}
-C {pfet.sym} 1020 400 0 0 {name=N11 model=pmos_lvt l=120n nfin=1}
+C {pfet.sym} 1020 400 0 0 {name=N11 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1040 370 0 1 {name=l57 lab=UPX}
 C {lab_pin.sym} 1000 400 0 0 {name=l58 lab=UPBG}
 C {lab_pin.sym} 1040 430 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1040 400 0 1 {name=l60 lab=VDD}
-T {120n, 1 fin: slow inverter sets td near 17 ps} 1110 385 0 0 0.15 0.15 {}
+T {20n pull-up: UPX is high within 30 ps, so short and long UP pulses end alike} 1110 385 0 0 0.15 0.15 {}
 C {nfet.sym} 1480 400 0 0 {name=N12 model=nmos_lvt l=120n nfin=1}
 C {lab_pin.sym} 1500 370 0 1 {name=l61 lab=UPX}
 C {lab_pin.sym} 1460 400 0 0 {name=l62 lab=UPBG}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 1920 400 0 0 {name=l66 lab=DNG}
 C {lab_pin.sym} 1960 430 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1960 400 0 1 {name=l68 lab=VDD}
 T {120n, 1 fin: slow inverter sets td near 17 ps} 2030 385 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 400 0 0 {name=N14 model=nmos_lvt l=120n nfin=1}
+C {nfet.sym} 2400 400 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2420 370 0 1 {name=l69 lab=DNX}
 C {lab_pin.sym} 2380 400 0 0 {name=l70 lab=DNG}
 C {lab_pin.sym} 2420 430 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2420 400 0 1 {name=l72 lab=VSS}
-T {120n, 1 fin: slow inverter sets td} 2490 385 0 0 0.15 0.15 {}
+T {20n pull-down: DNX is low within 30 ps, so short and long DN pulses end alike} 2490 385 0 0 0.15 0.15 {}
 C {pfet.sym} 100 600 0 0 {name=N15 model=pmos_rvt l=20n nfin=40}
 C {lab_pin.sym} 120 570 0 1 {name=l73 lab=NODEP}
 C {lab_pin.sym} 80 600 0 0 {name=l74 lab=UPBG}
@@ -175,24 +175,24 @@ C {lab_pin.sym} 80 800 0 0 {name=l98 lab=DNG}
 C {lab_pin.sym} 120 830 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 120 800 0 1 {name=l100 lab=VDD}
 T {4 fins: lifts NodeN for td after DN falls} 190 785 0 0 0.15 0.15 {}
-C {pfet.sym} 560 800 0 0 {name=N22 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 560 800 0 0 {name=N22 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 580 770 0 1 {name=l101 lab=NODEN}
 C {lab_pin.sym} 540 800 0 0 {name=l102 lab=DNX}
 C {lab_pin.sym} 580 830 0 1 {name=l103 lab=NIN}
 C {lab_pin.sym} 580 800 0 1 {name=l104 lab=VDD}
-T {4 fins: series pair, on only while DNX lags} 650 785 0 0 0.15 0.15 {}
+T {1 fin: lifts NodeN only to about VCTRL, so its tail ends inside the event} 650 785 0 0 0.15 0.15 {}
 C {nfet.sym} 1020 800 0 0 {name=N23 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1040 770 0 1 {name=l105 lab=NODEP}
 C {lab_pin.sym} 1000 800 0 0 {name=l106 lab=UPBG}
 C {lab_pin.sym} 1040 830 0 1 {name=l107 lab=NIP}
 C {lab_pin.sym} 1040 800 0 1 {name=l108 lab=VSS}
 T {4 fins: pulls NodeP down for td after UP falls} 1110 785 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 800 0 0 {name=N24 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 1480 800 0 0 {name=N24 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1500 770 0 1 {name=l109 lab=NIP}
 C {lab_pin.sym} 1460 800 0 0 {name=l110 lab=UPX}
 C {lab_pin.sym} 1500 830 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1500 800 0 1 {name=l112 lab=VSS}
-T {4 fins: series pair, on only while UPX lags} 1570 785 0 0 0.15 0.15 {}
+T {2 fins: series pair, shallow NodeP pull keeps the PBIAS kick small at low VCTRL} 1570 785 0 0 0.15 0.15 {}
 C {nfet.sym} 1940 800 0 0 {name=N25 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1960 770 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 1920 800 0 0 {name=l114 lab=NODEN}
@@ -531,91 +531,91 @@ C {cap.sym} 100 3200 0 0 {name=CW35 value=\{wire_cap\}}
 C {lab_pin.sym} 100 3170 0 0 {name=l317 lab=UPX}
 C {lab_pin.sym} 100 3230 0 0 {name=l318 lab=VSS}
 T {wire load} 115 3185 0 0 0.15 0.15 {}
-C {pfet.sym} 560 3200 0 0 {name=N63 model=pmos_rvt l=20n nfin=10}
+C {pfet.sym} 560 3200 0 0 {name=N63 model=pmos_rvt l=20n nfin=40}
 C {lab_pin.sym} 580 3170 0 1 {name=l319 lab=NRP}
 C {lab_pin.sym} 540 3200 0 0 {name=l320 lab=VSS}
 C {lab_pin.sym} 580 3230 0 1 {name=l321 lab=VDD}
 C {lab_pin.sym} 580 3200 0 1 {name=l322 lab=VDD}
-T {replica UP switch, held on: a quarter of N15} 650 3185 0 0 0.15 0.15 {}
-C {pfet.sym} 1020 3200 0 0 {name=N64 model=pmos_slvt l=20n nfin=12}
+T {replica UP switch, held on: a copy of N15} 650 3185 0 0 0.15 0.15 {}
+C {pfet.sym} 1020 3200 0 0 {name=N64 model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 1040 3170 0 1 {name=l323 lab=NRPC}
 C {lab_pin.sym} 1000 3200 0 0 {name=l324 lab=PBIAS}
 C {lab_pin.sym} 1040 3230 0 1 {name=l325 lab=NRP}
 C {lab_pin.sym} 1040 3200 0 1 {name=l326 lab=VDD}
-T {replica UP source, a quarter of N16} 1110 3185 0 0 0.15 0.15 {}
-C {pfet.sym} 1480 3200 0 0 {name=N65 model=pmos_lvt l=20n nfin=12}
+T {replica UP source, a copy of N16: its offset against N16 sets the window} 1110 3185 0 0 0.15 0.15 {}
+C {pfet.sym} 1480 3200 0 0 {name=N65 model=pmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 1500 3170 0 1 {name=l327 lab=VREP}
 C {lab_pin.sym} 1460 3200 0 0 {name=l328 lab=PCAS}
 C {lab_pin.sym} 1500 3230 0 1 {name=l329 lab=NRPC}
 C {lab_pin.sym} 1500 3200 0 1 {name=l330 lab=VDD}
-T {replica UP cascode, a quarter of N17} 1570 3185 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 3200 0 0 {name=N66 model=nmos_lvt l=20n nfin=6}
+T {replica UP cascode, a copy of N17} 1570 3185 0 0 0.15 0.15 {}
+C {nfet.sym} 1940 3200 0 0 {name=N66 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1960 3170 0 1 {name=l331 lab=VREP}
 C {lab_pin.sym} 1920 3200 0 0 {name=l332 lab=NCAS}
 C {lab_pin.sym} 1960 3230 0 1 {name=l333 lab=NRX}
 C {lab_pin.sym} 1960 3200 0 1 {name=l334 lab=VSS}
-T {replica DN cascode, a quarter of N18} 2030 3185 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 3200 0 0 {name=N67 model=nmos_lvt l=20n nfin=3}
+T {replica DN cascode, a copy of N18} 2030 3185 0 0 0.15 0.15 {}
+C {nfet.sym} 2400 3200 0 0 {name=N67 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 2420 3170 0 1 {name=l335 lab=NRX}
 C {lab_pin.sym} 2380 3200 0 0 {name=l336 lab=NBIAS}
 C {lab_pin.sym} 2420 3230 0 1 {name=l337 lab=NRN}
 C {lab_pin.sym} 2420 3200 0 1 {name=l338 lab=VSS}
-T {replica DN source, a quarter of N19} 2490 3185 0 0 0.15 0.15 {}
-C {nfet.sym} 100 3400 0 0 {name=N68 model=nmos_lvt l=20n nfin=4}
+T {replica DN source, a copy of N19} 2490 3185 0 0 0.15 0.15 {}
+C {nfet.sym} 100 3400 0 0 {name=N68 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 120 3370 0 1 {name=l339 lab=NRN}
 C {lab_pin.sym} 80 3400 0 0 {name=l340 lab=VDD}
 C {lab_pin.sym} 120 3430 0 1 {name=l341 lab=VSS}
 C {lab_pin.sym} 120 3400 0 1 {name=l342 lab=VSS}
 T {replica DN switch, held on} 190 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 560 3400 0 0 {name=N69 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 560 3400 0 0 {name=N69 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 580 3370 0 1 {name=l343 lab=NRX}
 C {lab_pin.sym} 540 3400 0 0 {name=l344 lab=VDD}
 C {lab_pin.sym} 580 3430 0 1 {name=l345 lab=NRTD}
 C {lab_pin.sym} 580 3400 0 1 {name=l346 lab=VSS}
-T {fixed leg: steering switch held on, a third of N55; its lighter drop centres the nominal balance} 650 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 1020 3400 0 0 {name=N70 model=nmos_lvt l=20n nfin=16}
+T {fixed leg: steering switch held on, 16 fins against N55's 12; its lighter drop centres the nominal balance} 650 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 1020 3400 0 0 {name=N70 model=nmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1040 3370 0 1 {name=l347 lab=NRTD}
 C {lab_pin.sym} 1000 3400 0 0 {name=l348 lab=VDD}
 C {lab_pin.sym} 1040 3430 0 1 {name=l349 lab=NRUC}
 C {lab_pin.sym} 1040 3400 0 1 {name=l350 lab=VSS}
-T {fixed leg: bit switch held on, a quarter of N49} 1110 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 1480 3400 0 0 {name=N71 model=nmos_slvt l=600n nfin=16}
+T {fixed leg: bit switch held on, a copy of N49} 1110 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 1480 3400 0 0 {name=N71 model=nmos_slvt l=600n nfin=64}
 C {lab_pin.sym} 1500 3370 0 1 {name=l351 lab=NRUC}
 C {lab_pin.sym} 1460 3400 0 0 {name=l352 lab=NTRIM}
 C {lab_pin.sym} 1500 3430 0 1 {name=l353 lab=NRUA}
 C {lab_pin.sym} 1500 3400 0 1 {name=l354 lab=VSS}
-T {fixed leg equal to code 32: a quarter of N47, never switched} 1570 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 1940 3400 0 0 {name=N72 model=nmos_slvt l=600n nfin=16}
+T {fixed leg equal to code 32: a copy of N47, never switched} 1570 3385 0 0 0.15 0.15 {}
+C {nfet.sym} 1940 3400 0 0 {name=N72 model=nmos_slvt l=600n nfin=64}
 C {lab_pin.sym} 1960 3370 0 1 {name=l355 lab=NRUA}
 C {lab_pin.sym} 1920 3400 0 0 {name=l356 lab=NTRIM}
 C {lab_pin.sym} 1960 3430 0 1 {name=l357 lab=VSS}
 C {lab_pin.sym} 1960 3400 0 1 {name=l358 lab=VSS}
-T {a quarter of N48} 2030 3385 0 0 0.15 0.15 {}
+T {a copy of N48} 2030 3385 0 0 0.15 0.15 {}
 C {nfet.sym} 2400 3400 0 0 {name=N73 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 2420 3370 0 1 {name=l359 lab=NAT}
 C {lab_pin.sym} 2380 3400 0 0 {name=l360 lab=NBIAS}
 C {lab_pin.sym} 2420 3430 0 1 {name=l361 lab=VSS}
 C {lab_pin.sym} 2420 3400 0 1 {name=l362 lab=VSS}
 T {amplifier tail from NBIAS, rvt 2 fins: low Vdsat keeps it saturated at 0.27 V} 2490 3385 0 0 0.15 0.15 {}
-C {nfet.sym} 100 3600 0 0 {name=N74 model=nmos_slvt l=40n nfin=16}
+C {nfet.sym} 100 3600 0 0 {name=N74 model=nmos_slvt l=40n nfin=20}
 C {lab_pin.sym} 120 3570 0 1 {name=l363 lab=NAD}
 C {lab_pin.sym} 80 3600 0 0 {name=l364 lab=VREP}
 C {lab_pin.sym} 120 3630 0 1 {name=l365 lab=NAT}
 C {lab_pin.sym} 120 3600 0 1 {name=l366 lab=VSS}
-T {input pair, 16 fins slvt: offset sigma near 7 mV, input range down to 0.27 V} 190 3585 0 0 0.15 0.15 {}
-C {nfet.sym} 560 3600 0 0 {name=N75 model=nmos_slvt l=40n nfin=16}
+T {input pair, 20 fins slvt: lifts NAT so the tail stays saturated at 0.27 V} 190 3585 0 0 0.15 0.15 {}
+C {nfet.sym} 560 3600 0 0 {name=N75 model=nmos_slvt l=40n nfin=20}
 C {lab_pin.sym} 580 3570 0 1 {name=l367 lab=PBIAS}
 C {lab_pin.sym} 540 3600 0 0 {name=l368 lab=OUT}
 C {lab_pin.sym} 580 3630 0 1 {name=l369 lab=NAT}
 C {lab_pin.sym} 580 3600 0 1 {name=l370 lab=VSS}
 T {second input, gate only on OUT} 650 3585 0 0 0.15 0.15 {}
-C {pfet.sym} 1020 3600 0 0 {name=N76 model=pmos_lvt l=40n nfin=8}
+C {pfet.sym} 1020 3600 0 0 {name=N76 model=pmos_lvt l=200n nfin=32}
 C {lab_pin.sym} 1040 3570 0 1 {name=l371 lab=NAD}
 C {lab_pin.sym} 1000 3600 0 0 {name=l372 lab=NAD}
 C {lab_pin.sym} 1040 3630 0 1 {name=l373 lab=VDD}
 C {lab_pin.sym} 1040 3600 0 1 {name=l374 lab=VDD}
-T {load diode, 8 fins lvt: low offset, and its drain rests near PBIAS} 1110 3585 0 0 0.15 0.15 {}
-C {pfet.sym} 1480 3600 0 0 {name=N77 model=pmos_lvt l=40n nfin=8}
+T {load diode, 32 fins lvt, 200n: half the offset of 8 fins, and NAD within 45 mV of PBIAS} 1110 3585 0 0 0.15 0.15 {}
+C {pfet.sym} 1480 3600 0 0 {name=N77 model=pmos_lvt l=200n nfin=32}
 C {lab_pin.sym} 1500 3570 0 1 {name=l375 lab=PBIAS}
 C {lab_pin.sym} 1460 3600 0 0 {name=l376 lab=NAD}
 C {lab_pin.sym} 1500 3630 0 1 {name=l377 lab=VDD}
@@ -697,10 +697,10 @@ C {cap.sym} 1020 4200 0 0 {name=CW48 value=\{wire_cap\}}
 C {lab_pin.sym} 1020 4170 0 0 {name=l419 lab=NTGS}
 C {lab_pin.sym} 1020 4230 0 0 {name=l420 lab=VSS}
 T {wire load} 1035 4185 0 0 0.15 0.15 {}
-C {cap.sym} 1480 4200 0 0 {name=CC1 value=\{250f*cap_scale\}}
+C {cap.sym} 1480 4200 0 0 {name=CC1 value=\{150f*cap_scale\}}
 C {lab_pin.sym} 1480 4170 0 0 {name=l421 lab=PBIAS}
 C {lab_pin.sym} 1480 4230 0 0 {name=l422 lab=VREP}
-T {Miller capacitor, 250 fF: 45 degrees or more with passives 0.8, and a replica loop fast enough for the 20 ns pump-off start} 1495 4185 0 0 0.15 0.15 {}
+T {Miller capacitor, 150 fF: the full-size replica keeps 70 degrees or more, and the step settles within 12 ns at ss} 1495 4185 0 0 0.15 0.15 {}
 C {nfet.sym} 1940 4200 0 0 {name=N82 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1960 4170 0 1 {name=l423 lab=VSS}
 C {lab_pin.sym} 1920 4200 0 0 {name=l424 lab=DNG}

@@ -964,6 +964,75 @@ named in each entry.
    which the trim units' triode operation sets (2.26), with the nominal
    residue at 0.43 V at -0.17 points.
 
+2.57 Window residue, attempt 4 (kept)
+   The changes of 2.56 went onto the circuit of commit 9f67f0f, which has
+   bits 0 to 4 on their own steering switch (2.63) and the NBIAS
+   decoupling (2.65): N11 and N14 at 20 nm, N22 of 1 fin, N24 of 2 fins,
+   the replica a full-size copy of the stacks (N63 to N72 four times
+   their quarter sizes, the fixed leg's switch N69 at 16 fins against
+   N55's 12, as the quarter replica had 4 against 3), an input pair of 20
+   fins, loads of 32 fins at 200 nm and CC1 of 150 fF. The pump bench
+   (schematic, ten seeds, runs under build/d4 of the working tree, side by
+   side with one worker each) gave the figures below, with those of commit
+   9f67f0f from the same bench in parentheses.
+
+   ===========  ============  ==============  ==============  ============  ===========  =========
+   corner       mismatch      seed residue    seed residue    LONG gap      replica      coincident
+                (%)           at 0.27 V       at 0.43 V       (%)           margin       charge at
+                              (points)        (points)                      (deg)        0.43 V (fC)
+   ===========  ============  ==============  ==============  ============  ===========  =========
+   tt           1.40 (1.35)   -0.27 to 0.30   -0.08 to 0.48   -0.42 to      77.8 (60.6)  -0.029
+                                                              0.54 (0.92)                (-0.090)
+   ss           1.93 (1.63)   -0.26 to 0.39   -0.58 to 0.70   -0.08 to      80.0 (62.5)  -0.183
+                                              (-1.61)         0.97 (1.04)                (-0.378)
+   ff           1.43 (1.69)   -0.16 to 0.35   -0.16 to 0.17   -0.56 to      73.1 (54.0)  0.086
+                                                              0.29 (0.89)                (0.054)
+   ss_wire2x    1.95 (2.35)   -0.40 to 0.30   -0.66 to 0.76   -0.07 to      79.9 (62.5)  -0.354
+                                              (-2.99)         1.14 (1.02)                (-0.448)
+   slow hot     1.56 (1.82)   -0.15 to 0.86   -0.94 to 0.57   -0.21 to      73.0 (46.4)  -0.247
+                              (0.97)          (-1.51)         0.82 (1.06)                (-0.424)
+   ===========  ============  ==============  ==============  ============  ===========  =========
+
+   Slow hot is ss, 125 C, 0.665 V, passives 0.8. Every seed at tt, ss, ff
+   and ss_wire2x now holds its window ends within the budget's 0.8 points
+   of its balance at 0.35 V; at the slow hot crossing seed 2 reads -0.94
+   points at 0.43 V (code 38, untrimmed already -0.80 points there) and
+   seed 5 +0.86 points at 0.27 V. The trim range is -38.4 to +31.3% at ss
+   and ss_wire2x and -33.9 to +29.1% at the slow hot crossing (-38.2 to
+   +32.0% and -33.7 to +29.7% before). The worst turn-on skew at 0.27 V
+   fell from 3.14 to 2.34 ps at ss, and the turn-off skew at 0.43 V at
+   ss_wire2x is -2.30 ps (-2.24 before). The amplifier's tail has 5.1 mV
+   at 0.27 V at the slow hot crossing without mismatch and 19.4 mV at ss;
+   with the seeds' draws it reads -16.0 mV at worst there (-24.7 before)
+   and -4.2 mV at ff. At ff two seed runs stopped on their time step
+   (2.58). With N11 and N14 back at 120 nm and the rest as above, the
+   residue at 0.43 V at ss_wire2x reached -1.91 points and the ten-seed
+   mismatch 3.05%, so the 20 nm inverters stay. The change is kept; the
+   slow hot window end stays open under review_pump_headroom.
+
+2.58 Seed runs stopped on their time step at ff (retry kept, shunt not kept)
+   With the circuit of 2.57 the pump bench at ff stopped in seed 2's
+   code-32 run at 0.43 V with "Timestep too small" at 0.438 ns, after
+   singular-matrix warnings on the internal drain node of N61, and the
+   same circuit with N11 and N14 back at 120 nm stopped in seed 1's run
+   at 0.35 V at 3.438 ns (thermal node of N60). Both lie on a detector
+   edge, as the stops of 2.8 and 2.50 did. Both decks ran through with a
+   step bound of 1.0, 1.5, 1.8 or 1.9 ps, or with a 10 or 100 MOhm shunt
+   on every node; the first also with N61 as an ideal capacitor or in rvt
+   or slvt, but the whole bench with N61 in slvt stopped in the same run
+   on N25's internal drain node, so N61 stays lvt. A 100 MOhm shunt on
+   every node of every pump bench run moved the ten-seed mismatch of
+   commit 0af8a4c from 1.35, 1.63, 1.69 and 2.35% to 1.60, 1.75, 1.39 and
+   1.94% at tt, ss, ff and ss_wire2x, so it was not kept. A seed run that
+   stops on its time step is now run once more with half the step bound,
+   as the nominal runs have been since 2.8, and its log says so. The
+   whole bench at ss with a 1 ps bound moved the ten-seed mismatch from
+   1.9265 to 1.9354%, the residue from 0.702 to 0.696 points, the gap from
+   0.969 to 0.965% and every seed's balance by at most 0.03 points, within
+   a tenth of the 3% row's margin (0.107 points); the nominal skews moved
+   by up to 0.26 ps. In the runs of 2.57 the retry ran at ff alone, for
+   two seed runs and the nominal code-0 run.
+
 2.62 Trim range candidates in DC (not kept)
    The trim curve was swept in DC with DN held on at 0.35 V (nominal
    devices, schematic, commit 52974ef and uncommitted trials) to find

@@ -770,6 +770,55 @@ def test_seed_deck(bench):
         ("0", "{vdd}"), ("1", "0"), ("2", "{vdd}"), ("3", "0"), ("4", "0"), ("5", "{vdd}")]
 
 
+def test_seed_deck_step_bound(bench):
+    groups = [(False, pump.MID_KINDS, 0.0), (True, ("long",), 2 * PS)]
+    bounds = {}
+    for step in (pump.MAX_STEP, pump.MAX_STEP / 2):
+        text, _ = pump.seed_deck("pump bench seed 1", bench / "seed.spice", 0.35, 37, groups,
+                                 "v(xc.na)=0.3", bench / "seed.txt", step)
+        stop, bound = re.search(r"^\.tran 1p (\S+) 0 (\S+)", text, re.M).groups()
+        bounds[step] = (float(stop), float(bound))
+    assert bounds[pump.MAX_STEP][1] == pytest.approx(2e-12)
+    assert bounds[pump.MAX_STEP / 2][1] == pytest.approx(1e-12)
+    assert bounds[pump.MAX_STEP][0] - bounds[pump.MAX_STEP / 2][0] == pytest.approx(pump.MAX_STEP / 8, abs=1e-16)
+
+
+def test_run_with_retry_halves_the_step_once(bench, monkeypatch):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append((name, text))
+        if len(calls) == 1:
+            raise pump.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4.38e-10")
+        return "blendt run end"
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    pump.run_with_retry(lambda step: f"step {step:.3e}", bench, "code32_0v43")
+    assert calls == [("code32_0v43", f"step {2e-12:.3e}"), ("code32_0v43_fine", f"step {1e-12:.3e}")]
+
+
+def test_run_with_retry_fails_on_a_second_stop(bench, monkeypatch):
+    def run(text, folder, name):
+        raise pump.ngspice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4.38e-10")
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    with pytest.raises(pump.ngspice.SimulationError, match="Timestep too small"):
+        pump.run_with_retry(lambda step: "deck", bench, "code32_0v43")
+
+
+def test_run_with_retry_does_not_retry_other_failures(bench, monkeypatch):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(name)
+        raise pump.ngspice.SimulationError("Error: measure failed")
+
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    with pytest.raises(pump.ngspice.SimulationError, match="measure failed"):
+        pump.run_with_retry(lambda step: "deck", bench, "code32_0v43")
+    assert calls == ["code32_0v43"]
+
+
 def test_window_charges_known_answer():
     plan = pump.schedule([(False, pump.MID_KINDS, 0.0)])[0]
     table = transient(kinds=pump.MID_KINDS)
