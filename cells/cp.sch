@@ -204,7 +204,7 @@ C {lab_pin.sym} 2420 770 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 2380 800 0 0 {name=l118 lab=PBIAS}
 C {lab_pin.sym} 2420 830 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 2420 800 0 1 {name=l120 lab=VDD}
-T {CP, 480 fins, 500n: holds PBIAS when NodeP swings} 2490 785 0 0 0.15 0.15 {}
+T {CP, 480 fins, 500n: holds PBIAS when NodeP swings, whose kick left the UP plateau 2.5 to 5% low} 2490 785 0 0 0.15 0.15 {}
 C {pfet.sym} 100 1000 0 0 {name=N60 model=pmos_lvt l=500n nfin=40}
 C {lab_pin.sym} 120 970 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 80 1000 0 0 {name=l122 lab=PCAS}
@@ -710,7 +710,7 @@ T {4 fins of gate on DNG: with both steering switches, delays both DN edges to m
 C {cap.sym} 2400 4200 0 0 {name=CK1 value=\{0.2f*cap_scale\}}
 C {lab_pin.sym} 2400 4170 0 0 {name=l427 lab=UPBG}
 C {lab_pin.sym} 2400 4230 0 0 {name=l428 lab=PBIAS}
-T {cancels the PBIAS kick of NodeP through N16} 2415 4185 0 0 0.15 0.15 {}
+T {0.2 fF from UPBG: cancels part of the PBIAS kick of NodeP through N16} 2415 4185 0 0 0.15 0.15 {}
 C {nfet.sym} 100 4400 0 0 {name=N83 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 120 4370 0 1 {name=l429 lab=NX}
 C {lab_pin.sym} 80 4400 0 0 {name=l430 lab=DNG}

@@ -93,12 +93,16 @@ work that will cover it is named.
        under 25 mV. A replica leg sets PBIAS if the droop at ss exceeds 1.5%.
      - Pump bench (benches/pump.py) prints Vds - Vdsat of every stack,
        replica and amplifier device at both window ends at every corner and
-       crossing. The replica leg with its amplifier is built (finding 12),
-       but the PMOS cascode and the DN source still leave saturation at the
-       window ends at the slow hot corners (down to -194 mV at ss, 125 °C
-       with passives 0.8), key ``review_pump_headroom``. With the replica
-       amplifier of finding 25 the ten-seed mismatch run meets 3% at every
-       corner and crossing.
+       crossing, and each seed's trimmed balance at 0.27, 0.35 and 0.43 V
+       with its window residue. The PMOS cascode still leaves saturation
+       at 0.43 V at the slow corners (down to -194 mV at ss, 125 °C with
+       passives 0.8), and the full-size replica of failures document
+       entry 2.57 carries the correction: every one of the ten seeds holds
+       its window ends within 0.8 points of its balance at 0.35 V at tt,
+       ss, ff and ss_wire2x (pump bench, entry 2.57). At the slow hot
+       crossing seed 2 reads -0.94 points at 0.43 V, and ``make mismatch``
+       finds one seed of forty over 0.8 points at ss and three at
+       ss_wire2x (entry 2.72), key ``review_pump_headroom``.
    * - 7
      - One-fin trim units in weak inversion make the 31 to 32 step negative
        in about 40% of parts, and a trim loop that sums LATE only counts
@@ -434,20 +438,25 @@ key named.
      - high
      - Eight-fin loads and a sixteen-fin pair, every device saturated,
        and the nominal balance re-centred.
-     - The amplifier has a 16-fin pair, 8-fin lvt loads and a 2-fin rvt
-       tail (failures document, entry 2.39). The pump bench prints the
-       amplifier's margins, and the ten-seed run meets 3% at every corner
-       and crossing. Each seed's replica offset is not printed yet, key
+     - The amplifier has a 20-fin pair, 32-fin lvt loads at 200 nm and a
+       2-fin rvt tail, and the replica is a full-size copy of the stacks
+       (failures document, entries 2.39 and 2.57). The pump bench prints
+       the amplifier's margins, with the tail saturated at 0.27 V without
+       mismatch at every corner and crossing (5.1 mV at ss, 125 °C with
+       passives 0.8), and each seed's replica offset at 0.27, 0.35 and
+       0.43 V: -12.0 to +12.6 mV with a sigma of 5.0 mV over forty seeds
+       at ss and ss_wire2x (``make mismatch``, entry 2.72), against -17.6
+       to +16.7 mV and 6.8 mV before. With the seeds' draws the tail sits
+       up to 16.0 mV in triode at 0.27 V at that crossing, key
        ``review_replica_offset``.
    * - 26
      - The replica loop has 33° of phase margin at ff.
      - medium
      - CC1 near 500 fF with the sizing of finding 25.
-     - CC1 is 250 fF, since 500 fF left the replica loop too slow for
-       the pump-off start (failures document, entry 2.40). The pump
-       bench's AC run of the replica loop prints its phase margin at every
-       corner and crossing, 46.4° at least (ss, 125 °C with passives
-       0.8).
+     - CC1 is 150 fF with the full-size replica (failures document,
+       entries 2.40 and 2.57). The pump bench's AC run of the replica loop
+       prints its phase margin at every corner and crossing, 73.0° at
+       least in the runs of entry 2.57.
    * - 27
      - The kept trim code can lie a full step from balance, and at ss the
        short-pulse balance at the LONG event's reversal is +1.15 to +1.70%
@@ -455,12 +464,13 @@ key named.
      - medium
      - The budget takes the full step, and the gap is mended and printed.
      - The pump bench prints each seed's gap at every corner and
-       crossing, up to 1.11% against ±0.4% since entries 2.63 and 2.65 of
-       the failures document, from UP's dip while DN is on, DN's rise
-       through the LONG event and the LONG event's edges (entry 2.64). The
-       trim range reaches +29.7% or more at tt, ss, ff, ss_wire2x and the
-       slow hot crossing (entry 2.63). The gap is not mended yet, key
-       ``review_trim_gap``.
+       crossing, -0.56 to +1.14% on the ten seeds and up to +1.34% on
+       forty at ss_wire2x against ±0.4% (failures document, entries 2.57
+       and 2.72), from UP's dip while DN is on, DN's rise through the LONG
+       event and the LONG event's edges (entry 2.64). The trim range
+       reaches +29.0% or more at every corner and crossing in the pump
+       bench runs of entry 2.57 and ``make crossings``. The gap is not
+       mended yet, key ``review_trim_gap``.
    * - 28
      - A search from the last lock's band reaches only 15 bands either
        side, so a far target after a ratio change ends in CAL_FAIL.
@@ -564,8 +574,11 @@ whose repair is not made yet stand in signoff/pending under the key named.
      - The trimmed balance at 0.27 and 0.43 V held within ±0.8% of its
        value at 0.35 V on each seed at ss, ss_wire2x and the slow hot
        crossing, with each seed's balance printed at all three voltages.
-     - ``make mismatch`` with seeds 11 to 50 at ss and ss_wire2x (not
-       built yet, key ``review_pump_seeds``).
+     - ``make mismatch`` with seeds 11 to 50 at ss and ss_wire2x: worst
+       2.385 and 2.412% with no seed over 3% on the circuit of commit
+       4afeb54 (failures document, entry 2.72), and each seed's balance at
+       the three voltages printed by the pump bench. The window ends of a
+       few seeds stay over 0.8 points (key ``review_pump_headroom``).
    * - 36
      - make test took 16,332 s of CPU in the clean-clone ``.ci/run`` of
        commit 4c1b8f1, at least 136 minutes on a 2-core machine against

@@ -1269,7 +1269,7 @@ named in each entry.
    interpolation. Such a seed now has no gap figure. No seed reached a rail
    at tt (commit 442dca3), so no figure moved.
 
-2.72 Forty seeds beyond the sign-off's ten (open)
+2.72 Forty seeds beyond the sign-off's ten (window ends open)
    ``make mismatch`` ran seeds 11 to 50 at ss and ss_wire2x (commit
    4262dd6, schematic, the circuit as at 52974ef), two seeds side by side.
    The table below gives the totals. At ss one seed misses the 3% row:
@@ -1297,6 +1297,30 @@ named in each entry.
    arbiter offset (ps)          0.45 to 1.95    0.35 to 2.25
    codes                        15 to 48        15 to 48
    seed CPU, 40 seeds (s)       3,006           2,921
+   ===========================  ==============  ==============
+
+   With the circuit of 2.57 (commit 4afeb54, schematic, four workers) the
+   same command gave the figures below: no seed over 3% at either corner,
+   no walk to a rail code and no run retried on its time step. Seed 45
+   stays the worst (code 23, +1.11, +1.23 and +2.38% at 0.27, 0.35 and
+   0.43 V at ss). The window residue exceeds 0.8 points on one seed at ss
+   (45, +1.15 at 0.43 V) and on three at ss_wire2x (34, 44 and 45,
+   -0.82, +0.81 and +1.18 at 0.43 V). The amplifier's tail is saturated at
+   0.27 V on every seed at ss and ss_wire2x (15.4 mV at least).
+
+   ===========================  ==============  ==============
+   figure                       ss              ss_wire2x
+   ===========================  ==============  ==============
+   worst trimmed (%)            2.385 (45)      2.412 (45)
+   seeds over 3%                0               0
+   worst untrimmed (%)          9.99            10.30
+   window residue (points)      +1.15           +1.18
+   LONG gap (%)                 -0.05 to +1.14  -0.06 to +1.34
+   replica offset (mV)          -12.0 to +12.6  -12.0 to +12.6
+   replica offset sigma (mV)    5.0             5.0
+   arbiter offset (ps)          -0.45 to 1.55   -0.45 to 2.15
+   codes                        22 to 41        22 to 41
+   seed CPU, 40 seeds (s)       2,066           2,325
    ===========================  ==============  ==============
 
 3. Oscillator

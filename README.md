@@ -440,7 +440,12 @@ power-up benches at the four range crossings into build/crossings, outside
 CI. `make wiresweep`
 runs every bench with rows except the loop and the logic at ss and
 ss_wire2x and prints each row's figure and margin at both loads, outside
-CI. `make cal CORNER=tt` runs one calibration at N = 24 around the model
+CI. `make mismatch` runs the pump bench's seed routine on seeds 11 to 50
+at ss and ss_wire2x, in groups of ten with one ngspice process a worker,
+outside CI, and writes each corner's seed table, worst figures and count of
+seeds over 3% to build/mismatch/<corner>/summary.txt; that summary is its
+result, since each group's `signoff sim` line covers its own ten seeds
+alone. `make cal CORNER=tt` runs one calibration at N = 24 around the model
 fitted at the corner and prints its sequence, and `make calibrations` runs
 the logic bench's three calibrations and two trim cases alone at tt. `make datasheet`
 writes the datasheet and its plots into doc/ from the last sign-off run in
@@ -460,7 +465,9 @@ threshold shift for every transistor of the pump, bias, detector and
 arbiter (15 mV over the square root of the fin count, seeds 1 to 10),
 sets each seed's code where the sign of its LONG event's charge, with FB
 at that seed's own arbiter offset, reverses, and reads the charge mismatch
-of that code and of mid code at 0.27, 0.35 and 0.43 V.
+of that code and of mid code at 0.27, 0.35 and 0.43 V. A run of the pump
+bench that stops on its time step is run once more with half the step
+bound, and its log says so (failures document, entries 2.8 and 2.58).
 
 Five faults are planted by the sign-off, each as a patch to a copy of the
 project: C1 a decade low (phase_margin fails in the model bench at ff), N13
