@@ -596,8 +596,11 @@ whose repair is not made yet stand in signoff/pending under the key named.
      - One ``taskset -c 0,1 bash .ci/run`` in a fresh clone of commit
        00f31ef with an empty HOME: passed in 4,825 s (80.4 minutes), make
        test 8,944 s of CPU, 19 of 20 rows met and 5 of 5 faults caught,
-       the figures in the README, section 9. The pump's ten seeds stay
-       over their 5 minutes (key ``block_cpu_budget``).
+       the figures in the README, section 9. The clean-clone
+       ``.ci/run`` of commit e7c94e3 on eight cores took 1,813 s, make
+       test 1,798 s of wall time and 9,806 s of CPU (same section). The
+       pump's ten seeds stay over their 5 minutes (key
+       ``block_cpu_budget``).
    * - 37
      - The loop locks at cycles 38 and 39 at ss at N = 16 and 20, and 39
        at N = 24, with the error still falling 2.6 ps a cycle as it

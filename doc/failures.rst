@@ -1010,6 +1010,22 @@ named in each entry.
    mismatch 3.05%, so the 20 nm inverters stay. The change is kept; the
    slow hot window end stays open under review_pump_headroom.
 
+   In the clean-clone .ci/run of commit e7c94e3 (eight cores) the other
+   rows moved with the pump: power at tt rose from 1.439 to 1.489 mW, as
+   the replica now draws a full copy of the pump current; the loop at ss
+   locked at cycle 40 against 39, on its limit, with a static phase error
+   of 17.74 against 15.46 ps (ss_wire2x 39 against 38, 16.78 against
+   14.72 ps), and the model from the same start moved from 12.08 to
+   15.02 ps at ss, so the change lies in the block figures the model reads
+   from the circuit (the loop bench at ss now reads UP 75.9 and DN 75.3 uA
+   at mid code), not in the transistor loop alone. The mid-code current
+   balance is +0.2 to +1.2% over the window at every corner and crossing
+   (UP the stronger), where the quarter-size replica gave -0.6 to +0.5%;
+   N69, the fixed leg's switch, sets it and was not re-centred for the
+   full-size replica. Which block figure moved the loop was not analysed.
+   The spur moved from -60.46 to -61.85 dBc at ss_wire2x and from -59.93 to
+   -70.01 dBc at ss.
+
 2.58 Seed runs stopped on their time step at ff (retry kept, shunt not kept)
    With the circuit of 2.57 the pump bench at ff stopped in seed 2's
    code-32 run at 0.43 V with "Timestep too small" at 0.438 ns, after

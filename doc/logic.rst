@@ -388,7 +388,9 @@ same bench.
 
 The cases and their results at tt are given in the table below (model
 fitted to the schematic blocks with the ring bank of failures document
-3.14, logic bench of the sign-off run on commit fc1e419). A case that fails stays in the bench as a listed miss and
+3.14, logic bench of the sign-off run on commit fc1e419; the two pump
+seed rows from the logic bench of the sign-off run on commit e7c94e3,
+whose trim steers bits 0 to 4 through their own switch). A case that fails stays in the bench as a listed miss and
 counts in logic.failures.
 
 .. list-table::
@@ -414,10 +416,9 @@ counts in logic.failures.
    * - FBCLK at 600 MHz
      - counts 307 and 308 (307.2 edges a window)
    * - pump seed with DN 27% strong
-     - lock after 22 trim steps, TRIM 10 against a balance code of 10.1
+     - lock after 22 trim steps, TRIM 10 against a balance code of 10.24
    * - pump seed with DN 27% weak
-     - listed miss: the trim reaches +26.4% of UP at code 63, so TRIM
-       reaches 63 and CAL_FAIL is raised
+     - lock after 28 trim steps, TRIM 60 against a balance code of 59.78
    * - balanced pump, 64 windows after lock
      - TRIM within 1 code of mid
    * - VHALF at 0.3325 and 0.3675 V

@@ -17,10 +17,9 @@ VCTRL held at VHALF, closes the loop, trims the pump with the detector's
 reset lengthened, and reports lock, loss of lock and calibration failure.
 
 The release meets every row of the specification at every corner except
-the logic bench, which has two listed misses, each set by the analog
-blocks' range and each after three recorded attempts (section 2): a ring
-at 1.6 of typical speed cannot reach 4.0 GHz at N = 16, and a pump seed
-with DN 27% weak lies beyond the trim's +26.4% upward range.
+the logic bench, which has one listed miss, set by the analog blocks'
+range after three recorded attempts (section 2): a ring at 1.6 of typical
+speed cannot reach 4.0 GHz at N = 16.
 
 ## 1. Block diagram
 
@@ -53,8 +52,8 @@ The table below gives every row of the specification at the four sign-off
 corners (tt 0.70 V 25 °C; ss 0.665 V 125 °C with passives 1.2; ff 0.735 V
 −40 °C with passives 0.8; ss_wire2x as ss with every wire load doubled).
 The figures are from the sign-off run `signoff run signoff/blendt.toml`
-that `.ci/run` made in a fresh clone of commit 00f31ef on two cores
-(`taskset -c 0,1`, section 9). The later commits change documents only. That run met or listed every row (19 of 20 met),
+that `.ci/run` made in a fresh clone of commit e7c94e3 on eight cores with
+an empty HOME (section 9). The later commits change documents only. That run met or listed every row (19 of 20 met),
 caught all five planted faults and ended SIGNOFF OPEN, and
 doc/datasheet.rst was generated from it. Every analog figure is from the schematic, since no
 analog layout is drawn on ASAP7. The loop rows come from the whole core on
@@ -71,30 +70,35 @@ come from the routed layout of the calibration logic.
 | band_floor | at most 4.0 GHz | 2.755 | 2.795 | 2.671 | 2.789 | ring, schematic |
 | band_ceiling | at least 6.0 GHz | 10.567 | 9.711 | 11.824 | 9.646 | ring, schematic |
 | band_overlap | at least 8% | 13.16 | 11.45 | 13.00 | 11.49 | ring, schematic |
-| lock_tt, lock (cycle) | at most 40 | 31 | 39 | 25 | 38 | loop, schematic |
-| static_phase_error | at most 20 ps | 4.61 | 15.47 | 0.74 | 14.73 | loop, schematic |
-| power | at most 12 mW (tt) | 1.439 | 1.135 | 1.912 | 1.145 | loop, schematic |
-| model_agreement | at most 20% | 1.50 | 2.14 | 1.44 | 1.65 | loop, model against schematic |
-| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | model |
-| phase_margin (least over N) | at least 50° | 63.4 | 66.2 | 58.2 | 66.2 | model |
-| random_jitter (estimate) | at most 5 ps (stretch 4) | 3.20 | 4.25 | 2.62 | 4.23 | budget, model with schematic noise and sensitivities |
-| supply_jitter | at most 25 ps | 6.31 | 9.94 | 15.86 | 9.93 | budget, model with schematic pushing |
-| pump_mismatch (ten seeds, trimmed) | at most 3% | 2.02 | 2.57 | 0.98 | 2.30 | pump, schematic |
-| pump_mismatch_untrimmed (mid code) | reported | 13.99 | 12.13 | 15.21 | 12.29 | pump, schematic |
-| reference_spur | at most −32 dBc (stretch −35) | −80.45 | −59.93 | −73.58 | −60.46 | spur, schematic |
-| logic_bench (failed cases) | 0 (tt) | 2* | | | | logic, model fitted to the schematic blocks |
+| lock_tt, lock (cycle) | at most 40 | 31 | 40 | 25 | 39 | loop, schematic |
+| static_phase_error | at most 20 ps | 5.55 | 17.74 | 1.90 | 16.78 | loop, schematic |
+| power | at most 12 mW (tt) | 1.489 | 1.171 | 1.983 | 1.181 | loop, schematic |
+| model_agreement | at most 20% | 1.06 | 1.47 | 2.40 | 1.75 | loop, model against schematic |
+| loop_bandwidth (least to greatest over N) | 7 to 14 MHz | 10.88 to 10.93 | 8.25 to 8.55 | 12.63 to 12.76 | 8.31 to 8.57 | model |
+| phase_margin (least over N) | at least 50° | 63.4 | 66.2 | 58.1 | 66.1 | model |
+| random_jitter (estimate) | at most 5 ps (stretch 4) | 3.21 | 4.26 | 2.63 | 4.24 | budget, model with schematic noise and sensitivities |
+| supply_jitter | at most 25 ps | 6.16 | 9.82 | 15.77 | 9.77 | budget, model with schematic pushing |
+| pump_mismatch (ten seeds, trimmed) | at most 3% | 1.40 | 1.93 | 1.43 | 1.95 | pump, schematic |
+| pump_mismatch_untrimmed (mid code) | reported | 8.35 | 7.49 | 8.71 | 7.66 | pump, schematic |
+| reference_spur | at most −32 dBc (stretch −35) | −72.94 | −70.01 | −69.98 | −61.85 | spur, schematic |
+| logic_bench (failed cases) | 0 (tt) | 1* | | | | logic, model fitted to the schematic blocks |
 | logic_cases | at least 4 (tt) | 24 | | | | logic, model fitted to the schematic blocks |
 | logic_reset (unknown outputs) | 0 (tt) | 0 | | | | logic, Icarus |
 | logic_setup_slack | at least 0 ns | 0.549 | | | | flow, routed layout (worst of its slow and fast corners) |
 | logic_hold_slack | at least 0 ns | 0.020 | | | | flow, routed layout (worst of its slow and fast corners) |
 | logic_route (violations) | 0 | 0 | | | | flow, routed layout |
-| area (estimate) | reported | 2796 µm² | | | | model bench, from the netlists |
+| area (estimate) | reported | 2791 µm² | | | | model bench, from the netlists |
 
 FB leads REF over cycles 41 to 48 at every corner (the signed static
-phase errors are −4.61, −15.47, −0.74 and −14.73 ps), which is the sign
+phase errors are −5.55, −17.74, −1.90 and −16.78 ps), which is the sign
 of the filter's settling tail from this start, and the model started from
-the same state gives −2.95, −12.08, +0.54 and −12.33 ps. The static error
-at ss is therefore mostly tail. CLKOUT averaged 6.0 GHz within 0.029%
+the same state gives −4.05, −15.02, −0.59 and −13.68 ps. The static error
+at ss is therefore mostly tail. Against the release before it (commit
+00f31ef: lock at 39 and 38, static error −15.47 and −14.73 ps at ss and
+ss_wire2x) the loop at ss now locks at cycle 40, on its limit, after the
+pump's full-size replica moved the mid-code balance to +0.6 to +0.8%
+(section 3); the model moved with it (−12.08 to −15.02 ps at ss), and
+this has not been analysed further. CLKOUT averaged 6.0 GHz within 0.029%
 over cycles 41 to 48 at every corner, and lock is judged on counted cycles
 only (exactly one FB edge within half a period of the REF edge). The loop
 kept band 9 at tt (lock VCTRL 0.360 V), 8 at ss (0.358 V), 9 at ff
@@ -104,18 +108,18 @@ and each filter capacitor at 10 fF/µm², so C1 (27 pF) takes almost all of
 it. The logic's own cell area after routing is 208.8 µm² (section 6).
 
 One row is missed, marked with an asterisk, and stands in signoff/pending
-with its reasons and best figures. The logic bench has two listed misses
-of its 24 cases, each set by the analog range (section 6), each after
-three recorded attempts in the failures document. A ring at 1.6 of
-typical speed gives 4.42 GHz at N = 16 on band 31 at 0.27 V, so it cannot
-reach 4.0 GHz. The bank of switched capacitors that reached it left their
-bottom plates floating with the bit off and was not kept (entries 3.14,
-3.16 and 3.17). A pump seed with DN 27% weak needs +27.0% of trim where
-the trim reaches +26.4%, because the DN cascode's source falls 46 to
-49 mV over the code (entries 2.38, 2.43 and 2.44). The random-jitter
-stretch of 4 ps is met at tt and ff only. The spur is largest at ss and
-ss_wire2x, where FB must lead REF by about 1 ps (0.94 and 1.06 ps) to
-balance the pump's charge.
+with its reasons and best figures. The logic bench has one listed miss of
+its 24 cases, set by the analog range (section 6), after three recorded
+attempts in the failures document. A ring at 1.6 of typical speed gives
+4.42 GHz at N = 16 on band 31 at 0.27 V, so it cannot reach 4.0 GHz. The
+bank of switched capacitors that reached it left their bottom plates
+floating with the bit off and was not kept (entries 3.14, 3.16 and 3.17).
+The pump seed with DN 27% weak, a listed miss before, locked in this run
+after 28 trim steps at code 60, since bits 0 to 4 have their own steering
+switch (entry 2.63). The random-jitter stretch of 4 ps is met at tt and
+ff only. The spur is largest at ss_wire2x. At the pump's zero-charge
+point FB leads REF by 0.14 ps there and lags it by 0.73 ps at ss (spur
+bench).
 
 ## 3. Block figures and crossings
 
@@ -125,7 +129,7 @@ for the crossings, from `signoff sim signoff/blendt.toml pump` with `--at`
 set as in `make crossings` (slow and cold: ss, 0.665 V, −40 °C, passives
 1.2; fast and hot at low supply: ff, 0.665 V, 125 °C, passives 0.8;
 passives against transistors: ss, 0.665 V, 125 °C, passives 0.8 and ff,
-0.735 V, −40 °C, passives 1.2), one run each on commit 9356921, whose
+0.735 V, −40 °C, passives 1.2), one run each on commit 4afeb54, whose
 pump, bias, detector and arbiter cells are those of this release. Each
 detector-driven event is integrated over 1.45 ns, which holds the pump's
 whole tail. The window balance is the mid-code current balance with no
@@ -136,40 +140,58 @@ Figures outside the architecture's targets are marked with an asterisk.
 
 | figure (target) | tt | ss | ff | ss_wire2x | ss, −40 °C, 1.2 | ff, 125 °C, 0.665 V, 0.8 | ss, 125 °C, 0.8 | ff, −40 °C, 0.735 V, 1.2 |
 |---|---|---|---|---|---|---|---|---|
-| current balance at 0.27 V (%) | −0.43 | −0.22 | −0.51 | −0.32 | −0.51 | −0.11 | 0.07 | −0.53 |
-| current balance at 0.35 V (%) | −0.13 | 0.52 | −0.56 | 0.51 | −0.14 | 0.11 | 0.24 | −0.54 |
-| current balance at 0.43 V (%) | 0.24 | −0.32 | −0.50 | −1.42 | 0.12 | −0.10 | −0.58 | −0.41 |
-| whole events at 0.27, 0.43 V (%) | 0.14, −1.10 | 2.35, −5.62 | 0.14, −0.65 | 2.36, −7.67 | −1.19, −1.49 | 2.19, −4.43 | 2.05, −4.98 | 1.22, 0.54 |
-| coincident-event charge at 0.27 V (fC, 0.1) | 0.056 | 0.189* | 0.086 | 0.197* | −0.052 | 0.260* | 0.189* | 0.157* |
-| coincident-event charge at 0.35 V (fC, 0.1) | −0.048 | −0.121* | 0.015 | −0.156* | −0.089 | −0.115* | −0.212* | 0.117* |
-| coincident-event charge at 0.43 V (fC, 0.1) | −0.134* | −0.402* | −0.020 | −0.472* | −0.126* | −0.508* | −0.439* | 0.087 |
-| turn-on skew at 0.27, 0.35, 0.43 V (ps, 2) | 2.81*, 1.27, 0.17 | 3.57*, 0.95, −1.07 | 1.72, 1.31, 0.81 | 3.06*, 0.70, −1.75 | 3.14*, 1.75, 0.87 | 2.70*, 0.57, −0.75 | 2.91*, 0.86, −1.29 | 2.08*, 1.81, 1.27 |
-| turn-off skew at 0.27, 0.35, 0.43 V (ps, 2) | −0.63, −0.59, −0.75 | −0.72, −1.00, −1.34 | −0.59, −0.54, −0.49 | −1.84, −2.15*, −2.51* | −1.02, −0.95, −1.09 | −0.29, −0.42, −0.68 | −0.71, −1.01, −1.24 | −0.62, −0.59, −0.55 |
-| Icp R1 (V, 0.184 to 0.216) | 0.198 | 0.180* | 0.213 | 0.180* | 0.187 | 0.186 | 0.158* | 0.217* |
-| trim LSB at mid code (%, 1.0 to 1.5) | 1.17 | 1.13 | 1.21 | 1.17 | 1.17 | 1.12 | 1.09 | 1.27 |
-| one code moves the balance by (LSB) | 1.22 | 1.28 | 1.17 | 1.31 | 1.23 | 1.23 | 1.21 | 1.18 |
-| trim range, low and high (%, ±28) | −41.7, 29.6 | −38.9, 27.8* | −42.7, 30.7 | −39.1, 27.7* | −41.6, 29.6 | −39.4, 28.0* | −34.2, 25.8* | −43.6, 33.0 |
-| trim unit gm/Id (/V, 6) | 5.48 | 5.00 | 6.36* | 5.00 | 6.29* | 4.86 | 4.96 | 7.81* |
-| least trim step (uA) | 0.77 | 0.57 | 1.03 | 0.58 | 0.60 | 0.85 | 0.70 | 0.77 |
-| idle leakage into VCTRL at 125 °C (nA, 50) | 13.1 | 17.5 | 7.7 | 17.5 | 17.5 | 8.8 | 18.3 | 5.6 |
-| amplifier settling of a 40 mV step (ns) | 10.5 | 11.9 | 7.2 | 11.9 | 11.9 | 10.2 | 14.6 | 15.7 |
-| replica loop phase margin, least over the window (°, 45) | 60.6 | 62.6 | 54.0 | 62.5 | 67.1 | 53.9 | 46.4 | 74.0 |
-| LONG-to-short-pulse gap, worst seed (%, ±0.4) | 1.23* | 1.60* | 1.25* | 1.63* | 1.41* | 1.27* | 1.44* | 0.86* |
-| ten-seed mismatch, trimmed (%, 3) | 2.02 | 2.57 | 0.98 | 2.30 | 2.05 | 1.49 | 2.08 | 1.38 |
+| current balance at 0.27 V (%) | 0.53 | 0.64 | 0.74 | 0.58 | 0.55 | 0.71 | 0.61 | 1.17 |
+| current balance at 0.35 V (%) | 0.63 | 0.72 | 0.71 | 0.74 | 0.76 | 0.62 | 0.43 | 1.08 |
+| current balance at 0.43 V (%) | 0.84 | 0.69 | 0.72 | 0.74 | 0.87 | 0.50 | 0.22 | 1.08 |
+| whole events at 0.27, 0.43 V (%) | 1.95, 0.55 | 2.24, −1.71 | 2.19, 1.36 | 1.98, −3.92 | 1.19, 0.60 | 2.31, −1.09 | 2.16, −2.24 | 3.91, 3.01 |
+| coincident-event charge at 0.27 V (fC, 0.1) | 0.139* | 0.118* | 0.192* | 0.103* | 0.049 | 0.181* | 0.147* | 0.247* |
+| coincident-event charge at 0.35 V (fC, 0.1) | 0.049 | −0.044 | 0.121* | −0.115* | 0.010 | −0.027 | −0.092 | 0.205* |
+| coincident-event charge at 0.43 V (fC, 0.1) | −0.029 | −0.183* | 0.086 | −0.354* | −0.021 | −0.187* | −0.247* | 0.178* |
+| turn-on skew at 0.27, 0.35, 0.43 V (ps, 2) | 1.89, 0.36, −0.48 | 2.34*, 0.76, −1.10 | 1.22, 0.72, 0.16 | 2.24*, 0.31, −1.53 | 2.02*, 1.06, −0.17 | 1.62, 0.07, −0.88 | 2.07*, 0.57, −0.66 | 0.11, 0.10, −0.36 |
+| turn-off skew at 0.27, 0.35, 0.43 V (ps, 2) | −0.36, −0.31, −0.47 | −0.49, −0.76, −1.09 | −0.24, −0.17, −0.12 | −1.60, −1.92, −2.30* | −0.84, −0.78, −0.93 | 0.05, −0.08, −0.34 | −0.26, −0.55, −0.79 | −0.33, −0.29, −0.26 |
+| Icp R1 (V, 0.184 to 0.216) | 0.199 | 0.181* | 0.214 | 0.181* | 0.188 | 0.186 | 0.159* | 0.218* |
+| trim LSB at mid code (%, 1.0 to 1.5) | 1.09 | 1.07 | 1.11 | 1.08 | 1.09 | 1.06 | 0.97* | 1.17 |
+| one code moves the balance by (LSB) | 1.33 | 1.36 | 1.30 | 1.40 | 1.35 | 1.31 | 1.34 | 1.28 |
+| trim range, low and high (%, ±28) | −41.4, 32.9 | −38.4, 31.3 | −42.8, 33.8 | −38.4, 31.4 | −41.4, 32.8 | −39.2, 31.6 | −33.9, 29.0 | −43.8, 34.8 |
+| trim unit gm/Id (/V, 6) | 5.39 | 4.92 | 6.24* | 4.92 | 6.20* | 4.77 | 4.87 | 7.69* |
+| least trim step (uA) | 0.87 | 0.64 | 1.17 | 0.65 | 0.68 | 0.97 | 0.79 | 0.85 |
+| idle leakage into VCTRL at 125 °C (nA, 50) | 7.5 | 6.1 | 17.9 | 6.1 | 6.1 | 21.9 | 6.9 | 17.3 |
+| amplifier settling of a 40 mV step (ns) | 6.0 | 11.4 | 2.9 | 11.4 | 9.4 | 4.5 | 4.5 | 10.9 |
+| replica loop phase margin, least over the window (°, 45) | 77.8 | 80.0 | 73.1 | 79.9 | 81.3 | 74.5 | 73.0 | 83.3 |
+| LONG-to-short-pulse gap, worst seed (%, ±0.4) | 0.54* | 0.97* | −0.56* | 1.14* | 0.80* | 0.74* | 0.82* | −0.48* |
+| window residue, worst seed (points, ±0.8) | 0.48 | 0.70 | 0.35 | 0.76 | 0.46 | −0.64 | −0.94* | 0.27 |
+| replica offset over the seeds (mV) | −7.6 to 11.1 | −9.4 to 10.3 | −7.1 to 11.3 | −9.4 to 10.3 | −7.4 to 11.4 | −9.3 to 10.5 | −9.7 to 10.0 | −7.2 to 11.8 |
+| ten-seed mismatch, trimmed (%, 3) | 1.40 | 1.93 | 1.43 | 1.95 | 1.94 | 1.34 | 1.56 | 1.67 |
 | least stack margin, Vds − Vdsat (mV) | −69* | −169* | 2 | −169* | −53* | −141* | −194* | −2* |
+| pump bench ngspice CPU (s) | 670 | 632 | 656 | 642 | 631 | 623 | 629 | 621 |
 
-Every event carries the pump's tail, about −0.5 fC at the slow hot window
-end, so the whole-event figures move with the coincident charge while the
-current balance stays within ±1.5% at every point. One trim code moves the
-balance by 1.17 to 1.31 LSB, so the replica does not follow TRIM. The
-PMOS cascode and the DN source leave saturation at the window ends at the
-slow hot corners, and the replica holds the current balance there. The
-replica amplifier has a 16-fin input pair, 8-fin lvt loads, a 2-fin rvt
-tail and a 250 fF Miller capacitor (failures document, entry 2.39), which
-keeps its loop at 46° or more of phase margin everywhere and brought the
-ten-seed mismatch under 3% at every corner and crossing. Each seed's
-LONG-to-short-pulse gap stays over its ±0.4% target, because the DN
-branch drifts through the LONG event (entry 2.42).
+Every event carries the pump's tail, so the whole-event figures move with
+the coincident charge while the current balance stays within ±1.5% at
+every point; the full-size replica sets it at +0.2 to +1.2% over the
+window, UP the stronger, where the quarter-size replica before it gave
+−0.6 to +0.5%. One trim code moves the balance by 1.28 to 1.40 LSB, so
+the replica does not follow TRIM. The PMOS cascode leaves saturation at
+0.43 V at the slow corners, and the replica, a full-size copy of both
+stacks since failures document entry 2.57, holds the current balance
+there: each of the ten seeds keeps its window ends within the budget's
+0.8 points of its balance at 0.35 V at every corner and crossing but the
+slow hot one (−0.94 points, seed 2). The replica amplifier has a 20-fin
+input pair, 32-fin lvt loads at 200 nm, a 2-fin rvt tail and a 150 fF
+Miller capacitor, which keeps its loop at 73° or more of phase margin
+everywhere and its tail saturated at 0.27 V without mismatch. A pump
+bench run that stops on its time step is run again at half the step; in
+the sign-off run this happened at ff alone. Each seed's LONG-to-short-pulse
+gap stays over its ±0.4% target (entries 2.42 and 2.64).
+
+`make mismatch` ran seeds 11 to 50 at ss and ss_wire2x on commit 4afeb54
+(schematic, four workers; failures document, entry 2.72): the worst
+trimmed mismatch is 2.385% at ss and 2.412% at ss_wire2x (seed 45 at both,
+code 23), no seed exceeds 3% and no walk reaches a rail code. The window
+residue exceeds 0.8 points on one seed at ss (+1.15) and on three at
+ss_wire2x (up to +1.18), the gap spans −0.06 to +1.34%, and the replica
+offset −12.0 to +12.6 mV with a sigma of 5.0 mV. The same run on the
+circuit before entry 2.57 gave 3.328% at ss (seed 45) and 2.843% at
+ss_wire2x.
 
 The other block benches gave the figures below. The corner columns are
 from the sign-off run of section 2 (ring) and the project checks of the
@@ -235,7 +257,7 @@ that crossing, and it stands in signoff/pending.
 ss_wire2x is the slow corner with every local wire load doubled (0.30 fF
 in place of 0.15 fF), which stands in for layout, since no analog layout
 is drawn on ASAP7. The table below gives each row's worst figure at ss and
-at ss_wire2x from the sign-off run of section 2 (commit 00f31ef,
+at ss_wire2x from the sign-off run of section 2 (commit e7c94e3,
 schematic; the jitter rows are model estimates), its margin to the limit
 (positive where met) and the shift of the margin from the normal to the
 doubled load. `make wiresweep` runs the same benches at the same two
@@ -246,22 +268,21 @@ corners outside CI and prints the same table.
 | band_floor | at most 4.0 GHz | 2.795 | +1.205 | 2.789 | +1.211 | +0.006 |
 | band_ceiling | at least 6.0 GHz | 9.711 | +3.711 | 9.646 | +3.646 | −0.065 |
 | band_overlap | at least 8% | 11.45 | +3.45 | 11.49 | +3.49 | +0.04 |
-| lock (cycle) | at most 40 | 39 | +1 | 38 | +2 | +1 |
-| static_phase_error | at most 20 ps | 15.47 | +4.53 | 14.73 | +5.27 | +0.74 |
-| model_agreement | at most 20% | 2.14 | +17.86 | 1.65 | +18.35 | −0.51 |
-| loop_bandwidth | 7 to 14 MHz | 8.288 | +1.288 | 8.352 | +1.352 | +0.064 |
-| phase_margin | at least 50° | 66.18 | +16.18 | 66.16 | +16.16 | −0.02 |
-| random_jitter | at most 5 ps | 4.25 | +0.75 | 4.23 | +0.77 | +0.02 |
-| supply_jitter | at most 25 ps | 9.94 | +15.06 | 9.93 | +15.07 | +0.01 |
-| pump_mismatch | at most 3% | 2.57 | +0.43 | 2.30 | +0.70 | +0.27 |
-| reference_spur | at most −32 dBc | −59.93 | +27.93 | −60.46 | +28.46 | +0.53 |
+| lock (cycle) | at most 40 | 40 | +0 | 39 | +1 | +1 |
+| static_phase_error | at most 20 ps | 17.74 | +2.26 | 16.78 | +3.22 | +0.96 |
+| model_agreement | at most 20% | 1.47 | +18.53 | 1.75 | +18.25 | −0.28 |
+| loop_bandwidth | 7 to 14 MHz | 8.250 | +1.250 | 8.314 | +1.314 | +0.064 |
+| phase_margin | at least 50° | 66.16 | +16.16 | 66.14 | +16.14 | −0.02 |
+| random_jitter | at most 5 ps | 4.26 | +0.74 | 4.24 | +0.76 | +0.02 |
+| supply_jitter | at most 25 ps | 9.82 | +15.18 | 9.77 | +15.23 | +0.05 |
+| pump_mismatch | at most 3% | 1.93 | +1.07 | 1.95 | +1.05 | −0.03 |
+| reference_spur | at most −32 dBc | −70.01 | +38.01 | −61.85 | +29.85 | −8.16 |
 
 Doubling the wire loads slows the ring by 0.7% at its ceiling, moves the
 bandwidth by 0.8%, the margin by under 0.1% and both jitter rows by under
-0.5%, and lowers the static phase error by 0.74 ps with lock one cycle
-earlier. The spur stays within 0.6 dB of its ss figure, and the ten
-seeds' worst trimmed pump mismatch is 0.27% lower. The logic bench runs
-at tt only.
+0.5%, and lowers the static phase error by 0.96 ps with lock one cycle
+earlier. The spur rises by 8.2 dB to −61.85 dBc, and the ten seeds' worst
+trimmed pump mismatch is 0.03% higher. The logic bench runs at tt only.
 
 ## 5. Jitter budget
 
@@ -355,11 +376,11 @@ The registers are given in the table below.
 Around the model fitted at tt, a calibration at N = 24 locks 2,437 REFCLK
 cycles (9.75 µs) after the start (`make cal CORNER=tt` on commit a5db783,
 model fitted to the schematic blocks). The logic bench's 24 cases and their results are
-given in the calibration logic datasheet, section 7. Two of them are
-listed misses, each set by the analog blocks' range rather than by the
-logic: a ring at 1.6 of typical speed cannot reach 4.0 GHz on the slowest
-band, and a pump seed with DN 27% weak is beyond the trim's +26.4% upward
-range. The ring bank of the failures document, entry 3.14, locks the ring
+given in the calibration logic datasheet, section 7. One of them is a
+listed miss, set by the analog blocks' range rather than by the logic: a
+ring at 1.6 of typical speed cannot reach 4.0 GHz on the slowest band. A
+pump seed with DN 27% weak locks at code 60 since the trim reaches +29.8%
+(logic bench of the sign-off run on commit e7c94e3). The ring bank of the failures document, entry 3.14, locks the ring
 at 0.62 of typical speed in band 0.
 
 The logic goes through the stock OpenROAD flow on ASAP7 by one script
@@ -526,7 +547,17 @@ and 84 s system), within the 10,500 s of the architecture's compute
 budget, against 16,332 s in the run of commit 4c1b8f1. A first 2-core
 run of commit db61f89, with the checks beside the sign-off run, spent a
 quarter to a half more CPU a bench and was stopped (failures document,
-entry 16.1). The 8-core wall time of this release has not been measured.
+entry 16.1). The clean-clone `.ci/run` of commit e7c94e3 on eight cores with an empty
+HOME (the run of section 2) took 1,813 s (30.2 minutes), 1,798 s of it
+`make test`, whose shell's children used 9,806 s of CPU (9,708 s user and
+98 s system; eight simulations at once on this machine read more CPU a
+run than two do). Its benches' ngspice CPU at tt, ss, ff and ss_wire2x:
+loop 677, 608, 734 and 567 s; pump 670, 632, 656 and 642 s (553, 528,
+548 and 536 s of it the ten seeds, with the full-size replica of section
+3); budget 171, 163, 185 and 186 s; spur 100, 88, 123 and 111 s; ring
+107, 100, 111 and 99 s; model 69, 65, 68 and 64 s; the logic bench 116 s
+and the power-up check 128, 122, 124 and 115 s. The two-core run has not
+been repeated on this commit.
 
 The pump bench is still over its 5 minutes of CPU a corner for the ten
 seeds, which take seven transients each at the 2 ps step bound that sets
@@ -540,10 +571,9 @@ step (entry 1.15). The pump's overrun stands in signoff/pending.
 
 Every row of the specification that this release does not meet stands in
 signoff/pending with its reason and best figure, and `signoff run` still
-runs and prints it. One row is missed: the logic bench's two listed misses
-(a ring at 1.6 of typical speed at N = 16 and a pump seed with DN 27%
-weak), each after three recorded attempts in the failures document, so the
-release is not signed off. Every part of the specification is built. The
+runs and prints it. One row is missed: the logic bench's listed miss (a
+ring at 1.6 of typical speed at N = 16), after three recorded attempts in
+the failures document, so the release is not signed off. Every part of the specification is built. The
 pending list also holds the random-jitter stretch of 4 ps, missed at ss
 and ss_wire2x, the architecture's block targets that are still missed at
 some corner or crossing, each with its best figure (the pump's dynamic
@@ -551,7 +581,7 @@ balance, Icp R1, the trim units' gm/Id, the detector's reset width, the
 ring and V-to-I at ss, 125 °C with passives 0.8, the benches' sources and
 loads, the pump bench's CPU budget for the ten seeds) and the
 design review's findings whose repairs are not made yet or not covered at
-every crossing (findings 6, 25, 27 to 29, 31, 32, 35, 37 and 43, and
+every crossing (findings 6, 25, 27 to 29, 32, 35, 37 and 43, and
 findings 38 to 42 on the next release's blocks). The design failures
 met so far, with their causes and fixes, are in the failures document, and
 the coverage of the design review's findings in the design review
