@@ -1022,7 +1022,13 @@ named in each entry.
    balance is +0.2 to +1.2% over the window at every corner and crossing
    (UP the stronger), where the quarter-size replica gave -0.6 to +0.5%;
    N69, the fixed leg's switch, sets it and was not re-centred for the
-   full-size replica. Which block figure moved the loop was not analysed.
+   full-size replica. With N69 at 12 and at 10 fins (trial, not kept) the
+   balance at 0.35 V read -0.44 and -1.28% at tt and -0.22 and -0.96% at
+   ss (pump bench, seeds 1 and 2 only), and the loop bench at ss locked at
+   cycle 39 with static errors of 17.26 and 16.88 ps (model 14.56 and
+   14.20 ps), so the centring accounts for about half a picosecond of the
+   2.3 ps and one cycle. Which block figure moved the rest was not
+   analysed; it is left with the loop's gain spread (review_lock_margin).
    The spur moved from -60.46 to -61.85 dBc at ss_wire2x and from -59.93 to
    -70.01 dBc at ss.
 
