@@ -1256,6 +1256,24 @@ named in each entry.
    alone to 75.17 to 75.19 uA early in the LONG event, so neither node
    carries UP's dip, and neither change went to the pump bench.
 
+2.67 NBIAS decoupling doubled (LONG gap attempt 3, not kept)
+   On the circuit of 2.57 (commit 9593b49), N61 went from 320 to 640 fins
+   (500n) to take the rest of DN's rise through the LONG event, the part
+   that 2.65 halved. The pump bench (ten seeds, schematic, uncommitted
+   trial, side by side with two workers each) gave a worst gap of 0.50,
+   0.93, -0.60 and 1.09% at tt, ss, ff and ss_wire2x against 0.54, 0.97,
+   -0.56 and 1.14% in the sign-off run of commit e7c94e3, with 7, 5, 7 and
+   4 seeds within +-0.4% against 7, 3, 8 and 3, a ten-seed mismatch of
+   1.41, 1.84, 1.47 and 1.86% (1.40, 1.93, 1.43 and 1.95%), and the window
+   residue, range, replica margin and coincident charge within 0.04 of
+   their values. As 2.64 foresaw, the LONG event's edges and UP's dip
+   while DN is on carry the gap that is left, which no decoupling of the
+   DN branch reaches, so the trial was not kept. The slow hot crossing
+   was not run on it. What is left to try is the other route of design
+   review finding 27, the trim's reference moved to the short-pulse
+   balance, which changes the calibration scheme and needs its own review
+   first.
+
 2.70 Arbiter offset on a 1 ps grid (kept)
    Each seed's arbiter offset came from one run of pairs 1 ps apart, as the
    midpoint of the last pair that left LATE low and the first that set it,
