@@ -1264,9 +1264,9 @@ named in each entry.
    0.93, -0.60 and 1.09% at tt, ss, ff and ss_wire2x against 0.54, 0.97,
    -0.56 and 1.14% in the sign-off run of commit e7c94e3, with 7, 5, 7 and
    4 seeds within +-0.4% against 7, 3, 8 and 3, a ten-seed mismatch of
-   1.41, 1.84, 1.47 and 1.86% (1.40, 1.93, 1.43 and 1.95%), and the window
-   residue, range, replica margin and coincident charge within 0.04 of
-   their values. As 2.64 foresaw, the LONG event's edges and UP's dip
+   1.41, 1.84, 1.47 and 1.86% (1.40, 1.93, 1.43 and 1.95%), the trim
+   range within 0.1 points, and the window residue, replica margin and
+   coincident charge within 0.02 of their values. As 2.64 foresaw, the LONG event's edges and UP's dip
    while DN is on carry the gap that is left, which no decoupling of the
    DN branch reaches, so the trial was not kept. The slow hot crossing
    was not run on it. What is left to try is the other route of design
