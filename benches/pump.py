@@ -1059,16 +1059,10 @@ def one_seed(folder, seed, netlist_text, vdd):
     def run(voltage, code, groups):
         name = f"code{code:02d}_{label(voltage)}"
         data = folder / f"{name}.txt"
-        plans = []
-
-        def deck(step):
-            text, plan = seed_deck(f"pump bench seed {seed} {name}", netlist_path, voltage, code, groups,
-                                   initial[voltage], data, step)
-            plans.append(plan)
-            return text
-
-        run_with_retry(deck, folder, name)
-        plan = plans[-1]
+        run_with_retry(lambda step: seed_deck(f"pump bench seed {seed} {name}", netlist_path, voltage, code,
+                                              groups, initial[voltage], data, step)[0],
+                       folder, name)
+        plan = schedule(groups)[0]
         table = measure.read_table(data, SEED_TRACES)
         return plan, window_charges(table, plan), window_charges(table, plan, BRANCHES["dn"]), table
 

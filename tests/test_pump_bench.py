@@ -668,7 +668,11 @@ def test_run_pulses_retry_keeps_the_span(bench, monkeypatch):
                                    edge + pump.CURVE_SPAN + pump.MAX_STEP / 8], abs=1e-15)
 
 
-def test_run_pulses_does_not_retry_other_failures(bench, monkeypatch):
+@pytest.mark.parametrize("call", [
+    lambda folder: pump.run_pulses(folder, "code00_0v35", 0, 0.35, ("dn",), "v(up)=0", VDD),
+    lambda folder: pump.run_with_retry(lambda step: "deck", folder, "code00_0v35"),
+], ids=["run_pulses", "run_with_retry"])
+def test_other_failures_are_not_retried(bench, monkeypatch, call):
     calls = []
 
     def run(text, folder, name):
@@ -677,7 +681,7 @@ def test_run_pulses_does_not_retry_other_failures(bench, monkeypatch):
 
     monkeypatch.setattr(pump.ngspice, "run", run)
     with pytest.raises(pump.ngspice.SimulationError, match="measure failed"):
-        pump.run_pulses(bench, "code00_0v35", 0, 0.35, ("dn",), "v(up)=0", VDD)
+        call(bench)
     assert calls == ["code00_0v35"]
 
 
@@ -804,19 +808,6 @@ def test_run_with_retry_fails_on_a_second_stop(bench, monkeypatch):
     monkeypatch.setattr(pump.ngspice, "run", run)
     with pytest.raises(pump.ngspice.SimulationError, match="Timestep too small"):
         pump.run_with_retry(lambda step: "deck", bench, "code32_0v43")
-
-
-def test_run_with_retry_does_not_retry_other_failures(bench, monkeypatch):
-    calls = []
-
-    def run(text, folder, name):
-        calls.append(name)
-        raise pump.ngspice.SimulationError("Error: measure failed")
-
-    monkeypatch.setattr(pump.ngspice, "run", run)
-    with pytest.raises(pump.ngspice.SimulationError, match="measure failed"):
-        pump.run_with_retry(lambda step: "deck", bench, "code32_0v43")
-    assert calls == ["code32_0v43"]
 
 
 def test_window_charges_known_answer():
