@@ -557,7 +557,12 @@ loop 677, 608, 734 and 567 s; pump 670, 632, 656 and 642 s (553, 528,
 3); budget 171, 163, 185 and 186 s; spur 100, 88, 123 and 111 s; ring
 107, 100, 111 and 99 s; model 69, 65, 68 and 64 s; the logic bench 116 s
 and the power-up check 128, 122, 124 and 115 s. The two-core run has not
-been repeated on this commit.
+been repeated on this commit. A second eight-core clean-clone run, of
+commit f96774b (one bench refactor and documents after e7c94e3), passed
+with the same figures but took 2,161 s for `make test` and 11,990 s of
+CPU (11,877 s user, 113 s system), over the 10,500 s budget on that
+count; the two eight-core runs differ by 2,184 s of CPU on the same
+benches, and which share of it is the machine's load was not measured.
 
 The pump bench is still over its 5 minutes of CPU a corner for the ten
 seeds, which take seven transients each at the 2 ps step bound that sets
