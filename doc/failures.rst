@@ -2904,6 +2904,20 @@ resized for supply pushing, 3.3) with every cell on transistors.
    pushing), and the datasheet tests fix their configuration to a copy of
    their own, so that a new bench in the project cannot move them.
 
+13.4 Two results that read wrong
+   The results table gave pump_mismatch without naming the charges that it
+   compares. The pump bench compares a 200 ps UP lead with a 200 ps DN
+   lead, each less the charge of a coincident event at the same code. Read
+   on the whole events, reset overlap and coincident charge included, which
+   the trim does not null, the same met row reads as a miss. The start-up
+   table called the current read at the end of the 100 ns supply ramp the
+   supply current in power-down, but PDN turns off the bias cell alone, and
+   in a longer power-down leakage raises the floating VHALF and the VCTRL
+   held on it until the V-to-I conducts. The results table's introduction
+   now names the charges compared, the start-up row names its condition
+   and is followed by a sentence on the longer power-down, and the
+   calibration logic datasheet gives pdn as the bias cell's power-down.
+
 14. Bias start-up
 -----------------
 

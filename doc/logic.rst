@@ -101,7 +101,7 @@ except fbclk, reset_n and late.
      - out
      - 1
      - 1
-     - analog core powered down
+     - bias cell powered down
    * - hold
      - out
      - 1

@@ -76,6 +76,7 @@ NOISE_NAMES = {"ring": "ring", "pump_r1": "pump and R1", "reference": "refbuf, d
 
 UNITS = {"deg": "°", "um2": "µm²"}
 OUTPUT_RANGE_GHZ = (4.0, 6.0)
+POWER_DOWN_ROW = "supply current at the end of the 100 ns supply ramp, PDN high"
 FIGURE_DPI = 100
 FIGURE_COLOURS = 64
 LARGEST_FIGURE = 60_000
@@ -1029,7 +1030,10 @@ def section_results(run, commit, pending):
             "row of the specification at every corner, with the bench that measured it and whether the "
             "figure comes from the schematic or from the model. Where a bench printed a row several times "
             "at one corner, the least and greatest are given. A figure outside its limit is marked with an "
-            "asterisk, and a blank is a corner at which the specification does not set the row.")
+            "asterisk, and a blank is a corner at which the specification does not set the row. "
+            "pump_mismatch and pump_mismatch_untrimmed compare the charges of a 200 ps UP lead and a 200 ps "
+            "DN lead, each less the charge of a coincident event at the same code, so the coincident event's "
+            "own charge is not part of them.")
     out += paragraph(text)
     header, lines, unmeasured = results(run)
     out += list_table(header, lines)
@@ -1175,6 +1179,10 @@ def section_wires(run, overview, wiresweep_folder, root):
                      f"overview, from {named}, on the schematics. Figures outside the architecture's targets "
                      "are marked with an asterisk.")
     out += list_table(header, lines)
+    if any(line[0].startswith(POWER_DOWN_ROW) for line in lines):
+        out += paragraph("PDN turns off the bias cell alone. In a longer power-down, leakage raises the floating "
+                         "VHALF and the VCTRL held on it until the V-to-I conducts, so the settled current is "
+                         "higher and is not given here.")
     return out
 
 

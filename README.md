@@ -63,7 +63,10 @@ edge. The bandwidth and margin rows come from the Python model, whose
 parameters the model bench measures on the blocks in the same run. The
 jitter rows are estimates from the model, with device noise, sensitivities
 and supply pushing simulated on the schematic (section 5). The flow rows
-come from the routed layout of the calibration logic.
+come from the routed layout of the calibration logic. pump_mismatch and
+pump_mismatch_untrimmed compare the charges of a 200 ps UP lead and a
+200 ps DN lead, each less the charge of a coincident event at the same
+code, so the coincident event's own charge is not part of them.
 
 | row | limit | tt | ss | ff | ss_wire2x | bench, source |
 |---|---|---|---|---|---|---|
@@ -237,13 +240,17 @@ bias wait is 256 ns.
 | PBIAS within 1% (ns, 256) | 39.9 | 81.1 | 23.1 | 81.1 | 54.5 | 37.5 | 55.5 | 37.7 |
 | replica current within 1% (ns, 256) | 48.4 | 105.2 | 26.8 | 105.2 | 64.2 | 49.7 | 65.5 | 50.2 |
 | FB periods of 24 ring periods after the first, over 32 ns at the corners and 56 ns at the crossings | 3 | 3 | 4 | 3 | 6 | 8 | 10 | 4 |
-| supply current in power-down (µA) | 30.1 | 39.1 | 41.6 | 34.5 | 13.5 | 62.5 | 39.0 | 41.5 |
+| supply current at the end of the 100 ns supply ramp, PDN high (µA) | 30.1 | 39.1 | 41.6 | 34.5 | 13.5 | 62.5 | 39.0 | 41.5 |
 | start-up leg at rest, with its gate's pull-up (nA) | 305 | 380 | 360 | 380 | 16 | 711 | 198 | 720 |
 | Icp R1, model bench (V, 0.184 to 0.216) | 0.2014 | 0.1806* | 0.2164* | 0.1809* | 0.1892 | 0.1874 | 0.1586* | 0.2213* |
 | loop bandwidth, model bench (MHz, 7 to 14) | 10.93 to 10.99 | 8.29 to 8.59 | 12.70 to 12.82 | 8.35 to 8.61 | 10.59 to 11.20 | 9.57 to 9.65 | 7.29 to 7.40 | 12.78 to 12.95 |
 | least phase margin, model bench (°, 50) | 63.4 | 66.2 | 58.2 | 66.2 | 66.2 | 55.3 | 50.8 | 65.6 |
 | loop: lock cycle (40), static phase error (ps, 20) | 31, −4.6 | 39, −15.5 | 25, −0.7 | 38, −14.7 | 35, −13.9 | 29, +2.7 | 34, +9.0 | 32, −13.0 |
 | loop: model agreement (%, 20) | 1.50 | 2.14 | 1.44 | 1.65 | 1.59 | 1.01 | 2.06 | 1.53 |
+
+PDN turns off the bias cell alone. In a longer power-down, leakage raises
+the floating VHALF and the VCTRL held on it until the V-to-I conducts, so
+the settled current is higher and is not given here.
 
 At ss, 125 °C with passives 0.8 the ring's gain falls under its 1.04 /V
 target and its least band span under 18%, and the V-to-I's control device
