@@ -76,7 +76,6 @@ NOISE_NAMES = {"ring": "ring", "pump_r1": "pump and R1", "reference": "refbuf, d
 
 UNITS = {"deg": "°", "um2": "µm²"}
 OUTPUT_RANGE_GHZ = (4.0, 6.0)
-POWER_DOWN_ROW = "supply current at the end of the 100 ns supply ramp, PDN high"
 FIGURE_DPI = 100
 FIGURE_COLOURS = 64
 LARGEST_FIGURE = 60_000
@@ -1179,10 +1178,9 @@ def section_wires(run, overview, wiresweep_folder, root):
                      f"overview, from {named}, on the schematics. Figures outside the architecture's targets "
                      "are marked with an asterisk.")
     out += list_table(header, lines)
-    if any(line[0].startswith(POWER_DOWN_ROW) for line in lines):
-        out += paragraph("PDN turns off the bias cell alone. In a longer power-down, leakage raises the floating "
-                         "VHALF and the VCTRL held on it until the V-to-I conducts, so the settled current is "
-                         "higher and is not given here.")
+    out += paragraph("PDN turns off the bias cell alone. In a longer power-down, leakage raises the floating "
+                     "VHALF and the VCTRL held on it until the V-to-I conducts, so the settled current is "
+                     "higher and is not given here.")
     return out
 
 
